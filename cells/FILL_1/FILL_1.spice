@@ -1,0 +1,3 @@
+* FILL_1 one-site filler
+.subckt FILL_1 VDD VSS
+.ends FILL_1

@@ -1,0 +1,3 @@
+* TAP well and substrate tie
+.subckt TAP VDD VSS
+.ends TAP

@@ -1,0 +1,97 @@
+"""thickcell command line."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .draw import DrawError, draw
+from .magic import MagicError, stream, write_mag
+from .reader import ReadError, read_cell
+from .retarget import RetargetError, retarget, write_schematic
+from .rules import RuleError, load_rules
+from .site import write_site_lef
+from .template import TemplateError, load_template
+
+ERRORS = (ReadError, RuleError, TemplateError, RetargetError, DrawError, MagicError)
+
+
+def outputs(build, name):
+    return [build / "spice" / f"{name}.spice", build / "mag" / f"{name}.mag",
+            build / "gds" / f"{name}.gds", build / "lef" / f"{name}.lef", build / "cells" / f"{name}.json"]
+
+
+def build_cells(names, cells_folder, rules, template, build):
+    """Read, retarget, compact and draw each cell, then stream all of them with one Magic run."""
+    template.check_margin(rules)
+    built = []
+    for name in names:
+        for path in outputs(build, name):
+            path.unlink(missing_ok=True)
+        cell = read_cell(Path(cells_folder) / name, template, rules)
+        cell = retarget(cell, rules)
+        drawing = draw(cell, template, rules)
+        write_schematic(cell, build / "spice" / f"{name}.spice")
+        write_mag(drawing, template, cell.ports, build / "mag" / f"{name}.mag")
+        summary = {
+            "cell": name,
+            "width_um": drawing.width,
+            "height_um": template.height,
+            "area_um2": round(drawing.width * template.height, 4),
+            "margin_um": rules.margin,
+            "contact_policy": rules.policy,
+            "cuts": drawing.cuts,
+            "single_cut": drawing.single_cut,
+        }
+        (build / "cells").mkdir(parents=True, exist_ok=True)
+        (build / "cells" / f"{name}.json").write_text(json.dumps(summary, indent=1) + "\n")
+        print(f"{name}: {drawing.kind}, {drawing.width:.2f} x {template.height:.2f} um, "
+              f"{len(cell.devices)} devices, single-cut landings: {len(drawing.single_cut)}", flush=True)
+        built.append(name)
+    print(f"Magic: GDS and LEF for {', '.join(built)}", flush=True)
+    stream(built, build / "mag", build / "gds", build / "lef", build / "log")
+    write_site_lef(template, build / "lef" / f"{template.name}_site.lef")
+    return built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="thickcell", description="SKY130 thick-oxide cell generator")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="build cells to .mag, GDS and LEF")
+    build.add_argument("cells", nargs="*", help="cell names (default: every folder in cells/)")
+    build.add_argument("--cells-folder", default="cells")
+    build.add_argument("--rules", default="rules/sky130_thick.toml")
+    build.add_argument("--template", default="template/thick12.toml")
+    build.add_argument("--build", default="build")
+    build.add_argument("--margin", type=float, help="margin in um, in place of the table's")
+    build.add_argument("--policy", choices=("widen", "double", "single"), help="contact policy, in place of the table's")
+    cap = commands.add_parser("margin", help="print the largest margin that the template supports")
+    cap.add_argument("--rules", default="rules/sky130_thick.toml")
+    cap.add_argument("--template", default="template/thick12.toml")
+    site = commands.add_parser("site", help="write the site LEF")
+    site.add_argument("--template", default="template/thick12.toml")
+    site.add_argument("output")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "site":
+            write_site_lef(load_template(arguments.template), arguments.output)
+            return 0
+        rules = load_rules(arguments.rules)
+        if arguments.command == "margin":
+            cap = load_template(arguments.template).margin_cap(rules)
+            print(f"supported margin: {cap.margin:.3f} um; the next grid step breaks {cap.rule} ({cap.detail})")
+            return 0
+        rules = rules.with_settings(margin=arguments.margin, policy=arguments.policy)
+        template = load_template(arguments.template)
+        names = arguments.cells or sorted(path.name for path in Path(arguments.cells_folder).iterdir()
+                                          if path.is_dir())
+        build_cells(names, arguments.cells_folder, rules, template, Path(arguments.build))
+    except ERRORS as error:
+        print(f"thickcell: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,569 @@
+"""Drawing of cells from the placement, the template and the rule table."""
+
+import math
+from dataclasses import dataclass, field
+
+from .compact import LEFT, CompactError, ConstraintGraph
+from .geometry import Rect, gap, spacing_errors
+from .model import SUPPLIES
+from .reader import internal_nets
+from .rules import snap_down, snap_up
+
+RIGHT = "right"
+
+
+class DrawError(Exception):
+    pass
+
+
+@dataclass
+class Part:
+    """Shapes that move together in x, drawn relative to their node."""
+    node: str
+    key: int
+    shapes: list = field(default_factory=list)
+
+
+@dataclass
+class Drawing:
+    name: str
+    width: float
+    rects: list
+    labels: list            # (port, Rect, number)
+    kind: str = "logic"
+    cuts: dict = field(default_factory=dict)   # landing name -> cut count, for the yield notes
+    single_cut: list = field(default_factory=list)
+
+
+class Geometry:
+    """Sizes at the table's margin."""
+
+    def __init__(self, template, rules):
+        self.t, self.r = template, rules
+        self.cut = rules("licon.1")
+        self.cut_space = rules("licon.2")
+        self.cut_pitch = self.cut + self.cut_space
+        self.li_width = rules("li.1")
+        self.li_space = rules("li.3")
+        self.diff_cut_side = rules("licon.5a")
+        self.diff_cut_end = rules("licon.5c")
+        self.li_over_cut = rules("li.5")
+        self.poly_over_cut = rules("licon.8")
+        self.poly_over_cut_end = rules("licon.8a")
+        self.cut_to_gate = rules("licon.11")
+        self.rail_li = template.li_rail(rules)
+        self.mcon = rules("ct.1")
+        self.mcon_space = rules("ct.2")
+        self.height = template.height
+
+
+def cuts_along(length, cut, space, enclosure):
+    """How many cuts fit in a row across a landing of this length."""
+    room = length - 2 * enclosure
+    if room < cut - 1e-9:
+        return 0
+    return int(math.floor((room - cut) / (cut + space) + 1e-9)) + 1
+
+
+def device_span(geometry, row, width):
+    template = geometry.t
+    if row == "n":
+        return template.n_zone[1] - width, template.n_zone[1]
+    return template.p_zone[0], template.p_zone[0] + width
+
+
+def stack(geometry, low, high, count):
+    """Bottom y of each of count cuts, centred between low and high on the grid."""
+    size = count * geometry.cut + (count - 1) * geometry.cut_space
+    start = snap_down(low + (high - low - size) / 2, geometry.r.grid)
+    return [round(start + index * geometry.cut_pitch, 6) for index in range(count)]
+
+
+def draw_logic(cell, template, rules):
+    geometry = Geometry(template, rules)
+    grid = rules.grid
+    devices = cell.devices
+    inner = internal_nets(cell, devices)
+    track_y = {strap.track: template.li_track(rules, strap.track) for strap in cell.straps}
+    half_li = geometry.li_width / 2
+    parts = {}
+    notes = {}
+    single = []
+
+    def band(strap):
+        y = track_y[strap.track]
+        return round(y - half_li, 6), round(y + half_li, 6)
+
+    def row_straps(net, index):
+        return [strap for strap in cell.straps if strap.net == net and strap.first <= index <= strap.last]
+
+    def neighbours(index, row):
+        entries = [column.entry(row) for column in cell.columns]
+        left = entries[index - 1] if index > 0 else None
+        right = entries[index + 1] if index + 1 < len(entries) else None
+        return left, right
+
+    # segment ids for diffusion continuity
+    segment = {}
+    for row in ("n", "p"):
+        current = 0
+        previous_filled = False
+        for column in cell.columns:
+            entry = column.entry(row)
+            filled = bool(entry) and entry[0] != "break"
+            if filled and not previous_filled:
+                current += 1
+            if filled:
+                segment[(column.index, row)] = f"{row}{current}"
+            previous_filled = filled
+
+    # gate columns: stripe, channel and pad
+    pad_cuts = 2 if rules.policy == "widen" else 1
+    contact_y = template.gate_contact_y(rules)
+    for column in cell.columns:
+        if not column.is_gate:
+            continue
+        index = column.index
+        node = f"gate{index}"
+        part = Part(node, 2 * index)
+        rowdevices = {row: devices[column.entry(row)[1]] for row in ("n", "p")
+                      if column.entry(row) and column.entry(row)[0] == "device"}
+        lengths = {device.length for device in rowdevices.values()}
+        if len(lengths) > 1:
+            raise DrawError(f"{cell.place_path}: column {index} shares a gate between lengths {sorted(lengths)}")
+        length = lengths.pop()
+        net = next(iter(rowdevices.values())).gate
+        low = contact_y - geometry.poly_over_cut
+        high = contact_y + geometry.cut + geometry.poly_over_cut
+        for row, device in rowdevices.items():
+            y0, y1 = device_span(geometry, row, device.width)
+            part.shapes.append(Rect(f"mv{row}diff", 0, y0, length, y1, f"{row}gate"))
+            if row == "n":
+                low = min(low, y0 - rules("poly.8"))
+            else:
+                high = max(high, y1 + rules("poly.8"))
+        part.shapes.append(Rect("poly", 0, low, length, high, net))
+        parts[node] = part
+
+        # pad, left of the stripe where room allows
+        pad = Part(f"pad{index}", 2 * index - 1)
+        if pad_cuts == 1:
+            single.append(f"gate {net} (column {index})")
+        span = pad_cuts * geometry.cut + (pad_cuts - 1) * geometry.cut_space
+        for number in range(pad_cuts):
+            x = number * geometry.cut_pitch
+            pad.shapes.append(Rect("polycont", x, contact_y, x + geometry.cut, contact_y + geometry.cut, net))
+        pad.shapes.append(Rect("poly", -geometry.poly_over_cut_end, contact_y - geometry.poly_over_cut,
+                               span + geometry.poly_over_cut_end,
+                               contact_y + geometry.cut + geometry.poly_over_cut, net))
+        extra = max(0.0, snap_up((geometry.li_width - span) / 2, grid))
+        li0, li1 = contact_y - geometry.li_over_cut, contact_y + geometry.cut + geometry.li_over_cut
+        pad.shapes.append(Rect("locali", -extra, li0, span + extra, li1, net))
+        for strap in row_straps(net, index):
+            b0, b1 = band(strap)
+            pad.shapes.append(Rect("locali", -extra, min(li0, b0), -extra + geometry.li_width, max(li1, b1), net))
+        parts[pad.node] = pad
+        notes[f"pad{index}"] = pad_cuts
+
+    # landing columns: cuts, li1 and the wires to rails and straps
+    for column in cell.columns:
+        if column.is_gate:
+            continue
+        index = column.index
+        part = Part(f"land{index}", 2 * index)
+        for row in ("n", "p"):
+            entry = column.entry(row)
+            if not entry or entry[0] != "net":
+                continue
+            net = entry[1]
+            left, right = neighbours(index, row)
+            beside = [devices[item[1]] for item in (left, right) if item and item[0] == "device"]
+            widths = [device.width for device in beside]
+            y0, y1 = device_span(geometry, row, min(widths))
+            span_low = min(device_span(geometry, row, width)[0] for width in widths)
+            span_high = max(device_span(geometry, row, width)[1] for width in widths)
+            if net in inner:
+                continue
+            ends = [item is None or item[0] != "device" for item in (left, right)]
+            rows_fit = cuts_along(y1 - y0, geometry.cut, geometry.cut_space, geometry.diff_cut_side)
+            if rows_fit == 0:
+                raise DrawError(f"{cell.place_path}: landing {net} in column {index} holds no cut")
+            if rules.policy == "single":
+                rows_fit, across = 1, 1
+            elif rules.policy == "double" or rows_fit >= 2:
+                across = 1
+            else:
+                across = 2
+            count = rows_fit * across
+            notes[f"{row}{index}"] = count
+            if count < 2:
+                single.append(f"{net} ({row} row, column {index})")
+            ys = stack(geometry, y0, y1, rows_fit)
+            width = across * geometry.cut + (across - 1) * geometry.cut_space
+            # licon.5c in y where it fits, else in x at the ends
+            vertical = min(ys) - y0 >= geometry.diff_cut_end - 1e-9 and \
+                y1 - (max(ys) + geometry.cut) >= geometry.diff_cut_end - 1e-9
+            end = geometry.diff_cut_side if vertical else geometry.diff_cut_end
+            d0 = -end if ends[0] else -geometry.diff_cut_side
+            d1 = width + (end if ends[1] else geometry.diff_cut_side)
+            part.shapes.append(Rect(f"mv{row}diff", d0, span_low, d1, span_high, f"{row}diff{index}"))
+            for x_index in range(across):
+                x = x_index * geometry.cut_pitch
+                for y in ys:
+                    part.shapes.append(Rect(f"mv{row}diffc", x, y, x + geometry.cut, y + geometry.cut, net))
+            extra = max(0.0, snap_up((geometry.li_width - width) / 2, grid))
+            li0 = ys[0] - geometry.li_over_cut
+            li1 = ys[-1] + geometry.cut + geometry.li_over_cut
+            x0, x1 = -extra, width + extra
+            part.shapes.append(Rect("locali", x0, li0, x1, li1, net))
+            reached = False
+            if net == "VSS" and row == "n":
+                part.shapes.append(Rect("locali", x0, 0, x0 + geometry.li_width, li1, net))
+                reached = True
+            if net == "VDD" and row == "p":
+                part.shapes.append(Rect("locali", x0, li0, x0 + geometry.li_width, geometry.height, net))
+                reached = True
+            for strap in row_straps(net, index):
+                b0, b1 = band(strap)
+                part.shapes.append(Rect("locali", x0, min(li0, b0), x0 + geometry.li_width, max(li1, b1), net))
+                reached = True
+            if net in SUPPLIES and not reached:
+                raise DrawError(f"{cell.place_path}: {net} in the {row} row of column {index} reaches no rail")
+        parts[part.node] = part
+
+    # constraint graph
+    graph = ConstraintGraph()
+    spacing = {
+        ("locali", "locali"): geometry.li_space,
+        ("poly", "poly"): rules("poly.2"),
+        ("mvndiffc", "mvndiffc"): geometry.cut_space,
+        ("mvpdiffc", "mvpdiffc"): geometry.cut_space,
+        ("polycont", "polycont"): geometry.cut_space,
+        ("mvndiff", "mvndiff"): rules("difftap.15a"),
+        ("mvpdiff", "mvpdiff"): rules("difftap.15a"),
+        ("mvndiffc", "poly"): geometry.cut_to_gate,
+        ("mvpdiffc", "poly"): geometry.cut_to_gate,
+        ("poly", "mvndiffc"): geometry.cut_to_gate,
+        ("poly", "mvpdiffc"): geometry.cut_to_gate,
+    }
+    halves = {
+        "locali": rules.half("li.3"),
+        "poly": rules.half("poly.2"),
+        "mvndiff": rules.half("difftap.15a"),
+        "mvpdiff": rules.half("difftap.15a"),
+        "mvndiffc": rules.half("licon.2"),
+        "mvpdiffc": rules.half("licon.2"),
+        # Magic grows npc around each poly contact, and npc.2 holds between abutted cells
+        "polycont": max(rules.half("licon.2"), rules("licon.15") + rules.half("npc.2")),
+    }
+
+    def same_diffusion(a, b, index_a, index_b):
+        rows = {a.layer[2], b.layer[2]}
+        if len(rows) != 1:
+            return False
+        row = rows.pop()
+        return segment.get((index_a, row)) is not None and \
+            segment.get((index_a, row)) == segment.get((index_b, row))
+
+    ordered = sorted(parts.values(), key=lambda part: part.key)
+    for position, first in enumerate(ordered):
+        for second in ordered[position + 1:]:
+            if first.key == second.key:
+                continue
+            index_a, index_b = (first.key + 1) // 2, (second.key + 1) // 2
+            for a in first.shapes:
+                for b in second.shapes:
+                    space = spacing.get((a.layer, b.layer))
+                    if space is None:
+                        continue
+                    if a.net == b.net and a.layer in ("locali", "poly", "polycont"):
+                        continue
+                    if a.layer.endswith("diff") and same_diffusion(a, b, index_a, index_b):
+                        continue
+                    if gap(a.y0, a.y1, b.y0, b.y1) >= space - 1e-9:
+                        continue
+                    graph.arc(first.node, second.node, a.x1 + space - b.x0,
+                              f"{a.layer} {a.net} in {first.node} / {b.layer} {b.net} in {second.node}")
+
+    # continuous diffusion: gate to landing and landing to gate, licon.11 and poly.7
+    for row in ("n", "p"):
+        for column in cell.columns:
+            entry = column.entry(row)
+            if not entry or entry[0] != "device":
+                continue
+            index = column.index
+            device = devices[entry[1]]
+            for step in (-1, 1):
+                other = index + step
+                neighbour = cell.columns[other].entry(row)
+                if neighbour[1] in inner:
+                    # uncontacted landing: the next gate keeps poly.7 and poly.2
+                    if step == 1:
+                        beyond = index + 2
+                        far = cell.columns[beyond].entry(row) if beyond < len(cell.columns) else None
+                        if far and far[0] == "device":
+                            room = max(rules("poly.2"), rules("poly.7"))
+                            graph.arc(f"gate{index}", f"gate{beyond}", device.length + room,
+                                      f"gate {device.name} / gate {far[1]}")
+                        else:
+                            raise DrawError(f"{cell.place_path}: {neighbour[1]} in column {other} joins nothing")
+                    continue
+            # ends of uncontacted landings at a row end are not drawn
+
+    # boundaries
+    graph.graph.add_node(RIGHT)
+    for part in parts.values():
+        for shape in part.shapes:
+            half = halves.get(shape.layer)
+            if half is None:
+                continue
+            graph.arc(LEFT, part.node, half - shape.x0, f"left side / {shape.layer} in {part.node}")
+            graph.arc(part.node, RIGHT, shape.x1 + half, f"{shape.layer} in {part.node} / right side")
+
+    # pads overlap their stripe by a poly width
+    overlap = rules("poly.1a")
+    for column in cell.columns:
+        if column.is_gate:
+            pad = parts[f"pad{column.index}"]
+            head = next(shape for shape in pad.shapes if shape.layer == "poly")
+            graph.arc(f"gate{column.index}", pad.node, overlap - head.x1, f"pad of column {column.index}")
+
+    # straps: ends and crossings
+    for strap in cell.straps:
+        b0, b1 = band(strap)
+        ends = []
+        for index in (strap.first, strap.last):
+            column = cell.columns[index]
+            node = f"pad{index}" if column.is_gate else f"land{index}"
+            wires = [shape for shape in parts[node].shapes
+                     if shape.layer == "locali" and shape.net == strap.net and shape.y0 <= b0 and shape.y1 >= b1]
+            if not wires:
+                raise DrawError(f"{cell.place_path}:{strap.line}: strap {strap.net} ends in column {index}, "
+                                f"where {strap.net} has no li1")
+            ends.append((node, parts[node].key, min(shape.x0 for shape in wires), max(shape.x1 for shape in wires)))
+        (left_node, left_key, left_x, _), (right_node, right_key, _, right_x) = ends
+        for part in parts.values():
+            for shape in part.shapes:
+                if shape.layer != "locali" or shape.net == strap.net:
+                    continue
+                if gap(shape.y0, shape.y1, b0, b1) >= geometry.li_space - 1e-9:
+                    continue
+                if part.key < left_key:
+                    graph.arc(part.node, left_node, shape.x1 + geometry.li_space - left_x,
+                              f"li1 {shape.net} / strap {strap.net}")
+                elif part.key > right_key:
+                    graph.arc(right_node, part.node, right_x + geometry.li_space - shape.x0,
+                              f"strap {strap.net} / li1 {shape.net}")
+                else:
+                    raise DrawError(f"{cell.place_path}:{strap.line}: strap {strap.net} on track {strap.track} "
+                                    f"crosses li1 of {shape.net} in {part.node}")
+
+    # pins: a li1 strip on a site line, joined to its column's li1
+    pins = {}
+    for port, index in cell.pins.items():
+        column = cell.columns[index]
+        owner = parts[f"pad{index}"] if column.is_gate else parts[f"land{index}"]
+        wires = [shape for shape in owner.shapes if shape.layer == "locali" and shape.net == port]
+        if not wires:
+            raise DrawError(f"{cell.place_path}: pin {port} column {index} has no li1 of {port}")
+        li = wires[0]
+        pin = Part(f"pin{port}", owner.key, [Rect("locali", -half_li, li.y0, half_li, li.y1, port)])
+        parts[pin.node] = pin
+        pins[port] = (pin, owner, li)
+        graph.arc(owner.node, pin.node, li.x0 + half_li, f"pin {port}")
+        for other in parts.values():
+            if other.key == owner.key or other is pin:
+                continue
+            for shape in other.shapes:
+                space = spacing.get(("locali", shape.layer))
+                if space is None or shape.net == port or gap(shape.y0, shape.y1, li.y0, li.y1) >= space - 1e-9:
+                    continue
+                if other.key < owner.key:
+                    graph.arc(other.node, pin.node, shape.x1 + space + half_li, f"{shape.net} / pin {port}")
+                else:
+                    graph.arc(pin.node, other.node, half_li + space - shape.x0, f"pin {port} / {shape.net}")
+        graph.arc(LEFT, pin.node, halves["locali"] + half_li, f"left side / pin {port}")
+        graph.arc(pin.node, RIGHT, half_li + halves["locali"], f"pin {port} / right side")
+
+    # search, then pins up to site lines and pads back over their stripes
+    site = template.site
+    for attempt in range(6):
+        try:
+            x = graph.solve()
+        except CompactError as error:
+            raise DrawError(f"{cell.place_path}: {error}") from None
+        moved = False
+        for port, (pin, owner, li) in pins.items():
+            centre = x[pin.node]
+            target = snap_up(math.ceil((centre - site / 2) / site - 1e-6) * site + site / 2, grid)
+            if target - centre > 1e-6:
+                graph.lower_bound(pin.node, target, f"pin {port}")
+                moved = True
+        for column in cell.columns:
+            if not column.is_gate:
+                continue
+            index = column.index
+            head = next(shape for shape in parts[f"pad{index}"].shapes if shape.layer == "poly")
+            length = next(shape for shape in parts[f"gate{index}"].shapes if shape.layer == "poly").x1
+            if x[f"pad{index}"] + head.x0 > x[f"gate{index}"] + length - overlap + 1e-6:
+                graph.lower_bound(f"gate{index}", x[f"pad{index}"] + head.x0 - length + overlap,
+                                  f"stripe of column {index}")
+                moved = True
+        if not moved:
+            break
+    else:
+        raise DrawError(f"{cell.place_path}: pins and pads did not settle in 6 passes")
+
+    width = snap_up(math.ceil(x[RIGHT] / site - 1e-6) * site, grid)
+
+    # absolute shapes
+    rects = []
+    for part in parts.values():
+        rects.extend(shape.moved(x[part.node]) for shape in part.shapes)
+    for port, (pin, owner, li) in pins.items():
+        placed = li.moved(x[owner.node])
+        centre = x[pin.node]
+        rects.append(Rect("locali", min(placed.x0, centre - half_li), placed.y0,
+                          max(placed.x1, centre + half_li), placed.y1, port))
+
+    # diffusion between the parts of each row segment
+    for row in ("n", "p"):
+        for column in cell.columns:
+            entry = column.entry(row)
+            if not entry or entry[0] != "device":
+                continue
+            device = devices[entry[1]]
+            y0, y1 = device_span(geometry, row, device.width)
+            gate_x = x[f"gate{column.index}"]
+            for step in (-1, 1):
+                other = cell.columns[column.index + step]
+                neighbour = other.entry(row)
+                if neighbour[1] in inner:
+                    if step == 1:
+                        far_x = x[f"gate{column.index + 2}"]
+                        rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, far_x, y1,
+                                          f"{row}inner{other.index}"))
+                    continue
+                land = [shape.moved(x[f"land{other.index}"]) for shape in parts[f"land{other.index}"].shapes
+                        if shape.layer == f"mv{row}diff"]
+                if step == -1:
+                    rects.append(Rect(f"mv{row}diff", land[0].x0, y0, gate_x, y1, f"{row}fill{other.index}"))
+                else:
+                    rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, land[0].x1, y1,
+                                      f"{row}fill{other.index}"))
+
+    # straps
+    for strap in cell.straps:
+        b0, b1 = band(strap)
+        left = [shape for shape in rects if shape.layer == "locali" and shape.net == strap.net
+                and shape.y0 <= b0 and shape.y1 >= b1]
+        first_x = min(shape.x0 for shape in left)
+        last_x = max(shape.x1 for shape in left)
+        rects.append(Rect("locali", first_x, b0, last_x, b1, strap.net))
+
+    rects.extend(rails(template, rules, width, contacts=True))
+    rects.append(well(template, width, overhang=True))
+    labels = []
+    for number, port in enumerate(cell.ports, 1):
+        if port in SUPPLIES:
+            continue
+        pin, owner, li = pins[port]
+        centre = x[pin.node]
+        labels.append((port, Rect("locali", centre - half_li, li.y0, centre + half_li, li.y1, port), number))
+    labels.extend(rail_labels(cell, template, width))
+
+    drawing = Drawing(cell.name, width, rects, labels, "logic", notes, single)
+    self_check(drawing, rules)
+    return drawing
+
+
+def rails(template, rules, width, contacts):
+    height = template.height
+    half = template.rail_width / 2
+    shapes = [Rect("metal1", 0, -half, width, half, "VSS"),
+              Rect("metal1", 0, height - half, width, height + half, "VDD")]
+    if not contacts:
+        return shapes
+    li = template.li_rail(rules)
+    shapes += [Rect("locali", 0, -li, width, li, "VSS"),
+               Rect("locali", 0, height - li, width, height + li, "VDD")]
+    mcon = rules("ct.1") / 2
+    sites = int(round(width / template.site))
+    for site in range(sites):
+        centre = template.site * site + template.site / 2
+        for y, net in ((0, "VSS"), (height, "VDD")):
+            shapes.append(Rect("viali", round(centre - mcon, 6), y - mcon, round(centre + mcon, 6), y + mcon, net))
+    return shapes
+
+
+def well(template, width, overhang):
+    """The nwell band; cells with P diffusion or an N tap reach past both sides."""
+    reach = template.well_overhang if overhang else 0.0
+    return Rect("nwell", -reach, template.nwell[0], round(width + reach, 6), template.nwell[1], "VDD")
+
+
+def rail_labels(cell, template, width):
+    height = template.height
+    half = template.rail_width / 2
+    number = {port: index for index, port in enumerate(cell.ports, 1)}
+    return [("VDD", Rect("metal1", 0, height - half, width, height + half, "VDD"), number["VDD"]),
+            ("VSS", Rect("metal1", 0, -half, width, half, "VSS"), number["VSS"])]
+
+
+def draw_tap(cell, template, rules):
+    width = round(cell.sites * template.site, 6)
+    height = template.height
+    cut = rules("licon.1") / 2
+    rects = [Rect("mvpsubdiff", 0, template.p_tap[0], width, template.p_tap[1], "VSS"),
+             Rect("mvnsubdiff", 0, template.n_tap[0], width, template.n_tap[1], "VDD")]
+    li = template.li_rail(rules)
+    rects += [Rect("metal1", 0, -template.rail_width / 2, width, template.rail_width / 2, "VSS"),
+              Rect("metal1", 0, height - template.rail_width / 2, width, height + template.rail_width / 2, "VDD"),
+              Rect("locali", 0, -li, width, li, "VSS"),
+              Rect("locali", 0, height - li, width, height + li, "VDD")]
+    # tap cuts on the site edges inside the cell, rail cuts on the site lines as in every cell,
+    # so that rows which share a rail never bring two mcons close
+    p_centre = (template.p_tap[0] + template.p_tap[1]) / 2
+    n_centre = (template.n_tap[0] + template.n_tap[1]) / 2
+    for site in range(1, cell.sites):
+        edge = template.site * site
+        rects.append(Rect("mvpsubdiffcont", edge - cut, p_centre - cut, edge + cut, p_centre + cut, "VSS"))
+        rects.append(Rect("mvnsubdiffcont", edge - cut, n_centre - cut, edge + cut, n_centre + cut, "VDD"))
+    mcon = rules("ct.1") / 2
+    for site in range(cell.sites):
+        centre = template.site * site + template.site / 2
+        for y, net in ((0, "VSS"), (height, "VDD")):
+            rects.append(Rect("viali", centre - mcon, y - mcon, centre + mcon, y + mcon, net))
+    rects.append(well(template, width, overhang=True))
+    drawing = Drawing(cell.name, width, rects, rail_labels(cell, template, width), "tap",
+                      {"ptap": cell.sites - 1, "ntap": cell.sites - 1, "VSS rail": cell.sites,
+                       "VDD rail": cell.sites})
+    self_check(drawing, rules)
+    return drawing
+
+
+def draw_fill(cell, template, rules):
+    width = round(cell.sites * template.site, 6)
+    rects = rails(template, rules, width, contacts=False) + [well(template, width, overhang=False)]
+    return Drawing(cell.name, width, rects, rail_labels(cell, template, width), "fill")
+
+
+def draw(cell, template, rules):
+    if cell.kind == "tap":
+        return draw_tap(cell, template, rules)
+    if cell.kind == "fill":
+        return draw_fill(cell, template, rules)
+    return draw_logic(cell, template, rules)
+
+
+def self_check(drawing, rules):
+    """Same-layer spacing between nets, as a guard on the generator before Magic sees it."""
+    rects = [rect for rect in drawing.rects]
+    errors = []
+    errors += spacing_errors(rects, "locali", rules("li.3"), drawing.name)
+    errors += spacing_errors(rects, "poly", rules("poly.2"), drawing.name)
+    for layer in ("mvndiffc", "mvpdiffc", "polycont"):
+        errors += spacing_errors([rect for rect in rects if rect.layer == layer], layer,
+                                 rules("licon.2") - 1e-9, drawing.name)
+    if errors:
+        raise DrawError("; ".join(errors[:5]))

@@ -1,0 +1,52 @@
+"""Rectangles and the spacing self-check of drawn cells."""
+
+import math
+from dataclasses import dataclass, replace
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str = ""
+
+    def moved(self, dx):
+        return replace(self, x0=round(self.x0 + dx, 6), x1=round(self.x1 + dx, 6))
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+
+def gap(low0, high0, low1, high1):
+    """Distance between two intervals, negative where they overlap."""
+    return max(low1 - high0, low0 - high1)
+
+
+def distance(a, b):
+    dx, dy = gap(a.x0, a.x1, b.x0, b.x1), gap(a.y0, a.y1, b.y0, b.y1)
+    if dx > 0 and dy > 0:
+        return math.hypot(dx, dy)
+    return max(dx, dy)
+
+
+def spacing_errors(rects, layer, space, label):
+    """Pairs of shapes of different nets on one layer that are closer than the rule."""
+    errors = []
+    shapes = [rect for rect in rects if rect.layer == layer]
+    for index, first in enumerate(shapes):
+        for second in shapes[index + 1:]:
+            if first.net == second.net and first.net:
+                continue
+            if distance(first, second) < space - 1e-9:
+                errors.append(f"{label}: {layer} of {first.net or '?'} at ({first.x0:.3f}, {first.y0:.3f}) and "
+                              f"{second.net or '?'} at ({second.x0:.3f}, {second.y0:.3f}) are "
+                              f"{max(distance(first, second), 0):.3f} apart, need {space:.3f}")
+    return errors

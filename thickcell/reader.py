@@ -1,0 +1,332 @@
+"""Reader for cell sources: the 1.8 V netlist and the symbolic placement."""
+
+import re
+import tomllib
+from pathlib import Path
+
+from .model import SUPPLIES, Cell, Column, Device, Strap
+
+SOURCE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+KINDS = ("logic", "tap", "fill")
+BREAK = "|"
+
+
+class ReadError(Exception):
+    def __init__(self, path, line, message):
+        self.path, self.line = path, line
+        where = f"{path}:{line}" if line else f"{path}"
+        super().__init__(f"{where}: {message}")
+
+
+# netlist
+
+def _number(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(u|n)?", text.lower())
+    if not match:
+        raise ValueError(text)
+    value = float(match.group(1))
+    if match.group(2) == "n":
+        value /= 1000
+    return value
+
+
+def read_netlist(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ReadError(path, 0, "no such netlist") from None
+
+    # join continuation lines, keeping the first line number
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.split(";")[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ReadError(path, number, "continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+        else:
+            lines.append((number, stripped))
+
+    ports, devices, inside, closed = None, {}, False, False
+    port_lines = {}
+    for number, line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside or ports is not None:
+                raise ReadError(path, number, "only one .subckt is allowed")
+            if len(words) < 2 or words[1] != name:
+                raise ReadError(path, number, f"expected .subckt {name}")
+            ports = words[2:]
+            port_lines = {port: number for port in ports}
+            inside = True
+        elif head == ".ends":
+            if not inside:
+                raise ReadError(path, number, ".ends without .subckt")
+            inside, closed = False, True
+        elif head[0] in "mx" and inside:
+            device = _read_device(path, number, words)
+            if device.name in devices:
+                raise ReadError(path, number, f"device {device.name} is named twice")
+            devices[device.name] = device
+        else:
+            raise ReadError(path, number, f"cannot read '{line}'")
+    if ports is None:
+        raise ReadError(path, 0, f"no .subckt {name}")
+    if not closed:
+        raise ReadError(path, lines[-1][0], f".subckt {name} has no .ends")
+    missing = [supply for supply in SUPPLIES if supply not in ports]
+    if missing:
+        raise ReadError(path, port_lines.get(ports[0], 0) if ports else 0,
+                        f"ports must end with VDD VSS, {', '.join(missing)} missing")
+    if ports[-2:] != ["VDD", "VSS"]:
+        raise ReadError(path, port_lines[ports[0]], "ports must be in the order inputs outputs VDD VSS")
+    return ports, devices, port_lines
+
+
+def _read_device(path, number, words):
+    if len(words) < 6:
+        raise ReadError(path, number, "a device needs drain, gate, source, body, model and W and L")
+    name, drain, gate, source, body, model = words[:6]
+    if model not in SOURCE_MODELS:
+        raise ReadError(path, number, f"unknown model {model}; sources use {' or '.join(SOURCE_MODELS)}")
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise ReadError(path, number, f"cannot read parameter '{word}'")
+        key, value = word.split("=", 1)
+        try:
+            params[key.lower()] = _number(value)
+        except ValueError:
+            raise ReadError(path, number, f"cannot read the value of {key}") from None
+    if "w" not in params or "l" not in params:
+        raise ReadError(path, number, f"device {name} needs W and L")
+    return Device(name, model, drain, gate, source, body, params["w"], params["l"], number)
+
+
+# placement
+
+def _line_of(text, *needles):
+    for number, line in enumerate(text.splitlines(), 1):
+        if all(needle in line for needle in needles):
+            return number
+    return 0
+
+
+def _entry(text, devices, value, row, index):
+    if value == "":
+        return None
+    if value == BREAK:
+        return ("break",)
+    if value in devices:
+        return ("device", value)
+    if isinstance(value, str) and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value):
+        return ("net", value)
+    raise ReadError(None, 0, f"column {index} row {row}: cannot read '{value}'")
+
+
+def read_placement(path, cell, devices, template, rules):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ReadError(path, 0, "no such placement") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        line = re.search(r"line (\d+)", str(error))
+        raise ReadError(path, int(line.group(1)) if line else 0, f"garbled placement ({error})") from None
+
+    kind = data.get("kind", "logic")
+    if kind not in KINDS:
+        raise ReadError(path, _line_of(text, "kind"), f"kind '{kind}' is not one of {', '.join(KINDS)}")
+    cell.kind = kind
+    if kind != "logic":
+        if devices:
+            first = next(iter(devices.values()))
+            raise ReadError(cell.spice_path, first.line, f"a {kind} cell holds no device")
+        sites = data.get("sites")
+        if not isinstance(sites, int) or sites < 1:
+            raise ReadError(path, _line_of(text, "sites"), "a tap or fill cell needs a whole number of sites")
+        cell.sites = sites
+        return cell
+
+    # columns
+    columns = data.get("columns")
+    if not isinstance(columns, list) or not columns:
+        raise ReadError(path, _line_of(text, "columns"), "no columns")
+    placed = {}
+    for index, column in enumerate(columns):
+        line = _line_of(text, "{", *(f'"{value}"' for value in column.values() if value)) if isinstance(column, dict) else 0
+        if not isinstance(column, dict) or set(column) - {"n", "p"}:
+            raise ReadError(path, line, f"column {index} must give only n and p")
+        entries = {}
+        for row in ("n", "p"):
+            try:
+                entries[row] = _entry(text, devices, column.get(row, ""), row, index)
+            except ReadError as error:
+                raise ReadError(path, line, str(error).split(": ", 1)[1]) from None
+            entry = entries[row]
+            if entry and entry[0] == "device":
+                device = devices[entry[1]]
+                if device.polarity != row:
+                    raise ReadError(path, line, f"{device.name} is a {device.polarity}fet in the {row} row")
+                if device.name in placed:
+                    raise ReadError(path, line, f"{device.name} is placed twice")
+                placed[device.name] = (row, index)
+        kinds = {row: entries[row][0] if entries[row] else None for row in ("n", "p")}
+        if "device" in kinds.values() and set(kinds.values()) - {"device", None}:
+            raise ReadError(path, line, f"column {index} holds a gate in one row, so the other row "
+                                        "holds a gate or nothing")
+        if kinds["n"] == kinds["p"] == "device":
+            gates = {devices[entries[row][1]].gate for row in ("n", "p")}
+            if len(gates) > 1:
+                raise ReadError(path, line, f"column {index} shares one gate between nets "
+                                            f"{' and '.join(sorted(gates))}")
+        cell.columns.append(Column(index, entries["n"], entries["p"]))
+
+    for device in devices.values():
+        if device.name not in placed:
+            raise ReadError(path, 0 or _line_of(text, "columns"),
+                            f"device {device.name} (netlist line {device.line}) is not in the placement")
+
+    _check_rows(path, text, cell, devices)
+
+    # straps
+    tracks = template.li_tracks(rules)
+    for strap in data.get("straps", []):
+        line = _line_of(text, f'"{strap.get("net", "")}"', "track")
+        try:
+            item = Strap(strap["net"], strap.get("layer", "li1"), int(strap["track"]),
+                         int(strap["first"]), int(strap["last"]), line)
+        except (KeyError, TypeError, ValueError) as error:
+            raise ReadError(path, line, f"a strap needs net, track, first and last ({error})") from None
+        if item.layer != "li1":
+            raise ReadError(path, line, f"strap layer {item.layer}: only li1 straps are drawn so far")
+        if item.track not in tracks:
+            raise ReadError(path, line, f"track {item.track} is not in the template at margin "
+                                        f"{rules.margin} um (tracks {tracks[0]} to {tracks[-1]})")
+        if not 0 <= item.first <= item.last < len(cell.columns):
+            raise ReadError(path, line, f"strap columns {item.first} to {item.last} are outside the cell")
+        cell.straps.append(item)
+
+    # pins
+    pins = data.get("pins", {})
+    for port in cell.ports:
+        if port in ("VDD", "VSS"):
+            continue
+        if port not in pins:
+            raise ReadError(path, _line_of(text, "pins"), f"port {port} has no pin column")
+        column = pins[port]
+        if not isinstance(column, int) or not 0 <= column < len(cell.columns):
+            raise ReadError(path, _line_of(text, f"{port} ="), f"pin {port} column {column} is outside the cell")
+        cell.pins[port] = column
+    for port in pins:
+        if port not in cell.ports:
+            raise ReadError(path, _line_of(text, f"{port} ="), f"pin {port} is not a port")
+
+    _check_joined(path, text, cell, devices)
+    return cell
+
+
+def _check_rows(path, text, cell, devices):
+    """Every device sits between two landings that carry its drain and source."""
+    for row in ("n", "p"):
+        entries = [(column.index, column.entry(row)) for column in cell.columns]
+        for position, (index, entry) in enumerate(entries):
+            if not entry or entry[0] != "device":
+                continue
+            device = devices[entry[1]]
+            sides = []
+            for step in (-1, 1):
+                other = position + step
+                neighbour = entries[other][1] if 0 <= other < len(entries) else None
+                if not neighbour or neighbour[0] != "net":
+                    raise ReadError(path, _line_of(text, f'"{device.name}"'),
+                                    f"{device.name} needs a landing on both sides in the {row} row")
+                sides.append(neighbour[1])
+            if set(sides) != device.diffusion_nets and not (
+                    sides[0] == sides[1] and device.drain == device.source == sides[0]):
+                raise ReadError(path, _line_of(text, f'"{device.name}"'),
+                                f"{device.name} joins {device.drain} and {device.source}, "
+                                f"but its landings carry {sides[0]} and {sides[1]}")
+        # a landing needs a device beside it
+        for position, (index, entry) in enumerate(entries):
+            if entry and entry[0] == "net":
+                beside = [entries[other][1] for other in (position - 1, position + 1) if 0 <= other < len(entries)]
+                if not any(item and item[0] == "device" for item in beside):
+                    raise ReadError(path, _line_of(text, f'"{entry[1]}"'),
+                                    f"landing {entry[1]} in column {index}, {row} row, has no device beside it")
+
+
+def places(cell, devices):
+    """Where each net is reached: contacted landings and gate columns, as (column, row) pairs."""
+    found = {}
+    for column in cell.columns:
+        for row in ("n", "p"):
+            entry = column.entry(row)
+            if not entry:
+                continue
+            if entry[0] == "net":
+                found.setdefault(entry[1], set()).add((column.index, row))
+            elif entry[0] == "device":
+                found.setdefault(devices[entry[1]].gate, set()).add((column.index, "gate"))
+    return found
+
+
+def internal_nets(cell, devices):
+    """Nets that join two devices in one diffusion and nothing else: no contact is drawn."""
+    reached = places(cell, devices)
+    strapped = {strap.net for strap in cell.straps}
+    inner = set()
+    for net, spots in reached.items():
+        if net in cell.ports or net in strapped or len(spots) != 1:
+            continue
+        (index, row), = spots
+        if row == "gate":
+            continue
+        inner.add(net)
+    return inner
+
+
+def _check_joined(path, text, cell, devices):
+    reached = places(cell, devices)
+    for port in cell.ports:
+        if port not in reached:
+            raise ReadError(path, 0, f"port {port} reaches no device")
+    inner = internal_nets(cell, devices)
+    for net, spots in sorted(reached.items()):
+        if net in SUPPLIES or net in inner:
+            continue
+        columns = sorted({index for index, row in spots})
+        groups = [{index} for index in columns]
+        for strap in cell.straps:
+            if strap.net != net:
+                continue
+            covered = [group for group in groups if any(strap.first <= index <= strap.last for index in group)]
+            if covered:
+                merged = set().union(*covered)
+                groups = [group for group in groups if group not in covered] + [merged]
+        # landings of one net in one column and the two rows need a strap too
+        split = [index for index in columns
+                 if len([1 for spot_index, row in spots if spot_index == index]) > 1
+                 and not any(strap.net == net and strap.first <= index <= strap.last for strap in cell.straps)]
+        if len(groups) > 1 or split:
+            raise ReadError(path, _line_of(text, "straps") or _line_of(text, "columns"),
+                            f"net {net} is not joined: no strap or diffusion joins its places in columns "
+                            f"{', '.join(str(index) for index in columns)}")
+
+
+def read_cell(folder, template, rules):
+    folder = Path(folder)
+    name = folder.name
+    spice = folder / f"{name}.spice"
+    place = folder / f"{name}.place.toml"
+    ports, devices, port_lines = read_netlist(spice, name)
+    cell = Cell(name, ports, spice_path=str(spice), place_path=str(place), port_lines=port_lines)
+    read_placement(place, cell, devices, template, rules)
+    cell.devices = devices
+    return cell

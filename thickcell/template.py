@@ -1,0 +1,152 @@
+"""Row template and the figures derived from it."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .rules import snap_down, snap_up
+
+
+class TemplateError(Exception):
+    pass
+
+
+@dataclass
+class MarginCap:
+    margin: float
+    rule: str
+    detail: str
+
+
+class Template:
+    def __init__(self, data, path):
+        self.path = path
+        try:
+            self.name = data["name"]
+            self.height = float(data["height"])
+            self.site = float(data["site_width"])
+            self.rail_width = float(data["rail_width"])
+            self.met1_tracks = int(data["met1_tracks"])
+            self.met1_pitch = float(data["met1_track_pitch"])
+            self.met1_offset = float(data["met1_track_offset"])
+            self.n_zone = tuple(data["zones"]["n_diffusion"])
+            self.p_zone = tuple(data["zones"]["p_diffusion"])
+            bands = data["bands"]
+            self.nwell = tuple(bands["nwell"])
+            self.hvi = tuple(bands["hvi"])
+            self.hvntm = tuple(bands["hvntm"])
+            self.psdm = [tuple(band) for band in bands["psdm"]]
+            self.nsdm = [tuple(band) for band in bands["nsdm"]]
+            self.tap_sites = int(data["tap"]["sites"])
+            self.p_tap = tuple(data["tap"]["p_tap"])
+            self.n_tap = tuple(data["tap"]["n_tap"])
+            self.well_overhang = float(data["well"]["overhang"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise TemplateError(f"{path}: missing or malformed entry ({error})") from None
+        if abs(self.met1_offset + (self.met1_tracks - 1) * self.met1_pitch
+               + self.met1_offset - self.height) > 1e-6:
+            raise TemplateError(f"{path}: {self.met1_tracks} met1 tracks do not fill the height")
+
+    # derived from the rule table
+
+    def li_width(self, rules):
+        return rules("li.1")
+
+    def li_pitch(self, rules):
+        return snap_up(rules.kit("li.1") + rules.kit("li.3") + 2 * rules.margin, rules.grid)
+
+    def li_rail(self, rules):
+        """Half height of the li1 rail that runs under each met1 rail."""
+        return snap_up(max(rules("li.1"), rules("ct.1")) / 2, rules.grid)
+
+    def channel_centre(self, rules):
+        return snap_down((self.n_zone[1] + self.p_zone[0]) / 2, rules.grid)
+
+    def li_track(self, rules, index):
+        return round(self.channel_centre(rules) + index * self.li_pitch(rules), 6)
+
+    def li_tracks(self, rules):
+        """Indices of the li1 tracks that clear both li1 rails, counted from the channel."""
+        half = self.li_width(rules) / 2
+        low = self.li_rail(rules) + rules("li.3")
+        high = self.height - low
+        tracks = []
+        index = 0
+        while self.li_track(rules, index) - half >= low - 1e-9:
+            index -= 1
+        index += 1
+        while self.li_track(rules, index) + half <= high + 1e-9:
+            tracks.append(index)
+            index += 1
+        return tracks
+
+    def gate_contact_window(self, rules):
+        """Lowest and highest legal y of the bottom of a poly contact in the channel."""
+        low = self.n_zone[1] + rules("licon.14")
+        high = self.p_zone[0] - rules("licon.9") - rules("licon.1")
+        return snap_up(low, rules.grid), snap_down(high, rules.grid)
+
+    def gate_contact_y(self, rules):
+        low, high = self.gate_contact_window(rules)
+        if high < low:
+            raise TemplateError(f"{self.path}: no room for the gate contact row at margin {rules.margin}")
+        return snap_down((low + high) / 2, rules.grid)
+
+    # supported margin
+
+    def shortfalls(self, rules, tracks_used=()):
+        """Rules that the fixed edges break at the table's margin, as (rule, detail)."""
+        found = []
+
+        def need(rule, have, what):
+            if have < rules(rule) - 1e-9:
+                found.append((rule, f"{what} is {have:.3f} um, needs {rules(rule):.3f}"))
+
+        need("difftap.15b", self.n_zone[0] - self.p_tap[1], "N zone to the P tap under VSS")
+        need("difftap.15b", self.n_tap[0] - self.p_zone[1], "P zone to the N tap under VDD")
+        need("difftap.18", self.nwell[0] - self.n_zone[1], "N zone to nwell")
+        need("difftap.20", self.nwell[0] - self.p_tap[1], "P tap to nwell")
+        low, high = self.gate_contact_window(rules)
+        if high < low:
+            found.append(("licon.14", f"gate contact row needs licon.14, licon.1 and licon.9 in a "
+                                      f"{self.p_zone[0] - self.n_zone[1]:.3f} um channel"))
+        if tracks_used:
+            have = self.li_tracks(rules)
+            for track in sorted(set(tracks_used)):
+                if track not in have:
+                    found.append(("li.3", f"li1 track {track} does not fit; tracks {have[0]} to {have[-1]} do"))
+                    break
+        return found
+
+    def margin_cap(self, rules, tracks_used=(), limit=0.5):
+        """Largest margin on the grid that the template supports, and the rule that stops the next step."""
+        step = rules.grid
+        margin = 0.0
+        while margin <= limit:
+            trial = rules.with_settings(margin=round(margin + step, 6))
+            found = self.shortfalls(trial, tracks_used)
+            if found:
+                rule, detail = found[0]
+                return MarginCap(round(margin, 6), rule, detail)
+            margin += step
+        return MarginCap(limit, "", "no rule binds")
+
+    def check_margin(self, rules, tracks_used=()):
+        found = self.shortfalls(rules, tracks_used)
+        if found:
+            cap = self.margin_cap(rules, tracks_used)
+            rule, detail = found[0]
+            raise TemplateError(
+                f"margin {rules.margin} um is past what the template supports "
+                f"({cap.margin} um): {rule}, {detail}")
+
+
+def load_template(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TemplateError(f"{path}: no such template") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{path}: {error}") from None
+    return Template(data, path)
