@@ -24,10 +24,22 @@ def outputs(build, name):
 def build_cells(names, cells_folder, rules, template, build):
     """Read, retarget, compact and draw each cell, then stream all of them with one Magic run."""
     template.check_margin(rules)
-    built = []
     for name in names:
         for path in outputs(build, name):
             path.unlink(missing_ok=True)
+    built = []
+    try:
+        _build(names, cells_folder, rules, template, build, built)
+    except BaseException:
+        for name in names:
+            for path in outputs(build, name):
+                path.unlink(missing_ok=True)
+        raise
+    return built
+
+
+def _build(names, cells_folder, rules, template, build, built):
+    for name in names:
         cell = read_cell(Path(cells_folder) / name, template, rules)
         cell = retarget(cell, rules)
         drawing = draw(cell, template, rules)
@@ -51,7 +63,6 @@ def build_cells(names, cells_folder, rules, template, build):
     print(f"Magic: GDS and LEF for {', '.join(built)}", flush=True)
     stream(built, build / "mag", build / "gds", build / "lef", build / "log")
     write_site_lef(template, build / "lef" / f"{template.name}_site.lef")
-    return built
 
 
 def main(argv=None):

@@ -183,3 +183,9 @@ def stream(names, mag_folder, gds_folder, lef_folder, log_folder):
                for path in (gds_folder / f"{name}.gds", lef_folder / f"{name}.lef") if not path.exists()]
     if result.returncode != 0 or problems or missing:
         raise MagicError(f"Magic failed (log {log}): " + "; ".join(problems + [f"no {path}" for path in missing]))
+
+    # name the generator in each LEF
+    for name in names:
+        path = lef_folder / f"{name}.lef"
+        path.write_text(f"# {name}, written by Magic lef write from build/mag/{name}.mag through "
+                        f"thickcell build; do not edit\n" + path.read_text())

@@ -1,5 +1,6 @@
 """Site LEF from the template."""
 
+import os
 from pathlib import Path
 
 
@@ -20,4 +21,6 @@ def site_lef(template):
 def write_site_lef(template, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(site_lef(template))
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(site_lef(template))
+    temporary.replace(path)

@@ -1,0 +1,107 @@
+# thickcell
+
+thickcell builds a SKY130 standard-cell library of thick-oxide (g5v0d10v5) devices at 3.3 V from small hand-written cell sources. Each cell is kept as a 1.8 V SPICE netlist and a symbolic placement with no coordinates. The package retargets the devices, compacts the cell in x against a rule table that carries a yield margin, doubles every contact that can take two cuts, and writes Magic `.mag` files. Magic then writes GDS and LEF. You change the margin or the contact policy in the rule table, run `make`, and every cell is drawn again with no hand edit.
+
+The library uses a 12-track row template (`template/thick12.toml`) with a 0.48 um by 4.44 um site named `thick12`. The cells built so far are listed below, with their size at margin 0.03 um and contact policy `widen` (from `make cells`, as printed by `thickcell build`).
+
+| cell | function | width (um) | area (um2) |
+|---|---|---|---|
+| INV_1 | Y = !A | 1.44 | 6.39 |
+| TAP | nwell and substrate ties under both rails | 1.44 | 6.39 |
+| FILL_1 | rails and bands only | 0.48 | 2.13 |
+
+Logic cells carry no taps, so every row needs TAP cells between them.
+
+## Install
+
+You need the machine's EDA tools on PATH: Magic, Netgen, KLayout, ngspice and `signoff`, with `PDK_ROOT` pointing at the folder that holds `sky130A`. Then install the package:
+
+```
+python3 -m pip install -e '.[test]'
+```
+
+The project also needs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
+
+## Use
+
+Build every cell in `cells/` and sign off:
+
+```
+make
+```
+
+Run the tests:
+
+```
+make test
+```
+
+Other targets and commands:
+
+| command | what it does |
+|---|---|
+| `make cells` | builds every cell into `build/` (`make -j` builds cells in parallel) |
+| `make views` | copies the rebuilt LEF views over the committed ones in `lef/` |
+| `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
+| `python3 -m thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
+| `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
+
+`thickcell build` writes, for each cell:
+
+| file | content |
+|---|---|
+| `build/spice/NAME.spice` | LVS schematic, written from the retargeted source |
+| `build/mag/NAME.mag` | layout |
+| `build/gds/NAME.gds`, `build/lef/NAME.lef` | written by Magic in batch |
+| `build/cells/NAME.json` | width, area, cut counts and any landing left with one cut |
+
+A cell that fails leaves none of these files behind.
+
+## Cell sources
+
+A cell lives in `cells/NAME/`. `NAME.spice` holds one `.subckt NAME` with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` devices, W and L in um, and ports in the order inputs, outputs, `VDD`, `VSS`.
+
+`NAME.place.toml` lists the columns of the cell from left to right. In each column, the `n` and `p` entries give a device name (a gate), a net name (a source or drain landing), `"|"` (a diffusion break) or nothing. Devices in one column share their gate. Straps join landings and gates of one net on an li1 track, counted from the channel between the diffusion zones (track 0 is its centre). Pins name the column of each signal port.
+
+```
+columns = [
+  { n = "VSS", p = "VDD" },
+  { n = "MN", p = "MP" },
+  { n = "Y", p = "Y" },
+]
+straps = [
+  { net = "Y", layer = "li1", track = 0, first = 2, last = 2 },
+]
+pins = { A = 1, Y = 2 }
+```
+
+The reader stops the build, with the file and line, on a garbled file, an unknown model, a device that the placement does not name, a net that nothing joins, and a strap on a track that the template does not have at the margin in use. TAP and fill cells give `kind = "tap"` or `kind = "fill"` and their `sites`.
+
+## Rule table and margin
+
+`rules/sky130_thick.toml` holds every rule that the compactor uses, each with the kit's rule name and minimum. `margin_um` is added to every width and spacing rule. `contact_policy` is one of:
+
+| policy | contacts |
+|---|---|
+| `widen` | every landing holds two cuts, a source or drain being lengthened or a poly head widened where needed |
+| `double` | two cuts only where the landing as placed holds two |
+| `single` | one cut in every landing |
+
+The template fixes the zone, well and implant edges. The largest margin that they support is 0.09 um, set by difftap.15b (N diffusion to the P tap under the VSS rail, and P diffusion to the N tap under the VDD rail) and difftap.18 (N diffusion to nwell). A larger margin stops the build with the rule named.
+
+## Layout
+
+| item | value |
+|---|---|
+| rails | met1, 0.48 um wide, on y = 0 (VSS) and y = 4.44 um (VDD), over li1 rails with an mcon on every site line |
+| N diffusion zone | y = 0.665 to 1.58 um |
+| P diffusion zone | y = 2.43 to 3.775 um |
+| nwell | y = 2.10 to 5.00 um, and 0.33 um past both sides of every cell with P diffusion or an N tap |
+| bands | hvi, hvntm, nsdm and psdm across the whole cell width, given as Magic mask hints |
+| pins | li1, centred on a site line (x = 0.24 + 0.48 k um) |
+
+The nwell of every logic cell reaches 0.33 um past its sides, so that a cell placed at a row end still encloses its P diffusion (difftap.17) without a neighbour.
+
+## Sign-off
+
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) installs the package, runs the tests, builds every cell, runs `signoff run signoff/thickcell.toml` whole and prints `signoff/pending`.
