@@ -23,12 +23,12 @@ def outputs(build, name):
 
 def build_cells(names, cells_folder, rules, template, build):
     """Read, retarget, compact and draw each cell, then stream all of them with one Magic run."""
-    template.check_margin(rules)
     for name in names:
         for path in outputs(build, name):
             path.unlink(missing_ok=True)
     built = []
     try:
+        template.check_margin(rules)
         _build(names, cells_folder, rules, template, build, built)
     except BaseException:
         for name in names:

@@ -95,12 +95,12 @@ class Template:
     # supported margin
 
     def shortfalls(self, rules, tracks_used=()):
-        """Rules that the fixed edges break at the table's margin, as (rule, detail)."""
+        """Rules that the fixed edges break at the table's margin, as (rule, detail), worst first."""
         found = []
 
         def need(rule, have, what):
             if have < rules(rule) - 1e-9:
-                found.append((rule, f"{what} is {have:.3f} um, needs {rules(rule):.3f}"))
+                found.append((rules(rule) - have, rule, f"{what} is {have:.3f} um, needs {rules(rule):.3f}"))
 
         need("difftap.15b", self.n_zone[0] - self.p_tap[1], "N zone to the P tap under VSS")
         need("difftap.15b", self.n_tap[0] - self.p_zone[1], "P zone to the N tap under VDD")
@@ -108,15 +108,16 @@ class Template:
         need("difftap.20", self.nwell[0] - self.p_tap[1], "P tap to nwell")
         low, high = self.gate_contact_window(rules)
         if high < low:
-            found.append(("licon.14", f"gate contact row needs licon.14, licon.1 and licon.9 in a "
-                                      f"{self.p_zone[0] - self.n_zone[1]:.3f} um channel"))
+            found.append((low - high, "licon.14", f"gate contact row needs licon.14, licon.1 and licon.9 in a "
+                                                  f"{self.p_zone[0] - self.n_zone[1]:.3f} um channel"))
         if tracks_used:
             have = self.li_tracks(rules)
             for track in sorted(set(tracks_used)):
                 if track not in have:
-                    found.append(("li.3", f"li1 track {track} does not fit; tracks {have[0]} to {have[-1]} do"))
+                    found.append((0.0, "li.3", f"li1 track {track} does not fit; tracks {have[0]} to {have[-1]} do"))
                     break
-        return found
+        found.sort(key=lambda item: -item[0])
+        return [(rule, detail) for amount, rule, detail in found]
 
     def margin_cap(self, rules, tracks_used=(), limit=0.5):
         """Largest margin on the grid that the template supports, and the rule that stops the next step."""

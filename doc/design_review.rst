@@ -1,0 +1,110 @@
+Design review
+=============
+
+This table keeps the findings of the review of the plan and of the work since, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose cover is marked *open* names the part that will cover it once that part is built, and stands in ``signoff/pending`` until then.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - li1 straps on the 0.37 um met1 tracks sit 0.17 um apart, inside the margin band (li1 needs 0.20 um width and 0.20 um space at margin 0.03).
+     - high
+     - li1 has its own tracks at a pitch of li.1 plus li.3 plus twice the margin, counted from the channel centre. Straps and gate-contact pads on tracks that overlap another shape in y get spacing arcs in the compactor.
+     - ``test_template.py::test_li_pitch`` (0.40 um at margin 0.03, 0.46 um at 0.06); *open*: yield rows of MAJ3_1 and XOR3_1
+   * - R2
+     - ``tapcell`` makes a checkerboard, so interior rows get taps at twice the distance given and Magic's LU.2 and LU.3 reach (14.915 um) is missed.
+     - high
+     - *open*: the tap distance is derived as a half pitch from the reach, TAP's contact offset, the least diffusion inset and the margin when the proof block is built.
+     - *open*: tap distance test and signoff ``routed``
+   * - R3
+     - A fill between TAPs gets hvi only up to a band edge under nwell that reaches 5.00 um (nwell.9, hvi.2a), and TAP's P tap grows hvi down to -0.42 um.
+     - high
+     - The hvi band runs from -0.45 to 5.00 um across the whole width of every cell as a Magic mask hint.
+     - signoff ``drc`` and ``abutment`` on FILL_1 and TAP in CI; ``test_layout.py::test_mask_hint_band`` reads the hvi edges back from each GDS
+   * - R4
+     - INV_1, FILL_1, INV_1 in a row leave a 0.44 um hvntm gap (hvntm.2).
+     - high
+     - A full-width hvntm band over the N zone (0.48 to 1.765 um) in every cell, with TAP's P tap below it.
+     - signoff ``abutment`` in CI; ``test_layout.py::test_mask_hint_band`` reads the hvntm edges back; *open*: signoff ``routed``
+   * - R5
+     - A unate arc characterised at one side state is too fast where another state is slower (MAJ3_1 A to X).
+     - high
+     - *open*: every sensitising side state is simulated when the characteriser is built.
+     - *open*: signoff ``arcs``
+   * - R6
+     - A margin past what the fixed template edges allow gives cells that cannot be drawn.
+     - medium
+     - The template keeps its edges fixed and the package derives the supported margin (0.09 um) from them and the rule table. A larger margin stops the build with the binding rule named.
+     - ``test_template.py::test_check_margin_at_cap_and_one_step_past``, ``test_cli_margin_past_cap_leaves_no_outputs``; *open*: the wide-margin variant in CI
+   * - R7
+     - Narrow devices hold one diffusion contact, so the library reaches only 57 to 82 % doubled nets.
+     - medium
+     - Contact policy ``widen`` (the default) puts two cuts side by side on a lengthened landing or a widened poly head. Fill cells draw met1 rails only.
+     - ``build/cells/INV_1.json`` lists no single-cut landing; *open*: the ``double_cut_pct`` goal and the yield rows
+   * - R8
+     - The block uses no TIEHI and the first-phase block has no tie cell.
+     - medium
+     - *open*: each tie cell drives a real constant of the block.
+     - *open*: signoff ``routed``
+   * - R9
+     - The XOR3_1 inner-node fault as a placement patch is rejected by the reader, which is no catch.
+     - medium
+     - *open*: the fault deletes the node's li1 strap from the built .mag after the reader.
+     - *open*: ``[[fault]]`` on ``lvs:XOR3_1`` and a reader test
+   * - R10
+     - CI time left no room for the cut study and the margin variant.
+     - medium
+     - Both get budget lines, and CI prints each step's time.
+     - ``.ci/run`` prints the wall time of every step
+   * - R11
+     - TAP with inset taps leaves 0.15 um of nwell around the N tap at a row end and a 0.18 um diffusion gap between TAPs of neighbouring rows.
+     - high
+     - TAP is three sites wide, with full-width taps under both rails and its nwell 0.33 um past both sides.
+     - signoff ``drc`` and ``abutment`` on TAP in CI
+
+Findings since the plan review
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R12
+     - A logic cell at a row end, with no TAP or fill beside it, has only 0.165 um of nwell around its P diffusion (difftap.17 asks 0.33 um).
+     - high
+     - The nwell of every logic cell reaches 0.33 um past both sides, as TAP's does.
+     - ``test_layout.py::test_row_end_nwell_encloses_pdiff`` (each logic cell's own nwell encloses its P diffusion by 0.33 um)
+   * - R13
+     - The kit asks 0.43 um from thick-oxide N diffusion to nwell (difftap.18) and 0.37 um from diffusion to the opposite tap (difftap.15b). With the first zone edges (0.60 to 1.65 um and a P zone top of 3.85 um) the template held a margin of about 0.02 um, and the yield report, which reads one cell at a time, could not see the gap to the TAP of the row across the rail.
+     - high
+     - Both rules are in the table and in the margin calculation, TAP's taps included. The zones are now 0.665 to 1.58 um and 2.43 to 3.775 um, which hold 0.09 um.
+     - ``test_template.py::test_margin_cap_of_committed_template``, ``test_margin_cap_names_the_nearer_rule`` and ``test_check_margin_names_the_worst_rule`` (each rule binding in turn)
+   * - R14
+     - Rail mcons off the site lines (TAP's first draft put them on the site edges) meet the site-line mcons of a cell in the row that shares the rail 0.07 um apart (ct.2).
+     - high
+     - Every rail mcon is on a site line. TAP's tap contacts sit on its inner site edges instead.
+     - signoff ``abutment`` in CI
+   * - R15
+     - Magic grows npc 0.10 um around each poly contact. A contact 0.10 um from a side gives two npc shapes 0.20 um apart when the cell meets its own mirror image (npc.2 asks 0.27 um).
+     - high
+     - Poly contacts keep licon.15 plus half of npc.2 with margin from each side.
+     - signoff ``abutment`` (every pair and flip) in CI
+   * - R16
+     - Adding the margin to the cut width would draw 0.20 um licon and mcon cuts, which the kit does not allow (ct.1_b asks exactly 0.17 um).
+     - medium
+     - Cut sizes and the retargeter's device floors are their own kinds in the rule table and take the kit value.
+     - signoff ``drc`` in CI

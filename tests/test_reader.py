@@ -1,0 +1,99 @@
+"""Reader errors on garbled cell sources."""
+
+import shutil
+from dataclasses import dataclass
+
+import pytest
+
+from support import CASES, build_command, left_behind, outputs, seed_outputs
+from thickcell.cli import main
+from thickcell.reader import ReadError, read_cell
+
+ANY_LINE = -1
+
+
+@dataclass(frozen=True)
+class Case:
+    folder: str
+    faulty: str        # "spice" or "place"
+    line: int          # 0 for a missing file, ANY_LINE where the fault is an absence
+    words: str
+    present: tuple = ("spice", "place")
+
+
+CASES_READER = [
+    Case("missing_netlist", "spice", 0, "no such netlist", present=("place",)),
+    Case("missing_placement", "place", 0, "no such placement", present=("spice",)),
+    Case("garbled_netlist", "spice", 3, "a device needs drain, gate, source"),
+    Case("garbled_placement", "place", 8, "garbled placement"),
+    Case("unknown_model", "spice", 3, "unknown model sky130_fd_pr__nfet_nokit"),
+    Case("unplaced_device", "place", ANY_LINE, "device MN2 (netlist line 5) is not in the placement"),
+    Case("unjoined_net", "place", ANY_LINE, "net Y is not joined"),
+    Case("bad_track", "place", 8, "track 9 is not in the template"),
+]
+
+
+def source(folder, kind):
+    suffix = ".spice" if kind == "spice" else ".place.toml"
+    return folder / f"INV_1{suffix}"
+
+
+def check_case_files(folder, case):
+    """Fail on a lost or incomplete case rather than read a missing file as the fault."""
+    for kind in ("spice", "place"):
+        path = source(folder, kind)
+        if kind in case.present:
+            assert path.is_file(), f"case input {path} is missing"
+        else:
+            assert not path.exists(), f"case {case.folder} must not hold {path.name}"
+
+
+def check_message(message, path, case):
+    if case.line == 0:
+        assert message.startswith(f"{path}: "), message
+    elif case.line == ANY_LINE:
+        head, line, rest = message.split(":", 2)
+        assert head == str(path), message
+        assert int(line) > 0, message
+    else:
+        assert message.startswith(f"{path}:{case.line}: "), message
+    assert case.words in message, message
+
+
+@pytest.mark.parametrize("case", CASES_READER, ids=lambda case: case.folder)
+def test_read_error_names_file_and_line(case, rules, template):
+    folder = CASES / "reader" / case.folder / "INV_1"
+    check_case_files(folder, case)
+
+    with pytest.raises(ReadError) as caught:
+        read_cell(folder, template, rules)
+
+    error = caught.value
+    path = source(folder, case.faulty)
+    assert str(error.path) == str(path)
+    if case.line == ANY_LINE:
+        assert error.line > 0
+    else:
+        assert error.line == case.line
+    check_message(str(error), path, case)
+
+
+@pytest.mark.parametrize("case", CASES_READER, ids=lambda case: case.folder)
+def test_cli_read_error_leaves_no_outputs(case, tmp_path, capsys):
+    folder = CASES / "reader" / case.folder / "INV_1"
+    check_case_files(folder, case)
+
+    # copy the case in as the only cell
+    cells = tmp_path / "cells"
+    shutil.copytree(folder, cells / "INV_1")
+    build = tmp_path / "build"
+    seed_outputs(build, "INV_1")
+
+    status = main(build_command(["INV_1"], cells, build))
+
+    assert status == 1
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("thickcell: "), error
+    check_message(error.removeprefix("thickcell: "), source(cells / "INV_1", case.faulty), case)
+    assert not any(path.exists() for path in outputs(build, "INV_1"))
+    assert left_behind(build, "INV_1") == []
