@@ -44,7 +44,7 @@ def _build(names, cells_folder, rules, template, build, built):
         cell = retarget(cell, rules)
         drawing = draw(cell, template, rules)
         write_schematic(cell, build / "spice" / f"{name}.spice")
-        write_mag(drawing, template, cell.ports, build / "mag" / f"{name}.mag")
+        write_mag(drawing, template, cell, build / "mag" / f"{name}.mag")
         summary = {
             "cell": name,
             "width_um": drawing.width,

@@ -285,30 +285,19 @@ def draw_logic(cell, template, rules):
                     graph.arc(first.node, second.node, a.x1 + space - b.x0,
                               f"{a.layer} {a.net} in {first.node} / {b.layer} {b.net} in {second.node}")
 
-    # continuous diffusion: gate to landing and landing to gate, licon.11 and poly.7
+    # gates on either side of an uncontacted landing keep poly.2 and poly.7
     for row in ("n", "p"):
         for column in cell.columns:
             entry = column.entry(row)
-            if not entry or entry[0] != "device":
+            if not entry or entry[0] != "net" or entry[1] not in inner:
                 continue
             index = column.index
-            device = devices[entry[1]]
-            for step in (-1, 1):
-                other = index + step
-                neighbour = cell.columns[other].entry(row)
-                if neighbour[1] in inner:
-                    # uncontacted landing: the next gate keeps poly.7 and poly.2
-                    if step == 1:
-                        beyond = index + 2
-                        far = cell.columns[beyond].entry(row) if beyond < len(cell.columns) else None
-                        if far and far[0] == "device":
-                            room = max(rules("poly.2"), rules("poly.7"))
-                            graph.arc(f"gate{index}", f"gate{beyond}", device.length + room,
-                                      f"gate {device.name} / gate {far[1]}")
-                        else:
-                            raise DrawError(f"{cell.place_path}: {neighbour[1]} in column {other} joins nothing")
-                    continue
-            # ends of uncontacted landings at a row end are not drawn
+            left, right = neighbours(index, row)
+            if not (left and left[0] == "device" and right and right[0] == "device"):
+                raise DrawError(f"{cell.place_path}: {entry[1]} in column {index} joins nothing")
+            room = max(rules("poly.2"), rules("poly.7"))
+            graph.arc(f"gate{index - 1}", f"gate{index + 1}", devices[left[1]].length + room,
+                      f"gate {left[1]} / gate {right[1]}")
 
     # boundaries
     graph.graph.add_node(RIGHT)

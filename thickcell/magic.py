@@ -88,7 +88,14 @@ def compose(rects, plane):
     return merged
 
 
-def mag_text(drawing, template, cell_ports):
+def direction(cell, port):
+    """A signal port that reaches a source or drain is an output; one that reaches only gates is an input."""
+    if any(port in device.diffusion_nets for device in cell.devices.values()):
+        return "output"
+    return "input"
+
+
+def mag_text(drawing, template, cell):
     tiles = {}
     for plane in PLANES:
         for layer, rects in compose(drawing.rects, plane).items():
@@ -104,7 +111,6 @@ def mag_text(drawing, template, cell_ports):
         raise MagicError(f"{drawing.name}: no .mag section for {', '.join(sorted(unknown))}")
 
     lines.append("<< labels >>")
-    inputs = cell_ports[:-2]
     for port, rect, number in drawing.labels:
         layer = "metal1" if rect.layer == "metal1" else "locali"
         lines.append(f"flabel {layer} s {units(rect.x0)} {units(rect.y0)} {units(rect.x1)} {units(rect.y1)} "
@@ -114,7 +120,7 @@ def mag_text(drawing, template, cell_ports):
         elif port == "VSS":
             use = "ground bidirectional"
         else:
-            use = "signal " + ("input" if port in inputs and not port.startswith(("X", "Y", "Z")) else "output")
+            use = "signal " + direction(cell, port)
         lines.append(f"port {number} nsew {use}")
 
     width, height = units(drawing.width), units(template.height)
@@ -137,11 +143,11 @@ def mag_text(drawing, template, cell_ports):
     return "\n".join(lines) + "\n"
 
 
-def write_mag(drawing, template, cell_ports, path):
+def write_mag(drawing, template, cell, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
-    temporary.write_text(mag_text(drawing, template, cell_ports))
+    temporary.write_text(mag_text(drawing, template, cell))
     temporary.replace(path)
 
 

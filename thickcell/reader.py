@@ -190,7 +190,7 @@ def read_placement(path, cell, devices, template, rules):
 
     for device in devices.values():
         if device.name not in placed:
-            raise ReadError(path, 0 or _line_of(text, "columns"),
+            raise ReadError(path, _line_of(text, "columns"),
                             f"device {device.name} (netlist line {device.line}) is not in the placement")
 
     _check_rows(path, text, cell, devices)

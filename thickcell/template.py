@@ -116,7 +116,7 @@ class Template:
                 if track not in have:
                     found.append((0.0, "li.3", f"li1 track {track} does not fit; tracks {have[0]} to {have[-1]} do"))
                     break
-        found.sort(key=lambda item: -item[0])
+        found.sort(key=lambda item: -round(item[0], 6))
         return [(rule, detail) for amount, rule, detail in found]
 
     def margin_cap(self, rules, tracks_used=(), limit=0.5):
