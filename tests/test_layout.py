@@ -166,27 +166,24 @@ def pfet_count(name):
     return sum(1 for device in devices.values() if device.polarity == "p")
 
 
+def assert_nwell_encloses(layout, cell, inner, reach, what):
+    """Grow each shape by the rule; whatever the cell's own nwell misses is a violation."""
+    outside = inner.sized(units(layout, reach)) - region(layout, cell, NWELL)
+    assert outside.is_empty(), f"{cell.name}: nwell encloses {what} by less than {reach} um near {outside.bbox()}"
+
+
 @pytest.mark.parametrize("name", LOGIC_CELLS)
 def test_row_end_nwell_encloses_pdiff(name, library, rules):
     assert pfet_count(name) > 0, f"{name} has no pfet to check"
     layout, cell = read_gds(library, name)
     pdiff = region(layout, cell, DIFF).interacting(region(layout, cell, PSDM))
-    nwell = region(layout, cell, NWELL)
     assert not pdiff.is_empty(), f"{name} has no P diffusion"
-
-    # grow each P diffusion by difftap.17; whatever the cell's own nwell misses is a violation
-    reach = units(layout, rules.kit("difftap.17"))
-    outside = pdiff.sized(reach) - nwell
-    assert outside.is_empty(), f"{name}: nwell encloses P diffusion by less than 0.33 um near {outside.bbox()}"
+    assert_nwell_encloses(layout, cell, pdiff, rules.kit("difftap.17"), "P diffusion")
 
 
 @pytest.mark.parametrize("name", TAP_CELLS)
 def test_row_end_nwell_encloses_n_tap(name, library, rules):
     layout, cell = read_gds(library, name)
     ntap = region(layout, cell, TAP).interacting(region(layout, cell, NSDM))
-    nwell = region(layout, cell, NWELL)
     assert not ntap.is_empty(), f"{name} has no N tap"
-
-    reach = units(layout, rules.kit("difftap.19"))
-    outside = ntap.sized(reach) - nwell
-    assert outside.is_empty(), f"{name}: nwell encloses the N tap by less than 0.33 um near {outside.bbox()}"
+    assert_nwell_encloses(layout, cell, ntap, rules.kit("difftap.19"), "the N tap")

@@ -52,8 +52,6 @@ class Geometry:
         self.poly_over_cut_end = rules("licon.8a")
         self.cut_to_gate = rules("licon.11")
         self.rail_li = template.li_rail(rules)
-        self.mcon = rules("ct.1")
-        self.mcon_space = rules("ct.2")
         self.height = template.height
 
 

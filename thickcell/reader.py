@@ -116,7 +116,7 @@ def _line_of(text, *needles):
     return 0
 
 
-def _entry(text, devices, value, row, index):
+def _entry(devices, value, row, index):
     if value == "":
         return None
     if value == BREAK:
@@ -166,7 +166,7 @@ def read_placement(path, cell, devices, template, rules):
         entries = {}
         for row in ("n", "p"):
             try:
-                entries[row] = _entry(text, devices, column.get(row, ""), row, index)
+                entries[row] = _entry(devices, column.get(row, ""), row, index)
             except ReadError as error:
                 raise ReadError(path, line, str(error).split(": ", 1)[1]) from None
             entry = entries[row]
