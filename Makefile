@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 BUILD ?= build
+INSTALLED := build/installed.stamp
 CELLS := $(notdir $(wildcard cells/*))
 SOURCES := rules/sky130_thick.toml template/thick12.toml $(wildcard thickcell/*.py)
 
@@ -10,10 +11,16 @@ SOURCES := rules/sky130_thick.toml template/thick12.toml $(wildcard thickcell/*.
 
 all: signoff
 
+# install the package and its test tools into the Python that runs make, again only when pyproject.toml changes
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install -q -e '.[test]'
+	mkdir -p $(@D)
+	touch $@
+
 cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 # build one cell: netlist, .mag, GDS and LEF
-$(BUILD)/gds/%.gds: cells/%/$$*.spice cells/%/$$*.place.toml $(SOURCES)
+$(BUILD)/gds/%.gds: cells/%/$$*.spice cells/%/$$*.place.toml $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m thickcell build $* --build $(BUILD)
 
 # copy the rebuilt LEF views over the committed ones
@@ -23,8 +30,8 @@ views: cells
 signoff: cells
 	signoff run signoff/thickcell.toml
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(INSTALLED)

@@ -108,3 +108,23 @@ Findings since the plan review
      - medium
      - Cut sizes and the retargeter's device floors are their own kinds in the rule table and take the kit value.
      - signoff ``drc`` in CI
+   * - R17
+     - A NAND2 source whose output joins the P drains on both sides of the shared VDD source stops the reader on every li1 track, because the output strap must pass a gate pad or a VDD or VSS landing. Only cells without such a crossing, such as INV_1, can be drawn.
+     - high
+     - A pad track for each gate column in the placement, and met1 straps with a doubled mcon at each end over gate columns, written as LEF obstructions.
+     - *open*: MAJ3_1 and XOR3_1 through signoff's drawn checks, and a drawing test of a cell whose output passes a gate column
+   * - R18
+     - At margin 0.09 um INV_1 grows from 1.44 to 2.88 um, because the pad and pin in the channel meet the source li1, so a 0.06 um step doubles the area of the wide-margin variant.
+     - medium
+     - The variant table gives area beside margin, and the compactor's binding arc is printed for each width jump, so that a design change can be chosen from data.
+     - *open*: the variant comparison of the yield report
+   * - R19
+     - Every LEF gave ``CLASS CORE``, so a placer, ``tapcell`` or a filler step that chooses cells by class takes TAP and FILL_1 for logic cells.
+     - medium
+     - Magic's ``LEFclass`` property follows the cell's kind: ``CORE`` for logic, ``CORE WELLTAP`` for TAP, ``CORE SPACER`` for fills. The tie cells are to take ``CORE TIEHIGH`` and ``CORE TIELOW`` when they are drawn.
+     - ``test_lef.py::test_lef_class_follows_kind`` (one case a kind); signoff ``lef`` and ``rebuilt`` in CI
+   * - R20
+     - On a machine without the package's Python dependencies, ``make test`` stopped with an import error, and the set-up took three commands.
+     - medium
+     - ``make`` and ``make test`` install the package with its test extras first, behind the stamp file ``build/installed.stamp``. ``.ci/run`` calls the same targets.
+     - ``make test`` and ``make`` in a fresh venv from a clean clone (wall times in the closing note of the repair); ``.ci/run``

@@ -1,5 +1,6 @@
 """Paths and build helpers for the tests."""
 
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,6 +12,15 @@ CASES = ROOT / "tests" / "cases"
 
 def cell_names():
     return sorted(path.name for path in CELLS.iterdir() if path.is_dir())
+
+
+def cells_of_kind(kind):
+    names = []
+    for name in cell_names():
+        placement = tomllib.loads((CELLS / name / f"{name}.place.toml").read_text())
+        if placement.get("kind", "logic") == kind:
+            names.append(name)
+    return names
 
 
 def build_command(names, cells_folder, build, *extra):

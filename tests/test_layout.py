@@ -1,12 +1,11 @@
 """INV_1 width, mask-hint bands and nwell at a row end."""
 
 import math
-import tomllib
 
 import klayout.db as db
 import pytest
 
-from support import CELLS
+from support import CELLS, cells_of_kind
 from thickcell.draw import draw
 from thickcell.reader import read_cell, read_netlist
 from thickcell.retarget import retarget
@@ -28,15 +27,6 @@ BANDS = {
     "psdm": (PSDM, [(-0.45, 0.38), (1.90, 4.06)]),
     "nwell": (NWELL, [(2.10, 5.00)]),
 }
-
-
-def cells_of_kind(kind):
-    names = []
-    for folder in sorted(path for path in CELLS.iterdir() if path.is_dir()):
-        placement = tomllib.loads((folder / f"{folder.name}.place.toml").read_text())
-        if placement.get("kind", "logic") == kind:
-            names.append(folder.name)
-    return names
 
 
 LOGIC_CELLS = cells_of_kind("logic")

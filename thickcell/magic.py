@@ -19,6 +19,8 @@ ORDER = ("nwell", "mvpsubdiff", "mvnsubdiff", "mvnmos", "mvpmos", "mvndiff", "mv
          "mvndiffc", "mvpdiffc", "mvpsubdiffcont", "mvnsubdiffcont", "poly", "polycont",
          "locali", "viali", "metal1")
 TRANSISTOR = {"mvndiff": "mvnmos", "mvpdiff": "mvpmos"}
+# LEF class of each cell kind, for placers and filler steps
+LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 class MagicError(Exception):
@@ -130,7 +132,7 @@ def mag_text(drawing, template, cell):
 
     lines += [
         "<< properties >>",
-        "string LEFclass CORE",
+        f"string LEFclass {LEF_CLASS[cell.kind]}",
         f"string LEFsite {template.name}",
         "string LEFsymmetry X Y",
         f"string FIXED_BBOX 0 0 {width} {height}",

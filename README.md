@@ -12,31 +12,20 @@ The library uses a 12-track row template (`template/thick12.toml`) with a 0.48 u
 
 Logic cells carry no taps, so every row needs TAP cells between them.
 
-## Install
+## Set-up
 
-You need the machine's EDA tools on PATH: Magic, Netgen, KLayout, ngspice and `signoff`, with `PDK_ROOT` pointing at the folder that holds `sky130A`. Then install the package:
-
-```
-python3 -m pip install -e '.[test]'
-```
-
-The project also needs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
-
-## Use
-
-Build every cell in `cells/` and sign off:
-
-```
-make
-```
-
-Run the tests:
+You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice and `signoff`), `PDK_ROOT` pointing at the folder that holds `sky130A`, and Python 3.11 or later with pip. From a clean clone, two commands set up, test, build and sign off:
 
 ```
 make test
+make
 ```
 
-Other targets and commands:
+Each of them first installs the package with its test extras into the Python that runs make (`pip install -e '.[test]'`). A stamp file, `build/installed.stamp`, keeps a second run from installing again, and a change to `pyproject.toml` installs again. Activate a venv first if you want the package kept out of the machine's Python.
+
+`make test` runs the tests. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
+
+## Use
 
 | command | what it does |
 |---|---|
@@ -99,9 +88,10 @@ The template fixes the zone, well and implant edges. The largest margin that the
 | nwell | y = 2.10 to 5.00 um, and 0.33 um past both sides of every cell with P diffusion or an N tap |
 | bands | hvi, hvntm, nsdm and psdm across the whole cell width, given as Magic mask hints |
 | pins | li1, centred on a site line (x = 0.24 + 0.48 k um) |
+| LEF class | `CORE` for logic cells, `CORE WELLTAP` for TAP, `CORE SPACER` for fills, from Magic's `LEFclass` property in the .mag |
 
 The nwell of every logic cell reaches 0.33 um past its sides, so that a cell placed at a row end still encloses its P diffusion (difftap.17) without a neighbour.
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) installs the package, runs the tests, builds every cell, runs `signoff run signoff/thickcell.toml` whole and prints `signoff/pending`.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built) and prints `signoff/pending`.
