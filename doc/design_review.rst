@@ -58,8 +58,8 @@ Findings of the plan review
    * - R9
      - The XOR3_1 inner-node fault as a placement patch is rejected by the reader, which is no catch.
      - medium
-     - *open*: the fault deletes the node's li1 strap from the built .mag after the reader.
-     - *open*: ``[[fault]]`` on ``lvs:XOR3_1`` and a reader test
+     - The fault's build (``tests/faults/cut_strap.py XOR3_1 AXB``) erases the li1 strap that joins the N and P landings of AXB from the built .mag and writes the GDS again. The placement is untouched, so the reader passes.
+     - ``[[fault]]`` ``xor3_inner_node`` on ``lvs:XOR3_1`` in CI; ``test_straps.py::test_xor3_inner_node_without_its_strap_is_rejected`` (the same strap taken out of the placement stops the reader)
    * - R10
      - CI time left no room for the cut study and the margin variant.
      - medium
@@ -111,8 +111,8 @@ Findings since the plan review
    * - R17
      - A NAND2 source whose output joins the P drains on both sides of the shared VDD source stops the reader on every li1 track, because the output strap must pass a gate pad or a VDD or VSS landing. Only cells without such a crossing, such as INV_1, can be drawn.
      - high
-     - A pad track for each gate column in the placement, and met1 straps with a doubled mcon at each end over gate columns, written as LEF obstructions.
-     - *open*: MAJ3_1 and XOR3_1 through signoff's drawn checks, and a drawing test of a cell whose output passes a gate column
+     - Straps may run on met1 router tracks 1 to 10. Each end takes two mcons on a li1 riser from the gate pad, or from the landing on the track's side of the channel, so the met1 track chosen for a gate net acts as that pad's track. Magic writes met1 of a port into its LEF pin and met1 of an inner net as an obstruction.
+     - signoff ``drc``, ``abutment``, ``lvs``, ``lef`` and ``pex`` on MAJ3_1 and XOR3_1 in CI; ``test_straps.py::test_output_passes_gate_columns_on_met1`` (XB of MAJ3_1 passes the C and A gate columns on met1); ``test_met1_track_between_the_rails`` (tracks 0 and 11 refused, 1 and 10 read)
    * - R18
      - At margin 0.09 um INV_1 grows from 1.44 to 2.88 um, because the pad and pin in the channel meet the source li1, so a 0.06 um step doubles the area of the wide-margin variant.
      - medium
@@ -128,3 +128,13 @@ Findings since the plan review
      - medium
      - ``make`` and ``make test`` install the package with its test extras first, behind the stamp file ``build/installed.stamp``. ``.ci/run`` calls the same targets.
      - ``make test`` and ``make`` in a fresh venv from a clean clone (wall times in the closing note of the repair); ``.ci/run``
+   * - R21
+     - Magic checks li.3 and li.c2 inside one net too. An mcon patch 0.05 um below a gate pad, joined to it by a 0.20 um riser, left notches on both sides of the riser. A pin strip that widened the pad past the patch left one more.
+     - high
+     - A gap under li.3 between a patch and its pad or landing is filled across their whole overlap, and a pin strip reaches over any li1 of its port that lies within li.3 above or below.
+     - signoff ``drc`` and ``abutment`` on MAJ3_1 and XOR3_1 in CI
+   * - R22
+     - The reader took a strap to join every place of its net in its columns. That holds for li1, but a met1 strap reaches only its two ends, and only one row of a landing column. Read that way, XOR3_1 without the li1 join of AXB in column 0 counts as joined through the met1 straps that end in column 0, and the drawing splits AXB into its N and P landings.
+     - high
+     - The reader joins the two ends of a met1 strap only, in the row on the track's side of the channel, by the same rule that the drawing uses to pick the landing.
+     - ``test_straps.py::test_xor3_inner_node_without_its_strap_is_rejected``, ``test_met1_strap_must_end_on_its_net``

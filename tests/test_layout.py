@@ -7,22 +7,17 @@ import pytest
 
 from support import CELLS, cells_of_kind
 from thickcell.draw import draw
+from thickcell.layers import BOUNDARY, DIFF, HVI, HVNTM, NSDM, NWELL, PSDM, TAP
 from thickcell.reader import read_cell, read_netlist
 from thickcell.retarget import retarget
 
 SITE = 0.48
 GRID = 0.005
-BOUNDARY = (235, 4)
-DIFF = (65, 20)
-TAP = (65, 44)
-NWELL = (64, 20)
-PSDM = (94, 20)
-NSDM = (93, 44)
 
 # layer: (GDS layer, bands in y from template/thick12.toml)
 BANDS = {
-    "hvi": ((75, 20), [(-0.45, 5.00)]),
-    "hvntm": ((125, 20), [(0.48, 1.765)]),
+    "hvi": (HVI, [(-0.45, 5.00)]),
+    "hvntm": (HVNTM, [(0.48, 1.765)]),
     "nsdm": (NSDM, [(0.38, 1.90), (4.06, 4.82)]),
     "psdm": (PSDM, [(-0.45, 0.38), (1.90, 4.06)]),
     "nwell": (NWELL, [(2.10, 5.00)]),

@@ -7,6 +7,7 @@ from .compact import LEFT, CompactError, ConstraintGraph
 from .geometry import Rect, gap, spacing_errors
 from .model import SUPPLIES
 from .reader import internal_nets
+from .reader import strap_end as reader_strap_end
 from .rules import snap_down, snap_up
 
 RIGHT = "right"
@@ -77,23 +78,74 @@ def stack(geometry, low, high, count):
     return [round(start + index * geometry.cut_pitch, 6) for index in range(count)]
 
 
+@dataclass
+class Head:
+    """The met1 end of a strap: its mcons and the met1 around them, relative to the part's node."""
+    metal: Rect
+    cuts: int
+
+
+def strap_end(cell, strap, index, anchors, parts, geometry, template, rules):
+    """Add a met1 strap's end to the part of its column and return the part's node and the head."""
+    y = template.met1_track(strap.track)
+    spot = reader_strap_end(cell, strap, index, template, rules)
+    node = f"pad{index}" if cell.columns[index].is_gate else f"land{index}"
+    if spot not in anchors or anchors[spot].net != strap.net:
+        raise DrawError(f"{cell.place_path}:{strap.line}: met1 strap {strap.net} ends in column {index}, "
+                        f"where {strap.net} has no li1")
+    li = anchors[spot]
+    part = parts[node]
+
+    # mcons side by side along the strap, centred on the li1 below; Magic stacks them on licons
+    count = 1 if rules.policy == "single" else 2
+    size, space = rules("ct.1"), rules("ct.2")
+    span = count * size + (count - 1) * space
+    x0 = snap_down((li.x0 + li.x1 - span) / 2, rules.grid)
+    y0 = snap_down(y - size / 2, rules.grid)
+    cuts = [Rect("viali", round(x0 + number * (size + space), 6), y0,
+                 round(x0 + number * (size + space) + size, 6), round(y0 + size, 6), strap.net)
+            for number in range(count)]
+    # li1 under the mcons, and a riser to the landing or pad where the track lies outside it
+    rim = snap_up((geometry.li_width - size) / 2, rules.grid)
+    patch = Rect("locali", x0, round(y0 - rim, 6), round(x0 + span, 6), round(y0 + size + rim, 6), strap.net)
+    shapes = cuts + [patch]
+    apart = gap(li.y0, li.y1, patch.y0, patch.y1)
+    if apart >= geometry.li_space:
+        riser_x = snap_down((li.x0 + li.x1 - geometry.li_width) / 2, rules.grid)
+        shapes.append(Rect("locali", riser_x, min(li.y0, patch.y0), round(riser_x + geometry.li_width, 6),
+                           max(li.y1, patch.y1), strap.net))
+    elif apart > 0:
+        # fill a gap narrower than li.3 across the whole overlap, or Magic sees a notch
+        shapes.append(Rect("locali", max(li.x0, patch.x0), min(li.y1, patch.y1), min(li.x1, patch.x1),
+                           max(li.y0, patch.y0), strap.net))
+    metal = Rect("metal1", round(x0 - rules("m1.5"), 6), round(y0 - rules("m1.4"), 6),
+                 round(x0 + span + rules("m1.5"), 6), round(y0 + size + rules("m1.4"), 6), strap.net)
+    shapes.append(metal)
+    part.shapes.extend(shapes)
+    return node, Head(metal, count)
+
+
 def draw_logic(cell, template, rules):
     geometry = Geometry(template, rules)
     grid = rules.grid
     devices = cell.devices
     inner = internal_nets(cell, devices)
-    track_y = {strap.track: template.li_track(rules, strap.track) for strap in cell.straps}
+    track_y = {strap.track: template.li_track(rules, strap.track) for strap in cell.straps if strap.layer == "li1"}
     half_li = geometry.li_width / 2
     parts = {}
     notes = {}
     single = []
+    anchors = {}   # (column, row or "gate") -> li1 of that landing or pad
 
     def band(strap):
         y = track_y[strap.track]
         return round(y - half_li, 6), round(y + half_li, 6)
 
+    li_straps = [strap for strap in cell.straps if strap.layer == "li1"]
+    metal_straps = [strap for strap in cell.straps if strap.layer == "met1"]
+
     def row_straps(net, index):
-        return [strap for strap in cell.straps if strap.net == net and strap.first <= index <= strap.last]
+        return [strap for strap in li_straps if strap.net == net and strap.first <= index <= strap.last]
 
     def neighbours(index, row):
         entries = [column.entry(row) for column in cell.columns]
@@ -157,6 +209,7 @@ def draw_logic(cell, template, rules):
         extra = max(0.0, snap_up((geometry.li_width - span) / 2, grid))
         li0, li1 = contact_y - geometry.li_over_cut, contact_y + geometry.cut + geometry.li_over_cut
         pad.shapes.append(Rect("locali", -extra, li0, span + extra, li1, net))
+        anchors[(index, "gate")] = pad.shapes[-1]
         for strap in row_straps(net, index):
             b0, b1 = band(strap)
             pad.shapes.append(Rect("locali", -extra, min(li0, b0), -extra + geometry.li_width, max(li1, b1), net))
@@ -214,6 +267,7 @@ def draw_logic(cell, template, rules):
             li1 = ys[-1] + geometry.cut + geometry.li_over_cut
             x0, x1 = -extra, width + extra
             part.shapes.append(Rect("locali", x0, li0, x1, li1, net))
+            anchors[(index, row)] = part.shapes[-1]
             reached = False
             if net == "VSS" and row == "n":
                 part.shapes.append(Rect("locali", x0, 0, x0 + geometry.li_width, li1, net))
@@ -229,6 +283,18 @@ def draw_logic(cell, template, rules):
                 raise DrawError(f"{cell.place_path}: {net} in the {row} row of column {index} reaches no rail")
         parts[part.node] = part
 
+    # met1 strap ends: a riser of li1 from the landing or pad, mcons and a met1 head
+    heads = []
+    for number, strap in enumerate(metal_straps):
+        ends = []
+        for index in (strap.first, strap.last):
+            node, head = strap_end(cell, strap, index, anchors, parts, geometry, template, rules)
+            ends.append((node, head))
+            notes[f"met1 {strap.net} column {index}"] = head.cuts
+            if head.cuts < 2:
+                single.append(f"{strap.net} (met1 track {strap.track}, column {index})")
+        heads.append((strap, ends))
+
     # constraint graph
     graph = ConstraintGraph()
     spacing = {
@@ -243,6 +309,8 @@ def draw_logic(cell, template, rules):
         ("mvpdiffc", "poly"): geometry.cut_to_gate,
         ("poly", "mvndiffc"): geometry.cut_to_gate,
         ("poly", "mvpdiffc"): geometry.cut_to_gate,
+        ("viali", "viali"): rules("ct.2"),
+        ("metal1", "metal1"): rules("m1.2"),
     }
     halves = {
         "locali": rules.half("li.3"),
@@ -251,6 +319,8 @@ def draw_logic(cell, template, rules):
         "mvpdiff": rules.half("difftap.15a"),
         "mvndiffc": rules.half("licon.2"),
         "mvpdiffc": rules.half("licon.2"),
+        "viali": rules.half("ct.2"),
+        "metal1": rules.half("m1.2"),
         # Magic grows npc around each poly contact, and npc.2 holds between abutted cells
         "polycont": max(rules.half("licon.2"), rules("licon.15") + rules.half("npc.2")),
     }
@@ -274,7 +344,7 @@ def draw_logic(cell, template, rules):
                     space = spacing.get((a.layer, b.layer))
                     if space is None:
                         continue
-                    if a.net == b.net and a.layer in ("locali", "poly", "polycont"):
+                    if a.net == b.net and a.layer in ("locali", "poly", "polycont", "viali", "metal1"):
                         continue
                     if a.layer.endswith("diff") and same_diffusion(a, b, index_a, index_b):
                         continue
@@ -316,7 +386,7 @@ def draw_logic(cell, template, rules):
             graph.arc(f"gate{column.index}", pad.node, overlap - head.x1, f"pad of column {column.index}")
 
     # straps: ends and crossings
-    for strap in cell.straps:
+    for strap in li_straps:
         b0, b1 = band(strap)
         ends = []
         for index in (strap.first, strap.last):
@@ -345,6 +415,49 @@ def draw_logic(cell, template, rules):
                     raise DrawError(f"{cell.place_path}:{strap.line}: strap {strap.net} on track {strap.track} "
                                     f"crosses li1 of {shape.net} in {part.node}")
 
+    # met1 straps: other met1 beside the line keeps m1.2, and no line crosses another net's met1
+    metal_space = rules("m1.2")
+    metal_half = rules("m1.1") / 2
+
+    def line_band(strap):
+        y = template.met1_track(strap.track)
+        return round(y - metal_half, 6), round(y + metal_half, 6)
+
+    for strap, ((left_node, left_head), (right_node, right_head)) in heads:
+        b0, b1 = line_band(strap)
+        left_key, right_key = parts[left_node].key, parts[right_node].key
+        for part in parts.values():
+            for shape in part.shapes:
+                if shape.layer != "metal1" or shape.net == strap.net:
+                    continue
+                if gap(shape.y0, shape.y1, b0, b1) >= metal_space - 1e-9:
+                    continue
+                if part.key < left_key:
+                    graph.arc(part.node, left_node, shape.x1 + metal_space - left_head.metal.x0,
+                              f"met1 {shape.net} / met1 strap {strap.net}")
+                elif part.key > right_key:
+                    graph.arc(right_node, part.node, right_head.metal.x1 + metal_space - shape.x0,
+                              f"met1 strap {strap.net} / met1 {shape.net}")
+                else:
+                    raise DrawError(f"{cell.place_path}:{strap.line}: met1 strap {strap.net} on track "
+                                    f"{strap.track} crosses met1 of {shape.net} in {part.node}")
+    for position, (first, first_ends) in enumerate(heads):
+        for second, second_ends in heads[position + 1:]:
+            if first.net == second.net:
+                continue
+            if gap(*line_band(first), *line_band(second)) >= metal_space - 1e-9:
+                continue
+            keys = [[parts[node].key for node, head in ends] for ends in (first_ends, second_ends)]
+            if keys[0][1] < keys[1][0]:
+                (node_a, head_a), (node_b, head_b) = first_ends[1], second_ends[0]
+            elif keys[1][1] < keys[0][0]:
+                (node_a, head_a), (node_b, head_b) = second_ends[1], first_ends[0]
+            else:
+                raise DrawError(f"{cell.place_path}:{second.line}: met1 straps {first.net} and {second.net} "
+                                f"overlap on tracks {first.track} and {second.track}")
+            graph.arc(node_a, node_b, head_a.metal.x1 + metal_space - head_b.metal.x0,
+                      f"met1 strap / met1 strap ({first.net}, {second.net})")
+
     # pins: a li1 strip on a site line, joined to its column's li1
     pins = {}
     for port, index in cell.pins.items():
@@ -354,6 +467,13 @@ def draw_logic(cell, template, rules):
         if not wires:
             raise DrawError(f"{cell.place_path}: pin {port} column {index} has no li1 of {port}")
         li = wires[0]
+
+        # reach over any li1 of the port just above or below, or the strip leaves a notch
+        low, high = li.y0, li.y1
+        for wire in wires[1:]:
+            if 0 < gap(wire.y0, wire.y1, low, high) < geometry.li_space:
+                low, high = min(low, wire.y0), max(high, wire.y1)
+        li = Rect("locali", li.x0, low, li.x1, high, port)
         pin = Part(f"pin{port}", owner.key, [Rect("locali", -half_li, li.y0, half_li, li.y1, port)])
         parts[pin.node] = pin
         pins[port] = (pin, owner, li)
@@ -440,13 +560,19 @@ def draw_logic(cell, template, rules):
                                       f"{row}fill{other.index}"))
 
     # straps
-    for strap in cell.straps:
+    for strap in li_straps:
         b0, b1 = band(strap)
-        left = [shape for shape in rects if shape.layer == "locali" and shape.net == strap.net
-                and shape.y0 <= b0 and shape.y1 >= b1]
+        owners = [f"{kind}{index}" for index in range(strap.first, strap.last + 1) for kind in ("land", "pad")]
+        left = [shape.moved(x[node]) for node in owners if node in parts for shape in parts[node].shapes
+                if shape.layer == "locali" and shape.net == strap.net and shape.y0 <= b0 and shape.y1 >= b1]
         first_x = min(shape.x0 for shape in left)
         last_x = max(shape.x1 for shape in left)
         rects.append(Rect("locali", first_x, b0, last_x, b1, strap.net))
+
+    for strap, ((left_node, left_head), (right_node, right_head)) in heads:
+        b0, b1 = line_band(strap)
+        rects.append(Rect("metal1", left_head.metal.moved(x[left_node]).x0, b0,
+                          right_head.metal.moved(x[right_node]).x1, b1, strap.net))
 
     rects.extend(rails(template, rules, width, contacts=True))
     rects.append(well(template, width, overhang=True))
@@ -549,6 +675,8 @@ def self_check(drawing, rules):
     errors = []
     errors += spacing_errors(rects, "locali", rules("li.3"), drawing.name)
     errors += spacing_errors(rects, "poly", rules("poly.2"), drawing.name)
+    errors += spacing_errors(rects, "metal1", rules("m1.2"), drawing.name)
+    errors += spacing_errors(rects, "viali", rules("ct.2") - 1e-9, drawing.name)
     for layer in ("mvndiffc", "mvpdiffc", "polycont"):
         errors += spacing_errors([rect for rect in rects if rect.layer == layer], layer,
                                  rules("licon.2") - 1e-9, drawing.name)

@@ -9,6 +9,7 @@ from .model import SUPPLIES, Cell, Column, Device, Strap
 SOURCE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 KINDS = ("logic", "tap", "fill")
 BREAK = "|"
+STRAP_LAYERS = ("li1", "met1")
 
 
 class ReadError(Exception):
@@ -197,6 +198,7 @@ def read_placement(path, cell, devices, template, rules):
 
     # straps
     tracks = template.li_tracks(rules)
+    metal_tracks = template.met1_inner_tracks()
     for strap in data.get("straps", []):
         line = _line_of(text, f'"{strap.get("net", "")}"', "track")
         try:
@@ -204,11 +206,17 @@ def read_placement(path, cell, devices, template, rules):
                          int(strap["first"]), int(strap["last"]), line)
         except (KeyError, TypeError, ValueError) as error:
             raise ReadError(path, line, f"a strap needs net, track, first and last ({error})") from None
-        if item.layer != "li1":
-            raise ReadError(path, line, f"strap layer {item.layer}: only li1 straps are drawn so far")
-        if item.track not in tracks:
-            raise ReadError(path, line, f"track {item.track} is not in the template at margin "
+        if item.layer == "li1" and item.track not in tracks:
+            raise ReadError(path, line, f"li1 track {item.track} is not in the template at margin "
                                         f"{rules.margin} um (tracks {tracks[0]} to {tracks[-1]})")
+        if item.layer == "met1" and item.track not in metal_tracks:
+            raise ReadError(path, line, f"met1 track {item.track} is not between the rails "
+                                        f"(tracks {metal_tracks[0]} to {metal_tracks[-1]})")
+        if item.layer == "met1" and item.first == item.last:
+            raise ReadError(path, line, f"met1 strap {item.net} starts and ends in column {item.first}; "
+                                        "it joins two columns")
+        if item.layer not in STRAP_LAYERS:
+            raise ReadError(path, line, f"strap layer {item.layer} is not one of {', '.join(STRAP_LAYERS)}")
         if not 0 <= item.first <= item.last < len(cell.columns):
             raise ReadError(path, line, f"strap columns {item.first} to {item.last} are outside the cell")
         cell.straps.append(item)
@@ -228,7 +236,7 @@ def read_placement(path, cell, devices, template, rules):
         if port not in cell.ports:
             raise ReadError(path, _line_of(text, f"{port} ="), f"pin {port} is not a port")
 
-    _check_joined(path, text, cell, devices)
+    _check_joined(path, text, cell, devices, template, rules)
     return cell
 
 
@@ -292,32 +300,66 @@ def internal_nets(cell, devices):
     return inner
 
 
-def _check_joined(path, text, cell, devices):
+def gate_net(cell, devices, index):
+    column = cell.columns[index]
+    entry = column.n if column.n and column.n[0] == "device" else column.p
+    return devices[entry[1]].gate
+
+
+def strap_end(cell, strap, index, template, rules):
+    """The place that a met1 strap's end reaches in a column: the gate, or the landing of its net
+    in the row on the track's side of the channel where both rows hold one."""
+    column = cell.columns[index]
+    if column.is_gate:
+        return (index, "gate")
+    rows = [row for row in ("n", "p") if column.entry(row) == ("net", strap.net)]
+    if len(rows) == 2:
+        rows = ["n" if template.met1_track(strap.track) < template.channel_centre(rules) else "p"]
+    return (index, rows[0]) if rows else None
+
+
+def _check_joined(path, text, cell, devices, template, rules):
     reached = places(cell, devices)
     for port in cell.ports:
         if port not in reached:
             raise ReadError(path, 0, f"port {port} reaches no device")
     inner = internal_nets(cell, devices)
+    names = {"n": "N row", "p": "P row", "gate": "gate"}
     for net, spots in sorted(reached.items()):
         if net in SUPPLIES or net in inner:
             continue
-        columns = sorted({index for index, row in spots})
-        groups = [{index} for index in columns]
+
+        # join places: a li1 strap reaches every place of its net in its columns, a met1 strap its two ends
+        group = {spot: spot for spot in spots}
+
+        def root(spot):
+            while group[spot] != spot:
+                spot = group[spot]
+            return spot
+
         for strap in cell.straps:
             if strap.net != net:
                 continue
-            covered = [group for group in groups if any(strap.first <= index <= strap.last for index in group)]
-            if covered:
-                merged = set().union(*covered)
-                groups = [group for group in groups if group not in covered] + [merged]
-        # landings of one net in one column and the two rows need a strap too
-        split = [index for index in columns
-                 if len([1 for spot_index, row in spots if spot_index == index]) > 1
-                 and not any(strap.net == net and strap.first <= index <= strap.last for strap in cell.straps)]
-        if len(groups) > 1 or split:
+            if strap.layer == "li1":
+                joined = [spot for spot in spots if strap.first <= spot[0] <= strap.last]
+            else:
+                joined = [strap_end(cell, strap, index, template, rules) for index in (strap.first, strap.last)]
+                for index, spot in zip((strap.first, strap.last), joined):
+                    if spot is None or (spot[1] == "gate" and gate_net(cell, devices, index) != net):
+                        raise ReadError(path, strap.line, f"met1 strap {net} ends in column {index}, "
+                                                          f"where {net} has no landing or gate")
+            for spot in joined[1:]:
+                group[root(spot)] = root(joined[0])
+
+        # report every group of places that nothing joins
+        groups = {}
+        for spot in spots:
+            groups.setdefault(root(spot), []).append(spot)
+        if len(groups) > 1:
+            listed = "; ".join(", ".join(f"column {index} {names[row]}" for index, row in sorted(members))
+                               for members in sorted(groups.values()))
             raise ReadError(path, _line_of(text, "straps") or _line_of(text, "columns"),
-                            f"net {net} is not joined: no strap or diffusion joins its places in columns "
-                            f"{', '.join(str(index) for index in columns)}")
+                            f"net {net} is not joined: no strap or diffusion joins its places ({listed})")
 
 
 def read_cell(folder, template, rules):

@@ -65,6 +65,13 @@ class Template:
     def li_track(self, rules, index):
         return round(self.channel_centre(rules) + index * self.li_pitch(rules), 6)
 
+    def met1_track(self, index):
+        return round(self.met1_offset + index * self.met1_pitch, 6)
+
+    def met1_inner_tracks(self):
+        """Router tracks of met1 clear of the two rails: the first and last lie under them."""
+        return list(range(1, self.met1_tracks - 1))
+
     def li_tracks(self, rules):
         """Indices of the li1 tracks that clear both li1 rails, counted from the channel."""
         half = self.li_width(rules) / 2

@@ -7,6 +7,8 @@ The library uses a 12-track row template (`template/thick12.toml`) with a 0.48 u
 | cell | function | width (um) | area (um2) |
 |---|---|---|---|
 | INV_1 | Y = !A | 1.44 | 6.39 |
+| MAJ3_1 | X = AB + BC + CA | 7.68 | 34.10 |
+| XOR3_1 | X = A ^ B ^ C | 14.40 | 63.94 |
 | TAP | nwell and substrate ties under both rails | 1.44 | 6.39 |
 | FILL_1 | rails and bands only | 0.48 | 2.13 |
 
@@ -50,7 +52,14 @@ A cell that fails leaves none of these files behind.
 
 A cell lives in `cells/NAME/`. `NAME.spice` holds one `.subckt NAME` with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` devices, W and L in um, and ports in the order inputs, outputs, `VDD`, `VSS`.
 
-`NAME.place.toml` lists the columns of the cell from left to right. In each column, the `n` and `p` entries give a device name (a gate), a net name (a source or drain landing), `"|"` (a diffusion break) or nothing. Devices in one column share their gate. Straps join landings and gates of one net on an li1 track, counted from the channel between the diffusion zones (track 0 is its centre). Pins name the column of each signal port.
+`NAME.place.toml` lists the columns of the cell from left to right. In each column, the `n` and `p` entries give a device name (a gate), a net name (a source or drain landing), `"|"` (a diffusion break) or nothing. Devices in one column share their gate. Straps join the landings and gates of one net, and pins name the column of each signal port. A strap runs on one of two layers:
+
+| layer | track | joins |
+|---|---|---|
+| `li1` | li1 track, counted from the channel centre (track 0), at a pitch of li.1 plus li.3 plus twice the margin | every landing and gate pad of its net in columns `first` to `last` |
+| `met1` | router track 1 to 10 (y = 0.185 + 0.37 k um), between the rails | its two end columns only, each through two mcons on a li1 riser from the gate pad, or from the landing on the track's side of the channel |
+
+A li1 strap cannot pass a gate pad or a landing of another net on its track, so a net that must cross a gate column goes on met1. met1 of a port is written into the LEF as part of the pin, and met1 of an inner net as an obstruction. Magic stacks an mcon on a licon where the two meet.
 
 ```
 columns = [
@@ -95,3 +104,24 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 ## Sign-off
 
 `signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built) and prints `signoff/pending`.
+
+### Single-cut study
+
+The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `python3 -m thickcell.cutstudy CELL`. The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `build/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
+
+| cell | cuts removed | mismatches | time, 2 workers |
+|---|---|---|---|
+| MAJ3_1 | 94 | 0 | 76 s |
+| XOR3_1 | 190 | 0 | 155 s |
+
+The figures come from the whole `signoff run signoff/thickcell.toml` of the commit that added the study, on this machine's 8 cores. Most of the cuts are rail mcons, one a site on each rail.
+
+### Planted faults
+
+Each `[[fault]]` of the configuration is planted in a copy of the project, and signoff checks that it turns a passing item into a failing one.
+
+| fault | how it is planted | must fail |
+|---|---|---|
+| `xor3_inner_node` | `tests/faults/cut_strap.py XOR3_1 AXB` erases the li1 strap that joins the N and P landings of AXB (A ^ B) from the built .mag and writes the GDS again | `lvs:XOR3_1` |
+
+The fault leaves the placement alone. The same strap taken out of the placement stops the reader, which `tests/test_straps.py` checks.
