@@ -138,3 +138,8 @@ Findings since the plan review
      - high
      - The reader joins the two ends of a met1 strap only, in the row on the track's side of the channel, by the same rule that the drawing uses to pick the landing.
      - ``test_straps.py::test_xor3_inner_node_without_its_strap_is_rejected``, ``test_met1_strap_must_end_on_its_net``
+   * - R23
+     - signoff runs a command bench at every corner side by side, ``no_corners`` included. The two runs of one cut study shared ``build/cutstudy/CELL`` and signoff refused the second extraction ("another run is using"), which the study counts as an unread verdict and fails on. Two full studies in separate folders would do every extraction twice, which on 2 cores doubles the study's time.
+     - medium
+     - The study takes a lock in the bench's folder, which signoff empties every run. The second corner waits and prints the first one's verdicts, only where the GDS, the netlist and the extract command are the same.
+     - ``test_cutstudy.py::test_second_corner_reuses_verdicts``; the whole ``signoff run`` in CI (``cutstudy_MAJ3_1`` and ``cutstudy_XOR3_1`` at both corners)
