@@ -109,12 +109,12 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 
 The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `python3 -m thickcell.cutstudy CELL`. The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `build/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
 
-| cell | cuts removed | mismatches | time, 2 workers |
-|---|---|---|---|
-| MAJ3_1 | 94 | 0 | 76 s |
-| XOR3_1 | 190 | 0 | 155 s |
+| cell | cuts removed | mismatches | time in CI (8 cores) | time on 2 cores |
+|---|---|---|---|---|
+| MAJ3_1 | 94 | 0 | 101 s | 70 s |
+| XOR3_1 | 190 | 0 | 193 s | 145 s |
 
-The figures come from the whole `signoff run signoff/thickcell.toml` of the commit that added the study, on this machine's 8 cores. Most of the cuts are rail mcons, one a site on each rail.
+The CI times come from `bash .ci/run` on a clean clone of the commit that added the study, where the studies share the cores with signoff's other checks. The 2-core times come from `taskset -c 0,1 signoff run signoff/thickcell.toml --only spec` on a built clone of the same cells, which took 3 min 38 s in all. Most of the cuts are rail mcons, one a site on each rail.
 
 ### Planted faults
 
