@@ -285,7 +285,7 @@ def draw_logic(cell, template, rules):
 
     # met1 strap ends: a riser of li1 from the landing or pad, mcons and a met1 head
     heads = []
-    for number, strap in enumerate(metal_straps):
+    for strap in metal_straps:
         ends = []
         for index in (strap.first, strap.last):
             node, head = strap_end(cell, strap, index, anchors, parts, geometry, template, rules)

@@ -200,12 +200,16 @@ def read_placement(path, cell, devices, template, rules):
     tracks = template.li_tracks(rules)
     metal_tracks = template.met1_inner_tracks()
     for strap in data.get("straps", []):
-        line = _line_of(text, f'"{strap.get("net", "")}"', "track")
+        line = (_line_of(text, f'"{strap.get("net", "")}"', f'track = {strap.get("track")},',
+                         f'first = {strap.get("first")},', f'last = {strap.get("last")}')
+                or _line_of(text, f'"{strap.get("net", "")}"', "track"))
         try:
             item = Strap(strap["net"], strap.get("layer", "li1"), int(strap["track"]),
                          int(strap["first"]), int(strap["last"]), line)
         except (KeyError, TypeError, ValueError) as error:
             raise ReadError(path, line, f"a strap needs net, track, first and last ({error})") from None
+        if item.layer not in STRAP_LAYERS:
+            raise ReadError(path, line, f"strap layer {item.layer} is not one of {', '.join(STRAP_LAYERS)}")
         if item.layer == "li1" and item.track not in tracks:
             raise ReadError(path, line, f"li1 track {item.track} is not in the template at margin "
                                         f"{rules.margin} um (tracks {tracks[0]} to {tracks[-1]})")
@@ -215,8 +219,6 @@ def read_placement(path, cell, devices, template, rules):
         if item.layer == "met1" and item.first == item.last:
             raise ReadError(path, line, f"met1 strap {item.net} starts and ends in column {item.first}; "
                                         "it joins two columns")
-        if item.layer not in STRAP_LAYERS:
-            raise ReadError(path, line, f"strap layer {item.layer} is not one of {', '.join(STRAP_LAYERS)}")
         if not 0 <= item.first <= item.last < len(cell.columns):
             raise ReadError(path, line, f"strap columns {item.first} to {item.last} are outside the cell")
         cell.straps.append(item)
