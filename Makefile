@@ -4,9 +4,15 @@ PYTHON ?= python3
 BUILD ?= build
 INSTALLED := build/installed.stamp
 CELLS := $(notdir $(wildcard cells/*))
+CORNERS := tt_025C_3v30 ss_100C_3v00
+JOBS ?= $(shell nproc)
 SOURCES := rules/sky130_thick.toml template/thick12.toml $(wildcard thickcell/*.py)
+PLACEMENTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).place.toml)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY := $(CORNERS:%=$(BUILD)/lib/thickcell__%.lib)
+MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all cells views signoff test clean
+.PHONY: all cells lib verilog views signoff test clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -23,11 +29,29 @@ cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: cells/%/$$*.spice cells/%/$$*.place.toml $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m thickcell build $* --build $(BUILD)
 
-# copy the rebuilt LEF views over the committed ones
-views: cells
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thick12_site.lef lef/
+# extract one cell into the netlist that is characterised and signed off
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
+	signoff extract signoff/thickcell.toml $*
 
-signoff: cells
+lib: $(LIBERTY)
+
+# characterise every logic cell at both corners, one ngspice run a cell and corner
+$(LIBERTY) &: $(EXTRACTED) template/characterise.toml signoff/thickcell.limits.toml $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m thickcell.characterise --build $(BUILD) --jobs $(JOBS)
+
+verilog: $(MODELS)
+
+$(MODELS) &: $(LIBERTY)
+	$(PYTHON) -m thickcell.verilog --build $(BUILD)
+
+# copy the rebuilt views over the committed ones
+views: cells lib verilog
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thick12_site.lef lef/
+	mkdir -p lib verilog
+	cp $(LIBERTY) lib/
+	cp $(MODELS) verilog/
+
+signoff: cells lib verilog
 	signoff run signoff/thickcell.toml
 
 test: $(INSTALLED)

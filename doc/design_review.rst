@@ -38,8 +38,8 @@ Findings of the plan review
    * - R5
      - A unate arc characterised at one side state is too fast where another state is slower (MAJ3_1 A to X).
      - high
-     - *open*: every sensitising side state is simulated when the characteriser is built.
-     - *open*: signoff ``arcs``
+     - Every side state that moves the output is simulated, and each table point takes the slowest state of its arc for its edge. In the drawn MAJ3_1 the two states of A to X differ by up to 5 % and those of B to X by up to 63 % (tt_025C_3v30, points where both delays pass 50 ps), and for every input the slower state at 0.1 ns and 20 fF changes between rise and fall.
+     - ``test_characterise.py::test_side_state_picker_takes_the_slower_state_for_each_edge``; signoff ``arcs`` on MAJ3_1 and XOR3_1 at both corners in CI
    * - R6
      - A margin past what the fixed template edges allow gives cells that cannot be drawn.
      - medium
@@ -143,3 +143,46 @@ Findings since the plan review
      - medium
      - The study takes a lock in the bench's folder, which signoff empties every run. The second corner waits and prints the first one's verdicts, only where the GDS, the netlist and the extract command are the same.
      - ``test_cutstudy.py::test_second_corner_reuses_verdicts``; the whole ``signoff run`` in CI (``cutstudy_MAJ3_1`` and ``cutstudy_XOR3_1`` at both corners)
+
+Findings of the characterisation work
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R24
+     - A point whose side states differ in slew as well as delay. In XOR3_1, A to X falling at 1 ns and 20 fF gives slews of 269 and 465 ps in the two states of one sense. A table that took each point's slew from one state only could be up to 42 % fast.
+     - high
+     - Delay and slew tables each take their own slowest state at every point.
+     - ``test_characterise.py::test_side_state_picker_takes_the_slower_state_for_each_edge``; signoff ``arcs`` at both corners, which prints the range of the side states beside each table value
+   * - R25
+     - ngspice 45 runs a second OpenMP thread in every run (6.4 s of user time in 5.7 s of wall time on one INV_1 deck), so a pool of one run a core oversubscribes the cores.
+     - medium
+     - Every run folder gets a ``.spiceinit`` with ``set num_threads=1``. ``OMP_NUM_THREADS`` alone did not stop the second thread.
+     - one INV_1 deck run with the file: 5.7 s of user time in 6.0 s of wall time; the characterise step's time in CI
+   * - R26
+     - ``meas ... find ... at=`` the stop time fails in ngspice, so every point of every cell failed.
+     - medium
+     - Final values and the supply current at the end are read one time step before the stop time. A failed measure still fails the cell, with its line.
+     - ``test_characterise.py::test_broken_point_fails_the_cell``, ``test_stuck_output_fails_and_writes_no_liberty``
+   * - R27
+     - Liberty ranks ``^`` above ``&``, and Verilog ranks ``&`` above ``^``, so a model that copied the function text would read ``A ^ B & C`` as ``A ^ (B & C)``.
+     - medium
+     - The model writer parenthesises every operation of the parsed function.
+     - ``test_function.py::test_xor_binds_tighter_than_and``, ``test_liberty.py::test_models_follow_their_functions``; signoff ``logic``
+   * - R28
+     - XOR3_1 at the largest load of the table, 0.1 pF, gives output slews of 3.3 ns at tt_025C_3v30 and 4.6 ns at ss_100C_3v00, past the largest input slew (3 ns), so a timer would read the next cell's tables outside their range.
+     - medium
+     - ``max_capacitance`` of each output is the load at which its slowest arc reaches 3 ns at that corner (XOR3_1: 0.089 pF at tt, 0.061 pF at ss). A stronger XOR3 output stage is left to a later drive.
+     - ``test_liberty.py::test_max_capacitance_follows_the_slowest_arc``, ``test_max_capacitance_at_the_limit``
+   * - R29
+     - TAP and FILL_1 have no logic, so logic and arcs have nothing to simulate, and their Liberty views would hold only an area.
+     - low
+     - They stay out of the Liberty, as the kit's tap and fill cells do. The bench ``rails`` stands in for logic and arcs, with a bound of 1 pA between the rails at both corners. It reads 0, because the extracted netlists hold only capacitance there. A short between the rails would read as a large current.
+     - signoff ``logic`` (bench items of TAP and FILL_1) and ``spec`` rows ``rail_current_TAP`` and ``rail_current_FILL_1``

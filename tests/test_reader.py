@@ -30,6 +30,9 @@ CASES_READER = [
     Case("unplaced_device", "place", ANY_LINE, "device MN2 (netlist line 5) is not in the placement"),
     Case("unjoined_net", "place", ANY_LINE, "net Y is not joined"),
     Case("bad_track", "place", 8, "track 9 is not in the template"),
+    Case("missing_function", "place", ANY_LINE, "a logic cell gives the function of each output"),
+    Case("function_unknown_pin", "place", 11, "function of Y reads B, which is no input port"),
+    Case("garbled_function", "place", 11, "function of Y: '!(A' ends too soon"),
 ]
 
 

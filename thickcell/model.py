@@ -64,3 +64,12 @@ class Cell:
     spice_path: str = ""
     place_path: str = ""
     port_lines: dict = field(default_factory=dict)
+    function: dict = field(default_factory=dict)
+
+    @property
+    def outputs(self):
+        return [port for port in self.ports if port in self.function]
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if port not in self.function and port not in SUPPLIES]

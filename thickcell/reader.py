@@ -4,6 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
+from .function import Function, FunctionError
 from .model import SUPPLIES, Cell, Column, Device, Strap
 
 SOURCE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
@@ -238,8 +239,31 @@ def read_placement(path, cell, devices, template, rules):
         if port not in cell.ports:
             raise ReadError(path, _line_of(text, f"{port} ="), f"pin {port} is not a port")
 
+    _read_function(path, text, data, cell)
     _check_joined(path, text, cell, devices, template, rules)
     return cell
+
+
+def _read_function(path, text, data, cell):
+    """Each output's Liberty function, over the other signal ports."""
+    functions = data.get("function")
+    line = _line_of(text, "function") or _line_of(text, "pins")
+    if not isinstance(functions, dict) or not functions:
+        raise ReadError(path, line, "a logic cell gives the function of each output, as function = { Y = \"!A\" }")
+    for output, text_of in functions.items():
+        if output not in cell.ports or output in SUPPLIES:
+            raise ReadError(path, line, f"function of {output}, which is not a signal port")
+        try:
+            function = Function(str(text_of))
+        except FunctionError as error:
+            raise ReadError(path, line, f"function of {output}: {error}") from None
+        unknown = [name for name in function.inputs if name not in cell.ports or name in functions]
+        if unknown:
+            raise ReadError(path, line, f"function of {output} reads {', '.join(unknown)}, which is no input port")
+        cell.function[output] = function
+    unused = [port for port in cell.inputs if not any(port in function.inputs for function in cell.function.values())]
+    if unused:
+        raise ReadError(path, line, f"input {', '.join(unused)} is in no function")
 
 
 def _check_rows(path, text, cell, devices):

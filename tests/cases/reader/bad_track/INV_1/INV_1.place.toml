@@ -8,3 +8,4 @@ straps = [
   { net = "Y", layer = "li1", track = 9, first = 2, last = 2 },
 ]
 pins = { A = 1, Y = 2 }
+function = { Y = "!A" }

@@ -7,3 +7,4 @@ columns = [
 straps = [
 ]
 pins = { A = 1, Y = 2 }
+function = { Y = "!A" }

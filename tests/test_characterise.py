@@ -1,0 +1,178 @@
+"""Characteriser: side-state picking, failed measures, and INV_1 against a second simulation."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from support import CASES, CELLS, ROOT, TT, synthetic_log
+from thickcell.characterise import (Case, CharacteriseError, _check_settled, _energy_pj, characterise,
+                                    load_corners, load_settings, main, parse, plan, slowest, summarise)
+from thickcell.function import minterm
+
+FIXTURES = ROOT / "tests" / "fixtures" / "characterise"
+CHARACTERISE = CASES / "characterise"
+
+
+# picker
+
+def test_slowest_takes_the_larger_in_either_order():
+    early, late = [[1.0, 5.0]], [[2.0, 3.0]]
+    assert slowest([early, late]) == ([[2.0, 5.0]], [[1, 0]])
+    assert slowest([late, early]) == ([[2.0, 5.0]], [[0, 1]])
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(CharacteriseError):
+        slowest([])
+
+
+# synthetic ngspice output
+
+def test_side_state_picker_takes_the_slower_state_for_each_edge(cells, settings):
+    cell = cells["MAJ3_1"]
+    cases = plan(cell)
+    raw = parse(synthetic_log(cell, TT, settings, cases), cell, TT, settings, cases)
+    result = summarise(cell, TT, settings, cases, raw)
+
+    arc = next(arc for arc in result["arcs"] if arc["pin"] == "A")
+    assert arc["when"] == "" and arc["states"] == ["!B&C", "B&!C"]
+    assert {state for row in arc["rise_slowest"] for state in row} == {"B&!C"}
+    assert {state for row in arc["fall_slowest"] for state in row} == {"!B&C"}
+    assert arc["cell_rise"][0][0] == pytest.approx(0.2 * 1.15)
+    assert arc["cell_fall"][0][0] == pytest.approx(0.2 * 1.15)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("failed measure", lambda line: re.sub(r"^(point \S+ \S+ \S+) \S+", r"\1", line)),
+    ("garbled number", lambda line: line.replace("-1e-14", "-1e-1-4", 1)),
+    ("slew off the index", lambda line: re.sub(r"^(point \S+) \S+", r"\1 7.7e-11", line)),
+    ("missing point", lambda line: ""),
+    ("output never settles", lambda line: re.sub(r"-1\.2e-14 \S+", "-1.2e-14 1.5", line)),
+])
+def test_broken_point_fails_the_cell(cells, settings, name, change):
+    cell = cells["INV_1"]
+    cases = plan(cell)
+    log = synthetic_log(cell, TT, settings, cases, broken=((0, 2, 3), change))
+    with pytest.raises(CharacteriseError):
+        raw = parse(log, cell, TT, settings, cases)
+        summarise(cell, TT, settings, cases, raw)
+
+
+def test_unfinished_run_and_ngspice_error_fail(cells, settings):
+    cell = cells["INV_1"]
+    cases = plan(cell)
+    with pytest.raises(CharacteriseError, match="stopped before the end"):
+        parse(synthetic_log(cell, TT, settings, cases, done=False), cell, TT, settings, cases)
+    log = synthetic_log(cell, TT, settings, cases) + "Error: measure  out_delay  trig(TARG) : out of interval\n"
+    with pytest.raises(CharacteriseError, match="ngspice said"):
+        parse(log, cell, TT, settings, cases)
+
+
+def test_settled_limit_is_one_percent_of_the_supply():
+    case = Case(0, "arc", "A", "Y", {}, "rise", "negative_unate")
+    _check_settled("INV_1", case, {"final": 3.3 * 0.0099}, 3.3, 0)
+    with pytest.raises(CharacteriseError):
+        _check_settled("INV_1", case, {"final": 3.3 * 0.0101}, 3.3, 0)
+    _check_settled("INV_1", case, {"final": 3.3 * 0.9901}, 3.3, 1)
+    with pytest.raises(CharacteriseError):
+        _check_settled("INV_1", case, {"final": 3.3 * 0.9899}, 3.3, 1)
+
+
+def test_energy_against_hand_calculation():
+    # 0.1 pC from a 3.3 V supply is 0.33 pJ, 5 nA of leakage for 10 ns takes 0.165 fJ, and a 10 fF
+    # load charged to 3.3 V takes C V2 = 0.1089 pJ
+    measures = {"supply_charge": -1e-13, "current_start": -5e-9, "current_end": -5e-9, "stop_time": 1e-8}
+    assert _energy_pj(measures, 3.3, 0.01, False) == pytest.approx(0.33 - 0.000165)
+    assert _energy_pj(measures, 3.3, 0.01, True) == pytest.approx(0.33 - 0.000165 - 0.1089)
+
+
+# inputs
+
+def test_missing_netlist_fails(cells, settings, tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        characterise(cells["INV_1"], TT, settings, tmp_path / "INV_1.spice", tmp_path / "run")
+
+
+def test_netlist_of_another_cell_fails(cells, settings, tmp_path):
+    netlist = tmp_path / "INV_1.spice"
+    netlist.write_text((FIXTURES / "INV_1.spice").read_text().replace("A Y VDD VSS", "Y A VDD VSS"))
+    with pytest.raises(CharacteriseError, match="no .subckt INV_1 with ports A Y VDD VSS"):
+        characterise(cells["INV_1"], TT, settings, netlist, tmp_path / "run")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("slew_ns = [0.03, 0.1,", "slew_ns = [0.1, 0.03,"),
+    lambda text: text.replace("load_pf = [0.002,", "load_pf = [0,"),
+    lambda text: text.replace("steps = ", "steps = [", 1),
+    lambda text: text.replace("[verilog]", ""),
+])
+def test_garbled_settings_fail(tmp_path, change):
+    good = (ROOT / "template" / "characterise.toml").read_text()
+    path = tmp_path / "characterise.toml"
+    path.write_text(change(good))
+    assert path.read_text() != good
+    with pytest.raises(CharacteriseError):
+        load_settings(path)
+
+
+def test_missing_settings_and_limits_fail(tmp_path):
+    with pytest.raises(CharacteriseError):
+        load_settings(tmp_path / "none.toml")
+    with pytest.raises(CharacteriseError):
+        load_corners(tmp_path / "none.toml")
+
+
+# ngspice runs
+
+def test_stuck_output_fails_and_writes_no_liberty(tmp_path):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    (build / "cells").mkdir()
+    shutil.copy(CHARACTERISE / "INV_1_stuck.spice", build / "extracted" / "INV_1.spice")
+    (build / "cells" / "INV_1.json").write_text(json.dumps({"area_um2": 6.3936}))
+    status = main(["INV_1", "--cells-folder", str(CELLS), "--build", str(build), "--jobs", "2",
+                   "--settings", str(ROOT / "template" / "characterise.toml"),
+                   "--limits", str(ROOT / "signoff" / "thickcell.limits.toml"),
+                   "--rules", str(ROOT / "rules" / "sky130_thick.toml"),
+                   "--template", str(ROOT / "template" / "thick12.toml")])
+    assert status == 1
+    assert not list((build).glob("lib/*.lib"))
+
+
+def second_simulation(tmp_path):
+    models = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = (CHARACTERISE / "INV_1_second.spice").read_text()
+    deck = deck.replace("{models}", models).replace("{netlist}", str(FIXTURES / "INV_1.spice"))
+    (tmp_path / "second.spice").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "second.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    measured = {}
+    for name in ("fall_delay", "fall_slew", "rise_delay", "rise_slew"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+        assert match, f"the second simulation printed no {name}"
+        measured[name] = float(match.group(1)) * 1e9
+    return measured
+
+
+def test_inv1_delay_and_slew_match_a_second_simulation(cells, settings, tmp_path):
+    result = characterise(cells["INV_1"], TT, settings, FIXTURES / "INV_1.spice", tmp_path / "run")
+    second = second_simulation(tmp_path)
+
+    # table point: slew 0.3 ns, load 0.02 pF
+    slew, load = settings.slews_ns.index(0.3), settings.loads_pf.index(0.02)
+    arc = result["arcs"][0]
+    table = {"fall_delay": arc["cell_fall"], "fall_slew": arc["fall_transition"],
+             "rise_delay": arc["cell_rise"], "rise_slew": arc["rise_transition"]}
+    print("INV_1 at 0.3 ns, 0.02 pF (ns):",
+          ", ".join(f"{name} {table[name][slew][load]:.4f} / {second[name]:.4f}" for name in table))
+    for name in table:
+        assert table[name][slew][load] == pytest.approx(second[name], rel=0.02), name
+
+    # the two edges differ by far more than the tolerance, so a swap would fail above
+    assert abs(second["rise_delay"] - second["fall_delay"]) > 0.2 * second["fall_delay"]
+    assert result["leakage"][0]["when"] == minterm({"A": 0})

@@ -1,0 +1,535 @@
+"""Characteriser: ngspice runs on the extracted netlists, one process a cell and corner."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .function import minterm, quiet_states, side_states, states, when
+from .reader import ReadError, read_cell
+from .rules import RuleError, load_rules
+from .template import TemplateError, load_template
+
+SETTINGS = "template/characterise.toml"
+LIMITS = "signoff/thickcell.limits.toml"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Settings:
+    delay_pct: float
+    slew_low_pct: float
+    slew_high_pct: float
+    slews_ns: list
+    loads_pf: list
+    start_ns: float
+    settle_ns: float
+    settle_ns_per_pf: float
+    steps: int
+    models: str
+    verilog: dict
+
+    @property
+    def ramp_factor(self):
+        """Full ramp time over its 20 % to 80 % slew."""
+        return 100.0 / (self.slew_high_pct - self.slew_low_pct)
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Case:
+    """One switching input in one side state, for one input edge."""
+    number: int
+    kind: str            # "arc" moves the output, "quiet" does not
+    pin: str
+    output: str
+    state: dict
+    edge: str            # "rise" or "fall", of the input
+    sense: str = ""
+
+    @property
+    def output_edge(self):
+        if self.kind != "arc":
+            return None
+        same = self.sense == "positive_unate"
+        return self.edge if same else ("fall" if self.edge == "rise" else "rise")
+
+
+@dataclass
+class Raw:
+    points: dict = field(default_factory=dict)     # (case, slew, load) -> measures
+    quiet: dict = field(default_factory=dict)      # (case, slew) -> measures
+    leakage: dict = field(default_factory=dict)    # state index -> supply current
+
+
+def load_settings(path=SETTINGS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        models = os.path.expandvars(data["simulation"]["models"])
+        settings = Settings(
+            float(data["thresholds"]["delay"]), float(data["thresholds"]["slew_low"]),
+            float(data["thresholds"]["slew_high"]),
+            [float(value) for value in data["index"]["slew_ns"]],
+            [float(value) for value in data["index"]["load_pf"]],
+            float(data["simulation"]["start_ns"]), float(data["simulation"]["settle_ns"]),
+            float(data["simulation"]["settle_ns_per_pf"]), int(data["simulation"]["steps"]),
+            models, dict(data["verilog"]))
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such settings file") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path}: cannot read the settings ({error})") from None
+    for name, axis in (("slew_ns", settings.slews_ns), ("load_pf", settings.loads_pf)):
+        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
+            raise CharacteriseError(f"{path}: index {name} must rise from above zero")
+    return settings
+
+
+def load_corners(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        corners = [Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]))
+                   for item in data["corner"]]
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such limits file") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
+    return corners
+
+
+# plan
+
+def plan(cell):
+    """Every side state of every input, both edges: arcs where the output moves, quiet cases where not."""
+    cases = []
+    for output, function in cell.function.items():
+        for pin in cell.inputs:
+            for state, sense in side_states(function, cell.inputs, pin):
+                for edge in ("rise", "fall"):
+                    cases.append(Case(len(cases), "arc", pin, output, state, edge, sense))
+            for state in quiet_states(function, cell.inputs, pin):
+                for edge in ("rise", "fall"):
+                    cases.append(Case(len(cases), "quiet", pin, output, state, edge))
+    return cases
+
+
+# deck
+
+def _seconds(value_ns):
+    return f"{value_ns * 1e-9:.6g}"
+
+
+def _farads(value_pf):
+    return f"{value_pf * 1e-12:.6g}"
+
+
+def _pwl(level, vdd):
+    return f"[ 0 {vdd if level else 0} ]"
+
+
+def write_deck(cell, corner, settings, netlist, cases):
+    vdd = corner.vdd
+    middle = vdd * settings.delay_pct / 100
+    low, high = vdd * settings.slew_low_pct / 100, vdd * settings.slew_high_pct / 100
+    start = _seconds(settings.start_ns)
+    settle = _seconds(settings.settle_ns)
+    per_farad = f"{settings.settle_ns_per_pf * 1e3:.6g}"
+    slews = " ".join(_seconds(value) for value in settings.slews_ns)
+    loads = " ".join(_farads(value) for value in settings.loads_pf)
+    output_node = {output: output.lower() for output in cell.outputs}
+
+    lines = [
+        f"* thickcell characterisation of {cell.name} at {corner.name}",
+        f".lib {settings.models} {corner.process}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        f"vvdd VDD 0 {vdd:g}",
+        "vvss VSS 0 0",
+    ]
+    lines += [f"v{pin.lower()} {pin} 0 pwl(0 0)" for pin in cell.inputs]
+    lines += [f"cload_{output.lower()} {output} 0 1f" for output in cell.outputs]
+    lines += [f"xcell {' '.join(cell.ports)} {cell.name}", ".control", "set noaskquit", ""]
+
+    # leakage in every input state
+    lines.append("* leakage")
+    for index, state in enumerate(states(cell.inputs)):
+        lines += [f"alter @v{pin.lower()}[pwl] = {_pwl(level, vdd)}" for pin, level in state.items()]
+        lines += ["op", "let supply_current = i(vvdd)", f'echo "leakage {index} $&supply_current"',
+                  "destroy all"]
+
+    # switching cases
+    for case in cases:
+        node, source = case.pin.lower(), f"v{case.pin.lower()}"
+        output = output_node[case.output]
+        begin, end = (0, vdd) if case.edge == "rise" else (vdd, 0)
+        lines += ["", f"* case {case.number}: {case.pin} {case.edge}, {minterm(case.state) or 'no side input'}"]
+        lines += [f"alter @v{pin.lower()}[pwl] = {_pwl(level, vdd)}" for pin, level in case.state.items()]
+        loop_loads = loads if case.kind == "arc" else _farads(settings.loads_pf[0])
+        lines += [
+            f"foreach slew {slews}",
+            f"  foreach load {loop_loads}",
+            f"    let ramp = $slew * {settings.ramp_factor:.6g}",
+            f"    let edge_end = {start} + ramp",
+            f"    let stop_time = edge_end + {settle} + $load * {per_farad}",
+            f"    let step_time = stop_time / {settings.steps}",
+            "    let last_time = stop_time - step_time",
+            f"    alter cload_{output} = $load",
+            f"    alter @{source}[pwl] = [ 0 {begin:g} {start} {begin:g} $&edge_end {end:g} ]",
+            "    tran $&step_time $&stop_time",
+        ]
+        if case.kind == "arc":
+            out_edge = case.output_edge
+            first, second = (low, high) if out_edge == "rise" else (high, low)
+            lines += [
+                f"    meas tran out_delay trig v({node}) val={middle:g} {case.edge}=1 "
+                f"targ v({output}) val={middle:g} {out_edge}=last",
+                f"    meas tran out_slew trig v({output}) val={first:g} {out_edge}=last "
+                f"targ v({output}) val={second:g} {out_edge}=last",
+            ]
+        lines += [
+            "    meas tran supply_charge integ i(vvdd) from=0 to=$&stop_time",
+            f"    meas tran input_charge integ i({source}) from=0 to=$&stop_time",
+            f"    meas tran final find v({output}) at=$&last_time",
+            "    meas tran current_start find i(vvdd) at=0",
+            "    meas tran current_end find i(vvdd) at=$&last_time",
+        ]
+        measures = "$&supply_charge $&input_charge $&final $&current_start $&current_end $&stop_time"
+        if case.kind == "arc":
+            lines.append(f'    echo "point {case.number} $slew $load $&out_delay $&out_slew {measures}"')
+        else:
+            lines.append(f'    echo "quiet {case.number} $slew $load {measures}"')
+        lines += ["    destroy all", "  end", "end"]
+
+    lines += ["", 'echo "characterisation done"', "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# run
+
+def run_ngspice(deck, folder):
+    """Run one deck in its own folder on one thread and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.spice").write_text(deck)
+
+    # ngspice starts two OpenMP threads unless its start-up file says otherwise
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {result.returncode}; see {folder / 'ngspice.log'}")
+    return log
+
+
+# parse
+
+POINT_FIELDS = ("delay", "slew", "supply_charge", "input_charge", "final", "current_start", "current_end",
+                "stop_time")
+QUIET_FIELDS = POINT_FIELDS[2:]
+
+
+def _index(value, axis, scale, what, line):
+    for index, item in enumerate(axis):
+        if math.isclose(value, item * scale, rel_tol=1e-6):
+            return index
+    raise CharacteriseError(f"{what} {value} is on no index of the table: {line}")
+
+
+def parse(log, cell, corner, settings, cases):
+    """Read every leakage, point and quiet line; a missing or unread measure fails the cell."""
+    where = f"{cell.name} at {corner.name}"
+    for line in log.splitlines():
+        if re.match(r"\s*(Error|error)\b", line) or "failed!" in line:
+            raise CharacteriseError(f"{where}: ngspice said: {line.strip()}")
+    raw = Raw()
+    done = False
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("leakage", "point", "quiet", "characterisation"):
+            continue
+        if words[0] == "characterisation":
+            done = line.strip() == "characterisation done"
+            continue
+        numbers = words[1:]
+        expected = {"leakage": 2, "point": 3 + len(POINT_FIELDS), "quiet": 3 + len(QUIET_FIELDS)}[words[0]]
+        if len(numbers) != expected or not all(re.fullmatch(NUMBER, word) for word in numbers):
+            raise CharacteriseError(f"{where}: a measure failed or could not be read: {line.strip()}")
+        if words[0] == "leakage":
+            raw.leakage[int(numbers[0])] = float(numbers[1])
+            continue
+        case = int(numbers[0])
+        slew = _index(float(numbers[1]), settings.slews_ns, 1e-9, "slew", line)
+        load = _index(float(numbers[2]), settings.loads_pf, 1e-12, "load", line)
+        fields = POINT_FIELDS if words[0] == "point" else QUIET_FIELDS
+        values = dict(zip(fields, (float(word) for word in numbers[3:])))
+        if words[0] == "point":
+            raw.points[(case, slew, load)] = values
+        else:
+            raw.quiet[(case, slew)] = values
+    if not done:
+        raise CharacteriseError(f"{where}: ngspice stopped before the end of the deck")
+
+    # every expected line
+    count = len(states(cell.inputs))
+    missing = [index for index in range(count) if index not in raw.leakage]
+    for case in cases:
+        for slew in range(len(settings.slews_ns)):
+            if case.kind == "arc":
+                missing += [(case.number, slew, load) for load in range(len(settings.loads_pf))
+                            if (case.number, slew, load) not in raw.points]
+            elif (case.number, slew) not in raw.quiet:
+                missing.append((case.number, slew))
+    if missing:
+        raise CharacteriseError(f"{where}: no result for {len(missing)} points, the first {missing[0]}")
+    return raw
+
+
+# pick and sum up
+
+def slowest(tables):
+    """Point by point, the largest of several equal-sized tables, and which table gave it."""
+    if not tables:
+        raise CharacteriseError("no table to pick from")
+    rows, columns = len(tables[0]), len(tables[0][0])
+    result = [[0.0] * columns for _ in range(rows)]
+    source = [[0] * columns for _ in range(rows)]
+    for row in range(rows):
+        for column in range(columns):
+            values = [table[row][column] for table in tables]
+            best = max(range(len(values)), key=lambda index: values[index])
+            result[row][column], source[row][column] = values[best], best
+    return result, source
+
+
+def _mean(tables):
+    return [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
+def _check_settled(where, case, measures, vdd, target):
+    if abs(measures["final"] - target * vdd) > 0.01 * vdd:
+        raise CharacteriseError(f"{where}: case {case.number} ({case.pin} {case.edge}, {minterm(case.state)}) "
+                                f"ends at {measures['final']:.3f} V, not at {target * vdd:g} V")
+
+
+def _energy_pj(measures, vdd, load_pf, charges_load):
+    """Energy from the supply less leakage, and less the load's CV2 where the supply charges it."""
+    total = -vdd * measures["supply_charge"]
+    leakage = -vdd * (measures["current_start"] + measures["current_end"]) / 2 * measures["stop_time"]
+    load = load_pf * 1e-12 * vdd * vdd if charges_load else 0.0
+    return (total - leakage - load) * 1e12
+
+
+def summarise(cell, corner, settings, cases, raw):
+    """Tables for Liberty: each arc group takes its slowest side state, point by point."""
+    where = f"{cell.name} at {corner.name}"
+    vdd = corner.vdd
+    slews, loads = range(len(settings.slews_ns)), range(len(settings.loads_pf))
+    middle_slew = len(settings.slews_ns) // 2
+
+    # per case tables
+    tables = {}
+    for case in cases:
+        if case.kind != "arc":
+            continue
+        function = cell.function[case.output]
+        target = function({**case.state, case.pin: 1 if case.edge == "rise" else 0})
+        for slew in slews:
+            for load in loads:
+                _check_settled(where, case, raw.points[(case.number, slew, load)], vdd, target)
+        rises = case.output_edge == "rise"
+        tables[case.number] = {
+            "delay": [[raw.points[(case.number, s, l)]["delay"] * 1e9 for l in loads] for s in slews],
+            "slew": [[raw.points[(case.number, s, l)]["slew"] * 1e9 for l in loads] for s in slews],
+            "energy": [[_energy_pj(raw.points[(case.number, s, l)], vdd, settings.loads_pf[l], rises)
+                        for l in loads] for s in slews],
+        }
+
+    # arc groups: one a pin, output and sense
+    arcs = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            senses = {}
+            for case in cases:
+                if case.kind == "arc" and case.pin == pin and case.output == output:
+                    senses.setdefault(case.sense, []).append(case)
+            for sense, group in sorted(senses.items()):
+                group_states = []
+                for case in group:
+                    if case.state not in group_states:
+                        group_states.append(case.state)
+                arc = {"pin": pin, "output": output, "sense": sense,
+                       "states": [minterm(state) for state in group_states],
+                       "when": when(group_states) if len(senses) > 1 else ""}
+                for edge in ("rise", "fall"):
+                    chosen = [case for case in group if case.output_edge == edge]
+                    delay, source = slowest([tables[case.number]["delay"] for case in chosen])
+                    slew, _ = slowest([tables[case.number]["slew"] for case in chosen])
+                    arc[f"cell_{edge}"] = delay
+                    arc[f"{edge}_transition"] = slew
+                    arc[f"{edge}_energy"] = _mean([tables[case.number]["energy"] for case in chosen])
+                    arc[f"{edge}_slowest"] = [[minterm(chosen[index].state) for index in row] for row in source]
+                    arc[f"{edge}_delay_by_state"] = {minterm(case.state): tables[case.number]["delay"]
+                                                      for case in chosen}
+                arcs.append(arc)
+
+    # input energy where the output stays
+    quiet = {}
+    for pin in cell.inputs:
+        energies = {"rise": [], "fall": []}
+        for case in cases:
+            if case.kind == "quiet" and case.pin == pin:
+                for slew in slews:
+                    measures = raw.quiet[(case.number, slew)]
+                    level = cell.function[case.output](case.state | {case.pin: 0})
+                    _check_settled(where, case, measures, vdd, level)
+                energies[case.edge].append([_energy_pj(raw.quiet[(case.number, slew)], vdd, 0, False)
+                                            for slew in slews])
+        if energies["rise"]:
+            quiet[pin] = {edge: [sum(column) / len(column) for column in zip(*rows)]
+                          for edge, rows in energies.items()}
+
+    # pin capacitance: charge over swing, at the middle slew and the least load, over every side state
+    pins = {}
+    for pin in cell.inputs:
+        entry = {}
+        for edge in ("rise", "fall"):
+            charges = [abs(raw.points[(case.number, middle_slew, 0)]["input_charge"])
+                       for case in cases if case.kind == "arc" and case.pin == pin and case.edge == edge]
+            entry[f"{edge}_capacitance"] = sum(charges) / len(charges) / vdd * 1e12
+        entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+        pins[pin] = entry
+
+    # leakage power in nW, positive when the supply delivers it
+    leakage = [{"when": minterm(state), "power_nw": -vdd * raw.leakage[index] * 1e9}
+               for index, state in enumerate(states(cell.inputs))]
+
+    return {"cell": cell.name, "corner": corner.name, "inputs": cell.inputs, "outputs": cell.outputs,
+            "function": {output: function.text for output, function in cell.function.items()},
+            "pins": pins, "leakage": leakage, "arcs": arcs, "quiet": quiet}
+
+
+# one cell at one corner
+
+def characterise(cell, corner, settings, netlist, folder):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{cell.name}: no extracted netlist {netlist}; run signoff extract first")
+    text = netlist.read_text()
+    if not re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+{re.escape(' '.join(cell.ports))}\s*$",
+                     text, re.MULTILINE | re.IGNORECASE):
+        raise CharacteriseError(f"{cell.name}: {netlist} has no .subckt {cell.name} with ports "
+                                f"{' '.join(cell.ports)}")
+    cases = plan(cell)
+    deck = write_deck(cell, corner, settings, netlist, cases)
+    log = run_ngspice(deck, folder)
+    raw = parse(log, cell, corner, settings, cases)
+    return summarise(cell, corner, settings, cases, raw)
+
+
+def logic_cells(names, cells_folder, template, rules):
+    cells = []
+    for name in names:
+        cell = read_cell(Path(cells_folder) / name, template, rules)
+        if cell.kind == "logic":
+            cells.append(cell)
+    return cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="thickcell.characterise",
+                                     description="characterise extracted cells and write Liberty")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every logic cell in cells/)")
+    parser.add_argument("--cells-folder", default="cells")
+    parser.add_argument("--rules", default="rules/sky130_thick.toml")
+    parser.add_argument("--template", default="template/thick12.toml")
+    parser.add_argument("--settings", default=SETTINGS)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+    from .liberty import write_library
+
+    build = Path(arguments.build)
+    try:
+        settings = load_settings(arguments.settings)
+        corners = load_corners(arguments.limits)
+        template, rules = load_template(arguments.template), load_rules(arguments.rules)
+        names = arguments.cells or sorted(path.name for path in Path(arguments.cells_folder).iterdir()
+                                          if path.is_dir())
+        cells = logic_cells(names, arguments.cells_folder, template, rules)
+    except (CharacteriseError, ReadError, RuleError, TemplateError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    # one ngspice run a cell and corner, on a pool of threads, the longest first
+    jobs = [(cell, corner) for corner in corners for cell in cells]
+    jobs.sort(key=lambda job: -len(plan(job[0])) * len(job[0].devices))
+    print(f"characterising {len(cells)} cells at {len(corners)} corners, {arguments.jobs} at a time", flush=True)
+
+    def run(job):
+        cell, corner = job
+        folder = build / "characterise" / corner.name / cell.name
+        result = characterise(cell, corner, settings, build / "extracted" / f"{cell.name}.spice", folder)
+        (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+        print(f"{cell.name} at {corner.name}: {len(result['arcs'])} arcs", flush=True)
+        return result
+
+    failed = False
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = {pool.submit(run, job): job for job in jobs}
+        for future, (cell, corner) in futures.items():
+            try:
+                results[(cell.name, corner.name)] = future.result()
+            except CharacteriseError as error:
+                print(f"characterise: {error}", file=sys.stderr)
+                failed = True
+    if failed:
+        return 1
+
+    # one library a corner
+    try:
+        areas = {cell.name: _area(build, cell.name) for cell in cells}
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for corner in corners:
+        path = build / "lib" / f"thickcell__{corner.name}.lib"
+        write_library(path, corner, settings, [results[(cell.name, corner.name)] for cell in cells], areas)
+        print(f"wrote {path}", flush=True)
+    return 0
+
+
+def _area(build, name):
+    path = build / "cells" / f"{name}.json"
+    try:
+        return json.loads(path.read_text())["area_um2"]
+    except (FileNotFoundError, KeyError, json.JSONDecodeError) as error:
+        raise CharacteriseError(f"{name}: cannot read the area from {path} ({error})") from None
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -32,7 +32,10 @@ Each of them first installs the package with its test extras into the Python tha
 | command | what it does |
 |---|---|
 | `make cells` | builds every cell into `build/` (`make -j` builds cells in parallel) |
-| `make views` | copies the rebuilt LEF views over the committed ones in `lef/` |
+| `make lib` | extracts every cell with `signoff extract` and characterises the logic cells into `build/lib/` |
+| `make verilog` | writes the Verilog models into `build/verilog/` from the typical Liberty |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/` |
+| `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
 | `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
 | `python3 -m thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
 | `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
@@ -73,6 +76,8 @@ straps = [
 pins = { A = 1, Y = 2 }
 ```
 
+A logic cell also gives the Liberty function of each output, as `function = { Y = "!A" }`, with `!`, `^`, `&`, `|` and parentheses. The characteriser, the Liberty and the Verilog models take the function from here.
+
 The reader stops the build, with the file and line, on a garbled file, an unknown model, a device that the placement does not name, a net that nothing joins, and a strap on a track that the template does not have at the margin in use. TAP and fill cells give `kind = "tap"` or `kind = "fill"` and their `sites`.
 
 ## Rule table and margin
@@ -103,7 +108,50 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built) and prints `signoff/pending`.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built) and prints `signoff/pending`. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty and Verilog equal to the rebuilt ones.
+
+### Characterisation
+
+`python3 -m thickcell.characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core.
+
+| corner | process | VDD | temperature |
+|---|---|---|---|
+| tt_025C_3v30 | tt | 3.30 V | 25 C |
+| ss_100C_3v00 | ss | 3.00 V | 100 C |
+
+Inputs are straight ramps. Delays are taken at 50 % of the supply and slews from 20 % to 80 %, and the Liberty header says so. Every table is 5 x 5, with the axes of `template/characterise.toml`:
+
+| axis | values |
+|---|---|
+| input slew (ns) | 0.03, 0.1, 0.3, 1.0, 3.0 |
+| output load (pF) | 0.002, 0.007, 0.02, 0.045, 0.1 |
+
+Each input is switched, both ways, in every state of the other inputs in which it moves the output. The states of one sense make one arc, and each point of the arc's tables takes the slowest of its states, for the delay and the slew apart. An arc that has both senses (every input of XOR3_1) is written as a positive and a negative unate arc, each with a `when` that names its states. In MAJ3_1, B&!C is the slower state of A to X at every point when X rises, and !B&C at most points when X falls.
+
+The same runs give the rest of the Liberty:
+
+| figure | how it is measured |
+|---|---|
+| pin capacitance | charge from the input source over the swing, at 0.3 ns and 2 fF, mean of the side states, each edge apart |
+| leakage | supply current in every input state, from an operating point |
+| output energy | energy from the supply less leakage, and less the load's C V2 when the output rises, mean of the side states |
+| input energy | the same, for side states in which the output stays |
+| max_capacitance | the largest load at which no arc gives a slew past 3 ns, the largest input slew |
+
+A measure that fails, an output that ends more than 1 % of the supply from its rail, or a missing extracted netlist fails the cell, and no Liberty is written. `python3 -m thickcell.verilog` then writes `build/verilog/NAME.v`: a continuous assignment of the function and a specify block whose delays are the slowest arc of each pin at 0.1 ns and 0.02 pF in the tt_025C_3v30 Liberty. TAP and FILL_1 get modules with power pins only. They have no logic, so the bench `rails` (`benches/rails.spice`) stands in for their logic and arcs, with a bound of 1 pA between the rails at both corners.
+
+Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 python3 -m thickcell.characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
+
+The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files of the commit that added the characteriser.
+
+| cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
+|---|---|---|---|---|---|
+| INV_1 | tt_025C_3v30 | 0.264 | A to Y, output rise | 3.74 (A) | 0.017 |
+| INV_1 | ss_100C_3v00 | 0.347 | A to Y, output rise | 3.67 (A) | 0.088 |
+| MAJ3_1 | tt_025C_3v30 | 0.525 | A to X, output fall | 6.92 (A) | 0.057 |
+| MAJ3_1 | ss_100C_3v00 | 0.744 | A to X, output fall | 6.82 (A) | 0.226 |
+| XOR3_1 | tt_025C_3v30 | 1.137 | A to X, output rise | 6.84 (B) | 0.121 |
+| XOR3_1 | ss_100C_3v00 | 1.617 | A to X, output rise | 6.74 (B) | 0.492 |
 
 ### Single-cut study
 
