@@ -109,7 +109,7 @@ def cell_with_arcs(arcs):
     # one flat table a delay, so any point reads the value
     for related, sense, rise, fall in arcs:
         timing = Group("timing", [])
-        timing.attributes.update({"related_pin": f'"{related}"', "timing_sense": f'"{sense}"'})
+        timing.attributes.update({"related_pin": related, "timing_sense": sense})
         for name, value in (("cell_rise", rise), ("cell_fall", fall)):
             entry = table([0.1, 0.3], [0.01, 0.03], [[value] * 2] * 2)
             entry.kind = name

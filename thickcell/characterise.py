@@ -12,7 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .cli import cell_names, source_arguments
 from .function import minterm, quiet_states, side_states, states, when
+from .liberty import write_library
 from .reader import ReadError, read_cell
 from .rules import RuleError, load_rules
 from .template import TemplateError, load_template
@@ -153,7 +155,6 @@ def write_deck(cell, corner, settings, netlist, cases):
     per_farad = f"{settings.settle_ns_per_pf * 1e3:.6g}"
     slews = " ".join(_seconds(value) for value in settings.slews_ns)
     loads = " ".join(_farads(value) for value in settings.loads_pf)
-    output_node = {output: output.lower() for output in cell.outputs}
 
     lines = [
         f"* thickcell characterisation of {cell.name} at {corner.name}",
@@ -177,7 +178,7 @@ def write_deck(cell, corner, settings, netlist, cases):
     # switching cases
     for case in cases:
         node, source = case.pin.lower(), f"v{case.pin.lower()}"
-        output = output_node[case.output]
+        output = case.output.lower()
         begin, end = (0, vdd) if case.edge == "rise" else (vdd, 0)
         lines += ["", f"* case {case.number}: {case.pin} {case.edge}, {minterm(case.state) or 'no side input'}"]
         lines += [f"alter @v{pin.lower()}[pwl] = {_pwl(level, vdd)}" for pin, level in case.state.items()]
@@ -229,12 +230,10 @@ def run_ngspice(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(deck)
 
-    # ngspice starts two OpenMP threads unless its start-up file says otherwise
+    # ngspice runs a second OpenMP thread unless its start-up file says otherwise
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise CharacteriseError("ngspice is not on PATH") from None
     log = result.stdout + result.stderr
@@ -462,23 +461,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="thickcell.characterise",
                                      description="characterise extracted cells and write Liberty")
     parser.add_argument("cells", nargs="*", help="cell names (default: every logic cell in cells/)")
-    parser.add_argument("--cells-folder", default="cells")
-    parser.add_argument("--rules", default="rules/sky130_thick.toml")
-    parser.add_argument("--template", default="template/thick12.toml")
+    source_arguments(parser)
     parser.add_argument("--settings", default=SETTINGS)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
-    from .liberty import write_library
 
     build = Path(arguments.build)
     try:
         settings = load_settings(arguments.settings)
         corners = load_corners(arguments.limits)
         template, rules = load_template(arguments.template), load_rules(arguments.rules)
-        names = arguments.cells or sorted(path.name for path in Path(arguments.cells_folder).iterdir()
-                                          if path.is_dir())
+        names = arguments.cells or cell_names(arguments.cells_folder)
         cells = logic_cells(names, arguments.cells_folder, template, rules)
     except (CharacteriseError, ReadError, RuleError, TemplateError) as error:
         print(f"characterise: {error}", file=sys.stderr)

@@ -65,20 +65,29 @@ def _build(names, cells_folder, rules, template, build, built):
     write_site_lef(template, build / "lef" / f"{template.name}_site.lef")
 
 
+def source_arguments(parser, cells=True):
+    """The cell folder, rule table and template that a command reads."""
+    if cells:
+        parser.add_argument("--cells-folder", default="cells")
+    parser.add_argument("--rules", default="rules/sky130_thick.toml")
+    parser.add_argument("--template", default="template/thick12.toml")
+
+
+def cell_names(folder):
+    return sorted(path.name for path in Path(folder).iterdir() if path.is_dir())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thickcell", description="SKY130 thick-oxide cell generator")
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="build cells to .mag, GDS and LEF")
     build.add_argument("cells", nargs="*", help="cell names (default: every folder in cells/)")
-    build.add_argument("--cells-folder", default="cells")
-    build.add_argument("--rules", default="rules/sky130_thick.toml")
-    build.add_argument("--template", default="template/thick12.toml")
+    source_arguments(build)
     build.add_argument("--build", default="build")
     build.add_argument("--margin", type=float, help="margin in um, in place of the table's")
     build.add_argument("--policy", choices=("widen", "double", "single"), help="contact policy, in place of the table's")
     cap = commands.add_parser("margin", help="print the largest margin that the template supports")
-    cap.add_argument("--rules", default="rules/sky130_thick.toml")
-    cap.add_argument("--template", default="template/thick12.toml")
+    source_arguments(cap, cells=False)
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--template", default="template/thick12.toml")
     site.add_argument("output")
@@ -95,8 +104,7 @@ def main(argv=None):
             return 0
         rules = rules.with_settings(margin=arguments.margin, policy=arguments.policy)
         template = load_template(arguments.template)
-        names = arguments.cells or sorted(path.name for path in Path(arguments.cells_folder).iterdir()
-                                          if path.is_dir())
+        names = arguments.cells or cell_names(arguments.cells_folder)
         build_cells(names, arguments.cells_folder, rules, template, Path(arguments.build))
     except ERRORS as error:
         print(f"thickcell: {error}", file=sys.stderr)

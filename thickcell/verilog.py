@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 from .characterise import SETTINGS, CharacteriseError, load_settings
+from .cli import cell_names, source_arguments
 from .function import FunctionError
 from .liberty import LibertyError, interpolate, read_library
-from .model import SUPPLIES
 from .reader import ReadError, read_cell
 from .rules import RuleError, load_rules
 from .template import TemplateError, load_template
@@ -25,8 +25,8 @@ def path_delays(cell_group, output, slew, load):
     delays = {}
     for pin_group in cell_group.find("pin", output):
         for timing in pin_group.find("timing"):
-            related = timing.attributes.get("related_pin", "").strip('"')
-            sense = timing.attributes.get("timing_sense", "").strip('"')
+            related = timing.attributes.get("related_pin", "")
+            sense = timing.attributes.get("timing_sense", "")
             if not related or sense not in POLARITY:
                 raise VerilogError(f"{cell_group.names[0]}: a timing group of {output} lacks its pin or sense")
             rise = interpolate(timing.one("cell_rise"), slew, load)
@@ -38,7 +38,7 @@ def path_delays(cell_group, output, slew, load):
 
 
 def model_text(cell, cell_group, library_name, slew, load):
-    inputs = [port for port in cell.ports if port not in SUPPLIES and port not in cell.function]
+    inputs = cell.inputs
     lines = [
         f"// {cell.name} model: written by {GENERATOR} from {library_name}",
         f"// Each path delay is the slowest arc of its pin at an input slew of {slew:g} ns and a load of {load:g} pF.",
@@ -110,9 +110,7 @@ def write_models(names, cells_folder, template, rules, library_path, settings, f
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thickcell.verilog", description="write Verilog models from the Liberty")
     parser.add_argument("cells", nargs="*", help="cell names (default: every folder in cells/)")
-    parser.add_argument("--cells-folder", default="cells")
-    parser.add_argument("--rules", default="rules/sky130_thick.toml")
-    parser.add_argument("--template", default="template/thick12.toml")
+    source_arguments(parser)
     parser.add_argument("--settings", default=SETTINGS)
     parser.add_argument("--build", default="build")
     arguments = parser.parse_args(argv)
@@ -121,8 +119,7 @@ def main(argv=None):
     try:
         settings = load_settings(arguments.settings)
         library = build / "lib" / f"thickcell__{settings.verilog['corner']}.lib"
-        names = arguments.cells or sorted(path.name for path in Path(arguments.cells_folder).iterdir()
-                                          if path.is_dir())
+        names = arguments.cells or cell_names(arguments.cells_folder)
         written = write_models(names, arguments.cells_folder, load_template(arguments.template),
                                load_rules(arguments.rules), library, settings, build / "verilog")
     except (CharacteriseError, LibertyError, VerilogError, ReadError, RuleError, TemplateError,
