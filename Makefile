@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 BUILD ?= build
+VENV := build/venv
+RUN := $(VENV)/bin/python
 INSTALLED := build/installed.stamp
 CELLS := $(notdir $(wildcard cells/*))
 CORNERS := tt_025C_3v30 ss_100C_3v00
@@ -17,17 +19,18 @@ MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 all: signoff
 
-# install the package and its test tools into the Python that runs make, again only when pyproject.toml changes
+# make a venv with the Python that runs make and install the package and its test tools there,
+# again only when pyproject.toml changes; the system Python of current Debian and Ubuntu refuses pip installs
 $(INSTALLED): pyproject.toml
-	$(PYTHON) -m pip install -q -e '.[test]'
-	mkdir -p $(@D)
+	$(PYTHON) -m venv --clear $(VENV)
+	$(RUN) -m pip install -q -e '.[test]'
 	touch $@
 
 cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 # build one cell: netlist, .mag, GDS and LEF
 $(BUILD)/gds/%.gds: cells/%/$$*.spice cells/%/$$*.place.toml $(SOURCES) | $(INSTALLED)
-	$(PYTHON) -m thickcell build $* --build $(BUILD)
+	$(RUN) -m thickcell build $* --build $(BUILD)
 
 # extract one cell into the netlist that is characterised and signed off
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
@@ -37,12 +40,12 @@ lib: $(LIBERTY)
 
 # characterise every logic cell at both corners, one ngspice run a cell and corner
 $(LIBERTY) &: $(EXTRACTED) template/characterise.toml signoff/thickcell.limits.toml $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
-	$(PYTHON) -m thickcell.characterise --build $(BUILD) --jobs $(JOBS)
+	$(RUN) -m thickcell.characterise --build $(BUILD) --jobs $(JOBS)
 
 verilog: $(MODELS)
 
 $(MODELS) &: $(LIBERTY)
-	$(PYTHON) -m thickcell.verilog --build $(BUILD)
+	$(RUN) -m thickcell.verilog --build $(BUILD)
 
 # copy the rebuilt views over the committed ones
 views: cells lib verilog
@@ -55,7 +58,7 @@ signoff: cells lib verilog
 	signoff run signoff/thickcell.toml
 
 test: $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(RUN) -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD) $(INSTALLED)

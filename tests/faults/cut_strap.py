@@ -6,7 +6,7 @@ drawing, erases li1 under it from build/mag/CELL.mag and writes the GDS and
 LEF again with Magic. The placement is left alone, so the reader still
 accepts the cell, and only the layout loses the join.
 
-    python3 tests/faults/cut_strap.py XOR3_1 AXB
+    build/venv/bin/python tests/faults/cut_strap.py XOR3_1 AXB
 """
 
 import sys
