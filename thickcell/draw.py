@@ -85,219 +85,9 @@ class Head:
     cuts: int
 
 
-def strap_end(cell, strap, index, anchors, parts, geometry, template, rules):
-    """Add a met1 strap's end to the part of its column and return the part's node and the head."""
-    y = template.met1_track(strap.track)
-    spot = reader_strap_end(cell, strap, index, template, rules)
-    node = f"pad{index}" if cell.columns[index].is_gate else f"land{index}"
-    if spot not in anchors or anchors[spot].net != strap.net:
-        raise DrawError(f"{cell.place_path}:{strap.line}: met1 strap {strap.net} ends in column {index}, "
-                        f"where {strap.net} has no li1")
-    li = anchors[spot]
-    part = parts[node]
-
-    # mcons side by side along the strap, centred on the li1 below; Magic stacks them on licons
-    count = 1 if rules.policy == "single" else 2
-    size, space = rules("ct.1"), rules("ct.2")
-    span = count * size + (count - 1) * space
-    x0 = snap_down((li.x0 + li.x1 - span) / 2, rules.grid)
-    y0 = snap_down(y - size / 2, rules.grid)
-    cuts = [Rect("viali", round(x0 + number * (size + space), 6), y0,
-                 round(x0 + number * (size + space) + size, 6), round(y0 + size, 6), strap.net)
-            for number in range(count)]
-    # li1 under the mcons, and a riser to the landing or pad where the track lies outside it
-    rim = snap_up((geometry.li_width - size) / 2, rules.grid)
-    patch = Rect("locali", x0, round(y0 - rim, 6), round(x0 + span, 6), round(y0 + size + rim, 6), strap.net)
-    shapes = cuts + [patch]
-    apart = gap(li.y0, li.y1, patch.y0, patch.y1)
-    if apart >= geometry.li_space:
-        riser_x = snap_down((li.x0 + li.x1 - geometry.li_width) / 2, rules.grid)
-        shapes.append(Rect("locali", riser_x, min(li.y0, patch.y0), round(riser_x + geometry.li_width, 6),
-                           max(li.y1, patch.y1), strap.net))
-    elif apart > 0:
-        # fill a gap narrower than li.3 across the whole overlap, or Magic sees a notch
-        shapes.append(Rect("locali", max(li.x0, patch.x0), min(li.y1, patch.y1), min(li.x1, patch.x1),
-                           max(li.y0, patch.y0), strap.net))
-    metal = Rect("metal1", round(x0 - rules("m1.5"), 6), round(y0 - rules("m1.4"), 6),
-                 round(x0 + span + rules("m1.5"), 6), round(y0 + size + rules("m1.4"), 6), strap.net)
-    shapes.append(metal)
-    part.shapes.extend(shapes)
-    return node, Head(metal, count)
-
-
-def draw_logic(cell, template, rules):
-    geometry = Geometry(template, rules)
-    grid = rules.grid
-    devices = cell.devices
-    inner = internal_nets(cell, devices)
-    track_y = {strap.track: template.li_track(rules, strap.track) for strap in cell.straps if strap.layer == "li1"}
-    half_li = geometry.li_width / 2
-    parts = {}
-    notes = {}
-    single = []
-    anchors = {}   # (column, row or "gate") -> li1 of that landing or pad
-
-    def band(strap):
-        y = track_y[strap.track]
-        return round(y - half_li, 6), round(y + half_li, 6)
-
-    li_straps = [strap for strap in cell.straps if strap.layer == "li1"]
-    metal_straps = [strap for strap in cell.straps if strap.layer == "met1"]
-
-    def row_straps(net, index):
-        return [strap for strap in li_straps if strap.net == net and strap.first <= index <= strap.last]
-
-    def neighbours(index, row):
-        entries = [column.entry(row) for column in cell.columns]
-        left = entries[index - 1] if index > 0 else None
-        right = entries[index + 1] if index + 1 < len(entries) else None
-        return left, right
-
-    # segment ids for diffusion continuity
-    segment = {}
-    for row in ("n", "p"):
-        current = 0
-        previous_filled = False
-        for column in cell.columns:
-            entry = column.entry(row)
-            filled = bool(entry) and entry[0] != "break"
-            if filled and not previous_filled:
-                current += 1
-            if filled:
-                segment[(column.index, row)] = f"{row}{current}"
-            previous_filled = filled
-
-    # gate columns: stripe, channel and pad
-    pad_cuts = 2 if rules.policy == "widen" else 1
-    contact_y = template.gate_contact_y(rules)
-    for column in cell.columns:
-        if not column.is_gate:
-            continue
-        index = column.index
-        node = f"gate{index}"
-        part = Part(node, 2 * index)
-        rowdevices = {row: devices[column.entry(row)[1]] for row in ("n", "p")
-                      if column.entry(row) and column.entry(row)[0] == "device"}
-        lengths = {device.length for device in rowdevices.values()}
-        if len(lengths) > 1:
-            raise DrawError(f"{cell.place_path}: column {index} shares a gate between lengths {sorted(lengths)}")
-        length = lengths.pop()
-        net = next(iter(rowdevices.values())).gate
-        low = contact_y - geometry.poly_over_cut
-        high = contact_y + geometry.cut + geometry.poly_over_cut
-        for row, device in rowdevices.items():
-            y0, y1 = device_span(geometry, row, device.width)
-            part.shapes.append(Rect(f"mv{row}diff", 0, y0, length, y1, f"{row}gate"))
-            if row == "n":
-                low = min(low, y0 - rules("poly.8"))
-            else:
-                high = max(high, y1 + rules("poly.8"))
-        part.shapes.append(Rect("poly", 0, low, length, high, net))
-        parts[node] = part
-
-        # pad, left of the stripe where room allows
-        pad = Part(f"pad{index}", 2 * index - 1)
-        if pad_cuts == 1:
-            single.append(f"gate {net} (column {index})")
-        span = pad_cuts * geometry.cut + (pad_cuts - 1) * geometry.cut_space
-        for number in range(pad_cuts):
-            x = number * geometry.cut_pitch
-            pad.shapes.append(Rect("polycont", x, contact_y, x + geometry.cut, contact_y + geometry.cut, net))
-        pad.shapes.append(Rect("poly", -geometry.poly_over_cut_end, contact_y - geometry.poly_over_cut,
-                               span + geometry.poly_over_cut_end,
-                               contact_y + geometry.cut + geometry.poly_over_cut, net))
-        extra = max(0.0, snap_up((geometry.li_width - span) / 2, grid))
-        li0, li1 = contact_y - geometry.li_over_cut, contact_y + geometry.cut + geometry.li_over_cut
-        pad.shapes.append(Rect("locali", -extra, li0, span + extra, li1, net))
-        anchors[(index, "gate")] = pad.shapes[-1]
-        for strap in row_straps(net, index):
-            b0, b1 = band(strap)
-            pad.shapes.append(Rect("locali", -extra, min(li0, b0), -extra + geometry.li_width, max(li1, b1), net))
-        parts[pad.node] = pad
-        notes[f"pad{index}"] = pad_cuts
-
-    # landing columns: cuts, li1 and the wires to rails and straps
-    for column in cell.columns:
-        if column.is_gate:
-            continue
-        index = column.index
-        part = Part(f"land{index}", 2 * index)
-        for row in ("n", "p"):
-            entry = column.entry(row)
-            if not entry or entry[0] != "net":
-                continue
-            net = entry[1]
-            left, right = neighbours(index, row)
-            beside = [devices[item[1]] for item in (left, right) if item and item[0] == "device"]
-            widths = [device.width for device in beside]
-            y0, y1 = device_span(geometry, row, min(widths))
-            span_low = min(device_span(geometry, row, width)[0] for width in widths)
-            span_high = max(device_span(geometry, row, width)[1] for width in widths)
-            if net in inner:
-                continue
-            ends = [item is None or item[0] != "device" for item in (left, right)]
-            rows_fit = cuts_along(y1 - y0, geometry.cut, geometry.cut_space, geometry.diff_cut_side)
-            if rows_fit == 0:
-                raise DrawError(f"{cell.place_path}: landing {net} in column {index} holds no cut")
-            if rules.policy == "single":
-                rows_fit, across = 1, 1
-            elif rules.policy == "double" or rows_fit >= 2:
-                across = 1
-            else:
-                across = 2
-            count = rows_fit * across
-            notes[f"{row}{index}"] = count
-            if count < 2:
-                single.append(f"{net} ({row} row, column {index})")
-            ys = stack(geometry, y0, y1, rows_fit)
-            width = across * geometry.cut + (across - 1) * geometry.cut_space
-            # licon.5c in y where it fits, else in x at the ends
-            vertical = min(ys) - y0 >= geometry.diff_cut_end - 1e-9 and \
-                y1 - (max(ys) + geometry.cut) >= geometry.diff_cut_end - 1e-9
-            end = geometry.diff_cut_side if vertical else geometry.diff_cut_end
-            d0 = -end if ends[0] else -geometry.diff_cut_side
-            d1 = width + (end if ends[1] else geometry.diff_cut_side)
-            part.shapes.append(Rect(f"mv{row}diff", d0, span_low, d1, span_high, f"{row}diff{index}"))
-            for x_index in range(across):
-                x = x_index * geometry.cut_pitch
-                for y in ys:
-                    part.shapes.append(Rect(f"mv{row}diffc", x, y, x + geometry.cut, y + geometry.cut, net))
-            extra = max(0.0, snap_up((geometry.li_width - width) / 2, grid))
-            li0 = ys[0] - geometry.li_over_cut
-            li1 = ys[-1] + geometry.cut + geometry.li_over_cut
-            x0, x1 = -extra, width + extra
-            part.shapes.append(Rect("locali", x0, li0, x1, li1, net))
-            anchors[(index, row)] = part.shapes[-1]
-            reached = False
-            if net == "VSS" and row == "n":
-                part.shapes.append(Rect("locali", x0, 0, x0 + geometry.li_width, li1, net))
-                reached = True
-            if net == "VDD" and row == "p":
-                part.shapes.append(Rect("locali", x0, li0, x0 + geometry.li_width, geometry.height, net))
-                reached = True
-            for strap in row_straps(net, index):
-                b0, b1 = band(strap)
-                part.shapes.append(Rect("locali", x0, min(li0, b0), x0 + geometry.li_width, max(li1, b1), net))
-                reached = True
-            if net in SUPPLIES and not reached:
-                raise DrawError(f"{cell.place_path}: {net} in the {row} row of column {index} reaches no rail")
-        parts[part.node] = part
-
-    # met1 strap ends: a riser of li1 from the landing or pad, mcons and a met1 head
-    heads = []
-    for strap in metal_straps:
-        ends = []
-        for index in (strap.first, strap.last):
-            node, head = strap_end(cell, strap, index, anchors, parts, geometry, template, rules)
-            ends.append((node, head))
-            notes[f"met1 {strap.net} column {index}"] = head.cuts
-            if head.cuts < 2:
-                single.append(f"{strap.net} (met1 track {strap.track}, column {index})")
-        heads.append((strap, ends))
-
-    # constraint graph
-    graph = ConstraintGraph()
-    spacing = {
+def spacing_table(rules, geometry):
+    """Least x space between two shapes of different parts, by their layers."""
+    return {
         ("locali", "locali"): geometry.li_space,
         ("poly", "poly"): rules("poly.2"),
         ("mvndiffc", "mvndiffc"): geometry.cut_space,
@@ -312,7 +102,11 @@ def draw_logic(cell, template, rules):
         ("viali", "viali"): rules("ct.2"),
         ("metal1", "metal1"): rules("m1.2"),
     }
-    halves = {
+
+
+def side_spaces(rules):
+    """Room that each layer keeps from the cell's sides: half its spacing, so that abutted cells meet it."""
+    return {
         "locali": rules.half("li.3"),
         "poly": rules.half("poly.2"),
         "mvndiff": rules.half("difftap.15a"),
@@ -325,147 +119,450 @@ def draw_logic(cell, template, rules):
         "polycont": max(rules.half("licon.2"), rules("licon.15") + rules.half("npc.2")),
     }
 
-    def same_diffusion(a, b, index_a, index_b):
+
+class LogicDrawing:
+    """A logic cell from placement to shapes.
+
+    The parts of the cell are drawn relative to their own x, the constraint graph between
+    them is solved for the least x of each, and the parts are then laid out with the
+    diffusion, straps, rails and labels that join them.
+    """
+
+    def __init__(self, cell, template, rules):
+        self.cell, self.template, self.rules = cell, template, rules
+        self.geometry = Geometry(template, rules)
+        self.grid = rules.grid
+        self.devices = cell.devices
+        self.inner = internal_nets(cell, cell.devices)
+        self.li_straps = [strap for strap in cell.straps if strap.layer == "li1"]
+        self.metal_straps = [strap for strap in cell.straps if strap.layer == "met1"]
+        self.track_y = {strap.track: template.li_track(rules, strap.track) for strap in self.li_straps}
+        self.half_li = self.geometry.li_width / 2
+        self.spacing = spacing_table(rules, self.geometry)
+        self.sides = side_spaces(rules)
+        self.overlap = rules("poly.1a")
+
+        self.parts = {}
+        self.notes = {}              # landing, pad or head -> cut count
+        self.single = []             # places left with one cut
+        self.anchors = {}            # (column, row or "gate") -> li1 of that landing or pad
+        self.segment = {}            # (column, row) -> diffusion run
+        self.heads = []              # (strap, [(node, Head) at each end])
+        self.pins = {}               # port -> (pin part, owner part, li1 joined to the pin)
+        self.graph = ConstraintGraph()
+        self.x = {}
+        self.width = 0.0
+        self.rects = []
+
+    def draw(self):
+        self.find_segments()
+        for column in self.cell.columns:
+            if column.is_gate:
+                self.draw_gate_column(column)
+        for column in self.cell.columns:
+            if not column.is_gate:
+                self.draw_landing_column(column)
+        self.draw_strap_ends()
+
+        self.space_parts()
+        self.space_inner_gates()
+        self.bound_sides()
+        self.join_pads()
+        self.space_li_straps()
+        self.space_metal_lines()
+        self.space_metal_heads()
+        for port, index in self.cell.pins.items():
+            self.add_pin(port, index)
+
+        self.solve()
+        self.place_parts()
+        self.fill_diffusion()
+        self.draw_straps()
+        return self.finish()
+
+    # placement lookups
+
+    def band(self, strap):
+        y = self.track_y[strap.track]
+        return round(y - self.half_li, 6), round(y + self.half_li, 6)
+
+    def line_band(self, strap):
+        y = self.template.met1_track(strap.track)
+        half = self.rules("m1.1") / 2
+        return round(y - half, 6), round(y + half, 6)
+
+    def row_straps(self, net, index):
+        return [strap for strap in self.li_straps if strap.net == net and strap.first <= index <= strap.last]
+
+    def neighbours(self, index, row):
+        entries = [column.entry(row) for column in self.cell.columns]
+        left = entries[index - 1] if index > 0 else None
+        right = entries[index + 1] if index + 1 < len(entries) else None
+        return left, right
+
+    def end_node(self, index):
+        return f"pad{index}" if self.cell.columns[index].is_gate else f"land{index}"
+
+    # diffusion runs
+
+    def find_segments(self):
+        """Number the unbroken diffusion runs of each row, so that shapes of one run need no space."""
+        for row in ("n", "p"):
+            current = 0
+            previous_filled = False
+            for column in self.cell.columns:
+                entry = column.entry(row)
+                filled = bool(entry) and entry[0] != "break"
+                if filled and not previous_filled:
+                    current += 1
+                if filled:
+                    self.segment[(column.index, row)] = f"{row}{current}"
+                previous_filled = filled
+
+    def same_diffusion(self, a, b, index_a, index_b):
         rows = {a.layer[2], b.layer[2]}
         if len(rows) != 1:
             return False
         row = rows.pop()
-        return segment.get((index_a, row)) is not None and \
-            segment.get((index_a, row)) == segment.get((index_b, row))
+        return self.segment.get((index_a, row)) is not None and \
+            self.segment.get((index_a, row)) == self.segment.get((index_b, row))
 
-    ordered = sorted(parts.values(), key=lambda part: part.key)
-    for position, first in enumerate(ordered):
-        for second in ordered[position + 1:]:
-            if first.key == second.key:
-                continue
-            index_a, index_b = (first.key + 1) // 2, (second.key + 1) // 2
-            for a in first.shapes:
-                for b in second.shapes:
-                    space = spacing.get((a.layer, b.layer))
-                    if space is None:
-                        continue
-                    if a.net == b.net and a.layer in ("locali", "poly", "polycont", "viali", "metal1"):
-                        continue
-                    if a.layer.endswith("diff") and same_diffusion(a, b, index_a, index_b):
-                        continue
-                    if gap(a.y0, a.y1, b.y0, b.y1) >= space - 1e-9:
-                        continue
-                    graph.arc(first.node, second.node, a.x1 + space - b.x0,
-                              f"{a.layer} {a.net} in {first.node} / {b.layer} {b.net} in {second.node}")
+    # gate columns
 
-    # gates on either side of an uncontacted landing keep poly.2 and poly.7
-    for row in ("n", "p"):
-        for column in cell.columns:
-            entry = column.entry(row)
-            if not entry or entry[0] != "net" or entry[1] not in inner:
-                continue
-            index = column.index
-            left, right = neighbours(index, row)
-            if not (left and left[0] == "device" and right and right[0] == "device"):
-                raise DrawError(f"{cell.place_path}: {entry[1]} in column {index} joins nothing")
-            room = max(rules("poly.2"), rules("poly.7"))
-            graph.arc(f"gate{index - 1}", f"gate{index + 1}", devices[left[1]].length + room,
-                      f"gate {left[1]} / gate {right[1]}")
+    def draw_gate_column(self, column):
+        net = self.draw_gate(column)
+        self.draw_pad(column, net)
 
-    # boundaries
-    graph.graph.add_node(RIGHT)
-    for part in parts.values():
-        for shape in part.shapes:
-            half = halves.get(shape.layer)
-            if half is None:
-                continue
-            graph.arc(LEFT, part.node, half - shape.x0, f"left side / {shape.layer} in {part.node}")
-            graph.arc(part.node, RIGHT, shape.x1 + half, f"{shape.layer} in {part.node} / right side")
+    def draw_gate(self, column):
+        """The poly stripe over the channel of each row's device, reaching poly.8 past the diffusion."""
+        geometry, rules = self.geometry, self.rules
+        index = column.index
+        part = Part(f"gate{index}", 2 * index)
+        rowdevices = {row: self.devices[column.entry(row)[1]] for row in ("n", "p")
+                      if column.entry(row) and column.entry(row)[0] == "device"}
+        lengths = {device.length for device in rowdevices.values()}
+        if len(lengths) > 1:
+            raise DrawError(f"{self.cell.place_path}: column {index} shares a gate between lengths {sorted(lengths)}")
+        length = lengths.pop()
+        net = next(iter(rowdevices.values())).gate
 
-    # pads overlap their stripe by a poly width
-    overlap = rules("poly.1a")
-    for column in cell.columns:
-        if column.is_gate:
-            pad = parts[f"pad{column.index}"]
-            head = next(shape for shape in pad.shapes if shape.layer == "poly")
-            graph.arc(f"gate{column.index}", pad.node, overlap - head.x1, f"pad of column {column.index}")
-
-    # straps: ends and crossings
-    for strap in li_straps:
-        b0, b1 = band(strap)
-        ends = []
-        for index in (strap.first, strap.last):
-            column = cell.columns[index]
-            node = f"pad{index}" if column.is_gate else f"land{index}"
-            wires = [shape for shape in parts[node].shapes
-                     if shape.layer == "locali" and shape.net == strap.net and shape.y0 <= b0 and shape.y1 >= b1]
-            if not wires:
-                raise DrawError(f"{cell.place_path}:{strap.line}: strap {strap.net} ends in column {index}, "
-                                f"where {strap.net} has no li1")
-            ends.append((node, parts[node].key, min(shape.x0 for shape in wires), max(shape.x1 for shape in wires)))
-        (left_node, left_key, left_x, _), (right_node, right_key, _, right_x) = ends
-        for part in parts.values():
-            for shape in part.shapes:
-                if shape.layer != "locali" or shape.net == strap.net:
-                    continue
-                if gap(shape.y0, shape.y1, b0, b1) >= geometry.li_space - 1e-9:
-                    continue
-                if part.key < left_key:
-                    graph.arc(part.node, left_node, shape.x1 + geometry.li_space - left_x,
-                              f"li1 {shape.net} / strap {strap.net}")
-                elif part.key > right_key:
-                    graph.arc(right_node, part.node, right_x + geometry.li_space - shape.x0,
-                              f"strap {strap.net} / li1 {shape.net}")
-                else:
-                    raise DrawError(f"{cell.place_path}:{strap.line}: strap {strap.net} on track {strap.track} "
-                                    f"crosses li1 of {shape.net} in {part.node}")
-
-    # met1 straps: other met1 beside the line keeps m1.2, and no line crosses another net's met1
-    metal_space = rules("m1.2")
-    metal_half = rules("m1.1") / 2
-
-    def line_band(strap):
-        y = template.met1_track(strap.track)
-        return round(y - metal_half, 6), round(y + metal_half, 6)
-
-    for strap, ((left_node, left_head), (right_node, right_head)) in heads:
-        b0, b1 = line_band(strap)
-        left_key, right_key = parts[left_node].key, parts[right_node].key
-        for part in parts.values():
-            for shape in part.shapes:
-                if shape.layer != "metal1" or shape.net == strap.net:
-                    continue
-                if gap(shape.y0, shape.y1, b0, b1) >= metal_space - 1e-9:
-                    continue
-                if part.key < left_key:
-                    graph.arc(part.node, left_node, shape.x1 + metal_space - left_head.metal.x0,
-                              f"met1 {shape.net} / met1 strap {strap.net}")
-                elif part.key > right_key:
-                    graph.arc(right_node, part.node, right_head.metal.x1 + metal_space - shape.x0,
-                              f"met1 strap {strap.net} / met1 {shape.net}")
-                else:
-                    raise DrawError(f"{cell.place_path}:{strap.line}: met1 strap {strap.net} on track "
-                                    f"{strap.track} crosses met1 of {shape.net} in {part.node}")
-    for position, (first, first_ends) in enumerate(heads):
-        for second, second_ends in heads[position + 1:]:
-            if first.net == second.net:
-                continue
-            if gap(*line_band(first), *line_band(second)) >= metal_space - 1e-9:
-                continue
-            keys = [[parts[node].key for node, head in ends] for ends in (first_ends, second_ends)]
-            if keys[0][1] < keys[1][0]:
-                (node_a, head_a), (node_b, head_b) = first_ends[1], second_ends[0]
-            elif keys[1][1] < keys[0][0]:
-                (node_a, head_a), (node_b, head_b) = second_ends[1], first_ends[0]
+        contact_y = self.template.gate_contact_y(rules)
+        low = contact_y - geometry.poly_over_cut
+        high = contact_y + geometry.cut + geometry.poly_over_cut
+        for row, device in rowdevices.items():
+            y0, y1 = device_span(geometry, row, device.width)
+            part.shapes.append(Rect(f"mv{row}diff", 0, y0, length, y1, f"{row}gate"))
+            if row == "n":
+                low = min(low, y0 - rules("poly.8"))
             else:
-                raise DrawError(f"{cell.place_path}:{second.line}: met1 straps {first.net} and {second.net} "
-                                f"overlap on tracks {first.track} and {second.track}")
-            graph.arc(node_a, node_b, head_a.metal.x1 + metal_space - head_b.metal.x0,
-                      f"met1 strap / met1 strap ({first.net}, {second.net})")
+                high = max(high, y1 + rules("poly.8"))
+        part.shapes.append(Rect("poly", 0, low, length, high, net))
+        self.parts[part.node] = part
+        return net
 
-    # pins: a li1 strip on a site line, joined to its column's li1
-    pins = {}
-    for port, index in cell.pins.items():
-        column = cell.columns[index]
-        owner = parts[f"pad{index}"] if column.is_gate else parts[f"land{index}"]
+    def draw_pad(self, column, net):
+        """Poly contacts in the gate-contact row with their poly head and li1, and risers to li1 straps."""
+        geometry, grid = self.geometry, self.grid
+        index = column.index
+        pad = Part(f"pad{index}", 2 * index - 1)
+        pad_cuts = 2 if self.rules.policy == "widen" else 1
+        if pad_cuts == 1:
+            self.single.append(f"gate {net} (column {index})")
+
+        contact_y = self.template.gate_contact_y(self.rules)
+        span = pad_cuts * geometry.cut + (pad_cuts - 1) * geometry.cut_space
+        for number in range(pad_cuts):
+            x = number * geometry.cut_pitch
+            pad.shapes.append(Rect("polycont", x, contact_y, x + geometry.cut, contact_y + geometry.cut, net))
+        pad.shapes.append(Rect("poly", -geometry.poly_over_cut_end, contact_y - geometry.poly_over_cut,
+                               span + geometry.poly_over_cut_end,
+                               contact_y + geometry.cut + geometry.poly_over_cut, net))
+
+        extra = max(0.0, snap_up((geometry.li_width - span) / 2, grid))
+        li0, li1 = contact_y - geometry.li_over_cut, contact_y + geometry.cut + geometry.li_over_cut
+        pad.shapes.append(Rect("locali", -extra, li0, span + extra, li1, net))
+        self.anchors[(index, "gate")] = pad.shapes[-1]
+        for strap in self.row_straps(net, index):
+            b0, b1 = self.band(strap)
+            pad.shapes.append(Rect("locali", -extra, min(li0, b0), -extra + geometry.li_width, max(li1, b1), net))
+        self.parts[pad.node] = pad
+        self.notes[f"pad{index}"] = pad_cuts
+
+    # landing columns
+
+    def draw_landing_column(self, column):
+        part = Part(f"land{column.index}", 2 * column.index)
+        for row in ("n", "p"):
+            entry = column.entry(row)
+            if entry and entry[0] == "net":
+                self.draw_landing(part, column.index, row, entry[1])
+        self.parts[part.node] = part
+
+    def landing_cuts(self, net, row, index, length):
+        """Rows of cuts along the device width and cuts across, by the contact policy."""
+        geometry = self.geometry
+        rows_fit = cuts_along(length, geometry.cut, geometry.cut_space, geometry.diff_cut_side)
+        if rows_fit == 0:
+            raise DrawError(f"{self.cell.place_path}: landing {net} in column {index} holds no cut")
+        if self.rules.policy == "single":
+            rows_fit, across = 1, 1
+        elif self.rules.policy == "double" or rows_fit >= 2:
+            across = 1
+        else:
+            across = 2
+        count = rows_fit * across
+        self.notes[f"{row}{index}"] = count
+        if count < 2:
+            self.single.append(f"{net} ({row} row, column {index})")
+        return rows_fit, across
+
+    def draw_landing(self, part, index, row, net):
+        """Diffusion, cuts and li1 of one source or drain, with its wires to a rail and to li1 straps."""
+        geometry = self.geometry
+        left, right = self.neighbours(index, row)
+        beside = [self.devices[item[1]] for item in (left, right) if item and item[0] == "device"]
+        widths = [device.width for device in beside]
+        y0, y1 = device_span(geometry, row, min(widths))
+        span_low = min(device_span(geometry, row, width)[0] for width in widths)
+        span_high = max(device_span(geometry, row, width)[1] for width in widths)
+        if net in self.inner:
+            return
+        ends = [item is None or item[0] != "device" for item in (left, right)]
+        rows_fit, across = self.landing_cuts(net, row, index, y1 - y0)
+        ys = stack(geometry, y0, y1, rows_fit)
+        width = across * geometry.cut + (across - 1) * geometry.cut_space
+
+        # diffusion: licon.5c in y where it fits, else in x at the ends
+        vertical = min(ys) - y0 >= geometry.diff_cut_end - 1e-9 and \
+            y1 - (max(ys) + geometry.cut) >= geometry.diff_cut_end - 1e-9
+        end = geometry.diff_cut_side if vertical else geometry.diff_cut_end
+        d0 = -end if ends[0] else -geometry.diff_cut_side
+        d1 = width + (end if ends[1] else geometry.diff_cut_side)
+        part.shapes.append(Rect(f"mv{row}diff", d0, span_low, d1, span_high, f"{row}diff{index}"))
+
+        # cuts and li1
+        for x_index in range(across):
+            x = x_index * geometry.cut_pitch
+            for y in ys:
+                part.shapes.append(Rect(f"mv{row}diffc", x, y, x + geometry.cut, y + geometry.cut, net))
+        extra = max(0.0, snap_up((geometry.li_width - width) / 2, self.grid))
+        li0 = ys[0] - geometry.li_over_cut
+        li1 = ys[-1] + geometry.cut + geometry.li_over_cut
+        x0, x1 = -extra, width + extra
+        part.shapes.append(Rect("locali", x0, li0, x1, li1, net))
+        self.anchors[(index, row)] = part.shapes[-1]
+
+        # risers to the rail and to li1 straps
+        reached = False
+        if net == "VSS" and row == "n":
+            part.shapes.append(Rect("locali", x0, 0, x0 + geometry.li_width, li1, net))
+            reached = True
+        if net == "VDD" and row == "p":
+            part.shapes.append(Rect("locali", x0, li0, x0 + geometry.li_width, geometry.height, net))
+            reached = True
+        for strap in self.row_straps(net, index):
+            b0, b1 = self.band(strap)
+            part.shapes.append(Rect("locali", x0, min(li0, b0), x0 + geometry.li_width, max(li1, b1), net))
+            reached = True
+        if net in SUPPLIES and not reached:
+            raise DrawError(f"{self.cell.place_path}: {net} in the {row} row of column {index} reaches no rail")
+
+    # met1 strap ends
+
+    def draw_strap_ends(self):
+        for strap in self.metal_straps:
+            ends = []
+            for index in (strap.first, strap.last):
+                node, head = self.draw_strap_end(strap, index)
+                ends.append((node, head))
+                self.notes[f"met1 {strap.net} column {index}"] = head.cuts
+                if head.cuts < 2:
+                    self.single.append(f"{strap.net} (met1 track {strap.track}, column {index})")
+            self.heads.append((strap, ends))
+
+    def draw_strap_end(self, strap, index):
+        """mcons and a met1 head on the strap's track, on li1 that reaches the landing or pad below."""
+        cell, geometry, rules = self.cell, self.geometry, self.rules
+        y = self.template.met1_track(strap.track)
+        spot = reader_strap_end(cell, strap, index, self.template, rules)
+        node = self.end_node(index)
+        if spot not in self.anchors or self.anchors[spot].net != strap.net:
+            raise DrawError(f"{cell.place_path}:{strap.line}: met1 strap {strap.net} ends in column {index}, "
+                            f"where {strap.net} has no li1")
+        li = self.anchors[spot]
+
+        # mcons side by side along the strap, centred on the li1 below; Magic stacks them on licons
+        count = 1 if rules.policy == "single" else 2
+        size, space = rules("ct.1"), rules("ct.2")
+        span = count * size + (count - 1) * space
+        x0 = snap_down((li.x0 + li.x1 - span) / 2, rules.grid)
+        y0 = snap_down(y - size / 2, rules.grid)
+        cuts = [Rect("viali", round(x0 + number * (size + space), 6), y0,
+                     round(x0 + number * (size + space) + size, 6), round(y0 + size, 6), strap.net)
+                for number in range(count)]
+
+        # li1 under the mcons, and a riser to the landing or pad where the track lies outside it
+        rim = snap_up((geometry.li_width - size) / 2, rules.grid)
+        patch = Rect("locali", x0, round(y0 - rim, 6), round(x0 + span, 6), round(y0 + size + rim, 6), strap.net)
+        shapes = cuts + [patch]
+        apart = gap(li.y0, li.y1, patch.y0, patch.y1)
+        if apart >= geometry.li_space:
+            riser_x = snap_down((li.x0 + li.x1 - geometry.li_width) / 2, rules.grid)
+            shapes.append(Rect("locali", riser_x, min(li.y0, patch.y0), round(riser_x + geometry.li_width, 6),
+                               max(li.y1, patch.y1), strap.net))
+        elif apart > 0:
+            # fill a gap narrower than li.3 across the whole overlap, or Magic sees a notch
+            shapes.append(Rect("locali", max(li.x0, patch.x0), min(li.y1, patch.y1), min(li.x1, patch.x1),
+                               max(li.y0, patch.y0), strap.net))
+
+        # met1 head
+        metal = Rect("metal1", round(x0 - rules("m1.5"), 6), round(y0 - rules("m1.4"), 6),
+                     round(x0 + span + rules("m1.5"), 6), round(y0 + size + rules("m1.4"), 6), strap.net)
+        shapes.append(metal)
+        self.parts[node].shapes.extend(shapes)
+        return node, Head(metal, count)
+
+    # constraint graph
+
+    def space_parts(self):
+        """Spacing arcs between the shapes of every two parts that face each other in y."""
+        ordered = sorted(self.parts.values(), key=lambda part: part.key)
+        for position, first in enumerate(ordered):
+            for second in ordered[position + 1:]:
+                if first.key == second.key:
+                    continue
+                index_a, index_b = (first.key + 1) // 2, (second.key + 1) // 2
+                for a in first.shapes:
+                    for b in second.shapes:
+                        space = self.spacing.get((a.layer, b.layer))
+                        if space is None:
+                            continue
+                        if a.net == b.net and a.layer in ("locali", "poly", "polycont", "viali", "metal1"):
+                            continue
+                        if a.layer.endswith("diff") and self.same_diffusion(a, b, index_a, index_b):
+                            continue
+                        if gap(a.y0, a.y1, b.y0, b.y1) >= space - 1e-9:
+                            continue
+                        self.graph.arc(first.node, second.node, a.x1 + space - b.x0,
+                                       f"{a.layer} {a.net} in {first.node} / {b.layer} {b.net} in {second.node}")
+
+    def space_inner_gates(self):
+        """Gates on either side of an uncontacted landing keep poly.2 and poly.7."""
+        for row in ("n", "p"):
+            for column in self.cell.columns:
+                entry = column.entry(row)
+                if not entry or entry[0] != "net" or entry[1] not in self.inner:
+                    continue
+                index = column.index
+                left, right = self.neighbours(index, row)
+                if not (left and left[0] == "device" and right and right[0] == "device"):
+                    raise DrawError(f"{self.cell.place_path}: {entry[1]} in column {index} joins nothing")
+                room = max(self.rules("poly.2"), self.rules("poly.7"))
+                self.graph.arc(f"gate{index - 1}", f"gate{index + 1}", self.devices[left[1]].length + room,
+                               f"gate {left[1]} / gate {right[1]}")
+
+    def bound_sides(self):
+        self.graph.graph.add_node(RIGHT)
+        for part in self.parts.values():
+            for shape in part.shapes:
+                half = self.sides.get(shape.layer)
+                if half is None:
+                    continue
+                self.graph.arc(LEFT, part.node, half - shape.x0, f"left side / {shape.layer} in {part.node}")
+                self.graph.arc(part.node, RIGHT, shape.x1 + half, f"{shape.layer} in {part.node} / right side")
+
+    def join_pads(self):
+        """Each pad's poly head overlaps its stripe by a poly width."""
+        for column in self.cell.columns:
+            if column.is_gate:
+                pad = self.parts[f"pad{column.index}"]
+                head = next(shape for shape in pad.shapes if shape.layer == "poly")
+                self.graph.arc(f"gate{column.index}", pad.node, self.overlap - head.x1,
+                               f"pad of column {column.index}")
+
+    def space_li_straps(self):
+        """A li1 strap spans its end columns, and li1 of other nets on its track stays outside them."""
+        geometry = self.geometry
+        for strap in self.li_straps:
+            b0, b1 = self.band(strap)
+            ends = []
+            for index in (strap.first, strap.last):
+                node = self.end_node(index)
+                wires = [shape for shape in self.parts[node].shapes
+                         if shape.layer == "locali" and shape.net == strap.net and shape.y0 <= b0 and shape.y1 >= b1]
+                if not wires:
+                    raise DrawError(f"{self.cell.place_path}:{strap.line}: strap {strap.net} ends in column {index}, "
+                                    f"where {strap.net} has no li1")
+                ends.append((node, self.parts[node].key, min(shape.x0 for shape in wires),
+                             max(shape.x1 for shape in wires)))
+            (left_node, left_key, left_x, _), (right_node, right_key, _, right_x) = ends
+            for part in self.parts.values():
+                for shape in part.shapes:
+                    if shape.layer != "locali" or shape.net == strap.net:
+                        continue
+                    if gap(shape.y0, shape.y1, b0, b1) >= geometry.li_space - 1e-9:
+                        continue
+                    if part.key < left_key:
+                        self.graph.arc(part.node, left_node, shape.x1 + geometry.li_space - left_x,
+                                       f"li1 {shape.net} / strap {strap.net}")
+                    elif part.key > right_key:
+                        self.graph.arc(right_node, part.node, right_x + geometry.li_space - shape.x0,
+                                       f"strap {strap.net} / li1 {shape.net}")
+                    else:
+                        raise DrawError(f"{self.cell.place_path}:{strap.line}: strap {strap.net} on track "
+                                        f"{strap.track} crosses li1 of {shape.net} in {part.node}")
+
+    def space_metal_lines(self):
+        """Other met1 beside a met1 strap's line keeps m1.2, and no line crosses another net's met1."""
+        metal_space = self.rules("m1.2")
+        for strap, ((left_node, left_head), (right_node, right_head)) in self.heads:
+            b0, b1 = self.line_band(strap)
+            left_key, right_key = self.parts[left_node].key, self.parts[right_node].key
+            for part in self.parts.values():
+                for shape in part.shapes:
+                    if shape.layer != "metal1" or shape.net == strap.net:
+                        continue
+                    if gap(shape.y0, shape.y1, b0, b1) >= metal_space - 1e-9:
+                        continue
+                    if part.key < left_key:
+                        self.graph.arc(part.node, left_node, shape.x1 + metal_space - left_head.metal.x0,
+                                       f"met1 {shape.net} / met1 strap {strap.net}")
+                    elif part.key > right_key:
+                        self.graph.arc(right_node, part.node, right_head.metal.x1 + metal_space - shape.x0,
+                                       f"met1 strap {strap.net} / met1 {shape.net}")
+                    else:
+                        raise DrawError(f"{self.cell.place_path}:{strap.line}: met1 strap {strap.net} on track "
+                                        f"{strap.track} crosses met1 of {shape.net} in {part.node}")
+
+    def space_metal_heads(self):
+        """Two met1 straps of different nets on tracks too close for m1.2 follow one another in x."""
+        metal_space = self.rules("m1.2")
+        for position, (first, first_ends) in enumerate(self.heads):
+            for second, second_ends in self.heads[position + 1:]:
+                if first.net == second.net:
+                    continue
+                if gap(*self.line_band(first), *self.line_band(second)) >= metal_space - 1e-9:
+                    continue
+                keys = [[self.parts[node].key for node, head in ends] for ends in (first_ends, second_ends)]
+                if keys[0][1] < keys[1][0]:
+                    (node_a, head_a), (node_b, head_b) = first_ends[1], second_ends[0]
+                elif keys[1][1] < keys[0][0]:
+                    (node_a, head_a), (node_b, head_b) = second_ends[1], first_ends[0]
+                else:
+                    raise DrawError(f"{self.cell.place_path}:{second.line}: met1 straps {first.net} and "
+                                    f"{second.net} overlap on tracks {first.track} and {second.track}")
+                self.graph.arc(node_a, node_b, head_a.metal.x1 + metal_space - head_b.metal.x0,
+                               f"met1 strap / met1 strap ({first.net}, {second.net})")
+
+    # pins
+
+    def add_pin(self, port, index):
+        """A li1 strip for the pin, free in x over its column's li1, with spacing arcs to other parts."""
+        geometry, half_li = self.geometry, self.half_li
+        owner = self.parts[self.end_node(index)]
         wires = [shape for shape in owner.shapes if shape.layer == "locali" and shape.net == port]
         if not wires:
-            raise DrawError(f"{cell.place_path}: pin {port} column {index} has no li1 of {port}")
+            raise DrawError(f"{self.cell.place_path}: pin {port} column {index} has no li1 of {port}")
         li = wires[0]
 
         # reach over any li1 of the port just above or below, or the strip leaves a notch
@@ -475,119 +572,146 @@ def draw_logic(cell, template, rules):
                 low, high = min(low, wire.y0), max(high, wire.y1)
         li = Rect("locali", li.x0, low, li.x1, high, port)
         pin = Part(f"pin{port}", owner.key, [Rect("locali", -half_li, li.y0, half_li, li.y1, port)])
-        parts[pin.node] = pin
-        pins[port] = (pin, owner, li)
-        graph.arc(owner.node, pin.node, li.x0 + half_li, f"pin {port}")
-        for other in parts.values():
+        self.parts[pin.node] = pin
+        self.pins[port] = (pin, owner, li)
+
+        # arcs to the owner, to other parts and to both sides
+        self.graph.arc(owner.node, pin.node, li.x0 + half_li, f"pin {port}")
+        for other in self.parts.values():
             if other.key == owner.key or other is pin:
                 continue
             for shape in other.shapes:
-                space = spacing.get(("locali", shape.layer))
+                space = self.spacing.get(("locali", shape.layer))
                 if space is None or shape.net == port or gap(shape.y0, shape.y1, li.y0, li.y1) >= space - 1e-9:
                     continue
                 if other.key < owner.key:
-                    graph.arc(other.node, pin.node, shape.x1 + space + half_li, f"{shape.net} / pin {port}")
+                    self.graph.arc(other.node, pin.node, shape.x1 + space + half_li, f"{shape.net} / pin {port}")
                 else:
-                    graph.arc(pin.node, other.node, half_li + space - shape.x0, f"pin {port} / {shape.net}")
-        graph.arc(LEFT, pin.node, halves["locali"] + half_li, f"left side / pin {port}")
-        graph.arc(pin.node, RIGHT, half_li + halves["locali"], f"pin {port} / right side")
+                    self.graph.arc(pin.node, other.node, half_li + space - shape.x0, f"pin {port} / {shape.net}")
+        self.graph.arc(LEFT, pin.node, self.sides["locali"] + half_li, f"left side / pin {port}")
+        self.graph.arc(pin.node, RIGHT, half_li + self.sides["locali"], f"pin {port} / right side")
 
-    # search, then pins up to site lines and pads back over their stripes
-    site = template.site
-    for attempt in range(6):
-        try:
-            x = graph.solve()
-        except CompactError as error:
-            raise DrawError(f"{cell.place_path}: {error}") from None
+    # solving
+
+    def solve(self):
+        """Least x of every part, with pins moved up to site lines and stripes kept under their pads."""
+        site, grid = self.template.site, self.grid
+        for _ in range(6):
+            try:
+                x = self.graph.solve()
+            except CompactError as error:
+                raise DrawError(f"{self.cell.place_path}: {error}") from None
+            moved = self.pins_to_sites(x) | self.stripes_under_pads(x)
+            if not moved:
+                break
+        else:
+            raise DrawError(f"{self.cell.place_path}: pins and pads did not settle in 6 passes")
+        self.x = x
+        self.width = snap_up(math.ceil(x[RIGHT] / site - 1e-6) * site, grid)
+
+    def pins_to_sites(self, x):
+        site, grid = self.template.site, self.grid
         moved = False
-        for port, (pin, owner, li) in pins.items():
+        for port, (pin, owner, li) in self.pins.items():
             centre = x[pin.node]
             target = snap_up(math.ceil((centre - site / 2) / site - 1e-6) * site + site / 2, grid)
             if target - centre > 1e-6:
-                graph.lower_bound(pin.node, target, f"pin {port}")
+                self.graph.lower_bound(pin.node, target, f"pin {port}")
                 moved = True
-        for column in cell.columns:
+        return moved
+
+    def stripes_under_pads(self, x):
+        moved = False
+        for column in self.cell.columns:
             if not column.is_gate:
                 continue
             index = column.index
-            head = next(shape for shape in parts[f"pad{index}"].shapes if shape.layer == "poly")
-            length = next(shape for shape in parts[f"gate{index}"].shapes if shape.layer == "poly").x1
-            if x[f"pad{index}"] + head.x0 > x[f"gate{index}"] + length - overlap + 1e-6:
-                graph.lower_bound(f"gate{index}", x[f"pad{index}"] + head.x0 - length + overlap,
-                                  f"stripe of column {index}")
+            head = next(shape for shape in self.parts[f"pad{index}"].shapes if shape.layer == "poly")
+            length = next(shape for shape in self.parts[f"gate{index}"].shapes if shape.layer == "poly").x1
+            if x[f"pad{index}"] + head.x0 > x[f"gate{index}"] + length - self.overlap + 1e-6:
+                self.graph.lower_bound(f"gate{index}", x[f"pad{index}"] + head.x0 - length + self.overlap,
+                                       f"stripe of column {index}")
                 moved = True
-        if not moved:
-            break
-    else:
-        raise DrawError(f"{cell.place_path}: pins and pads did not settle in 6 passes")
-
-    width = snap_up(math.ceil(x[RIGHT] / site - 1e-6) * site, grid)
+        return moved
 
     # absolute shapes
-    rects = []
-    for part in parts.values():
-        rects.extend(shape.moved(x[part.node]) for shape in part.shapes)
-    for port, (pin, owner, li) in pins.items():
-        placed = li.moved(x[owner.node])
-        centre = x[pin.node]
-        rects.append(Rect("locali", min(placed.x0, centre - half_li), placed.y0,
-                          max(placed.x1, centre + half_li), placed.y1, port))
 
-    # diffusion between the parts of each row segment
-    for row in ("n", "p"):
-        for column in cell.columns:
-            entry = column.entry(row)
-            if not entry or entry[0] != "device":
-                continue
-            device = devices[entry[1]]
-            y0, y1 = device_span(geometry, row, device.width)
-            gate_x = x[f"gate{column.index}"]
-            for step in (-1, 1):
-                other = cell.columns[column.index + step]
-                neighbour = other.entry(row)
-                if neighbour[1] in inner:
-                    if step == 1:
-                        far_x = x[f"gate{column.index + 2}"]
-                        rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, far_x, y1,
-                                          f"{row}inner{other.index}"))
+    def place_parts(self):
+        x, half_li = self.x, self.half_li
+        for part in self.parts.values():
+            self.rects.extend(shape.moved(x[part.node]) for shape in part.shapes)
+        for port, (pin, owner, li) in self.pins.items():
+            placed = li.moved(x[owner.node])
+            centre = x[pin.node]
+            self.rects.append(Rect("locali", min(placed.x0, centre - half_li), placed.y0,
+                                   max(placed.x1, centre + half_li), placed.y1, port))
+
+    def fill_diffusion(self):
+        """Diffusion between each gate and the landings or gate beside it in its run."""
+        x = self.x
+        for row in ("n", "p"):
+            for column in self.cell.columns:
+                entry = column.entry(row)
+                if not entry or entry[0] != "device":
                     continue
-                land = [shape.moved(x[f"land{other.index}"]) for shape in parts[f"land{other.index}"].shapes
-                        if shape.layer == f"mv{row}diff"]
-                if step == -1:
-                    rects.append(Rect(f"mv{row}diff", land[0].x0, y0, gate_x, y1, f"{row}fill{other.index}"))
-                else:
-                    rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, land[0].x1, y1,
-                                      f"{row}fill{other.index}"))
+                device = self.devices[entry[1]]
+                y0, y1 = device_span(self.geometry, row, device.width)
+                gate_x = x[f"gate{column.index}"]
+                for step in (-1, 1):
+                    other = self.cell.columns[column.index + step]
+                    neighbour = other.entry(row)
+                    if neighbour[1] in self.inner:
+                        if step == 1:
+                            far_x = x[f"gate{column.index + 2}"]
+                            self.rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, far_x, y1,
+                                                   f"{row}inner{other.index}"))
+                        continue
+                    land = [shape.moved(x[f"land{other.index}"]) for shape in self.parts[f"land{other.index}"].shapes
+                            if shape.layer == f"mv{row}diff"]
+                    if step == -1:
+                        self.rects.append(Rect(f"mv{row}diff", land[0].x0, y0, gate_x, y1, f"{row}fill{other.index}"))
+                    else:
+                        self.rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, land[0].x1, y1,
+                                               f"{row}fill{other.index}"))
 
-    # straps
-    for strap in li_straps:
-        b0, b1 = band(strap)
-        owners = [f"{kind}{index}" for index in range(strap.first, strap.last + 1) for kind in ("land", "pad")]
-        left = [shape.moved(x[node]) for node in owners if node in parts for shape in parts[node].shapes
-                if shape.layer == "locali" and shape.net == strap.net and shape.y0 <= b0 and shape.y1 >= b1]
-        first_x = min(shape.x0 for shape in left)
-        last_x = max(shape.x1 for shape in left)
-        rects.append(Rect("locali", first_x, b0, last_x, b1, strap.net))
+    def draw_straps(self):
+        x = self.x
+        for strap in self.li_straps:
+            b0, b1 = self.band(strap)
+            owners = [f"{kind}{index}" for index in range(strap.first, strap.last + 1) for kind in ("land", "pad")]
+            left = [shape.moved(x[node]) for node in owners if node in self.parts
+                    for shape in self.parts[node].shapes
+                    if shape.layer == "locali" and shape.net == strap.net and shape.y0 <= b0 and shape.y1 >= b1]
+            first_x = min(shape.x0 for shape in left)
+            last_x = max(shape.x1 for shape in left)
+            self.rects.append(Rect("locali", first_x, b0, last_x, b1, strap.net))
+        for strap, ((left_node, left_head), (right_node, right_head)) in self.heads:
+            b0, b1 = self.line_band(strap)
+            self.rects.append(Rect("metal1", left_head.metal.moved(x[left_node]).x0, b0,
+                                   right_head.metal.moved(x[right_node]).x1, b1, strap.net))
 
-    for strap, ((left_node, left_head), (right_node, right_head)) in heads:
-        b0, b1 = line_band(strap)
-        rects.append(Rect("metal1", left_head.metal.moved(x[left_node]).x0, b0,
-                          right_head.metal.moved(x[right_node]).x1, b1, strap.net))
+    def finish(self):
+        """Rails, well and labels, then the spacing self-check."""
+        cell, template, width = self.cell, self.template, self.width
+        self.rects.extend(rails(template, self.rules, width, contacts=True))
+        self.rects.append(well(template, width, overhang=True))
+        labels = []
+        for number, port in enumerate(cell.ports, 1):
+            if port in SUPPLIES:
+                continue
+            pin, owner, li = self.pins[port]
+            centre = self.x[pin.node]
+            labels.append((port, Rect("locali", centre - self.half_li, li.y0, centre + self.half_li, li.y1, port),
+                           number))
+        labels.extend(rail_labels(cell, template, width))
 
-    rects.extend(rails(template, rules, width, contacts=True))
-    rects.append(well(template, width, overhang=True))
-    labels = []
-    for number, port in enumerate(cell.ports, 1):
-        if port in SUPPLIES:
-            continue
-        pin, owner, li = pins[port]
-        centre = x[pin.node]
-        labels.append((port, Rect("locali", centre - half_li, li.y0, centre + half_li, li.y1, port), number))
-    labels.extend(rail_labels(cell, template, width))
+        drawing = Drawing(cell.name, width, self.rects, labels, "logic", self.notes, self.single)
+        self_check(drawing, self.rules)
+        return drawing
 
-    drawing = Drawing(cell.name, width, rects, labels, "logic", notes, single)
-    self_check(drawing, rules)
-    return drawing
+
+def draw_logic(cell, template, rules):
+    return LogicDrawing(cell, template, rules).draw()
 
 
 def rails(template, rules, width, contacts):
