@@ -1,5 +1,10 @@
 """Shared fixtures."""
 
+import os
+import shlex
+import signal
+import subprocess
+
 import pytest
 
 from support import CELLS, ROOT, RULES, TEMPLATE, build_command, cell_names
@@ -27,6 +32,45 @@ def library(tmp_path_factory):
     assert names, f"no cells in {CELLS}"
     assert main(build_command(names, CELLS, build)) == 0
     return build
+
+
+@pytest.fixture(scope="session")
+def config(library, tmp_path_factory):
+    """A signoff configuration whose layout, schematic and LEF are the test build's."""
+    path = tmp_path_factory.mktemp("signoff") / "thickcell.toml"
+    path.write_text(f'include = "{ROOT}/signoff/thickcell.limits.toml"\n\n'
+                    f'[vars]\nlayout = "{library}/gds/{{cell}}.gds"\n\n'
+                    f'[library]\ncells = ["INV_1", "TAP"]\nlayout = "$layout"\n'
+                    f'schematic = "{library}/spice/{{cell}}.spice"\n'
+                    f'lef = ["{library}/lef/{{cell}}.lef", "{library}/lef/thick12_site.lef"]\ntap = "TAP"\n')
+    return path
+
+
+@pytest.fixture(scope="session")
+def extracted_inv1(library, config, tmp_path_factory):
+    """INV_1 of the test build as signoff extract writes it, for the characteriser and cut study tests."""
+    timeout = 300
+    folder = tmp_path_factory.mktemp("extracted")
+    netlist = folder / "INV_1.spice"
+    command = ["signoff", "extract", str(config), "INV_1", "-D", f"layout={library / 'gds' / 'INV_1.gds'}",
+               "--to", str(folder), "--out", str(folder / "logs"), "-j", "1"]
+    run = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                           start_new_session=True)
+    try:
+        stdout, stderr = run.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        # Kill the whole session, so that no Magic or netgen run of signoff's is left behind.
+        os.killpg(run.pid, signal.SIGKILL)
+        stdout, stderr = run.communicate()
+        pytest.fail(f"{shlex.join(command)} gave no end within {timeout} s:\n{stdout}{stderr}")
+    output = f"{shlex.join(command)} exited {run.returncode}:\n{stdout}{stderr}"
+    assert run.returncode == 0, output
+    # signoff names the netlist that it wrote relative to the folder that it ran in
+    wrote = [(folder / line.removeprefix("wrote ").strip()).resolve()
+             for line in (stdout + "\n" + stderr).splitlines() if line.startswith("wrote ")]
+    assert wrote == [netlist.resolve()], output
+    assert netlist.is_file(), output
+    return netlist
 
 
 @pytest.fixture(scope="session")

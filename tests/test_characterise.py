@@ -13,7 +13,6 @@ from thickcell.characterise import (Case, CharacteriseError, _check_settled, _en
                                     load_corners, load_settings, main, parse, plan, slowest, summarise)
 from thickcell.function import minterm
 
-FIXTURES = ROOT / "tests" / "fixtures" / "characterise"
 CHARACTERISE = CASES / "characterise"
 
 
@@ -97,9 +96,11 @@ def test_missing_netlist_fails(cells, settings, tmp_path):
         characterise(cells["INV_1"], TT, settings, tmp_path / "INV_1.spice", tmp_path / "run")
 
 
-def test_netlist_of_another_cell_fails(cells, settings, tmp_path):
+def test_netlist_of_another_cell_fails(cells, settings, extracted_inv1, tmp_path):
+    extracted = extracted_inv1.read_text()
     netlist = tmp_path / "INV_1.spice"
-    netlist.write_text((FIXTURES / "INV_1.spice").read_text().replace("A Y VDD VSS", "Y A VDD VSS"))
+    netlist.write_text(extracted.replace("A Y VDD VSS", "Y A VDD VSS"))
+    assert netlist.read_text() != extracted
     with pytest.raises(CharacteriseError, match="no .subckt INV_1 with ports A Y VDD VSS"):
         characterise(cells["INV_1"], TT, settings, netlist, tmp_path / "run")
 
@@ -143,10 +144,10 @@ def test_stuck_output_fails_and_writes_no_liberty(tmp_path):
     assert not list((build).glob("lib/*.lib"))
 
 
-def second_simulation(tmp_path):
+def second_simulation(tmp_path, netlist):
     models = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
     deck = (CHARACTERISE / "INV_1_second.spice").read_text()
-    deck = deck.replace("{models}", models).replace("{netlist}", str(FIXTURES / "INV_1.spice"))
+    deck = deck.replace("{models}", models).replace("{netlist}", str(netlist))
     (tmp_path / "second.spice").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "second.spice"], cwd=tmp_path, capture_output=True, text=True)
@@ -159,9 +160,9 @@ def second_simulation(tmp_path):
     return measured
 
 
-def test_inv1_delay_and_slew_match_a_second_simulation(cells, settings, tmp_path):
-    result = characterise(cells["INV_1"], TT, settings, FIXTURES / "INV_1.spice", tmp_path / "run")
-    second = second_simulation(tmp_path)
+def test_inv1_delay_and_slew_match_a_second_simulation(cells, settings, extracted_inv1, tmp_path):
+    result = characterise(cells["INV_1"], TT, settings, extracted_inv1, tmp_path / "run")
+    second = second_simulation(tmp_path, extracted_inv1)
 
     # table point: slew 0.3 ns, load 0.02 pF
     slew, load = settings.slews_ns.index(0.3), settings.loads_pf.index(0.02)

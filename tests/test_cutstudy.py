@@ -6,11 +6,10 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from support import CASES, ROOT
+from support import CASES
 from thickcell import cutstudy
 
 CASE = CASES / "cutstudy"
-FIXTURE = ROOT / "tests" / "fixtures" / "cutstudy"
 FAKE = f"{sys.executable} {CASE / 'fake_extract.py'}"
 
 # layer: boxes in nm of the hand-drawn cell TINY
@@ -39,23 +38,24 @@ def tiny(tmp_path):
     return path
 
 
-@pytest.fixture
-def config(library, tmp_path_factory):
-    """A configuration whose layout and schematic are the test build's."""
-    path = tmp_path_factory.mktemp("signoff") / "thickcell.toml"
-    path.write_text(f'include = "{ROOT}/signoff/thickcell.limits.toml"\n\n'
-                    f'[vars]\nlayout = "{library}/gds/{{cell}}.gds"\n\n'
-                    f'[library]\ncells = ["INV_1", "TAP"]\nlayout = "$layout"\n'
-                    f'schematic = "{library}/spice/{{cell}}.spice"\n'
-                    f'lef = ["{library}/lef/{{cell}}.lef", "{library}/lef/thick12_site.lef"]\ntap = "TAP"\n')
-    return path
-
-
 @pytest.fixture(autouse=True)
 def as_bench(monkeypatch, tmp_path):
+    # no netlist here: a test of TINY takes tiny_netlist, one of INV_1 that reads a netlist takes inv1_netlist
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(FIXTURE / "INV_1.spice"))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+
+
+@pytest.fixture
+def tiny_netlist(monkeypatch):
+    """The reference netlist of TINY, written for these tests."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE / "TINY.spice"))
+
+
+@pytest.fixture
+def inv1_netlist(extracted_inv1, monkeypatch):
+    """INV_1 as signoff extracted it from the test build."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted_inv1))
 
 
 def figures(text):
@@ -116,7 +116,7 @@ def test_gate_without_contacts_is_mismatch(library, config, tmp_path):
     assert verdict.detail.startswith("FAIL  INV_1: the layout does not match the schematic")
 
 
-def test_inv1_study(library, config, tmp_path, capsys):
+def test_inv1_study(library, config, inv1_netlist, tmp_path, capsys):
     status = cutstudy.main(["INV_1", "--gds", str(library / "gds" / "INV_1.gds"), "--work", str(tmp_path / "work"),
                             "--config", str(config)])
     output = capsys.readouterr().out
@@ -131,11 +131,6 @@ def study(cell, gds, tmp_path, capsys, mode):
     captured = capsys.readouterr()
     print(f"{cell} from {gds.name}, {mode} extraction: exit {status}, {figures(captured.out)}")
     return status, figures(captured.out), captured.out + captured.err
-
-
-@pytest.fixture
-def tiny_netlist(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE / "TINY.spice"))
 
 
 @pytest.mark.parametrize("mode", ["garbled", "unwritten", "hang"])
@@ -172,8 +167,9 @@ def test_second_corner_reuses_verdicts(tiny, tiny_netlist, tmp_path, capsys, mon
     assert "same GDS and netlist as the run at tt" in runs[1][2]
 
 
-@pytest.mark.parametrize("gds", ["missing.gds", "garbled.gds", "truncated.gds"])
-def test_bad_gds_fails(library, tmp_path, capsys, gds):
+@pytest.mark.parametrize("gds, message", [("missing.gds", "no GDS at"), ("garbled.gds", "can't read"),
+                                          ("truncated.gds", "can't read")])
+def test_bad_gds_fails(library, inv1_netlist, tmp_path, capsys, gds, message):
     built = (library / "gds" / "INV_1.gds").read_bytes()
     (tmp_path / "truncated.gds").write_bytes(built[:len(built) // 2])
     (tmp_path / "garbled.gds").write_text("not a GDS stream\n")
@@ -181,15 +177,15 @@ def test_bad_gds_fails(library, tmp_path, capsys, gds):
     status, found, output = study("INV_1", path, tmp_path, capsys, "fewer")
     assert status != 0
     assert not found
+    assert message in output
 
 
 @pytest.mark.parametrize("netlist, message", [(None, "SIGNOFF_NETLIST is not set"),
                                               ("missing.spice", "no netlist at"),
                                               ("TINY.spice", "holds no .subckt INV_1")])
 def test_bad_netlist_fails(library, tmp_path, capsys, monkeypatch, netlist, message):
-    if netlist is None:
-        monkeypatch.delenv("SIGNOFF_NETLIST")
-    else:
+    # None: as_bench left SIGNOFF_NETLIST unset
+    if netlist is not None:
         monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE / netlist))
     status, found, output = study("INV_1", library / "gds" / "INV_1.gds", tmp_path, capsys, "fewer")
     assert status != 0
