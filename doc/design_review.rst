@@ -126,7 +126,7 @@ Findings since the plan review
    * - R20
      - On a machine without the package's Python dependencies, ``make test`` stopped with an import error, and the set-up took three commands.
      - medium
-     - ``make`` and ``make test`` install the package with its test extras first, behind the stamp file ``build/installed.stamp``. ``.ci/run`` calls the same targets.
+     - ``make`` and ``make test`` install the package with its test extras first, behind the stamp file ``build/installed.stamp``, since R33 into a venv in ``build/venv``. ``.ci/run`` calls the same targets.
      - ``make test`` and ``make`` in a fresh venv from a clean clone (wall times in the closing note of the repair); ``.ci/run``
    * - R21
      - Magic checks li.3 and li.c2 inside one net too. An mcon patch 0.05 um below a gate pad, joined to it by a 0.20 um riser, left notches on both sides of the riser. A pin strip that widened the pad past the patch left one more.
@@ -186,3 +186,52 @@ Findings of the characterisation work
      - low
      - They stay out of the Liberty, as the kit's tap and fill cells do. The bench ``rails`` stands in for logic and arcs, with a bound of 1 pA between the rails at both corners. It reads 0, because the extracted netlists hold only capacitance there. A short between the rails would read as a large current.
      - signoff ``logic`` (bench items of TAP and FILL_1) and ``spec`` rows ``rail_current_TAP`` and ``rail_current_FILL_1``
+
+Findings of the second landing's review: set-up
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R33
+     - On a machine whose Python is an externally managed environment (PEP 668, the default of current Debian and Ubuntu), ``make test`` stopped at once because pip refused to install. A clean-clone CI run also pointed the machine's editable install at that clone, so a later ``make test`` in the work tree imported the clone's package.
+     - medium
+     - ``make`` and ``make test`` make a venv in ``build/venv`` with the Python that runs make, install the package there behind the stamp, and run every Python step from it. Nothing goes into the machine's Python. ``.ci/run`` installs ``python3-venv`` where ``python3 -m venv`` fails.
+     - ``make test`` and ``make`` from a clean clone with ``/usr/bin/python3`` (3.13) first on PATH and with the CI machine's Python (3.11); ``make test`` in the work tree after a clean-clone ``.ci/run`` (figures in the closing note of the repair)
+   * - R38
+     - A ``signoff run`` typed by hand ran the benches' bare ``python3``, the operating system's, which lacks networkx, so the fault build crashed and counted as no catch. A minimal Debian or Ubuntu lacks ``python3-venv``.
+     - high
+     - ``signoff/thickcell.toml`` names the venv's interpreter as ``$python`` in ``[vars]`` (``build/venv/bin/python``) for the cut-study benches and the fault build, and the fault entry needs no ``PYTHONPATH``. ``.ci/run`` installs ``python3-venv`` where it is missing.
+     - a whole ``signoff run signoff/thickcell.toml`` typed by hand after ``make`` with ``/usr/bin/python3`` first on PATH (cut studies and ``xor3_inner_node``); ``.ci/run``
+
+Review of the venv and the drawing split
+----------------------------------------
+
+The repair that added the venv also split the drawing of a logic cell into the steps of one ``LogicDrawing`` object. Every ``.mag``, schematic and cut count was compared before and after the split over the five cells and three cells from outside the library, at the committed point and at every margin from 0 to 0.09 um in 0.005 um steps with each policy. The review below reads the venv against the ways the project is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R40
+     - signoff plants a fault in a copy of the project and its build, venv included. The copied venv's editable install still points at the tree that made it, so ``$python tests/faults/...`` imports that tree's package, not the copy's. A fault that patched the package would build with the unpatched code and could count as no catch.
+     - low
+     - None now: the only fault, ``xor3_inner_node``, patches no package code and only edits a built ``.mag``. A fault that patches the package must run its build as ``$python -m`` from the copy's root, where the copy's package comes first on the path.
+     - the fault check of the whole ``signoff run`` in CI
+   * - R41
+     - The stamp follows ``pyproject.toml`` only, so a venv made with one Python stays after you put another first on PATH, and ``make clean`` removes the venv with ``build/``, so the next ``make`` needs PyPI again.
+     - low
+     - None: the venv is rebuilt by ``make clean`` or by a change to ``pyproject.toml``, and CI starts from an empty ``build/`` every run.
+     - ``.ci/run`` from a clean clone
+

@@ -16,18 +16,20 @@ Logic cells carry no taps, so every row needs TAP cells between them.
 
 ## Set-up
 
-You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice and `signoff`), `PDK_ROOT` pointing at the folder that holds `sky130A`, and Python 3.11 or later with pip. From a clean clone, two commands set up, test, build and sign off:
+You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice and `signoff`), `PDK_ROOT` pointing at the folder that holds `sky130A`, and Python 3.11 or later with its `venv` module (Debian and Ubuntu ship it as `python3-venv`). From a clean clone, two commands set up, test, build and sign off:
 
 ```
 make test
 make
 ```
 
-Each of them first installs the package with its test extras into the Python that runs make (`pip install -e '.[test]'`). A stamp file, `build/installed.stamp`, keeps a second run from installing again, and a change to `pyproject.toml` installs again. Activate a venv first if you want the package kept out of the machine's Python.
+Each of them first makes a virtual environment in `build/venv` with the `python3` on PATH (set `PYTHON` to use another) and installs the package there with its test extras, as an editable install of your clone. Nothing is installed into the machine's Python, so the commands also work where that Python refuses pip installs (PEP 668). Every Python step of make runs from the venv, and so do signoff's cut-study benches and fault builds, through the entry `python` of `[vars]` in `signoff/thickcell.toml`. A stamp file, `build/installed.stamp`, keeps a second run from installing again, and a change to `pyproject.toml` makes the venv again. `make clean` removes it with the rest of `build/`.
 
 `make test` runs the tests. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
 
 ## Use
+
+The `python3` commands below run in the venv, so activate it first (`. build/venv/bin/activate`).
 
 | command | what it does |
 |---|---|
@@ -105,6 +107,23 @@ The template fixes the zone, well and implant edges. The largest margin that the
 | LEF class | `CORE` for logic cells, `CORE WELLTAP` for TAP, `CORE SPACER` for fills, from Magic's `LEFclass` property in the .mag |
 
 The nwell of every logic cell reaches 0.33 um past its sides, so that a cell placed at a row end still encloses its P diffusion (difftap.17) without a neighbour.
+
+### How a logic cell is drawn
+
+`LogicDrawing` in `thickcell/draw.py` draws a logic cell in the steps below, in this order. Each step is a method that adds to the one drawing object. A part is a group of shapes that moves as one in x (a gate stripe, a gate pad, a landing column or a pin), drawn relative to its own x until the graph is solved. A new cell feature goes into the step that draws its kind of shape.
+
+| step | method | what it adds |
+|---|---|---|
+| diffusion runs | `find_segments` | the unbroken diffusion run of each column and row, so that shapes of one run need no space between them |
+| gate columns | `draw_gate`, `draw_pad` | the poly stripe over each row's channel, and the pad in the gate-contact row with its poly contacts, li1 and risers to li1 straps |
+| landing columns | `draw_landing`, `landing_cuts` | diffusion, cuts and li1 of each source or drain, the cut count by the contact policy, and risers to the rails and li1 straps |
+| strap ends | `draw_strap_ends` | the mcons, li1 and met1 head at each end of a met1 strap |
+| constraint graph | `space_parts`, `space_inner_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, and from the cell's sides |
+| pins | `add_pin` | a li1 strip on each pin's column, with its arcs |
+| solving | `solve` | the least x of every part, with pins moved up to site lines and stripes kept under their pads, and the cell width |
+| absolute shapes | `place_parts`, `fill_diffusion` | every part at its x, and the diffusion between each gate and its neighbours |
+| straps | `draw_straps` | the li1 and met1 lines between strap ends |
+| rails and labels | `finish` | rails, nwell and port labels, then the spacing self-check |
 
 ## Sign-off
 
