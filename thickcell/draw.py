@@ -482,7 +482,6 @@ class LogicDrawing:
 
     def space_li_straps(self):
         """A li1 strap spans its end columns, and li1 of other nets on its track stays outside them."""
-        geometry = self.geometry
         for strap in self.li_straps:
             b0, b1 = self.band(strap)
             ends = []
@@ -493,46 +492,39 @@ class LogicDrawing:
                 if not wires:
                     raise DrawError(f"{self.cell.place_path}:{strap.line}: strap {strap.net} ends in column {index}, "
                                     f"where {strap.net} has no li1")
-                ends.append((node, self.parts[node].key, min(shape.x0 for shape in wires),
-                             max(shape.x1 for shape in wires)))
-            (left_node, left_key, left_x, _), (right_node, right_key, _, right_x) = ends
-            for part in self.parts.values():
-                for shape in part.shapes:
-                    if shape.layer != "locali" or shape.net == strap.net:
-                        continue
-                    if gap(shape.y0, shape.y1, b0, b1) >= geometry.li_space - 1e-9:
-                        continue
-                    if part.key < left_key:
-                        self.graph.arc(part.node, left_node, shape.x1 + geometry.li_space - left_x,
-                                       f"li1 {shape.net} / strap {strap.net}")
-                    elif part.key > right_key:
-                        self.graph.arc(right_node, part.node, right_x + geometry.li_space - shape.x0,
-                                       f"strap {strap.net} / li1 {shape.net}")
-                    else:
-                        raise DrawError(f"{self.cell.place_path}:{strap.line}: strap {strap.net} on track "
-                                        f"{strap.track} crosses li1 of {shape.net} in {part.node}")
+                ends.append((node, min(shape.x0 for shape in wires), max(shape.x1 for shape in wires)))
+            (left_node, left_x, _), (right_node, _, right_x) = ends
+            self.clear_line(strap, "locali", (b0, b1), self.geometry.li_space,
+                            (left_node, left_x), (right_node, right_x), ("li1", "strap"))
 
     def space_metal_lines(self):
         """Other met1 beside a met1 strap's line keeps m1.2, and no line crosses another net's met1."""
-        metal_space = self.rules("m1.2")
         for strap, ((left_node, left_head), (right_node, right_head)) in self.heads:
-            b0, b1 = self.line_band(strap)
-            left_key, right_key = self.parts[left_node].key, self.parts[right_node].key
-            for part in self.parts.values():
-                for shape in part.shapes:
-                    if shape.layer != "metal1" or shape.net == strap.net:
-                        continue
-                    if gap(shape.y0, shape.y1, b0, b1) >= metal_space - 1e-9:
-                        continue
-                    if part.key < left_key:
-                        self.graph.arc(part.node, left_node, shape.x1 + metal_space - left_head.metal.x0,
-                                       f"met1 {shape.net} / met1 strap {strap.net}")
-                    elif part.key > right_key:
-                        self.graph.arc(right_node, part.node, right_head.metal.x1 + metal_space - shape.x0,
-                                       f"met1 strap {strap.net} / met1 {shape.net}")
-                    else:
-                        raise DrawError(f"{self.cell.place_path}:{strap.line}: met1 strap {strap.net} on track "
-                                        f"{strap.track} crosses met1 of {shape.net} in {part.node}")
+            self.clear_line(strap, "metal1", self.line_band(strap), self.rules("m1.2"),
+                            (left_node, left_head.metal.x0), (right_node, right_head.metal.x1),
+                            ("met1", "met1 strap"))
+
+    def clear_line(self, strap, layer, band, space, left, right, names):
+        """Shapes of other nets on the layer that come within space of a strap's line in y stay
+        left of its left end or right of its right end; one between its ends stops the drawing."""
+        (left_node, left_x), (right_node, right_x) = left, right
+        shape_name, line_name = names
+        left_key, right_key = self.parts[left_node].key, self.parts[right_node].key
+        for part in self.parts.values():
+            for shape in part.shapes:
+                if shape.layer != layer or shape.net == strap.net:
+                    continue
+                if gap(shape.y0, shape.y1, *band) >= space - 1e-9:
+                    continue
+                if part.key < left_key:
+                    self.graph.arc(part.node, left_node, shape.x1 + space - left_x,
+                                   f"{shape_name} {shape.net} / {line_name} {strap.net}")
+                elif part.key > right_key:
+                    self.graph.arc(right_node, part.node, right_x + space - shape.x0,
+                                   f"{line_name} {strap.net} / {shape_name} {shape.net}")
+                else:
+                    raise DrawError(f"{self.cell.place_path}:{strap.line}: {line_name} {strap.net} on track "
+                                    f"{strap.track} crosses {shape_name} of {shape.net} in {part.node}")
 
     def space_metal_heads(self):
         """Two met1 straps of different nets on tracks too close for m1.2 follow one another in x."""
