@@ -155,6 +155,7 @@ class LogicDrawing:
         self.rects = []
 
     def draw(self):
+        # draw each part relative to its own x
         self.find_segments()
         for column in self.cell.columns:
             if column.is_gate:
@@ -164,6 +165,7 @@ class LogicDrawing:
                 self.draw_landing_column(column)
         self.draw_strap_ends()
 
+        # constrain the parts in x
         self.space_parts()
         self.space_inner_gates()
         self.bound_sides()
@@ -174,6 +176,7 @@ class LogicDrawing:
         for port, index in self.cell.pins.items():
             self.add_pin(port, index)
 
+        # solve, then lay out the parts and what joins them
         self.solve()
         self.place_parts()
         self.fill_diffusion()
