@@ -4,10 +4,11 @@ import shutil
 
 import pytest
 
-from support import CELLS
+from support import CASES, CELLS
 from thickcell.draw import DrawError, draw
 from thickcell.reader import ReadError, read_cell
 from thickcell.retarget import retarget
+from thickcell.template import TemplateError
 
 
 def edited_cell(tmp_path, name, old, new):
@@ -72,14 +73,104 @@ def test_met1_strap_ends(old, new, words, tmp_path, rules, template):
 
 
 def test_met1_strap_may_not_cross_another_net(tmp_path, rules, template):
-    print("XOR3_1 with A moved onto track 3, where NR1 runs from column 1 to 8")
-    folder, line = edited_cell(tmp_path, "XOR3_1", '"A", layer = "met1", track = 5,', '"A", layer = "met1", track = 3,')
+    print("XOR3_1 with C moved onto track 4, where NR2 runs from column 15 to 26")
+    folder, line = edited_cell(tmp_path, "XOR3_1", '"C", layer = "met1", track = 6,', '"C", layer = "met1", track = 4,')
     cell = retarget(read_cell(folder, template, rules), rules)
 
     with pytest.raises(DrawError) as caught:
         draw(cell, template, rules)
 
-    assert "met1 strap NR1 on track 3 crosses met1 of A" in str(caught.value)
+    assert "met1 strap NR2 on track 4 crosses met1 of C in pad17" in str(caught.value)
+
+
+# a met1 head beside another net's line on the next track
+
+def test_head_beside_a_line_is_drawn_up_to_its_limit(rules, template):
+    print("the XOR3_1 placement from before the sweep, at 0.03 um, where its heads beside lines still fit")
+    at_limit = rules.with_settings(margin=0.03)
+    cell = retarget(read_cell(CASES / "straps" / "XOR3_1", template, at_limit), at_limit)
+
+    drawing = draw(cell, template, at_limit)
+
+    # B's head in pad3 on track 4 and NR1's line on track 3 keep exactly m1.2 plus the margin
+    line = next(rect for rect in drawing.rects if rect.layer == "metal1" and rect.net == "NR1"
+                and rect.y0 == template.met1_line(at_limit, 3)[0])
+    heads = [rect for rect in drawing.rects if rect.layer == "metal1" and rect.net == "B"
+             and rect.y0 == template.met1_head(at_limit, 4)[0] and line.x0 < rect.x0 < line.x1]
+    assert heads, "no head of B lies along the line of NR1"
+    assert heads[0].y0 - line.y1 == pytest.approx(at_limit("m1.2"), abs=1e-9)
+
+
+@pytest.mark.parametrize("margin", [0.035, 0.06])
+def test_head_beside_a_line_is_refused_past_its_limit(margin, rules, template):
+    print(f"the XOR3_1 placement from before the sweep, at {margin} um")
+    past = rules.with_settings(margin=margin)
+    place = CASES / "straps" / "XOR3_1" / "XOR3_1.place.toml"
+
+    with pytest.raises(ReadError) as caught:
+        read_cell(place.parent, template, past)
+
+    message = str(caught.value)
+    assert ("met1 strap NR1 on track 3 ends in column 8, beside met1 strap B on track 4 (columns 3 to 11): "
+            "a head beside another net's line keeps m1.2 only up to margin 0.030 um, "
+            f"and the table asks {margin:.3f} um") in message, message
+    lines = place.read_text().splitlines()
+    assert '"NR1", layer = "met1", track = 3' in lines[caught.value.line - 1]
+
+
+def test_head_beside_a_line_in_another_cell(tmp_path, rules, template):
+    print("MAJ3_1 with B moved from track 4 to track 5, beside A on track 6 (columns 3 to 9)")
+    folder, line = edited_cell(tmp_path, "MAJ3_1", '"B", layer = "met1", track = 4,', '"B", layer = "met1", track = 5,')
+    read_cell(folder, template, rules.with_settings(margin=0.03))
+
+    with pytest.raises(ReadError) as caught:
+        read_cell(folder, template, rules.with_settings(margin=0.035))
+
+    # B's head in pad5 lies along A's line, and B comes first in the placement
+    message = str(caught.value)
+    assert "met1 strap B on track 5 ends in column 5, beside met1 strap A on track 6 (columns 3 to 9)" in message
+    assert caught.value.line == line
+
+
+def test_head_beside_a_line_of_its_own_net_is_drawn(tmp_path, rules, template):
+    print("XOR3_1 with NR1's strap from column 8 to 12 moved to track 3, beside NR1's own line on track 4")
+    folder, line = edited_cell(tmp_path, "XOR3_1", '"NR1", layer = "met1", track = 2,', '"NR1", layer = "met1", track = 3,')
+    at_cap = rules.with_settings(margin=0.06)
+
+    cell = retarget(read_cell(folder, template, at_cap), at_cap)
+    drawing = draw(cell, template, at_cap)
+
+    # the two NR1 heads in column 8 and 12 sit under NR1's line on track 4, at less than m1.2 plus
+    # the margin, and nothing of another net is beside them
+    low = template.met1_head(at_cap, 3)
+    heads = [rect for rect in drawing.rects if rect.layer == "metal1" and (rect.y0, rect.y1) == low]
+    assert len(heads) == 2 and {rect.net for rect in heads} == {"NR1"}
+    assert template.met1_line(at_cap, 4)[0] - low[1] < at_cap("m1.2")
+
+
+# a met1 strap on the track next to a rail
+
+def test_strap_next_to_the_rail_at_the_cap_and_one_step_past(tmp_path, rules, template):
+    print("MAJ3_1, whose N2 strap runs on track 1 next to the VSS rail")
+    at_cap = rules.with_settings(margin=0.06)
+    cell = retarget(read_cell(CELLS / "MAJ3_1", template, at_cap), at_cap)
+    drawing = draw(cell, template, at_cap)
+    heads = [rect for rect in drawing.rects if rect.layer == "metal1" and rect.net == "N2"
+             and rect.y0 == template.met1_head(at_cap, 1)[0]]
+    assert heads
+    assert heads[0].y0 - template.rail_width / 2 == pytest.approx(at_cap("m1.2"), abs=1e-9)
+
+    # one step past the cap the template refuses the margin before any cell is read
+    past = rules.with_settings(margin=0.065)
+    with pytest.raises(TemplateError) as caught:
+        template.check_margin(past)
+    assert "met1 head on track 1 to the VSS rail is 0.200 um, needs 0.205" in str(caught.value)
+
+    # and the drawing's own check refuses the head if the template's check is passed by
+    cell = retarget(read_cell(CELLS / "MAJ3_1", template, past), past)
+    with pytest.raises(DrawError) as caught:
+        draw(cell, template, past)
+    assert "metal1 of N2 at" in str(caught.value) and "are 0.200 apart, need 0.205" in str(caught.value)
 
 
 def test_output_passes_gate_columns_on_met1(rules, template):

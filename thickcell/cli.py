@@ -54,6 +54,8 @@ def _build(names, cells_folder, rules, template, build, built):
             "contact_policy": rules.policy,
             "cuts": drawing.cuts,
             "single_cut": drawing.single_cut,
+            "extent_um": drawing.extent,
+            "binding": [[why, weight] for why, weight in drawing.binding],
         }
         (build / "cells").mkdir(parents=True, exist_ok=True)
         (build / "cells" / f"{name}.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -78,6 +80,10 @@ def cell_names(folder):
 
 
 def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if arguments[:1] == ["sweep"]:
+        from .sweep import main as sweep
+        return sweep(arguments[1:])
     parser = argparse.ArgumentParser(prog="thickcell", description="SKY130 thick-oxide cell generator")
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="build cells to .mag, GDS and LEF")
@@ -91,7 +97,9 @@ def main(argv=None):
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--template", default="template/thick12.toml")
     site.add_argument("output")
-    arguments = parser.parse_args(argv)
+    commands.add_parser("sweep", help="build every cell at each margin up to the cap with each policy "
+                                      "(thickcell sweep --help)")
+    arguments = parser.parse_args(arguments)
 
     try:
         if arguments.command == "site":
@@ -99,8 +107,11 @@ def main(argv=None):
             return 0
         rules = load_rules(arguments.rules)
         if arguments.command == "margin":
-            cap = load_template(arguments.template).margin_cap(rules)
+            template = load_template(arguments.template)
+            cap = template.margin_cap(rules)
             print(f"supported margin: {cap.margin:.3f} um; the next grid step breaks {cap.rule} ({cap.detail})")
+            print(f"a met1 head beside another net's met1 line on the next track keeps m1.2 up to "
+                  f"{template.head_beside_line_limit(rules):.3f} um; past that the reader refuses such a head")
             return 0
         rules = rules.with_settings(margin=arguments.margin, policy=arguments.policy)
         template = load_template(arguments.template)

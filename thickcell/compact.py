@@ -36,11 +36,24 @@ class ConstraintGraph:
             raise CompactError(f"constraint graph has a cycle between {whys[0]} and {whys[-1]}") from None
         position = {node: float("-inf") for node in order}
         position[LEFT] = 0.0
+        self.holder = {}
         for node in order:
             if position[node] == float("-inf"):
                 position[node] = 0.0
             for target in self.graph.successors(node):
                 candidate = position[node] + self.graph[node][target]["weight"]
-                if candidate > position[target]:
+                if candidate > position[target] + 1e-9:
                     position[target] = candidate
+                    self.holder[target] = node
         return {node: round(value, 6) for node, value in position.items()}
+
+    def binding_path(self, node):
+        """The arcs of the last solve that hold a node at its x, from the left boundary on,
+        as (target, why, weight): the first of the longest paths that reach it."""
+        path = []
+        while node in self.holder:
+            source = self.holder[node]
+            arc = self.graph[source][node]
+            path.append((node, arc["why"], arc["weight"]))
+            node = source
+        return path[::-1]

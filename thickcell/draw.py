@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from .compact import LEFT, CompactError, ConstraintGraph
-from .geometry import Rect, gap, spacing_errors
+from .geometry import Rect, gap, narrow_gaps, spacing_errors
 from .model import SUPPLIES
 from .reader import internal_nets
 from .reader import strap_end as reader_strap_end
@@ -34,6 +34,8 @@ class Drawing:
     kind: str = "logic"
     cuts: dict = field(default_factory=dict)   # landing name -> cut count, for the yield notes
     single_cut: list = field(default_factory=list)
+    extent: float = 0.0                        # least x of the right side, before rounding to sites
+    binding: list = field(default_factory=list)  # (why, weight) of the arcs that hold the right side
 
 
 class Geometry:
@@ -151,6 +153,7 @@ class LogicDrawing:
         self.pins = {}               # port -> (pin part, owner part, li1 joined to the pin)
         self.graph = ConstraintGraph()
         self.x = {}
+        self.moves = {}              # pin node -> arcs that held it and its move to a site line
         self.width = 0.0
         self.rects = []
 
@@ -168,6 +171,7 @@ class LogicDrawing:
         # constrain the parts in x
         self.space_parts()
         self.space_inner_gates()
+        self.space_unequal_gates()
         self.bound_sides()
         self.join_pads()
         self.space_li_straps()
@@ -190,9 +194,7 @@ class LogicDrawing:
         return round(y - self.half_li, 6), round(y + self.half_li, 6)
 
     def line_band(self, strap):
-        y = self.template.met1_track(strap.track)
-        half = self.rules("m1.1") / 2
-        return round(y - half, 6), round(y + half, 6)
+        return self.template.met1_line(self.rules, strap.track)
 
     def row_straps(self, net, index):
         return [strap for strap in self.li_straps if strap.net == net and strap.first <= index <= strap.last]
@@ -326,8 +328,6 @@ class LogicDrawing:
         beside = [self.devices[item[1]] for item in (left, right) if item and item[0] == "device"]
         widths = [device.width for device in beside]
         y0, y1 = device_span(geometry, row, min(widths))
-        span_low = min(device_span(geometry, row, width)[0] for width in widths)
-        span_high = max(device_span(geometry, row, width)[1] for width in widths)
         if net in self.inner:
             return
         ends = [item is None or item[0] != "device" for item in (left, right)]
@@ -341,7 +341,7 @@ class LogicDrawing:
         end = geometry.diff_cut_side if vertical else geometry.diff_cut_end
         d0 = -end if ends[0] else -geometry.diff_cut_side
         d1 = width + (end if ends[1] else geometry.diff_cut_side)
-        part.shapes.append(Rect(f"mv{row}diff", d0, span_low, d1, span_high, f"{row}diff{index}"))
+        part.shapes.append(Rect(f"mv{row}diff", d0, y0, d1, y1, f"{row}diff{index}"))
 
         # cuts and li1
         for x_index in range(across):
@@ -463,6 +463,24 @@ class LogicDrawing:
                 room = max(self.rules("poly.2"), self.rules("poly.7"))
                 self.graph.arc(f"gate{index - 1}", f"gate{index + 1}", self.devices[left[1]].length + room,
                                f"gate {left[1]} / gate {right[1]}")
+
+    def space_unequal_gates(self):
+        """Where the devices on either side of a landing differ in width, the wider one's diffusion
+        past the narrower one's reaches poly.7 from its gate and keeps poly.4 from the other gate."""
+        room = self.rules("poly.7") + self.rules("poly.4")
+        for row in ("n", "p"):
+            for column in self.cell.columns:
+                entry = column.entry(row)
+                if not entry or entry[0] != "net":
+                    continue
+                index = column.index
+                left, right = self.neighbours(index, row)
+                if not (left and left[0] == "device" and right and right[0] == "device"):
+                    continue
+                if self.devices[left[1]].width == self.devices[right[1]].width:
+                    continue
+                self.graph.arc(f"gate{index - 1}", f"gate{index + 1}", self.devices[left[1]].length + room,
+                               f"gate {left[1]} / gate {right[1]}, unequal widths")
 
     def bound_sides(self):
         self.graph.graph.add_node(RIGHT)
@@ -603,6 +621,7 @@ class LogicDrawing:
             raise DrawError(f"{self.cell.place_path}: pins and pads did not settle in 6 passes")
         self.x = x
         self.width = snap_up(math.ceil(x[RIGHT] / site - 1e-6) * site, grid)
+        self.binding = self.explain(RIGHT)
 
     def pins_to_sites(self, x):
         site, grid = self.template.site, self.grid
@@ -611,9 +630,19 @@ class LogicDrawing:
             centre = x[pin.node]
             target = snap_up(math.ceil((centre - site / 2) / site - 1e-6) * site + site / 2, grid)
             if target - centre > 1e-6:
+                self.moves[pin.node] = self.explain(pin.node) + [
+                    (f"pin {port} up to its site line at {target:.3f}", round(target - centre, 6))]
                 self.graph.lower_bound(pin.node, target, f"pin {port}")
                 moved = True
         return moved
+
+    def explain(self, node):
+        """The arcs that hold a node at its x, as (why, weight); a lower bound that moved a pin
+        to its site line is told as the arcs that held the pin before and the move."""
+        path = self.graph.binding_path(node)
+        if path and path[0][0] in self.moves and path[0][1].startswith("pin "):
+            return self.moves[path[0][0]] + [(why, weight) for target, why, weight in path[1:]]
+        return [(why, weight) for target, why, weight in path]
 
     def stripes_under_pads(self, x):
         moved = False
@@ -642,32 +671,67 @@ class LogicDrawing:
                                    max(placed.x1, centre + half_li), placed.y1, port))
 
     def fill_diffusion(self):
-        """Diffusion between each gate and the landings or gate beside it in its run."""
+        """Diffusion between each gate and the landings or gate beside it in its run: at the narrower
+        width of the two devices that share the landing, and past it only near the wider device."""
         x = self.x
+        keep = self.rules("poly.4")
         for row in ("n", "p"):
             for column in self.cell.columns:
                 entry = column.entry(row)
                 if not entry or entry[0] != "device":
                     continue
                 device = self.devices[entry[1]]
-                y0, y1 = device_span(self.geometry, row, device.width)
                 gate_x = x[f"gate{column.index}"]
                 for step in (-1, 1):
                     other = self.cell.columns[column.index + step]
                     neighbour = other.entry(row)
-                    if neighbour[1] in self.inner:
-                        if step == 1:
-                            far_x = x[f"gate{column.index + 2}"]
-                            self.rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, far_x, y1,
-                                                   f"{row}inner{other.index}"))
+                    if neighbour[1] in self.inner and step == -1:
                         continue
-                    land = [shape.moved(x[f"land{other.index}"]) for shape in self.parts[f"land{other.index}"].shapes
-                            if shape.layer == f"mv{row}diff"]
-                    if step == -1:
-                        self.rects.append(Rect(f"mv{row}diff", land[0].x0, y0, gate_x, y1, f"{row}fill{other.index}"))
+
+                    # the far edge of the run piece, and the device across the landing, if any
+                    across = self.cell.columns[column.index + 2 * step] if 0 <= column.index + 2 * step < len(
+                        self.cell.columns) else None
+                    facing = across.entry(row) if across else None
+                    facing = self.devices[facing[1]] if facing and facing[0] == "device" else None
+                    if neighbour[1] in self.inner:
+                        far = x[f"gate{column.index + 2}"]
                     else:
-                        self.rects.append(Rect(f"mv{row}diff", gate_x + device.length, y0, land[0].x1, y1,
-                                               f"{row}fill{other.index}"))
+                        land = [shape.moved(x[f"land{other.index}"]) for shape in self.parts[f"land{other.index}"].shapes
+                                if shape.layer == f"mv{row}diff"]
+                        far = land[0].x1 if step == 1 else land[0].x0
+                    near = gate_x + device.length if step == 1 else gate_x
+
+                    # the width that both devices share runs the whole way; the rest stops poly.4 short
+                    shared = min(device.width, facing.width) if facing else device.width
+                    y0, y1 = device_span(self.geometry, row, shared)
+                    name = f"{row}inner{other.index}" if neighbour[1] in self.inner else f"{row}fill{other.index}"
+                    self.rects.append(Rect(f"mv{row}diff", min(near, far), y0, max(near, far), y1, name))
+                    if facing and device.width > facing.width:
+                        w0, w1 = device_span(self.geometry, row, device.width)
+                        low, high = (w0, y0) if row == "n" else (y1, w1)
+                        if step == 1:
+                            stop = min(far, x[f"gate{across.index}"] - keep)
+                        else:
+                            stop = max(far, x[f"gate{across.index}"] + facing.length + keep)
+                        self.rects.append(Rect(f"mv{row}diff", round(min(near, stop), 6), low,
+                                               round(max(near, stop), 6), high, name))
+                    if facing and facing.width > device.width and neighbour[1] in self.inner:
+                        # the wider device across an inner net draws its own part from its side
+                        w0, w1 = device_span(self.geometry, row, facing.width)
+                        low, high = (w0, y0) if row == "n" else (y1, w1)
+                        self.rects.append(Rect(f"mv{row}diff", round(near + keep, 6), low, far, high, name))
+
+    def fill_gaps(self):
+        """Fill each notch or slot narrower than li.3 or m1.2 inside one net's li1 or met1, where
+        pieces of one net that are drawn apart, such as a landing's li1 and a head's, meet with a jog."""
+        for layer, rule in (("locali", "li.3"), ("metal1", "m1.2")):
+            for _ in range(4):
+                found = narrow_gaps(self.rects, layer, self.rules(rule))
+                if not found:
+                    break
+                self.rects.extend(found)
+            else:
+                raise DrawError(f"{self.cell.place_path}: {layer} gaps inside nets still open after 4 passes")
 
     def draw_straps(self):
         x = self.x
@@ -689,6 +753,7 @@ class LogicDrawing:
         """Rails, well and labels, then the spacing self-check."""
         cell, template, width = self.cell, self.template, self.width
         self.rects.extend(rails(template, self.rules, width, contacts=True))
+        self.fill_gaps()
         self.rects.append(well(template, width, overhang=True))
         labels = []
         for number, port in enumerate(cell.ports, 1):
@@ -700,7 +765,8 @@ class LogicDrawing:
                            number))
         labels.extend(rail_labels(cell, template, width))
 
-        drawing = Drawing(cell.name, width, self.rects, labels, "logic", self.notes, self.single)
+        drawing = Drawing(cell.name, width, self.rects, labels, "logic", self.notes, self.single,
+                          self.x[RIGHT], self.binding)
         self_check(drawing, self.rules)
         return drawing
 
@@ -796,6 +862,10 @@ def self_check(drawing, rules):
     errors += spacing_errors(rects, "poly", rules("poly.2"), drawing.name)
     errors += spacing_errors(rects, "metal1", rules("m1.2"), drawing.name)
     errors += spacing_errors(rects, "viali", rules("ct.2") - 1e-9, drawing.name)
+    for layer, rule in (("locali", "li.3"), ("poly", "poly.2"), ("metal1", "m1.2")):
+        errors += [f"{drawing.name}: {layer} of {gap.net} leaves a gap narrower than {rules(rule):.3f} from "
+                   f"({gap.x0:.3f}, {gap.y0:.3f}) to ({gap.x1:.3f}, {gap.y1:.3f})"
+                   for gap in narrow_gaps(rects, layer, rules(rule))]
     for layer in ("mvndiffc", "mvpdiffc", "polycont"):
         errors += spacing_errors([rect for rect in rects if rect.layer == layer], layer,
                                  rules("licon.2") - 1e-9, drawing.name)

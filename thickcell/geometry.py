@@ -50,3 +50,39 @@ def spacing_errors(rects, layer, space, label):
                               f"{second.net or '?'} at ({second.x0:.3f}, {second.y0:.3f}) are "
                               f"{max(distance(first, second), 0):.3f} apart, need {space:.3f}")
     return errors
+
+
+def narrow_gaps(rects, layer, space):
+    """Gaps narrower than the rule inside one net's shapes on a layer, in x along each strip of
+    y and in y along each strip of x: notches and slots that a DRC deck flags as spacing.
+    Each is returned as a Rect of the net that fills it."""
+    found = []
+    nets = sorted({rect.net for rect in rects if rect.layer == layer})
+    for net in nets:
+        shapes = [rect for rect in rects if rect.layer == layer and rect.net == net]
+        xs = sorted({value for rect in shapes for value in (rect.x0, rect.x1)})
+        ys = sorted({value for rect in shapes for value in (rect.y0, rect.y1)})
+        filled = set()
+        for rect in shapes:
+            for i in range(xs.index(rect.x0), xs.index(rect.x1)):
+                for j in range(ys.index(rect.y0), ys.index(rect.y1)):
+                    filled.add((i, j))
+        for along, across, edges, spans in ((0, 1, xs, ys), (1, 0, ys, xs)):
+            for j in range(len(spans) - 1):
+                i = 0
+                while i < len(edges) - 1:
+                    cell = (i, j) if along == 0 else (j, i)
+                    if cell in filled:
+                        i += 1
+                        continue
+                    start = i
+                    while i < len(edges) - 1 and ((i, j) if along == 0 else (j, i)) not in filled:
+                        i += 1
+                    if start == 0 or i == len(edges) - 1:
+                        continue
+                    if edges[i] - edges[start] < space - 1e-9:
+                        if along == 0:
+                            found.append(Rect(layer, edges[start], spans[j], edges[i], spans[j + 1], net))
+                        else:
+                            found.append(Rect(layer, spans[j], edges[start], spans[j + 1], edges[i], net))
+    return found

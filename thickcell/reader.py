@@ -241,6 +241,7 @@ def read_placement(path, cell, devices, template, rules):
 
     _read_function(path, text, data, cell)
     _check_joined(path, text, cell, devices, template, rules)
+    _check_heads(path, cell, template, rules)
     return cell
 
 
@@ -342,6 +343,33 @@ def strap_end(cell, strap, index, template, rules):
     if len(rows) == 2:
         rows = ["n" if template.met1_track(strap.track) < template.channel_centre(rules) else "p"]
     return (index, rows[0]) if rows else None
+
+
+def end_key(cell, index):
+    """Order in x of the part that holds a met1 strap's end: a gate column's pad lies left of its stripe."""
+    return 2 * index - 1 if cell.columns[index].is_gate else 2 * index
+
+
+def _check_heads(path, cell, template, rules):
+    """Past the margin at which a met1 head clears a line on the next track, no head of one net
+    may lie along the line of another net on the track beside it."""
+    limit = template.head_beside_line_limit(rules)
+    if rules.margin <= limit + 1e-9:
+        return
+    metal = [strap for strap in cell.straps if strap.layer == "met1"]
+    for strap in metal:
+        for index in (strap.first, strap.last):
+            key = end_key(cell, index)
+            for other in metal:
+                if other.net == strap.net or abs(other.track - strap.track) != 1:
+                    continue
+                if end_key(cell, other.first) <= key <= end_key(cell, other.last):
+                    raise ReadError(path, strap.line,
+                                    f"met1 strap {strap.net} on track {strap.track} ends in column {index}, beside "
+                                    f"met1 strap {other.net} on track {other.track} (columns {other.first} to "
+                                    f"{other.last}): a head beside another net's line keeps m1.2 only up to margin "
+                                    f"{limit:.3f} um, and the table asks {rules.margin:.3f} um; leave the track "
+                                    f"beside each head free of other nets")
 
 
 def _check_joined(path, text, cell, devices, template, rules):

@@ -41,8 +41,13 @@ class Template:
             self.p_tap = tuple(data["tap"]["p_tap"])
             self.n_tap = tuple(data["tap"]["n_tap"])
             self.well_overhang = float(data["well"]["overhang"])
+            router = data["router"]
+            self.via_met1 = tuple(float(value) for value in router["via_met1"])
+            self.router_met1_space = float(router["met1_space"])
         except (KeyError, TypeError, ValueError) as error:
             raise TemplateError(f"{path}: missing or malformed entry ({error})") from None
+        if len(self.via_met1) != 2:
+            raise TemplateError(f"{path}: router via_met1 gives the x and y size of the via's met1")
         if abs(self.met1_offset + (self.met1_tracks - 1) * self.met1_pitch
                + self.met1_offset - self.height) > 1e-6:
             raise TemplateError(f"{path}: {self.met1_tracks} met1 tracks do not fill the height")
@@ -67,6 +72,31 @@ class Template:
 
     def met1_track(self, index):
         return round(self.met1_offset + index * self.met1_pitch, 6)
+
+    def met1_head(self, rules, index):
+        """Low and high y of the met1 around the mcons at a met1 strap's end on a track."""
+        low = snap_down(self.met1_track(index) - rules("ct.1") / 2, rules.grid)
+        return round(low - rules("m1.4"), 6), round(low + rules("ct.1") + rules("m1.4"), 6)
+
+    def met1_line(self, rules, index):
+        """Low and high y of a met1 strap's line on a track."""
+        low = snap_down(self.met1_track(index) - rules("m1.1") / 2, rules.grid)
+        return low, round(low + rules("m1.1"), 6)
+
+    def head_beside_line(self, rules):
+        """Room between a met1 head and another net's line on the next track, below or above."""
+        head = self.met1_head(rules, 1)
+        return round(min(head[0] - self.met1_line(rules, 0)[1], self.met1_line(rules, 2)[0] - head[1]), 6)
+
+    def head_beside_line_limit(self, rules, limit=0.5):
+        """Largest margin on the grid at which a met1 head keeps m1.2 from a line on the next track."""
+        margin = 0.0
+        while margin + rules.grid <= limit + 1e-9:
+            trial = rules.with_settings(margin=round(margin + rules.grid, 6))
+            if self.head_beside_line(trial) < trial("m1.2") - 1e-9:
+                break
+            margin = round(margin + rules.grid, 6)
+        return margin
 
     def met1_inner_tracks(self):
         """Router tracks of met1 clear of the two rails: the first and last lie under them."""
@@ -117,6 +147,21 @@ class Template:
         if high < low:
             found.append((low - high, "licon.14", f"gate contact row needs licon.14, licon.1 and licon.9 in a "
                                                   f"{self.p_zone[0] - self.n_zone[1]:.3f} um channel"))
+        # met1 straps on the tracks next to the rails, and the router's via between two straps
+        first, last = self.met1_inner_tracks()[0], self.met1_inner_tracks()[-1]
+        rail = self.rail_width / 2
+        need("m1.2", self.met1_head(rules, first)[0] - rail, f"met1 head on track {first} to the VSS rail")
+        need("m1.2", self.height - rail - self.met1_head(rules, last)[1], f"met1 head on track {last} to the VDD rail")
+        need("m1.2", self.met1_line(rules, first)[0] - rail, f"met1 strap on track {first} to the VSS rail")
+        need("m1.2", self.height - rail - self.met1_line(rules, last)[1], f"met1 strap on track {last} to the VDD rail")
+        centre = self.met1_track(first + 1)
+        via = round(min(centre - self.via_met1[1] / 2 - self.met1_line(rules, first)[1],
+                        self.met1_line(rules, first + 2)[0] - centre - self.via_met1[1] / 2), 6)
+        if via < self.router_met1_space - 1e-9:
+            found.append((self.router_met1_space - via, "router met1 spacing",
+                          f"the router's via met1 on a free track between two met1 straps keeps {via:.4f} um, "
+                          f"the technology LEF asks {self.router_met1_space:.3f}"))
+
         if tracks_used:
             have = self.li_tracks(rules)
             for track in sorted(set(tracks_used)):

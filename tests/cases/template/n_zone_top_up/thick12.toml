@@ -1,5 +1,6 @@
-# thick12 row template with the N zone top raised by 0.02 um, so difftap.18
-# to the nwell binds at a margin of 0.07 um ahead of difftap.15b
+# thick12 row template with the N zone top raised by 0.04 um, so difftap.18
+# to the nwell binds at a margin of 0.05 um ahead of difftap.15b and of the
+# met1 rules, which bind at 0.06 um
 
 name = "thick12"
 height = 4.44
@@ -10,7 +11,7 @@ met1_track_pitch = 0.37
 met1_track_offset = 0.185
 
 [zones]
-n_diffusion = [0.665, 1.60]
+n_diffusion = [0.665, 1.62]
 p_diffusion = [2.43, 3.775]
 
 [bands]
@@ -29,3 +30,10 @@ n_tap = [4.235, 4.645]
 # nwell reaches this far past both sides of every cell with P diffusion or
 # an N tap, so a cell at a row end needs no neighbour for difftap.17 and 19
 overhang = 0.33
+
+[router]
+# What the router draws on a free met1 track between two met1 straps, from the
+# sky130_fd_sc_hd technology LEF (nom): the met1 of via M1M2_PR, x by y, and the
+# met1 spacing below 3 um width. The router keeps the LEF's rules, not the margin.
+via_met1 = [0.32, 0.26]
+met1_space = 0.14
