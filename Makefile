@@ -14,7 +14,16 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/thickcell__%.lib)
 MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all cells lib verilog views signoff test clean
+# the margin sweep: every cell at each margin from 0 to the cap in 0.01 um steps with each contact
+# policy, built in build/variants/POLICY-MARGIN; signoff's drawn checks judge this fixed sample,
+# which thickcell sweep compares with the sample that the template's cap gives
+VARIANTS := $(BUILD)/variants
+SAMPLE := widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.060 single-0.030 single-0.060
+# signoff runs of the sample at once, two cores each, so that together they take every core
+SIGNOFF_JOBS := $(if $(filter 1,$(JOBS)),1,2)
+RUNS := $(shell echo $$(( $(JOBS) / $(SIGNOFF_JOBS) )))
+
+.PHONY: all cells lib verilog views signoff sweep sample test clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -56,6 +65,22 @@ views: cells lib verilog
 
 signoff: cells lib verilog
 	signoff run signoff/thickcell.toml
+
+# build every variant, then sign off the sample, RUNS at a time; a failing run fails the target
+# only after the others have run
+sweep: $(INSTALLED)
+	$(RUN) -m thickcell sweep --build $(VARIANTS) --jobs $(JOBS) --sample "$(SAMPLE)"
+	$(MAKE) --no-print-directory -k -j$(RUNS) sample
+
+sample: $(SAMPLE:%=$(VARIANTS)/%/signed)
+
+# the drawn checks of one variant, read from its own build through [vars], under its own name
+$(VARIANTS)/%/signed: FORCE
+	signoff run signoff/thickcell.toml -D variant=-$* -D build=$(VARIANTS)/$* -D views=$(VARIANTS)/$*/lef \
+		--only drc,abutment,lvs,lef -j $(SIGNOFF_JOBS) > $(VARIANTS)/$*/signoff.log 2>&1; \
+		status=$$?; cat $(VARIANTS)/$*/signoff.log; exit $$status
+
+FORCE:
 
 test: $(INSTALLED)
 	$(RUN) -m pytest -q tests

@@ -1,0 +1,184 @@
+"""Margin sweep: every cell built at each margin up to the cap with each contact policy."""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .rules import POLICIES, RuleError, load_rules
+from .template import TemplateError, load_template
+
+STEP = 0.01
+
+
+class SweepError(Exception):
+    pass
+
+
+def margins(cap):
+    """Margins from 0 to the cap in 0.01 um steps, and the cap itself where it falls between steps."""
+    values = []
+    step = 0
+    while round(step * STEP, 6) <= cap + 1e-9:
+        values.append(round(step * STEP, 6))
+        step += 1
+    if cap - values[-1] > 1e-9:
+        values.append(round(cap, 6))
+    return values
+
+
+def variant_name(policy, margin):
+    return f"{policy}-{margin:.3f}"
+
+
+def sample(cap):
+    """The variants that signoff's drawn checks judge: widen at 0, 0.03, 0.06 um and the cap,
+    double and single at 0.03 um and the cap."""
+    names = []
+    for policy, points in (("widen", (0.0, 0.03, 0.06, cap)), ("double", (0.03, cap)), ("single", (0.03, cap))):
+        for margin in points:
+            if margin > cap + 1e-9:
+                raise SweepError(f"the sample asks {policy} at {margin} um, past the cap of {cap} um")
+            name = variant_name(policy, margin)
+            if name not in names:
+                names.append(name)
+    return names
+
+
+def build_variant(folder, policy, margin, sources):
+    """One thickcell build into the variant's own folder; its output goes to build.log there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, "-m", "thickcell", "build", "--margin", f"{margin}", "--policy", policy,
+               "--build", str(folder)] + sources
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+        return lines[-1] if lines else f"thickcell build exited with {result.returncode} and printed nothing"
+    return ""
+
+
+def read_widths(folder, cells):
+    """Width, right-side extent and binding arcs of each cell of a built variant."""
+    found = {}
+    for cell in cells:
+        path = folder / "cells" / f"{cell}.json"
+        try:
+            data = json.loads(path.read_text())
+            found[cell] = (float(data["width_um"]), float(data.get("extent_um", 0.0)), data.get("binding", []))
+        except (FileNotFoundError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise SweepError(f"{path}: cannot read the cell summary ({error})") from None
+    return found
+
+
+def jumps(widths, cells, points):
+    """Each width jump of a cell between two margins of one policy, with the arcs that hold the
+    right side after the jump and how much each grew since the margin before."""
+    lines = []
+    for policy in POLICIES:
+        for cell in cells:
+            previous = None
+            for margin in points:
+                entry = widths.get((policy, margin), {}).get(cell)
+                if entry is None:
+                    previous = None
+                    continue
+                if previous and entry[0] != previous[1][0]:
+                    before = {why: weight for why, weight in previous[1][2]}
+                    arcs = "; ".join(
+                        f"{why} {weight:.3f}" + (f" ({weight - before[why]:+.3f})" if why in before else " (new)")
+                        for why, weight in entry[2])
+                    lines.append(f"{cell} {policy}: {previous[1][0]:.2f} -> {entry[0]:.2f} um from "
+                                 f"{previous[0]:.3f} to {margin:.3f} um, right side at {entry[1]:.3f} um "
+                                 f"(was {previous[1][1]:.3f}); binding arcs: {arcs}")
+                previous = (margin, entry)
+    return lines
+
+
+def table(widths, stops, cells, points):
+    """Widths in um by cell and margin, one block a policy; a stopped build shows as STOP."""
+    lines = []
+    for policy in POLICIES:
+        lines.append(f"{policy}: width in um by margin")
+        lines.append(f"{'cell':8s} " + " ".join(f"{margin:>6.3f}" for margin in points))
+        for cell in cells:
+            row = []
+            for margin in points:
+                if (policy, margin) in stops:
+                    row.append(f"{'STOP':>6s}")
+                else:
+                    row.append(f"{widths[(policy, margin)][cell][0]:6.2f}")
+            lines.append(f"{cell:8s} " + " ".join(row))
+        lines.append("")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="thickcell sweep",
+                                     description="build every cell at each margin up to the cap with each policy")
+    parser.add_argument("--cells-folder", default="cells")
+    parser.add_argument("--rules", default="rules/sky130_thick.toml")
+    parser.add_argument("--template", default="template/thick12.toml")
+    parser.add_argument("--build", default="build/variants", help="folder that holds one folder a variant")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--sample", default=None,
+                        help="the variants, separated by spaces, that the Makefile signs off; "
+                             "must equal the sample that the cap gives")
+    arguments = parser.parse_args(argv)
+
+    # the cap, the grid of variants and the sample
+    try:
+        rules = load_rules(arguments.rules)
+        template = load_template(arguments.template)
+        cap = template.margin_cap(rules).margin
+        points = margins(cap)
+        wanted = sample(cap)
+    except (RuleError, TemplateError, SweepError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    if arguments.sample is not None and arguments.sample.split() != wanted:
+        print(f"sweep: the sample to sign off is '{arguments.sample}', but the cap of {cap:.3f} um "
+              f"gives '{' '.join(wanted)}'", file=sys.stderr)
+        return 1
+    cells = sorted(path.name for path in Path(arguments.cells_folder).iterdir() if path.is_dir())
+    sources = ["--cells-folder", arguments.cells_folder, "--rules", arguments.rules, "--template", arguments.template]
+    root = Path(arguments.build)
+
+    # build every variant, several at a time
+    variants = [(policy, margin) for policy in POLICIES for margin in points]
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        results = list(pool.map(
+            lambda variant: build_variant(root / variant_name(*variant), *variant, sources), variants))
+    stops = {variant: message for variant, message in zip(variants, results) if message}
+
+    # widths, jumps and stops
+    widths = {}
+    try:
+        for variant in variants:
+            if variant not in stops:
+                widths[variant] = read_widths(root / variant_name(*variant), cells)
+    except SweepError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    lines = [f"margin sweep: {len(cells)} cells, margins {' '.join(f'{m:.3f}' for m in points)} um "
+             f"(cap {cap:.3f} um), policies {', '.join(POLICIES)}; {len(variants) - len(stops)} of "
+             f"{len(variants)} variants built", ""]
+    lines += table(widths, stops, cells, points)
+    lines.append("width jumps")
+    lines += jumps(widths, cells, points) or ["none"]
+    lines.append("")
+    lines.append(f"sample for signoff: {' '.join(wanted)}")
+    for (policy, margin), message in sorted(stops.items()):
+        lines.append(f"STOP {variant_name(policy, margin)}: {message}")
+    report = "\n".join(lines) + "\n"
+    root.mkdir(parents=True, exist_ok=True)
+    (root / "sweep.txt").write_text(report)
+    print(report, end="")
+    return 1 if stops else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
