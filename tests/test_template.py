@@ -2,7 +2,7 @@
 
 import pytest
 
-from support import CASES, CELLS, build_command, left_behind, outputs, seed_outputs
+from support import CASES, CELLS, RULES, TEMPLATE, build_command, left_behind, outputs, seed_outputs
 from thickcell.cli import main
 from thickcell.template import TemplateError, load_template
 
@@ -169,3 +169,24 @@ def test_cli_margin_past_cap_leaves_no_outputs(tmp_path, capsys):
     assert "past what the template supports (0.06 um): m1.2" in error, error
     assert not any(path.exists() for path in outputs(build, "INV_1"))
     assert left_behind(build, "INV_1") == []
+
+
+def test_cli_margin_prints_the_cap_and_the_head_limit(capsys):
+    status = main(["margin", "--rules", str(RULES), "--template", str(TEMPLATE)])
+
+    assert status == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ("supported margin: 0.060 um; the next grid step breaks m1.2 "
+                        "(met1 head on track 1 to the VSS rail is 0.200 um, needs 0.205)")
+    assert lines[1].startswith("a met1 head beside another net's met1 line on the next track keeps m1.2 up to 0.030 um")
+
+
+@pytest.mark.parametrize("margin, short", [(0.07, False), (0.075, True)])
+def test_strap_line_next_to_the_rail(margin, short, rules, template):
+    """A strap on track 1 is m1.1 plus the margin wide, centred 0.555 um up: it keeps
+    0.555 - 0.07 - m/2 - 0.24 = 0.245 - m/2 um from the rail, which is m1.2 plus m up to 0.07 um."""
+    found = [detail for rule, detail in template.shortfalls(rules.with_settings(margin=margin))
+             if detail.startswith("met1 strap on track 1 to the VSS rail")]
+    assert bool(found) == short
+    if short:
+        assert found == ["met1 strap on track 1 to the VSS rail is 0.205 um, needs 0.215"]

@@ -15,6 +15,7 @@ class ConstraintGraph:
     def __init__(self):
         self.graph = nx.DiGraph()
         self.graph.add_node(LEFT)
+        self.holder = {}
 
     def arc(self, source, target, weight, why=""):
         weight = round(weight, 6)

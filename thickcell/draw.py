@@ -589,7 +589,7 @@ class LogicDrawing:
         self.pins[port] = (pin, owner, li)
 
         # arcs to the owner, to other parts and to both sides
-        self.graph.arc(owner.node, pin.node, li.x0 + half_li, f"pin {port}")
+        self.graph.arc(owner.node, pin.node, li.x0 + half_li, f"pin {port} on its column")
         for other in self.parts.values():
             if other.key == owner.key or other is pin:
                 continue
@@ -632,7 +632,7 @@ class LogicDrawing:
             if target - centre > 1e-6:
                 self.moves[pin.node] = self.explain(pin.node) + [
                     (f"pin {port} up to its site line at {target:.3f}", round(target - centre, 6))]
-                self.graph.lower_bound(pin.node, target, f"pin {port}")
+                self.graph.lower_bound(pin.node, target, f"site line of pin {port}")
                 moved = True
         return moved
 
@@ -640,7 +640,7 @@ class LogicDrawing:
         """The arcs that hold a node at its x, as (why, weight); a lower bound that moved a pin
         to its site line is told as the arcs that held the pin before and the move."""
         path = self.graph.binding_path(node)
-        if path and path[0][0] in self.moves and path[0][1].startswith("pin "):
+        if path and path[0][0] in self.moves and path[0][1].startswith("site line of pin "):
             return self.moves[path[0][0]] + [(why, weight) for target, why, weight in path[1:]]
         return [(why, weight) for target, why, weight in path]
 
@@ -726,7 +726,10 @@ class LogicDrawing:
         pieces of one net that are drawn apart, such as a landing's li1 and a head's, meet with a jog."""
         for layer, rule in (("locali", "li.3"), ("metal1", "m1.2")):
             for _ in range(4):
-                found = narrow_gaps(self.rects, layer, self.rules(rule))
+                try:
+                    found = narrow_gaps(self.rects, layer, self.rules(rule))
+                except ValueError as error:
+                    raise DrawError(f"{self.cell.place_path}: {error}") from None
                 if not found:
                     break
                 self.rects.extend(found)
@@ -863,9 +866,13 @@ def self_check(drawing, rules):
     errors += spacing_errors(rects, "metal1", rules("m1.2"), drawing.name)
     errors += spacing_errors(rects, "viali", rules("ct.2") - 1e-9, drawing.name)
     for layer, rule in (("locali", "li.3"), ("poly", "poly.2"), ("metal1", "m1.2")):
+        try:
+            gaps = narrow_gaps(rects, layer, rules(rule))
+        except ValueError as error:
+            raise DrawError(f"{drawing.name}: {error}") from None
         errors += [f"{drawing.name}: {layer} of {gap.net} leaves a gap narrower than {rules(rule):.3f} from "
                    f"({gap.x0:.3f}, {gap.y0:.3f}) to ({gap.x1:.3f}, {gap.y1:.3f})"
-                   for gap in narrow_gaps(rects, layer, rules(rule))]
+                   for gap in gaps]
     for layer in ("mvndiffc", "mvpdiffc", "polycont"):
         errors += spacing_errors([rect for rect in rects if rect.layer == layer], layer,
                                  rules("licon.2") - 1e-9, drawing.name)

@@ -56,6 +56,11 @@ def narrow_gaps(rects, layer, space):
     """Gaps narrower than the rule inside one net's shapes on a layer, in x along each strip of
     y and in y along each strip of x: notches and slots that a DRC deck flags as spacing.
     Each is returned as a Rect of the net that fills it."""
+    # refuse a shape with no area, which fills nothing and points to a garbled drawing
+    for rect in rects:
+        if rect.layer == layer and (rect.x1 <= rect.x0 or rect.y1 <= rect.y0):
+            raise ValueError(f"{layer} of {rect.net or '?'} from ({rect.x0:.3f}, {rect.y0:.3f}) to "
+                             f"({rect.x1:.3f}, {rect.y1:.3f}) has no area")
     found = []
     nets = sorted({rect.net for rect in rects if rect.layer == layer})
     for net in nets:

@@ -53,7 +53,10 @@ def build_variant(folder, policy, margin, sources):
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", "thickcell", "build", "--margin", f"{margin}", "--policy", policy,
                "--build", str(folder)] + sources
-    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
+    except subprocess.TimeoutExpired:
+        return "thickcell build gave no end within 900 s"
     (folder / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
@@ -142,6 +145,9 @@ def main(argv=None):
     if arguments.sample is not None and arguments.sample.split() != wanted:
         print(f"sweep: the sample to sign off is '{arguments.sample}', but the cap of {cap:.3f} um "
               f"gives '{' '.join(wanted)}'", file=sys.stderr)
+        return 1
+    if not Path(arguments.cells_folder).is_dir():
+        print(f"sweep: no cells folder {arguments.cells_folder}", file=sys.stderr)
         return 1
     cells = sorted(path.name for path in Path(arguments.cells_folder).iterdir() if path.is_dir())
     sources = ["--cells-folder", arguments.cells_folder, "--rules", arguments.rules, "--template", arguments.template]

@@ -1,12 +1,13 @@
 """Deliberate test bug: erase one li1 strap from a built cell.
 
 This is a planted fault for signoff's fault check, never part of the build.
-It takes a cell and a net, finds the li1 strap of that net in the cell's
-drawing, erases li1 under it from build/mag/CELL.mag and writes the GDS and
-LEF again with Magic. The placement is left alone, so the reader still
-accepts the cell, and only the layout loses the join.
+It takes a cell, a net and the first column of one li1 strap of that net,
+finds that strap's line in the cell's drawing, erases li1 under it from
+build/mag/CELL.mag and writes the GDS and LEF again with Magic. The placement
+is left alone, so the reader still accepts the cell, and only the layout loses
+the join.
 
-    build/venv/bin/python tests/faults/cut_strap.py XOR3_1 AXB
+    build/venv/bin/python tests/faults/cut_strap.py XOR3_1 AXB 0
 """
 
 import sys
@@ -20,20 +21,28 @@ from thickcell.rules import load_rules
 from thickcell.template import load_template
 
 
-def strap_boxes(name, net):
+def strap_box(name, net, column):
+    """The drawn li1 line of the strap of a net that starts in a column."""
     rules = load_rules("rules/sky130_thick.toml")
     template = load_template("template/thick12.toml")
     cell = retarget(read_cell(Path("cells") / name, template, rules), rules)
     drawing = draw(cell, template, rules)
-    boxes = []
-    for strap in cell.straps:
-        if strap.net != net or strap.layer != "li1":
-            continue
-        y = template.li_track(rules, strap.track)
-        low, high = round(y - rules("li.1") / 2, 6), round(y + rules("li.1") / 2, 6)
-        boxes += [(rect.x0, low, rect.x1, high) for rect in drawing.rects
-                  if rect.layer == "locali" and rect.net == net and (rect.y0, rect.y1) == (low, high)]
-    return boxes
+    straps = [strap for strap in cell.straps if strap.net == net and strap.layer == "li1"]
+    chosen = [strap for strap in straps if strap.first == column]
+    if len(chosen) != 1:
+        sys.exit(f"cut_strap: {name} has {len(chosen)} li1 straps of {net} from column {column}")
+
+    # draw_straps draws the lines of one track in the placement's order
+    strap = chosen[0]
+    y = template.li_track(rules, strap.track)
+    low, high = round(y - rules("li.1") / 2, 6), round(y + rules("li.1") / 2, 6)
+    lines = [(rect.x0, low, rect.x1, high) for rect in drawing.rects
+             if rect.layer == "locali" and rect.net == net and (rect.y0, rect.y1) == (low, high)]
+    same_track = [other for other in straps if other.track == strap.track]
+    if len(lines) != len(same_track):
+        sys.exit(f"cut_strap: {len(lines)} li1 lines of {net} on track {strap.track}, "
+                 f"{len(same_track)} straps in the placement")
+    return lines[same_track.index(strap)]
 
 
 def erase(lines, box):
@@ -57,20 +66,18 @@ def erase(lines, box):
     return out, cut
 
 
-def main(name, net):
-    boxes = strap_boxes(name, net)
-    if not boxes:
-        sys.exit(f"cut_strap: {name} has no li1 strap of {net}")
+def main(name, net, column):
+    box = strap_box(name, net, int(column))
     path = Path("build/mag") / f"{name}.mag"
-    lines = path.read_text().splitlines()
-    for box in boxes:
-        lines, cut = erase(lines, box)
-        print(f"cut_strap: erased li1 of {net} in {name} at {box} ({cut} tiles)")
-        if not cut:
-            sys.exit(f"cut_strap: no li1 under the {net} strap at {box}")
+    lines, cut = erase(path.read_text().splitlines(), box)
+    print(f"cut_strap: erased li1 of {net} in {name} at {box} ({cut} tiles)")
+    if not cut:
+        sys.exit(f"cut_strap: no li1 under the {net} strap at {box}")
     path.write_text("\n".join(lines) + "\n")
     stream([name], "build/mag", "build/gds", "build/lef", "build/log")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 4:
+        sys.exit("usage: cut_strap.py CELL NET FIRST_COLUMN")
+    main(*sys.argv[1:4])
