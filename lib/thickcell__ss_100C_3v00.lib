@@ -448,38 +448,38 @@ library ("thickcell__ss_100C_3v00") {
   }
   cell ("XOR3_1") {
     area : 63.936;
-    cell_leakage_power : 0.491501;
+    cell_leakage_power : 0.492009;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.625548;
+      value : 0.625848;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.62583;
+      value : 0.625884;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.627216;
+      value : 0.628374;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.354528;
+      value : 0.354534;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.630282;
+      value : 0.632028;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.357594;
+      value : 0.358185;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.355365;
+      value : 0.35559;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.355647;
+      value : 0.355629;
     }
     pg_pin ("VDD") {
       pg_type : "primary_power";
@@ -493,27 +493,27 @@ library ("thickcell__ss_100C_3v00") {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00614795;
-      rise_capacitance : 0.00611342;
-      fall_capacitance : 0.00618249;
+      capacitance : 0.00591126;
+      rise_capacitance : 0.00587592;
+      fall_capacitance : 0.0059466;
       max_transition : 3;
     }
     pin ("B") {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00674327;
-      rise_capacitance : 0.00676564;
-      fall_capacitance : 0.00672091;
+      capacitance : 0.00653182;
+      rise_capacitance : 0.00655371;
+      fall_capacitance : 0.00650993;
       max_transition : 3;
     }
     pin ("C") {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00656866;
-      rise_capacitance : 0.00659154;
-      fall_capacitance : 0.00654578;
+      capacitance : 0.00653476;
+      rise_capacitance : 0.0065555;
+      fall_capacitance : 0.00651402;
       max_transition : 3;
     }
     pin ("X") {
@@ -521,7 +521,7 @@ library ("thickcell__ss_100C_3v00") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       function : "A ^ B ^ C";
-      max_capacitance : 0.0614808;
+      max_capacitance : 0.061552;
       timing () {
         related_pin : "A";
         timing_sense : "negative_unate";
@@ -530,38 +530,38 @@ library ("thickcell__ss_100C_3v00") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.948766, 1.09925, 1.48919, 2.23906, 3.8906", \
-                  "0.966066, 1.11656, 1.50656, 2.25645, 3.90813", \
-                  "1.00744, 1.15791, 1.54793, 2.29787, 3.94967", \
-                  "1.14196, 1.29217, 1.68228, 2.43276, 4.08487", \
-                  "1.45987, 1.60956, 1.99846, 2.74932, 4.40227");
+          values ("0.918574, 1.06918, 1.45905, 2.20874, 3.86011", \
+                  "0.937195, 1.08781, 1.47772, 2.22745, 3.87896", \
+                  "0.980667, 1.13128, 1.52119, 2.27098, 3.92259", \
+                  "1.116, 1.26637, 1.65638, 2.40674, 4.05866", \
+                  "1.43298, 1.58296, 1.97181, 2.72262, 4.37542");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.287532, 0.50716, 1.07784, 2.16785, 4.55773", \
-                  "0.287523, 0.507146, 1.07785, 2.16786, 4.55774", \
-                  "0.287535, 0.507148, 1.07785, 2.16785, 4.55774", \
-                  "0.287203, 0.506672, 1.07759, 2.16778, 4.55773", \
-                  "0.284546, 0.502543, 1.07396, 2.16607, 4.55736");
+          values ("0.283153, 0.503514, 1.07493, 2.16526, 4.55527", \
+                  "0.283164, 0.503522, 1.07494, 2.16526, 4.55528", \
+                  "0.283175, 0.503514, 1.07493, 2.16526, 4.55528", \
+                  "0.282745, 0.502961, 1.07462, 2.16517, 4.55527", \
+                  "0.279488, 0.498351, 1.07075, 2.16343, 4.55494");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.865554, 0.983815, 1.2452, 1.70061, 2.67244", \
-                  "0.885071, 1.00334, 1.26478, 1.7202, 2.69221", \
-                  "0.930786, 1.04908, 1.31055, 1.76599, 2.73801", \
-                  "1.01026, 1.12845, 1.38984, 1.84527, 2.81736", \
-                  "1.19559, 1.27712, 1.44331, 1.88123, 2.85228");
+          values ("0.853552, 0.972004, 1.23308, 1.68824, 2.66039", \
+                  "0.872589, 0.99106, 1.25218, 1.70737, 2.67968", \
+                  "0.918142, 1.03663, 1.29779, 1.75299, 2.72533", \
+                  "0.995316, 1.11372, 1.37484, 1.83005, 2.80244", \
+                  "1.16616, 1.24819, 1.41446, 1.85768, 2.83023");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.282896, 0.400984, 0.698203, 1.28176, 2.60616", \
-                  "0.282889, 0.40097, 0.6982, 1.28176, 2.60616", \
-                  "0.282889, 0.400985, 0.698188, 1.28176, 2.60616", \
-                  "0.280595, 0.399347, 0.697289, 1.28141, 2.6061", \
-                  "0.277427, 0.396247, 0.694669, 1.27894, 2.60499");
+          values ("0.278264, 0.39659, 0.694253, 1.27903, 2.60491", \
+                  "0.27828, 0.396591, 0.694255, 1.27903, 2.6049", \
+                  "0.2783, 0.396575, 0.694243, 1.27903, 2.60491", \
+                  "0.276198, 0.395207, 0.693518, 1.27876, 2.60487", \
+                  "0.272796, 0.392135, 0.691374, 1.27761, 2.60533");
         }
       }
       timing () {
@@ -572,38 +572,38 @@ library ("thickcell__ss_100C_3v00") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("1.0567, 1.20704, 1.59712, 2.34798, 4.00149", \
-                  "1.07621, 1.22655, 1.61667, 2.36754, 4.02123", \
-                  "1.12191, 1.27223, 1.66236, 2.41324, 4.06692", \
-                  "1.20165, 1.35204, 1.74215, 2.49288, 4.14644", \
-                  "1.24105, 1.39151, 1.78163, 2.53234, 4.18573");
+          values ("1.041, 1.19147, 1.58148, 2.33216, 3.98542", \
+                  "1.06004, 1.21051, 1.60055, 2.35127, 4.00468", \
+                  "1.10559, 1.25605, 1.64611, 2.39682, 4.05024", \
+                  "1.18305, 1.33358, 1.72357, 2.47416, 4.12745", \
+                  "1.21332, 1.36394, 1.75397, 2.50448, 4.15757");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.287123, 0.506649, 1.07748, 2.1677, 4.55768", \
-                  "0.287126, 0.506642, 1.07748, 2.16769, 4.55769", \
-                  "0.287132, 0.506624, 1.07748, 2.1677, 4.55769", \
-                  "0.288065, 0.506749, 1.07758, 2.16772, 4.5577", \
-                  "0.318644, 0.51576, 1.07786, 2.16789, 4.5578");
+          values ("0.282663, 0.502909, 1.07451, 2.16509, 4.55523", \
+                  "0.282659, 0.502913, 1.07451, 2.16509, 4.55523", \
+                  "0.282679, 0.502906, 1.07453, 2.16509, 4.55523", \
+                  "0.282774, 0.503039, 1.07459, 2.1651, 4.55523", \
+                  "0.309807, 0.506449, 1.07485, 2.1652, 4.55526");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.994737, 1.07453, 1.23797, 1.59213, 2.56399", \
-                  "1.00865, 1.08845, 1.25192, 1.60957, 2.58159", \
-                  "1.04647, 1.12626, 1.28973, 1.65102, 2.62316", \
-                  "1.19047, 1.27022, 1.43369, 1.7873, 2.75938", \
-                  "1.55147, 1.63119, 1.79468, 2.13656, 3.112");
+          values ("0.972688, 1.05294, 1.21634, 1.56487, 2.53698", \
+                  "0.98611, 1.06637, 1.2298, 1.58362, 2.55589", \
+                  "1.02377, 1.10401, 1.26744, 1.62716, 2.59955", \
+                  "1.16652, 1.24671, 1.41014, 1.76445, 2.7368", \
+                  "1.52314, 1.6033, 1.76675, 2.11173, 3.08669");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.276226, 0.395184, 0.693894, 1.27917, 2.60486", \
-                  "0.276239, 0.395179, 0.693892, 1.27917, 2.60487", \
-                  "0.276331, 0.395261, 0.69393, 1.27917, 2.60487", \
-                  "0.284521, 0.401327, 0.697206, 1.28044, 2.60508", \
-                  "0.323549, 0.440691, 0.73153, 1.30291, 2.61318");
+          values ("0.271394, 0.390639, 0.689886, 1.27643, 2.60359", \
+                  "0.271399, 0.390641, 0.689887, 1.27644, 2.60359", \
+                  "0.271496, 0.390721, 0.689918, 1.27644, 2.60358", \
+                  "0.279913, 0.397047, 0.693277, 1.27768, 2.60378", \
+                  "0.318988, 0.436299, 0.726933, 1.29877, 2.61088");
         }
       }
       timing () {
@@ -614,38 +614,38 @@ library ("thickcell__ss_100C_3v00") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.989381, 1.13968, 1.52966, 2.27974, 3.93151", \
-                  "1.00857, 1.15889, 1.54891, 2.29908, 3.95093", \
-                  "1.05365, 1.20395, 1.59399, 2.34421, 3.99618", \
-                  "1.19348, 1.34357, 1.73366, 2.48431, 4.13655", \
-                  "1.58125, 1.73931, 2.1376, 2.89425, 4.55227");
+          values ("0.976631, 1.12707, 1.51699, 2.26693, 3.91851", \
+                  "0.99526, 1.14572, 1.53566, 2.28569, 3.93736", \
+                  "1.03993, 1.19038, 1.58034, 2.33043, 3.98221", \
+                  "1.17916, 1.3294, 1.71941, 2.46997, 4.12205", \
+                  "1.55652, 1.71508, 2.11375, 2.87059, 4.52875");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.287105, 0.506624, 1.07749, 2.1677, 4.55769", \
-                  "0.287124, 0.50664, 1.07749, 2.16769, 4.55769", \
-                  "0.287137, 0.506616, 1.07749, 2.1677, 4.5577", \
-                  "0.286936, 0.506311, 1.07731, 2.16765, 4.55769", \
-                  "0.284643, 0.502607, 1.07401, 2.1661, 4.5574");
+          values ("0.282641, 0.502905, 1.07453, 2.16509, 4.55523", \
+                  "0.28266, 0.502916, 1.07452, 2.16509, 4.55523", \
+                  "0.282668, 0.502917, 1.07453, 2.16509, 4.55524", \
+                  "0.282414, 0.502543, 1.0743, 2.16503, 4.55522", \
+                  "0.279538, 0.498373, 1.07073, 2.16339, 4.55489");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.815642, 0.932974, 1.19314, 1.64771, 2.61909", \
-                  "0.834386, 0.95174, 1.21195, 1.66656, 2.63809", \
-                  "0.878084, 0.995445, 1.25568, 1.71031, 2.68188", \
-                  "0.937542, 1.05488, 1.31513, 1.76978, 2.74135", \
-                  "1.04006, 1.12172, 1.28858, 1.74232, 2.71211");
+          values ("0.794726, 0.912204, 1.172, 1.62632, 2.598", \
+                  "0.813419, 0.930919, 1.19076, 1.64512, 2.61693", \
+                  "0.85566, 0.973162, 1.23303, 1.68741, 2.65928", \
+                  "0.911121, 1.02851, 1.28833, 1.74269, 2.71457", \
+                  "1.01864, 1.10084, 1.26729, 1.70985, 2.67953");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.276599, 0.395769, 0.694493, 1.27948, 2.60493", \
-                  "0.276609, 0.395758, 0.694492, 1.27949, 2.60493", \
-                  "0.276636, 0.395788, 0.694501, 1.27948, 2.60494", \
-                  "0.276079, 0.395424, 0.694323, 1.27942, 2.60493", \
-                  "0.275355, 0.394072, 0.692542, 1.27709, 2.60259");
+          values ("0.271726, 0.391163, 0.690411, 1.27671, 2.60364", \
+                  "0.271728, 0.391156, 0.690419, 1.27671, 2.60364", \
+                  "0.271753, 0.391183, 0.690433, 1.27672, 2.60363", \
+                  "0.270821, 0.390439, 0.690081, 1.27657, 2.60361", \
+                  "0.270195, 0.389119, 0.688042, 1.27381, 2.60074");
         }
       }
       timing () {
@@ -656,38 +656,38 @@ library ("thickcell__ss_100C_3v00") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("1.00737, 1.15788, 1.54798, 2.29862, 3.95204", \
-                  "1.02613, 1.17663, 1.56677, 2.31746, 3.97103", \
-                  "1.06984, 1.22032, 1.61047, 2.36115, 4.01475", \
-                  "1.12961, 1.2801, 1.67021, 2.42086, 4.07436", \
-                  "1.1048, 1.25533, 1.64549, 2.39617, 4.04962");
+          values ("0.98284, 1.13349, 1.52349, 2.27396, 3.92711", \
+                  "1.00155, 1.15219, 1.54222, 2.29272, 3.94604", \
+                  "1.04381, 1.19443, 1.58447, 2.33497, 3.98831", \
+                  "1.09963, 1.25027, 1.64027, 2.39073, 4.04396", \
+                  "1.06981, 1.22046, 1.61052, 2.36102, 4.01423");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.287518, 0.507149, 1.07785, 2.16786, 4.55773", \
-                  "0.287525, 0.507153, 1.07785, 2.16786, 4.55773", \
-                  "0.287534, 0.507147, 1.07785, 2.16787, 4.55774", \
-                  "0.287544, 0.507182, 1.07788, 2.16787, 4.55774", \
-                  "0.315826, 0.515572, 1.07806, 2.16805, 4.55786");
+          values ("0.283146, 0.503512, 1.07494, 2.16527, 4.55527", \
+                  "0.28316, 0.503519, 1.07492, 2.16527, 4.55528", \
+                  "0.28317, 0.503516, 1.07494, 2.16527, 4.55528", \
+                  "0.283225, 0.503589, 1.07497, 2.16528, 4.55528", \
+                  "0.30731, 0.506723, 1.07523, 2.16549, 4.55543");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.986351, 1.06614, 1.22961, 1.63628, 2.60871", \
-                  "0.993674, 1.07347, 1.23692, 1.65563, 2.62814", \
-                  "1.05055, 1.13033, 1.29378, 1.70078, 2.67341", \
-                  "1.26401, 1.34374, 1.50719, 1.84135, 2.81393", \
-                  "1.71569, 1.79539, 1.95885, 2.23113, 3.20085");
+          values ("0.956535, 1.03679, 1.20021, 1.62664, 2.59933", \
+                  "0.964395, 1.04465, 1.20807, 1.64543, 2.6182", \
+                  "1.02222, 1.10246, 1.26587, 1.69017, 2.66307", \
+                  "1.2333, 1.31349, 1.4769, 1.83023, 2.80309", \
+                  "1.68177, 1.76191, 1.92533, 2.21168, 3.1873");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.282462, 0.400357, 0.697577, 1.28141, 2.60608", \
-                  "0.282488, 0.400381, 0.697578, 1.28141, 2.60609", \
-                  "0.282564, 0.400443, 0.697601, 1.28142, 2.60608", \
-                  "0.28861, 0.404796, 0.700019, 1.28238, 2.60625", \
-                  "0.325983, 0.441626, 0.731224, 1.30234, 2.61345");
+          values ("0.277903, 0.396025, 0.693677, 1.27873, 2.60485", \
+                  "0.277921, 0.396038, 0.693677, 1.27873, 2.60485", \
+                  "0.277988, 0.39612, 0.693722, 1.27874, 2.60485", \
+                  "0.284556, 0.40081, 0.696272, 1.27973, 2.60502", \
+                  "0.321796, 0.437671, 0.727338, 1.29962, 2.6123");
         }
       }
       timing () {
@@ -698,38 +698,38 @@ library ("thickcell__ss_100C_3v00") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.316046, 0.469371, 0.86313, 1.61707, 3.27362", \
-                  "0.335489, 0.490066, 0.885092, 1.63981, 3.29676", \
-                  "0.38339, 0.538223, 0.934342, 1.69013, 3.34793", \
-                  "0.498612, 0.675535, 1.07758, 1.82998, 3.48607", \
-                  "0.788829, 1.00378, 1.47513, 2.27823, 3.90982");
+          values ("0.319096, 0.472938, 0.867168, 1.62128, 3.27789", \
+                  "0.338502, 0.493604, 0.88907, 1.64395, 3.30096", \
+                  "0.387191, 0.54255, 0.939132, 1.69508, 3.35295", \
+                  "0.502637, 0.680001, 1.08248, 1.83536, 3.49174", \
+                  "0.790603, 1.00634, 1.47861, 2.28234, 3.91461");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.298628, 0.516991, 1.08293, 2.16929, 4.55779", \
-                  "0.298935, 0.517136, 1.083, 2.16933, 4.5578", \
-                  "0.30195, 0.517913, 1.08308, 2.16935, 4.55781", \
-                  "0.393651, 0.584724, 1.10622, 2.16951, 4.55784", \
-                  "0.651381, 0.850878, 1.35902, 2.32107, 4.5868");
+          values ("0.297171, 0.515251, 1.08075, 2.16684, 4.5553", \
+                  "0.297421, 0.515347, 1.08079, 2.16686, 4.55534", \
+                  "0.300158, 0.515986, 1.08083, 2.16687, 4.55534", \
+                  "0.390649, 0.58166, 1.10332, 2.16706, 4.55538", \
+                  "0.648001, 0.847869, 1.3561, 2.31805, 4.58407");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.192776, 0.288355, 0.524867, 0.97003, 1.94078", \
-                  "0.205512, 0.301601, 0.538603, 0.984016, 1.95511", \
-                  "0.240577, 0.336187, 0.57352, 1.01924, 1.9906", \
-                  "0.303708, 0.429409, 0.697178, 1.14431, 2.11402", \
-                  "0.318535, 0.506983, 0.885909, 1.45164, 2.48592");
+          values ("0.197593, 0.295147, 0.534078, 0.980619, 1.95194", \
+                  "0.210387, 0.30844, 0.547813, 0.99458, 1.96625", \
+                  "0.243891, 0.341517, 0.581349, 1.0285, 2.00046", \
+                  "0.304664, 0.431725, 0.701588, 1.15109, 2.12188", \
+                  "0.317214, 0.507143, 0.887818, 1.45516, 2.4917");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.201716, 0.325093, 0.644521, 1.2569, 2.60088", \
-                  "0.201091, 0.325126, 0.644659, 1.25699, 2.60089", \
-                  "0.213983, 0.329611, 0.64415, 1.25679, 2.60085", \
-                  "0.331868, 0.438461, 0.70684, 1.27266, 2.60003", \
-                  "0.640921, 0.771711, 1.05549, 1.56787, 2.73093");
+          values ("0.202178, 0.326521, 0.646199, 1.25752, 2.60042", \
+                  "0.201538, 0.326474, 0.646246, 1.25757, 2.60042", \
+                  "0.213293, 0.330445, 0.645787, 1.25738, 2.60039", \
+                  "0.328983, 0.436636, 0.707047, 1.27369, 2.59999", \
+                  "0.638608, 0.769532, 1.05369, 1.5671, 2.73149");
         }
       }
       timing () {
@@ -740,38 +740,38 @@ library ("thickcell__ss_100C_3v00") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.329668, 0.488912, 0.887948, 1.64399, 3.30128", \
-                  "0.348686, 0.507691, 0.907248, 1.66373, 3.32135", \
-                  "0.395095, 0.552107, 0.952203, 1.71036, 3.36926", \
-                  "0.457303, 0.609766, 1.00622, 1.76427, 3.42472", \
-                  "0.430436, 0.578982, 0.960895, 1.71242, 3.37091");
+          values ("0.320713, 0.480177, 0.879311, 1.63525, 3.29243", \
+                  "0.33973, 0.499001, 0.898629, 1.65499, 3.3125", \
+                  "0.386573, 0.543496, 0.943526, 1.70159, 3.36038", \
+                  "0.448956, 0.601096, 0.997073, 1.75493, 3.4152", \
+                  "0.421502, 0.570347, 0.951765, 1.70282, 3.3604");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.254618, 0.473784, 1.04009, 2.1259, 4.51376", \
-                  "0.254616, 0.473769, 1.04007, 2.12606, 4.51385", \
-                  "0.255035, 0.473721, 1.0401, 2.12606, 4.51388", \
-                  "0.263638, 0.475899, 1.04124, 2.12641, 4.51389", \
-                  "0.285867, 0.480527, 1.03608, 2.12615, 4.51509");
+          values ("0.245409, 0.465039, 1.03154, 2.11772, 4.50545", \
+                  "0.245438, 0.465059, 1.03152, 2.1177, 4.50554", \
+                  "0.24574, 0.464915, 1.03155, 2.11773, 4.50557", \
+                  "0.254594, 0.466354, 1.03204, 2.11787, 4.50558", \
+                  "0.277362, 0.471657, 1.02658, 2.11657, 4.50612");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.416755, 0.496622, 0.660048, 0.932333, 1.5049", \
-                  "0.426084, 0.506007, 0.669613, 0.942001, 1.51467", \
-                  "0.485192, 0.564874, 0.72866, 1.00126, 1.57412", \
-                  "0.692226, 0.77533, 0.945102, 1.21982, 1.79284", \
-                  "1.12974, 1.21908, 1.39694, 1.68016, 2.26121");
+          values ("0.415573, 0.496007, 0.659568, 0.931683, 1.5041", \
+                  "0.424111, 0.504583, 0.668327, 0.940558, 1.5131", \
+                  "0.48247, 0.562686, 0.726621, 0.999067, 1.5718", \
+                  "0.688314, 0.772145, 0.942436, 1.21714, 1.79001", \
+                  "1.12408, 1.21441, 1.39291, 1.67634, 2.25754");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.138465, 0.209954, 0.380615, 0.710439, 1.46344", \
-                  "0.138491, 0.210011, 0.380649, 0.71048, 1.46351", \
-                  "0.138849, 0.210195, 0.380685, 0.710499, 1.46357", \
-                  "0.155746, 0.226516, 0.392757, 0.715586, 1.46451", \
-                  "0.194292, 0.259421, 0.420599, 0.739311, 1.48286");
+          values ("0.134567, 0.206286, 0.377051, 0.706804, 1.45988", \
+                  "0.134573, 0.206376, 0.377103, 0.706886, 1.45996", \
+                  "0.134972, 0.206618, 0.377145, 0.706907, 1.46003", \
+                  "0.152131, 0.223228, 0.389537, 0.712143, 1.46103", \
+                  "0.190373, 0.255942, 0.417117, 0.735888, 1.47973");
         }
       }
       internal_power () {
@@ -780,20 +780,20 @@ library ("thickcell__ss_100C_3v00") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.166487, 0.166612, 0.167241, 0.163415, 0.138392", \
-                  "0.165506, 0.165865, 0.16617, 0.161997, 0.137868", \
-                  "0.164153, 0.164621, 0.164859, 0.161476, 0.137641", \
-                  "0.16932, 0.169637, 0.170024, 0.167642, 0.14673", \
-                  "0.201843, 0.2022, 0.202692, 0.202063, 0.18833");
+          values ("0.161929, 0.162664, 0.1628, 0.159109, 0.135307", \
+                  "0.160927, 0.161383, 0.161652, 0.157667, 0.133856", \
+                  "0.15982, 0.160331, 0.160578, 0.157305, 0.133859", \
+                  "0.165078, 0.165649, 0.166078, 0.163745, 0.143115", \
+                  "0.198135, 0.198523, 0.199018, 0.198418, 0.18491");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0984486, 0.0982275, 0.097888, 0.0974866, 0.0968902", \
-                  "0.0973942, 0.0968634, 0.09677, 0.0972493, 0.0962883", \
-                  "0.0962105, 0.0958934, 0.0956172, 0.0954077, 0.0953528", \
-                  "0.101849, 0.101631, 0.101399, 0.101224, 0.10113", \
-                  "0.135513, 0.135281, 0.135141, 0.135009, 0.134936");
+          values ("0.0966753, 0.0968408, 0.0960943, 0.0957197, 0.095407", \
+                  "0.0955097, 0.0950798, 0.0947353, 0.0946144, 0.0945275", \
+                  "0.0944983, 0.0941977, 0.0939078, 0.0936696, 0.0938178", \
+                  "0.100575, 0.10033, 0.100071, 0.0998651, 0.0997493", \
+                  "0.13464, 0.134402, 0.134257, 0.134101, 0.134007");
         }
       }
       internal_power () {
@@ -802,20 +802,20 @@ library ("thickcell__ss_100C_3v00") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0995447, 0.100147, 0.100512, 0.0969789, 0.0726692", \
-                  "0.0985308, 0.0986415, 0.0992607, 0.0965957, 0.072497", \
-                  "0.0972211, 0.0976887, 0.0982119, 0.0952791, 0.0722996", \
-                  "0.102565, 0.102881, 0.10334, 0.101406, 0.0814163", \
-                  "0.135024, 0.135018, 0.135157, 0.134684, 0.122865");
+          values ("0.0966994, 0.097639, 0.0976762, 0.0943359, 0.0703699", \
+                  "0.0953995, 0.0958877, 0.0964282, 0.0932653, 0.0698831", \
+                  "0.0944802, 0.0949699, 0.0954914, 0.0926496, 0.0700354", \
+                  "0.100159, 0.100493, 0.100942, 0.0991189, 0.0793571", \
+                  "0.132908, 0.132927, 0.133089, 0.132658, 0.121054");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.165604, 0.165427, 0.165523, 0.16533, 0.165085", \
-                  "0.164431, 0.164416, 0.164392, 0.163993, 0.16417", \
-                  "0.163263, 0.163183, 0.163045, 0.162947, 0.162564", \
-                  "0.16822, 0.168052, 0.167856, 0.167735, 0.167686", \
-                  "0.20069, 0.20013, 0.199569, 0.199243, 0.199067");
+          values ("0.162059, 0.162176, 0.161913, 0.161853, 0.162173", \
+                  "0.160857, 0.160979, 0.160882, 0.160354, 0.160438", \
+                  "0.159887, 0.159843, 0.159688, 0.159551, 0.159646", \
+                  "0.165326, 0.165048, 0.164829, 0.164654, 0.164577", \
+                  "0.198001, 0.197407, 0.196804, 0.196442, 0.196255");
         }
       }
       internal_power () {
@@ -824,20 +824,20 @@ library ("thickcell__ss_100C_3v00") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.162868, 0.163721, 0.163724, 0.159995, 0.135809", \
-                  "0.161609, 0.162033, 0.162319, 0.158563, 0.133962", \
-                  "0.161069, 0.161517, 0.161836, 0.158456, 0.134546", \
-                  "0.166843, 0.16737, 0.167773, 0.165345, 0.144", \
-                  "0.198586, 0.198961, 0.199494, 0.198823, 0.184402");
+          values ("0.160466, 0.161118, 0.161312, 0.157794, 0.133631", \
+                  "0.159259, 0.15965, 0.159931, 0.156257, 0.132198", \
+                  "0.158756, 0.159173, 0.159515, 0.156239, 0.132599", \
+                  "0.164502, 0.165148, 0.165578, 0.163245, 0.142141", \
+                  "0.196511, 0.196904, 0.197449, 0.196807, 0.182626");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0969331, 0.0963828, 0.0963627, 0.0961012, 0.0957681", \
-                  "0.096209, 0.0958072, 0.0956573, 0.0954993, 0.0952582", \
-                  "0.0950915, 0.0949227, 0.0946508, 0.0944155, 0.0943003", \
-                  "0.100553, 0.10033, 0.100071, 0.099865, 0.0997138", \
-                  "0.132557, 0.132315, 0.132127, 0.131925, 0.131783");
+          values ("0.0942008, 0.0939037, 0.0936089, 0.0933151, 0.0925889", \
+                  "0.093468, 0.092988, 0.0928294, 0.0929396, 0.0924265", \
+                  "0.0923107, 0.0921048, 0.0918087, 0.0915379, 0.0914526", \
+                  "0.0978127, 0.0975918, 0.09731, 0.0970682, 0.0968941", \
+                  "0.130091, 0.129841, 0.129645, 0.129415, 0.129245");
         }
       }
       internal_power () {
@@ -846,20 +846,20 @@ library ("thickcell__ss_100C_3v00") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0979395, 0.0981933, 0.0987765, 0.0954049, 0.0713199", \
-                  "0.0972634, 0.0974755, 0.0980899, 0.0949612, 0.0712358", \
-                  "0.0961252, 0.0965892, 0.0970602, 0.0941457, 0.0714049", \
-                  "0.101277, 0.101621, 0.102067, 0.100226, 0.0806773", \
-                  "0.132246, 0.132294, 0.13247, 0.132072, 0.120935");
+          values ("0.0941376, 0.0945937, 0.0950427, 0.0917103, 0.0674339", \
+                  "0.0932267, 0.0936684, 0.0941613, 0.091417, 0.0677482", \
+                  "0.0922842, 0.0927451, 0.0932169, 0.0903903, 0.0680009", \
+                  "0.0974572, 0.0978025, 0.0982505, 0.0964761, 0.0771821", \
+                  "0.128557, 0.128623, 0.128815, 0.128443, 0.117501");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.161841, 0.161981, 0.161706, 0.161723, 0.1627", \
-                  "0.160635, 0.160414, 0.160258, 0.160158, 0.160041", \
-                  "0.160029, 0.159918, 0.159769, 0.159699, 0.159651", \
-                  "0.165894, 0.165651, 0.165559, 0.165368, 0.165346", \
-                  "0.197367, 0.196787, 0.196217, 0.19591, 0.195798");
+          values ("0.160499, 0.16048, 0.160227, 0.160275, 0.160531", \
+                  "0.15913, 0.159083, 0.158781, 0.158539, 0.158943", \
+                  "0.158706, 0.15855, 0.158397, 0.15829, 0.158586", \
+                  "0.164614, 0.164412, 0.164166, 0.164107, 0.163989", \
+                  "0.196303, 0.195685, 0.195069, 0.19473, 0.194594");
         }
       }
       internal_power () {
@@ -868,20 +868,20 @@ library ("thickcell__ss_100C_3v00") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0654535, 0.065609, 0.0657758, 0.0637271, 0.0448348", \
-                  "0.0649143, 0.0651822, 0.0654194, 0.0633798, 0.0442263", \
-                  "0.0643059, 0.064658, 0.0650597, 0.0634301, 0.0448938", \
-                  "0.0678978, 0.0671327, 0.066395, 0.0646397, 0.048158", \
-                  "0.0990567, 0.0944115, 0.0872729, 0.080251, 0.0635639");
+          values ("0.0632466, 0.0633857, 0.0635385, 0.0615102, 0.0427423", \
+                  "0.0626604, 0.0629366, 0.0631254, 0.0611128, 0.0420778", \
+                  "0.0620513, 0.0623939, 0.0627881, 0.0611805, 0.0427238", \
+                  "0.0653643, 0.0646462, 0.0639685, 0.0622878, 0.0459095", \
+                  "0.0961672, 0.0915532, 0.0845032, 0.0776029, 0.0610959");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0089269, 0.00945807, 0.00909723, 0.00900438, 0.00863097", \
-                  "0.00727163, 0.00836946, 0.00818467, 0.00856446, 0.00877361", \
-                  "0.00753776, 0.00774264, 0.00803874, 0.00828293, 0.00857213", \
-                  "0.0130873, 0.011932, 0.0106681, 0.00987167, 0.00936061", \
-                  "0.0441811, 0.0394346, 0.0320467, 0.0252365, 0.0192293");
+          values ("0.0111501, 0.0110033, 0.0113383, 0.0112809, 0.0111121", \
+                  "0.0102253, 0.0103607, 0.0106872, 0.0112099, 0.0110385", \
+                  "0.00959742, 0.00983671, 0.0101727, 0.0104452, 0.0106542", \
+                  "0.0148969, 0.0137977, 0.0126259, 0.0119101, 0.0114618", \
+                  "0.0458285, 0.0410933, 0.0337742, 0.0270719, 0.0211829");
         }
       }
       internal_power () {
@@ -890,20 +890,20 @@ library ("thickcell__ss_100C_3v00") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0265163, 0.0278126, 0.0286831, 0.0267964, 0.00737039", \
-                  "0.0257073, 0.0269239, 0.027988, 0.0262872, 0.00728892", \
-                  "0.0252448, 0.0261321, 0.0273209, 0.0261337, 0.00778647", \
-                  "0.0327538, 0.0329246, 0.0335977, 0.033144, 0.0179511", \
-                  "0.0670223, 0.0661671, 0.0655499, 0.0652975, 0.0571695");
+          values ("0.0235587, 0.0250135, 0.0257528, 0.0239002, 0.0044713", \
+                  "0.0226085, 0.0238932, 0.0249844, 0.0233025, 0.00446419", \
+                  "0.022191, 0.0230706, 0.0242447, 0.0231064, 0.00493019", \
+                  "0.0297258, 0.0298674, 0.0305128, 0.0300815, 0.0150517", \
+                  "0.0640615, 0.0631466, 0.0625122, 0.0622437, 0.0542108");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0878822, 0.0879287, 0.0881042, 0.0880252, 0.0884276", \
-                  "0.0861434, 0.0862787, 0.0863862, 0.0862674, 0.0859233", \
-                  "0.0863799, 0.0863816, 0.0864773, 0.0864695, 0.0865936", \
-                  "0.0958261, 0.0954101, 0.0954125, 0.0953935, 0.0953647", \
-                  "0.130097, 0.128523, 0.127625, 0.127351, 0.127159");
+          values ("0.0886972, 0.0888189, 0.0888379, 0.0886548, 0.0888033", \
+                  "0.0869764, 0.0870032, 0.0869673, 0.0870156, 0.0864229", \
+                  "0.0870272, 0.0869991, 0.0870403, 0.0869851, 0.0870628", \
+                  "0.0964695, 0.0960175, 0.0959728, 0.0959203, 0.0958444", \
+                  "0.130806, 0.129155, 0.128215, 0.127904, 0.127677");
         }
       }
     }

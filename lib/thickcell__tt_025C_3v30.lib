@@ -451,15 +451,15 @@ library ("thickcell__tt_025C_3v30") {
     cell_leakage_power : 0.121335;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.111035;
+      value : 0.111034;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.111036;
+      value : 0.111034;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.141689;
+      value : 0.141688;
     }
     leakage_power () {
       when : "!A&B&C";
@@ -471,7 +471,7 @@ library ("thickcell__tt_025C_3v30") {
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.131635;
+      value : 0.131636;
     }
     leakage_power () {
       when : "A&B&!C";
@@ -479,7 +479,7 @@ library ("thickcell__tt_025C_3v30") {
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.100982;
+      value : 0.100981;
     }
     pg_pin ("VDD") {
       pg_type : "primary_power";
@@ -493,27 +493,27 @@ library ("thickcell__tt_025C_3v30") {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00624278;
-      rise_capacitance : 0.00621275;
-      fall_capacitance : 0.0062728;
+      capacitance : 0.00600597;
+      rise_capacitance : 0.00597497;
+      fall_capacitance : 0.00603696;
       max_transition : 3;
     }
     pin ("B") {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00684454;
-      rise_capacitance : 0.00687101;
-      fall_capacitance : 0.00681808;
+      capacitance : 0.00663299;
+      rise_capacitance : 0.00665908;
+      fall_capacitance : 0.0066069;
       max_transition : 3;
     }
     pin ("C") {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00666975;
-      rise_capacitance : 0.0066971;
-      fall_capacitance : 0.0066424;
+      capacitance : 0.00663572;
+      rise_capacitance : 0.0066608;
+      fall_capacitance : 0.00661064;
       max_transition : 3;
     }
     pin ("X") {
@@ -521,7 +521,7 @@ library ("thickcell__tt_025C_3v30") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       function : "A ^ B ^ C";
-      max_capacitance : 0.0889768;
+      max_capacitance : 0.0890601;
       timing () {
         related_pin : "A";
         timing_sense : "negative_unate";
@@ -530,38 +530,38 @@ library ("thickcell__tt_025C_3v30") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.659906, 0.766596, 1.04464, 1.58017, 2.75927", \
-                  "0.67473, 0.781423, 1.05952, 1.59504, 2.77431", \
-                  "0.712083, 0.818762, 1.09687, 1.63246, 2.81183", \
-                  "0.847234, 0.953341, 1.2311, 1.76714, 2.9469", \
-                  "1.18945, 1.30038, 1.58499, 2.12574, 3.30988");
+          values ("0.638747, 0.745437, 1.02336, 1.55871, 2.73768", \
+                  "0.654843, 0.761547, 1.03951, 1.57487, 2.75398", \
+                  "0.693774, 0.800461, 1.07843, 1.61387, 2.79308", \
+                  "0.829367, 0.93551, 1.21314, 1.74906, 2.92865", \
+                  "1.17303, 1.28621, 1.57121, 2.11219, 3.29651");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.199577, 0.356426, 0.763332, 1.53992, 3.24221", \
-                  "0.19957, 0.35641, 0.763344, 1.53993, 3.24222", \
-                  "0.199543, 0.356414, 0.763335, 1.53993, 3.24222", \
-                  "0.198429, 0.355032, 0.762495, 1.53969, 3.24221", \
-                  "0.196237, 0.351164, 0.75883, 1.53774, 3.24187");
+          values ("0.19596, 0.353345, 0.760766, 1.53757, 3.23992", \
+                  "0.19597, 0.353343, 0.760768, 1.53758, 3.23993", \
+                  "0.195963, 0.353339, 0.760761, 1.53758, 3.23993", \
+                  "0.194694, 0.351864, 0.759852, 1.53732, 3.23991", \
+                  "0.191911, 0.347395, 0.755841, 1.53525, 3.23959");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.597051, 0.678355, 0.856701, 1.16545, 1.82242", \
-                  "0.61285, 0.694161, 0.872557, 1.18131, 1.83836", \
-                  "0.643465, 0.724806, 0.903221, 1.21199, 1.86906", \
-                  "0.689166, 0.756461, 0.934025, 1.24271, 1.89992", \
-                  "0.787938, 0.846299, 0.96607, 1.17612, 1.83232");
+          values ("0.588202, 0.669651, 0.847757, 1.15627, 1.81342", \
+                  "0.603765, 0.68524, 0.863389, 1.17191, 1.82912", \
+                  "0.634237, 0.715708, 0.893886, 1.20242, 1.85966", \
+                  "0.671196, 0.743915, 0.921614, 1.23031, 1.88774", \
+                  "0.766371, 0.8251, 0.944912, 1.15744, 1.81446");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.191527, 0.269843, 0.467276, 0.854788, 1.73622", \
-                  "0.191536, 0.269848, 0.467284, 0.854799, 1.73621", \
-                  "0.191529, 0.26986, 0.467276, 0.854799, 1.73623", \
-                  "0.187172, 0.266127, 0.464973, 0.854041, 1.73622", \
-                  "0.184672, 0.263198, 0.461554, 0.851067, 1.73406");
+          values ("0.188349, 0.266801, 0.464451, 0.852759, 1.73526", \
+                  "0.188364, 0.266807, 0.464467, 0.852771, 1.73527", \
+                  "0.188348, 0.266811, 0.464436, 0.852772, 1.73525", \
+                  "0.18436, 0.263675, 0.462821, 0.852452, 1.73537", \
+                  "0.181363, 0.260195, 0.458975, 0.849641, 1.73436");
         }
       }
       timing () {
@@ -572,38 +572,38 @@ library ("thickcell__tt_025C_3v30") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.73657, 0.843066, 1.12111, 1.6573, 2.83792", \
-                  "0.752355, 0.858859, 1.13694, 1.67312, 2.85384", \
-                  "0.782966, 0.889473, 1.16756, 1.70374, 2.88445", \
-                  "0.816101, 0.922822, 1.20097, 1.737, 2.91752", \
-                  "0.753708, 0.860462, 1.13884, 1.67487, 2.85527");
+          values ("0.724483, 0.830985, 1.1089, 1.64493, 2.82534", \
+                  "0.740046, 0.846558, 1.12451, 1.66054, 2.84102", \
+                  "0.770507, 0.877013, 1.15496, 1.69099, 2.87147", \
+                  "0.800079, 0.906781, 1.18476, 1.72061, 2.90092", \
+                  "0.731837, 0.8386, 1.11685, 1.65273, 2.83289");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.199165, 0.355937, 0.76301, 1.53979, 3.2422", \
-                  "0.199181, 0.355944, 0.763023, 1.53981, 3.24218", \
-                  "0.199189, 0.355947, 0.763025, 1.53981, 3.2422", \
-                  "0.203841, 0.356386, 0.763256, 1.53986, 3.24221", \
-                  "0.233651, 0.372143, 0.763787, 1.54016, 3.24229");
+          values ("0.195495, 0.352797, 0.760411, 1.53743, 3.23989", \
+                  "0.195478, 0.352795, 0.760412, 1.53744, 3.23989", \
+                  "0.195505, 0.35279, 0.760408, 1.53744, 3.2399", \
+                  "0.197494, 0.353178, 0.760592, 1.53746, 3.2399", \
+                  "0.227802, 0.365895, 0.761208, 1.53776, 3.23994");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.685577, 0.742484, 0.859889, 1.08795, 1.74493", \
-                  "0.697727, 0.754639, 0.872061, 1.10288, 1.76001", \
-                  "0.737859, 0.794753, 0.912172, 1.14028, 1.79754", \
-                  "0.892057, 0.948899, 1.06629, 1.28194, 1.93906", \
-                  "1.2778, 1.33464, 1.45208, 1.65263, 2.31302");
+          values ("0.669946, 0.72715, 0.844478, 1.06944, 1.72659", \
+                  "0.681788, 0.73899, 0.856339, 1.08565, 1.74293", \
+                  "0.721918, 0.779113, 0.896456, 1.12461, 1.78202", \
+                  "0.874611, 0.931753, 1.04908, 1.26649, 1.92374", \
+                  "1.25662, 1.31374, 1.43112, 1.6357, 2.29554");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.185778, 0.265057, 0.463938, 0.852926, 1.73542", \
-                  "0.185794, 0.265068, 0.46394, 0.852931, 1.73541", \
-                  "0.185994, 0.265183, 0.464016, 0.852949, 1.73542", \
-                  "0.19899, 0.277052, 0.472167, 0.856405, 1.73602", \
-                  "0.239027, 0.316051, 0.50613, 0.879379, 1.74582");
+          values ("0.182415, 0.261887, 0.461088, 0.85091, 1.73446", \
+                  "0.182456, 0.261895, 0.461092, 0.85092, 1.73447", \
+                  "0.18266, 0.262043, 0.461168, 0.850939, 1.73446", \
+                  "0.195465, 0.27366, 0.46912, 0.854266, 1.73501", \
+                  "0.236323, 0.313473, 0.503393, 0.876761, 1.74388");
         }
       }
       timing () {
@@ -614,38 +614,38 @@ library ("thickcell__tt_025C_3v30") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.686891, 0.79336, 1.07135, 1.60699, 2.78632", \
-                  "0.70414, 0.810632, 1.08865, 1.62437, 2.80378", \
-                  "0.743939, 0.850426, 1.12845, 1.66422, 2.84374", \
-                  "0.887797, 0.993818, 1.27152, 1.80768, 2.9903", \
-                  "1.34488, 1.45749, 1.74203, 2.28283, 3.46703");
+          values ("0.677343, 0.783829, 1.06168, 1.5972, 2.77636", \
+                  "0.694173, 0.800667, 1.07856, 1.61413, 2.79339", \
+                  "0.73383, 0.840316, 1.11821, 1.65385, 2.8332", \
+                  "0.876772, 0.982804, 1.26038, 1.79641, 2.97613", \
+                  "1.3269, 1.43989, 1.72478, 2.26573, 3.45004");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.199182, 0.355951, 0.763029, 1.53979, 3.24218", \
-                  "0.19918, 0.35594, 0.763031, 1.53981, 3.2422", \
-                  "0.199189, 0.355936, 0.763024, 1.53981, 3.2422", \
-                  "0.198276, 0.354867, 0.762355, 1.53961, 3.24219", \
-                  "0.196388, 0.351435, 0.759134, 1.53794, 3.2419");
+          values ("0.195498, 0.352796, 0.760406, 1.53744, 3.23988", \
+                  "0.195496, 0.352789, 0.760411, 1.53744, 3.2399", \
+                  "0.195486, 0.352778, 0.760398, 1.53745, 3.2399", \
+                  "0.194433, 0.351518, 0.759667, 1.53721, 3.23989", \
+                  "0.192193, 0.347713, 0.756194, 1.53545, 3.23958");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.561437, 0.64197, 0.819413, 1.12764, 1.7844", \
-                  "0.577005, 0.65755, 0.835028, 1.14326, 1.80009", \
-                  "0.605409, 0.685951, 0.863453, 1.17171, 1.82859", \
-                  "0.626169, 0.694559, 0.871532, 1.1795, 1.83631", \
-                  "0.635916, 0.694363, 0.814264, 1.04231, 1.69805");
+          values ("0.546992, 0.627639, 0.80482, 1.11281, 1.76972", \
+                  "0.562333, 0.643003, 0.820212, 1.12821, 1.78522", \
+                  "0.588946, 0.669603, 0.84684, 1.15487, 1.81192", \
+                  "0.613644, 0.675323, 0.851879, 1.15947, 1.81644", \
+                  "0.619859, 0.678683, 0.79866, 1.01853, 1.67432");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.186056, 0.265478, 0.464365, 0.853155, 1.73547", \
-                  "0.186057, 0.265477, 0.464387, 0.853173, 1.73548", \
-                  "0.186102, 0.265473, 0.464362, 0.853173, 1.73547", \
-                  "0.185697, 0.26478, 0.463386, 0.852519, 1.73536", \
-                  "0.183377, 0.26165, 0.459879, 0.849656, 1.73292");
+          values ("0.18266, 0.262258, 0.461485, 0.851122, 1.73451", \
+                  "0.182677, 0.262264, 0.461483, 0.851109, 1.73452", \
+                  "0.182656, 0.26228, 0.461488, 0.851125, 1.73451", \
+                  "0.182157, 0.261407, 0.460152, 0.850203, 1.73436", \
+                  "0.179928, 0.258371, 0.456879, 0.847458, 1.7316");
         }
       }
       timing () {
@@ -656,38 +656,38 @@ library ("thickcell__tt_025C_3v30") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.701616, 0.808315, 1.08647, 1.6225, 2.80303", \
-                  "0.717188, 0.823892, 1.10207, 1.63811, 2.8187", \
-                  "0.745608, 0.852305, 1.13048, 1.66652, 2.84715", \
-                  "0.754555, 0.86127, 1.13952, 1.67554, 2.85606", \
-                  "0.622029, 0.728817, 1.0073, 1.54337, 2.72376");
+          values ("0.683997, 0.790715, 1.06874, 1.60459, 2.78489", \
+                  "0.699355, 0.806068, 1.08411, 1.61997, 2.80035", \
+                  "0.725966, 0.832684, 1.11072, 1.64659, 2.827", \
+                  "0.732105, 0.838767, 1.11695, 1.6528, 2.8331", \
+                  "0.595597, 0.702417, 0.980786, 1.51668, 2.69686");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.199577, 0.356413, 0.76334, 1.53992, 3.2422", \
-                  "0.199563, 0.356424, 0.763342, 1.53993, 3.24222", \
-                  "0.199565, 0.356425, 0.763332, 1.53993, 3.24222", \
-                  "0.202848, 0.356606, 0.763499, 1.53998, 3.24223", \
-                  "0.231297, 0.372445, 0.764019, 1.54025, 3.24232");
+          values ("0.195972, 0.353346, 0.760759, 1.53758, 3.23992", \
+                  "0.195968, 0.353337, 0.760766, 1.53758, 3.23993", \
+                  "0.195956, 0.353343, 0.760755, 1.53758, 3.23993", \
+                  "0.196649, 0.353579, 0.760973, 1.53764, 3.23994", \
+                  "0.225524, 0.366396, 0.761514, 1.53794, 3.24005");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.677979, 0.734897, 0.852292, 1.11775, 1.77503", \
-                  "0.689552, 0.746464, 0.863877, 1.13514, 1.79251", \
-                  "0.754374, 0.811266, 0.928668, 1.175, 1.83248", \
-                  "0.959636, 1.01648, 1.13388, 1.33066, 1.98116", \
-                  "1.43556, 1.49238, 1.60978, 1.80657, 2.39949");
+          values ("0.657052, 0.714265, 0.83159, 1.11096, 1.7684", \
+                  "0.669207, 0.72642, 0.843757, 1.12793, 1.78544", \
+                  "0.734607, 0.7918, 0.90913, 1.16763, 1.82526", \
+                  "0.937843, 0.994973, 1.11229, 1.31582, 1.97329", \
+                  "1.41109, 1.46815, 1.58547, 1.78198, 2.38944");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.191235, 0.269415, 0.466829, 0.854534, 1.73616", \
-                  "0.191246, 0.269406, 0.466833, 0.854548, 1.73616", \
-                  "0.191416, 0.269548, 0.466892, 0.854565, 1.73616", \
-                  "0.203247, 0.279894, 0.473561, 0.857358, 1.73671", \
-                  "0.239547, 0.314894, 0.503153, 0.87706, 1.74513");
+          values ("0.18809, 0.266384, 0.464044, 0.852532, 1.73521", \
+                  "0.188075, 0.266412, 0.464045, 0.852533, 1.73522", \
+                  "0.18827, 0.26651, 0.464115, 0.852551, 1.73522", \
+                  "0.200469, 0.277331, 0.471052, 0.855409, 1.73574", \
+                  "0.236989, 0.312359, 0.500519, 0.874892, 1.74425");
         }
       }
       timing () {
@@ -698,38 +698,38 @@ library ("thickcell__tt_025C_3v30") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.221631, 0.331396, 0.612718, 1.15104, 2.33377", \
-                  "0.239649, 0.350189, 0.632599, 1.17169, 2.35482", \
-                  "0.282039, 0.392184, 0.674512, 1.21416, 2.39792", \
-                  "0.403179, 0.529808, 0.826052, 1.35626, 2.5329", \
-                  "0.739422, 0.90389, 1.2455, 1.82268, 2.98817");
+          values ("0.223122, 0.333225, 0.614855, 1.15328, 2.33604", \
+                  "0.241279, 0.352185, 0.634883, 1.17406, 2.35721", \
+                  "0.284142, 0.394667, 0.677376, 1.21716, 2.40098", \
+                  "0.404266, 0.531457, 0.828242, 1.35893, 2.53592", \
+                  "0.739286, 0.904355, 1.24656, 1.82426, 2.99028");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.209009, 0.36442, 0.767397, 1.54108, 3.24226", \
-                  "0.209411, 0.364559, 0.767439, 1.54109, 3.24227", \
-                  "0.220556, 0.36779, 0.76751, 1.5411, 3.24229", \
-                  "0.311746, 0.450527, 0.810372, 1.54899, 3.24231", \
-                  "0.558741, 0.700679, 1.05715, 1.73876, 3.31614");
+          values ("0.20756, 0.362742, 0.765371, 1.53883, 3.23997", \
+                  "0.207898, 0.362841, 0.765393, 1.53883, 3.23998", \
+                  "0.218556, 0.365798, 0.76545, 1.53884, 3.23999", \
+                  "0.309359, 0.448259, 0.80796, 1.54662, 3.24002", \
+                  "0.555934, 0.698344, 1.05496, 1.7365, 3.31372");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.129264, 0.194132, 0.354114, 0.655037, 1.3114", \
-                  "0.13872, 0.203953, 0.364339, 0.665479, 1.32192", \
-                  "0.163269, 0.23278, 0.392899, 0.693841, 1.35031", \
-                  "0.181687, 0.28028, 0.480703, 0.80043, 1.45318", \
-                  "0.0934098, 0.242766, 0.544699, 0.982837, 1.74393");
+          values ("0.132112, 0.198373, 0.360049, 0.661954, 1.31871", \
+                  "0.141265, 0.207904, 0.369993, 0.672129, 1.32899", \
+                  "0.164307, 0.235098, 0.397143, 0.699262, 1.35621", \
+                  "0.181266, 0.280807, 0.482449, 0.803716, 1.45775", \
+                  "0.091573, 0.241903, 0.545044, 0.984196, 1.74652");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.131412, 0.213838, 0.427043, 0.835654, 1.73211", \
-                  "0.130585, 0.21359, 0.427049, 0.835646, 1.7321", \
-                  "0.157728, 0.22834, 0.429399, 0.83521, 1.73201", \
-                  "0.281274, 0.352991, 0.528921, 0.879422, 1.73586", \
-                  "0.580611, 0.684229, 0.890026, 1.23001, 1.96637");
+          values ("0.131544, 0.214728, 0.428203, 0.836112, 1.7318", \
+                  "0.130571, 0.214447, 0.428167, 0.836116, 1.73181", \
+                  "0.156562, 0.228425, 0.430473, 0.835796, 1.73176", \
+                  "0.279392, 0.351494, 0.528338, 0.880029, 1.73631", \
+                  "0.579213, 0.682985, 0.888871, 1.22915, 1.96644");
         }
       }
       timing () {
@@ -740,38 +740,38 @@ library ("thickcell__tt_025C_3v30") {
         cell_rise ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.232517, 0.346608, 0.63226, 1.1725, 2.35594", \
-                  "0.248971, 0.362338, 0.648359, 1.1892, 2.37313", \
-                  "0.280379, 0.391373, 0.676651, 1.21856, 2.40367", \
-                  "0.290697, 0.397068, 0.677132, 1.21747, 2.40293", \
-                  "0.158532, 0.262831, 0.523824, 1.04881, 2.2299");
+          values ("0.226121, 0.340339, 0.626032, 1.16618, 2.34954", \
+                  "0.242616, 0.356143, 0.642171, 1.18292, 2.36677", \
+                  "0.274243, 0.38502, 0.670224, 1.21205, 2.39706", \
+                  "0.284515, 0.390632, 0.67035, 1.21031, 2.39562", \
+                  "0.151477, 0.256181, 0.5169, 1.04144, 2.2219");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.176753, 0.332919, 0.736237, 1.50972, 3.21055", \
-                  "0.17677, 0.332929, 0.736231, 1.50974, 3.21063", \
-                  "0.178103, 0.333139, 0.736294, 1.50974, 3.21062", \
-                  "0.185515, 0.334294, 0.736845, 1.51035, 3.21064", \
-                  "0.203614, 0.334359, 0.715678, 1.49892, 3.21041");
+          values ("0.170201, 0.326717, 0.730181, 1.50379, 3.20469", \
+                  "0.170211, 0.326732, 0.730173, 1.5038, 3.20469", \
+                  "0.171447, 0.326775, 0.730193, 1.5038, 3.20469", \
+                  "0.179182, 0.327695, 0.730096, 1.50402, 3.20469", \
+                  "0.197537, 0.328346, 0.70887, 1.49204, 3.20374");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.286724, 0.343802, 0.461243, 0.658107, 1.07349", \
-                  "0.300087, 0.357078, 0.474656, 0.671585, 1.08711", \
-                  "0.366184, 0.422909, 0.540652, 0.737757, 1.15342", \
-                  "0.565187, 0.624712, 0.747579, 0.949259, 1.36536", \
-                  "1.02591, 1.09309, 1.22424, 1.4307, 1.85083");
+          values ("0.285332, 0.342775, 0.460275, 0.656999, 1.07225", \
+                  "0.298037, 0.355389, 0.473019, 0.669809, 1.08523", \
+                  "0.363731, 0.420812, 0.538621, 0.735588, 1.15115", \
+                  "0.561596, 0.621657, 0.744798, 0.946569, 1.3626", \
+                  "1.02088, 1.0889, 1.2205, 1.4271, 1.84728");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.095094, 0.145262, 0.265536, 0.498354, 1.03015", \
-                  "0.0952, 0.145331, 0.265553, 0.498439, 1.0302", \
-                  "0.0960412, 0.145956, 0.265819, 0.498531, 1.03029", \
-                  "0.113041, 0.161037, 0.279677, 0.507462, 1.03252", \
-                  "0.152709, 0.196927, 0.306168, 0.525132, 1.0457");
+          values ("0.0923569, 0.142628, 0.262936, 0.495774, 1.02764", \
+                  "0.0924486, 0.142748, 0.263038, 0.495865, 1.02776", \
+                  "0.0933821, 0.143397, 0.263293, 0.495953, 1.02779", \
+                  "0.110441, 0.158594, 0.277314, 0.505073, 1.03009", \
+                  "0.149668, 0.19434, 0.30375, 0.522717, 1.04342");
         }
       }
       internal_power () {
@@ -780,20 +780,20 @@ library ("thickcell__tt_025C_3v30") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.200423, 0.201027, 0.201716, 0.201541, 0.198225", \
-                  "0.198828, 0.199326, 0.199765, 0.19957, 0.196133", \
-                  "0.198252, 0.198884, 0.199406, 0.199291, 0.197083", \
-                  "0.215007, 0.215494, 0.21609, 0.21615, 0.213793", \
-                  "0.287322, 0.287646, 0.288243, 0.288599, 0.287473");
+          values ("0.194797, 0.195509, 0.196179, 0.195848, 0.193462", \
+                  "0.193196, 0.193788, 0.194477, 0.19415, 0.191065", \
+                  "0.193078, 0.193712, 0.194222, 0.194101, 0.19188", \
+                  "0.21013, 0.21064, 0.211253, 0.211299, 0.208971", \
+                  "0.282827, 0.28318, 0.283798, 0.284151, 0.283043");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.117486, 0.116898, 0.116232, 0.115632, 0.114912", \
-                  "0.115814, 0.1152, 0.114568, 0.114242, 0.113767", \
-                  "0.115658, 0.115159, 0.114563, 0.114101, 0.113797", \
-                  "0.132663, 0.132131, 0.131626, 0.131237, 0.130976", \
-                  "0.205879, 0.205318, 0.204935, 0.20463, 0.204394");
+          values ("0.115217, 0.11472, 0.113918, 0.113269, 0.113219", \
+                  "0.113355, 0.112917, 0.112361, 0.111846, 0.111633", \
+                  "0.113709, 0.11318, 0.112549, 0.112054, 0.11199", \
+                  "0.131239, 0.13069, 0.130164, 0.129744, 0.129443", \
+                  "0.204956, 0.204392, 0.204002, 0.203677, 0.203413");
         }
       }
       internal_power () {
@@ -802,20 +802,20 @@ library ("thickcell__tt_025C_3v30") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.117877, 0.118555, 0.119193, 0.119244, 0.116616", \
-                  "0.116147, 0.116746, 0.117474, 0.117896, 0.115167", \
-                  "0.116049, 0.116529, 0.117306, 0.117606, 0.115347", \
-                  "0.132036, 0.132229, 0.132698, 0.133015, 0.131268", \
-                  "0.203306, 0.202774, 0.202365, 0.202152, 0.201357");
+          values ("0.114232, 0.114919, 0.115562, 0.115628, 0.113133", \
+                  "0.112529, 0.113102, 0.113935, 0.114094, 0.111548", \
+                  "0.112744, 0.113214, 0.113979, 0.114268, 0.112085", \
+                  "0.129119, 0.129345, 0.12984, 0.130149, 0.128443", \
+                  "0.200695, 0.200199, 0.199838, 0.199663, 0.198914");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.200256, 0.200016, 0.199798, 0.199505, 0.200057", \
-                  "0.198697, 0.198302, 0.197793, 0.197605, 0.197217", \
-                  "0.19809, 0.197837, 0.197472, 0.19723, 0.197141", \
-                  "0.214695, 0.214098, 0.213554, 0.213184, 0.21296", \
-                  "0.286521, 0.285248, 0.283889, 0.283011, 0.28248");
+          values ("0.195929, 0.19582, 0.195455, 0.195025, 0.195332", \
+                  "0.194699, 0.193972, 0.193817, 0.193505, 0.192996", \
+                  "0.194278, 0.193893, 0.193479, 0.193192, 0.194895", \
+                  "0.211144, 0.210515, 0.209888, 0.209507, 0.209349", \
+                  "0.283338, 0.281997, 0.280568, 0.279666, 0.27911");
         }
       }
       internal_power () {
@@ -824,20 +824,20 @@ library ("thickcell__tt_025C_3v30") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.195576, 0.19579, 0.196793, 0.196705, 0.193799", \
-                  "0.193988, 0.194599, 0.194917, 0.194562, 0.192061", \
-                  "0.194903, 0.195409, 0.195981, 0.195941, 0.192638", \
-                  "0.211645, 0.212138, 0.212772, 0.212898, 0.210538", \
-                  "0.281444, 0.281792, 0.282424, 0.282832, 0.281684");
+          values ("0.192421, 0.193234, 0.1938, 0.193544, 0.191919", \
+                  "0.190893, 0.191481, 0.192092, 0.191894, 0.188972", \
+                  "0.191755, 0.192448, 0.193014, 0.192966, 0.189397", \
+                  "0.208796, 0.209315, 0.209994, 0.210089, 0.207765", \
+                  "0.278844, 0.279221, 0.279876, 0.280285, 0.279163");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.115911, 0.115409, 0.114655, 0.114173, 0.113955", \
-                  "0.114625, 0.114176, 0.113655, 0.113152, 0.112797", \
-                  "0.115029, 0.114416, 0.113837, 0.113399, 0.113463", \
-                  "0.13115, 0.130633, 0.130112, 0.12969, 0.12938", \
-                  "0.201236, 0.200666, 0.200235, 0.199871, 0.199568");
+          values ("0.11259, 0.112128, 0.111257, 0.110803, 0.110619", \
+                  "0.111231, 0.110781, 0.110165, 0.10974, 0.109182", \
+                  "0.111412, 0.110971, 0.110403, 0.109922, 0.109804", \
+                  "0.127965, 0.127436, 0.12689, 0.126439, 0.126104", \
+                  "0.198436, 0.197859, 0.197428, 0.197031, 0.196702");
         }
       }
       internal_power () {
@@ -846,20 +846,20 @@ library ("thickcell__tt_025C_3v30") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.116178, 0.116609, 0.117324, 0.117411, 0.11523", \
-                  "0.114902, 0.11545, 0.116117, 0.116326, 0.113853", \
-                  "0.115095, 0.115601, 0.116324, 0.116562, 0.114198", \
-                  "0.13066, 0.130903, 0.131398, 0.131695, 0.129954", \
-                  "0.198833, 0.198406, 0.198111, 0.197975, 0.197258");
+          values ("0.111476, 0.112182, 0.112637, 0.112752, 0.110405", \
+                  "0.110256, 0.110742, 0.11156, 0.111643, 0.108983", \
+                  "0.110312, 0.110851, 0.111591, 0.111807, 0.109457", \
+                  "0.125997, 0.126267, 0.126776, 0.127077, 0.125355", \
+                  "0.194366, 0.19397, 0.193716, 0.193592, 0.192917");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.195255, 0.194685, 0.194581, 0.194232, 0.194652", \
-                  "0.193383, 0.193299, 0.192779, 0.192212, 0.192408", \
-                  "0.194546, 0.194126, 0.193682, 0.193426, 0.193495", \
-                  "0.211218, 0.210583, 0.209959, 0.209571, 0.209388", \
-                  "0.280572, 0.279272, 0.27788, 0.277013, 0.276503");
+          values ("0.193439, 0.193195, 0.19278, 0.192313, 0.194727", \
+                  "0.191965, 0.191492, 0.191106, 0.190545, 0.190748", \
+                  "0.192797, 0.192419, 0.191942, 0.191639, 0.190164", \
+                  "0.209762, 0.209003, 0.208314, 0.207908, 0.207743", \
+                  "0.279281, 0.277915, 0.276461, 0.275532, 0.27502");
         }
       }
       internal_power () {
@@ -868,20 +868,20 @@ library ("thickcell__tt_025C_3v30") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0777027, 0.0780377, 0.078385, 0.078414, 0.0773632", \
-                  "0.0769415, 0.0773774, 0.0778632, 0.0779434, 0.0758641", \
-                  "0.0768161, 0.0770251, 0.077456, 0.077778, 0.075885", \
-                  "0.0912389, 0.0884208, 0.0849391, 0.0823318, 0.0789007", \
-                  "0.161316, 0.153585, 0.13972, 0.124743, 0.108505");
+          values ("0.0748433, 0.0750957, 0.075487, 0.0754917, 0.0743728", \
+                  "0.0740493, 0.0744841, 0.0749473, 0.0750427, 0.0729658", \
+                  "0.0738355, 0.0740609, 0.0745038, 0.0748333, 0.0729543", \
+                  "0.0878005, 0.085039, 0.0816609, 0.0791596, 0.0758301", \
+                  "0.157684, 0.149944, 0.136111, 0.121222, 0.105134");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.00943647, 0.00960384, 0.00963797, 0.00958974, 0.00934566", \
-                  "0.00824286, 0.00853627, 0.00883107, 0.00885083, 0.00930636", \
-                  "0.00899914, 0.00887455, 0.00888523, 0.00896846, 0.00915303", \
-                  "0.02515, 0.0220182, 0.0179991, 0.014935, 0.0125671", \
-                  "0.0930795, 0.0846778, 0.0701987, 0.0549545, 0.0399324");
+          values ("0.012094, 0.012307, 0.0123354, 0.0123181, 0.0124474", \
+                  "0.0108445, 0.0111617, 0.0114968, 0.0118996, 0.0119379", \
+                  "0.0114382, 0.0113695, 0.0114486, 0.0115746, 0.0118564", \
+                  "0.027355, 0.0242571, 0.0203277, 0.0173642, 0.0150881", \
+                  "0.0952319, 0.0868023, 0.0723359, 0.0571756, 0.0422714");
         }
       }
       internal_power () {
@@ -890,20 +890,20 @@ library ("thickcell__tt_025C_3v30") {
         rise_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.0297792, 0.0314743, 0.0327741, 0.0332103, 0.032812", \
-                  "0.0287877, 0.0302784, 0.0317959, 0.0324388, 0.0306839", \
-                  "0.0302901, 0.0310944, 0.0325254, 0.0335462, 0.0321789", \
-                  "0.0495627, 0.04922, 0.0494588, 0.0501932, 0.0495223", \
-                  "0.120359, 0.118505, 0.116604, 0.115704, 0.115096");
+          values ("0.0261469, 0.027751, 0.0291088, 0.0295489, 0.0285753", \
+                  "0.0251808, 0.0265865, 0.0280428, 0.0286881, 0.0269172", \
+                  "0.0265647, 0.0273475, 0.0287547, 0.0297566, 0.0283936", \
+                  "0.0459046, 0.0455221, 0.0457252, 0.0464328, 0.0457531", \
+                  "0.116807, 0.114893, 0.11294, 0.112008, 0.111383");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.03, 0.1, 0.3, 1, 3");
           index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
-          values ("0.105708, 0.106013, 0.105626, 0.105278, 0.107486", \
-                  "0.103738, 0.103697, 0.103643, 0.103219, 0.103334", \
-                  "0.106749, 0.106542, 0.106542, 0.106481, 0.106331", \
-                  "0.128359, 0.127179, 0.126684, 0.126467, 0.126305", \
-                  "0.19868, 0.195373, 0.193032, 0.191948, 0.191278");
+          values ("0.106543, 0.107036, 0.106357, 0.105952, 0.108116", \
+                  "0.104589, 0.104412, 0.104144, 0.103771, 0.103978", \
+                  "0.107438, 0.107177, 0.107112, 0.106998, 0.106808", \
+                  "0.129086, 0.127832, 0.12729, 0.127021, 0.126812", \
+                  "0.199509, 0.196088, 0.193685, 0.192567, 0.191856");
         }
       }
     }

@@ -14,9 +14,9 @@ module XOR3_1 (
 );
   assign X = ((A ^ B) ^ C);
   specify
-    (A => X) = (1.1369, 0.8726);
-    (B => X) = (1.1021, 0.8639);
-    (C => X) = (0.6484, 0.4747);
+    (A => X) = (1.1245, 0.8634);
+    (B => X) = (1.0841, 0.8438);
+    (C => X) = (0.6422, 0.4730);
   endspecify
 endmodule
 `endcelldefine
