@@ -44,7 +44,7 @@ Findings of the plan review
      - A margin past what the fixed template edges allow gives cells that cannot be drawn.
      - medium
      - The template keeps its edges fixed and the package derives the supported margin (0.09 um) from them and the rule table. A larger margin stops the build with the binding rule named.
-     - ``test_template.py::test_check_margin_at_cap_and_one_step_past``, ``test_cli_margin_past_cap_leaves_no_outputs``; *open*: the wide-margin variant in CI
+     - ``test_template.py::test_check_margin_at_cap_and_one_step_past``, ``test_cli_margin_past_cap_leaves_no_outputs``; the margin sweep in CI (R30 to R32)
    * - R7
      - Narrow devices hold one diffusion contact, so the library reaches only 57 to 82 % doubled nets.
      - medium
@@ -58,7 +58,7 @@ Findings of the plan review
    * - R9
      - The XOR3_1 inner-node fault as a placement patch is rejected by the reader, which is no catch.
      - medium
-     - The fault's build (``tests/faults/cut_strap.py XOR3_1 AXB``) erases the li1 strap that joins the N and P landings of AXB from the built .mag and writes the GDS again. The placement is untouched, so the reader passes.
+     - The fault's build (``tests/faults/cut_strap.py XOR3_1 AXB 0``) erases the li1 strap that joins the N and P landings of AXB in column 0 from the built .mag and writes the GDS again. The placement is untouched, so the reader passes.
      - ``[[fault]]`` ``xor3_inner_node`` on ``lvs:XOR3_1`` in CI; ``test_straps.py::test_xor3_inner_node_without_its_strap_is_rejected`` (the same strap taken out of the placement stops the reader)
    * - R10
      - CI time left no room for the cut study and the margin variant.
@@ -117,7 +117,7 @@ Findings since the plan review
      - At margin 0.09 um INV_1 grows from 1.44 to 2.88 um, because the pad and pin in the channel meet the source li1, so a 0.06 um step doubles the area of the wide-margin variant.
      - medium
      - The variant table gives area beside margin, and the compactor's binding arc is printed for each width jump, so that a design change can be chosen from data.
-     - *open*: the variant comparison of the yield report
+     - ``thickcell sweep`` prints every width jump with the arcs that hold the right side in CI; *open*: the variant comparison of the yield report
    * - R19
      - Every LEF gave ``CLASS CORE``, so a placer, ``tapcell`` or a filler step that chooses cells by class takes TAP and FILL_1 for logic cells.
      - medium
@@ -234,4 +234,89 @@ The repair that added the venv also split the drawing of a logic cell into the s
      - low
      - None: the venv is rebuilt by ``make clean`` or by a change to ``pyproject.toml``, and CI starts from an empty ``build/`` every run.
      - ``.ci/run`` from a clean clone
+
+Findings of the margin sweep
+----------------------------
+
+The second landing's review built every cell at each margin from 0 to 0.09 um in 0.005 um steps with each contact policy, and ran signoff's drawn checks on twelve of those variants. Only the committed point (0.03 um, ``widen``) had been checked before. The rows below are that review's, then the review of the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R30
+     - XOR3_1 at 0.035 um and above, with every policy, stopped the build: the met1 line of NR1 on track 3 met the head of B's strap on track 4 in pad3. A head 0.23 um tall beside a line on the next track keeps 0.185 um less half the margin, which is m1.2 plus the margin only up to 0.03 um.
+     - high
+     - Past the margin at which a head clears a line on the next track (``Template.head_beside_line_limit``, 0.03 um), the reader refuses a met1 head that lies along the line of another net on the track beside it, names m1.2 and the limit, and gives the placement's line. XOR3_1 now runs its met1 straps on tracks 2, 4, 6, 8 and 10 only, and joins the two A pads (columns 5 and 9) and the two AXB pads (19 and 23) on li1 track 0 through the channel, where no gate lies between them.
+     - ``test_straps.py::test_head_beside_a_line_is_drawn_up_to_its_limit`` and ``test_head_beside_a_line_is_refused_past_its_limit`` (the earlier XOR3_1 placement, kept in ``tests/cases/straps``); the margin sweep in CI
+   * - R31
+     - MAJ3_1 at 0.065 um and above stopped the build: its N2 head on track 1 keeps 0.20 um from the 0.48 um rail, and m1.2 plus the margin asks more. ``thickcell margin`` still printed 0.09 um.
+     - high
+     - The cap counts a met1 head and a met1 line on the first and last inner tracks against both rails, and now prints 0.06 um with m1.2 named. The zone and well edges alone would still allow 0.09 um.
+     - ``test_template.py::test_margin_cap_of_committed_template``, ``test_check_margin_at_cap_and_one_step_past``, ``test_strap_next_to_the_rail_at_the_cap_and_one_step_past``; the margin sweep
+   * - R32
+     - The policies other than ``widen``: MAJ3_1 with ``single`` at 0.01 and 0.03 um failed poly.4, and with ``double`` at 0.01 and 0.03 um abutment failed hvntm.2. MAJ3_1 with ``widen`` at 0.06 um built but failed li.3 in both decks. The package's own check passed all of them.
+     - high
+     - poly.4: where the devices beside a landing or an inner node differ in width, the landing was drawn at the wider width, 0.025 um from the narrower gate's poly once the gates came close. Diffusion now runs at the narrower width, and the wider device's rest reaches poly.7 from its own gate and stops poly.4 short of the other gate, with an arc between the two gates that leaves room for both. li.3: pieces of one net drawn apart (a landing's li1, a riser and a head's patch) met with a 0.01 um jog that left a 0.11 um notch. Gaps inside one net under li.3 or m1.2 are now filled, and the package's own check reports any gap left on li1, poly or met1. hvntm.2: both ``double`` points passed abutment on the landed main when this repair began, so no cause was found or changed.
+     - the margin sweep (every policy at every step built; ``double`` and ``single`` at 0.03 um and the cap signed off); ``test_outside_cells.py`` (unequal widths); ``test_geometry.py`` (gaps inside a net)
+   * - R35
+     - Pin access on a li1 pin in the channel relies on the router's via on a free track between two met1 straps. Its met1 (0.26 um in y in the technology LEF's M1M2_PR) keeps 0.17 um less half the margin from the straps, against the LEF's 0.14 um, so past 0.06 um a variant passes every drawn check and still cannot be routed.
+     - high
+     - The template names the via's met1 and the LEF's met1 spacing in ``[router]``, and the cap counts the via between two straps. It binds at 0.065 um with the head next to the rail. XOR3_1 now leaves track 5, which crosses every pad in the channel, free of straps.
+     - ``test_template.py::test_router_via_room_by_hand``, ``test_router_via_binds_a_taller_via``; *open*: signoff ``routed`` at the committed margin
+   * - R36
+     - The full grid through signoff, 10 margins by 3 policies with 13 cells, would take about 58 core-minutes of drawn checks, past the 60-minute CI limit on 2 cores with the rest of CI. Each signoff run also takes every core by default.
+     - high
+     - Every variant is built, with the package's own check, and signoff's drawn checks run on a fixed sample: ``widen`` at 0, 0.03, 0.06 um and the cap, ``double`` and ``single`` at 0.03 um and the cap. ``make sweep`` runs the sample with two cores a run and as many runs at once as the cores allow. The full grid through signoff is a review measurement.
+     - CI wall time on 8 and 2 cores in the closing note of the repair
+   * - R37
+     - A variant judged against the committed views: the lef check read ``lef/INV_1.lef`` (1.44 um) against a 2.88 um layout, and abutment lays cells at the LEF outline. The cut study empties ``build/cutstudy/CELL``, so two variants at once would destroy each other's copies.
+     - high
+     - Each variant is built in ``build/variants/POLICY-MARGIN``, and its run reads GDS, schematic and LEF from there through ``[vars]`` (``build`` and ``views``). A variant runs drc, abutment, lvs and lef only. The committed views, ``rebuilt``, the benches, the faults and routed belong to the main run.
+     - the sample's runs in CI
+   * - R39
+     - A ``thickcell:`` row of the pending list covers every variant and the main run, so a row for a variant's failure would stand empty in the main run, and signoff asks for its removal. ``set -e`` ended ``.ci/run`` at the first failing variant before the pending list printed.
+     - high
+     - Each variant runs as ``thickcell-POLICY-MARGIN``, so its row would name that variant alone. ``make sweep`` runs every sampled variant with ``make -k`` and fails after all have run, and ``.ci/run`` keeps the status and prints the pending list and the times before it exits.
+     - the sweep step of ``.ci/run``
+
+Review of the repair
+--------------------
+
+One reviewer read the changed generator, the sweep and the CI step against the rule table and the drawn results of every variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R42
+     - At a margin that is an odd number of grid steps (0.005, 0.015 um and so on) the met1 strap width is odd in grid steps, so the strap cannot be centred on its track. The hand figure of the router's via (0.1375 um at 0.065 um) is 0.0025 um better than what is drawn on one side.
+     - low
+     - ``Template.met1_line`` puts the strap's lower edge on the grid point below, and the cap, the head limit and the drawing all read that same band, so the cap counts what is drawn (0.135 um above the via at 0.065 um).
+     - ``test_template.py::test_router_via_room_by_hand`` (both figures)
+   * - R43
+     - Filling a gap inside one net can bring that net nearer to a shape of another net than either piece was.
+     - low
+     - The spacing check between nets runs after the fill, so such a fill stops the build with both shapes named.
+     - the margin sweep (every variant built with the check)
+   * - R44
+     - The package's own check sees spacing, gaps and cut spacing only. A variant outside the sample with a fault that only Magic or KLayout sees (poly.4 or hvntm.2, as in R32) passes CI.
+     - medium
+     - The sample covers both ends of the range for every policy, and the full grid (21 variants) was signed off once for this repair. A generator change that touches diffusion, poly or implants needs the full grid run again.
+     - the full-grid run in the closing note of the repair
+   * - R45
+     - The supported cap is now set by met1 (0.06 um), 0.03 um below what the zone and well edges allow. A wider margin needs a taller template or a larger track pitch.
+     - low
+     - None: the architecture (Studies and planted faults) asks for a cap of at least 0.06 um, and a taller template would change the site.
+     - ``test_template.py::test_fixed_edges_alone_would_reach_0_09``
 

@@ -41,6 +41,8 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
 | `python3 -m thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
 | `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
+| `make sweep` | builds every variant of the margin sweep and runs signoff's drawn checks on the sample (below) |
+| `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/` and prints the width table and the width jumps |
 
 `thickcell build` writes, for each cell:
 
@@ -65,6 +67,8 @@ A cell lives in `cells/NAME/`. `NAME.spice` holds one `.subckt NAME` with `sky13
 | `met1` | router track 1 to 10 (y = 0.185 + 0.37 k um), between the rails | its two end columns only, each through two mcons on a li1 riser from the gate pad, or from the landing on the track's side of the channel |
 
 A li1 strap cannot pass a gate pad or a landing of another net on its track, so a net that must cross a gate column goes on met1. met1 of a port is written into the LEF as part of the pin, and met1 of an inner net as an obstruction. Magic stacks an mcon on a licon where the two meet.
+
+Keep the met1 track beside each strap end free of other nets' straps over that column. A head on one track and a line of another net on the next keep m1.2 only up to a margin of 0.03 um, so past that margin the reader refuses the placement and names both straps. Two gate pads of one net with no other gate between them can be joined on li1 track 0 through the channel, as XOR3_1 joins its two A pads. Keep met1 track 5, which crosses every gate pad, free where you can, because the router reaches a pin in the channel through a via there.
 
 ```
 columns = [
@@ -92,7 +96,16 @@ The reader stops the build, with the file and line, on a garbled file, an unknow
 | `double` | two cuts only where the landing as placed holds two |
 | `single` | one cut in every landing |
 
-The template fixes the zone, well and implant edges. The largest margin that they support is 0.09 um, set by difftap.15b (N diffusion to the P tap under the VSS rail, and P diffusion to the N tap under the VDD rail) and difftap.18 (N diffusion to nwell). A larger margin stops the build with the rule named.
+The template fixes the zone, well, implant and track positions, and the package derives the largest margin that they support for every cell. `thickcell margin` prints it:
+
+| limit | rule | margin |
+|---|---|---|
+| met1 head on track 1 or 10 to the 0.48 um rail (0.20 um) | m1.2 | 0.06 um |
+| the router's via (M1M2_PR, 0.26 um of met1 in y) on a free track between two met1 straps, against the technology LEF's 0.14 um | `[router]` of the template | 0.06 um |
+| met1 strap on track 1 or 10 to the rail | m1.2 | 0.07 um |
+| N zone to the P tap and P zone to the N tap, N zone to nwell | difftap.15b, difftap.18 | 0.09 um |
+
+The supported margin is therefore 0.06 um. A larger margin stops the build with the rule named. A met1 head beside another net's line is allowed only up to 0.03 um, as the reader enforces (see Cell sources).
 
 ## Layout
 
@@ -118,16 +131,31 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 | gate columns | `draw_gate`, `draw_pad` | the poly stripe over each row's channel, and the pad in the gate-contact row with its poly contacts, li1 and risers to li1 straps |
 | landing columns | `draw_landing`, `landing_cuts` | diffusion, cuts and li1 of each source or drain, the cut count by the contact policy, and risers to the rails and li1 straps |
 | strap ends | `draw_strap_ends` | the mcons, li1 and met1 head at each end of a met1 strap |
-| constraint graph | `space_parts`, `space_inner_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, and from the cell's sides |
+| constraint graph | `space_parts`, `space_inner_gates`, `space_unequal_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, between gates beside a landing of unequal widths, and from the cell's sides |
 | pins | `add_pin` | a li1 strip on each pin's column, with its arcs |
-| solving | `solve` | the least x of every part, with pins moved up to site lines and stripes kept under their pads, and the cell width |
-| absolute shapes | `place_parts`, `fill_diffusion` | every part at its x, and the diffusion between each gate and its neighbours |
+| solving | `solve`, `explain` | the least x of every part, with pins moved up to site lines and stripes kept under their pads, the cell width, and the arcs that hold the right side |
+| absolute shapes | `place_parts`, `fill_diffusion` | every part at its x, and the diffusion between each gate and its neighbours, at the narrower width of two devices that share a landing |
 | straps | `draw_straps` | the li1 and met1 lines between strap ends |
-| rails and labels | `finish` | rails, nwell and port labels, then the spacing self-check |
+| rails and labels | `finish`, `fill_gaps` | rails, gaps under li.3 or m1.2 inside one net filled, nwell and port labels, then the self-check of spacing and of gaps left inside a net |
+
+Where the devices beside a landing differ in width, the wider one's extra diffusion starts at its own gate, reaches poly.7 from it and stops poly.4 short of the other gate's poly. An arc between the two gates keeps room for both.
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built) and prints `signoff/pending`. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty and Verilog equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`) and prints `signoff/pending` and the time of each step. A failure in the main run or in the sweep fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty and Verilog equal to the rebuilt ones.
+
+### Margin sweep
+
+`make sweep` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks. A build that stops fails the target. The sweep writes `build/variants/sweep.txt` with the width of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before.
+
+signoff's drawn checks (drc, abutment, lvs and lef) then judge a fixed sample of those variants: `widen` at 0, 0.03, 0.06 um and the cap, and `double` and `single` at 0.03 um and the cap. The sample is written out in the Makefile, and `thickcell sweep` fails if it is not the one that the cap gives. Each run reads its variant's GDS, schematic and LEF through `[vars]` and runs under its own name, so its report lands in `build/signoff/thickcell-POLICY-MARGIN/`:
+
+```
+signoff run signoff/thickcell.toml -D variant=-widen-0.060 -D build=build/variants/widen-0.060 \
+    -D views=build/variants/widen-0.060/lef --only drc,abutment,lvs,lef -j 2
+```
+
+The sample runs two cores a run, with as many runs at once as the cores allow. The variants leave out routed, because the proof block is built from the committed cells only, and the benches, faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
 ### Characterisation
 
@@ -161,7 +189,7 @@ A measure that fails, an output that ends more than 1 % of the supply from its r
 
 Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 python3 -m thickcell.characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
 
-The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files of the commit that added the characteriser.
+The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files. The XOR3_1 rows come from the repair that moved its met1 straps to free tracks (`make views` in that repair), and the others from the commit that added the characteriser, unchanged since.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
 |---|---|---|---|---|---|
@@ -169,8 +197,8 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 | INV_1 | ss_100C_3v00 | 0.347 | A to Y, output rise | 3.67 (A) | 0.088 |
 | MAJ3_1 | tt_025C_3v30 | 0.525 | A to X, output fall | 6.92 (A) | 0.057 |
 | MAJ3_1 | ss_100C_3v00 | 0.744 | A to X, output fall | 6.82 (A) | 0.226 |
-| XOR3_1 | tt_025C_3v30 | 1.137 | A to X, output rise | 6.84 (B) | 0.121 |
-| XOR3_1 | ss_100C_3v00 | 1.617 | A to X, output rise | 6.74 (B) | 0.492 |
+| XOR3_1 | tt_025C_3v30 | 1.125 | A to X, output rise | 6.64 (C) | 0.121 |
+| XOR3_1 | ss_100C_3v00 | 1.601 | A to X, output rise | 6.53 (C) | 0.492 |
 
 ### Single-cut study
 
@@ -189,6 +217,6 @@ Each `[[fault]]` of the configuration is planted in a copy of the project, and s
 
 | fault | how it is planted | must fail |
 |---|---|---|
-| `xor3_inner_node` | `tests/faults/cut_strap.py XOR3_1 AXB` erases the li1 strap that joins the N and P landings of AXB (A ^ B) from the built .mag and writes the GDS again | `lvs:XOR3_1` |
+| `xor3_inner_node` | `tests/faults/cut_strap.py XOR3_1 AXB 0` erases the li1 strap that joins the N and P landings of AXB (A ^ B) in column 0 from the built .mag and writes the GDS again | `lvs:XOR3_1` |
 
 The fault leaves the placement alone. The same strap taken out of the placement stops the reader, which `tests/test_straps.py` checks.
