@@ -170,8 +170,7 @@ class LogicDrawing:
 
         # constrain the parts in x
         self.space_parts()
-        self.space_inner_gates()
-        self.space_unequal_gates()
+        self.space_gates()
         self.bound_sides()
         self.join_pads()
         self.space_li_straps()
@@ -449,25 +448,10 @@ class LogicDrawing:
                         self.graph.arc(first.node, second.node, a.x1 + space - b.x0,
                                        f"{a.layer} {a.net} in {first.node} / {b.layer} {b.net} in {second.node}")
 
-    def space_inner_gates(self):
-        """Gates on either side of an uncontacted landing keep poly.2 and poly.7."""
-        for row in ("n", "p"):
-            for column in self.cell.columns:
-                entry = column.entry(row)
-                if not entry or entry[0] != "net" or entry[1] not in self.inner:
-                    continue
-                index = column.index
-                left, right = self.neighbours(index, row)
-                if not (left and left[0] == "device" and right and right[0] == "device"):
-                    raise DrawError(f"{self.cell.place_path}: {entry[1]} in column {index} joins nothing")
-                room = max(self.rules("poly.2"), self.rules("poly.7"))
-                self.graph.arc(f"gate{index - 1}", f"gate{index + 1}", self.devices[left[1]].length + room,
-                               f"gate {left[1]} / gate {right[1]}")
-
-    def space_unequal_gates(self):
-        """Where the devices on either side of a landing differ in width, the wider one's diffusion
-        past the narrower one's reaches poly.7 from its gate and keeps poly.4 from the other gate."""
-        room = self.rules("poly.7") + self.rules("poly.4")
+    def space_gates(self):
+        """Gates on either side of an uncontacted landing keep poly.2 and poly.7. Where the two
+        devices beside any landing differ in width, the wider one's diffusion past the narrower
+        one's reaches poly.7 from its own gate and keeps poly.4 from the other gate."""
         for row in ("n", "p"):
             for column in self.cell.columns:
                 entry = column.entry(row)
@@ -476,11 +460,17 @@ class LogicDrawing:
                 index = column.index
                 left, right = self.neighbours(index, row)
                 if not (left and left[0] == "device" and right and right[0] == "device"):
+                    if entry[1] in self.inner:
+                        raise DrawError(f"{self.cell.place_path}: {entry[1]} in column {index} joins nothing")
                     continue
-                if self.devices[left[1]].width == self.devices[right[1]].width:
-                    continue
-                self.graph.arc(f"gate{index - 1}", f"gate{index + 1}", self.devices[left[1]].length + room,
-                               f"gate {left[1]} / gate {right[1]}, unequal widths")
+                rooms = []
+                if entry[1] in self.inner:
+                    rooms.append((max(self.rules("poly.2"), self.rules("poly.7")), ""))
+                if self.devices[left[1]].width != self.devices[right[1]].width:
+                    rooms.append((self.rules("poly.7") + self.rules("poly.4"), ", unequal widths"))
+                for room, why in rooms:
+                    self.graph.arc(f"gate{index - 1}", f"gate{index + 1}", self.devices[left[1]].length + room,
+                                   f"gate {left[1]} / gate {right[1]}{why}")
 
     def bound_sides(self):
         self.graph.graph.add_node(RIGHT)

@@ -131,7 +131,7 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 | gate columns | `draw_gate`, `draw_pad` | the poly stripe over each row's channel, and the pad in the gate-contact row with its poly contacts, li1 and risers to li1 straps |
 | landing columns | `draw_landing`, `landing_cuts` | diffusion, cuts and li1 of each source or drain, the cut count by the contact policy, and risers to the rails and li1 straps |
 | strap ends | `draw_strap_ends` | the mcons, li1 and met1 head at each end of a met1 strap |
-| constraint graph | `space_parts`, `space_inner_gates`, `space_unequal_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, between gates beside a landing of unequal widths, and from the cell's sides |
+| constraint graph | `space_parts`, `space_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, between gates beside a landing of unequal widths, and from the cell's sides |
 | pins | `add_pin` | a li1 strip on each pin's column, with its arcs |
 | solving | `solve`, `explain` | the least x of every part, with pins moved up to site lines and stripes kept under their pads, the cell width, and the arcs that hold the right side |
 | absolute shapes | `place_parts`, `fill_diffusion` | every part at its x, and the diffusion between each gate and its neighbours, at the narrower width of two devices that share a landing |
