@@ -1,5 +1,9 @@
 """Template figures: li1 pitch and the margin cap."""
 
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from support import CASES, CELLS, RULES, TEMPLATE, build_command, left_behind, outputs, seed_outputs
@@ -190,3 +194,26 @@ def test_strap_line_next_to_the_rail(margin, short, rules, template):
     assert bool(found) == short
     if short:
         assert found == ["met1 strap on track 1 to the VSS rail is 0.205 um, needs 0.215"]
+
+
+def test_router_figures_match_the_technology_lef(template):
+    """The template's [router] figures against the kit's technology LEF on this machine."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    assert path.is_file(), f"no technology LEF at {path}; set PDK_ROOT"
+    text = path.read_text()
+    print(f"reading {path}")
+
+    # met1 of via M1M2_PR
+    via = re.search(r"^VIA M1M2_PR DEFAULT(.*?)^END M1M2_PR", text, re.S | re.M)
+    assert via, "no VIA M1M2_PR in the technology LEF"
+    rect = re.search(r"LAYER met1 ;\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", via.group(1))
+    assert rect, "no met1 RECT in VIA M1M2_PR"
+    x0, y0, x1, y1 = (float(value) for value in rect.groups())
+    assert (round(x1 - x0, 6), round(y1 - y0, 6)) == template.via_met1
+
+    # met1 spacing of the narrowest width
+    layer = re.search(r"^LAYER met1\b(.*?)^END met1", text, re.S | re.M)
+    assert layer, "no LAYER met1 in the technology LEF"
+    table = re.search(r"SPACINGTABLE\s+PARALLELRUNLENGTH 0\s+WIDTH 0 ([\d.]+)", layer.group(1))
+    assert table, "no met1 SPACINGTABLE in the technology LEF"
+    assert float(table.group(1)) == template.router_met1_space
