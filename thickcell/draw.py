@@ -621,7 +621,7 @@ class LogicDrawing:
             target = snap_up(math.ceil((centre - site / 2) / site - 1e-6) * site + site / 2, grid)
             if target - centre > 1e-6:
                 self.moves[pin.node] = self.explain(pin.node) + [
-                    (f"pin {port} up to its site line at {target:.3f}", round(target - centre, 6))]
+                    (f"pin {port} up to its site line", round(target - centre, 6))]
                 self.graph.lower_bound(pin.node, target, f"site line of pin {port}")
                 moved = True
         return moved

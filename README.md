@@ -155,6 +155,16 @@ signoff run signoff/thickcell.toml -D variant=-widen-0.060 -D build=build/varian
     -D views=build/variants/widen-0.060/lef --only drc,abutment,lvs,lef -j 2
 ```
 
+The widths below come from `build/variants/sweep.txt` of the 8-core CI run of the repair that added the sweep, with policy `widen`. Every variant of the three policies built, and the sample passed drc, abutment, lvs and lef.
+
+| cell | 0 | 0.01 | 0.02 | 0.03 | 0.04 | 0.05 | 0.06 um |
+|---|---|---|---|---|---|---|---|
+| INV_1 | 1.44 | 1.44 | 1.44 | 1.44 | 1.92 | 1.92 | 1.92 |
+| MAJ3_1 | 7.20 | 7.68 | 7.68 | 7.68 | 8.16 | 8.64 | 9.60 |
+| XOR3_1 | 13.44 | 13.92 | 14.40 | 14.40 | 16.32 | 16.32 | 17.76 |
+| TAP | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 |
+| FILL_1 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 |
+
 The sample runs two cores a run, with as many runs at once as the cores allow. The variants leave out routed, because the proof block is built from the committed cells only, and the benches, faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
 ### Characterisation
@@ -207,9 +217,9 @@ The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `python3 -m thickcell.cu
 | cell | cuts removed | mismatches | time in CI (8 cores) | time on 2 cores |
 |---|---|---|---|---|
 | MAJ3_1 | 94 | 0 | 101 s | 70 s |
-| XOR3_1 | 190 | 0 | 193 s | 145 s |
+| XOR3_1 | 184 | 0 | 193 s | 145 s |
 
-The CI times come from `bash .ci/run` on a clean clone of the commit that added the study, where the studies share the cores with signoff's other checks. The 2-core times come from `taskset -c 0,1 signoff run signoff/thickcell.toml --only spec` on a built clone of the same cells, which took 3 min 38 s in all. Most of the cuts are rail mcons, one a site on each rail.
+The XOR3_1 count comes from the 8-core CI run of the repair that moved its straps to free tracks (190 before). The CI times come from `bash .ci/run` on a clean clone of the commit that added the study, where the studies share the cores with signoff's other checks. The 2-core times come from `taskset -c 0,1 signoff run signoff/thickcell.toml --only spec` on a built clone of the same cells, which took 3 min 38 s in all. Most of the cuts are rail mcons, one a site on each rail.
 
 ### Planted faults
 
