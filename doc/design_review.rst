@@ -268,7 +268,7 @@ The second landing's review built every cell at each margin from 0 to 0.09 um in
      - Pin access on a li1 pin in the channel relies on the router's via on a free track between two met1 straps. Its met1 (0.26 um in y in the technology LEF's M1M2_PR) keeps 0.17 um less half the margin from the straps, against the LEF's 0.14 um, so past 0.06 um a variant passes every drawn check and still cannot be routed.
      - high
      - The template names the via's met1 and the LEF's met1 spacing in ``[router]``, and the cap counts the via between two straps. It binds at 0.065 um with the head next to the rail. XOR3_1 now leaves track 5, which crosses every pad in the channel, free of straps.
-     - ``test_template.py::test_router_via_room_by_hand``, ``test_router_via_binds_a_taller_via``; *open*: signoff ``routed`` at the committed margin
+     - ``test_template.py::test_router_via_room_by_hand``, ``test_router_via_binds_a_taller_via``, ``test_router_figures_match_the_technology_lef``; *open*: signoff ``routed`` at the committed margin
    * - R36
      - The full grid through signoff, 10 margins by 3 policies with 13 cells, would take about 58 core-minutes of drawn checks, past the 60-minute CI limit on 2 cores with the rest of CI. Each signoff run also takes every core by default.
      - high
