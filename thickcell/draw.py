@@ -418,8 +418,8 @@ class LogicDrawing:
                                max(li.y0, patch.y0), strap.net))
 
         # met1 head
-        metal = Rect("metal1", round(x0 - rules("m1.5"), 6), round(y0 - rules("m1.4"), 6),
-                     round(x0 + span + rules("m1.5"), 6), round(y0 + size + rules("m1.4"), 6), strap.net)
+        low, high = self.template.met1_head(rules, strap.track)
+        metal = Rect("metal1", round(x0 - rules("m1.5"), 6), low, round(x0 + span + rules("m1.5"), 6), high, strap.net)
         shapes.append(metal)
         self.parts[node].shapes.extend(shapes)
         return node, Head(metal, count)

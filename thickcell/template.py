@@ -18,6 +18,19 @@ class MarginCap:
     detail: str
 
 
+def largest_margin(rules, broken, limit):
+    """Largest margin on the grid, up to the limit, before the first step at which broken(rules at
+    that step) is true, and what broken gave there."""
+    margin = 0.0
+    while margin + rules.grid <= limit + 1e-9:
+        trial = rules.with_settings(margin=round(margin + rules.grid, 6))
+        found = broken(trial)
+        if found:
+            return margin, found
+        margin = round(margin + rules.grid, 6)
+    return margin, None
+
+
 class Template:
     def __init__(self, data, path):
         self.path = path
@@ -90,12 +103,8 @@ class Template:
 
     def head_beside_line_limit(self, rules, limit=0.5):
         """Largest margin on the grid at which a met1 head keeps m1.2 from a line on the next track."""
-        margin = 0.0
-        while margin + rules.grid <= limit + 1e-9:
-            trial = rules.with_settings(margin=round(margin + rules.grid, 6))
-            if self.head_beside_line(trial) < trial("m1.2") - 1e-9:
-                break
-            margin = round(margin + rules.grid, 6)
+        margin, broken = largest_margin(rules, lambda trial: self.head_beside_line(trial) < trial("m1.2") - 1e-9,
+                                        limit)
         return margin
 
     def met1_inner_tracks(self):
@@ -173,16 +182,11 @@ class Template:
 
     def margin_cap(self, rules, tracks_used=(), limit=0.5):
         """Largest margin on the grid that the template supports, and the rule that stops the next step."""
-        step = rules.grid
-        margin = 0.0
-        while margin <= limit:
-            trial = rules.with_settings(margin=round(margin + step, 6))
-            found = self.shortfalls(trial, tracks_used)
-            if found:
-                rule, detail = found[0]
-                return MarginCap(round(margin, 6), rule, detail)
-            margin += step
-        return MarginCap(limit, "", "no rule binds")
+        margin, found = largest_margin(rules, lambda trial: self.shortfalls(trial, tracks_used), limit)
+        if not found:
+            return MarginCap(limit, "", "no rule binds")
+        rule, detail = found[0]
+        return MarginCap(margin, rule, detail)
 
     def check_margin(self, rules, tracks_used=()):
         found = self.shortfalls(rules, tracks_used)
