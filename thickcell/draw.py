@@ -138,8 +138,9 @@ class LogicDrawing:
         self.inner = internal_nets(cell, cell.devices)
         self.li_straps = [strap for strap in cell.straps if strap.layer == "li1"]
         self.metal_straps = [strap for strap in cell.straps if strap.layer == "met1"]
-        self.track_y = {strap.track: template.li_track(rules, strap.track) for strap in self.li_straps}
-        self.half_li = self.geometry.li_width / 2
+        # a pin's li1 runs from its centre on a site line, split on the grid when li.1 is an odd number of steps
+        self.pin_left = snap_down(self.geometry.li_width / 2, self.grid)
+        self.pin_right = round(self.geometry.li_width - self.pin_left, 6)
         self.spacing = spacing_table(rules, self.geometry)
         self.sides = side_spaces(rules)
         self.overlap = rules("poly.1a")
@@ -189,8 +190,7 @@ class LogicDrawing:
     # placement lookups
 
     def band(self, strap):
-        y = self.track_y[strap.track]
-        return round(y - self.half_li, 6), round(y + self.half_li, 6)
+        return self.template.li_band(self.rules, strap.track)
 
     def line_band(self, strap):
         return self.template.met1_line(self.rules, strap.track)
@@ -403,9 +403,11 @@ class LogicDrawing:
                      round(x0 + number * (size + space) + size, 6), round(y0 + size, 6), strap.net)
                 for number in range(count)]
 
-        # li1 under the mcons, and a riser to the landing or pad where the track lies outside it
+        # li1 under the mcons, li.1 wide both ways, and a riser to the landing or pad where the track lies outside it
         rim = snap_up((geometry.li_width - size) / 2, rules.grid)
-        patch = Rect("locali", x0, round(y0 - rim, 6), round(x0 + span, 6), round(y0 + size + rim, 6), strap.net)
+        side = snap_up(max(0.0, geometry.li_width - span) / 2, rules.grid)
+        patch = Rect("locali", round(x0 - side, 6), round(y0 - rim, 6), round(x0 + span + side, 6),
+                     round(y0 + size + rim, 6), strap.net)
         shapes = cuts + [patch]
         apart = gap(li.y0, li.y1, patch.y0, patch.y1)
         if apart >= geometry.li_space:
@@ -561,7 +563,7 @@ class LogicDrawing:
 
     def add_pin(self, port, index):
         """A li1 strip for the pin, free in x over its column's li1, with spacing arcs to other parts."""
-        geometry, half_li = self.geometry, self.half_li
+        geometry, left, right = self.geometry, self.pin_left, self.pin_right
         owner = self.parts[self.end_node(index)]
         wires = [shape for shape in owner.shapes if shape.layer == "locali" and shape.net == port]
         if not wires:
@@ -574,12 +576,12 @@ class LogicDrawing:
             if 0 < gap(wire.y0, wire.y1, low, high) < geometry.li_space:
                 low, high = min(low, wire.y0), max(high, wire.y1)
         li = Rect("locali", li.x0, low, li.x1, high, port)
-        pin = Part(f"pin{port}", owner.key, [Rect("locali", -half_li, li.y0, half_li, li.y1, port)])
+        pin = Part(f"pin{port}", owner.key, [Rect("locali", -left, li.y0, right, li.y1, port)])
         self.parts[pin.node] = pin
         self.pins[port] = (pin, owner, li)
 
         # arcs to the owner, to other parts and to both sides
-        self.graph.arc(owner.node, pin.node, li.x0 + half_li, f"pin {port} on its column")
+        self.graph.arc(owner.node, pin.node, li.x0 + left, f"pin {port} on its column")
         for other in self.parts.values():
             if other.key == owner.key or other is pin:
                 continue
@@ -588,11 +590,11 @@ class LogicDrawing:
                 if space is None or shape.net == port or gap(shape.y0, shape.y1, li.y0, li.y1) >= space - 1e-9:
                     continue
                 if other.key < owner.key:
-                    self.graph.arc(other.node, pin.node, shape.x1 + space + half_li, f"{shape.net} / pin {port}")
+                    self.graph.arc(other.node, pin.node, shape.x1 + space + left, f"{shape.net} / pin {port}")
                 else:
-                    self.graph.arc(pin.node, other.node, half_li + space - shape.x0, f"pin {port} / {shape.net}")
-        self.graph.arc(LEFT, pin.node, self.sides["locali"] + half_li, f"left side / pin {port}")
-        self.graph.arc(pin.node, RIGHT, half_li + self.sides["locali"], f"pin {port} / right side")
+                    self.graph.arc(pin.node, other.node, right + space - shape.x0, f"pin {port} / {shape.net}")
+        self.graph.arc(LEFT, pin.node, self.sides["locali"] + left, f"left side / pin {port}")
+        self.graph.arc(pin.node, RIGHT, right + self.sides["locali"], f"pin {port} / right side")
 
     # solving
 
@@ -604,7 +606,7 @@ class LogicDrawing:
                 x = self.graph.solve()
             except CompactError as error:
                 raise DrawError(f"{self.cell.place_path}: {error}") from None
-            moved = self.pins_to_sites(x) | self.stripes_under_pads(x)
+            moved = self.pins_to_sites(x) | self.stripes_under_pads(x) | self.npc_apart(x)
             if not moved:
                 break
         else:
@@ -648,17 +650,43 @@ class LogicDrawing:
                 moved = True
         return moved
 
+    def npc_apart(self, x):
+        """Poly contacts of two parts whose npc would lie between npc.2 and npc.2 plus the margin.
+
+        Magic grows npc by licon.15 around each poly contact and bridges gaps under the kit's npc.2, so
+        a gap under that is no entry; a wider one is pushed out to npc.2 with the margin."""
+        grow, kit, wanted = self.rules("licon.15"), self.rules.kit("npc.2"), self.rules("npc.2")
+        contacts = sorted(((round(x[part.node] + shape.x0, 6), round(x[part.node] + shape.x1, 6), shape, part)
+                           for part in self.parts.values() for shape in part.shapes if shape.layer == "polycont"),
+                          key=lambda item: item[0])
+        moved = False
+        for position, (a0, a1, a, first) in enumerate(contacts):
+            for b0, b1, b, second in contacts[position + 1:]:
+                if first is second:
+                    continue
+                across = max(0.0, gap(a.y0, a.y1, b.y0, b.y1) - 2 * grow)
+                npc = math.hypot(max(0.0, b0 - a1 - 2 * grow), across)
+                if npc < kit - 1e-9 or npc >= wanted - 1e-9:
+                    continue
+                if across >= wanted - 1e-9:
+                    continue
+                need = snap_up(2 * grow + math.sqrt(wanted ** 2 - across ** 2), self.grid)
+                self.graph.arc(first.node, second.node, a.x1 + need - b.x0,
+                               f"npc of polycont {a.net} in {first.node} / polycont {b.net} in {second.node}")
+                moved = True
+        return moved
+
     # absolute shapes
 
     def place_parts(self):
-        x, half_li = self.x, self.half_li
+        x = self.x
         for part in self.parts.values():
             self.rects.extend(shape.moved(x[part.node]) for shape in part.shapes)
         for port, (pin, owner, li) in self.pins.items():
             placed = li.moved(x[owner.node])
             centre = x[pin.node]
-            self.rects.append(Rect("locali", min(placed.x0, centre - half_li), placed.y0,
-                                   max(placed.x1, centre + half_li), placed.y1, port))
+            self.rects.append(Rect("locali", min(placed.x0, round(centre - self.pin_left, 6)), placed.y0,
+                                   max(placed.x1, round(centre + self.pin_right, 6)), placed.y1, port))
 
     def fill_diffusion(self):
         """Diffusion between each gate and the landings or gate beside it in its run: at the narrower
@@ -754,8 +782,8 @@ class LogicDrawing:
                 continue
             pin, owner, li = self.pins[port]
             centre = self.x[pin.node]
-            labels.append((port, Rect("locali", centre - self.half_li, li.y0, centre + self.half_li, li.y1, port),
-                           number))
+            labels.append((port, Rect("locali", round(centre - self.pin_left, 6), li.y0,
+                                      round(centre + self.pin_right, 6), li.y1, port), number))
         labels.extend(rail_labels(cell, template, width))
 
         drawing = Drawing(cell.name, width, self.rects, labels, "logic", self.notes, self.single,

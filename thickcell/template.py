@@ -83,6 +83,11 @@ class Template:
     def li_track(self, rules, index):
         return round(self.channel_centre(rules) + index * self.li_pitch(rules), 6)
 
+    def li_band(self, rules, index):
+        """Low and high y of an li1 strap on a track, on the grid."""
+        low = snap_down(self.li_track(rules, index) - self.li_width(rules) / 2, rules.grid)
+        return low, round(low + self.li_width(rules), 6)
+
     def met1_track(self, index):
         return round(self.met1_offset + index * self.met1_pitch, 6)
 
@@ -113,15 +118,14 @@ class Template:
 
     def li_tracks(self, rules):
         """Indices of the li1 tracks that clear both li1 rails, counted from the channel."""
-        half = self.li_width(rules) / 2
         low = self.li_rail(rules) + rules("li.3")
         high = self.height - low
         tracks = []
         index = 0
-        while self.li_track(rules, index) - half >= low - 1e-9:
+        while self.li_band(rules, index)[0] >= low - 1e-9:
             index -= 1
         index += 1
-        while self.li_track(rules, index) + half <= high + 1e-9:
+        while self.li_band(rules, index)[1] <= high + 1e-9:
             tracks.append(index)
             index += 1
         return tracks
