@@ -13,17 +13,20 @@ PLACEMENTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).place.toml)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/thickcell__%.lib)
 MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
+REPORTS := $(CELLS:%=$(BUILD)/yield/%.txt)
 
 # the margin sweep: every cell at each margin from 0 to the cap in 0.01 um steps with each contact
 # policy, built in build/variants/POLICY-MARGIN; signoff's drawn checks judge this fixed sample,
 # which thickcell sweep compares with the sample that the template's cap gives
 VARIANTS := $(BUILD)/variants
 SAMPLE := widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.060 single-0.030 single-0.060
+# the wide variant, the table's policy at the cap, whose run adds the benches and their spec rows
+WIDE := widen-0.060
 # signoff runs of the sample at once, two cores each, so that together they take every core
 SIGNOFF_JOBS := $(if $(filter 1,$(JOBS)),1,2)
 RUNS := $(shell echo $$(( $(JOBS) / $(SIGNOFF_JOBS) )))
 
-.PHONY: all cells lib verilog views signoff sweep sample test clean
+.PHONY: all cells lib verilog reports views signoff sweep sample wide test clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -56,23 +59,41 @@ verilog: $(MODELS)
 $(MODELS) &: $(LIBERTY)
 	$(RUN) -m thickcell.verilog --build $(BUILD)
 
+reports: $(BUILD)/yield/library.txt
+
+# the yield report of one cell, its nets named from the extracted netlist as the yield bench names them
+$(BUILD)/yield/%.txt: $(BUILD)/extracted/%.spice $(BUILD)/gds/%.gds | $(INSTALLED)
+	$(RUN) -m thickcell.yieldreport $* --build $(BUILD) --netlist $< --out $(BUILD)/yield > /dev/null
+
+$(BUILD)/yield/library.txt: $(REPORTS)
+	$(RUN) -m thickcell.yieldreport --library --out $(BUILD)/yield
+
 # copy the rebuilt views over the committed ones
-views: cells lib verilog
+views: cells lib verilog reports
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thick12_site.lef lef/
-	mkdir -p lib verilog
+	mkdir -p lib verilog reports/yield
 	cp $(LIBERTY) lib/
 	cp $(MODELS) verilog/
+	cp $(REPORTS) $(BUILD)/yield/library.txt reports/yield/
 
-signoff: cells lib verilog
+signoff: cells lib verilog reports
 	signoff run signoff/thickcell.toml
 
-# build every variant, then sign off the sample, RUNS at a time; a failing run fails the target
-# only after the others have run
+# build and measure every variant, then sign off the sample, RUNS at a time, the long wide run first;
+# a failing run fails the target only after the others have run
 sweep: $(INSTALLED)
-	$(RUN) -m thickcell sweep --build $(VARIANTS) --jobs $(JOBS) --sample "$(SAMPLE)"
-	$(MAKE) --no-print-directory -k -j$(RUNS) sample
+	$(RUN) -m thickcell sweep --build $(VARIANTS) --jobs $(JOBS) --sample "$(SAMPLE)" --wide $(WIDE)
+	$(MAKE) --no-print-directory -k -j$(RUNS) wide sample
 
-sample: $(SAMPLE:%=$(VARIANTS)/%/signed)
+sample: $(patsubst %,$(VARIANTS)/%/signed,$(filter-out $(WIDE),$(SAMPLE)))
+
+wide: $(VARIANTS)/$(WIDE)/signed-wide
+
+# the wide variant under the name thickcell-wide: the drawn checks and the spec rows of its benches
+$(VARIANTS)/%/signed-wide: FORCE
+	signoff run signoff/thickcell.toml -D variant=-wide -D build=$(VARIANTS)/$* -D views=$(VARIANTS)/$*/lef \
+		--only drc,abutment,lvs,lef,spec -j $(SIGNOFF_JOBS) > $(VARIANTS)/$*/signoff-wide.log 2>&1; \
+		status=$$?; cat $(VARIANTS)/$*/signoff-wide.log; exit $$status
 
 # the drawn checks of one variant, read from its own build through [vars], under its own name
 $(VARIANTS)/%/signed: FORCE

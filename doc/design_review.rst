@@ -19,7 +19,7 @@ Findings of the plan review
      - li1 straps on the 0.37 um met1 tracks sit 0.17 um apart, inside the margin band (li1 needs 0.20 um width and 0.20 um space at margin 0.03).
      - high
      - li1 has its own tracks at a pitch of li.1 plus li.3 plus twice the margin, counted from the channel centre. Straps and gate-contact pads on tracks that overlap another shape in y get spacing arcs in the compactor.
-     - ``test_template.py::test_li_pitch`` (0.40 um at margin 0.03, 0.46 um at 0.06); *open*: yield rows of MAJ3_1 and XOR3_1
+     - ``test_template.py::test_li_pitch`` (0.40 um at margin 0.03, 0.46 um at 0.06); the yield rows ``margin_MAJ3_1`` and ``margin_XOR3_1`` in the main run and in ``thickcell-wide``
    * - R2
      - ``tapcell`` makes a checkerboard, so interior rows get taps at twice the distance given and Magic's LU.2 and LU.3 reach (14.915 um) is missed.
      - high
@@ -44,12 +44,12 @@ Findings of the plan review
      - A margin past what the fixed template edges allow gives cells that cannot be drawn.
      - medium
      - The template keeps its edges fixed and the package derives the supported margin (0.09 um) from them and the rule table. A larger margin stops the build with the binding rule named.
-     - ``test_template.py::test_check_margin_at_cap_and_one_step_past``, ``test_cli_margin_past_cap_leaves_no_outputs``; the margin sweep in CI (R30 to R32)
+     - ``test_template.py::test_check_margin_at_cap_and_one_step_past``, ``test_cli_margin_past_cap_leaves_no_outputs``; the margin sweep in CI (R30 to R32) and its wide variant, signed off with ``spec`` as ``thickcell-wide``
    * - R7
      - Narrow devices hold one diffusion contact, so the library reaches only 57 to 82 % doubled nets.
      - medium
      - Contact policy ``widen`` (the default) puts two cuts side by side on a lengthened landing or a widened poly head. Fill cells draw met1 rails only.
-     - ``build/cells/INV_1.json`` lists no single-cut landing; *open*: the ``double_cut_pct`` goal and the yield rows
+     - the yield benches: 26 of 26 nets with cuts doubled in the five built cells (``reports/yield/library.txt``); *open*: the ``double_cut_pct`` goal, which needs all 13 cells
    * - R8
      - The block uses no TIEHI and the first-phase block has no tie cell.
      - medium
@@ -320,3 +320,48 @@ One reviewer read the changed generator, the sweep and the CI step against the r
      - None: the architecture (Studies and planted faults) asks for a cap of at least 0.06 um, and a taller template would change the site.
      - ``test_template.py::test_fixed_edges_alone_would_reach_0_09``
 
+
+Review of the yield report
+--------------------------
+
+The yield report was run on every cell of every variant of the margin sweep and on the three cells from outside the library, and its first findings were in the generator. Each row below names the run that found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R46
+     - Under ``single``, the li1 under a met1 strap's one mcon is as wide as the mcon (0.17 um), the kit's li.1 with no margin. The report found 9 to 10 entries in MAJ3_1 and 36 to 38 in XOR3_1 at every margin from 0.01 to 0.06 um; drc passed them all.
+     - medium
+     - The li1 under a strap's mcons is li.1 with the margin wide in both directions.
+     - the sweep's yield pass (every variant); ``test_yield.py::test_outside_cells_have_no_entry``; ``test_drawings_keep_npc_and_li1_out_of_the_band``
+   * - R47
+     - With ``widen`` at 0.06 um, MAJ3_1 and XOR3_1 leave 0.325 um of npc between the poly contacts of two gate pads. Magic grows npc by licon.15 and bridges only gaps under the kit's 0.27 um, so the gap is a margin entry of npc.2.
+     - medium
+     - The solve loop pushes two parts apart where their poly contacts would leave an npc gap from npc.2 to npc.2 plus the margin. A gap under 0.27 um is bridged by Magic and left alone, so no cell grows at the committed point.
+     - ``test_yield.py::test_npc_step_moves_the_contacts`` (0.325 um without the step, none with it); the sweep's yield pass
+   * - R48
+     - At a margin of an odd number of grid steps (0.005, 0.015 um and so on) li.1 is an odd number of steps, and li1 tracks and pins centred on it lie off the 5 nm grid. The ``.mag`` writer rounds them half to even, so li1 can lose 5 nm. Across the 0.005 um grid, 478 sets of shapes of one cell, policy, margin and layer were off the grid. The sweep's 0.01 um steps never meet such a margin.
+     - medium
+     - li1 track bands (``Template.li_band``) and pin strips are split on the grid, one step wider on one side. No drawing at a 0.01 um step changed.
+     - ``test_yield.py::test_drawings_keep_npc_and_li1_out_of_the_band`` (every coordinate on the grid at every 0.005 um step, eight cells, three policies)
+   * - R49
+     - A cell measured alone shows FILL_1's nwell at 0.48 um, under nwell.1, though its neighbours continue it, and none of the spacing across its sides.
+     - medium
+     - The report measures each cell amid eight mirrored copies of itself and keeps the entries that touch the cell. Each side then meets its own mirror image, so for a spacing rule of one layer the side keeps at least half of the rule with the margin, and any two cells meet the whole of it. Rules between two layers across a side are not bounded this way; those layers (nwell, implants) follow the template's bands in every cell.
+     - ``test_yield.py::test_band`` (li1 at 0.095 and 0.100 um from the side, the fill cell's nwell)
+   * - R50
+     - Inner nets are named by KLayout's netlist comparer. Where the circuit is symmetric, two nets of the same role could take each other's names. The counts do not depend on the names.
+     - low
+     - None: a name swap changes only the wording of a miss.
+     - ``test_yield.py::test_inner_nets_take_the_schematic_names`` (XOR3_1)
+   * - R51
+     - The wide variant's run adds both cut studies at 0.06 um (its ``spec`` took 329 s at ``-j 2`` while the other sample runs shared the cores), so the sweep step grows from under a minute to about six on 8 cores.
+     - medium
+     - The wide run starts first and the other sample runs fill the remaining cores. The cut studies of the other sample variants are not run.
+     - CI wall time in the closing note

@@ -7,7 +7,9 @@ import pytest
 
 from support import CASES, CELLS, RULES, TEMPLATE
 from thickcell.rules import POLICIES
-from thickcell.sweep import SweepError, jumps, main, margins, read_widths, sample, variant_name
+from thickcell import sweep
+from thickcell.sweep import (SweepError, jumps, main, margins, read_widths, read_yields, sample, variant_name,
+                             yield_table)
 
 SAMPLE_AT_CAP = ("widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.060 "
                  "single-0.030 single-0.060")
@@ -105,6 +107,80 @@ def test_tap_and_fill_at_every_margin(tmp_path):
         assert rows == {"FILL_1": ["0.48"] * 7, "TAP": ["1.44"] * 7}, report
     assert lines[lines.index("width jumps") + 1] == "none", report
     assert f"sample for signoff: {SAMPLE_AT_CAP}" in lines
+
+    # read the yield rows: no margin entry, TAP's two rails doubled, FILL_1 with no cut
+    for policy in POLICIES:
+        start = lines.index(f"{policy}: margin entries, doubled nets / nets with cuts")
+        rows = {line.split()[0]: line.split()[1:] for line in lines[start + 2:start + 4]}
+        assert rows == {"FILL_1": ["0", "0/0"] * 7, "TAP": ["0", "2/2"] * 7}, report
+
+
+def test_wrong_wide_variant_is_refused(tmp_path, capsys):
+    print("the wide variant named with the double policy")
+    status = main(sweep_command(CELLS, tmp_path / "variants", "--sample", SAMPLE_AT_CAP, "--wide", "double-0.060"))
+
+    assert status == 1
+    error = capsys.readouterr().err
+    assert "the wide variant is 'double-0.060', but the table's policy at the cap of 0.060 um is 'widen-0.060'" \
+        in error, error
+
+
+def test_margin_entry_stops_the_variant(tmp_path, monkeypatch):
+    print("TAP measured with two margin entries at widen 0.030 um")
+    cells = tmp_path / "cells"
+    shutil.copytree(CELLS / "TAP", cells / "TAP")
+    build = tmp_path / "variants"
+
+    def measured(folder, names, rules):
+        entries = 2 if folder.name == "widen-0.030" else 0
+        (folder / "yield").mkdir(parents=True, exist_ok=True)
+        (folder / "yield" / "TAP.json").write_text(json.dumps(
+            {"margin_entries": entries, "nets_doubled": 2, "nets_with_cuts": 2}))
+        return ""
+
+    monkeypatch.setattr(sweep, "measure_variant", measured)
+    status = main(sweep_command(cells, build, "--jobs", "3", "--sample", SAMPLE_AT_CAP))
+
+    report = (build / "sweep.txt").read_text()
+    assert status == 1, report
+    stops = [line for line in report.splitlines() if line.startswith("STOP ")]
+    assert stops == ["STOP widen-0.030: margin entries: TAP 2 (see widen-0.030/yield)"], report
+
+
+def test_failed_measurement_stops_the_variant(tmp_path, monkeypatch):
+    cells = tmp_path / "cells"
+    shutil.copytree(CELLS / "TAP", cells / "TAP")
+    build = tmp_path / "variants"
+    monkeypatch.setattr(sweep, "measure_variant", lambda folder, names, rules: "yieldreport TAP: no GDS at x")
+
+    status = main(sweep_command(cells, build, "--jobs", "3", "--sample", SAMPLE_AT_CAP))
+
+    report = (build / "sweep.txt").read_text()
+    assert status == 1
+    assert "STOP double-0.010: yieldreport TAP: no GDS at x" in report, report
+
+
+def test_yield_share_adds_nets_across_cells():
+    # 1 of 4 and 3 of 3 is 4 of 7 (57.1 %), not the mean of 25 % and 100 %
+    yields = {(policy, 0.0): {"ONE": (0, 1, 4), "TWO": (0, 3, 3)} for policy in POLICIES}
+    for cells in (["ONE", "TWO"], ["TWO", "ONE"]):
+        lines = yield_table(yields, {}, cells, [0.0])
+        assert lines[2 + len(cells)] == "doubled      57.1%", lines
+
+
+@pytest.mark.parametrize("kind, text", [("missing", None), ("garbled", '{"margin_entries": 0,'),
+                                        ("without nets", '{"margin_entries": 0}')])
+def test_read_yields_names_the_result(kind, text, tmp_path):
+    print(f"a yield result that is {kind}")
+    path = tmp_path / "yield" / "INV_1.json"
+    if text is not None:
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+
+    with pytest.raises(SweepError) as caught:
+        read_yields(tmp_path, ["INV_1"])
+
+    assert str(caught.value).startswith(f"{path}: cannot read the yield result"), str(caught.value)
 
 
 # width jumps

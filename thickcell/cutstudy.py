@@ -17,11 +17,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
+from .cuts import CUT_NAMES, LayoutError, group_cuts, load
 
-from .layers import DIFF, LI1, LICON, MCON, MET1, MET2, POLY, TAP, VIA
-
-CUT_NAMES = {LICON: "licon", MCON: "mcon", VIA: "via"}
 EXTRACT = "signoff extract"
 CONFIG = "signoff/thickcell.toml"
 MISMATCH = "the layout does not match the schematic"
@@ -32,93 +29,9 @@ class StudyError(Exception):
 
 
 @dataclass
-class Cut:
-    layer: tuple
-    index: int          # position among the top cell's shapes on its layer, after flattening
-    box: db.Box
-    dbu: float
-
-    def place(self):
-        center = self.box.center()
-        return f"({center.x * self.dbu:.3f}, {center.y * self.dbu:.3f})"
-
-
-@dataclass
-class Group:
-    transition: str
-    cuts: list
-
-    def place(self):
-        box = db.Box()
-        for cut in self.cuts:
-            box += cut.box
-        center, dbu = box.center(), self.cuts[0].dbu
-        return f"({center.x * dbu:.3f}, {center.y * dbu:.3f})"
-
-
-@dataclass
 class Verdict:
     kind: str           # match, mismatch or unread
     detail: str = ""
-
-
-def load(gds, cell):
-    if not gds.is_file():
-        raise StudyError(f"no GDS at {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise StudyError(f"can't read {gds}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise StudyError(f"{gds} holds no cell {cell}")
-    top.flatten(True)
-    return layout, top
-
-
-def region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    return db.Region() if index is None else db.Region(top.shapes(index))
-
-
-def pieces(shapes):
-    return list(shapes.merged().each())
-
-
-def touched(polygons, box):
-    probe = db.Region(box)
-    return [index for index, polygon in enumerate(polygons)
-            if polygon.bbox().overlaps(box) and not (db.Region(polygon) & probe).is_empty()]
-
-
-def group_cuts(layout, top):
-    """Cuts of each layer, grouped by the lower and upper merged shapes that they join."""
-    diff, tap, poly, li1, met1, met2 = (region(layout, top, layer) for layer in (DIFF, TAP, POLY, LI1, MET1, MET2))
-    # cut layer: (lower shapes by kind, upper kind, upper shapes)
-    stacks = {
-        LICON: ({"diff": pieces(diff - poly), "tap": pieces(tap), "poly": pieces(poly)}, "li1", pieces(li1)),
-        MCON: ({"li1": pieces(li1)}, "met1", pieces(met1)),
-        VIA: ({"met1": pieces(met1)}, "met2", pieces(met2)),
-    }
-    groups = {}
-    for layer, (lowers, upper_kind, uppers) in stacks.items():
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        for position, shape in enumerate(top.shapes(index).each()):
-            if shape.is_text():
-                continue
-            cut = Cut(layer, position, shape.bbox(), layout.dbu)
-            lower = tuple((kind, piece) for kind, polygons in lowers.items() for piece in touched(polygons, cut.box))
-            upper = tuple(touched(uppers, cut.box))
-            if not lower or not upper:
-                raise StudyError(f"{CUT_NAMES[layer]} at {cut.place()} um joins no "
-                                 f"{'/'.join(lowers) if not lower else upper_kind}")
-            kinds = "+".join(dict.fromkeys(kind for kind, _ in lower))
-            key = (layer, lower, upper)
-            groups.setdefault(key, Group(f"{kinds} to {upper_kind}", [])).cuts.append(cut)
-    return list(groups.values())
 
 
 def write_variant(gds, cell, cut, path):
@@ -175,14 +88,15 @@ def reference_count(cell):
     return count
 
 
-def judge(variant, cell, folder, reference, extract=EXTRACT, config=CONFIG, timeout=120):
+def judge(variant, cell, folder, reference, extract=EXTRACT, config=CONFIG, timeout=120, defines=()):
     """Extract one variant in a worker's own folder and read the verdict."""
     if not variant.is_file():
         return Verdict("unread", f"no variant at {variant}")
     netlist = (folder / "netlists" / f"{cell}.spice").resolve()
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.unlink(missing_ok=True)
-    command = [*shlex.split(extract), str(config), cell, "-D", f"layout={variant.resolve()}",
+    command = [*shlex.split(extract), str(config), cell, *(word for define in defines for word in ("-D", define)),
+               "-D", f"layout={variant.resolve()}",
                "--to", str(netlist.parent), "--out", str((folder / "logs").resolve()), "-j", "1"]
     try:
         run = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
@@ -225,7 +139,7 @@ def extract_all(args, gds, work, reference, doubled):
         path = work / f"cut{number:03d}" / f"{args.cell}.gds"
         try:
             write_variant(gds, args.cell, cut, path)
-        except (StudyError, OSError, RuntimeError) as error:
+        except (StudyError, LayoutError, OSError, RuntimeError) as error:
             print(f"  cut{number:03d}: no variant ({error})")
         variants.append((path, cut, group))
 
@@ -236,7 +150,7 @@ def extract_all(args, gds, work, reference, doubled):
     def run(path):
         folder = folders.get()
         try:
-            return judge(path, args.cell, folder, reference, args.extract, args.config, args.timeout)
+            return judge(path, args.cell, folder, reference, args.extract, args.config, args.timeout, args.define)
         finally:
             folders.put(folder)
 
@@ -309,7 +223,7 @@ def study(args):
     print(f"{len(doubled)} cuts in doubled groups to remove; {singles} singles kept", flush=True)
 
     key = digest(gds.read_bytes(), Path(os.environ["SIGNOFF_NETLIST"]).read_bytes(),
-                 args.extract.encode(), str(args.config).encode())
+                 args.extract.encode(), str(args.config).encode(), " ".join(args.define).encode())
     with shared_record() as record:
         # reuse the verdicts of another corner
         if record and record.is_file():
@@ -341,10 +255,12 @@ def main(argv=None):
     parser.add_argument("--config", default=CONFIG, help=f"signoff configuration (default {CONFIG})")
     parser.add_argument("--extract", default=EXTRACT, help=f"command that extracts one variant (default {EXTRACT})")
     parser.add_argument("--timeout", type=float, default=120, help="seconds for one extraction (default 120)")
+    parser.add_argument("--define", "-D", action="append", default=[], metavar="NAME=VALUE",
+                        help="a [vars] entry for each extraction, as a margin variant's run sets it")
     args = parser.parse_args(argv)
     try:
         return study(args)
-    except StudyError as error:
+    except (StudyError, LayoutError) as error:
         print(f"cutstudy {args.cell}: {error}", file=sys.stderr)
         return 1
 

@@ -48,33 +48,56 @@ def sample(cap):
     return names
 
 
+def run_logged(command, log, what):
+    """Run one step of a variant with its output in a log; the last line printed where it fails."""
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
+    except subprocess.TimeoutExpired:
+        return f"{what} gave no end within 900 s"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+        return lines[-1] if lines else f"{what} exited with {result.returncode} and printed nothing"
+    return ""
+
+
 def build_variant(folder, policy, margin, sources):
     """One thickcell build into the variant's own folder; its output goes to build.log there."""
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", "thickcell", "build", "--margin", f"{margin}", "--policy", policy,
                "--build", str(folder)] + sources
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
-    except subprocess.TimeoutExpired:
-        return "thickcell build gave no end within 900 s"
-    (folder / "build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
-        return lines[-1] if lines else f"thickcell build exited with {result.returncode} and printed nothing"
-    return ""
+    return run_logged(command, folder / "build.log", "thickcell build")
+
+
+def measure_variant(folder, cells, rules):
+    """The yield report of every cell of a built variant, net names taken from its own schematics."""
+    command = [sys.executable, "-m", "thickcell.yieldreport", *cells, "--build", str(folder), "--rules", rules,
+               "--netlist", str(folder / "spice" / "{cell}.spice"), "--out", str(folder / "yield")]
+    return run_logged(command, folder / "yield.log", "the yield report")
+
+
+def read_each(folder, cells, kind, what, read):
+    """One JSON file a cell from a variant's folder, each read into a tuple."""
+    found = {}
+    for cell in cells:
+        path = folder / kind / f"{cell}.json"
+        try:
+            found[cell] = read(json.loads(path.read_text()))
+        except (FileNotFoundError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise SweepError(f"{path}: cannot read the {what} ({error})") from None
+    return found
+
+
+def read_yields(folder, cells):
+    """Margin entries, doubled nets and nets with cuts of each cell of a measured variant."""
+    return read_each(folder, cells, "yield", "yield result", lambda data: (
+        int(data["margin_entries"]), int(data["nets_doubled"]), int(data["nets_with_cuts"])))
 
 
 def read_widths(folder, cells):
     """Width, right-side extent and binding arcs of each cell of a built variant."""
-    found = {}
-    for cell in cells:
-        path = folder / "cells" / f"{cell}.json"
-        try:
-            data = json.loads(path.read_text())
-            found[cell] = (float(data["width_um"]), float(data.get("extent_um", 0.0)), data.get("binding", []))
-        except (FileNotFoundError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-            raise SweepError(f"{path}: cannot read the cell summary ({error})") from None
-    return found
+    return read_each(folder, cells, "cells", "cell summary", lambda data: (
+        float(data["width_um"]), float(data.get("extent_um", 0.0)), data.get("binding", [])))
 
 
 def jumps(widths, cells, points):
@@ -101,22 +124,44 @@ def jumps(widths, cells, points):
     return lines
 
 
-def table(widths, stops, cells, points):
-    """Widths in um by cell and margin, one block a policy; a stopped build shows as STOP."""
+def blocks(title, stops, cells, points, size, entry, footer=None):
+    """One block a policy, a row a cell and a column a margin; a stopped build shows as STOP."""
     lines = []
     for policy in POLICIES:
-        lines.append(f"{policy}: width in um by margin")
-        lines.append(f"{'cell':8s} " + " ".join(f"{margin:>6.3f}" for margin in points))
+        lines.append(f"{policy}: {title}")
+        lines.append(f"{'cell':8s} " + " ".join(f"{margin:>{size}.3f}" for margin in points))
         for cell in cells:
-            row = []
-            for margin in points:
-                if (policy, margin) in stops:
-                    row.append(f"{'STOP':>6s}")
-                else:
-                    row.append(f"{widths[(policy, margin)][cell][0]:6.2f}")
+            row = [f"{'STOP':>{size}s}" if (policy, margin) in stops else entry(policy, margin, cell)
+                   for margin in points]
             lines.append(f"{cell:8s} " + " ".join(row))
+        if footer:
+            lines.append(footer(policy))
         lines.append("")
     return lines
+
+
+def table(widths, stops, cells, points):
+    """Widths in um by cell and margin."""
+    return blocks("width in um by margin", stops, cells, points, 6,
+                  lambda policy, margin, cell: f"{widths[(policy, margin)][cell][0]:6.2f}")
+
+
+def yield_table(yields, stops, cells, points):
+    """Margin entries and doubled nets of nets with cuts by cell and margin, and the share of doubled nets
+    over all cells, which adds nets rather than shares."""
+    def entry(policy, margin, cell):
+        entries, doubled, nets = yields[(policy, margin)][cell]
+        return f"{entries:>3d} {doubled:>2d}/{nets:<2d}"
+
+    def share(policy):
+        row = []
+        for margin in points:
+            found = yields.get((policy, margin)) if (policy, margin) not in stops else None
+            nets = sum(found[cell][2] for cell in cells) if found else 0
+            row.append(f"{100 * sum(found[cell][1] for cell in cells) / nets:>8.1f}%" if nets else f"{'-':>9s}")
+        return f"{'doubled':8s} " + " ".join(row)
+
+    return blocks("margin entries, doubled nets / nets with cuts", stops, cells, points, 9, entry, share)
 
 
 def main(argv=None):
@@ -130,6 +175,8 @@ def main(argv=None):
     parser.add_argument("--sample", default=None,
                         help="the variants, separated by spaces, that the Makefile signs off; "
                              "must equal the sample that the cap gives")
+    parser.add_argument("--wide", default=None,
+                        help="the variant whose run adds the spec rows; must be the table's policy at the cap")
     arguments = parser.parse_args(argv)
 
     # the cap, the grid of variants and the sample
@@ -146,6 +193,10 @@ def main(argv=None):
         print(f"sweep: the sample to sign off is '{arguments.sample}', but the cap of {cap:.3f} um "
               f"gives '{' '.join(wanted)}'", file=sys.stderr)
         return 1
+    if arguments.wide is not None and arguments.wide != variant_name(rules.policy, cap):
+        print(f"sweep: the wide variant is '{arguments.wide}', but the table's policy at the cap of "
+              f"{cap:.3f} um is '{variant_name(rules.policy, cap)}'", file=sys.stderr)
+        return 1
     if not Path(arguments.cells_folder).is_dir():
         print(f"sweep: no cells folder {arguments.cells_folder}", file=sys.stderr)
         return 1
@@ -160,19 +211,32 @@ def main(argv=None):
             lambda variant: build_variant(root / variant_name(*variant), *variant, sources), variants))
     stops = {variant: message for variant, message in zip(variants, results) if message}
 
+    # measure every built variant with the yield report; a margin entry stops the variant
+    built = [variant for variant in variants if variant not in stops]
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        measured = list(pool.map(
+            lambda variant: measure_variant(root / variant_name(*variant), cells, arguments.rules), built))
+    stops.update({variant: message for variant, message in zip(built, measured) if message})
+
     # widths, jumps and stops
-    widths = {}
+    widths, yields = {}, {}
     try:
         for variant in variants:
             if variant not in stops:
                 widths[variant] = read_widths(root / variant_name(*variant), cells)
+                yields[variant] = read_yields(root / variant_name(*variant), cells)
     except SweepError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
+    for variant, found in yields.items():
+        crowded = [f"{cell} {entries}" for cell, (entries, _, _) in found.items() if entries]
+        if crowded:
+            stops[variant] = f"margin entries: {', '.join(crowded)} (see {variant_name(*variant)}/yield)"
     lines = [f"margin sweep: {len(cells)} cells, margins {' '.join(f'{m:.3f}' for m in points)} um "
              f"(cap {cap:.3f} um), policies {', '.join(POLICIES)}; {len(variants) - len(stops)} of "
              f"{len(variants)} variants built", ""]
     lines += table(widths, stops, cells, points)
+    lines += yield_table(yields, stops, cells, points)
     lines.append("width jumps")
     lines += jumps(widths, cells, points) or ["none"]
     lines.append("")

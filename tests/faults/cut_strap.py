@@ -34,8 +34,7 @@ def strap_box(name, net, column):
 
     # draw_straps draws the lines of one track in the placement's order
     strap = chosen[0]
-    y = template.li_track(rules, strap.track)
-    low, high = round(y - rules("li.1") / 2, 6), round(y + rules("li.1") / 2, 6)
+    low, high = template.li_band(rules, strap.track)
     lines = [(rect.x0, low, rect.x1, high) for rect in drawing.rects
              if rect.layer == "locali" and rect.net == net and (rect.y0, rect.y1) == (low, high)]
     same_track = [other for other in straps if other.track == strap.track]
@@ -66,15 +65,19 @@ def erase(lines, box):
     return out, cut
 
 
-def main(name, net, column):
-    box = strap_box(name, net, int(column))
+def erase_built(tool, name, net, box):
+    """Erase li1 under the box from build/mag/NAME.mag and write the GDS and LEF again."""
     path = Path("build/mag") / f"{name}.mag"
     lines, cut = erase(path.read_text().splitlines(), box)
-    print(f"cut_strap: erased li1 of {net} in {name} at {box} ({cut} tiles)")
+    print(f"{tool}: erased li1 of {net} in {name} at {box} ({cut} tiles)")
     if not cut:
-        sys.exit(f"cut_strap: no li1 under the {net} strap at {box}")
+        sys.exit(f"{tool}: no li1 of {net} under {box}")
     path.write_text("\n".join(lines) + "\n")
     stream([name], "build/mag", "build/gds", "build/lef", "build/log")
+
+
+def main(name, net, column):
+    erase_built("cut_strap", name, net, strap_box(name, net, int(column)))
 
 
 if __name__ == "__main__":

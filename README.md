@@ -36,13 +36,15 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `make cells` | builds every cell into `build/` (`make -j` builds cells in parallel) |
 | `make lib` | extracts every cell with `signoff extract` and characterises the logic cells into `build/lib/` |
 | `make verilog` | writes the Verilog models into `build/verilog/` from the typical Liberty |
-| `make views` | copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/` |
+| `make reports` | writes the yield report of every cell and the library summary into `build/yield/` |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog and yield reports over the committed ones in `lef/`, `lib/`, `verilog/` and `reports/yield/` |
+| `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
 | `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
 | `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
 | `python3 -m thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
 | `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
-| `make sweep` | builds every variant of the margin sweep and runs signoff's drawn checks on the sample (below) |
-| `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/` and prints the width table and the width jumps |
+| `make sweep` | builds and measures every variant of the margin sweep and signs off the sample and the wide variant (below) |
+| `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/`, runs the yield report on each, and prints the width and yield tables and the width jumps |
 
 `thickcell build` writes, for each cell:
 
@@ -142,11 +144,33 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`) and prints `signoff/pending` and the time of each step. A failure in the main run or in the sweep fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty and Verilog equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`) and prints `signoff/pending` and the time of each step. A failure in the main run or in the sweep fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog and yield reports equal to the rebuilt ones.
+
+### Yield report
+
+`python3 -m thickcell.yieldreport CELL` reads the GDS that Magic wrote with KLayout and measures two things.
+
+- **Margin entries.** Every width and spacing rule of the rule table is measured, and each value at or above the kit minimum but under the minimum plus the margin is an entry, with the rule, the value, both limits and the place. A value under the kit minimum is listed too and marked as a rule violation. The cell is measured amid eight mirrored copies of itself, as flipped neighbours and rows place it, so a spacing across a side counts and a layer that its neighbours continue (the nwell of FILL_1) is not cut short. Rules that Magic scopes are measured the same way: poly.4 and poly.5 from field poly, licon.11 from diffusion contacts to gates, licon.14 and licon.9 from poly contacts, difftap.15b, difftap.18 and difftap.20 by implant type. Zero distances count as touching where Magic allows it (poly.4 at a gate's corner, difftap.3, 15a and 15b at a butted tap). A diffusion or tap outside `hvi` stops the report, because the table holds thick-oxide rules only.
+- **Doubled nets.** Cuts are grouped by the two shapes that they join, after diffusion is split by poly into its sources and drains. A net is doubled when every group on every layer transition it uses holds two cuts or more. Net names come from the port labels and, for inner nets, from the netlist in `$SIGNOFF_NETLIST` (or `--netlist`), matched to the layout's transistors by KLayout's netlist comparer. A layout that does not match that netlist stops the report. Each group of one cut is printed as a miss, with net, transition and place.
+
+The report prints `margin_entries`, `nets_doubled` and `nets_with_cuts`. The benches `yield_NAME`, one a cell, run it for the specification's rows: every cell must have no margin entry, and the library goal asks 90 % of nets with cuts doubled. `make reports` writes `build/yield/NAME.txt` and the library summary `build/yield/library.txt`, and `make views` copies them to `reports/yield/`.
+
+At the committed point (margin 0.03 um, `widen`), from `make views` of the issue that added the report:
+
+| cell | margin entries | nets with cuts | doubled |
+|---|---|---|---|
+| INV_1 | 0 | 4 | 4 |
+| MAJ3_1 | 0 | 9 | 9 |
+| XOR3_1 | 0 | 11 | 11 |
+| TAP | 0 | 2 | 2 |
+| FILL_1 | 0 | 0 | 0 |
+| library | 0 | 26 | 26 (100 %) |
+
+The library goal cannot be judged yet, because it adds the nets of all 13 cells of the specification.
 
 ### Margin sweep
 
-`make sweep` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks. A build that stops fails the target. The sweep writes `build/variants/sweep.txt` with the width of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before.
+`make sweep` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks. The sweep then runs the yield report on every cell of every variant, with net names from the variant's own schematics. A build that stops, a report that fails or a margin entry fails the target. The sweep writes `build/variants/sweep.txt` with the width, the margin entries and the doubled nets of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before.
 
 signoff's drawn checks (drc, abutment, lvs and lef) then judge a fixed sample of those variants: `widen` at 0, 0.03, 0.06 um and the cap, and `double` and `single` at 0.03 um and the cap. The sample is written out in the Makefile, and `thickcell sweep` fails if it is not the one that the cap gives. Each run reads its variant's GDS, schematic and LEF through `[vars]` and runs under its own name, so its report lands in `build/signoff/thickcell-POLICY-MARGIN/`:
 
@@ -164,6 +188,13 @@ The widths below come from `build/variants/sweep.txt` of the 8-core CI run of th
 | XOR3_1 | 13.44 | 13.92 | 14.40 | 14.40 | 16.32 | 16.32 | 17.76 |
 | TAP | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 |
 | FILL_1 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 |
+
+The wide variant is the table's policy at the cap (`widen-0.060`), and `thickcell sweep` fails if the Makefile names another. It runs once, under the name `thickcell-wide`, with `spec` added to the drawn checks, so its yield benches, cut studies and rail bench are judged against the specification at the largest margin. Its cut studies work in `build/variants/widen-0.060/cutstudy/` and extract with `-D build=` set to that folder. The other sample variants run the drawn checks only, because under `single` no cut group holds two cuts and the cut-study rows could not be met.
+
+```
+signoff run signoff/thickcell.toml -D variant=-wide -D build=build/variants/widen-0.060 \
+    -D views=build/variants/widen-0.060/lef --only drc,abutment,lvs,lef,spec -j 2
+```
 
 The sample runs two cores a run, with as many runs at once as the cores allow. In the CI runs of this repair on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`), of which 20 s were builds. The variants leave out routed, because the proof block is built from the committed cells only, and the benches, faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
@@ -228,5 +259,6 @@ Each `[[fault]]` of the configuration is planted in a copy of the project, and s
 | fault | how it is planted | must fail |
 |---|---|---|
 | `xor3_inner_node` | `tests/faults/cut_strap.py XOR3_1 AXB 0` erases the li1 strap that joins the N and P landings of AXB (A ^ B) in column 0 from the built .mag and writes the GDS again | `lvs:XOR3_1` |
+| `li1_in_margin_band` | `tests/faults/narrow_li1.py INV_1 Y 0.02` erases 0.02 um along the right side of Y's li1 line in the channel, away from any cut, leaving 0.18 um: inside the kit's li.1 of 0.17 um, so drc and lvs pass, but under li.1 plus the margin | `spec:margin_INV_1` |
 
 The fault leaves the placement alone. The same strap taken out of the placement stops the reader, which `tests/test_straps.py` checks.
