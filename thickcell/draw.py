@@ -668,8 +668,6 @@ class LogicDrawing:
                 npc = math.hypot(max(0.0, b0 - a1 - 2 * grow), across)
                 if npc < kit - 1e-9 or npc >= wanted - 1e-9:
                     continue
-                if across >= wanted - 1e-9:
-                    continue
                 need = snap_up(2 * grow + math.sqrt(wanted ** 2 - across ** 2), self.grid)
                 self.graph.arc(first.node, second.node, a.x1 + need - b.x0,
                                f"npc of polycont {a.net} in {first.node} / polycont {b.net} in {second.node}")
