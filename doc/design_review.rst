@@ -365,3 +365,8 @@ The yield report was run on every cell of every variant of the margin sweep and 
      - medium
      - The wide run starts first and the other sample runs fill the remaining cores. The cut studies of the other sample variants are not run.
      - CI wall time in the closing note
+   * - R52
+     - A run typed as ``-D variant=wide`` alone would judge the main build under another name: ``[vars]`` can build a path from ``variant`` but cannot give the main run's ``build`` when ``variant`` is empty.
+     - low
+     - The wide run passes its folders as the sample runs do (``-D variant=-wide -D build=... -D views=...``), and the Makefile holds the one command line.
+     - ``make sweep`` in CI; the report of the run lands in ``build/signoff/thickcell-wide/``

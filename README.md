@@ -179,7 +179,7 @@ signoff run signoff/thickcell.toml -D variant=-widen-0.060 -D build=build/varian
     -D views=build/variants/widen-0.060/lef --only drc,abutment,lvs,lef -j 2
 ```
 
-The widths below come from `build/variants/sweep.txt` of the 8-core CI run of the repair that added the sweep, with policy `widen`. Every variant of the three policies built, and the sample passed drc, abutment, lvs and lef.
+The widths below come from `build/variants/sweep.txt` of the 8-core CI run of the repair that added the sweep, with policy `widen`, and are unchanged in the CI run of the issue that added the yield report. Every variant of the three policies built, and the sample passed drc, abutment, lvs and lef.
 
 | cell | 0 | 0.01 | 0.02 | 0.03 | 0.04 | 0.05 | 0.06 um |
 |---|---|---|---|---|---|---|---|
@@ -189,14 +189,26 @@ The widths below come from `build/variants/sweep.txt` of the 8-core CI run of th
 | TAP | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 | 1.44 |
 | FILL_1 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 | 0.48 |
 
-The wide variant is the table's policy at the cap (`widen-0.060`), and `thickcell sweep` fails if the Makefile names another. It runs once, under the name `thickcell-wide`, with `spec` added to the drawn checks, so its yield benches, cut studies and rail bench are judged against the specification at the largest margin. Its cut studies work in `build/variants/widen-0.060/cutstudy/` and extract with `-D build=` set to that folder. The other sample variants run the drawn checks only, because under `single` no cut group holds two cuts and the cut-study rows could not be met.
+The yield pass found no margin entry in any of the 21 variants. The share of doubled nets over the five cells (26 nets with cuts) moves with the policy, not with the margin, from the same `sweep.txt` of the 8-core CI run of the issue that added the report:
+
+| policy | 0 to 0.05 um | 0.06 um |
+|---|---|---|
+| `widen` | 100 % | 100 % |
+| `double` | 57.7 % | 42.3 % |
+| `single` | 7.7 % (TAP's two rails) | 7.7 % |
+
+Under `double` at 0.06 um, MAJ3_1 and XOR3_1 each lose two doubled nets, because a 0.64 um N landing holds one row of cuts there (the same change that narrows MAJ3_1 from 8.64 to 8.16 um).
+
+The wide variant is the table's policy at the cap (`widen-0.060`), and `thickcell sweep` fails if the Makefile names another. It runs once, under the name `thickcell-wide`, with `spec` added to the drawn checks, so its yield benches, cut studies and rail bench are judged against the specification at the largest margin. Its cut studies work in `build/variants/widen-0.060/cutstudy/` and extract with `-D build=` set to that folder. The other sample variants run the drawn checks only: under `single` no cut group holds two cuts, so the cut-study rows could not be met, and the cut studies of each further variant would add about five minutes of two cores. The sweep's own yield pass still measures every variant.
 
 ```
 signoff run signoff/thickcell.toml -D variant=-wide -D build=build/variants/widen-0.060 \
     -D views=build/variants/widen-0.060/lef --only drc,abutment,lvs,lef,spec -j 2
 ```
 
-The sample runs two cores a run, with as many runs at once as the cores allow. In the CI runs of this repair on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`), of which 20 s were builds. The variants leave out routed, because the proof block is built from the committed cells only, and the benches, faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
+In the 8-core CI run of the issue that added the report, the wide run's cut studies removed 97 cuts of MAJ3_1 and 186 of XOR3_1 at 0.06 um, with no mismatch, and every yield row of the five cells passed.
+
+The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and 324 s on 8 cores with it, most of it the wide run's 316 s of `spec`. The variants leave out routed, because the proof block is built from the committed cells only, and the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
 ### Characterisation
 
@@ -243,7 +255,7 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 
 ### Single-cut study
 
-The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `python3 -m thickcell.cutstudy CELL`. The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `build/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
+The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `python3 -m thickcell.cutstudy CELL` on the GDS of the run's own build folder (`$build` of `[vars]`). The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2), with the same grouping as the yield report (`thickcell/cuts.py`). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `BUILD/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D build=BUILD -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
 
 | cell | cuts removed | mismatches | time in CI (8 cores) | time on 2 cores |
 |---|---|---|---|---|
