@@ -208,7 +208,7 @@ signoff run signoff/thickcell.toml -D variant=-wide -D build=build/variants/wide
 
 In the 8-core CI run of the issue that added the report, the wide run's cut studies removed 97 cuts of MAJ3_1 and 186 of XOR3_1 at 0.06 um, with no mismatch, and every yield row of the five cells passed.
 
-The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and 324 s on 8 cores with it, most of it the wide run's 316 s of `spec`. The variants leave out routed, because the proof block is built from the committed cells only, and the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
+The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and with it 324 s on 8 cores and 442 s on 2, most of it the wide run's `spec` (316 s and 302 s). The variants leave out routed, because the proof block is built from the committed cells only, and the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
 ### Characterisation
 
