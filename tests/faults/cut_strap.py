@@ -44,14 +44,14 @@ def strap_box(name, net, column):
     return lines[same_track.index(strap)]
 
 
-def erase(lines, box):
-    """Cut the box out of every locali tile of the .mag text."""
+def erase(lines, box, layer="locali"):
+    """Cut the box out of every tile of one layer of the .mag text."""
     x0, y0, x1, y1 = (units(value) for value in box)
     out, section, cut = [], None, 0
     for line in lines:
         if line.startswith("<<"):
             section = line
-        if section != "<< locali >>" or not line.startswith("rect "):
+        if section != f"<< {layer} >>" or not line.startswith("rect "):
             out.append(line)
             continue
         a0, b0, a1, b1 = (int(word) for word in line.split()[1:5])
@@ -65,13 +65,13 @@ def erase(lines, box):
     return out, cut
 
 
-def erase_built(tool, name, net, box):
-    """Erase li1 under the box from build/mag/NAME.mag and write the GDS and LEF again."""
+def erase_built(tool, name, net, box, layer="locali"):
+    """Erase one layer under the box from build/mag/NAME.mag and write the GDS and LEF again."""
     path = Path("build/mag") / f"{name}.mag"
-    lines, cut = erase(path.read_text().splitlines(), box)
-    print(f"{tool}: erased li1 of {net} in {name} at {box} ({cut} tiles)")
+    lines, cut = erase(path.read_text().splitlines(), box, layer)
+    print(f"{tool}: erased {layer} of {net} in {name} at {box} ({cut} tiles)")
     if not cut:
-        sys.exit(f"{tool}: no li1 of {net} under {box}")
+        sys.exit(f"{tool}: no {layer} of {net} under {box}")
     path.write_text("\n".join(lines) + "\n")
     stream([name], "build/mag", "build/gds", "build/lef", "build/log")
 

@@ -271,6 +271,7 @@ Each `[[fault]]` of the configuration is planted in a copy of the project, and s
 | fault | how it is planted | must fail |
 |---|---|---|
 | `xor3_inner_node` | `tests/faults/cut_strap.py XOR3_1 AXB 0` erases the li1 strap that joins the N and P landings of AXB (A ^ B) in column 0 from the built .mag and writes the GDS again | `lvs:XOR3_1` |
+| `only_cut_removed` | `tests/faults/drop_only_cut.py INV_1 A` builds INV_1 again with policy `single`, since no node holds a single cut at the committed point, and erases A's one poly contact from the built .mag | `lvs:INV_1` |
 | `li1_in_margin_band` | `tests/faults/narrow_li1.py INV_1 Y 0.02` erases 0.02 um along the right side of Y's li1 line in the channel, away from any cut, leaving 0.18 um: inside the kit's li.1 of 0.17 um, so drc and lvs pass, but under li.1 plus the margin | `spec:margin_INV_1` |
 
 The fault leaves the placement alone. The same strap taken out of the placement stops the reader, which `tests/test_straps.py` checks.
