@@ -354,7 +354,7 @@ The yield report was run on every cell of every variant of the margin sweep and 
      - A cell measured alone shows FILL_1's nwell at 0.48 um, under nwell.1, though its neighbours continue it, and none of the spacing across its sides.
      - medium
      - The report measures each cell amid eight mirrored copies of itself and keeps the entries that touch the cell. Each side then meets its own mirror image, so for a spacing rule of one layer the side keeps at least half of the rule with the margin, and any two cells meet the whole of it. Rules between two layers across a side are not bounded this way; those layers (nwell, implants) follow the template's bands in every cell.
-     - ``test_yield.py::test_band`` (li1 at 0.095 and 0.100 um from the side, the fill cell's nwell)
+     - ``test_yield.py::test_band`` (li1 at 0.095 and 0.100 um from the side, the fill cell's nwell). A one-off measurement with the report's rule layers of every ordered pair of the five cells in both flips, abutted in x (100 junctions), found no entry across a junction in any of the 27 variants of the full-grid run of the issue that added the report; at a margin of 0.2 um on the 0.03 um build it found 574, so it can see them. That measurement is not part of CI.
    * - R50
      - Inner nets are named by KLayout's netlist comparer. Where the circuit is symmetric, two nets of the same role could take each other's names. The counts do not depend on the names.
      - low
