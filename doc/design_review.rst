@@ -370,3 +370,28 @@ The yield report was run on every cell of every variant of the margin sweep and 
      - low
      - The wide run passes its folders as the sample runs do (``-D variant=-wide -D build=... -D views=...``), and the Makefile holds the one command line.
      - ``make sweep`` in CI; the report of the run lands in ``build/signoff/thickcell-wide/``
+
+Repair of the one-track step
+----------------------------
+
+The yield report and the sweep caught a drawing that the generator should not make, on a 1.8 V XOR2 written apart from the project. The case is kept as ``tests/cases/cells/XOR2_1``: its NR runs on met1 track 3 from column 1 to 8 and on track 2 from column 8 to 12. Every ``.mag``, schematic, cut count, single-cut list and width of the five library cells and the three outside cells was compared before and after the repair at every margin from 0 to 0.09 um in 0.005 um steps with each policy (456 points of eight cells), and none changed. Past the cap, the same 90 points are refused as before, and the messages now name their rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R53
+     - A net that steps from met1 track 3 to track 2 at one column: the two strap ends' mcons are one track pitch apart in y, 0.20 um against ct.2 0.19 um, so from 0.02 um every policy draws a margin entry (one with ``single``, two with ``widen`` and ``double``). The drawing's self-check compared cuts of different nets only, and did not see it.
+     - high
+     - Ends of one net in one column on the same or neighbouring tracks share one met1 head over both tracks, with one row of mcons on the track nearer the li1 below and li1 from every landing that an end reaches; the reader counts the shared head as a join. Ends two tracks apart keep a head each (0.57 um between their mcons). The self-check now spaces any two cuts of a layer (ct.2, licon.2) whatever their nets, names the rule in each message, and the compactor's spacing arcs no longer leave out cuts of one net. No margin up to the cap refuses the step, so there is no case past it.
+     - ``test_yield.py::test_step_case_has_no_entry_at_any_step`` (XOR2_1 through Magic and the yield report at all 39 points, no entry); ``test_straps.py::test_self_check_names_ct2_at_the_step_without_the_shared_head`` (drawn at 0.010 um, ct.2 named at 0.015 um); ``test_straps.py::test_step_draws_one_head_over_both_tracks``; ``test_straps.py::test_shared_head_joins_both_rows``; ``test_straps.py::test_self_check_spaces_cuts_of_one_net``
+   * - R54
+     - One cell of a variant stops, and the sweep's tables print STOP for every cell of that variant, so the figures of the cells that built are lost.
+     - low
+     - ``thickcell build --keep-going`` builds the other cells and names the one that stopped. The sweep shows STOP only where a cell has no figure, lists each stop as ``STOP VARIANT CELL: reason``, leaves out the doubled share of a variant with a stop, and still fails.
+     - ``test_sweep.py::test_one_of_two_cells_stops_in_every_variant`` (TAP's widths and yields in the tables beside INV_1's STOP); ``test_reader.py::test_cli_keep_going_builds_the_other_cell``

@@ -159,7 +159,7 @@ def moved(drawing, rect, dx):
 # every cell at every margin and policy
 
 @pytest.mark.parametrize("policy", POLICIES)
-@pytest.mark.parametrize("name", CASE_CELLS + cell_names())
+@pytest.mark.parametrize("name", CASE_CELLS + ["XOR2_1"] + cell_names())
 def test_draws_at_every_margin(name, policy, rules, template):
     cap = template.margin_cap(rules).margin
     stopped = []

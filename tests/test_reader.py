@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from support import CASES, build_command, left_behind, outputs, seed_outputs
+from support import CASES, CELLS, build_command, left_behind, outputs, seed_outputs
 from thickcell.cli import main
 from thickcell.reader import ReadError, read_cell
 
@@ -100,3 +100,28 @@ def test_cli_read_error_leaves_no_outputs(case, tmp_path, capsys):
     check_message(error.removeprefix("thickcell: "), source(cells / "INV_1", case.faulty), case)
     assert not any(path.exists() for path in outputs(build, "INV_1"))
     assert left_behind(build, "INV_1") == []
+
+
+@pytest.mark.parametrize("keep_going", [False, True], ids=["stop", "keep_going"])
+def test_cli_keep_going_builds_the_other_cell(keep_going, tmp_path, capsys):
+    print(f"INV_1 with a garbled placement beside TAP, {'with' if keep_going else 'without'} --keep-going")
+    cells = tmp_path / "cells"
+    shutil.copytree(CASES / "reader" / "garbled_placement" / "INV_1", cells / "INV_1")
+    shutil.copytree(CELLS / "TAP", cells / "TAP")
+    build = tmp_path / "build"
+    seed_outputs(build, "INV_1")
+
+    status = main(build_command(["INV_1", "TAP"], cells, build, *(["--keep-going"] if keep_going else [])))
+
+    # either way the build fails, names INV_1's line, and leaves nothing of INV_1
+    assert status == 1
+    error = capsys.readouterr().err.strip()
+    place = cells / "INV_1" / "INV_1.place.toml"
+    said = f"thickcell: INV_1 stopped: {place}:8: garbled placement" if keep_going else \
+        f"thickcell: {place}:8: garbled placement"
+    assert error.startswith(said), error
+    assert left_behind(build, "INV_1") == []
+
+    # TAP is built only with --keep-going
+    made = [path.is_file() for path in outputs(build, "TAP")]
+    assert made == [keep_going] * len(made)

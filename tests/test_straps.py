@@ -5,7 +5,8 @@ import shutil
 import pytest
 
 from support import CASES, CELLS
-from thickcell.draw import DrawError, draw
+from thickcell.draw import DrawError, Drawing, draw, self_check
+from thickcell.geometry import Rect
 from thickcell.reader import ReadError, read_cell
 from thickcell.retarget import retarget
 from thickcell.template import TemplateError
@@ -141,10 +142,13 @@ def test_head_beside_a_line_of_its_own_net_is_drawn(tmp_path, rules, template):
     drawing = draw(cell, template, at_cap)
 
     # the two NR1 heads in column 8 and 12 sit under NR1's line on track 4, at less than m1.2 plus
-    # the margin, and nothing of another net is beside them
+    # the margin, and nothing of another net is beside them; in column 12, where both NR1 straps
+    # end, one head spans tracks 3 and 4
     low = template.met1_head(at_cap, 3)
-    heads = [rect for rect in drawing.rects if rect.layer == "metal1" and (rect.y0, rect.y1) == low]
+    heads = sorted((rect for rect in drawing.rects if rect.layer == "metal1" and rect.y0 == low[0]),
+                   key=lambda rect: rect.x0)
     assert len(heads) == 2 and {rect.net for rect in heads} == {"NR1"}
+    assert heads[0].y1 == low[1] and heads[1].y1 == template.met1_head(at_cap, 4)[1]
     assert template.met1_line(at_cap, 4)[0] - low[1] < at_cap("m1.2")
 
 
@@ -195,3 +199,97 @@ def test_output_passes_gate_columns_on_met1(rules, template):
         for stripe in stripes:
             assert not any(li.x0 < stripe.x0 and stripe.x1 < li.x1 and li.y0 < stripe.y1 and stripe.y0 < li.y1
                            for li in lis)
+
+
+# a net that steps one met1 track at a column: the XOR2_1 case, whose NR runs on track 3 from
+# column 1 to 8 and on track 2 from column 8 to 12
+
+STEP_CELL = CASES / "cells" / "XOR2_1"
+
+
+def cuts_in_column(drawing, net, x0, x1):
+    return [rect for rect in drawing.rects if rect.layer == "viali" and rect.net == net and x0 <= rect.x0 < x1]
+
+
+@pytest.mark.parametrize("policy, count", [("widen", 2), ("double", 2), ("single", 1)])
+def test_step_draws_one_head_over_both_tracks(policy, count, rules, template):
+    at_cap = rules.with_settings(margin=0.06, policy=policy)
+    cell = retarget(read_cell(STEP_CELL, template, at_cap), at_cap)
+    drawing = draw(cell, template, at_cap)
+
+    # one NR head reaches from track 2's head to track 3's, with one row of mcons on track 3,
+    # the nearer to the li1 of the N landing below
+    low, high = template.met1_head(at_cap, 2)[0], template.met1_head(at_cap, 3)[1]
+    heads = [rect for rect in drawing.rects if rect.layer == "metal1" and rect.net == "NR"
+             and (rect.y0, rect.y1) == (low, high)]
+    assert len(heads) == 1, heads
+    cuts = cuts_in_column(drawing, "NR", heads[0].x0, heads[0].x1)
+    print(f"NR at the step, {policy} 0.060 um: head {heads[0]}, mcons {cuts}")
+    assert len(cuts) == count
+    assert {cut.y0 for cut in cuts} == {round(template.met1_track(3) - at_cap("ct.1") / 2, 6)}
+    assert f"NR (met1 tracks 2 and 3, column 8)" in drawing.single_cut or count == 2
+
+
+def test_self_check_names_ct2_at_the_step_without_the_shared_head(monkeypatch, rules, template):
+    # each end drawn with its own head: mcons one track pitch apart, 0.20 um
+    from thickcell.draw import LogicDrawing
+    monkeypatch.setattr(LogicDrawing, "shared_ends", lambda self, ends: [[number] for number in range(len(ends))])
+    last = rules.with_settings(margin=0.01)
+    draw(retarget(read_cell(STEP_CELL, template, last), last), template, last)
+
+    past = rules.with_settings(margin=0.015)
+    with pytest.raises(DrawError) as caught:
+        draw(retarget(read_cell(STEP_CELL, template, past), past), template, past)
+    message = str(caught.value)
+    print(message)
+    assert "viali of NR at" in message and "are 0.200 apart, need 0.205 (ct.2)" in message, message
+
+
+@pytest.mark.parametrize("apart, margin, errors", [(0.20, 0.01, 0), (0.20, 0.015, 1), (0.205, 0.015, 0)])
+def test_self_check_spaces_cuts_of_one_net(apart, margin, errors, rules):
+    first = Rect("viali", 0, 0, 0.17, 0.17, "NR")
+    second = Rect("viali", 0, 0.17 + apart, 0.17, 0.34 + apart, "NR")
+    at_margin = rules.with_settings(margin=margin)
+    for rects in ([first, second], [second, first]):
+        drawing = Drawing("CASE", 1.44, rects, [])
+        if errors:
+            with pytest.raises(DrawError, match=r"viali of NR .* need 0\.205 \(ct\.2\)"):
+                self_check(drawing, at_margin)
+        else:
+            self_check(drawing, at_margin)
+
+
+def test_step_of_two_tracks_keeps_two_heads(rules, template):
+    print("XOR3_1: NR1 ends in column 12 on tracks 2 and 4, which are 0.57 um apart in mcons")
+    cell = retarget(read_cell(CELLS / "XOR3_1", template, rules), rules)
+    drawing = draw(cell, template, rules)
+    heads = [rect for rect in drawing.rects if rect.layer == "metal1" and rect.net == "NR1"
+             and (rect.y0, rect.y1) in (template.met1_head(rules, 2), template.met1_head(rules, 4))]
+    assert len(heads) == 4
+
+
+def test_shared_head_joins_both_rows(tmp_path, rules, template):
+    print("XOR2_1 with NR's li1 in column 12 left out and its straps on tracks 4 and 5, "
+          "which end in column 12 on the N and the P landing")
+    folder = tmp_path / "XOR2_1"
+    shutil.copytree(STEP_CELL, folder)
+    place = folder / "XOR2_1.place.toml"
+    text = place.read_text()
+    for old, new in (('  { net = "NR", layer = "li1", track = 0, first = 12, last = 12 },\n', ""),
+                     ('track = 3, first = 1, last = 8', 'track = 5, first = 1, last = 12'),
+                     ('track = 2, first = 8, last = 12', 'track = 4, first = 8, last = 12')):
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    place.write_text(text)
+
+    # the reader counts the shared head as a join of both rows, and the head reaches both landings
+    for policy in ("widen", "double", "single"):
+        at_zero = rules.with_settings(margin=0.0, policy=policy)
+        drawing = draw(retarget(read_cell(folder, template, at_zero), at_zero), template, at_zero)
+        low, high = template.met1_head(at_zero, 4)[0], template.met1_head(at_zero, 5)[1]
+        heads = [rect for rect in drawing.rects if rect.layer == "metal1" and (rect.y0, rect.y1) == (low, high)]
+        assert len(heads) == 1 and heads[0].net == "NR"
+        risers = [rect for rect in drawing.rects if rect.layer == "locali" and rect.net == "NR"
+                  and heads[0].x0 <= rect.x0 < heads[0].x1]
+        assert min(rect.y0 for rect in risers) < template.n_zone[1] and max(rect.y1 for rect in risers) > \
+            template.p_zone[0], risers

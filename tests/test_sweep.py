@@ -56,24 +56,36 @@ def test_wrong_sample_is_refused(tmp_path, capsys):
     assert not build.exists()
 
 
-def test_refused_cell_stops_every_variant(tmp_path):
-    print("INV_1 with a garbled placement, at every margin with every policy")
+def test_one_of_two_cells_stops_in_every_variant(tmp_path):
+    print("INV_1 with a garbled placement beside TAP, at every margin with every policy")
     cells = tmp_path / "cells"
     shutil.copytree(CASES / "reader" / "garbled_placement" / "INV_1", cells / "INV_1")
+    shutil.copytree(CELLS / "TAP", cells / "TAP")
     place = cells / "INV_1" / "INV_1.place.toml"
     build = tmp_path / "variants"
 
     status = main(sweep_command(cells, build, "--jobs", "2", "--sample", SAMPLE_AT_CAP))
 
+    # every variant fails, with one stop each, for INV_1 alone
     assert status == 1
     report = (build / "sweep.txt").read_text()
-    assert "0 of 21 variants built" in report, report
+    assert "0 of 21 variants with no stop, 21 of 42 cell builds stopped" in report, report
     stops = [line for line in report.splitlines() if line.startswith("STOP ")]
     assert len(stops) == 21, report
     for policy in POLICIES:
         for margin in margins(0.06):
-            line = f"STOP {variant_name(policy, margin)}: thickcell: {place}:8: garbled placement"
+            line = f"STOP {variant_name(policy, margin)} INV_1: {place}:8: garbled placement"
             assert any(stop.startswith(line) for stop in stops), f"no line '{line}' in\n{report}"
+
+    # TAP's width and yield figures are in the tables, INV_1 shows STOP, and no share is given
+    lines = report.splitlines()
+    for policy in POLICIES:
+        start = lines.index(f"{policy}: width in um by margin")
+        rows = {line.split()[0]: line.split()[1:] for line in lines[start + 2:start + 4]}
+        assert rows == {"INV_1": ["STOP"] * 7, "TAP": ["1.44"] * 7}, report
+        start = lines.index(f"{policy}: margin entries, doubled nets / nets with cuts")
+        rows = {line.split()[0]: line.split()[1:] for line in lines[start + 2:start + 5]}
+        assert rows == {"INV_1": ["STOP"] * 7, "TAP": ["0", "2/2"] * 7, "doubled": ["-"] * 7}, report
 
 
 def test_tap_and_fill_at_every_margin(tmp_path):
@@ -87,7 +99,7 @@ def test_tap_and_fill_at_every_margin(tmp_path):
 
     report = (build / "sweep.txt").read_text()
     assert status == 0, report
-    assert "21 of 21 variants built" in report, report
+    assert "21 of 21 variants with no stop, 0 of 42 cell builds stopped" in report, report
     built = sorted(path.name for path in build.iterdir() if path.is_dir())
     assert built == sorted(variant_name(policy, margin) for policy in POLICIES for margin in margins(0.06))
 
@@ -144,7 +156,7 @@ def test_margin_entry_stops_the_variant(tmp_path, monkeypatch):
     report = (build / "sweep.txt").read_text()
     assert status == 1, report
     stops = [line for line in report.splitlines() if line.startswith("STOP ")]
-    assert stops == ["STOP widen-0.030: margin entries: TAP 2 (see widen-0.030/yield)"], report
+    assert stops == ["STOP widen-0.030 TAP: 2 margin entries (see widen-0.030/yield/TAP.txt)"], report
 
 
 def test_failed_measurement_stops_the_variant(tmp_path, monkeypatch):
@@ -157,7 +169,7 @@ def test_failed_measurement_stops_the_variant(tmp_path, monkeypatch):
 
     report = (build / "sweep.txt").read_text()
     assert status == 1
-    assert "STOP double-0.010: yieldreport TAP: no GDS at x" in report, report
+    assert "STOP double-0.010 TAP: yieldreport TAP: no GDS at x" in report, report
 
 
 def test_yield_share_adds_nets_across_cells():

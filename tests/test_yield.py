@@ -1,7 +1,11 @@
 """Yield report: margin band, cut groups, net names and bad inputs."""
 
 import json
+import os
+import subprocess
+import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import klayout.db as db
@@ -13,6 +17,7 @@ from thickcell.cli import main as thickcell
 from thickcell.cuts import load
 from thickcell.layers import BOUNDARY, DIFF, HVI, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
 from thickcell.rules import load_rules
+from thickcell.template import load_template
 
 CASE = CASES / "yield"
 LAYERS = {"nwell": NWELL, "diff": DIFF, "tap": TAP, "poly": POLY, "licon": LICON, "li1": LI1, "mcon": MCON,
@@ -272,6 +277,35 @@ def test_outside_cells_have_no_entry(policy, margin, tmp_path, capsys):
         assert figures["margin_entries"] == 0, output
 
 
+def test_step_case_has_no_entry_at_any_step(tmp_path, capsys):
+    print("XOR2_1, whose NR steps from met1 track 3 to track 2 in column 8, at every 0.005 um step to the cap "
+          "with each policy; the builds run at once, one Magic each")
+    cap = load_template(TEMPLATE).margin_cap(load_rules(RULES)).margin
+    points = [(policy, round(step * 0.005, 3)) for policy in ("widen", "double", "single")
+              for step in range(int(round(cap / 0.005)) + 1)]
+
+    def build(point):
+        policy, margin = point
+        folder = tmp_path / f"{policy}-{margin:.3f}"
+        command = [sys.executable, "-m", "thickcell", "build", "XOR2_1", "--cells-folder", str(CASES / "cells"),
+                   "--rules", str(RULES), "--template", str(TEMPLATE), "--build", str(folder),
+                   "--margin", str(margin), "--policy", policy]
+        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+        return folder, result.returncode, result.stdout + result.stderr
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        built = list(pool.map(build, points))
+    found = []
+    for (policy, margin), (folder, status, output) in zip(points, built):
+        assert status == 0, f"{policy} {margin:.3f}: {output}"
+        status, figures, output = report_of(folder, "XOR2_1", folder / "spice" / "XOR2_1.spice", capsys)
+        assert status == 0, output
+        found.append(f"{policy} {margin:.3f}: {figures['margin_entries']} entries, "
+                     f"{figures['nets_doubled']} of {figures['nets_with_cuts']} nets doubled")
+    print("\n".join(found))
+    assert [line for line in found if " 0 entries" not in line] == []
+
+
 def test_committed_reports_name_their_generator():
     paths = sorted((ROOT / "reports" / "yield").glob("*.txt"))
     cells = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
@@ -313,7 +347,6 @@ def draw_at(folder, margin, policy):
     from thickcell.draw import draw
     from thickcell.reader import read_cell
     from thickcell.retarget import retarget
-    from thickcell.template import load_template
     rules = load_rules(RULES).with_settings(margin=margin, policy=policy)
     template = load_template(TEMPLATE)
     return draw(retarget(read_cell(folder, template, rules), rules), template, rules), rules

@@ -21,50 +21,64 @@ def outputs(build, name):
             build / "gds" / f"{name}.gds", build / "lef" / f"{name}.lef", build / "cells" / f"{name}.json"]
 
 
-def build_cells(names, cells_folder, rules, template, build):
-    """Read, retarget, compact and draw each cell, then stream all of them with one Magic run."""
+def build_cells(names, cells_folder, rules, template, build, keep_going=False):
+    """Read, retarget, compact and draw each cell, then stream all of them with one Magic run.
+
+    A cell that can't be read or drawn stops the build and leaves no output of any cell; with
+    keep_going it is left out alone, and the others are built. Returns the cells built and the
+    reason of each cell left out."""
     for name in names:
         for path in outputs(build, name):
             path.unlink(missing_ok=True)
-    built = []
+    built, stopped = [], {}
     try:
         template.check_margin(rules)
-        _build(names, cells_folder, rules, template, build, built)
+        for name in names:
+            try:
+                draw_cell(name, cells_folder, rules, template, build)
+            except ERRORS as error:
+                if not keep_going:
+                    raise
+                for path in outputs(build, name):
+                    path.unlink(missing_ok=True)
+                stopped[name] = str(error)
+                continue
+            built.append(name)
+        if built:
+            print(f"Magic: GDS and LEF for {', '.join(built)}", flush=True)
+            stream(built, build / "mag", build / "gds", build / "lef", build / "log")
+        write_site_lef(template, build / "lef" / f"{template.name}_site.lef")
     except BaseException:
         for name in names:
             for path in outputs(build, name):
                 path.unlink(missing_ok=True)
         raise
-    return built
+    return built, stopped
 
 
-def _build(names, cells_folder, rules, template, build, built):
-    for name in names:
-        cell = read_cell(Path(cells_folder) / name, template, rules)
-        cell = retarget(cell, rules)
-        drawing = draw(cell, template, rules)
-        write_schematic(cell, build / "spice" / f"{name}.spice")
-        write_mag(drawing, template, cell, build / "mag" / f"{name}.mag")
-        summary = {
-            "cell": name,
-            "width_um": drawing.width,
-            "height_um": template.height,
-            "area_um2": round(drawing.width * template.height, 4),
-            "margin_um": rules.margin,
-            "contact_policy": rules.policy,
-            "cuts": drawing.cuts,
-            "single_cut": drawing.single_cut,
-            "extent_um": drawing.extent,
-            "binding": [[why, weight] for why, weight in drawing.binding],
-        }
-        (build / "cells").mkdir(parents=True, exist_ok=True)
-        (build / "cells" / f"{name}.json").write_text(json.dumps(summary, indent=1) + "\n")
-        print(f"{name}: {drawing.kind}, {drawing.width:.2f} x {template.height:.2f} um, "
-              f"{len(cell.devices)} devices, single-cut landings: {len(drawing.single_cut)}", flush=True)
-        built.append(name)
-    print(f"Magic: GDS and LEF for {', '.join(built)}", flush=True)
-    stream(built, build / "mag", build / "gds", build / "lef", build / "log")
-    write_site_lef(template, build / "lef" / f"{template.name}_site.lef")
+def draw_cell(name, cells_folder, rules, template, build):
+    """One cell's netlist, .mag and summary."""
+    cell = read_cell(Path(cells_folder) / name, template, rules)
+    cell = retarget(cell, rules)
+    drawing = draw(cell, template, rules)
+    write_schematic(cell, build / "spice" / f"{name}.spice")
+    write_mag(drawing, template, cell, build / "mag" / f"{name}.mag")
+    summary = {
+        "cell": name,
+        "width_um": drawing.width,
+        "height_um": template.height,
+        "area_um2": round(drawing.width * template.height, 4),
+        "margin_um": rules.margin,
+        "contact_policy": rules.policy,
+        "cuts": drawing.cuts,
+        "single_cut": drawing.single_cut,
+        "extent_um": drawing.extent,
+        "binding": [[why, weight] for why, weight in drawing.binding],
+    }
+    (build / "cells").mkdir(parents=True, exist_ok=True)
+    (build / "cells" / f"{name}.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"{name}: {drawing.kind}, {drawing.width:.2f} x {template.height:.2f} um, "
+          f"{len(cell.devices)} devices, single-cut landings: {len(drawing.single_cut)}", flush=True)
 
 
 def source_arguments(parser, cells=True):
@@ -92,6 +106,8 @@ def main(argv=None):
     build.add_argument("--build", default="build")
     build.add_argument("--margin", type=float, help="margin in um, in place of the table's")
     build.add_argument("--policy", choices=("widen", "double", "single"), help="contact policy, in place of the table's")
+    build.add_argument("--keep-going", action="store_true",
+                       help="build the other cells where one can't be read or drawn, and name it; still fails")
     cap = commands.add_parser("margin", help="print the largest margin that the template supports")
     source_arguments(cap, cells=False)
     site = commands.add_parser("site", help="write the site LEF")
@@ -116,11 +132,14 @@ def main(argv=None):
         rules = rules.with_settings(margin=arguments.margin, policy=arguments.policy)
         template = load_template(arguments.template)
         names = arguments.cells or cell_names(arguments.cells_folder)
-        build_cells(names, arguments.cells_folder, rules, template, Path(arguments.build))
+        built, stopped = build_cells(names, arguments.cells_folder, rules, template, Path(arguments.build),
+                                     arguments.keep_going)
     except ERRORS as error:
         print(f"thickcell: {error}", file=sys.stderr)
         return 1
-    return 0
+    for name, reason in stopped.items():
+        print(f"thickcell: {name} stopped: {reason}", file=sys.stderr)
+    return 1 if stopped else 0
 
 
 if __name__ == "__main__":

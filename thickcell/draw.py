@@ -372,26 +372,64 @@ class LogicDrawing:
     # met1 strap ends
 
     def draw_strap_ends(self):
-        for strap in self.metal_straps:
-            ends = []
-            for index in (strap.first, strap.last):
-                node, head = self.draw_strap_end(strap, index)
-                ends.append((node, head))
-                self.notes[f"met1 {strap.net} column {index}"] = head.cuts
-                if head.cuts < 2:
-                    self.single.append(f"{strap.net} (met1 track {strap.track}, column {index})")
-            self.heads.append((strap, ends))
+        """The ends of met1 straps, each with its head; ends of one net in one column on the same or
+        neighbouring tracks share one head, because their mcons would lie one track pitch apart
+        (0.20 um on this template), inside ct.2 with a margin past 0.01 um."""
+        ends = [(strap, index) for strap in self.metal_straps for index in (strap.first, strap.last)]
+        heads = {}
+        for group in self.shared_ends(ends):
+            node, head = self.draw_strap_head([ends[number] for number in group])
+            for number in group:
+                heads[number] = (node, head)
+            strap, index = ends[group[0]]
+            tracks = sorted({ends[number][0].track for number in group})
+            where = f"met1 track{'s' if len(tracks) > 1 else ''} {' and '.join(map(str, tracks))}, column {index}"
+            self.notes[f"met1 {strap.net} column {index}"] = head.cuts
+            if head.cuts < 2:
+                self.single.append(f"{strap.net} ({where})")
+        for number, strap in enumerate(self.metal_straps):
+            self.heads.append((strap, [heads[2 * number], heads[2 * number + 1]]))
 
-    def draw_strap_end(self, strap, index):
-        """mcons and a met1 head on the strap's track, on li1 that reaches the landing or pad below."""
+    def shared_ends(self, ends):
+        """Groups of strap ends, by number, that share a head: one net, one column, and tracks that
+        follow one another with no step of more than one."""
+        buckets = {}
+        for number, (strap, index) in enumerate(ends):
+            buckets.setdefault((strap.net, index), []).append(number)
+        groups = []
+        for numbers in buckets.values():
+            numbers.sort(key=lambda number: ends[number][0].track)
+            groups.append([numbers[0]])
+            for previous, number in zip(numbers, numbers[1:]):
+                if ends[number][0].track - ends[previous][0].track > 1:
+                    groups.append([])
+                groups[-1].append(number)
+        return sorted(groups, key=min)
+
+    def draw_strap_head(self, ends):
+        """mcons and a met1 head on the tracks of one or more strap ends of a net in one column,
+        on li1 that reaches each landing or pad below. The mcons sit on the track nearest the li1
+        they stand on, the lower one of a tie, and the met1 spans every track of the group."""
         cell, geometry, rules = self.cell, self.geometry, self.rules
-        y = self.template.met1_track(strap.track)
-        spot = reader_strap_end(cell, strap, index, self.template, rules)
+        strap, index = ends[0]
         node = self.end_node(index)
-        if spot not in self.anchors or self.anchors[spot].net != strap.net:
-            raise DrawError(f"{cell.place_path}:{strap.line}: met1 strap {strap.net} ends in column {index}, "
-                            f"where {strap.net} has no li1")
-        li = self.anchors[spot]
+        below = {}                  # track -> li1 of the landing or pad that its end reaches
+        for end, _ in ends:
+            spot = reader_strap_end(cell, end, index, self.template, rules)
+            if spot not in self.anchors or self.anchors[spot].net != end.net:
+                raise DrawError(f"{cell.place_path}:{end.line}: met1 strap {end.net} ends in column {index}, "
+                                f"where {end.net} has no li1")
+            below[end.track] = self.anchors[spot]
+        anchors = list(dict.fromkeys(below.values()))
+        tracks = sorted(below)
+
+        def reach(track):
+            y = self.template.met1_track(track)
+            return sum(abs(y - (anchor.y0 + anchor.y1) / 2) for anchor in anchors)
+
+        track = min(tracks, key=lambda candidate: (round(reach(candidate), 6), candidate))
+        li = below[track]
+        y = self.template.met1_track(track)
 
         # mcons side by side along the strap, centred on the li1 below; Magic stacks them on licons
         count = 1 if rules.policy == "single" else 2
@@ -403,24 +441,26 @@ class LogicDrawing:
                      round(x0 + number * (size + space) + size, 6), round(y0 + size, 6), strap.net)
                 for number in range(count)]
 
-        # li1 under the mcons, li.1 wide both ways, and a riser to the landing or pad where the track lies outside it
+        # li1 under the mcons, li.1 wide both ways, and a riser from each landing or pad where the track lies outside it
         rim = snap_up((geometry.li_width - size) / 2, rules.grid)
         side = snap_up(max(0.0, geometry.li_width - span) / 2, rules.grid)
         patch = Rect("locali", round(x0 - side, 6), round(y0 - rim, 6), round(x0 + span + side, 6),
                      round(y0 + size + rim, 6), strap.net)
         shapes = cuts + [patch]
-        apart = gap(li.y0, li.y1, patch.y0, patch.y1)
-        if apart >= geometry.li_space:
-            riser_x = snap_down((li.x0 + li.x1 - geometry.li_width) / 2, rules.grid)
-            shapes.append(Rect("locali", riser_x, min(li.y0, patch.y0), round(riser_x + geometry.li_width, 6),
-                               max(li.y1, patch.y1), strap.net))
-        elif apart > 0:
-            # fill a gap narrower than li.3 across the whole overlap, or Magic sees a notch
-            shapes.append(Rect("locali", max(li.x0, patch.x0), min(li.y1, patch.y1), min(li.x1, patch.x1),
-                               max(li.y0, patch.y0), strap.net))
+        for anchor in anchors:
+            apart = gap(anchor.y0, anchor.y1, patch.y0, patch.y1)
+            if apart >= geometry.li_space:
+                riser_x = snap_down((anchor.x0 + anchor.x1 - geometry.li_width) / 2, rules.grid)
+                shapes.append(Rect("locali", riser_x, min(anchor.y0, patch.y0), round(riser_x + geometry.li_width, 6),
+                                   max(anchor.y1, patch.y1), strap.net))
+            elif apart > 0:
+                # fill a gap narrower than li.3 across the whole overlap, or Magic sees a notch
+                shapes.append(Rect("locali", max(anchor.x0, patch.x0), min(anchor.y1, patch.y1),
+                                   min(anchor.x1, patch.x1), max(anchor.y0, patch.y0), strap.net))
 
-        # met1 head
-        low, high = self.template.met1_head(rules, strap.track)
+        # met1 head over every track of the group
+        low = min(self.template.met1_head(rules, each)[0] for each in tracks)
+        high = max(self.template.met1_head(rules, each)[1] for each in tracks)
         metal = Rect("metal1", round(x0 - rules("m1.5"), 6), low, round(x0 + span + rules("m1.5"), 6), high, strap.net)
         shapes.append(metal)
         self.parts[node].shapes.extend(shapes)
@@ -441,7 +481,8 @@ class LogicDrawing:
                         space = self.spacing.get((a.layer, b.layer))
                         if space is None:
                             continue
-                        if a.net == b.net and a.layer in ("locali", "poly", "polycont", "viali", "metal1"):
+                        # conductors of one net may meet; cuts keep their spacing whatever their nets
+                        if a.net == b.net and a.layer in ("locali", "poly", "metal1"):
                             continue
                         if a.layer.endswith("diff") and self.same_diffusion(a, b, index_a, index_b):
                             continue
@@ -874,23 +915,21 @@ def draw(cell, template, rules):
 
 
 def self_check(drawing, rules):
-    """Same-layer spacing between nets, as a guard on the generator before Magic sees it."""
+    """Same-layer spacing as a guard on the generator before Magic sees it: between nets for
+    li1, poly and met1, and between any two cuts of a layer, whatever their nets."""
     rects = [rect for rect in drawing.rects]
     errors = []
-    errors += spacing_errors(rects, "locali", rules("li.3"), drawing.name)
-    errors += spacing_errors(rects, "poly", rules("poly.2"), drawing.name)
-    errors += spacing_errors(rects, "metal1", rules("m1.2"), drawing.name)
-    errors += spacing_errors(rects, "viali", rules("ct.2") - 1e-9, drawing.name)
+    for layer, rule in (("locali", "li.3"), ("poly", "poly.2"), ("metal1", "m1.2")):
+        errors += spacing_errors(rects, layer, rules(rule), drawing.name, rule)
+    for layer, rule in (("viali", "ct.2"), ("mvndiffc", "licon.2"), ("mvpdiffc", "licon.2"), ("polycont", "licon.2")):
+        errors += spacing_errors(rects, layer, rules(rule), drawing.name, rule, any_net=True)
     for layer, rule in (("locali", "li.3"), ("poly", "poly.2"), ("metal1", "m1.2")):
         try:
             gaps = narrow_gaps(rects, layer, rules(rule))
         except ValueError as error:
             raise DrawError(f"{drawing.name}: {error}") from None
-        errors += [f"{drawing.name}: {layer} of {gap.net} leaves a gap narrower than {rules(rule):.3f} from "
-                   f"({gap.x0:.3f}, {gap.y0:.3f}) to ({gap.x1:.3f}, {gap.y1:.3f})"
+        errors += [f"{drawing.name}: {layer} of {gap.net} leaves a gap narrower than {rules(rule):.3f} ({rule}) "
+                   f"from ({gap.x0:.3f}, {gap.y0:.3f}) to ({gap.x1:.3f}, {gap.y1:.3f})"
                    for gap in gaps]
-    for layer in ("mvndiffc", "mvpdiffc", "polycont"):
-        errors += spacing_errors([rect for rect in rects if rect.layer == layer], layer,
-                                 rules("licon.2") - 1e-9, drawing.name)
     if errors:
         raise DrawError("; ".join(errors[:5]))

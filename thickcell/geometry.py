@@ -37,18 +37,20 @@ def distance(a, b):
     return max(dx, dy)
 
 
-def spacing_errors(rects, layer, space, label):
-    """Pairs of shapes of different nets on one layer that are closer than the rule."""
+def spacing_errors(rects, layer, space, label, rule="", any_net=False):
+    """Pairs of shapes on one layer that are closer than the rule: of different nets, or of any
+    nets where any_net is set, as cuts of one net must keep their spacing too."""
     errors = []
     shapes = [rect for rect in rects if rect.layer == layer]
+    named = f" ({rule})" if rule else ""
     for index, first in enumerate(shapes):
         for second in shapes[index + 1:]:
-            if first.net == second.net and first.net:
+            if first.net == second.net and first.net and not any_net:
                 continue
             if distance(first, second) < space - 1e-9:
                 errors.append(f"{label}: {layer} of {first.net or '?'} at ({first.x0:.3f}, {first.y0:.3f}) and "
                               f"{second.net or '?'} at ({second.x0:.3f}, {second.y0:.3f}) are "
-                              f"{max(distance(first, second), 0):.3f} apart, need {space:.3f}")
+                              f"{max(distance(first, second), 0):.3f} apart, need {space:.3f}{named}")
     return errors
 
 

@@ -405,13 +405,23 @@ def _check_joined(path, text, cell, devices, template, rules):
             for spot in joined[1:]:
                 group[root(spot)] = root(joined[0])
 
+        # ends of two met1 straps in one column on the same or neighbouring tracks share a head,
+        # which reaches the places of both
+        ends = [(index, strap.track, strap_end(cell, strap, index, template, rules))
+                for strap in cell.straps if strap.net == net and strap.layer == "met1"
+                for index in (strap.first, strap.last)]
+        for position, (index, track, spot) in enumerate(ends):
+            for other_index, other_track, other_spot in ends[position + 1:]:
+                if index == other_index and abs(track - other_track) <= 1:
+                    group[root(other_spot)] = root(spot)
+
         # report every group of places that nothing joins
         groups = {}
         for spot in spots:
             groups.setdefault(root(spot), []).append(spot)
         if len(groups) > 1:
-            listed = "; ".join(", ".join(f"column {index} {names[row]}" for index, row in sorted(members))
-                               for members in sorted(groups.values()))
+            listed = "; ".join(", ".join(f"column {index} {names[row]}" for index, row in members)
+                               for members in sorted(sorted(members) for members in groups.values()))
             raise ReadError(path, _line_of(text, "straps") or _line_of(text, "columns"),
                             f"net {net} is not joined: no strap or diffusion joins its places ({listed})")
 

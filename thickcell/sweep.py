@@ -62,18 +62,37 @@ def run_logged(command, log, what):
 
 
 def build_variant(folder, policy, margin, sources):
-    """One thickcell build into the variant's own folder; its output goes to build.log there."""
+    """One thickcell build into the variant's own folder, going on past a cell that stops; its
+    output goes to build.log there."""
     folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, "-m", "thickcell", "build", "--margin", f"{margin}", "--policy", policy,
-               "--build", str(folder)] + sources
+    command = [sys.executable, "-m", "thickcell", "build", "--keep-going", "--margin", f"{margin}",
+               "--policy", policy, "--build", str(folder)] + sources
     return run_logged(command, folder / "build.log", "thickcell build")
 
 
 def measure_variant(folder, cells, rules):
-    """The yield report of every cell of a built variant, net names taken from its own schematics."""
+    """The yield report of the built cells of a variant, net names taken from its own schematics."""
+    for cell in cells:
+        (folder / "yield" / f"{cell}.json").unlink(missing_ok=True)
     command = [sys.executable, "-m", "thickcell.yieldreport", *cells, "--build", str(folder), "--rules", rules,
                "--netlist", str(folder / "spice" / "{cell}.spice"), "--out", str(folder / "yield")]
     return run_logged(command, folder / "yield.log", "the yield report")
+
+
+def stopped_cells(folder, kind, cells, log, prefix, message):
+    """Cells of a variant with no result of this kind, each with the line that its step printed
+    about it, or else the step's last line."""
+    lines = log.read_text().splitlines() if log.is_file() else []
+    stops = {}
+    for cell in cells:
+        if (folder / kind / f"{cell}.json").is_file():
+            continue
+        said = [line.removeprefix(prefix(cell)) for line in lines if line.startswith(prefix(cell))]
+        stops[cell] = said[0] if said else message or f"no {kind} result and no message in {log}"
+    if message and not stops:
+        # the step failed with every result written: count it against every cell
+        stops = {cell: message for cell in cells}
+    return stops
 
 
 def read_each(folder, cells, kind, what, read):
@@ -124,14 +143,14 @@ def jumps(widths, cells, points):
     return lines
 
 
-def blocks(title, stops, cells, points, size, entry, footer=None):
-    """One block a policy, a row a cell and a column a margin; a stopped build shows as STOP."""
+def blocks(title, found, cells, points, size, entry, footer=None):
+    """One block a policy, a row a cell and a column a margin; a cell with no figure there shows as STOP."""
     lines = []
     for policy in POLICIES:
         lines.append(f"{policy}: {title}")
         lines.append(f"{'cell':8s} " + " ".join(f"{margin:>{size}.3f}" for margin in points))
         for cell in cells:
-            row = [f"{'STOP':>{size}s}" if (policy, margin) in stops else entry(policy, margin, cell)
+            row = [entry(policy, margin, cell) if cell in found.get((policy, margin), {}) else f"{'STOP':>{size}s}"
                    for margin in points]
             lines.append(f"{cell:8s} " + " ".join(row))
         if footer:
@@ -140,15 +159,15 @@ def blocks(title, stops, cells, points, size, entry, footer=None):
     return lines
 
 
-def table(widths, stops, cells, points):
+def table(widths, cells, points):
     """Widths in um by cell and margin."""
-    return blocks("width in um by margin", stops, cells, points, 6,
+    return blocks("width in um by margin", widths, cells, points, 6,
                   lambda policy, margin, cell: f"{widths[(policy, margin)][cell][0]:6.2f}")
 
 
 def yield_table(yields, stops, cells, points):
     """Margin entries and doubled nets of nets with cuts by cell and margin, and the share of doubled nets
-    over all cells, which adds nets rather than shares."""
+    over all cells, which adds nets rather than shares; a variant with a stopped cell has no share."""
     def entry(policy, margin, cell):
         entries, doubled, nets = yields[(policy, margin)][cell]
         return f"{entries:>3d} {doubled:>2d}/{nets:<2d}"
@@ -156,12 +175,14 @@ def yield_table(yields, stops, cells, points):
     def share(policy):
         row = []
         for margin in points:
-            found = yields.get((policy, margin)) if (policy, margin) not in stops else None
-            nets = sum(found[cell][2] for cell in cells) if found else 0
+            found = yields.get((policy, margin), {})
+            whole = all(cell in found for cell in cells) and not any(
+                (policy, margin, cell) in stops for cell in cells)
+            nets = sum(found[cell][2] for cell in cells) if whole else 0
             row.append(f"{100 * sum(found[cell][1] for cell in cells) / nets:>8.1f}%" if nets else f"{'-':>9s}")
         return f"{'doubled':8s} " + " ".join(row)
 
-    return blocks("margin entries, doubled nets / nets with cuts", stops, cells, points, 9, entry, share)
+    return blocks("margin entries, doubled nets / nets with cuts", yields, cells, points, 9, entry, share)
 
 
 def main(argv=None):
@@ -204,45 +225,62 @@ def main(argv=None):
     sources = ["--cells-folder", arguments.cells_folder, "--rules", arguments.rules, "--template", arguments.template]
     root = Path(arguments.build)
 
-    # build every variant, several at a time
+    # build every variant, several at a time; a cell that stops leaves the others of its variant built
     variants = [(policy, margin) for policy in POLICIES for margin in points]
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(
             lambda variant: build_variant(root / variant_name(*variant), *variant, sources), variants))
-    stops = {variant: message for variant, message in zip(variants, results) if message}
+    stops = {}
+    built = {}
+    for variant, message in zip(variants, results):
+        folder = root / variant_name(*variant)
+        stopped = stopped_cells(folder, "cells", cells, folder / "build.log",
+                                lambda cell: f"thickcell: {cell} stopped: ", message)
+        stops.update({(*variant, cell): reason for cell, reason in stopped.items()})
+        built[variant] = [cell for cell in cells if cell not in stopped]
 
-    # measure every built variant with the yield report; a margin entry stops the variant
-    built = [variant for variant in variants if variant not in stops]
+    # measure the built cells of every variant with the yield report
+    measured = [variant for variant in variants if built[variant]]
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        measured = list(pool.map(
-            lambda variant: measure_variant(root / variant_name(*variant), cells, arguments.rules), built))
-    stops.update({variant: message for variant, message in zip(built, measured) if message})
+        results = list(pool.map(
+            lambda variant: measure_variant(root / variant_name(*variant), built[variant], arguments.rules),
+            measured))
+    reported = {}
+    for variant, message in zip(measured, results):
+        folder = root / variant_name(*variant)
+        stopped = stopped_cells(folder, "yield", built[variant], folder / "yield.log",
+                                lambda cell: f"yieldreport {cell}: ", message)
+        stops.update({(*variant, cell): reason for cell, reason in stopped.items()})
+        reported[variant] = [cell for cell in built[variant] if cell not in stopped]
 
-    # widths, jumps and stops
+    # widths and yields of each cell that has them; a margin entry stops its cell
     widths, yields = {}, {}
     try:
         for variant in variants:
-            if variant not in stops:
-                widths[variant] = read_widths(root / variant_name(*variant), cells)
-                yields[variant] = read_yields(root / variant_name(*variant), cells)
+            folder = root / variant_name(*variant)
+            widths[variant] = read_widths(folder, built[variant])
+            yields[variant] = read_yields(folder, reported.get(variant, []))
     except SweepError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     for variant, found in yields.items():
-        crowded = [f"{cell} {entries}" for cell, (entries, _, _) in found.items() if entries]
-        if crowded:
-            stops[variant] = f"margin entries: {', '.join(crowded)} (see {variant_name(*variant)}/yield)"
+        for cell, (entries, _, _) in found.items():
+            if entries:
+                stops[(*variant, cell)] = (f"{entries} margin entr{'y' if entries == 1 else 'ies'} "
+                                           f"(see {variant_name(*variant)}/yield/{cell}.txt)")
+    clean = sum(1 for variant in variants if not any((*variant, cell) in stops for cell in cells))
     lines = [f"margin sweep: {len(cells)} cells, margins {' '.join(f'{m:.3f}' for m in points)} um "
-             f"(cap {cap:.3f} um), policies {', '.join(POLICIES)}; {len(variants) - len(stops)} of "
-             f"{len(variants)} variants built", ""]
-    lines += table(widths, stops, cells, points)
+             f"(cap {cap:.3f} um), policies {', '.join(POLICIES)}; {clean} of {len(variants)} variants "
+             f"with no stop, {len(stops)} of {len(variants) * len(cells)} cell builds stopped", ""]
+    lines += table(widths, cells, points)
     lines += yield_table(yields, stops, cells, points)
     lines.append("width jumps")
     lines += jumps(widths, cells, points) or ["none"]
     lines.append("")
     lines.append(f"sample for signoff: {' '.join(wanted)}")
-    for (policy, margin), message in sorted(stops.items()):
-        lines.append(f"STOP {variant_name(policy, margin)}: {message}")
+    order = {variant: number for number, variant in enumerate(variants)}
+    for policy, margin, cell in sorted(stops, key=lambda key: (order[key[:2]], cells.index(key[2]))):
+        lines.append(f"STOP {variant_name(policy, margin)} {cell}: {stops[(policy, margin, cell)]}")
     report = "\n".join(lines) + "\n"
     root.mkdir(parents=True, exist_ok=True)
     (root / "sweep.txt").write_text(report)

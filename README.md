@@ -42,6 +42,7 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
 | `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
 | `python3 -m thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
+| `python3 -m thickcell build --keep-going` | builds every cell that can be read and drawn, names each one that stops, and still fails |
 | `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
 | `make sweep` | builds and measures every variant of the margin sweep and signs off the sample and the wide variant (below) |
 | `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/`, runs the yield report on each, and prints the width and yield tables and the width jumps |
@@ -55,7 +56,7 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `build/gds/NAME.gds`, `build/lef/NAME.lef` | written by Magic in batch |
 | `build/cells/NAME.json` | width, area, cut counts and any landing left with one cut |
 
-A cell that fails leaves none of these files behind.
+A cell that fails leaves none of these files behind, and the build stops with no output of any cell; with `--keep-going` only that cell's files are missing.
 
 ## Cell sources
 
@@ -69,6 +70,8 @@ A cell lives in `cells/NAME/`. `NAME.spice` holds one `.subckt NAME` with `sky13
 | `met1` | router track 1 to 10 (y = 0.185 + 0.37 k um), between the rails | its two end columns only, each through two mcons on a li1 riser from the gate pad, or from the landing on the track's side of the channel |
 
 A li1 strap cannot pass a gate pad or a landing of another net on its track, so a net that must cross a gate column goes on met1. met1 of a port is written into the LEF as part of the pin, and met1 of an inner net as an obstruction. Magic stacks an mcon on a licon where the two meet.
+
+A net may step from one met1 track to the next at a column: end one strap and start the other there. The two ends share one met1 head over both tracks, with one row of mcons on the track nearer the landing or pad below and li1 from each landing that an end reaches, because two rows of mcons one track pitch apart (0.20 um) break ct.2 with a margin past 0.01 um. The reader counts such a shared head as a join. Ends two tracks apart keep a head each.
 
 Keep the met1 track beside each strap end free of other nets' straps over that column. A head on one track and a line of another net on the next keep m1.2 only up to a margin of 0.03 um, so past that margin the reader refuses the placement and names both straps. Two gate pads of one net with no other gate between them can be joined on li1 track 0 through the channel, as XOR3_1 joins its two A pads. Keep met1 track 5, which crosses every gate pad, free where you can, because the router reaches a pin in the channel through a via there.
 
@@ -132,13 +135,13 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 | diffusion runs | `find_segments` | the unbroken diffusion run of each column and row, so that shapes of one run need no space between them |
 | gate columns | `draw_gate`, `draw_pad` | the poly stripe over each row's channel, and the pad in the gate-contact row with its poly contacts, li1 and risers to li1 straps |
 | landing columns | `draw_landing`, `landing_cuts` | diffusion, cuts and li1 of each source or drain, the cut count by the contact policy, and risers to the rails and li1 straps |
-| strap ends | `draw_strap_ends` | the mcons, li1 and met1 head at each end of a met1 strap |
+| strap ends | `draw_strap_ends`, `shared_ends`, `draw_strap_head` | the mcons, li1 and met1 head at each end of a met1 strap, one head for the ends of a net in one column on the same or neighbouring tracks |
 | constraint graph | `space_parts`, `space_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, between gates beside a landing of unequal widths, and from the cell's sides |
 | pins | `add_pin` | a li1 strip on each pin's column, with its arcs |
 | solving | `solve`, `explain` | the least x of every part, with pins moved up to site lines and stripes kept under their pads, the cell width, and the arcs that hold the right side |
 | absolute shapes | `place_parts`, `fill_diffusion` | every part at its x, and the diffusion between each gate and its neighbours, at the narrower width of two devices that share a landing |
 | straps | `draw_straps` | the li1 and met1 lines between strap ends |
-| rails and labels | `finish`, `fill_gaps` | rails, gaps under li.3 or m1.2 inside one net filled, nwell and port labels, then the self-check of spacing and of gaps left inside a net |
+| rails and labels | `finish`, `fill_gaps` | rails, gaps under li.3 or m1.2 inside one net filled, nwell and port labels, then the self-check: li.3, poly.2 and m1.2 between nets, ct.2 and licon.2 between any two cuts whatever their nets, and gaps left inside a net, each error naming its rule |
 
 Where the devices beside a landing differ in width, the wider one's extra diffusion starts at its own gate, reaches poly.7 from it and stops poly.4 short of the other gate's poly. An arc between the two gates keeps room for both.
 
@@ -170,7 +173,7 @@ The library goal cannot be judged yet, because it adds the nets of all 13 cells 
 
 ### Margin sweep
 
-`make sweep` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks. The sweep then runs the yield report on every cell of every variant, with net names from the variant's own schematics. A build that stops, a report that fails or a margin entry fails the target. The sweep writes `build/variants/sweep.txt` with the width, the margin entries and the doubled nets of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before.
+`make sweep` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build --keep-going` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks; a cell that stops is named and the others are still built. The sweep then runs the yield report on every built cell of every variant, with net names from the variant's own schematics. A cell that stops, a report that fails or a margin entry fails the target. The sweep writes `build/variants/sweep.txt` with the width, the margin entries and the doubled nets of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before. A cell with no figure at a point shows `STOP` there, and the list below the tables gives each stop as `STOP VARIANT CELL: reason`; the library's doubled share is left out (`-`) for a variant with any stop.
 
 signoff's drawn checks (drc, abutment, lvs and lef) then judge a fixed sample of those variants: `widen` at 0, 0.03, 0.06 um and the cap, and `double` and `single` at 0.03 um and the cap. The sample is written out in the Makefile, and `thickcell sweep` fails if it is not the one that the cap gives. Each run reads its variant's GDS, schematic and LEF through `[vars]` and runs under its own name, so its report lands in `build/signoff/thickcell-POLICY-MARGIN/`:
 
