@@ -26,7 +26,15 @@ WIDE := widen-0.060
 SIGNOFF_JOBS := $(if $(filter 1,$(JOBS)),1,2)
 RUNS := $(shell echo $$(( $(JOBS) / $(SIGNOFF_JOBS) )))
 
-.PHONY: all cells lib verilog reports views signoff sweep sample wide test clean
+# the proof block, the voted adder of block/, from the cells just built: the kit's technology LEF and
+# the flow scripts' def2stream.py are read where they lie, and the Liberty gives Yosys the cells' pins
+BLOCK := $(BUILD)/block
+BLOCK_LIBERTY ?= $(BUILD)/lib/thickcell__tt_025C_3v30.lib
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
+UTILIZATION := 60
+
+.PHONY: all cells lib verilog reports views block signoff sweep sample wide test clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -76,7 +84,32 @@ views: cells lib verilog reports
 	cp $(MODELS) verilog/
 	cp $(REPORTS) $(BUILD)/yield/library.txt reports/yield/
 
-signoff: cells lib verilog reports
+block: $(BLOCK)/voted_adder4.gds
+
+# synthesis: elaborate and flatten the RTL into the netlist of cells
+$(BLOCK)/voted_adder4.v: block/voted_adder4.v block/synth.tcl $(BLOCK_LIBERTY)
+	mkdir -p $(BLOCK)
+	LIBERTY=$(BLOCK_LIBERTY) NETLIST=$@ yosys -q -l $(BLOCK)/yosys.log -c block/synth.tcl
+
+# place and route with TAP at the distance that the latch-up reach allows
+$(BLOCK)/voted_adder4.odb: $(BLOCK)/voted_adder4.v block/flow.tcl $(CELLS:%=$(BUILD)/gds/%.gds) | $(INSTALLED)
+	$(RUN) -m thickcell.tapdistance --build $(BUILD) > $(BLOCK)/tapdistance.txt
+	distance=$$($(RUN) -m thickcell.tapdistance --build $(BUILD) --um) && \
+	TECH_LEF=$(TECH_LEF) SITE_LEF=$(BUILD)/lef/thick12_site.lef CELL_LEFS="$(BLOCK_LEFS)" NETLIST=$< \
+	TAP_DISTANCE=$$distance UTILIZATION=$(UTILIZATION) THREADS=$(JOBS) OUT=$(BLOCK) \
+	openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -20 $(BLOCK)/flow.log; exit 1; }
+
+# merge the cells' GDS into the routed DEF with a KLayout technology made from the kit's sky130hd one
+$(BLOCK)/voted_adder4.gds: $(BLOCK)/voted_adder4.odb
+	$(RUN) $(FLOW_HOME)/util/generate_klayout_tech.py --template $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt \
+		--output $(BLOCK)/klayout.lyt --lef-files $(TECH_LEF) $(BUILD)/lef/thick12_site.lef $(BLOCK_LEFS) \
+		--reference-dir $(BLOCK)
+	klayout -zz -rd design_name=voted_adder4 -rd in_def=$(BLOCK)/voted_adder4.def \
+		-rd in_files="$(CELLS:%=$(BUILD)/gds/%.gds)" -rd seal_file= -rd out_file=$@ \
+		-rd tech_file=$(BLOCK)/klayout.lyt -rd layer_map= -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK)/stream.log 2>&1 \
+		|| { cat $(BLOCK)/stream.log; rm -f $@; exit 1; }
+
+signoff: cells lib verilog reports block
 	signoff run signoff/thickcell.toml
 
 # build and measure every variant, then sign off the sample, RUNS at a time, the long wide run first;

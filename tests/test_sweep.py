@@ -1,6 +1,7 @@
 """Margin sweep: grid, sample, report and stopped builds."""
 
 import json
+import os
 import shutil
 
 import pytest
@@ -11,6 +12,8 @@ from thickcell import sweep
 from thickcell.sweep import (SweepError, jumps, main, margins, read_widths, read_yields, sample, variant_name,
                              yield_table)
 
+# builds of the variants at once, one a core
+JOBS = str(os.cpu_count() or 1)
 SAMPLE_AT_CAP = ("widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.060 "
                  "single-0.030 single-0.060")
 
@@ -64,7 +67,7 @@ def test_one_of_two_cells_stops_in_every_variant(tmp_path):
     place = cells / "INV_1" / "INV_1.place.toml"
     build = tmp_path / "variants"
 
-    status = main(sweep_command(cells, build, "--jobs", "2", "--sample", SAMPLE_AT_CAP))
+    status = main(sweep_command(cells, build, "--jobs", JOBS, "--sample", SAMPLE_AT_CAP))
 
     # every variant fails, with one stop each, for INV_1 alone
     assert status == 1
@@ -89,13 +92,13 @@ def test_one_of_two_cells_stops_in_every_variant(tmp_path):
 
 
 def test_tap_and_fill_at_every_margin(tmp_path):
-    print("FILL_1 and TAP, 21 variants, three Magic runs at a time")
+    print("FILL_1 and TAP, 21 variants, one Magic run a core")
     cells = tmp_path / "cells"
     for name in ("FILL_1", "TAP"):
         shutil.copytree(CELLS / name, cells / name)
     build = tmp_path / "variants"
 
-    status = main(sweep_command(cells, build, "--jobs", "3", "--sample", SAMPLE_AT_CAP))
+    status = main(sweep_command(cells, build, "--jobs", JOBS, "--sample", SAMPLE_AT_CAP))
 
     report = (build / "sweep.txt").read_text()
     assert status == 0, report
@@ -151,7 +154,7 @@ def test_margin_entry_stops_the_variant(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(sweep, "measure_variant", measured)
-    status = main(sweep_command(cells, build, "--jobs", "3", "--sample", SAMPLE_AT_CAP))
+    status = main(sweep_command(cells, build, "--jobs", JOBS, "--sample", SAMPLE_AT_CAP))
 
     report = (build / "sweep.txt").read_text()
     assert status == 1, report
@@ -165,7 +168,7 @@ def test_failed_measurement_stops_the_variant(tmp_path, monkeypatch):
     build = tmp_path / "variants"
     monkeypatch.setattr(sweep, "measure_variant", lambda folder, names, rules: "yieldreport TAP: no GDS at x")
 
-    status = main(sweep_command(cells, build, "--jobs", "3", "--sample", SAMPLE_AT_CAP))
+    status = main(sweep_command(cells, build, "--jobs", JOBS, "--sample", SAMPLE_AT_CAP))
 
     report = (build / "sweep.txt").read_text()
     assert status == 1

@@ -1,0 +1,32 @@
+// voted_adder4 bench: every one of the 512 input vectors against a + b + cin
+//
+// Each vector is held for 100 ns, far past the adder's ripple through the cells' specify
+// delays, then sum and cout are compared with the sum that Verilog's own addition gives.
+// Every wrong vector is printed as a line "wrong a b cin got expected", and the last line
+// is "vectors N wrong M". Ports, all active high: a[3:0], b[3:0], cin in; sum[3:0], cout out.
+`timescale 1ns / 1ps
+module voted_adder4_bench;
+  reg  [3:0] a, b;
+  reg        cin;
+  wire [3:0] sum;
+  wire       cout;
+  integer vector, wrong;
+  reg [4:0] expected;
+
+  voted_adder4 block (.a(a), .b(b), .cin(cin), .sum(sum), .cout(cout));
+
+  initial begin
+    wrong = 0;
+    for (vector = 0; vector < 512; vector = vector + 1) begin
+      {a, b, cin} = vector[8:0];
+      #100;
+      expected = a + b + cin;
+      if ({cout, sum} !== expected) begin
+        wrong = wrong + 1;
+        $display("wrong %0d %0d %0d %b %b", a, b, cin, {cout, sum}, expected);
+      end
+    end
+    $display("vectors %0d wrong %0d", vector, wrong);
+    $finish;
+  end
+endmodule

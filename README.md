@@ -37,6 +37,8 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `make lib` | extracts every cell with `signoff extract` and characterises the logic cells into `build/lib/` |
 | `make verilog` | writes the Verilog models into `build/verilog/` from the typical Liberty |
 | `make reports` | writes the yield report of every cell and the library summary into `build/yield/` |
+| `make block` | synthesises, places, routes and streams the proof block into `build/block/` (below) |
+| `python3 -m thickcell.tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and yield reports over the committed ones in `lef/`, `lib/`, `verilog/` and `reports/yield/` |
 | `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
 | `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
@@ -147,7 +149,7 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`) and prints `signoff/pending` and the time of each step. A failure in the main run or in the sweep fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog and yield reports equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`) and prints `signoff/pending` and the time of each step. A failure in the main run or in the sweep fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog and yield reports equal to the rebuilt ones.
 
 ### Yield report
 
@@ -278,3 +280,39 @@ Each `[[fault]]` of the configuration is planted in a copy of the project, and s
 | `li1_in_margin_band` | `tests/faults/narrow_li1.py INV_1 Y 0.02` erases 0.02 um along the right side of Y's li1 line in the channel, away from any cut, leaving 0.18 um: inside the kit's li.1 of 0.17 um, so drc and lvs pass, but under li.1 plus the margin | `spec:margin_INV_1` |
 
 The fault leaves the placement alone. The same strap taken out of the placement stops the reader, which `tests/test_straps.py` checks.
+
+## Proof block
+
+The proof block shows that the cells route in a real block. It is the four-bit voted ripple-carry adder of the paper "A fault-tolerant ripple-carry adder with controllable-polarity transistors" (Section 4, Figure 7), in `block/voted_adder4.v`:
+
+- Each bit has three full-adder replicas, each an XOR3_1 and a MAJ3_1, with inputs permuted BCA, ACB and CBA (the paper's Table V).
+- The sums are voted by MAJ3_1 and the carries by a minority, so the carry into the next bit is inverted. Odd bits take inverted operands, and use XNOR3 for their sums.
+- Until MIN3_1 and XNOR3_1 exist, a minority is MAJ3_1 followed by INV_1, and an XNOR3 is XOR3_1 followed by INV_1. INV_1 also makes the odd bits' inverted operands.
+- The carry-in is a port. Every port is active high, as the RTL's header states.
+- Every instance carries `(* keep *)`.
+
+`make block` runs these steps into `build/block/`:
+
+| step | tool and script | writes |
+|---|---|---|
+| synthesis | Yosys, `block/synth.tcl`: reads the typical Liberty as a library, elaborates and flattens | `voted_adder4.v` |
+| tap distance | `python3 -m thickcell.tapdistance` | `tapdistance.txt` |
+| place and route | OpenROAD, `block/flow.tcl` (details below) | `voted_adder4.odb`, `.def`, `.routed.v`, `voted_adder4.txt` |
+| stream | KLayout with the flow scripts' `def2stream.py` and a technology file that `generate_klayout_tech.py` makes from the sky130hd one, both read where they lie | `voted_adder4.gds` |
+
+`block/flow.tcl` does the following:
+
+- It reads the kit's `sky130_fd_sc_hd__nom.tlef` in place, then the `thick12` site and the cell LEFs.
+- It floorplans on `thick12` at a 60 % utilisation target, with the core corner on the site and track grid.
+- It makes li1, met1 and met2 tracks on the 0.48 um by 0.37 um grid, and leaves met3 and met4 on the kit's pitches.
+- It places TAP with `tapcell` at the derived distance, and builds met1 follow-pin rails and a met4 grid.
+- It places the cells and fills the rows with FILL_1.
+- It routes on met1 to met4, and stops on any violation that the router leaves.
+- The flow's tie step is left out, because the block has no constant yet: the carry-in is a port, and the library has no tie cell.
+
+`[routed]` in `signoff/thickcell.toml` points signoff's check routed at the odb and GDS. That check confirms that the block uses every row cell as now drawn, and that it passes DRC (Magic's full rules, latch-up included, and KLayout) and LVS.
+
+The tap distance comes from the latch-up reach. Magic's sky130A rules (LU.2 and LU.3) grow each tap contact by 14.915 um. tapcell starts a TAP every d along each band of well, from d past the row start, so the diffusion farthest from a contact lies d, plus the contact's offset inside TAP (0.395 um), less the least diffusion inset of any cell (0.165 um), from that contact. d is the largest whole number of sites that keeps this within 14.915 um less the margin: 30 sites, 14.40 um, at 0.03 um and at the cap.
+
+`tests/test_block.py` checks the distance against a hand calculation, at a reach just inside and just past 30 sites, and against each band of the placed block: in every band the farthest diffusion lies 14.630 um from a contact. The same test file simulates the routed netlist with the committed Verilog models and their specify delays over all 512 vectors of a, b and cin, against a + b + cin. Each wrong vector is printed as a miss. The bench is `tests/cases/block/voted_adder4_bench.v`.
+
