@@ -23,8 +23,8 @@ Findings of the plan review
    * - R2
      - ``tapcell`` makes a checkerboard, so interior rows get taps at twice the distance given and Magic's LU.2 and LU.3 reach (14.915 um) is missed.
      - high
-     - *open*: the tap distance is derived as a half pitch from the reach, TAP's contact offset, the least diffusion inset and the margin when the proof block is built.
-     - *open*: tap distance test and signoff ``routed``
+     - ``thickcell.tapdistance`` derives the distance d given to tapcell from the reach, TAP's contact offset (0.395 um, read from the built TAP), the least diffusion inset (0.165 um, read from the built cells) and the margin: 30 sites, 14.40 um, at 0.03 um and at the cap. Every band of well then holds a TAP every d (R60).
+     - ``test_block.py``: the distance against a hand calculation and at a reach just inside and just past 30 sites; every band of the placed block within the reach; signoff ``routed`` (Magic's full rules, LU.2 and LU.3 included) in CI
    * - R3
      - A fill between TAPs gets hvi only up to a band edge under nwell that reaches 5.00 um (nwell.9, hvi.2a), and TAP's P tap grows hvi down to -0.42 um.
      - high
@@ -53,8 +53,8 @@ Findings of the plan review
    * - R8
      - The block uses no TIEHI and the first-phase block has no tie cell.
      - medium
-     - *open*: each tie cell drives a real constant of the block.
-     - *open*: signoff ``routed``
+     - The stand-in block keeps the full structure (MAJ3_1 and INV_1 for a minority, XOR3_1 and INV_1 for an XNOR3, INV_1 for the odd bits' operands), its carry-in is a port, and ``block/flow.tcl`` says why the tie step is left out. *open*: each tie cell drives a real constant once TIEHI and TIELO exist.
+     - signoff ``routed`` on the stand-in block in CI; *open* for the tie cells
    * - R9
      - The XOR3_1 inner-node fault as a placement patch is rejected by the reader, which is no catch.
      - medium
@@ -395,3 +395,44 @@ The yield report and the sweep caught a drawing that the generator should not ma
      - low
      - ``thickcell build --keep-going`` builds the other cells and names the one that stopped. The sweep shows STOP only where a cell has no figure, lists each stop as ``STOP VARIANT CELL: reason``, leaves out the doubled share of a variant with a stop, and still fails.
      - ``test_sweep.py::test_one_of_two_cells_stops_in_every_variant`` (TAP's widths and yields in the tables beside INV_1's STOP); ``test_reader.py::test_cli_keep_going_builds_the_other_cell``
+
+Review of the proof block
+-------------------------
+
+The voted four-bit adder was synthesised, placed, routed and streamed by ``make block`` from the cells of the committed point, and judged by signoff's check routed. The rows below are what that work found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R60
+     - tapcell starts the first TAP of every band d past the row start, not at it (TAPs at 14.4, 28.8 and 43.2 um from the core's left side at 30 sites). The diffusion farthest from a contact is therefore at the row start, d plus TAP's contact offset less the inset away: 14.630 um, against 14.885 um of reach with the margin.
+     - medium
+     - The derivation takes exactly that worst case, so no change; the test reads the placed TAPs and measures it in every band, rather than trusting the checkerboard's pitch.
+     - ``test_block.py::test_tapcell_checkerboard_keeps_every_diffusion_in_reach`` (12 bands, 14.630 um in each); signoff ``routed``
+   * - R61
+     - OpenROAD's detailed router ends with violations left and still exits 0, so a block with shorts would go on to streaming and reach signoff as a routing failure rather than stopping the flow.
+     - low
+     - ``block/flow.tcl`` stops when the router's report is missing or not empty.
+     - none by a test: no block that the router cannot finish was made, so the stop has not been seen to act
+   * - R62
+     - Pin access ran on one thread and took 13 s of an 18 s flow.
+     - low
+     - The flow sets OpenROAD's thread count to make's ``JOBS``; the flow then takes about 9 s on 8 cores.
+     - the flow time in the closing note
+   * - R63
+     - XOR3_1 is 14.40 um wide, the tap distance, so it fits between no two TAPs of a first or last row (12.96 um apart). At the 60 % target every XOR3_1 lands in an interior row, but a higher target or a wider cell may fail to place by chance (R34, R59).
+     - medium
+     - None here: placement blockages that keep cells wider than that gap out of the boundary rows come with the full adder's issue, which builds the block at the cap too.
+     - *open*: the full adder's flow test
+   * - R64
+     - Yosys needs the Liberty only for the cells' pins. ``make block`` reads the Liberty just characterised, so the block follows characterisation. The tests run before any characterisation.
+     - low
+     - The block test gives ``make block`` the committed typical Liberty (``BLOCK_LIBERTY``), which signoff's check rebuilt holds equal to the rebuilt one.
+     - ``test_block.py`` fixture ``block``; signoff ``rebuilt``
+

@@ -314,5 +314,16 @@ The proof block shows that the cells route in a real block. It is the four-bit v
 
 The tap distance comes from the latch-up reach. Magic's sky130A rules (LU.2 and LU.3) grow each tap contact by 14.915 um. tapcell starts a TAP every d along each band of well, from d past the row start, so the diffusion farthest from a contact lies d, plus the contact's offset inside TAP (0.395 um), less the least diffusion inset of any cell (0.165 um), from that contact. d is the largest whole number of sites that keeps this within 14.915 um less the margin: 30 sites, 14.40 um, at 0.03 um and at the cap.
 
+The block as built in the 8-core CI run of the issue that added it (`build/block/voted_adder4.txt` and `flow.log`):
+
+| figure | value |
+|---|---|
+| core | 50.40 x 48.84 um, 2461.5 um2 (die 60.24 x 59.52 um) |
+| logic cells | 46: 20 MAJ3_1, 12 XOR3_1, 14 INV_1, 1538.7 um2 |
+| row cells placed | 441, with 19 TAP and 376 FILL_1 |
+| utilisation | 67.1 % of the core with the TAPs (60 % target) |
+| routing | no violation left by the router; signoff routed passes |
+| `make block` | 15 s on 8 cores |
+
 `tests/test_block.py` checks the distance against a hand calculation, at a reach just inside and just past 30 sites, and against each band of the placed block: in every band the farthest diffusion lies 14.630 um from a contact. The same test file simulates the routed netlist with the committed Verilog models and their specify delays over all 512 vectors of a, b and cin, against a + b + cin. Each wrong vector is printed as a miss. The bench is `tests/cases/block/voted_adder4_bench.v`.
 
