@@ -25,6 +25,8 @@ WIDE := widen-0.060
 # signoff runs of the sample at once, two cores each, so that together they take every core
 SIGNOFF_JOBS := $(if $(filter 1,$(JOBS)),1,2)
 RUNS := $(shell echo $$(( $(JOBS) / $(SIGNOFF_JOBS) )))
+# extractions at once in each of the two cut studies, which run side by side: half the cores each
+STUDY_WORKERS := $(shell echo $$(( $(JOBS) > 3 ? $(JOBS) / 2 : 1 )))
 
 # the proof block, the voted adder of block/, from the cells just built: the kit's technology LEF and
 # the flow scripts' def2stream.py are read where they lie, and the Liberty gives Yosys the cells' pins
@@ -110,7 +112,7 @@ $(BLOCK)/voted_adder4.gds: $(BLOCK)/voted_adder4.odb
 		|| { cat $(BLOCK)/stream.log; rm -f $@; exit 1; }
 
 signoff: cells lib verilog reports block
-	signoff run signoff/thickcell.toml
+	signoff run signoff/thickcell.toml -D study_workers=$(STUDY_WORKERS)
 
 # build and measure every variant, then sign off the sample, RUNS at a time, the long wide run first;
 # a failing run fails the target only after the others have run
@@ -125,7 +127,8 @@ wide: $(VARIANTS)/$(WIDE)/signed-wide
 # the wide variant under the name thickcell-wide: the drawn checks and the spec rows of its benches
 $(VARIANTS)/%/signed-wide: FORCE
 	signoff run signoff/thickcell.toml -D variant=-wide -D build=$(VARIANTS)/$* -D views=$(VARIANTS)/$*/lef \
-		--only drc,abutment,lvs,lef,spec -j $(SIGNOFF_JOBS) > $(VARIANTS)/$*/signoff-wide.log 2>&1; \
+		-D study_workers=$(STUDY_WORKERS) --only drc,abutment,lvs,lef,spec -j $(SIGNOFF_JOBS) \
+		> $(VARIANTS)/$*/signoff-wide.log 2>&1; \
 		status=$$?; cat $(VARIANTS)/$*/signoff-wide.log; exit $$status
 
 # the drawn checks of one variant, read from its own build through [vars], under its own name

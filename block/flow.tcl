@@ -10,8 +10,8 @@
 #   THREADS       threads for placement and routing
 #   OUT           folder for voted_adder4.odb, .def, the routed netlist and the report
 #
-# The flow's tie step is left out: the block has no constant to tie, because the carry-in
-# is a port and the library has no tie cell yet.
+# The flow's tie step is in synthesis: Yosys maps each bit of the block identifier to a TIEHI
+# or TIELO of its own, so nothing is left for OpenROAD to tie.
 
 foreach name {TECH_LEF SITE_LEF CELL_LEFS NETLIST TAP_DISTANCE UTILIZATION THREADS OUT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -63,11 +63,11 @@ pdngen
 # pins on met2 and met3 around the core
 place_pins -hor_layers met3 -ver_layers met2
 
-# place, legalise and fill the rows
+# place, legalise and fill the rows, four sites at a time where they fit
 set_routing_layers -signal met1-met4
 global_placement -density [expr {$::env(UTILIZATION) / 100.0 + 0.1}]
 detailed_placement
-filler_placement FILL_1
+filler_placement {FILL_4 FILL_1}
 check_placement -verbose
 
 # route on met1 to met4

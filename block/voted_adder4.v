@@ -9,32 +9,47 @@
 // minority the true carry.
 //
 // Until MIN3_1 and XNOR3_1 are in the library, a minority is MAJ3_1 followed by INV_1 and
-// an XNOR3 is XOR3_1 followed by INV_1; INV_1 makes the odd bits' inverted operands.
-// Every instance carries (* keep *), because synthesis would otherwise merge the replicas.
+// an XNOR3 is XOR3_1 followed by INV_1. INV_4 makes each of the odd bits' inverted operands,
+// which feed six inputs (three XOR3 and three MAJ3), and BUF_2 drives every output port; an
+// inverter there would flip it. Every instance carries (* keep *), because synthesis would
+// otherwise merge the replicas.
+//
+// The block identifier is a constant on output ports, as a chip ties off its revision bits:
+// synthesis maps each of its bits to a TIEHI or TIELO of its own.
 //
 // Ports, all active high:
 //   a[3:0], b[3:0]  operands, true polarity
 //   cin             carry in, true polarity
-//   sum[3:0]        a + b + cin, bits 3 to 0, true polarity
-//   cout            carry out of bit 3, true polarity
+//   sum[3:0]        a + b + cin, bits 3 to 0, true polarity, each driven by BUF_2
+//   cout            carry out of bit 3, true polarity, driven by BUF_2
+//   id[3:0]         block identifier 4'b0101, each bit driven by TIEHI or TIELO
 module voted_adder4 (
   input  [3:0] a,
   input  [3:0] b,
   input        cin,
   output [3:0] sum,
-  output       cout
+  output       cout,
+  output [3:0] id
 );
+  localparam [3:0] IDENTIFIER = 4'b0101;
+  assign id = IDENTIFIER;
+
   // carry[i] is the carry into bit i: true into even bits, inverted into odd bits
   wire [4:0] carry;
   assign carry[0] = cin;
 
-  voted_bit #(.ODD(0)) bit0 (.a(a[0]), .b(b[0]), .carry_in(carry[0]), .sum(sum[0]), .carry_out(carry[1]));
-  voted_bit #(.ODD(1)) bit1 (.a(a[1]), .b(b[1]), .carry_in(carry[1]), .sum(sum[1]), .carry_out(carry[2]));
-  voted_bit #(.ODD(0)) bit2 (.a(a[2]), .b(b[2]), .carry_in(carry[2]), .sum(sum[2]), .carry_out(carry[3]));
-  voted_bit #(.ODD(1)) bit3 (.a(a[3]), .b(b[3]), .carry_in(carry[3]), .sum(sum[3]), .carry_out(carry[4]));
+  wire [3:0] voted_sum;   // each bit's voted sum, before its output buffer
+  voted_bit #(.ODD(0)) bit0 (.a(a[0]), .b(b[0]), .carry_in(carry[0]), .sum(voted_sum[0]), .carry_out(carry[1]));
+  voted_bit #(.ODD(1)) bit1 (.a(a[1]), .b(b[1]), .carry_in(carry[1]), .sum(voted_sum[1]), .carry_out(carry[2]));
+  voted_bit #(.ODD(0)) bit2 (.a(a[2]), .b(b[2]), .carry_in(carry[2]), .sum(voted_sum[2]), .carry_out(carry[3]));
+  voted_bit #(.ODD(1)) bit3 (.a(a[3]), .b(b[3]), .carry_in(carry[3]), .sum(voted_sum[3]), .carry_out(carry[4]));
 
-  // bit 3 is odd, so its minority gives the true carry out
-  assign cout = carry[4];
+  // drive the outputs; bit 3 is odd, so its minority gives the true carry out
+  (* keep *) BUF_2 drive_sum0 (.A(voted_sum[0]), .X(sum[0]));
+  (* keep *) BUF_2 drive_sum1 (.A(voted_sum[1]), .X(sum[1]));
+  (* keep *) BUF_2 drive_sum2 (.A(voted_sum[2]), .X(sum[2]));
+  (* keep *) BUF_2 drive_sum3 (.A(voted_sum[3]), .X(sum[3]));
+  (* keep *) BUF_2 drive_cout (.A(carry[4]), .X(cout));
 endmodule
 
 // One voted bit. An even bit takes true operands and a true carry; it gives its true sum
@@ -53,10 +68,10 @@ module voted_bit #(parameter ODD = 0) (
   wire [2:0] majority;    // each replica's MAJ3 output
   wire carry_vote;        // MAJ3_1 of the three carries, before the minority's inverter
 
-  // invert the operands of an odd bit
+  // invert the operands of an odd bit, each for six inputs
   if (ODD) begin : invert
-    (* keep *) INV_1 invert_a (.A(a), .Y(x));
-    (* keep *) INV_1 invert_b (.A(b), .Y(y));
+    (* keep *) INV_4 invert_a (.A(a), .Y(x));
+    (* keep *) INV_4 invert_b (.A(b), .Y(y));
   end else begin : pass
     assign x = a;
     assign y = b;

@@ -54,6 +54,104 @@ library ("thickcell__ss_100C_3v00") {
     variable_1 : "input_transition_time";
     index_1 ("0.03, 0.1, 0.3, 1, 3");
   }
+  cell ("BUF_2") {
+    area : 19.1808;
+    cell_leakage_power : 0.271306;
+    leakage_power () {
+      when : "!A";
+      value : 0.204575;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.338037;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00449733;
+      rise_capacitance : 0.00449737;
+      fall_capacitance : 0.0044973;
+      max_transition : 3;
+    }
+    pin ("X") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.170106, 0.211442, 0.304583, 0.474914, 0.844976", \
+                  "0.189452, 0.230538, 0.323481, 0.494021, 0.864414", \
+                  "0.24033, 0.281716, 0.373781, 0.544124, 0.914948", \
+                  "0.309418, 0.356517, 0.452156, 0.621994, 0.992896", \
+                  "0.335717, 0.391745, 0.503114, 0.679553, 1.0521");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0633806, 0.108169, 0.230351, 0.472955, 1.00999", \
+                  "0.0634056, 0.108217, 0.230425, 0.472964, 1.01001", \
+                  "0.0694523, 0.11235, 0.231501, 0.473071, 1.00997", \
+                  "0.0894844, 0.133242, 0.244035, 0.478549, 1.01206", \
+                  "0.127498, 0.176929, 0.286265, 0.504969, 1.0249");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.200329, 0.236825, 0.309137, 0.42757, 0.676058", \
+                  "0.221591, 0.257899, 0.330158, 0.448703, 0.697325", \
+                  "0.292428, 0.328195, 0.400288, 0.51902, 0.767898", \
+                  "0.461067, 0.501634, 0.580339, 0.7035, 0.954449", \
+                  "0.784465, 0.834096, 0.92611, 1.05998, 1.31557");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0573449, 0.0879936, 0.161314, 0.304712, 0.631772", \
+                  "0.0574073, 0.0881313, 0.161373, 0.304751, 0.631766", \
+                  "0.05955, 0.0899163, 0.162398, 0.305117, 0.63182", \
+                  "0.083082, 0.112564, 0.181648, 0.318074, 0.636938", \
+                  "0.125887, 0.157582, 0.224734, 0.350386, 0.654518");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0457719, 0.0471715, 0.0498334, 0.0511654, 0.0524752", \
+                  "0.0452239, 0.046006, 0.0483294, 0.0503714, 0.0511219", \
+                  "0.0464555, 0.0468438, 0.0483049, 0.0499893, 0.0514383", \
+                  "0.0650639, 0.0637786, 0.0631625, 0.0636416, 0.0647536", \
+                  "0.131396, 0.127143, 0.123258, 0.120904, 0.119896");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0869721, 0.0868719, 0.0898183, 0.0910769, 0.0928871", \
+                  "0.0847108, 0.0865666, 0.0876415, 0.0897505, 0.0899081", \
+                  "0.0875292, 0.0877123, 0.0890296, 0.0903239, 0.0916187", \
+                  "0.107534, 0.105394, 0.104661, 0.105086, 0.105889", \
+                  "0.173835, 0.168132, 0.163437, 0.161295, 0.160525");
+        }
+      }
+    }
+  }
   cell ("INV_1") {
     area : 6.3936;
     cell_leakage_power : 0.0875316;
@@ -148,6 +246,104 @@ library ("thickcell__ss_100C_3v00") {
                   "-0.0044418, -0.0046909, -0.00443867, -0.00414868, -0.0039341", \
                   "0.0097934, 0.00608367, 0.00228088, -9.10924e-05, -0.00169844", \
                   "0.0584119, 0.0504284, 0.0381518, 0.0267368, 0.0163317");
+        }
+      }
+    }
+  }
+  cell ("INV_4") {
+    area : 19.1808;
+    cell_leakage_power : 0.349089;
+    leakage_power () {
+      when : "!A";
+      value : 0.653577;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.044601;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0145664;
+      rise_capacitance : 0.0145668;
+      fall_capacitance : 0.014566;
+      max_transition : 3;
+    }
+    pin ("Y") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0586176, 0.0776433, 0.124113, 0.209756, 0.395056", \
+                  "0.0824648, 0.0999878, 0.145268, 0.231293, 0.417682", \
+                  "0.123578, 0.153035, 0.213662, 0.301335, 0.486059", \
+                  "0.224132, 0.269142, 0.361974, 0.502594, 0.738717", \
+                  "0.439008, 0.509682, 0.653726, 0.863691, 1.21614");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0453407, 0.0697337, 0.133263, 0.255366, 0.523978", \
+                  "0.0540172, 0.073527, 0.133219, 0.255343, 0.52401", \
+                  "0.0911116, 0.11727, 0.167392, 0.267806, 0.523996", \
+                  "0.170223, 0.206697, 0.28617, 0.410602, 0.624222", \
+                  "0.35135, 0.407985, 0.522232, 0.691916, 0.997542");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.04486, 0.0573107, 0.0879203, 0.144752, 0.268328", \
+                  "0.0600754, 0.075953, 0.107429, 0.164727, 0.288894", \
+                  "0.0721652, 0.0977959, 0.149853, 0.223738, 0.349249", \
+                  "0.0632302, 0.105998, 0.192508, 0.317052, 0.520332", \
+                  "-0.0353896, 0.0318766, 0.169178, 0.368407, 0.69289");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0279077, 0.0429475, 0.082108, 0.157595, 0.323766", \
+                  "0.0417346, 0.0520461, 0.0846562, 0.157587, 0.323723", \
+                  "0.0762758, 0.0943654, 0.131663, 0.187665, 0.330174", \
+                  "0.16774, 0.19819, 0.257389, 0.343409, 0.489991", \
+                  "0.366176, 0.419996, 0.523116, 0.662576, 0.881892");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.107436, 0.110756, 0.114864, 0.117523, 0.120225", \
+                  "0.106387, 0.107443, 0.110142, 0.113381, 0.116327", \
+                  "0.11932, 0.117726, 0.115651, 0.114779, 0.115499", \
+                  "0.182556, 0.176961, 0.167074, 0.155764, 0.143256", \
+                  "0.381904, 0.371755, 0.351272, 0.323945, 0.28679");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("-0.0213022, -0.0174897, -0.0153954, -0.0142985, -0.0162334", \
+                  "-0.0241198, -0.0223189, -0.0192257, -0.0163544, -0.0141715", \
+                  "-0.013827, -0.0151221, -0.0160202, -0.0156273, -0.0143797", \
+                  "0.0484391, 0.0422358, 0.031262, 0.0198211, 0.00892305", \
+                  "0.247938, 0.23714, 0.214749, 0.183947, 0.142522");
         }
       }
     }
@@ -444,6 +640,52 @@ library ("thickcell__ss_100C_3v00") {
                   "0.120874, 0.117405, 0.114611, 0.1132, 0.112523");
         }
       }
+    }
+  }
+  cell ("TIEHI") {
+    area : 6.3936;
+    cell_leakage_power : 1.66534e-07;
+    leakage_power () {
+      value : 1.66534e-07;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("HI") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "1";
+      driver_type : "pull_up";
+      pulling_resistance : 9.153;
+    }
+  }
+  cell ("TIELO") {
+    area : 6.3936;
+    cell_leakage_power : 1.14492e-07;
+    leakage_power () {
+      value : 1.14492e-07;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("LO") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "0";
+      driver_type : "pull_down";
+      pulling_resistance : 4.54807;
     }
   }
   cell ("XOR3_1") {

@@ -54,6 +54,104 @@ library ("thickcell__tt_025C_3v30") {
     variable_1 : "input_transition_time";
     index_1 ("0.03, 0.1, 0.3, 1, 3");
   }
+  cell ("BUF_2") {
+    area : 19.1808;
+    cell_leakage_power : 0.0506621;
+    leakage_power () {
+      when : "!A";
+      value : 0.0450694;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0562548;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00458556;
+      rise_capacitance : 0.00458567;
+      fall_capacitance : 0.00458545;
+      max_transition : 3;
+    }
+    pin ("X") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.124889, 0.154715, 0.223166, 0.349178, 0.622863", \
+                  "0.142743, 0.172212, 0.24028, 0.366389, 0.640315", \
+                  "0.178482, 0.20892, 0.276739, 0.402154, 0.676155", \
+                  "0.208817, 0.243729, 0.314518, 0.438953, 0.712111", \
+                  "0.154904, 0.195581, 0.278971, 0.410786, 0.689094");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0448932, 0.0774686, 0.167046, 0.34466, 0.737377", \
+                  "0.0449654, 0.0775634, 0.167099, 0.344672, 0.73736", \
+                  "0.0520316, 0.0832987, 0.169412, 0.345089, 0.73739", \
+                  "0.0683977, 0.10158, 0.181309, 0.350095, 0.739714", \
+                  "0.103069, 0.137549, 0.21978, 0.379975, 0.759796");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.146074, 0.172616, 0.225446, 0.312083, 0.494186", \
+                  "0.168225, 0.194547, 0.247285, 0.334059, 0.516306", \
+                  "0.23578, 0.262558, 0.315642, 0.402506, 0.584748", \
+                  "0.394814, 0.425422, 0.483884, 0.574318, 0.758047", \
+                  "0.72916, 0.767552, 0.838956, 0.941625, 1.13298");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0409615, 0.062666, 0.114477, 0.216407, 0.449208", \
+                  "0.040926, 0.062725, 0.114629, 0.21641, 0.449156", \
+                  "0.0467022, 0.067552, 0.117234, 0.217365, 0.449374", \
+                  "0.0659862, 0.0867848, 0.134404, 0.228841, 0.454965", \
+                  "0.105973, 0.130178, 0.17893, 0.266372, 0.477309");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0543422, 0.0564972, 0.0588237, 0.0609603, 0.0666059", \
+                  "0.0535374, 0.0546033, 0.056962, 0.0607397, 0.0614478", \
+                  "0.0606489, 0.0602962, 0.0611397, 0.0628612, 0.0647404", \
+                  "0.101575, 0.0986848, 0.0962777, 0.0954907, 0.0960029", \
+                  "0.234498, 0.226346, 0.218806, 0.21324, 0.209401");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.105851, 0.108834, 0.108713, 0.110037, 0.115999", \
+                  "0.107758, 0.105362, 0.106168, 0.108303, 0.109131", \
+                  "0.113045, 0.112027, 0.112527, 0.11373, 0.115035", \
+                  "0.155455, 0.150784, 0.148003, 0.147346, 0.147653", \
+                  "0.288595, 0.27895, 0.268779, 0.26323, 0.260035");
+        }
+      }
+    }
+  }
   cell ("INV_1") {
     area : 6.3936;
     cell_leakage_power : 0.0167927;
@@ -148,6 +246,104 @@ library ("thickcell__tt_025C_3v30") {
                   "-0.00220207, -0.0037952, -0.00464685, -0.00490969, -0.0050039", \
                   "0.0283032, 0.0214665, 0.0130539, 0.00688009, 0.0020874", \
                   "0.125032, 0.112738, 0.0918801, 0.0695904, 0.0471904");
+        }
+      }
+    }
+  }
+  cell ("INV_4") {
+    area : 19.1808;
+    cell_leakage_power : 0.0671708;
+    leakage_power () {
+      when : "!A";
+      value : 0.0906873;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0436544;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0148561;
+      rise_capacitance : 0.0148573;
+      fall_capacitance : 0.0148549;
+      max_transition : 3;
+    }
+    pin ("Y") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0446299, 0.0584386, 0.0928925, 0.156555, 0.293858", \
+                  "0.0664267, 0.0822095, 0.114925, 0.177996, 0.315704", \
+                  "0.10632, 0.129034, 0.177663, 0.249768, 0.384371", \
+                  "0.213931, 0.249946, 0.3231, 0.431742, 0.621499", \
+                  "0.460982, 0.517828, 0.633491, 0.80079, 1.07611");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0324369, 0.0504136, 0.096767, 0.186091, 0.382404", \
+                  "0.0463735, 0.0591018, 0.0986828, 0.18609, 0.382505", \
+                  "0.0734038, 0.0944282, 0.1391, 0.209008, 0.385569", \
+                  "0.147851, 0.176531, 0.236343, 0.334153, 0.507228", \
+                  "0.316706, 0.362348, 0.454739, 0.58747, 0.818614");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0340091, 0.0431212, 0.0656379, 0.107436, 0.198065", \
+                  "0.0428816, 0.0565166, 0.0836939, 0.125511, 0.21649", \
+                  "0.0434936, 0.0647417, 0.107877, 0.170633, 0.271707", \
+                  "0.00590675, 0.0408124, 0.11171, 0.214497, 0.382654", \
+                  "-0.157628, -0.103464, 0.007507, 0.169417, 0.43543");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.0196689, 0.0303588, 0.0582001, 0.111978, 0.230214", \
+                  "0.035367, 0.0450834, 0.0656496, 0.113203, 0.230264", \
+                  "0.0671509, 0.0817751, 0.11198, 0.157581, 0.249062", \
+                  "0.151882, 0.178006, 0.227942, 0.297559, 0.415969", \
+                  "0.339554, 0.385189, 0.473469, 0.592497, 0.775033");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("0.128105, 0.131638, 0.136976, 0.141073, 0.145586", \
+                  "0.132323, 0.132204, 0.133498, 0.136332, 0.139925", \
+                  "0.163055, 0.159543, 0.153902, 0.14871, 0.145162", \
+                  "0.29325, 0.284308, 0.267554, 0.247065, 0.221296", \
+                  "0.686718, 0.672524, 0.642555, 0.599724, 0.537516");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.03, 0.1, 0.3, 1, 3");
+          index_2 ("0.002, 0.007, 0.02, 0.045, 0.1");
+          values ("-0.0286952, -0.0264733, -0.022318, -0.0198641, -0.0180756", \
+                  "-0.0287714, -0.0278323, -0.0252627, -0.0223304, -0.0196033", \
+                  "-0.00121701, -0.00506949, -0.0100774, -0.0133645, -0.0150212", \
+                  "0.127624, 0.117397, 0.0977631, 0.0742541, 0.048508", \
+                  "0.520624, 0.504744, 0.470738, 0.421119, 0.347311");
         }
       }
     }
@@ -444,6 +640,52 @@ library ("thickcell__tt_025C_3v30") {
                   "0.187275, 0.181192, 0.175714, 0.172514, 0.170572");
         }
       }
+    }
+  }
+  cell ("TIEHI") {
+    area : 6.3936;
+    cell_leakage_power : 9.15935e-08;
+    leakage_power () {
+      value : 9.15935e-08;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("HI") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "1";
+      driver_type : "pull_up";
+      pulling_resistance : 6.533;
+    }
+  }
+  cell ("TIELO") {
+    area : 6.3936;
+    cell_leakage_power : 1.43115e-07;
+    leakage_power () {
+      value : 1.43115e-07;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("LO") {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "0";
+      driver_type : "pull_down";
+      pulling_resistance : 3.0299;
     }
   }
   cell ("XOR3_1") {

@@ -249,7 +249,7 @@ def test_routed_adder_over_every_vector(block, tmp_path):
     vectors, wrong = read_vectors(simulate(block / "voted_adder4.routed.v", tmp_path))
     print(f"routed voted_adder4: {vectors} vectors, {len(wrong)} wrong")
     for a, b, cin, got, expected in wrong:
-        print(f"miss: a = {a}, b = {b}, cin = {cin}: cout and sum {got:05b}, expected {expected:05b}")
+        print(f"miss: a = {a}, b = {b}, cin = {cin}: id, cout and sum {got:09b}, expected {expected:09b}")
     assert vectors == 512
     assert wrong == []
 
@@ -274,7 +274,7 @@ def test_bench_counts_two_swapped_sum_bits(block, tmp_path):
 
 @pytest.mark.parametrize("output, words", [
     ("vectors 512 wrong 1\n", "counts 1 wrong vectors and lists 0"),
-    ("wrong 1 2 0 00011 00011\n", "no count of vectors"),
+    ("wrong 1 2 0 010100011 010100011\n", "no count of vectors"),
     ("vectors 512 wrong 0\nsomething else\n", "unread line"),
 ], ids=["count_without_lines", "no_count", "garbled"])
 def test_read_vectors_refuses_bad_output(output, words):

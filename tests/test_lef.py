@@ -17,6 +17,10 @@ def lef_class(path):
     return classes[0]
 
 
+# logic cells of constant outputs, which the flow's tie step looks for
+TIES = {"TIEHI": "CORE TIEHIGH", "TIELO": "CORE TIELOW"}
+
+
 @pytest.mark.parametrize("kind", list(CLASSES))
 def test_lef_class_follows_kind(kind, library):
     names = cells_of_kind(kind)
@@ -25,7 +29,12 @@ def test_lef_class_follows_kind(kind, library):
     # read the class that Magic wrote for each cell of this kind
     for name in names:
         print(f"{name}: {kind}")
-        assert lef_class(library / "lef" / f"{name}.lef") == CLASSES[kind], name
+        assert lef_class(library / "lef" / f"{name}.lef") == TIES.get(name, CLASSES[kind]), name
+
+
+def test_tie_cells_have_tie_classes(library):
+    for name, wanted in TIES.items():
+        assert lef_class(library / "lef" / f"{name}.lef") == wanted, name
 
 
 def test_lef_without_class_fails(tmp_path):

@@ -386,3 +386,18 @@ def test_npc_step_moves_the_contacts(monkeypatch):
     drawing, rules = draw_at(ROOT / "cells" / "MAJ3_1", 0.06, "widen")
     print(f"MAJ3_1 at 0.06 um without the npc step: npc gaps {npc_in_band(drawing, rules)}")
     assert npc_in_band(drawing, rules) == [0.325]
+
+
+def test_parallel_devices_of_a_spice_netlist_combine(tmp_path):
+    # a netlist read from SPICE keeps upper-case names; each finger must still find the one class
+    path = tmp_path / "FINGERS.spice"
+    path.write_text(".subckt FINGERS A Y VDD VSS\n"
+                    "X0 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.74 l=0.5\n"
+                    "X1 VSS A Y VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.74 l=0.5\n"
+                    "X2 Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.12 l=0.5\n"
+                    ".ends FINGERS\n")
+    reference = yieldreport.read_reference(path, "FINGERS")
+    reference.combine_devices()
+    devices = sorted((device.device_class().name.lower(), round(device.parameter("W"), 6))
+                     for circuit in reference.each_circuit() for device in circuit.each_device())
+    assert devices == [("sky130_fd_pr__nfet_g5v0d10v5", 1.48), ("sky130_fd_pr__pfet_g5v0d10v5", 1.12)]

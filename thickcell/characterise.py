@@ -80,6 +80,7 @@ class Raw:
     points: dict = field(default_factory=dict)     # (case, slew, load) -> measures
     quiet: dict = field(default_factory=dict)      # (case, slew) -> measures
     leakage: dict = field(default_factory=dict)    # state index -> supply current
+    drive: dict = field(default_factory=dict)      # constant output -> its level with no current, and with DRIVE_AMPS
 
 
 def load_settings(path=SETTINGS):
@@ -166,6 +167,10 @@ def write_deck(cell, corner, settings, netlist, cases):
     ]
     lines += [f"v{pin.lower()} {pin} 0 pwl(0 0)" for pin in cell.inputs]
     lines += [f"cload_{output.lower()} {output} 0 1f" for output in cell.outputs]
+    # a current source of no current on each constant output, which pulls it toward the other rail
+    # only where the drive step turns it on
+    lines += [f"idrive_{output.lower()} {output} 0 dc 0" if cell.function[output]({}) else
+              f"idrive_{output.lower()} 0 {output} dc 0" for output in constant_outputs(cell)]
     lines += [f"xcell {' '.join(cell.ports)} {cell.name}", ".control", "set noaskquit", ""]
 
     # leakage in every input state
@@ -174,6 +179,14 @@ def write_deck(cell, corner, settings, netlist, cases):
         lines += [f"alter @v{pin.lower()}[pwl] = {_pwl(level, vdd)}" for pin, level in state.items()]
         lines += ["op", "let supply_current = i(vvdd)", f'echo "leakage {index} $&supply_current"',
                   "destroy all"]
+
+    # drive of each constant output: its level with no current drawn and with DRIVE_AMPS drawn
+    for output in constant_outputs(cell):
+        name = output.lower()
+        lines += ["", f"* drive of {output}", "op", f"let level_free = v({name})", 'set free = "$&level_free"',
+                  "destroy all", f"alter idrive_{name} dc = {DRIVE_AMPS:g}", "op",
+                  f"let level_loaded = v({name})", 'set loaded = "$&level_loaded"', f"alter idrive_{name} dc = 0",
+                  f'echo "drive {output} $free $loaded"', "destroy all"]
 
     # switching cases
     for case in cases:
@@ -245,6 +258,8 @@ def run_ngspice(deck, folder):
 
 # parse
 
+# current that pulls a constant output off its rail, to measure its resistance to that rail
+DRIVE_AMPS = 10e-6
 POINT_FIELDS = ("delay", "slew", "supply_charge", "input_charge", "final", "current_start", "current_end",
                 "stop_time")
 QUIET_FIELDS = POINT_FIELDS[2:]
@@ -267,10 +282,16 @@ def parse(log, cell, corner, settings, cases):
     done = False
     for line in log.splitlines():
         words = line.split()
-        if not words or words[0] not in ("leakage", "point", "quiet", "characterisation"):
+        if not words or words[0] not in ("leakage", "point", "quiet", "drive", "characterisation"):
             continue
         if words[0] == "characterisation":
             done = line.strip() == "characterisation done"
+            continue
+        if words[0] == "drive":
+            if len(words) != 4 or words[1] not in cell.outputs or not all(re.fullmatch(NUMBER, word)
+                                                                           for word in words[2:]):
+                raise CharacteriseError(f"{where}: a drive measure failed or could not be read: {line.strip()}")
+            raw.drive[words[1]] = (float(words[2]), float(words[3]))
             continue
         numbers = words[1:]
         expected = {"leakage": 2, "point": 3 + len(POINT_FIELDS), "quiet": 3 + len(QUIET_FIELDS)}[words[0]]
@@ -301,9 +322,15 @@ def parse(log, cell, corner, settings, cases):
                             if (case.number, slew, load) not in raw.points]
             elif (case.number, slew) not in raw.quiet:
                 missing.append((case.number, slew))
+    missing += [output for output in constant_outputs(cell) if output not in raw.drive]
     if missing:
         raise CharacteriseError(f"{where}: no result for {len(missing)} points, the first {missing[0]}")
     return raw
+
+
+def constant_outputs(cell):
+    """Outputs whose function reads no input, as a tie cell's."""
+    return [output for output in cell.outputs if not cell.function[output].inputs]
 
 
 # pick and sum up
@@ -425,9 +452,22 @@ def summarise(cell, corner, settings, cases, raw):
     leakage = [{"when": minterm(state), "power_nw": -vdd * raw.leakage[index] * 1e9}
                for index, state in enumerate(states(cell.inputs))]
 
+    # a constant output's resistance to its rail, in kohm, from the level that DRIVE_AMPS pulls it by
+    drive = {}
+    for output, (free, loaded) in raw.drive.items():
+        rail = vdd * cell.function[output]({})
+        if abs(free - rail) > 0.1 * vdd:
+            raise CharacteriseError(f"{where}: {output} rests at {free:.3f} V, more than 10 % of the supply "
+                                    f"from its rail at {rail:g} V")
+        drop = abs(free - loaded)
+        if drop <= 0 or drop > 0.1 * vdd:
+            raise CharacteriseError(f"{where}: {DRIVE_AMPS * 1e6:g} uA moves {output} by {drop:.4f} V, "
+                                    f"outside 0 to 10 % of the supply")
+        drive[output] = {"level_v": free, "resistance_kohm": drop / DRIVE_AMPS / 1e3}
+
     return {"cell": cell.name, "corner": corner.name, "inputs": cell.inputs, "outputs": cell.outputs,
             "function": {output: function.text for output, function in cell.function.items()},
-            "pins": pins, "leakage": leakage, "arcs": arcs, "quiet": quiet}
+            "pins": pins, "leakage": leakage, "arcs": arcs, "quiet": quiet, "drive": drive}
 
 
 # one cell at one corner

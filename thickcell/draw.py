@@ -779,14 +779,22 @@ class LogicDrawing:
                         self.rects.append(Rect(f"mv{row}diff", round(near + keep, 6), low, far, high, name))
 
     def fill_gaps(self):
-        """Fill each notch or slot narrower than li.3 or m1.2 inside one net's li1 or met1, where
-        pieces of one net that are drawn apart, such as a landing's li1 and a head's, meet with a jog."""
-        for layer, rule in (("locali", "li.3"), ("metal1", "m1.2")):
+        """Fill each notch or slot narrower than li.3, m1.2 or poly.2 inside one net's li1, met1 or
+        poly, where pieces of one net that are drawn apart meet with a jog: a landing's li1 and a
+        head's, or the poly heads of two pads of one gate net in neighbouring gate columns. Poly is
+        never filled over diffusion, where it would make a transistor; such a gap is left for the
+        self-check to name."""
+        diffusion = [rect for rect in self.rects if rect.layer in ("mvndiff", "mvpdiff")]
+        for layer, rule in (("locali", "li.3"), ("metal1", "m1.2"), ("poly", "poly.2")):
             for _ in range(4):
                 try:
                     found = narrow_gaps(self.rects, layer, self.rules(rule))
                 except ValueError as error:
                     raise DrawError(f"{self.cell.place_path}: {error}") from None
+                if layer == "poly":
+                    found = [gap for gap in found if not any(
+                        gap.x0 < rect.x1 and rect.x0 < gap.x1 and gap.y0 < rect.y1 and rect.y0 < gap.y1
+                        for rect in diffusion)]
                 if not found:
                     break
                 self.rects.extend(found)

@@ -132,8 +132,9 @@ def _cell(result, area, slews, loads):
         f"    cell_leakage_power : {_number(sum(item['power_nw'] for item in leakage) / len(leakage))};",
     ]
     for item in leakage:
-        lines += ["    leakage_power () {", f'      when : "{item["when"]}";',
-                  f"      value : {_number(item['power_nw'])};", "    }"]
+        # a cell with no input has one state, and its leakage group no condition
+        condition = [f'      when : "{item["when"]}";'] if item["when"] else []
+        lines += ["    leakage_power () {", *condition, f"      value : {_number(item['power_nw'])};", "    }"]
     lines += [
         '    pg_pin ("VDD") {', '      pg_type : "primary_power";', '      voltage_name : "VDD";', "    }",
         '    pg_pin ("VSS") {', '      pg_type : "primary_ground";', '      voltage_name : "VSS";', "    }",
@@ -167,8 +168,15 @@ def _cell(result, area, slews, loads):
             '      related_power_pin : "VDD";',
             '      related_ground_pin : "VSS";',
             f'      function : "{result["function"][output]}";',
-            f"      max_capacitance : {_number(max_capacitance(result['arcs'], output, loads, slews[-1]))};",
         ]
+        if output in result.get("drive", {}):
+            # a tie output: pulled to its rail through one channel, of the resistance measured
+            drive = result["drive"][output]
+            pull = "pull_up" if result["function"][output] == "1" else "pull_down"
+            lines += [f'      driver_type : "{pull}";',
+                      f"      pulling_resistance : {_number(drive['resistance_kohm'])};"]
+        else:
+            lines.append(f"      max_capacitance : {_number(max_capacitance(result['arcs'], output, loads, slews[-1]))};")
         for arc in result["arcs"]:
             if arc["output"] != output:
                 continue

@@ -21,6 +21,17 @@ ORDER = ("nwell", "mvpsubdiff", "mvnsubdiff", "mvnmos", "mvpmos", "mvndiff", "mv
 TRANSISTOR = {"mvndiff": "mvnmos", "mvpdiff": "mvpmos"}
 # LEF class of each cell kind, for placers and filler steps
 LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+# a logic cell with no input whose every output is one constant is a tie cell, for the flow's tie step
+TIE_CLASS = {1: "CORE TIEHIGH", 0: "CORE TIELOW"}
+
+
+def lef_class(cell):
+    """The LEF class of a cell: by its kind, or a tie class for a logic cell of constant outputs."""
+    if cell.kind == "logic" and cell.function and not cell.inputs:
+        values = {function({}) for function in cell.function.values()}
+        if len(values) == 1:
+            return TIE_CLASS[values.pop()]
+    return LEF_CLASS[cell.kind]
 
 
 class MagicError(Exception):
@@ -132,7 +143,7 @@ def mag_text(drawing, template, cell):
 
     lines += [
         "<< properties >>",
-        f"string LEFclass {LEF_CLASS[cell.kind]}",
+        f"string LEFclass {lef_class(cell)}",
         f"string LEFsite {template.name}",
         "string LEFsymmetry X Y",
         f"string FIXED_BBOX 0 0 {width} {height}",

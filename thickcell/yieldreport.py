@@ -229,8 +229,10 @@ def transistors(layout, top, shapes, find):
 
 
 def mos_class(netlist, model):
+    """One device class a model in a netlist, so that parallel devices of the model combine. A netlist
+    read from SPICE keeps its names in upper case, so the class is looked up whatever its case."""
     model = model.lower()
-    known = netlist.device_class_by_name(model)
+    known = next((each for each in netlist.each_device_class() if each.name.lower() == model), None)
     if known is not None:
         return known
     device_class = db.DeviceClassMOS3Transistor()

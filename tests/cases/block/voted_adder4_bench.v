@@ -1,29 +1,34 @@
 // voted_adder4 bench: every one of the 512 input vectors against a + b + cin
 //
 // Each vector is held for 100 ns, far past the adder's ripple through the cells' specify
-// delays, then sum and cout are compared with the sum that Verilog's own addition gives.
-// Every wrong vector is printed as a line "wrong a b cin got expected", and the last line
-// is "vectors N wrong M". Ports, all active high: a[3:0], b[3:0], cin in; sum[3:0], cout out.
+// delays, then sum and cout are compared with the sum that Verilog's own addition gives, and
+// the identifier id with 4'b0101. Every wrong vector is printed as a line
+// "wrong a b cin got expected", got and expected as the bits {id, cout, sum}, and the last
+// line is "vectors N wrong M". Ports, all active high: a[3:0], b[3:0], cin in; sum[3:0],
+// cout, id[3:0] out.
 `timescale 1ns / 1ps
 module voted_adder4_bench;
   reg  [3:0] a, b;
   reg        cin;
   wire [3:0] sum;
   wire       cout;
+  wire [3:0] id;
   integer vector, wrong;
-  reg [4:0] expected;
+  reg [4:0] total;
+  reg [8:0] expected;
 
-  voted_adder4 block (.a(a), .b(b), .cin(cin), .sum(sum), .cout(cout));
+  voted_adder4 block (.a(a), .b(b), .cin(cin), .sum(sum), .cout(cout), .id(id));
 
   initial begin
     wrong = 0;
     for (vector = 0; vector < 512; vector = vector + 1) begin
       {a, b, cin} = vector[8:0];
       #100;
-      expected = a + b + cin;
-      if ({cout, sum} !== expected) begin
+      total = a + b + cin;
+      expected = {4'b0101, total};
+      if ({id, cout, sum} !== expected) begin
         wrong = wrong + 1;
-        $display("wrong %0d %0d %0d %b %b", a, b, cin, {cout, sum}, expected);
+        $display("wrong %0d %0d %0d %b %b", a, b, cin, {id, cout, sum}, expected);
       end
     end
     $display("vectors %0d wrong %0d", vector, wrong);
