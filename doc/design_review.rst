@@ -436,3 +436,53 @@ The voted four-bit adder was synthesised, placed, routed and streamed by ``make 
      - The block test gives ``make block`` the committed typical Liberty (``BLOCK_LIBERTY``), which signoff's check rebuilt holds equal to the rebuilt one.
      - ``test_block.py`` fixture ``block``; signoff ``rebuilt``
 
+
+Review of the drive, tie and fill cells
+---------------------------------------
+
+INV_4, BUF_2, TIEHI, TIELO and FILL_4 were added and used in the proof block. Rows R56 to R58 are the plan review's, taken in this work; the others are what the work found, each with the run that found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R56
+     - INV_4 on a block output flips it; once MIN3_1 replaces the minority stand-in, the carry-out is wrong on every vector, or INV_4 goes and routed fails on an unused row cell.
+     - high
+     - INV_4 makes the odd bits' inverted operands (six loads each), BUF_2 drives every output port, and the RTL's header states every port's polarity.
+     - ``test_block.py::test_routed_adder_over_every_vector`` (512 vectors, sum, carry and identifier); signoff ``routed`` (every row cell used)
+   * - R57
+     - The sweep step was 324 s on 8 cores against its 4-minute line, most of it the wide run's cut studies at two extractions each after the sample runs had finished.
+     - high
+     - Each cut study takes ``--workers $study_workers``. make gives both studies half the cores each (``STUDY_WORKERS``), in the wide run and in the main run, so no check is dropped and the cores that the sample runs leave free are used.
+     - the sweep's wall time on 8 and 2 cores in the closing note
+   * - R58
+     - TIELO on the carry-in makes it a constant, so the 512-vector test cannot drive it, and the block has no real constant 1 for TIEHI.
+     - medium
+     - The tie cells drive the identifier ``id[3:0]`` = 4'b0101 on output ports; the carry-in stays a port.
+     - ``test_block.py::test_routed_adder_over_every_vector`` (the identifier on every vector)
+   * - R65
+     - The yield report could not name the nets of INV_4 and BUF_2: KLayout's SPICE reader keeps names in upper case, so each finger of the reference netlist made a device class of its own and no parallel devices combined.
+     - high
+     - The report looks up a model's class whatever its case.
+     - ``test_yield.py::test_parallel_devices_of_a_spice_netlist_combine``; the yield benches of INV_4 and BUF_2
+   * - R66
+     - The Liberty writer took a tie output's level above 0 V as a pull-up, and TIELO's level from ngspice is 1e-16 V, so TIELO was written as ``pull_up``.
+     - medium
+     - The pull's sense follows the output's constant function.
+     - ``test_drive_cells.py::test_tie_output_at_its_rail`` (it failed on TIELO before the fix)
+   * - R67
+     - INV_4's four A pads sit in neighbouring gate columns, and their poly heads left 0.04 um notches under poly.2 inside one net, which the self-check refused.
+     - medium
+     - ``fill_gaps`` fills narrow gaps inside a net's poly as it does for li1 and met1, never over diffusion, where poly would make a transistor. No drawing of the earlier cells changed at any margin or policy.
+     - ``test_outside_cells.py::test_draws_at_every_margin`` (INV_4 at every 0.005 um step with each policy); signoff ``drc``
+   * - R68
+     - signoff's arcs notes that TIEHI and TIELO have no arc, and compares neither their leakage nor their drive.
+     - low
+     - A ``tool:`` row in ``signoff/pending``. A DC ngspice run of each extracted tie cell, apart from the characteriser's deck, stands in: level at the rail, resistance through a 330 kohm load against ``pulling_resistance`` within 10 %, and leakage against Liberty within a factor of 1.35.
+     - ``test_drive_cells.py::test_tie_output_at_its_rail``

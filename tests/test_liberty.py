@@ -189,6 +189,26 @@ def test_summary_of_a_cell_with_no_input_fails():
         cell_summary(summary_cell([("A", "positive_unate", 1.0, 0.5)], []), 0.2, 0.02)
 
 
+def tie_cell(attributes):
+    cell = Group("cell", ["TIE"], {"cell_leakage_power": "1e-07"})
+    pin = Group("pin", ["HI"], {"direction": "output", **attributes})
+    cell.groups.append(pin)
+    return cell
+
+
+def test_summary_of_a_tie_cell_gives_its_drive():
+    row = cell_summary(tie_cell({"function": "1", "driver_type": "pull_up", "pulling_resistance": "6.533"}), 0.1, 0.02)
+    assert row["ties"] == [("HI", "1", pytest.approx(6.533))]
+    assert row["leakage_nw"] == pytest.approx(1e-07)
+
+
+@pytest.mark.parametrize("attributes", [{"function": "1"}, {"function": "A", "pulling_resistance": "6.5"}],
+                         ids=["no_resistance", "not_constant"])
+def test_summary_of_a_cell_with_no_input_and_no_tie_output_fails(attributes):
+    with pytest.raises(LibertyError, match="no tie output"):
+        cell_summary(tie_cell(attributes), 0.1, 0.02)
+
+
 # output load limit
 
 def slew_arc(rise, fall):

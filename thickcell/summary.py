@@ -1,4 +1,5 @@
-"""Library summary: worst delay at one table point, input capacitance and leakage."""
+"""Library summary: worst delay at one table point, input capacitance and leakage, and each tie
+cell's drive."""
 
 import argparse
 import sys
@@ -19,11 +20,29 @@ def cell_summary(cell_group, slew, load):
                     worst = (entry[edge], f"{related} to {pin.names[0]}, output {edge}")
     inputs = [(float(pin.attributes["capacitance"]), pin.names[0])
               for pin in cell_group.find("pin") if pin.attributes.get("direction") == "input"]
+    if worst is None and not inputs:
+        return tie_summary(cell_group)
     if worst is None or not inputs:
         raise LibertyError(f"cell {cell_group.names[0]} has no arc or no input")
     capacitance = max(inputs)
     return {"cell": cell_group.names[0], "delay_ns": worst[0], "arc": worst[1],
             "capacitance_ff": capacitance[0] * 1000, "capacitance_pin": capacitance[1],
+            "leakage_nw": float(cell_group.attributes["cell_leakage_power"])}
+
+
+def tie_summary(cell_group):
+    """A cell with no input and no arc: each output's constant, its resistance to its rail and the leakage."""
+    outputs = []
+    for pin in cell_group.find("pin"):
+        if pin.attributes.get("direction") != "output":
+            continue
+        if pin.attributes.get("function") not in ("0", "1") or "pulling_resistance" not in pin.attributes:
+            raise LibertyError(f"cell {cell_group.names[0]} has no input and no arc, and its output "
+                               f"{pin.names[0]} is no tie output with a pulling_resistance")
+        outputs.append((pin.names[0], pin.attributes["function"], float(pin.attributes["pulling_resistance"])))
+    if not outputs:
+        raise LibertyError(f"cell {cell_group.names[0]} has no arc, no input and no output")
+    return {"cell": cell_group.names[0], "ties": outputs,
             "leakage_nw": float(cell_group.attributes["cell_leakage_power"])}
 
 
@@ -45,12 +64,23 @@ def main(argv=None):
         print(f"summary: {error}", file=sys.stderr)
         return 1
 
+    order = sorted(rows, key=lambda item: (item[0]["cell"], item[1] != "tt_025C_3v30"))
     print(f"| cell | corner | worst delay at {arguments.slew:g} ns, {arguments.load * 1000:g} fF (ns) | arc "
           "| largest input capacitance (fF) | mean leakage (nW) |")
     print("|---|---|---|---|---|---|")
-    for row, corner in sorted(rows, key=lambda item: (item[0]["cell"], item[1] != "tt_025C_3v30")):
-        print(f"| {row['cell']} | {corner} | {row['delay_ns']:.3f} | {row['arc']} "
-              f"| {row['capacitance_ff']:.2f} ({row['capacitance_pin']}) | {row['leakage_nw']:.3f} |")
+    for row, corner in order:
+        if "ties" not in row:
+            print(f"| {row['cell']} | {corner} | {row['delay_ns']:.3f} | {row['arc']} "
+                  f"| {row['capacitance_ff']:.2f} ({row['capacitance_pin']}) | {row['leakage_nw']:.3f} |")
+    ties = [(row, corner) for row, corner in order if "ties" in row]
+    if ties:
+        print()
+        print("| tie cell | corner | output | resistance to its rail (kohm) | mean leakage (nW) |")
+        print("|---|---|---|---|---|")
+        for row, corner in ties:
+            for output, function, resistance in row["ties"]:
+                print(f"| {row['cell']} | {corner} | {output} = {function} | {resistance:.2f} "
+                      f"| {row['leakage_nw']:.3g} |")
     return 0
 
 

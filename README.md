@@ -7,10 +7,15 @@ The library uses a 12-track row template (`template/thick12.toml`) with a 0.48 u
 | cell | function | width (um) | area (um2) |
 |---|---|---|---|
 | INV_1 | Y = !A | 1.44 | 6.39 |
+| INV_4 | Y = !A, four fingers a side | 4.32 | 19.18 |
+| BUF_2 | X = A, a two-finger output stage | 4.32 | 19.18 |
+| TIEHI | HI = 1, through a p channel whose gate a diode-connected n device holds low | 1.44 | 6.39 |
+| TIELO | LO = 0, through an n channel whose gate a diode-connected p device holds high | 1.44 | 6.39 |
 | MAJ3_1 | X = AB + BC + CA | 7.68 | 34.10 |
 | XOR3_1 | X = A ^ B ^ C | 14.40 | 63.94 |
 | TAP | nwell and substrate ties under both rails | 1.44 | 6.39 |
 | FILL_1 | rails and bands only | 0.48 | 2.13 |
+| FILL_4 | rails and bands only | 1.92 | 8.52 |
 
 Logic cells carry no taps, so every row needs TAP cells between them.
 
@@ -89,7 +94,9 @@ straps = [
 pins = { A = 1, Y = 2 }
 ```
 
-A logic cell also gives the Liberty function of each output, as `function = { Y = "!A" }`, with `!`, `^`, `&`, `|` and parentheses. The characteriser, the Liberty and the Verilog models take the function from here.
+A logic cell also gives the Liberty function of each output, as `function = { Y = "!A" }`, with `!`, `^`, `&`, `|`, parentheses and the constants `0` and `1`. The characteriser, the Liberty and the Verilog models take the function from here.
+
+Fingers are devices in parallel: list each as a device of its own, place them so that neighbours share their landings (output, rail, output, ...), and join every output landing with straps, as `cells/INV_4` does; the reader refuses any landing of the net that nothing joins. A cell may have no input: TIEHI and TIELO give only an output whose function is a constant, and the LEF then gives `CLASS CORE TIEHIGH` or `CLASS CORE TIELOW` for the flow's tie step. A device may take its gate from its own drain (a diode-connected device): join the gate column and the landing with a li1 strap.
 
 The reader stops the build, with the file and line, on a garbled file, an unknown model, a device that the placement does not name, a net that nothing joins, and a strap on a track that the template does not have at the margin in use. TAP and fill cells give `kind = "tap"` or `kind = "fill"` and their `sites`.
 
@@ -160,16 +167,21 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 The report prints `margin_entries`, `nets_doubled` and `nets_with_cuts`. The benches `yield_NAME`, one a cell, run it for the specification's rows: every cell must have no margin entry, and the library goal asks 90 % of nets with cuts doubled. `make reports` writes `build/yield/NAME.txt` and the library summary `build/yield/library.txt`, and `make views` copies them to `reports/yield/`.
 
-At the committed point (margin 0.03 um, `widen`), from `make views` of the issue that added the report:
+At the committed point (margin 0.03 um, `widen`), from `make views` of the issue that added the report, with the five cells that came later from `make views` of their issue:
 
 | cell | margin entries | nets with cuts | doubled |
 |---|---|---|---|
 | INV_1 | 0 | 4 | 4 |
+| INV_4 | 0 | 4 | 4 |
+| BUF_2 | 0 | 5 | 5 |
+| TIEHI | 0 | 4 | 4 |
+| TIELO | 0 | 4 | 4 |
 | MAJ3_1 | 0 | 9 | 9 |
 | XOR3_1 | 0 | 11 | 11 |
 | TAP | 0 | 2 | 2 |
 | FILL_1 | 0 | 0 | 0 |
-| library | 0 | 26 | 26 (100 %) |
+| FILL_4 | 0 | 0 | 0 |
+| library | 0 | 43 | 43 (100 %) |
 
 The library goal cannot be judged yet, because it adds the nets of all 13 cells of the specification.
 
@@ -208,12 +220,14 @@ The wide variant is the table's policy at the cap (`widen-0.060`), and `thickcel
 
 ```
 signoff run signoff/thickcell.toml -D variant=-wide -D build=build/variants/widen-0.060 \
-    -D views=build/variants/widen-0.060/lef --only drc,abutment,lvs,lef,spec -j 2
+    -D views=build/variants/widen-0.060/lef -D study_workers=4 --only drc,abutment,lvs,lef,spec -j 2
 ```
+
+Each cut study extracts `study_workers` variants at once (2 when the configuration is run by hand). make sets it to half the cores for both the main run and the wide run, because the two studies run side by side: the wide run's studies then use the cores that the sample runs leave free.
 
 In the 8-core CI run of the issue that added the report, the wide run's cut studies removed 97 cuts of MAJ3_1 and 186 of XOR3_1 at 0.06 um, with no mismatch, and every yield row of the five cells passed.
 
-The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and with it 324 s on 8 cores and 442 s on 2, most of it the wide run's `spec` (316 s and 302 s). The variants leave out routed, because the proof block is built from the committed cells only, and the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
+The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and with it 324 s on 8 cores and 442 s on 2, most of it the wide run's `spec` (316 s and 302 s). The variants leave out routed, because the proof block is built from the main build's cells only, and the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
 ### Characterisation
 
@@ -238,16 +252,19 @@ The same runs give the rest of the Liberty:
 | figure | how it is measured |
 |---|---|
 | pin capacitance | charge from the input source over the swing, at 0.3 ns and 2 fF, mean of the side states, each edge apart |
+| tie drive | for an output whose function is a constant: its level from an operating point, and the resistance to its rail from the drop that 10 uA pulls it by, written as `driver_type` (`pull_up` or `pull_down`) and `pulling_resistance` in kohm |
 | leakage | supply current in every input state, from an operating point |
 | output energy | energy from the supply less leakage, and less the load's C V2 when the output rises, mean of the side states |
 | input energy | the same, for side states in which the output stays |
 | max_capacitance | the largest load at which no arc gives a slew past 3 ns, the largest input slew |
 
-A measure that fails, an output that ends more than 1 % of the supply from its rail, or a missing extracted netlist fails the cell, and no Liberty is written. `python3 -m thickcell.verilog` then writes `build/verilog/NAME.v`: a continuous assignment of the function and a specify block whose delays are the slowest arc of each pin at 0.1 ns and 0.02 pF in the tt_025C_3v30 Liberty. TAP and FILL_1 get modules with power pins only. They have no logic, so the bench `rails` (`benches/rails.spice`) stands in for their logic and arcs, with a bound of 1 pA between the rails at both corners.
+A measure that fails, an output that ends more than 1 % of the supply from its rail, or a missing extracted netlist fails the cell, and no Liberty is written. `python3 -m thickcell.verilog` then writes `build/verilog/NAME.v`: a continuous assignment of the function and a specify block whose delays are the slowest arc of each pin at 0.1 ns and 0.02 pF in the tt_025C_3v30 Liberty. TAP, FILL_1 and FILL_4 get modules with power pins only. They have no logic, so the bench `rails` (`benches/rails.spice`) stands in for their logic and arcs, with a bound of 1 pA between the rails at both corners. TIEHI and TIELO get an assignment of their constant; signoff's logic simulates them on one step, and its arcs notes that they have no arc and compares neither their leakage nor their drive, so `tests/test_drive_cells.py` compares both, and the level at the rail, with a DC run of the extracted cells (a `tool:` row in `signoff/pending` says so).
+
+BUF_2's input stage is INV_1 scaled by 1.2. `ngspice -b benches/buf2_sizing.spice` drives the buffer from an INV_1 into 20 fF at tt and prints the mean delay of each scale: 0.277 ns at 1.0, 0.273 ns at 1.2, 0.271 ns at 1.5 (the least), 0.275 ns at 2.0. 1.2 is the largest scale at which each input device fits its diffusion zone in one finger.
 
 Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 python3 -m thickcell.characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
 
-The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files. The XOR3_1 rows come from the repair that moved its met1 straps to free tracks (`make views` in that repair), and the others from the commit that added the characteriser, unchanged since.
+The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files. The XOR3_1 rows come from the repair that moved its met1 straps to free tracks (`make views` in that repair), INV_1 and MAJ3_1 from the commit that added the characteriser, and the new cells' rows from `make views` of the issue that added them; the older rows are unchanged by it.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
 |---|---|---|---|---|---|
@@ -257,6 +274,19 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 | MAJ3_1 | ss_100C_3v00 | 0.744 | A to X, output fall | 6.82 (A) | 0.226 |
 | XOR3_1 | tt_025C_3v30 | 1.125 | A to X, output rise | 6.64 (C) | 0.121 |
 | XOR3_1 | ss_100C_3v00 | 1.601 | A to X, output rise | 6.53 (C) | 0.492 |
+| INV_4 | tt_025C_3v30 | 0.115 | A to Y, output rise | 14.86 (A) | 0.067 |
+| INV_4 | ss_100C_3v00 | 0.145 | A to Y, output rise | 14.57 (A) | 0.349 |
+| BUF_2 | tt_025C_3v30 | 0.247 | A to X, output fall | 4.59 (A) | 0.051 |
+| BUF_2 | ss_100C_3v00 | 0.330 | A to X, output fall | 4.50 (A) | 0.271 |
+
+| tie cell | corner | output | resistance to its rail (kohm) | mean leakage (nW) |
+|---|---|---|---|---|
+| TIEHI | tt_025C_3v30 | HI = 1 | 6.53 | 9.16e-08 |
+| TIEHI | ss_100C_3v00 | HI = 1 | 9.15 | 1.67e-07 |
+| TIELO | tt_025C_3v30 | LO = 0 | 3.03 | 1.43e-07 |
+| TIELO | ss_100C_3v00 | LO = 0 | 4.55 | 1.14e-07 |
+
+INV_4 against four INV_1, from the same Liberty (`tests/test_drive_cells.py`): its input capacitance is 14.86 fF against 4 x 3.74 = 14.97 fF, and its worst delay at 0.1 ns into 80 fF is 0.266 ns against INV_1's 0.264 ns into 20 fF.
 
 ### Single-cut study
 
@@ -287,15 +317,17 @@ The proof block shows that the cells route in a real block. It is the four-bit v
 
 - Each bit has three full-adder replicas, each an XOR3_1 and a MAJ3_1, with inputs permuted BCA, ACB and CBA (the paper's Table V).
 - The sums are voted by MAJ3_1 and the carries by a minority, so the carry into the next bit is inverted. Odd bits take inverted operands, and use XNOR3 for their sums.
-- Until MIN3_1 and XNOR3_1 exist, a minority is MAJ3_1 followed by INV_1, and an XNOR3 is XOR3_1 followed by INV_1. INV_1 also makes the odd bits' inverted operands.
-- The carry-in is a port. Every port is active high, as the RTL's header states.
+- Until MIN3_1 and XNOR3_1 exist, a minority is MAJ3_1 followed by INV_1, and an XNOR3 is XOR3_1 followed by INV_1.
+- INV_4 makes each of the odd bits' inverted operands, which feed six inputs. BUF_2 drives every output port, where an inverter would flip the output.
+- The block identifier `id[3:0]` = 4'b0101 is tied off on output ports, as a chip ties off its revision bits. Synthesis gives each bit a TIEHI or TIELO of its own, which is the flow's tie step.
+- The carry-in stays a port. Every port is active high, as the RTL's header states.
 - Every instance carries `(* keep *)`.
 
 `make block` runs these steps into `build/block/`:
 
 | step | tool and script | writes |
 |---|---|---|
-| synthesis | Yosys, `block/synth.tcl`: reads the typical Liberty as a library, elaborates and flattens | `voted_adder4.v` |
+| synthesis | Yosys, `block/synth.tcl`: reads the typical Liberty as a library, elaborates and flattens, and maps each constant bit to a tie cell (`hilomap`) | `voted_adder4.v` |
 | tap distance | `python3 -m thickcell.tapdistance` | `tapdistance.txt` |
 | place and route | OpenROAD, `block/flow.tcl` (details below) | `voted_adder4.odb`, `.def`, `.routed.v`, `voted_adder4.txt` |
 | stream | KLayout with the flow scripts' `def2stream.py` and a technology file that `generate_klayout_tech.py` makes from the sky130hd one, both read where they lie | `voted_adder4.gds` |
@@ -306,24 +338,22 @@ The proof block shows that the cells route in a real block. It is the four-bit v
 - It floorplans on `thick12` at a 60 % utilisation target, with the core corner on the site and track grid.
 - It makes li1, met1 and met2 tracks on the 0.48 um by 0.37 um grid, and leaves met3 and met4 on the kit's pitches.
 - It places TAP with `tapcell` at the derived distance, and builds met1 follow-pin rails and a met4 grid.
-- It places the cells and fills the rows with FILL_1.
+- It places the cells and fills the rows with FILL_4 and FILL_1.
 - It routes on met1 to met4, and stops on any violation that the router leaves.
-- The flow's tie step is left out, because the block has no constant yet: the carry-in is a port, and the library has no tie cell.
 
 `[routed]` in `signoff/thickcell.toml` points signoff's check routed at the odb and GDS. That check confirms that the block uses every row cell as now drawn, and that it passes DRC (Magic's full rules, latch-up included, and KLayout) and LVS.
 
 The tap distance comes from the latch-up reach. Magic's sky130A rules (LU.2 and LU.3) grow each tap contact by 14.915 um. tapcell starts a TAP every d along each band of well, from d past the row start, so the diffusion farthest from a contact lies d, plus the contact's offset inside TAP (0.395 um), less the least diffusion inset of any cell (0.165 um), from that contact. d is the largest whole number of sites that keeps this within 14.915 um less the margin: 30 sites, 14.40 um, at 0.03 um and at the cap.
 
-The block as built in the 8-core CI run of the issue that added it (`build/block/voted_adder4.txt` and `flow.log`):
+The block as built in the 8-core CI run of the issue that added the drive, tie and fill cells (`build/block/voted_adder4.txt` and `flow.log`); the first block, with the central cells only, had a core of 50.40 x 48.84 um and 46 logic cells:
 
 | figure | value |
 |---|---|
-| core | 50.40 x 48.84 um, 2461.5 um2 (die 60.24 x 59.52 um) |
-| logic cells | 46: 20 MAJ3_1, 12 XOR3_1, 14 INV_1, 1538.7 um2 |
-| row cells placed | 441, with 19 TAP and 376 FILL_1 |
-| utilisation | 67.1 % of the core with the TAPs (60 % target) |
+| core | 53.28 x 53.28 um, 2838.8 um2 |
+| logic cells | 55: 20 MAJ3_1, 12 XOR3_1, 10 INV_1, 4 INV_4, 5 BUF_2, 2 TIEHI, 2 TIELO; 1711.4 um2 |
+| row cells placed | 245, with 21 TAP, 99 FILL_4 and 70 FILL_1 |
+| utilisation | 65.1 % of the core with the TAPs (60 % target) |
 | routing | no violation left by the router; signoff routed passes |
-| `make block` | 15 s on 8 cores |
 
-`tests/test_block.py` checks the distance against a hand calculation, at a reach just inside and just past 30 sites, and against each band of the placed block: in every band the farthest diffusion lies 14.630 um from a contact. The same test file simulates the routed netlist with the committed Verilog models and their specify delays over all 512 vectors of a, b and cin, against a + b + cin. Each wrong vector is printed as a miss. The bench is `tests/cases/block/voted_adder4_bench.v`.
+`tests/test_block.py` checks the distance against a hand calculation, at a reach just inside and just past 30 sites, and against each band of the placed block: in every band the farthest diffusion lies 14.630 um from a contact. The same test file simulates the routed netlist with the committed Verilog models and their specify delays over all 512 vectors of a, b and cin, against a + b + cin and the identifier. Each wrong vector is printed as a miss. The bench is `tests/cases/block/voted_adder4_bench.v`.
 
