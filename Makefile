@@ -34,7 +34,7 @@ BLOCK := $(BUILD)/block
 BLOCK_LIBERTY ?= $(BUILD)/lib/thickcell__tt_025C_3v30.lib
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
-UTILIZATION := 60
+UTILIZATION := 50
 
 .PHONY: all cells lib verilog reports views block signoff sweep sample wide test clean
 .SECONDEXPANSION:
@@ -124,10 +124,16 @@ sample: $(patsubst %,$(VARIANTS)/%/signed,$(filter-out $(WIDE),$(SAMPLE)))
 
 wide: $(VARIANTS)/$(WIDE)/signed-wide
 
-# the wide variant under the name thickcell-wide: the drawn checks and the spec rows of its benches
-$(VARIANTS)/%/signed-wide: FORCE
+# the proof block again from the wide variant's cells, with the tap distance at its margin; Yosys reads
+# the committed typical Liberty, which gives the same cells' pins
+$(VARIANTS)/$(WIDE)/block/voted_adder4.gds: FORCE
+	$(MAKE) --no-print-directory block BUILD=$(VARIANTS)/$(WIDE) BLOCK_LIBERTY=lib/thickcell__tt_025C_3v30.lib
+
+# the wide variant under the name thickcell-wide: the drawn checks, the spec rows of its benches and
+# routed on its own block
+$(VARIANTS)/%/signed-wide: $(VARIANTS)/%/block/voted_adder4.gds
 	signoff run signoff/thickcell.toml -D variant=-wide -D build=$(VARIANTS)/$* -D views=$(VARIANTS)/$*/lef \
-		-D study_workers=$(STUDY_WORKERS) --only drc,abutment,lvs,lef,spec -j $(SIGNOFF_JOBS) \
+		-D study_workers=$(STUDY_WORKERS) --only drc,abutment,lvs,lef,spec,routed -j $(SIGNOFF_JOBS) \
 		> $(VARIANTS)/$*/signoff-wide.log 2>&1; \
 		status=$$?; cat $(VARIANTS)/$*/signoff-wide.log; exit $$status
 

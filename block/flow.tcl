@@ -49,6 +49,46 @@ make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 # taps at the distance that the latch-up reach allows, as tapcell's checkerboard
 tapcell -distance $::env(TAP_DISTANCE) -tapcell_master TAP
 
+# keep every cell wider than the gap between two TAPs of the first or last row out of those
+# rows, where tapcell puts a TAP at every tap distance; a lower utilisation would only make
+# placement pass or fail by chance
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+set gap [expr {round($::env(TAP_DISTANCE) * $dbu) - [[[ord::get_db] findMaster TAP] getWidth]}]
+set widest ""
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master getName] ne "TAP" && [$master getWidth] > $gap} {
+    lappend widest [$master getName]
+  }
+}
+set rows [lsort -integer -index 1 [lmap row [$block getRows] {list $row [[$row getBBox] yMin]}]]
+proc block_between_taps {block row dbu} {
+  # blockages over every stretch of the row between its TAPs and its ends, so that the TAPs stay in the row
+  set box [$row getBBox]
+  set edges [list [$box xMin]]
+  foreach inst [$block getInsts] {
+    set place [$inst getBBox]
+    if {[[$inst getMaster] getName] eq "TAP" && [$place yMin] == [$box yMin]} {
+      lappend edges [$place xMin] [$place xMax]
+    }
+  }
+  lappend edges [$box xMax]
+  set edges [lsort -integer $edges]
+  foreach {start end} $edges {
+    if {$end > $start} {
+      create_blockage -region [list [expr {$start / double($dbu)}] [expr {[$box yMin] / double($dbu)}] \
+        [expr {$end / double($dbu)}] [expr {[$box yMax] / double($dbu)}]]
+    }
+  }
+}
+if {[llength $widest] > 0} {
+  foreach entry [list [lindex $rows 0] [lindex $rows end]] {
+    block_between_taps $block [lindex $entry 0] $dbu
+  }
+  puts "flow.tcl: first and last rows blocked for [lsort -unique $widest], wider than [expr {$gap / double($dbu)}] um"
+}
+
 # power: met1 follow-pin rails on the cells' rails, a met4 grid over them, pins on met4
 add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VSS$} -ground

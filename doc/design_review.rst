@@ -486,3 +486,43 @@ INV_4, BUF_2, TIEHI, TIELO and FILL_4 were added and used in the proof block. Ro
      - low
      - A ``tool:`` row in ``signoff/pending``. A DC ngspice run of each extracted tie cell, apart from the characteriser's deck, stands in: level at the rail, resistance through a 330 kohm load against ``pulling_resistance`` within 10 %, and leakage against Liberty within a factor of 1.35.
      - ``test_drive_cells.py::test_tie_output_at_its_rail``
+
+Review of the last three cells and the full voted adder
+-------------------------------------------------------
+
+XNOR3_1, MIN3_1 and MUX2_1 were added, the MUX2_1 fault planted, and the block built in the paper's form from the main cells and from the wide variant's. Rows R55, R59 and R34 at the cap are the plan review's; the others are what the work found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R55
+     - The MUX2_1 select swap planted in the placement stops the build, because a pin needs li1 of its own net in its column, and signoff counts that as no catch; a swap in the source changes the schematic too, and LVS matches.
+     - high
+     - ``tests/faults/swap_pins.py MUX2_1 S A0`` exchanges the two port labels of the built layout in signoff's copy, ``fails = "lvs:MUX2_1"``. The placement swap is a drawing test of its own.
+     - signoff ``faults`` (mux2_select_swap caught); ``test_drive_cells.py::test_select_swap_in_the_placement_stops_the_build`` ("pin A0 column 7 has no li1 of A0"); ``test_swap_pins_exchanges_two_labels``
+   * - R59, R34 at the cap
+     - The tap distance is 30 sites at the cap too, so boundary-row TAPs are 12.96 um apart and no XOR3_1 or XNOR3_1 (14.40 um) fits between them in either block; a lower utilisation passes or fails by chance.
+     - medium
+     - After tapcell, ``block/flow.tcl`` puts placement blockages over every stretch of the first and last rows between their TAPs, wherever the block uses a cell wider than that gap.
+     - ``test_block.py::test_no_cell_wider_than_the_boundary_gap_in_a_boundary_row`` (main and wide blocks) and ``test_wide_cell_in_a_boundary_row_is_found``; signoff ``routed`` for both blocks
+   * - R69
+     - A blockage over a whole boundary row took the row away from its own TAPs, and detailed placement's check failed on them ("placed in rows").
+     - medium
+     - The blockages cover only the stretches between the TAPs and the row's ends.
+     - ``make block`` in CI (the check passes); signoff ``routed``
+   * - R70
+     - With the two boundary rows blocked, a 60 % target left the other rows at 82 %, and placement failed.
+     - medium
+     - The target is 50 %, which the placer reports as 68.7 % (main) and 69.6 % (wide) of the rows it may use, as the first block had.
+     - ``make block`` and ``make sweep`` in CI
+   * - R71
+     - Once the stand-ins went, INV_1 had no use in the block, and routed asks for every row cell.
+     - medium
+     - The test select is an active-low port, ``test_n``, and INV_1 makes the active-high select of the four MUX2_1; the RTL's header states it.
+     - signoff ``routed`` (INV_1 used); ``test_block.py::test_routed_adder_over_every_vector`` with ``test_n`` 0 and 1

@@ -8,7 +8,8 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from support import CASES, ROOT
+from support import CASES, CELLS, ROOT, build_command, cell_names
+from thickcell.cli import main as thickcell
 from thickcell import tapdistance
 from thickcell.cuts import LayoutError
 from thickcell.layers import BOUNDARY, DIFF, LICON, TAP
@@ -116,15 +117,27 @@ def test_command_without_a_build_summary_fails(tmp_path, capsys):
 
 # the block, placed and routed by make block from the test build
 
-@pytest.fixture(scope="session")
-def block(library):
-    """The proof block that make block builds from the test library, with the committed Liberty for Yosys."""
+def make_block(build):
+    """The proof block that make block builds from the cells in build, with the committed Liberty for Yosys."""
     environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
-    command = ["make", "--no-print-directory", "block", f"BUILD={library}", f"BLOCK_LIBERTY={LIBERTY}"]
+    command = ["make", "--no-print-directory", "block", f"BUILD={build}", f"BLOCK_LIBERTY={LIBERTY}"]
     run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900,
                          stdin=subprocess.DEVNULL)
     assert run.returncode == 0, f"{' '.join(command)} exited {run.returncode}:\n{run.stdout}{run.stderr}"
-    return library / "block"
+    return build / "block"
+
+
+@pytest.fixture(scope="session")
+def block(library):
+    return make_block(library)
+
+
+@pytest.fixture(scope="session")
+def wide_block(tmp_path_factory):
+    """The block from the wide variant's cells: the table's policy at the cap of 0.06 um."""
+    build = tmp_path_factory.mktemp("wide")
+    assert thickcell(build_command(cell_names(), CELLS, build, "--margin", "0.06", "--policy", "widen")) == 0
+    return make_block(build)
 
 
 def placed_taps(definition):
@@ -213,14 +226,16 @@ def test_placed_taps_refuses_a_bad_def(text, words, tmp_path):
 
 # the routed netlist over every vector
 
-def simulate(netlist, folder):
-    """Run the bench on a netlist with the committed Verilog models, with their specify delays."""
+def simulate(netlist, folder, test_n=1):
+    """Run the bench on a netlist with the committed Verilog models, with their specify delays, and
+    the test select held at test_n."""
     models = sorted((ROOT / "verilog").glob("*.v"))
     program = folder / "bench.vvp"
     compile_ = subprocess.run(["iverilog", "-gspecify", "-o", str(program), "-s", "voted_adder4_bench",
                                str(BENCH), str(netlist), *map(str, models)], capture_output=True, text=True)
     assert compile_.returncode == 0, compile_.stdout + compile_.stderr
-    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["vvp", "-n", str(program), f"+test_n={test_n}"], capture_output=True, text=True,
+                         timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout
 
@@ -245,9 +260,12 @@ def read_vectors(output):
     return count[0], wrong
 
 
-def test_routed_adder_over_every_vector(block, tmp_path):
-    vectors, wrong = read_vectors(simulate(block / "voted_adder4.routed.v", tmp_path))
-    print(f"routed voted_adder4: {vectors} vectors, {len(wrong)} wrong")
+@pytest.mark.parametrize("which", ["main", "wide"])
+@pytest.mark.parametrize("test_n", [1, 0], ids=["voted", "first_replica"])
+def test_routed_adder_over_every_vector(test_n, which, request, tmp_path):
+    block = request.getfixturevalue("block" if which == "main" else "wide_block")
+    vectors, wrong = read_vectors(simulate(block / "voted_adder4.routed.v", tmp_path, test_n))
+    print(f"routed voted_adder4 of the {which} cells, test_n = {test_n}: {vectors} vectors, {len(wrong)} wrong")
     for a, b, cin, got, expected in wrong:
         print(f"miss: a = {a}, b = {b}, cin = {cin}: id, cout and sum {got:09b}, expected {expected:09b}")
     assert vectors == 512
@@ -280,3 +298,92 @@ def test_bench_counts_two_swapped_sum_bits(block, tmp_path):
 def test_read_vectors_refuses_bad_output(output, words):
     with pytest.raises(ValueError, match=words):
         read_vectors(output)
+
+
+def forced_wrong(text):
+    """The routed netlist with bit 0's first sum replica and bit 2's third carry replica made to give
+    the complement: an XNOR3_1 in place of the XOR3_1, a MIN3_1 in place of the MAJ3_1."""
+    sum_replica = r" XOR3_1 \bit0.sums.sum_1  ("
+    carry_replica = r" MAJ3_1 \bit2.carry_3  ("
+    assert text.count(sum_replica) == 1 and text.count(carry_replica) == 1
+    text = text.replace(sum_replica, r" XNOR3_1 \bit0.sums.sum_1  (")
+    start = text.index(carry_replica)
+    end = text.index(");", start)
+    instance = text[start:end].replace("MAJ3_1", "MIN3_1", 1).replace(".X(", ".Y(")
+    return text[:start] + instance + text[end:]
+
+
+@pytest.mark.parametrize("test_n, wrong_count", [(1, 0), (0, 512)], ids=["voted", "first_replica"])
+def test_vote_masks_a_replica_forced_wrong(test_n, wrong_count, block, tmp_path):
+    print("bit 0's first sum replica and bit 2's third carry replica give the complement")
+    netlist = tmp_path / "forced.v"
+    netlist.write_text(forced_wrong((block / "voted_adder4.routed.v").read_text()))
+
+    vectors, wrong = read_vectors(simulate(netlist, tmp_path, test_n))
+
+    # the votes mask both; the test select shows the first replica's wrong sum bit 0 on every vector
+    print(f"test_n = {test_n}: {len(wrong)} wrong of {vectors}")
+    assert vectors == 512
+    assert len(wrong) == wrong_count
+    assert all(got ^ expected == 1 for _, _, _, got, expected in wrong)
+
+
+def placed_cells(definition):
+    """Each placed instance as (master, x, y) in um, from a DEF."""
+    text = definition.read_text()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    found = [(master, int(x) / units, int(y) / units) for master, x, y in re.findall(
+        r"^\s*- \S+ (\S+) (?:\+ SOURCE \S+ )?\+ (?:FIXED|PLACED) \( (\d+) (\d+) \)", text, re.M)]
+    if not found:
+        raise ValueError(f"{definition}: no placed instance")
+    return found
+
+
+def cell_widths(lef_folder):
+    widths = {}
+    for path in lef_folder.glob("*.lef"):
+        for name, width in re.findall(r"^MACRO (\S+)\s.*?^\s*SIZE ([\d.]+) BY", path.read_text(), re.M | re.S):
+            widths[name] = float(width)
+    return widths
+
+
+def wide_in_boundary_rows(definition, widths, gap):
+    """Instances wider than the gap in the first or last row of a DEF."""
+    rows, _ = placed_taps(definition)
+    boundary = (min(rows), max(rows))
+    return [(master, x, y) for master, x, y in placed_cells(definition)
+            if y in boundary and widths[master] > gap + 1e-6 and master != "TAP"]
+
+
+@pytest.mark.parametrize("which", ["main", "wide"])
+def test_no_cell_wider_than_the_boundary_gap_in_a_boundary_row(which, request):
+    block = request.getfixturevalue("block" if which == "main" else "wide_block")
+    library = block.parent
+    widths = cell_widths(library / "lef")
+    distance = float(re.search(r"tap distance: \d+ sites, ([\d.]+) um", (block / "tapdistance.txt").read_text()).group(1))
+    gap = distance - widths["TAP"]
+    wide = sorted({name for name, width in widths.items() if width > gap + 1e-6 and name != "TAP"})
+    found = wide_in_boundary_rows(block / "voted_adder4.def", widths, gap)
+    placed = {master for master, _, _ in placed_cells(block / "voted_adder4.def")}
+    print(f"gap {gap:.2f} um between boundary-row TAPs; wider cells {wide}, of which the block uses "
+          f"{sorted(placed & set(wide))}; in a boundary row: {found}")
+    assert placed & set(wide), "the block uses no cell wider than the gap, so the test shows nothing"
+    assert found == []
+
+
+@pytest.mark.parametrize("y, found", [(4440, 1), (8880, 0), (13320, 1)], ids=["first_row", "middle_row", "last_row"])
+def test_wide_cell_in_a_boundary_row_is_found(y, found, tmp_path):
+    path = tmp_path / "rows.def"
+    rows = "".join(f"ROW ROW_{n} thick12 4800 {4440 * (n + 1)} N DO 10 BY 1 STEP 480 0 ;\n" for n in range(3))
+    path.write_text(f"UNITS DISTANCE MICRONS 1000 ;\n{rows}"
+                    f"    - TAP_0 TAP + FIXED ( 4800 4440 ) N ;\n    - wide XOR3_1 + PLACED ( 9600 {y} ) N ;\n"
+                    f"    - narrow INV_1 + PLACED ( 19200 4440 ) N ;\n")
+    widths = {"TAP": 1.44, "XOR3_1": 14.40, "INV_1": 1.44}
+    assert len(wide_in_boundary_rows(path, widths, 12.96)) == found
+
+
+def test_placed_cells_refuses_a_def_without_instances(tmp_path):
+    path = tmp_path / "empty.def"
+    path.write_text("UNITS DISTANCE MICRONS 1000 ;\n")
+    with pytest.raises(ValueError, match="no placed instance"):
+        placed_cells(path)

@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from support import CELLS, ROOT, TT
-from thickcell.draw import draw
+from thickcell.draw import DrawError, draw
 from thickcell.liberty import interpolate, read_library
 from thickcell.magic import lef_class
 from thickcell.reader import ReadError, read_cell
@@ -108,17 +108,15 @@ def test_inv_4_is_four_inv_1():
 
 # the tie cells at their rails, by a DC run of the extracted cells apart from the characteriser
 
-@pytest.fixture(scope="session")
-def extracted_ties(library, tmp_path_factory):
-    """TIEHI and TIELO of the test build as signoff extract writes them."""
-    folder = tmp_path_factory.mktemp("ties")
-    config = folder / "ties.toml"
+def extract_cells(library, names, folder):
+    """Cells of the test build as signoff extract writes them, by name."""
+    config = folder / "cells.toml"
     config.write_text(f'include = "{ROOT}/signoff/thickcell.limits.toml"\n\n'
-                      f'[library]\ncells = ["TIEHI", "TIELO"]\nlayout = "{library}/gds/{{cell}}.gds"\n'
+                      f'[library]\ncells = {list(names)!r}\nlayout = "{library}/gds/{{cell}}.gds"\n'
                       f'schematic = "{library}/spice/{{cell}}.spice"\n'
-                      f'lef = ["{library}/lef/{{cell}}.lef", "{library}/lef/thick12_site.lef"]\n')
-    command = ["signoff", "extract", str(config), "TIEHI", "TIELO", "--to", str(folder), "--out",
-               str(folder / "logs"), "-j", "2"]
+                      f'lef = ["{library}/lef/{{cell}}.lef", "{library}/lef/thick12_site.lef"]\n'.replace("'", '"'))
+    command = ["signoff", "extract", str(config), *names, "--to", str(folder), "--out", str(folder / "logs"),
+               "-j", "4"]
     run = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                            start_new_session=True)
     try:
@@ -128,20 +126,38 @@ def extracted_ties(library, tmp_path_factory):
         stdout, stderr = run.communicate()
         pytest.fail(f"signoff extract gave no end within 300 s:\n{stdout}{stderr}")
     assert run.returncode == 0, stdout + stderr
-    return {name: folder / f"{name}.spice" for name in ("TIEHI", "TIELO")}
+    return {name: folder / f"{name}.spice" for name in names}
+
+
+@pytest.fixture(scope="session")
+def extracted_ties(library, tmp_path_factory):
+    """TIEHI and TIELO of the test build as signoff extract writes them."""
+    return extract_cells(library, ["TIEHI", "TIELO"], tmp_path_factory.mktemp("ties"))
+
+
+@pytest.fixture(scope="session")
+def extracted_voters(library, tmp_path_factory):
+    """MIN3_1, MAJ3_1, INV_1 and MUX2_1 of the test build as signoff extract writes them."""
+    return extract_cells(library, ["MIN3_1", "MAJ3_1", "INV_1", "MUX2_1"], tmp_path_factory.mktemp("voters"))
 
 
 LOAD_OHMS = 330e3
+TIES = (("TIEHI", "HI", "VDD"), ("TIELO", "LO", "VSS"))
 
 
-def dc_run(netlist, cell, output, rail, folder):
-    """Output level with no load and with LOAD_OHMS to the other rail, and the unloaded copy's supply
-    current, at tt; each copy has a VDD source of its own."""
-    other = "VSS" if rail == "VDD" else "VDD"
-    deck = folder / f"{cell}_dc.spice"
-    deck.write_text(f"""* {cell} at its rail, unloaded and loaded
+@pytest.fixture(scope="session")
+def tie_levels(extracted_ties, tmp_path_factory):
+    """Each tie cell's output level with no load and with LOAD_OHMS to the other rail, and the unloaded
+    copy's supply current, at tt. Each cell has a deck of its own, as in characterisation: the leakage,
+    some 1e-17 A, is at ngspice's floor and moves with the rest of the circuit."""
+    folder = tmp_path_factory.mktemp("tie_dc")
+    found = {}
+    for cell, output, rail in TIES:
+        other = "VSS" if rail == "VDD" else "VDD"
+        deck = folder / f"{cell}_dc.spice"
+        deck.write_text(f"""* {cell} at its rail, unloaded and loaded
 .lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include {netlist}
+.include {extracted_ties[cell]}
 .temp 25
 vfree FREE_VDD 0 {TT.vdd}
 vvdd VDD 0 {TT.vdd}
@@ -151,20 +167,21 @@ xload LOADED VDD VSS {cell}
 rload LOADED {other} {LOAD_OHMS:g}
 .control
 op
-echo "free $&v(free) loaded $&v(loaded) supply $&i(vfree)"
+echo "levels $&v(free) $&v(loaded) $&i(vfree)"
 quit
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
-    found = re.search(r"^free (\S+) loaded (\S+) supply (\S+)$", run.stdout, re.M)
-    assert found, run.stdout + run.stderr
-    return tuple(float(value) for value in found.groups())
+        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+        levels = re.search(r"^levels (\S+) (\S+) (\S+)$", run.stdout, re.M)
+        assert levels, run.stdout + run.stderr
+        found[cell] = tuple(float(value) for value in levels.groups())
+    return found
 
 
-@pytest.mark.parametrize("cell, output, rail", [("TIEHI", "HI", "VDD"), ("TIELO", "LO", "VSS")])
-def test_tie_output_at_its_rail(cell, output, rail, extracted_ties, tmp_path):
-    free, loaded, supply = dc_run(extracted_ties[cell], cell, output, rail, tmp_path)
+@pytest.mark.parametrize("cell, output, rail", TIES)
+def test_tie_output_at_its_rail(cell, output, rail, tie_levels):
+    free, loaded, supply = tie_levels[cell]
     level = TT.vdd if rail == "VDD" else 0.0
 
     # the load and the tie's channel divide the supply: R = R_load * drop / (vdd - drop)
@@ -182,3 +199,144 @@ def test_tie_output_at_its_rail(cell, output, rail, extracted_ties, tmp_path):
     assert resistance_kohm == pytest.approx(liberty, rel=0.1)
     assert pin.attributes["driver_type"] == ("pull_up" if rail == "VDD" else "pull_down")
     assert liberty_leakage / 1.35 <= leakage_nw <= liberty_leakage * 1.35
+
+
+# the MUX2_1 select swap, in the placement and in the built layout
+
+def test_select_swap_in_the_placement_stops_the_build(tmp_path, rules, template):
+    print("MUX2_1 with the pins of S and A0 exchanged in its placement")
+    folder, place = edited_copy(tmp_path, "MUX2_1", "pins = { A0 = 3, A1 = 5, S = 7, X = 14 }",
+                                "pins = { A0 = 7, A1 = 5, S = 3, X = 14 }")
+    cell = retarget(read_cell(folder, template, rules), rules)
+    with pytest.raises(DrawError) as caught:
+        draw(cell, template, rules)
+    print(caught.value)
+    assert "pin A0 column 7 has no li1 of A0" in str(caught.value)
+
+
+def test_swap_pins_exchanges_two_labels():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("swap_pins", ROOT / "tests" / "faults" / "swap_pins.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    lines = ["flabel locali s 412 363 452 429 0 FreeSans 100 0 0 0 A0", "port 1 nsew signal input",
+             "flabel locali s 796 363 836 501 0 FreeSans 100 0 0 0 S", "port 3 nsew signal input"]
+    for first, second in (("S", "A0"), ("A0", "S")):
+        out, swapped = module.swap(lines, first, second)
+        assert swapped == 2
+        assert out[0].endswith(" S") and out[2].endswith(" A0") and out[1::2] == lines[1::2]
+    assert module.swap(lines, "S", "A9")[1] == 1
+
+
+# MIN3_1 against MAJ3_1 and INV_1, and the MUX2_1 select arc against a direct simulation
+
+def run_deck(deck, text):
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+def models():
+    return f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+
+
+def test_min3_equals_maj3_then_inv1(extracted_voters, tmp_path):
+    # every input vector, held long enough to settle, on both circuits side by side
+    vectors = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+    sources = []
+    for index, pin in enumerate("ABC"):
+        points = " ".join(f"{10 * n + 0.5}n {TT.vdd * vector[index]:g} {10 * n + 9.5}n {TT.vdd * vector[index]:g}"
+                          for n, vector in enumerate(vectors))
+        sources.append(f"v{pin.lower()} {pin} 0 pwl(0 0 {points})")
+    lines = "\n".join(f"meas tran min_{n} find v(y_min) at={10 * n + 9}n\n"
+                      f"meas tran pair_{n} find v(y_pair) at={10 * n + 9}n\n"
+                      f'echo "vector {n} $&min_{n} $&pair_{n}"' for n in range(len(vectors)))
+    output = run_deck(tmp_path / "min3.spice", f"""* MIN3_1 against MAJ3_1 then INV_1, extracted, tt
+{models()}
+.include {extracted_voters["MIN3_1"]}
+.include {extracted_voters["MAJ3_1"]}
+.include {extracted_voters["INV_1"]}
+.temp 25
+vvdd VDD 0 {TT.vdd}
+vvss VSS 0 0
+{chr(10).join(sources)}
+xmin A B C Y_MIN VDD VSS MIN3_1
+xmaj A B C X_MAJ VDD VSS MAJ3_1
+xinv X_MAJ Y_PAIR VDD VSS INV_1
+cmin Y_MIN 0 5f
+cpair Y_PAIR 0 5f
+.control
+tran 10p {10 * len(vectors)}n
+{lines}
+quit
+.endc
+.end
+""")
+    found = {int(n): (float(one), float(two)) for n, one, two in re.findall(r"^vector (\d+) (\S+) (\S+)$", output, re.M)}
+    assert sorted(found) == list(range(len(vectors))), output
+    for n, (a, b, c) in enumerate(vectors):
+        level = TT.vdd * (0 if a + b + c >= 2 else 1)
+        one, two = found[n]
+        print(f"A B C = {a}{b}{c}: MIN3_1 {one:.3f} V, MAJ3_1 then INV_1 {two:.3f} V, minority {level:g} V")
+        assert one == pytest.approx(level, abs=0.1 * TT.vdd)
+        assert two == pytest.approx(level, abs=0.1 * TT.vdd)
+
+
+HALVES = ((0, 1, "positive_unate"), (1, 0, "negative_unate"))
+
+
+@pytest.fixture(scope="session")
+def select_delays(extracted_voters, tmp_path_factory):
+    """S to X delays of MUX2_1 with A0 and A1 held each way, S ramping with a 0.1 ns slew (20 % to 80 %)
+    into 20 fF, at tt, both halves in one deck: (delay when S rises, delay when S falls) in ns."""
+    ramp = 0.1 / 0.6
+    half = TT.vdd / 2
+    lines, measures = [], []
+    for a0, a1, _ in HALVES:
+        node = f"X{a0}{a1}"
+        lines += [f"va0_{a0}{a1} A0_{a0}{a1} 0 {TT.vdd * a0:g}", f"va1_{a0}{a1} A1_{a0}{a1} 0 {TT.vdd * a1:g}",
+                  f"xmux_{a0}{a1} A0_{a0}{a1} A1_{a0}{a1} S {node} VDD VSS MUX2_1", f"cload_{a0}{a1} {node} 0 20f"]
+        measures += [f"meas tran rise_{a0}{a1} trig v(s) val={half:g} rise=1 targ v({node.lower()}) val={half:g} cross=1",
+                     f"meas tran fall_{a0}{a1} trig v(s) val={half:g} fall=1 targ v({node.lower()}) val={half:g} cross=2",
+                     f'echo "select {a0}{a1} $&rise_{a0}{a1} $&fall_{a0}{a1}"']
+    output = run_deck(tmp_path_factory.mktemp("mux2") / "mux2.spice", f"""* MUX2_1 select arc, both halves, extracted, tt
+{models()}
+.include {extracted_voters["MUX2_1"]}
+.temp 25
+vvdd VDD 0 {TT.vdd}
+vvss VSS 0 0
+vs S 0 pwl(0 0 2n 0 {2 + ramp:.4f}n {TT.vdd:g} 12n {TT.vdd:g} {12 + ramp:.4f}n 0)
+{chr(10).join(lines)}
+.control
+tran 5p 22n
+{chr(10).join(measures)}
+quit
+.endc
+.end
+""")
+    found = {key: (float(rise) * 1e9, float(fall) * 1e9)
+             for key, rise, fall in re.findall(r"^select (\d\d) (\S+) (\S+)$", output, re.M)}
+    assert sorted(found) == ["01", "10"], output
+    return found
+
+
+@pytest.mark.parametrize("a0, a1, sense", HALVES)
+def test_mux2_select_halves_match_a_direct_simulation(a0, a1, sense, select_delays):
+    rise_s, fall_s = select_delays[f"{a0}{a1}"]
+
+    # the Liberty arc of this half: its sense and when, its tables at 0.1 ns and 0.02 pF
+    pin = read_library(LIBERTY).one("cell", "MUX2_1").one("pin", "X")
+    arcs = [timing for timing in pin.find("timing") if timing.attributes["related_pin"] == "S"
+            and timing.attributes["timing_sense"] == sense]
+    assert len(arcs) == 1, [timing.attributes for timing in pin.find("timing")]
+    arc = arcs[0]
+    when = arc.attributes.get("when", "")
+    table = {"positive_unate": (("cell_rise", rise_s), ("cell_fall", fall_s)),
+             "negative_unate": (("cell_fall", rise_s), ("cell_rise", fall_s))}[sense]
+    for name, direct in table:
+        liberty = interpolate(arc.one(name), 0.1, 0.02)
+        print(f"S to X, A0 = {a0}, A1 = {a1} ({sense}, when {when}): {name} {liberty:.4f} ns in Liberty, "
+              f"{direct:.4f} ns direct")
+        assert liberty == pytest.approx(direct, rel=0.10)
+    assert when in ("A1&!A0", "!A0&A1") if sense == "positive_unate" else when in ("A0&!A1", "!A1&A0"), when

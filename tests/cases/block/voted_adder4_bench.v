@@ -4,12 +4,14 @@
 // delays, then sum and cout are compared with the sum that Verilog's own addition gives, and
 // the identifier id with 4'b0101. Every wrong vector is printed as a line
 // "wrong a b cin got expected", got and expected as the bits {id, cout, sum}, and the last
-// line is "vectors N wrong M". Ports, all active high: a[3:0], b[3:0], cin in; sum[3:0],
-// cout, id[3:0] out.
+// line is "vectors N wrong M". test_n is held at the plusarg +test_n=0 or 1 (1, the voted
+// sums, when none is given); the first replicas' sums must give the same results. Ports:
+// a[3:0], b[3:0], cin and test_n (active low) in; sum[3:0], cout and id[3:0] out, active high.
 `timescale 1ns / 1ps
 module voted_adder4_bench;
   reg  [3:0] a, b;
   reg        cin;
+  reg        test_n;
   wire [3:0] sum;
   wire       cout;
   wire [3:0] id;
@@ -17,10 +19,12 @@ module voted_adder4_bench;
   reg [4:0] total;
   reg [8:0] expected;
 
-  voted_adder4 block (.a(a), .b(b), .cin(cin), .sum(sum), .cout(cout), .id(id));
+  voted_adder4 block (.a(a), .b(b), .cin(cin), .test_n(test_n), .sum(sum), .cout(cout), .id(id));
 
   initial begin
     wrong = 0;
+    if (!$value$plusargs("test_n=%b", test_n))
+      test_n = 1'b1;
     for (vector = 0; vector < 512; vector = vector + 1) begin
       {a, b, cin} = vector[8:0];
       #100;

@@ -12,7 +12,10 @@ The library uses a 12-track row template (`template/thick12.toml`) with a 0.48 u
 | TIEHI | HI = 1, through a p channel whose gate a diode-connected n device holds low | 1.44 | 6.39 |
 | TIELO | LO = 0, through an n channel whose gate a diode-connected p device holds high | 1.44 | 6.39 |
 | MAJ3_1 | X = AB + BC + CA | 7.68 | 34.10 |
+| MIN3_1 | Y = !(AB + BC + CA) | 6.24 | 27.71 |
 | XOR3_1 | X = A ^ B ^ C | 14.40 | 63.94 |
+| XNOR3_1 | X = !(A ^ B ^ C), an XOR2 stage and an XNOR2 stage of its own | 14.40 | 63.94 |
+| MUX2_1 | X = S ? A1 : A0 | 8.16 | 36.23 |
 | TAP | nwell and substrate ties under both rails | 1.44 | 6.39 |
 | FILL_1 | rails and bands only | 0.48 | 2.13 |
 | FILL_4 | rails and bands only | 1.92 | 8.52 |
@@ -167,7 +170,7 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 The report prints `margin_entries`, `nets_doubled` and `nets_with_cuts`. The benches `yield_NAME`, one a cell, run it for the specification's rows: every cell must have no margin entry, and the library goal asks 90 % of nets with cuts doubled. `make reports` writes `build/yield/NAME.txt` and the library summary `build/yield/library.txt`, and `make views` copies them to `reports/yield/`.
 
-At the committed point (margin 0.03 um, `widen`), from `make views` of the issue that added the report, with the five cells that came later from `make views` of their issue:
+At the committed point (margin 0.03 um, `widen`), from `make views` of the issue that added the report, with the cells that came later from `make views` of their issues:
 
 | cell | margin entries | nets with cuts | doubled |
 |---|---|---|---|
@@ -181,9 +184,12 @@ At the committed point (margin 0.03 um, `widen`), from `make views` of the issue
 | TAP | 0 | 2 | 2 |
 | FILL_1 | 0 | 0 | 0 |
 | FILL_4 | 0 | 0 | 0 |
-| library | 0 | 43 | 43 (100 %) |
+| MIN3_1 | 0 | 8 | 8 |
+| XNOR3_1 | 0 | 11 | 11 |
+| MUX2_1 | 0 | 9 | 9 |
+| library | 0 | 71 | 71 (100 %) |
 
-The library goal cannot be judged yet, because it adds the nets of all 13 cells of the specification.
+The library goal adds the nets of all 13 cells of the specification and asks 90 % doubled: 71 of 71 are.
 
 ### Margin sweep
 
@@ -264,7 +270,7 @@ BUF_2's input stage is INV_1 scaled by 1.2. `ngspice -b benches/buf2_sizing.spic
 
 Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 python3 -m thickcell.characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
 
-The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files. The XOR3_1 rows come from the repair that moved its met1 straps to free tracks (`make views` in that repair), INV_1 and MAJ3_1 from the commit that added the characteriser, and the new cells' rows from `make views` of the issue that added them; the older rows are unchanged by it.
+The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files. The XOR3_1 rows come from the repair that moved its met1 straps to free tracks (`make views` in that repair), INV_1 and MAJ3_1 from the commit that added the characteriser, and the rows of the cells added later from `make views` of the issue that added each; the older rows are unchanged by them.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
 |---|---|---|---|---|---|
@@ -278,6 +284,12 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 | INV_4 | ss_100C_3v00 | 0.145 | A to Y, output rise | 14.57 (A) | 0.349 |
 | BUF_2 | tt_025C_3v30 | 0.247 | A to X, output fall | 4.59 (A) | 0.051 |
 | BUF_2 | ss_100C_3v00 | 0.330 | A to X, output fall | 4.50 (A) | 0.271 |
+| MIN3_1 | tt_025C_3v30 | 0.633 | B to Y, output rise | 6.77 (B) | 0.041 |
+| MIN3_1 | ss_100C_3v00 | 0.882 | B to Y, output rise | 6.64 (B) | 0.138 |
+| XNOR3_1 | tt_025C_3v30 | 1.017 | A to X, output rise | 6.81 (C) | 0.118 |
+| XNOR3_1 | ss_100C_3v00 | 1.447 | A to X, output rise | 6.71 (C) | 0.453 |
+| MUX2_1 | tt_025C_3v30 | 0.592 | S to X, output fall | 6.91 (S) | 0.076 |
+| MUX2_1 | ss_100C_3v00 | 0.838 | S to X, output fall | 6.79 (S) | 0.312 |
 
 | tie cell | corner | output | resistance to its rail (kohm) | mean leakage (nW) |
 |---|---|---|---|---|
@@ -285,6 +297,8 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 | TIEHI | ss_100C_3v00 | HI = 1 | 9.15 | 1.67e-07 |
 | TIELO | tt_025C_3v30 | LO = 0 | 3.03 | 1.43e-07 |
 | TIELO | ss_100C_3v00 | LO = 0 | 4.55 | 1.14e-07 |
+
+XNOR3_1 has its own second stage, the dual of XOR3_1's, rather than XOR3_1 with an inverter after it: at 14.40 um and 1.017 ns it is smaller than XOR3_1 and INV_1 together (15.84 um) and faster than XOR3_1 alone (1.125 ns), before any inverter's delay. MUX2_1's select arc is non-unate and is written as a positive and a negative unate arc, each with its `when` (`!A0&A1` and `A0&!A1`). `tests/test_drive_cells.py` simulates each half directly on the extracted cell at 0.1 ns into 20 fF and finds the Liberty within 0.3 %, and checks MIN3_1 against MAJ3_1 followed by INV_1 over every input vector in a second deck.
 
 INV_4 against four INV_1, from the same Liberty (`tests/test_drive_cells.py`): its input capacitance is 14.86 fF against 4 x 3.74 = 14.97 fF, and its worst delay at 0.1 ns into 80 fF is 0.266 ns against INV_1's 0.264 ns into 20 fF.
 
@@ -307,18 +321,19 @@ Each `[[fault]]` of the configuration is planted in a copy of the project, and s
 |---|---|---|
 | `xor3_inner_node` | `tests/faults/cut_strap.py XOR3_1 AXB 0` erases the li1 strap that joins the N and P landings of AXB (A ^ B) in column 0 from the built .mag and writes the GDS again | `lvs:XOR3_1` |
 | `only_cut_removed` | `tests/faults/drop_only_cut.py INV_1 A` builds INV_1 again with policy `single`, since no node holds a single cut at the committed point, and erases A's one poly contact from the built .mag | `lvs:INV_1` |
+| `mux2_select_swap` | `tests/faults/swap_pins.py MUX2_1 S A0` exchanges the labels of S and A0 in the built .mag, after the reader and the drawing, and writes the GDS again | `lvs:MUX2_1` |
 | `li1_in_margin_band` | `tests/faults/narrow_li1.py INV_1 Y 0.02` erases 0.02 um along the right side of Y's li1 line in the channel, away from any cut, leaving 0.18 um: inside the kit's li.1 of 0.17 um, so drc and lvs pass, but under li.1 plus the margin | `spec:margin_INV_1` |
 
-The fault leaves the placement alone. The same strap taken out of the placement stops the reader, which `tests/test_straps.py` checks.
+The same swap in the placement stops the build, because a pin needs li1 of its own net in its column, and signoff would count that as no catch; `tests/test_drive_cells.py` checks that refusal and its message. Each fault leaves the placement alone. The same strap taken out of the placement stops the reader, which `tests/test_straps.py` checks.
 
 ## Proof block
 
 The proof block shows that the cells route in a real block. It is the four-bit voted ripple-carry adder of the paper "A fault-tolerant ripple-carry adder with controllable-polarity transistors" (Section 4, Figure 7), in `block/voted_adder4.v`:
 
-- Each bit has three full-adder replicas, each an XOR3_1 and a MAJ3_1, with inputs permuted BCA, ACB and CBA (the paper's Table V).
-- The sums are voted by MAJ3_1 and the carries by a minority, so the carry into the next bit is inverted. Odd bits take inverted operands, and use XNOR3 for their sums.
-- Until MIN3_1 and XNOR3_1 exist, a minority is MAJ3_1 followed by INV_1, and an XNOR3 is XOR3_1 followed by INV_1.
+- Each bit has three full-adder replicas, each an XOR3 and a MAJ3_1, with inputs permuted BCA, ACB and CBA (the paper's Table V).
+- The sums are voted by MAJ3_1 and the carries by MIN3_1, so the carry into the next bit is inverted. Odd bits take inverted operands, and use XNOR3_1 for their sums; even bits use XOR3_1.
 - INV_4 makes each of the odd bits' inverted operands, which feed six inputs. BUF_2 drives every output port, where an inverter would flip the output.
+- For test, MUX2_1 selects each bit's voted sum or its first replica's sum. The select port `test_n` is active low, and INV_1 makes the active-high select of the four MUX2_1.
 - The block identifier `id[3:0]` = 4'b0101 is tied off on output ports, as a chip ties off its revision bits. Synthesis gives each bit a TIEHI or TIELO of its own, which is the flow's tie step.
 - The carry-in stays a port. Every port is active high, as the RTL's header states.
 - Every instance carries `(* keep *)`.
@@ -335,25 +350,29 @@ The proof block shows that the cells route in a real block. It is the four-bit v
 `block/flow.tcl` does the following:
 
 - It reads the kit's `sky130_fd_sc_hd__nom.tlef` in place, then the `thick12` site and the cell LEFs.
-- It floorplans on `thick12` at a 60 % utilisation target, with the core corner on the site and track grid.
+- It floorplans on `thick12` at a 50 % utilisation target, with the core corner on the site and track grid; with the boundary rows blocked, the placer sees about 69 %.
 - It makes li1, met1 and met2 tracks on the 0.48 um by 0.37 um grid, and leaves met3 and met4 on the kit's pitches.
-- It places TAP with `tapcell` at the derived distance, and builds met1 follow-pin rails and a met4 grid.
+- It places TAP with `tapcell` at the derived distance. Where the block uses a cell wider than the gap between two TAPs of the first or last row (12.96 um: XOR3_1 and XNOR3_1), it puts placement blockages over those rows between their TAPs, so that no such cell can land there by chance.
+- It builds met1 follow-pin rails and a met4 grid.
 - It places the cells and fills the rows with FILL_4 and FILL_1.
 - It routes on met1 to met4, and stops on any violation that the router leaves.
+
+`make sweep` builds the same block a second time from the wide variant's cells (`widen-0.060`), with the tap distance at that margin, into `build/variants/widen-0.060/block/`, and the wide run judges it with routed under the name `thickcell-wide`.
 
 `[routed]` in `signoff/thickcell.toml` points signoff's check routed at the odb and GDS. That check confirms that the block uses every row cell as now drawn, and that it passes DRC (Magic's full rules, latch-up included, and KLayout) and LVS.
 
 The tap distance comes from the latch-up reach. Magic's sky130A rules (LU.2 and LU.3) grow each tap contact by 14.915 um. tapcell starts a TAP every d along each band of well, from d past the row start, so the diffusion farthest from a contact lies d, plus the contact's offset inside TAP (0.395 um), less the least diffusion inset of any cell (0.165 um), from that contact. d is the largest whole number of sites that keeps this within 14.915 um less the margin: 30 sites, 14.40 um, at 0.03 um and at the cap.
 
-The block as built in the 8-core CI run of the issue that added the drive, tie and fill cells (`build/block/voted_adder4.txt` and `flow.log`); the first block, with the central cells only, had a core of 50.40 x 48.84 um and 46 logic cells:
+Both blocks as `make block` and `make sweep` built them in the issue that added the last three cells (`voted_adder4.txt` and `flow.log` of each); the first block, with the central cells only, had a core of 50.40 x 48.84 um and 46 logic cells:
 
-| figure | value |
-|---|---|
-| core | 53.28 x 53.28 um, 2838.8 um2 |
-| logic cells | 55: 20 MAJ3_1, 12 XOR3_1, 10 INV_1, 4 INV_4, 5 BUF_2, 2 TIEHI, 2 TIELO; 1711.4 um2 |
-| row cells placed | 245, with 21 TAP, 99 FILL_4 and 70 FILL_1 |
-| utilisation | 65.1 % of the core with the TAPs (60 % target) |
-| routing | no violation left by the router; signoff routed passes |
+| figure | main block (margin 0.03 um) | wide block (`widen-0.060`) |
+|---|---|---|
+| core | 59.52 x 57.72 um, 3435.5 um2 | 65.76 x 62.16 um, 4087.6 um2 |
+| logic cells | 50: 16 MAJ3_1, 6 XOR3_1, 6 XNOR3_1, 4 MIN3_1, 4 MUX2_1, 4 INV_4, 5 BUF_2, 1 INV_1, 2 TIEHI, 2 TIELO; 1773.2 um2 | the same 50 |
+| row cells placed | 252, with 30 TAP, 98 FILL_4 and 74 FILL_1 | 272, with 32 TAP, 120 FILL_4 and 70 FILL_1 |
+| utilisation the placer reports | 68.7 % (50 % target, boundary rows blocked) | 69.6 % |
+| tap distance | 30 sites, 14.40 um | 30 sites, 14.40 um |
+| routing | no violation left; signoff routed passes | no violation left; routed passes as `thickcell-wide` |
 
-`tests/test_block.py` checks the distance against a hand calculation, at a reach just inside and just past 30 sites, and against each band of the placed block: in every band the farthest diffusion lies 14.630 um from a contact. The same test file simulates the routed netlist with the committed Verilog models and their specify delays over all 512 vectors of a, b and cin, against a + b + cin and the identifier. Each wrong vector is printed as a miss. The bench is `tests/cases/block/voted_adder4_bench.v`.
+`tests/test_block.py` checks the distance against a hand calculation, at a reach just inside and just past 30 sites, and against each band of the placed block: in every band the farthest diffusion lies 14.630 um from a contact. The same test file builds both blocks from its own cell builds and simulates each routed netlist with the committed Verilog models and their specify delays over all 512 vectors of a, b and cin, against a + b + cin and the identifier, once with the voted sums and once with the first replicas' sums (`test_n` 1 and 0). Each wrong vector is printed as a miss. It then forces bit 0's first sum replica and bit 2's third carry replica to their complements: the votes mask both on every vector, and the test select shows the first replica's wrong sum bit on all 512. It also checks that no XOR3_1 or XNOR3_1 sits in a boundary row of either block. The bench is `tests/cases/block/voted_adder4_bench.v`.
 
