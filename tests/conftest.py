@@ -1,13 +1,10 @@
 """Shared fixtures."""
 
-import os
 import shlex
-import signal
-import subprocess
 
 import pytest
 
-from support import CELLS, ROOT, RULES, TEMPLATE, build_command, cell_names
+from support import CELLS, ROOT, RULES, TEMPLATE, build_command, cell_names, run_extract
 from thickcell.characterise import load_settings, logic_cells
 from thickcell.cli import main
 from thickcell.rules import load_rules
@@ -54,20 +51,11 @@ def extracted_inv1(library, config, tmp_path_factory):
     netlist = folder / "INV_1.spice"
     command = ["signoff", "extract", str(config), "INV_1", "-D", f"layout={library / 'gds' / 'INV_1.gds'}",
                "--to", str(folder), "--out", str(folder / "logs"), "-j", "1"]
-    run = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                           start_new_session=True)
-    try:
-        stdout, stderr = run.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        # Kill the whole session, so that no Magic or netgen run of signoff's is left behind.
-        os.killpg(run.pid, signal.SIGKILL)
-        stdout, stderr = run.communicate()
-        pytest.fail(f"{shlex.join(command)} gave no end within {timeout} s:\n{stdout}{stderr}")
-    output = f"{shlex.join(command)} exited {run.returncode}:\n{stdout}{stderr}"
-    assert run.returncode == 0, output
+    printed = run_extract(command, folder, timeout)
+    output = f"{shlex.join(command)}:\n{printed}"
     # signoff names the netlist that it wrote relative to the folder that it ran in
     wrote = [(folder / line.removeprefix("wrote ").strip()).resolve()
-             for line in (stdout + "\n" + stderr).splitlines() if line.startswith("wrote ")]
+             for line in printed.splitlines() if line.startswith("wrote ")]
     assert wrote == [netlist.resolve()], output
     assert netlist.is_file(), output
     return netlist

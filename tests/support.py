@@ -1,7 +1,13 @@
 """Paths and build helpers for the tests."""
 
+import os
+import shlex
+import signal
+import subprocess
 import tomllib
 from pathlib import Path
+
+import pytest
 
 from thickcell.characterise import Corner
 from thickcell.function import states
@@ -35,6 +41,23 @@ def build_command(names, cells_folder, build, *extra):
 def outputs(build, name):
     return [build / "spice" / f"{name}.spice", build / "mag" / f"{name}.mag", build / "gds" / f"{name}.gds",
             build / "lef" / f"{name}.lef", build / "cells" / f"{name}.json"]
+
+
+def run_extract(command, folder, timeout=300):
+    """Run signoff extract in a folder; fail the test if it gives no end in time or exits other than 0.
+    Returns what it printed on stdout and stderr together."""
+    run = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                           start_new_session=True)
+    try:
+        stdout, stderr = run.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        # Kill the whole session, so that no Magic or netgen run of signoff's is left behind.
+        os.killpg(run.pid, signal.SIGKILL)
+        stdout, stderr = run.communicate()
+        pytest.fail(f"{shlex.join(command)} gave no end within {timeout} s:\n{stdout}{stderr}")
+    output = f"{shlex.join(command)} exited {run.returncode}:\n{stdout}{stderr}"
+    assert run.returncode == 0, output
+    return stdout + "\n" + stderr
 
 
 def seed_outputs(build, name):

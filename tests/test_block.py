@@ -160,6 +160,11 @@ def placed_taps(definition):
     return rows, {y: sorted(xs) for y, xs in taps.items()}
 
 
+def used_distance(block):
+    """The tap distance in um that the flow gave tapcell, from the block's tapdistance.txt."""
+    return float(re.search(r"tap distance: \d+ sites, ([\d.]+) um", (block / "tapdistance.txt").read_text()).group(1))
+
+
 def farthest_from_contacts(span, contacts):
     """Largest distance in x from a point of the span to the nearest contact interval."""
     start, end = span
@@ -182,7 +187,7 @@ def test_tapcell_checkerboard_keeps_every_diffusion_in_reach(block, library):
                 (db.Region(cell.begin_shapes_rec(layout.layer(*LICON))) & db.Region(cell.begin_shapes_rec(
                     layout.layer(*TAP)))).each()]
     spans = sorted({(box.left, box.right) for box in contacts})
-    distance = float(re.search(r"tap distance: \d+ sites, ([\d.]+) um", (block / "tapdistance.txt").read_text()).group(1))
+    distance = used_distance(block)
     reach = tapdistance.REACH_UM - tapdistance.build_margin(library)
 
     # a band is two neighbouring rows, or the bottom and top rows alone on their outer rails
@@ -360,7 +365,7 @@ def test_no_cell_wider_than_the_boundary_gap_in_a_boundary_row(which, request):
     block = request.getfixturevalue("block" if which == "main" else "wide_block")
     library = block.parent
     widths = cell_widths(library / "lef")
-    distance = float(re.search(r"tap distance: \d+ sites, ([\d.]+) um", (block / "tapdistance.txt").read_text()).group(1))
+    distance = used_distance(block)
     gap = distance - widths["TAP"]
     wide = sorted({name for name, width in widths.items() if width > gap + 1e-6 and name != "TAP"})
     found = wide_in_boundary_rows(block / "voted_adder4.def", widths, gap)

@@ -3,12 +3,11 @@
 import os
 import re
 import shutil
-import signal
 import subprocess
 
 import pytest
 
-from support import CELLS, ROOT, TT
+from support import CELLS, ROOT, TT, run_extract
 from thickcell.draw import DrawError, draw
 from thickcell.liberty import interpolate, read_library
 from thickcell.magic import lef_class
@@ -117,15 +116,7 @@ def extract_cells(library, names, folder):
                       f'lef = ["{library}/lef/{{cell}}.lef", "{library}/lef/thick12_site.lef"]\n'.replace("'", '"'))
     command = ["signoff", "extract", str(config), *names, "--to", str(folder), "--out", str(folder / "logs"),
                "-j", "4"]
-    run = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                           start_new_session=True)
-    try:
-        stdout, stderr = run.communicate(timeout=300)
-    except subprocess.TimeoutExpired:
-        os.killpg(run.pid, signal.SIGKILL)
-        stdout, stderr = run.communicate()
-        pytest.fail(f"signoff extract gave no end within 300 s:\n{stdout}{stderr}")
-    assert run.returncode == 0, stdout + stderr
+    run_extract(command, folder)
     return {name: folder / f"{name}.spice" for name in names}
 
 
