@@ -12,7 +12,7 @@ module BUF_2 (
 );
   assign X = A;
   specify
-    (A +=> X) = (0.2403, 0.2473);
+    (A +=> X) = (0.2411, 0.2484);
   endspecify
 endmodule
 `endcelldefine

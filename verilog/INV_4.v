@@ -12,7 +12,7 @@ module INV_4 (
 );
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.1149, 0.0837);
+    (A -=> Y) = (0.1155, 0.0840);
   endspecify
 endmodule
 `endcelldefine

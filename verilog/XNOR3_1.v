@@ -14,9 +14,9 @@ module XNOR3_1 (
 );
   assign X = ~((A ^ B) ^ C);
   specify
-    (A => X) = (1.0172, 0.8876);
-    (B => X) = (1.0046, 0.8750);
-    (C => X) = (0.6513, 0.4799);
+    (A => X) = (1.0179, 0.8922);
+    (B => X) = (1.0053, 0.8796);
+    (C => X) = (0.6513, 0.4835);
   endspecify
 endmodule
 `endcelldefine

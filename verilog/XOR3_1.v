@@ -14,9 +14,9 @@ module XOR3_1 (
 );
   assign X = ((A ^ B) ^ C);
   specify
-    (A => X) = (1.1245, 0.8634);
-    (B => X) = (1.0841, 0.8438);
-    (C => X) = (0.6422, 0.4730);
+    (A => X) = (1.1289, 0.8652);
+    (B => X) = (1.0885, 0.8498);
+    (C => X) = (0.6439, 0.4784);
   endspecify
 endmodule
 `endcelldefine
