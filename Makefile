@@ -19,7 +19,7 @@ REPORTS := $(CELLS:%=$(BUILD)/yield/%.txt)
 # policy, built in build/variants/POLICY-MARGIN; signoff's drawn checks judge this fixed sample,
 # which thickcell sweep compares with the sample that the template's cap gives
 VARIANTS := $(BUILD)/variants
-SAMPLE := widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.060 single-0.030 single-0.060
+SAMPLE := widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.050 double-0.060 single-0.030 single-0.060
 # the wide variant, the table's policy at the cap, whose run adds the benches and their spec rows
 WIDE := widen-0.060
 # signoff runs of the sample at once, two cores each, so that together they take every core
@@ -36,7 +36,7 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 UTILIZATION := 50
 
-.PHONY: all cells lib verilog reports views block signoff sweep sample wide test clean
+.PHONY: all cells lib verilog reports views block signoff sweep sample wide test test-built clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -145,8 +145,13 @@ $(VARIANTS)/%/signed: FORCE
 
 FORCE:
 
+# the tests that need no build of make's; those marked built read what make cells, lib, block and
+# sweep wrote, and run after them with make test-built
 test: $(INSTALLED)
-	$(RUN) -m pytest -q tests
+	$(RUN) -m pytest -q -m "not built" tests
+
+test-built: $(INSTALLED)
+	$(RUN) -m pytest -q -m built tests --built $(BUILD) --wide $(VARIANTS)/$(WIDE)
 
 clean:
 	rm -rf $(BUILD) $(INSTALLED)

@@ -4,11 +4,30 @@ import shlex
 
 import pytest
 
-from support import CELLS, ROOT, RULES, TEMPLATE, build_command, cell_names, run_extract
+from support import CELLS, ROOT, RULES, TEMPLATE, build_command, built_folder, cell_names, run_extract
 from thickcell.characterise import load_settings, logic_cells
 from thickcell.cli import main
 from thickcell.rules import load_rules
 from thickcell.template import load_template
+
+
+def pytest_addoption(parser):
+    parser.addoption("--built", default=None,
+                     help="the build folder of make cells lib block, for the tests marked built")
+    parser.addoption("--wide", default=None,
+                     help="the wide variant's folder of make sweep, with its block, for the tests marked built")
+
+
+@pytest.fixture(scope="session")
+def built(request):
+    """The folder of make cells, lib and block: built cells, extracted netlists, Liberty and the main block."""
+    return built_folder(request, "--built", "make cells lib block")
+
+
+@pytest.fixture(scope="session")
+def wide(request):
+    """The wide variant's folder of make sweep, with the block built from its cells."""
+    return built_folder(request, "--wide", "make sweep")
 
 
 @pytest.fixture(scope="session")

@@ -102,3 +102,23 @@ def synthetic_log(cell, corner, settings, cases, broken=None, done=True):
     if done:
         lines.append("characterisation done")
     return "\n".join(lines) + "\n"
+
+
+# what make built, for the tests marked built
+
+def built_folder(request, option, made_by):
+    """A folder that a make step wrote; a test that needs it fails where it is not given or not there."""
+    value = request.config.getoption(option)
+    if not value:
+        pytest.fail(f"this test reads what {made_by} built: give {option} (make test-built does)")
+    folder = Path(value).resolve()
+    if not folder.is_dir():
+        pytest.fail(f"no folder {folder} for {option}; run {made_by} first")
+    return folder
+
+
+def built_file(folder, relative, made_by):
+    path = folder / relative
+    if not path.is_file():
+        pytest.fail(f"no {path}; run {made_by} first")
+    return path

@@ -8,8 +8,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from support import CASES, CELLS, ROOT, build_command, cell_names
-from thickcell.cli import main as thickcell
+from support import CASES, ROOT, built_file
 from thickcell import tapdistance
 from thickcell.cuts import LayoutError
 from thickcell.layers import BOUNDARY, DIFF, LICON, TAP
@@ -115,29 +114,24 @@ def test_command_without_a_build_summary_fails(tmp_path, capsys):
     assert "no build summary at" in capsys.readouterr().err
 
 
-# the block, placed and routed by make block from the test build
+# the block that make block placed and routed from the cells of make cells, and the wide block of make sweep
 
-def make_block(build):
-    """The proof block that make block builds from the cells in build, with the committed Liberty for Yosys."""
-    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
-    command = ["make", "--no-print-directory", "block", f"BUILD={build}", f"BLOCK_LIBERTY={LIBERTY}"]
-    run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900,
-                         stdin=subprocess.DEVNULL)
-    assert run.returncode == 0, f"{' '.join(command)} exited {run.returncode}:\n{run.stdout}{run.stderr}"
-    return build / "block"
+def placed_block(folder, made_by):
+    block = folder / "block"
+    for name in ("voted_adder4.def", "voted_adder4.routed.v", "tapdistance.txt"):
+        built_file(block, name, made_by)
+    return block
 
 
 @pytest.fixture(scope="session")
-def block(library):
-    return make_block(library)
+def block(built):
+    return placed_block(built, "make block")
 
 
 @pytest.fixture(scope="session")
-def wide_block(tmp_path_factory):
+def wide_block(wide):
     """The block from the wide variant's cells: the table's policy at the cap of 0.06 um."""
-    build = tmp_path_factory.mktemp("wide")
-    assert thickcell(build_command(cell_names(), CELLS, build, "--margin", "0.06", "--policy", "widen")) == 0
-    return make_block(build)
+    return placed_block(wide, "make sweep")
 
 
 def placed_taps(definition):
@@ -177,18 +171,19 @@ def farthest_from_contacts(span, contacts):
     return far
 
 
-def test_tapcell_checkerboard_keeps_every_diffusion_in_reach(block, library):
+@pytest.mark.built
+def test_tapcell_checkerboard_keeps_every_diffusion_in_reach(block, built):
     print("each band of well, between two rows that share a rail or under a boundary row's outer rail")
     rows, taps = placed_taps(block / "voted_adder4.def")
     layout = db.Layout()
-    layout.read(str(library / "gds" / "TAP.gds"))
+    layout.read(str(built / "gds" / "TAP.gds"))
     cell = layout.cell("TAP")
     contacts = [box.bbox().to_dtype(layout.dbu) for box in
                 (db.Region(cell.begin_shapes_rec(layout.layer(*LICON))) & db.Region(cell.begin_shapes_rec(
                     layout.layer(*TAP)))).each()]
     spans = sorted({(box.left, box.right) for box in contacts})
     distance = used_distance(block)
-    reach = tapdistance.REACH_UM - tapdistance.build_margin(library)
+    reach = tapdistance.REACH_UM - tapdistance.build_margin(built)
 
     # a band is two neighbouring rows, or the bottom and top rows alone on their outer rails
     heights = sorted(rows)
@@ -265,6 +260,7 @@ def read_vectors(output):
     return count[0], wrong
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("which", ["main", "wide"])
 @pytest.mark.parametrize("test_n", [1, 0], ids=["voted", "first_replica"])
 def test_routed_adder_over_every_vector(test_n, which, request, tmp_path):
@@ -277,6 +273,7 @@ def test_routed_adder_over_every_vector(test_n, which, request, tmp_path):
     assert wrong == []
 
 
+@pytest.mark.built
 def test_bench_counts_two_swapped_sum_bits(block, tmp_path):
     print("the routed netlist with the outputs of bit 0's and bit 1's sum voters swapped")
     text = (block / "voted_adder4.routed.v").read_text()
@@ -318,6 +315,7 @@ def forced_wrong(text):
     return text[:start] + instance + text[end:]
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("test_n, wrong_count", [(1, 0), (0, 512)], ids=["voted", "first_replica"])
 def test_vote_masks_a_replica_forced_wrong(test_n, wrong_count, block, tmp_path):
     print("bit 0's first sum replica and bit 2's third carry replica give the complement")
@@ -360,6 +358,7 @@ def wide_in_boundary_rows(definition, widths, gap):
             if y in boundary and widths[master] > gap + 1e-6 and master != "TAP"]
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("which", ["main", "wide"])
 def test_no_cell_wider_than_the_boundary_gap_in_a_boundary_row(which, request):
     block = request.getfixturevalue("block" if which == "main" else "wide_block")

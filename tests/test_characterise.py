@@ -8,10 +8,10 @@ import subprocess
 
 import pytest
 
-from support import CASES, CELLS, ROOT, TT, synthetic_log
+from support import CASES, CELLS, ROOT, TT, built_file, synthetic_log
 from thickcell.characterise import (Case, CharacteriseError, _check_settled, _energy_pj, characterise,
                                     load_corners, load_settings, main, parse, plan, slowest, summarise)
-from thickcell.function import minterm
+from thickcell.liberty import interpolate, read_library
 
 CHARACTERISE = CASES / "characterise"
 
@@ -160,20 +160,22 @@ def second_simulation(tmp_path, netlist):
     return measured
 
 
-def test_inv1_delay_and_slew_match_a_second_simulation(cells, settings, extracted_inv1, tmp_path):
-    result = characterise(cells["INV_1"], TT, settings, extracted_inv1, tmp_path / "run")
-    second = second_simulation(tmp_path, extracted_inv1)
+@pytest.mark.built
+def test_inv1_delay_and_slew_match_a_second_simulation(built, tmp_path):
+    # the Liberty that make lib wrote from the extracted INV_1, against a deck of its own on the same netlist
+    netlist = built_file(built, "extracted/INV_1.spice", "make lib")
+    cell = read_library(built_file(built, "lib/thickcell__tt_025C_3v30.lib", "make lib")).one("cell", "INV_1")
+    second = second_simulation(tmp_path, netlist)
 
     # table point: slew 0.3 ns, load 0.02 pF
-    slew, load = settings.slews_ns.index(0.3), settings.loads_pf.index(0.02)
-    arc = result["arcs"][0]
-    table = {"fall_delay": arc["cell_fall"], "fall_slew": arc["fall_transition"],
-             "rise_delay": arc["cell_rise"], "rise_slew": arc["rise_transition"]}
-    print("INV_1 at 0.3 ns, 0.02 pF (ns):",
-          ", ".join(f"{name} {table[name][slew][load]:.4f} / {second[name]:.4f}" for name in table))
+    timing = cell.one("pin", "Y").one("timing")
+    table = {"fall_delay": "cell_fall", "fall_slew": "fall_transition",
+             "rise_delay": "cell_rise", "rise_slew": "rise_transition"}
+    found = {name: interpolate(timing.one(group), 0.3, 0.02) for name, group in table.items()}
+    print("INV_1 at 0.3 ns, 0.02 pF (ns):", ", ".join(f"{name} {found[name]:.4f} / {second[name]:.4f}" for name in table))
     for name in table:
-        assert table[name][slew][load] == pytest.approx(second[name], rel=0.02), name
+        assert found[name] == pytest.approx(second[name], rel=0.02), name
 
     # the two edges differ by far more than the tolerance, so a swap would fail above
     assert abs(second["rise_delay"] - second["fall_delay"]) > 0.2 * second["fall_delay"]
-    assert result["leakage"][0]["when"] == minterm({"A": 0})
+    assert sorted(group.attributes.get("when") for group in cell.find("leakage_power")) == ["!A", "A"]

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from support import CELLS, ROOT, TT, run_extract
+from support import CELLS, ROOT, TT, built_file
 from thickcell.draw import DrawError, draw
 from thickcell.liberty import interpolate, read_library
 from thickcell.magic import lef_class
@@ -15,6 +15,7 @@ from thickcell.reader import ReadError, read_cell
 from thickcell.retarget import retarget
 
 LIBERTY = ROOT / "lib" / "thickcell__tt_025C_3v30.lib"
+TT_LIBERTY = "lib/thickcell__tt_025C_3v30.lib"
 
 
 def edited_copy(tmp_path, name, old, new):
@@ -107,29 +108,19 @@ def test_inv_4_is_four_inv_1():
 
 # the tie cells at their rails, by a DC run of the extracted cells apart from the characteriser
 
-def extract_cells(library, names, folder):
-    """Cells of the test build as signoff extract writes them, by name."""
-    config = folder / "cells.toml"
-    config.write_text(f'include = "{ROOT}/signoff/thickcell.limits.toml"\n\n'
-                      f'[library]\ncells = {list(names)!r}\nlayout = "{library}/gds/{{cell}}.gds"\n'
-                      f'schematic = "{library}/spice/{{cell}}.spice"\n'
-                      f'lef = ["{library}/lef/{{cell}}.lef", "{library}/lef/thick12_site.lef"]\n'.replace("'", '"'))
-    command = ["signoff", "extract", str(config), *names, "--to", str(folder), "--out", str(folder / "logs"),
-               "-j", "4"]
-    run_extract(command, folder)
-    return {name: folder / f"{name}.spice" for name in names}
+def extracted(built, names):
+    """Cells as make lib extracted them with signoff extract, by name."""
+    return {name: built_file(built, f"extracted/{name}.spice", "make lib") for name in names}
 
 
 @pytest.fixture(scope="session")
-def extracted_ties(library, tmp_path_factory):
-    """TIEHI and TIELO of the test build as signoff extract writes them."""
-    return extract_cells(library, ["TIEHI", "TIELO"], tmp_path_factory.mktemp("ties"))
+def extracted_ties(built):
+    return extracted(built, ["TIEHI", "TIELO"])
 
 
 @pytest.fixture(scope="session")
-def extracted_voters(library, tmp_path_factory):
-    """MIN3_1, MAJ3_1, INV_1 and MUX2_1 of the test build as signoff extract writes them."""
-    return extract_cells(library, ["MIN3_1", "MAJ3_1", "INV_1", "MUX2_1"], tmp_path_factory.mktemp("voters"))
+def extracted_voters(built):
+    return extracted(built, ["MIN3_1", "MAJ3_1", "INV_1", "MUX2_1"])
 
 
 LOAD_OHMS = 330e3
@@ -170,8 +161,9 @@ quit
     return found
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("cell, output, rail", TIES)
-def test_tie_output_at_its_rail(cell, output, rail, tie_levels):
+def test_tie_output_at_its_rail(cell, output, rail, tie_levels, built):
     free, loaded, supply = tie_levels[cell]
     level = TT.vdd if rail == "VDD" else 0.0
 
@@ -179,7 +171,7 @@ def test_tie_output_at_its_rail(cell, output, rail, tie_levels):
     drop = abs(loaded - level)
     resistance_kohm = LOAD_OHMS * drop / (TT.vdd - drop) / 1e3
     leakage_nw = TT.vdd * abs(supply) * 1e9
-    group = read_library(LIBERTY).one("cell", cell)
+    group = read_library(built_file(built, TT_LIBERTY, "make lib")).one("cell", cell)
     pin = group.one("pin", output)
     liberty = float(pin.attributes["pulling_resistance"])
     liberty_leakage = float(group.attributes["cell_leakage_power"])
@@ -232,6 +224,7 @@ def models():
     return f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
 
 
+@pytest.mark.built
 def test_min3_equals_maj3_then_inv1(extracted_voters, tmp_path):
     # every input vector, held long enough to settle, on both circuits side by side
     vectors = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
@@ -312,12 +305,13 @@ quit
     return found
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("a0, a1, sense", HALVES)
-def test_mux2_select_halves_match_a_direct_simulation(a0, a1, sense, select_delays):
+def test_mux2_select_halves_match_a_direct_simulation(a0, a1, sense, select_delays, built):
     rise_s, fall_s = select_delays[f"{a0}{a1}"]
 
-    # the Liberty arc of this half: its sense and when, its tables at 0.1 ns and 0.02 pF
-    pin = read_library(LIBERTY).one("cell", "MUX2_1").one("pin", "X")
+    # the Liberty arc of this half, as make lib wrote it: its sense and when, its tables at 0.1 ns and 0.02 pF
+    pin = read_library(built_file(built, TT_LIBERTY, "make lib")).one("cell", "MUX2_1").one("pin", "X")
     arcs = [timing for timing in pin.find("timing") if timing.attributes["related_pin"] == "S"
             and timing.attributes["timing_sense"] == sense]
     assert len(arcs) == 1, [timing.attributes for timing in pin.find("timing")]

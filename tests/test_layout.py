@@ -80,8 +80,10 @@ def test_inv_1_width_at_margin_006(rules, template):
     drawing = draw_inv_1(rules, template, 0.06)
 
     assert drawing.width == pytest.approx(width, abs=1e-9)
+    # the right inset, 1.92 - 1.33 = 0.59 um, lies between the edge rule's 0.185 and 0.95 um, so the
+    # N diffusion reaches on to the least inset, 1.92 - 0.18 = 1.74 um
     ndiff = [rect for rect in drawing.rects if rect.layer == "mvndiff"]
-    assert merged_span(ndiff) == [(left, right)]
+    assert merged_span(ndiff) == [(left, round(width - left, 6))]
 
 
 # GDS reading

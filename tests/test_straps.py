@@ -246,7 +246,7 @@ def test_self_check_names_ct2_at_the_step_without_the_shared_head(monkeypatch, r
 
 
 @pytest.mark.parametrize("apart, margin, errors", [(0.20, 0.01, 0), (0.20, 0.015, 1), (0.205, 0.015, 0)])
-def test_self_check_spaces_cuts_of_one_net(apart, margin, errors, rules):
+def test_self_check_spaces_cuts_of_one_net(apart, margin, errors, rules, template):
     first = Rect("viali", 0, 0, 0.17, 0.17, "NR")
     second = Rect("viali", 0, 0.17 + apart, 0.17, 0.34 + apart, "NR")
     at_margin = rules.with_settings(margin=margin)
@@ -254,9 +254,9 @@ def test_self_check_spaces_cuts_of_one_net(apart, margin, errors, rules):
         drawing = Drawing("CASE", 1.44, rects, [])
         if errors:
             with pytest.raises(DrawError, match=r"viali of NR .* need 0\.205 \(ct\.2\)"):
-                self_check(drawing, at_margin)
+                self_check(drawing, template, at_margin)
         else:
-            self_check(drawing, at_margin)
+            self_check(drawing, template, at_margin)
 
 
 def test_step_of_two_tracks_keeps_two_heads(rules, template):

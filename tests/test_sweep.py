@@ -14,7 +14,7 @@ from thickcell.sweep import (SweepError, jumps, main, margins, read_widths, read
 
 # builds of the variants at once, one a core
 JOBS = str(os.cpu_count() or 1)
-SAMPLE_AT_CAP = ("widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.060 "
+SAMPLE_AT_CAP = ("widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.050 double-0.060 "
                  "single-0.030 single-0.060")
 
 
@@ -40,7 +40,7 @@ def test_sample_at_a_cap_on_the_grid():
 
 def test_sample_at_a_cap_between_steps():
     assert sample(0.065) == ["widen-0.000", "widen-0.030", "widen-0.060", "widen-0.065",
-                             "double-0.030", "double-0.065", "single-0.030", "single-0.065"]
+                             "double-0.030", "double-0.050", "double-0.065", "single-0.030", "single-0.065"]
 
 
 # the command

@@ -74,7 +74,7 @@ def test_spacing_guard_counts_corners():
     assert spacing_errors([first, second], "locali", 0.14, "case") == []
 
 
-def test_drawing_guard_stops_the_build(rules):
+def test_drawing_guard_stops_the_build(rules, template):
     drawing = Drawing("CASE", 1.44, [Rect("locali", 0, 0, 0.2, 1, "A"), Rect("locali", 0.3, 0, 0.5, 1, "Y")], [])
     with pytest.raises(DrawError, match="locali of A"):
-        self_check(drawing, rules)
+        self_check(drawing, template, rules)

@@ -6,7 +6,6 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 
 import klayout.db as db
 import pytest
@@ -15,13 +14,13 @@ from support import CASES, ROOT, RULES, TEMPLATE
 from thickcell import yieldreport
 from thickcell.cli import main as thickcell
 from thickcell.cuts import load
-from thickcell.layers import BOUNDARY, DIFF, HVI, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
+from thickcell.layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
 from thickcell.rules import load_rules
 from thickcell.template import load_template
 
 CASE = CASES / "yield"
 LAYERS = {"nwell": NWELL, "diff": DIFF, "tap": TAP, "poly": POLY, "licon": LICON, "li1": LI1, "mcon": MCON,
-          "met1": MET1, "hvi": HVI, "nsdm": NSDM, "psdm": PSDM, "npc": (95, 20)}
+          "met1": MET1, "hvi": HVI, "nsdm": NSDM, "psdm": PSDM, "npc": (95, 20), "hvntm": HVNTM}
 MARGIN = 0.03
 BANDS = tomllib.loads((CASE / "bands.toml").read_text())["case"]
 
@@ -313,79 +312,6 @@ def test_committed_reports_name_their_generator():
     for path in paths:
         first = path.read_text().splitlines()[0]
         assert "written by python -m thickcell.yieldreport" in first, path
-
-
-# drawings at every 0.005 um step, before Magic: npc between poly contacts and li1 width
-
-def drawn_cells():
-    folders = [path for base in (ROOT / "cells", CASES / "cells") for path in sorted(base.iterdir()) if path.is_dir()]
-    return [folder for folder in folders if folder.name not in ("TAP", "FILL_1")]
-
-
-def npc_in_band(drawing, rules):
-    """Gaps between the npc that Magic grows around poly contacts that it does not bridge, under npc.2 plus margin."""
-    grow = round(rules("licon.15") * 1000)
-    npc = db.Region()
-    for rect in drawing.rects:
-        if rect.layer == "polycont":
-            npc.insert(db.Box(round(rect.x0 * 1000), round(rect.y0 * 1000), round(rect.x1 * 1000),
-                              round(rect.y1 * 1000)).enlarged(grow, grow))
-    pairs = npc.space_check(round(rules("npc.2") * 1000), False, db.Region.Euclidian)
-    return sorted(pair.distance() / 1000 for pair in pairs.each() if pair.distance() >= round(rules.kit("npc.2") * 1000))
-
-
-def li1_under_band(drawing, rules):
-    li1 = db.Region()
-    for rect in drawing.rects:
-        if rect.layer == "locali":
-            li1.insert(db.Box(round(rect.x0 * 1000), round(rect.y0 * 1000), round(rect.x1 * 1000), round(rect.y1 * 1000)))
-    return sorted(pair.distance() / 1000 for pair in li1.width_check(round(rules("li.1") * 1000), False,
-                                                                      db.Region.Euclidian).each())
-
-
-def draw_at(folder, margin, policy):
-    from thickcell.draw import draw
-    from thickcell.reader import read_cell
-    from thickcell.retarget import retarget
-    rules = load_rules(RULES).with_settings(margin=margin, policy=policy)
-    template = load_template(TEMPLATE)
-    return draw(retarget(read_cell(folder, template, rules), rules), template, rules), rules
-
-
-def off_grid(drawing):
-    """Rectangles with a coordinate off the 5 nm grid, which the .mag writer would round."""
-    return [rect for rect in drawing.rects
-            if any(abs(value / 0.005 - round(value / 0.005)) > 1e-6 for value in (rect.x0, rect.y0, rect.x1, rect.y1))]
-
-
-@pytest.mark.parametrize("folder", drawn_cells(), ids=lambda folder: folder.name)
-def test_drawings_keep_npc_and_li1_out_of_the_band(folder):
-    found = []
-    for policy in ("widen", "double", "single"):
-        for step in range(13):
-            drawing, rules = draw_at(folder, round(step * 0.005, 3), policy)
-            npc, li1, loose = npc_in_band(drawing, rules), li1_under_band(drawing, rules), off_grid(drawing)
-            if npc or li1 or loose:
-                found.append(f"{policy} {rules.margin:.3f}: npc {npc}, li1 {li1}, off the grid {loose[:2]}")
-    print(f"{folder.name}: {len(found)} of 39 drawings with npc or li1 in the band or a shape off the grid")
-    assert not found, found
-
-
-def test_off_grid_shape_is_found():
-    drawing, _ = draw_at(ROOT / "cells" / "INV_1", 0.03, "widen")
-    drawing.rects.append(replace(drawing.rects[0], x1=drawing.rects[0].x1 + 0.0025))
-    assert off_grid(drawing) == [drawing.rects[-1]]
-
-
-def test_npc_step_moves_the_contacts(monkeypatch):
-    # without the step, MAJ3_1 at 0.06 um leaves 0.325 um of npc between two poly contacts
-    from thickcell.draw import LogicDrawing
-    drawing, rules = draw_at(ROOT / "cells" / "MAJ3_1", 0.06, "widen")
-    assert npc_in_band(drawing, rules) == []
-    monkeypatch.setattr(LogicDrawing, "npc_apart", lambda self, x: False)
-    drawing, rules = draw_at(ROOT / "cells" / "MAJ3_1", 0.06, "widen")
-    print(f"MAJ3_1 at 0.06 um without the npc step: npc gaps {npc_in_band(drawing, rules)}")
-    assert npc_in_band(drawing, rules) == [0.325]
 
 
 def test_parallel_devices_of_a_spice_netlist_combine(tmp_path):

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from .compact import LEFT, CompactError, ConstraintGraph
-from .geometry import Rect, gap, narrow_gaps, spacing_errors
+from .geometry import Rect, distance, gap, narrow_gaps, spacing_errors
 from .model import SUPPLIES
 from .reader import internal_nets
 from .reader import strap_end as reader_strap_end
@@ -122,6 +122,57 @@ def side_spaces(rules):
     }
 
 
+def side_insets(rects, width):
+    """The inset of the N diffusion nearest each side in every strip of y that it covers, as
+    (side, low y, high y, inset, rect that sets it)."""
+    diffusion = [rect for rect in rects if rect.layer == "mvndiff"]
+    edges = sorted({value for rect in diffusion for value in (rect.y0, rect.y1)})
+    found = []
+    for low, high in zip(edges, edges[1:]):
+        across = [rect for rect in diffusion if rect.y0 <= low + 1e-9 and rect.y1 >= high - 1e-9]
+        if not across:
+            continue
+        first = min(across, key=lambda rect: rect.x0)
+        last = max(across, key=lambda rect: rect.x1)
+        found.append(("left", low, high, round(first.x0, 6), first))
+        found.append(("right", low, high, round(width - last.x1, 6), last))
+    return found
+
+
+def edge_errors(rects, width, template, rules, name):
+    """N diffusions whose inset from a side lies between the edge rule's two ranges."""
+    least, near, far = template.n_edges(rules)
+    return [f"{name}: N diffusion {inset:.3f} um from the {side} side at y {low:.3f} to {high:.3f}, "
+            f"needs at most {near:.3f} or at least {far:.3f} (hvntm.2)"
+            for side, low, high, inset, rect in side_insets(rects, width) if near + 1e-9 < inset < far - 1e-9]
+
+
+def npc_boxes(rects, rules):
+    """The npc that Magic grows around each poly contact."""
+    grow = rules("licon.15")
+    return [Rect("npc", round(rect.x0 - grow, 6), round(rect.y0 - grow, 6), round(rect.x1 + grow, 6),
+                 round(rect.y1 + grow, 6), rect.net) for rect in rects if rect.layer == "polycont"]
+
+
+def npc_gaps(rects, rules):
+    """Pairs of npc boxes, drawn or grown, that lie apart but closer than npc.2 with the margin, with
+    their distance, where no drawn npc joins them."""
+    boxes = npc_boxes(rects, rules) + [rect for rect in rects if rect.layer == "npc"]
+    found = []
+    for index, first in enumerate(boxes):
+        for second in boxes[index + 1:]:
+            apart = distance(first, second)
+            if 1e-9 < apart < rules("npc.2") - 1e-9 and not any(
+                    bridges(rect, first, second) for rect in rects if rect.layer == "npc"):
+                found.append((first, second, round(apart, 6)))
+    return found
+
+
+def bridges(rect, first, second):
+    """Whether a drawn npc rectangle touches both boxes."""
+    return all(distance(rect, box) <= 1e-9 for box in (first, second))
+
+
 class LogicDrawing:
     """A logic cell from placement to shapes.
 
@@ -184,6 +235,8 @@ class LogicDrawing:
         self.solve()
         self.place_parts()
         self.fill_diffusion()
+        self.reach_sides()
+        self.bridge_npc()
         self.draw_straps()
         return self.finish()
 
@@ -694,8 +747,8 @@ class LogicDrawing:
     def npc_apart(self, x):
         """Poly contacts of two parts whose npc would lie between npc.2 and npc.2 plus the margin.
 
-        Magic grows npc by licon.15 around each poly contact and bridges gaps under the kit's npc.2, so
-        a gap under that is no entry; a wider one is pushed out to npc.2 with the margin."""
+        Magic grows npc by licon.15 around each poly contact. A gap under the kit's npc.2 is bridged by
+        the drawing (bridge_npc); a wider one is pushed out to npc.2 with the margin."""
         grow, kit, wanted = self.rules("licon.15"), self.rules.kit("npc.2"), self.rules("npc.2")
         contacts = sorted(((round(x[part.node] + shape.x0, 6), round(x[part.node] + shape.x1, 6), shape, part)
                            for part in self.parts.values() for shape in part.shapes if shape.layer == "polycont"),
@@ -778,6 +831,66 @@ class LogicDrawing:
                         low, high = (w0, y0) if row == "n" else (y1, w1)
                         self.rects.append(Rect(f"mv{row}diff", round(near + keep, 6), low, far, high, name))
 
+    def reach_sides(self):
+        """Lengthen the N diffusion nearest a side toward it, to the least inset, wherever its inset
+        lies between the two ranges of the edge rule (Template.n_edges). The piece runs at the width of the
+        strip that it extends and must keep poly.4 from poly, licon.14 from poly contacts and
+        difftap.15a from diffusion of another run; where it can't, the drawing stops."""
+        rules = self.rules
+        least, near, far = self.template.n_edges(rules)
+        keep = {"poly": rules("poly.4"), "polycont": rules("licon.14"),
+                "mvndiff": rules("difftap.15a"), "mvpdiff": rules("difftap.15a")}
+        pieces = []
+        for side, low, high, inset, rect in side_insets(self.rects, self.width):
+            if not near + 1e-9 < inset < far - 1e-9:
+                continue
+            if side == "left":
+                piece = Rect("mvndiff", least, low, rect.x0, high, rect.net)
+            else:
+                piece = Rect("mvndiff", rect.x1, low, round(self.width - least, 6), high, rect.net)
+            run = self.run_of(rect)
+            for shape in self.rects:
+                space = keep.get(shape.layer)
+                if space is None or shape in run or distance(shape, piece) >= space - 1e-9:
+                    continue
+                raise DrawError(f"{self.cell.place_path}: N diffusion {inset:.3f} um from the {side} side "
+                                f"needs at most {near:.3f} or at least {far:.3f} (hvntm.2), and can't reach "
+                                f"the side past {shape.layer} of {shape.net or '?'} at ({shape.x0:.3f}, "
+                                f"{shape.y0:.3f})")
+            pieces.append(piece)
+        self.rects.extend(pieces)
+
+    def run_of(self, rect):
+        """The diffusion shapes that touch a shape, through one another: its unbroken run."""
+        diffusion = [shape for shape in self.rects if shape.layer == rect.layer]
+        run, todo = [rect], [rect]
+        while todo:
+            current = todo.pop()
+            for shape in diffusion:
+                if shape not in run and distance(shape, current) <= 1e-9:
+                    run.append(shape)
+                    todo.append(shape)
+        return run
+
+    def bridge_npc(self):
+        """Join the npc of two poly contacts that lie closer than the kit's npc.2 with drawn npc, which
+        Magic writes as a mask hint. Magic's own merge closes only gaps under 0.26 um, so a gap of
+        0.26 to 0.27 um would stay and break npc.2."""
+        boxes = sorted(npc_boxes(self.rects, self.rules), key=lambda box: (box.x0, box.y0))
+        kit = self.rules.kit("npc.2")
+        for index, first in enumerate(boxes):
+            for second in boxes[index + 1:]:
+                apart = distance(first, second)
+                if not 1e-9 < apart < kit - 1e-9:
+                    continue
+                if gap(first.x0, first.x1, second.x0, second.x1) > 0:
+                    x0, x1 = sorted((min(first.x1, second.x1), max(first.x0, second.x0)))
+                    y0, y1 = min(first.y0, second.y0), max(first.y1, second.y1)
+                else:
+                    x0, x1 = min(first.x0, second.x0), max(first.x1, second.x1)
+                    y0, y1 = sorted((min(first.y1, second.y1), max(first.y0, second.y0)))
+                self.rects.append(Rect("npc", x0, y0, x1, y1, first.net))
+
     def fill_gaps(self):
         """Fill each notch or slot narrower than li.3, m1.2 or poly.2 inside one net's li1, met1 or
         poly, where pieces of one net that are drawn apart meet with a jog: a landing's li1 and a
@@ -835,7 +948,7 @@ class LogicDrawing:
 
         drawing = Drawing(cell.name, width, self.rects, labels, "logic", self.notes, self.single,
                           self.x[RIGHT], self.binding)
-        self_check(drawing, self.rules)
+        self_check(drawing, self.template, self.rules)
         return drawing
 
 
@@ -904,7 +1017,7 @@ def draw_tap(cell, template, rules):
     drawing = Drawing(cell.name, width, rects, rail_labels(cell, template, width), "tap",
                       {"ptap": cell.sites - 1, "ntap": cell.sites - 1, "VSS rail": cell.sites,
                        "VDD rail": cell.sites})
-    self_check(drawing, rules)
+    self_check(drawing, template, rules)
     return drawing
 
 
@@ -922,9 +1035,10 @@ def draw(cell, template, rules):
     return draw_logic(cell, template, rules)
 
 
-def self_check(drawing, rules):
+def self_check(drawing, template, rules):
     """Same-layer spacing as a guard on the generator before Magic sees it: between nets for
-    li1, poly and met1, and between any two cuts of a layer, whatever their nets."""
+    li1, poly and met1, between any two cuts of a layer, whatever their nets, the N diffusion's
+    edge rule, and npc that is neither joined nor npc.2 with the margin apart."""
     rects = [rect for rect in drawing.rects]
     errors = []
     for layer, rule in (("locali", "li.3"), ("poly", "poly.2"), ("metal1", "m1.2")):
@@ -939,5 +1053,9 @@ def self_check(drawing, rules):
         errors += [f"{drawing.name}: {layer} of {gap.net} leaves a gap narrower than {rules(rule):.3f} ({rule}) "
                    f"from ({gap.x0:.3f}, {gap.y0:.3f}) to ({gap.x1:.3f}, {gap.y1:.3f})"
                    for gap in gaps]
+    errors += edge_errors(rects, drawing.width, template, rules, drawing.name)
+    errors += [f"{drawing.name}: npc around poly contacts at ({first.x0:.3f}, {first.y0:.3f}) and "
+               f"({second.x0:.3f}, {second.y0:.3f}) is {apart:.3f} apart, need {rules('npc.2'):.3f} or "
+               f"drawn npc between (npc.2)" for first, second, apart in npc_gaps(rects, rules)]
     if errors:
         raise DrawError("; ".join(errors[:5]))

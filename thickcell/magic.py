@@ -151,8 +151,13 @@ def mag_text(drawing, template, cell):
         f"string MASKHINTS_HVNTM {band_text([template.hvntm])}",
         f"string MASKHINTS_NSDM {band_text(template.nsdm)}",
         f"string MASKHINTS_PSDM {band_text(template.psdm)}",
-        "<< end >>",
     ]
+    # npc that the drawing joins between poly contacts, added to what Magic grows around them
+    npc = sorted((units(rect.x0), units(rect.y0), units(rect.x1), units(rect.y1))
+                 for rect in drawing.rects if rect.layer == "npc")
+    if npc:
+        lines.append("string MASKHINTS_NPC " + " ".join(" ".join(map(str, box)) for box in npc))
+    lines.append("<< end >>")
     return "\n".join(lines) + "\n"
 
 

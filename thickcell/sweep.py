@@ -36,9 +36,11 @@ def variant_name(policy, margin):
 
 def sample(cap):
     """The variants that signoff's drawn checks judge: widen at 0, 0.03, 0.06 um and the cap,
-    double and single at 0.03 um and the cap."""
+    double at 0.03, 0.05 um and the cap, and single at 0.03 um and the cap. double at 0.05 um is
+    where XOR3_1 beside INV_4 or BUF_2 once broke hvntm.2."""
     names = []
-    for policy, points in (("widen", (0.0, 0.03, 0.06, cap)), ("double", (0.03, cap)), ("single", (0.03, cap))):
+    for policy, points in (("widen", (0.0, 0.03, 0.06, cap)), ("double", (0.03, 0.05, cap)),
+                           ("single", (0.03, cap))):
         for margin in points:
             if margin > cap + 1e-9:
                 raise SweepError(f"the sample asks {policy} at {margin} um, past the cap of {cap} um")

@@ -142,6 +142,18 @@ class Template:
             raise TemplateError(f"{self.path}: no room for the gate contact row at margin {rules.margin}")
         return snap_down((low + high) / 2, rules.grid)
 
+    def n_edges(self, rules):
+        """The insets from a cell side that an N diffusion may take, as (least, near, far).
+
+        Magic grows hvntm by hvntm.3 around each N diffusion whatever the bands say, and any inset may
+        face any other across a side, a cell's own mirror image included. Two insets of at most near
+        sum to at most twice the growth, so the two hvntm shapes merge. An inset of at least far keeps
+        hvntm.2 from the least inset that any cell has. An inset between near and far is refused."""
+        least = rules.half("difftap.15a")
+        near = snap_down(rules("hvntm.3"), rules.grid)
+        far = snap_up(2 * rules("hvntm.3") + rules("hvntm.2") - least, rules.grid)
+        return least, near, far
+
     # supported margin
 
     def shortfalls(self, rules, tracks_used=()):
@@ -156,6 +168,10 @@ class Template:
         need("difftap.15b", self.n_tap[0] - self.p_zone[1], "P zone to the N tap under VDD")
         need("difftap.18", self.nwell[0] - self.n_zone[1], "N zone to nwell")
         need("difftap.20", self.nwell[0] - self.p_tap[1], "P tap to nwell")
+        least, near, far = self.n_edges(rules)
+        if least > near + 1e-9:
+            found.append((least - near, "hvntm.2", f"N diffusion {least:.3f} um from a side (half of difftap.15a) "
+                                                   f"lies past the {near:.3f} um within which two cells' hvntm merge"))
         low, high = self.gate_contact_window(rules)
         if high < low:
             found.append((low - high, "licon.14", f"gate contact row needs licon.14, licon.1 and licon.9 in a "

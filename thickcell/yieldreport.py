@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .cuts import LayoutError, conductors, group_cuts, load, region, touched
-from .layers import BOUNDARY, DIFF, HVI, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
+from .layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
 from .rules import RuleError, load_rules
 
 NPC = (95, 20)
@@ -72,7 +72,8 @@ def rule_layers(layout, top):
     """Every layer that a width or spacing rule of the table names, and the parts that SCOPES uses."""
     get = {name: region(layout, top, layer) for name, layer in
            (("nwell", NWELL), ("diff", DIFF), ("tap", TAP), ("poly", POLY), ("licon", LICON), ("li1", LI1),
-            ("mcon", MCON), ("met1", MET1), ("hvi", HVI), ("nsdm", NSDM), ("psdm", PSDM), ("npc", NPC))}
+            ("mcon", MCON), ("met1", MET1), ("hvi", HVI), ("nsdm", NSDM), ("psdm", PSDM), ("npc", NPC),
+            ("hvntm", HVNTM))}
 
     # refuse thin diffusion, which no rule of the table covers
     for name in ("diff", "tap"):

@@ -110,3 +110,20 @@ name = "nwell of a fill cell, narrower than nwell.1 but continued by its neighbo
 boundary = [0.0, 0.0, 0.48, 4.44]
 shapes = [["nwell", 0.0, 2.2, 0.48, 4.8]]
 expect = []
+
+# hvntm.2: kit 0.70, band to 0.73
+
+[[case]]
+name = "hvntm spacing one step under the kit minimum"
+shapes = [["hvntm", 1.0, 2.0, 2.0, 3.0], ["hvntm", 2.695, 2.0, 3.5, 3.0]]
+expect = [["hvntm.2", 0.695, true]]
+
+[[case]]
+name = "hvntm spacing one step under the kit minimum plus margin"
+shapes = [["hvntm", 1.0, 2.0, 2.0, 3.0], ["hvntm", 2.725, 2.0, 3.5, 3.0]]
+expect = [["hvntm.2", 0.725, false]]
+
+[[case]]
+name = "hvntm spacing at the kit minimum plus margin"
+shapes = [["hvntm", 1.0, 2.0, 2.0, 3.0], ["hvntm", 2.73, 2.0, 3.5, 3.0]]
+expect = []

@@ -33,7 +33,7 @@ make
 
 Each of them first makes a virtual environment in `build/venv` with the `python3` on PATH (set `PYTHON` to use another) and installs the package there with its test extras, as an editable install of your clone. Nothing is installed into the machine's Python, so the commands also work where that Python refuses pip installs (PEP 668). Every Python step of make runs from the venv, and so do signoff's cut-study benches and fault builds, through the entry `python` of `[vars]` in `signoff/thickcell.toml`. A stamp file, `build/installed.stamp`, keeps a second run from installing again, and a change to `pyproject.toml` makes the venv again. `make clean` removes it with the rest of `build/`.
 
-`make test` runs the tests. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
+`make test` runs the tests that need no build of make's. Tests marked `built` read what make itself built, so you run them with `make test-built` after `make lib block sweep`: the extracted cells and the Liberty of `build/`, the main block, and the wide block of the sweep. Each of them fails, never skips, when what it reads is missing. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -55,6 +55,7 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `python3 -m thickcell build --keep-going` | builds every cell that can be read and drawn, names each one that stops, and still fails |
 | `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
 | `make sweep` | builds and measures every variant of the margin sweep and signs off the sample and the wide variant (below) |
+| `make test-built` | runs the tests marked `built` on the extracted cells, the Liberty and the blocks that `make lib block sweep` wrote |
 | `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/`, runs the yield report on each, and prints the width and yield tables and the width jumps |
 
 `thickcell build` writes, for each cell:
@@ -120,9 +121,23 @@ The template fixes the zone, well, implant and track positions, and the package 
 | met1 head on track 1 or 10 to the 0.48 um rail (0.20 um) | m1.2 | 0.06 um |
 | the router's via (M1M2_PR, 0.26 um of met1 in y) on a free track between two met1 straps, against the technology LEF's 0.14 um | `[router]` of the template | 0.06 um |
 | met1 strap on track 1 or 10 to the rail | m1.2 | 0.07 um |
+| the least N-diffusion inset (half of difftap.15a) within the hvntm growth of 0.185 um (below) | hvntm.2 | 0.07 um |
 | N zone to the P tap and P zone to the N tap, N zone to nwell | difftap.15b, difftap.18 | 0.09 um |
 
 The supported margin is therefore 0.06 um. A larger margin stops the build with the rule named. A met1 head beside another net's line is allowed only up to 0.03 um, as the reader enforces (see Cell sources).
+
+### Cell edges
+
+Magic grows hvntm 0.185 um (hvntm.3) around every N diffusion whatever the bands say, and its DRC checks hvntm.2 on what it grows. Any cell can abut any other, a mirror image of itself included, so every N diffusion keeps its inset from each cell side in one of two ranges:
+
+| range | inset from the side | why |
+|---|---|---|
+| near | from the least inset (half of difftap.15a with the margin, 0.165 um at 0.03 um) to 0.185 um | two such insets sum to at most 0.37 um, so the two hvntm shapes meet |
+| far | from 0.37 + hvntm.2 + margin - least inset up, 0.935 um at 0.03 um | hvntm.2 with the margin holds against the least inset of any cell |
+
+The compactor places every part at its least x and the width rounds up to whole sites, so the N diffusion nearest a side often lands between the ranges. The drawing then lengthens that source or drain toward the side, to the least inset, in every strip of y where it is nearest the side. Such a piece keeps poly.4 from poly, licon.14 from poly contacts and difftap.15a from diffusion of another run. If anything stood in its way the drawing would stop with hvntm.2 named. No cell of the library or of `tests/cases/cells` meets that at any point. TAP's N tap lies under the VDD rail and runs the full width, far in y from every N zone. Past 0.07 um the least inset passes 0.185 um, and `thickcell margin` names hvntm.2 there.
+
+Magic grows npc 0.10 um around each poly contact and merges only gaps under 0.26 um, while npc.2 asks for 0.27 um or a merge. The drawing therefore joins every npc gap under 0.27 um itself with drawn npc, which the .mag carries as the `MASKHINTS_NPC` property, and the compactor pushes every wider gap out to npc.2 plus the margin. The self-check names any N-diffusion inset between the ranges and any npc gap left under npc.2 plus the margin.
 
 ## Layout
 
@@ -151,15 +166,15 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 | constraint graph | `space_parts`, `space_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, between gates beside a landing of unequal widths, and from the cell's sides |
 | pins | `add_pin` | a li1 strip on each pin's column, with its arcs |
 | solving | `solve`, `explain` | the least x of every part, with pins moved up to site lines and stripes kept under their pads, the cell width, and the arcs that hold the right side |
-| absolute shapes | `place_parts`, `fill_diffusion` | every part at its x, and the diffusion between each gate and its neighbours, at the narrower width of two devices that share a landing |
+| absolute shapes | `place_parts`, `fill_diffusion`, `reach_sides`, `bridge_npc` | every part at its x, the diffusion between each gate and its neighbours, at the narrower width of two devices that share a landing, the N diffusion lengthened to a side where the edge rule asks, and npc joined between poly contacts under npc.2 |
 | straps | `draw_straps` | the li1 and met1 lines between strap ends |
-| rails and labels | `finish`, `fill_gaps` | rails, gaps under li.3 or m1.2 inside one net filled, nwell and port labels, then the self-check: li.3, poly.2 and m1.2 between nets, ct.2 and licon.2 between any two cuts whatever their nets, and gaps left inside a net, each error naming its rule |
+| rails and labels | `finish`, `fill_gaps` | rails, gaps under li.3 or m1.2 inside one net filled, nwell and port labels, then the self-check: li.3, poly.2 and m1.2 between nets, ct.2 and licon.2 between any two cuts whatever their nets, gaps left inside a net, the edge rule and npc.2, each error naming its rule |
 
 Where the devices beside a landing differ in width, the wider one's extra diffusion starts at its own gate, reaches poly.7 from it and stops poly.4 short of the other gate's poly. An arc between the two gates keeps room for both.
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`) and prints `signoff/pending` and the time of each step. A failure in the main run or in the sweep fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog and yield reports equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. A failure in the main run, in the sweep or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog and yield reports equal to the rebuilt ones.
 
 ### Yield report
 
@@ -195,7 +210,7 @@ The library goal adds the nets of all 13 cells of the specification and asks 90 
 
 `make sweep` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build --keep-going` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks; a cell that stops is named and the others are still built. The sweep then runs the yield report on every built cell of every variant, with net names from the variant's own schematics. A cell that stops, a report that fails or a margin entry fails the target. The sweep writes `build/variants/sweep.txt` with the width, the margin entries and the doubled nets of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before. A cell with no figure at a point shows `STOP` there, and the list below the tables gives each stop as `STOP VARIANT CELL: reason`; the library's doubled share is left out (`-`) for a variant with any stop.
 
-signoff's drawn checks (drc, abutment, lvs and lef) then judge a fixed sample of those variants: `widen` at 0, 0.03, 0.06 um and the cap, and `double` and `single` at 0.03 um and the cap. The sample is written out in the Makefile, and `thickcell sweep` fails if it is not the one that the cap gives. Each run reads its variant's GDS, schematic and LEF through `[vars]` and runs under its own name, so its report lands in `build/signoff/thickcell-POLICY-MARGIN/`:
+signoff's drawn checks (drc, abutment, lvs and lef) then judge a fixed sample of those variants: `widen` at 0, 0.03, 0.06 um and the cap, `double` at 0.03, 0.05 um and the cap, and `single` at 0.03 um and the cap. `double` at 0.05 um is where XOR3_1 once met INV_4 and BUF_2 1.065 um apart in N diffusion, under hvntm.2 (see Cell edges); signoff's abutment lays only a sample of the pairs, so the edge rule, not the sample, keeps every pair legal. The sample is written out in the Makefile, and `thickcell sweep` fails if it is not the one that the cap gives. Each run reads its variant's GDS, schematic and LEF through `[vars]` and runs under its own name, so its report lands in `build/signoff/thickcell-POLICY-MARGIN/`:
 
 ```
 signoff run signoff/thickcell.toml -D variant=-widen-0.060 -D build=build/variants/widen-0.060 \
@@ -270,26 +285,26 @@ BUF_2's input stage is INV_1 scaled by 1.2. `ngspice -b benches/buf2_sizing.spic
 
 Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 python3 -m thickcell.characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
 
-The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files. The XOR3_1 rows come from the repair that moved its met1 straps to free tracks (`make views` in that repair), INV_1 and MAJ3_1 from the commit that added the characteriser, and the rows of the cells added later from `make views` of the issue that added each; the older rows are unchanged by them.
+The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files, from `make views` of the repair that added the edge rule. That repair lengthened the outer N sources and drains of every logic cell but INV_1 and the ties at the committed point, which moved these delays by at most 0.6 % and no capacitance.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
 |---|---|---|---|---|---|
 | INV_1 | tt_025C_3v30 | 0.264 | A to Y, output rise | 3.74 (A) | 0.017 |
 | INV_1 | ss_100C_3v00 | 0.347 | A to Y, output rise | 3.67 (A) | 0.088 |
-| MAJ3_1 | tt_025C_3v30 | 0.525 | A to X, output fall | 6.92 (A) | 0.057 |
-| MAJ3_1 | ss_100C_3v00 | 0.744 | A to X, output fall | 6.82 (A) | 0.226 |
-| XOR3_1 | tt_025C_3v30 | 1.125 | A to X, output rise | 6.64 (C) | 0.121 |
-| XOR3_1 | ss_100C_3v00 | 1.601 | A to X, output rise | 6.53 (C) | 0.492 |
-| INV_4 | tt_025C_3v30 | 0.115 | A to Y, output rise | 14.86 (A) | 0.067 |
-| INV_4 | ss_100C_3v00 | 0.145 | A to Y, output rise | 14.57 (A) | 0.349 |
-| BUF_2 | tt_025C_3v30 | 0.247 | A to X, output fall | 4.59 (A) | 0.051 |
-| BUF_2 | ss_100C_3v00 | 0.330 | A to X, output fall | 4.50 (A) | 0.271 |
-| MIN3_1 | tt_025C_3v30 | 0.633 | B to Y, output rise | 6.77 (B) | 0.041 |
-| MIN3_1 | ss_100C_3v00 | 0.882 | B to Y, output rise | 6.64 (B) | 0.138 |
-| XNOR3_1 | tt_025C_3v30 | 1.017 | A to X, output rise | 6.81 (C) | 0.118 |
-| XNOR3_1 | ss_100C_3v00 | 1.447 | A to X, output rise | 6.71 (C) | 0.453 |
-| MUX2_1 | tt_025C_3v30 | 0.592 | S to X, output fall | 6.91 (S) | 0.076 |
-| MUX2_1 | ss_100C_3v00 | 0.838 | S to X, output fall | 6.79 (S) | 0.312 |
+| MAJ3_1 | tt_025C_3v30 | 0.526 | A to X, output fall | 6.92 (A) | 0.057 |
+| MAJ3_1 | ss_100C_3v00 | 0.746 | A to X, output fall | 6.82 (A) | 0.227 |
+| XOR3_1 | tt_025C_3v30 | 1.129 | A to X, output rise | 6.64 (C) | 0.121 |
+| XOR3_1 | ss_100C_3v00 | 1.608 | A to X, output rise | 6.53 (C) | 0.493 |
+| INV_4 | tt_025C_3v30 | 0.116 | A to Y, output rise | 14.86 (A) | 0.067 |
+| INV_4 | ss_100C_3v00 | 0.146 | A to Y, output rise | 14.57 (A) | 0.350 |
+| BUF_2 | tt_025C_3v30 | 0.248 | A to X, output fall | 4.59 (A) | 0.051 |
+| BUF_2 | ss_100C_3v00 | 0.332 | A to X, output fall | 4.50 (A) | 0.272 |
+| MIN3_1 | tt_025C_3v30 | 0.635 | B to Y, output rise | 6.77 (B) | 0.041 |
+| MIN3_1 | ss_100C_3v00 | 0.884 | B to Y, output rise | 6.64 (B) | 0.138 |
+| XNOR3_1 | tt_025C_3v30 | 1.018 | A to X, output rise | 6.81 (C) | 0.118 |
+| XNOR3_1 | ss_100C_3v00 | 1.448 | A to X, output rise | 6.71 (C) | 0.454 |
+| MUX2_1 | tt_025C_3v30 | 0.594 | S to X, output fall | 6.91 (S) | 0.076 |
+| MUX2_1 | ss_100C_3v00 | 0.840 | S to X, output fall | 6.79 (S) | 0.313 |
 
 | tie cell | corner | output | resistance to its rail (kohm) | mean leakage (nW) |
 |---|---|---|---|---|
@@ -298,7 +313,7 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 | TIELO | tt_025C_3v30 | LO = 0 | 3.03 | 1.43e-07 |
 | TIELO | ss_100C_3v00 | LO = 0 | 4.55 | 1.14e-07 |
 
-XNOR3_1 has its own second stage, the dual of XOR3_1's, rather than XOR3_1 with an inverter after it: at 14.40 um and 1.017 ns it is smaller than XOR3_1 and INV_1 together (15.84 um) and faster than XOR3_1 alone (1.125 ns), before any inverter's delay. MUX2_1's select arc is non-unate and is written as a positive and a negative unate arc, each with its `when` (`!A0&A1` and `A0&!A1`). `tests/test_drive_cells.py` simulates each half directly on the extracted cell at 0.1 ns into 20 fF and finds the Liberty within 0.3 %, and checks MIN3_1 against MAJ3_1 followed by INV_1 over every input vector in a second deck.
+XNOR3_1 has its own second stage, the dual of XOR3_1's, rather than XOR3_1 with an inverter after it: at 14.40 um and 1.018 ns it is smaller than XOR3_1 and INV_1 together (15.84 um) and faster than XOR3_1 alone (1.129 ns), before any inverter's delay. MUX2_1's select arc is non-unate and is written as a positive and a negative unate arc, each with its `when` (`!A0&A1` and `A0&!A1`). `tests/test_drive_cells.py` simulates each half directly on the extracted cell at 0.1 ns into 20 fF and finds the Liberty within 0.3 %, and checks MIN3_1 against MAJ3_1 followed by INV_1 over every input vector in a second deck.
 
 INV_4 against four INV_1, from the same Liberty (`tests/test_drive_cells.py`): its input capacitance is 14.86 fF against 4 x 3.74 = 14.97 fF, and its worst delay at 0.1 ns into 80 fF is 0.266 ns against INV_1's 0.264 ns into 20 fF.
 
