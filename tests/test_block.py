@@ -134,6 +134,13 @@ def wide_block(wide):
     return placed_block(wide, "make sweep")
 
 
+def test_block_that_make_has_not_built_fails(tmp_path):
+    (tmp_path / "block").mkdir()
+    (tmp_path / "block" / "voted_adder4.def").write_text("")
+    with pytest.raises(pytest.fail.Exception, match="voted_adder4.routed.v; run make block first"):
+        placed_block(tmp_path, "make block")
+
+
 def placed_taps(definition):
     """TAP starts in um by row, and each row's start, end and orientation, from a DEF."""
     text = definition.read_text()
