@@ -248,7 +248,7 @@ Each cut study extracts `study_workers` variants at once (2 when the configurati
 
 In the 8-core CI run of the issue that added the report, the wide run's cut studies removed 97 cuts of MAJ3_1 and 186 of XOR3_1 at 0.06 um, with no mismatch, and every yield row of the five cells passed.
 
-The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and with it 324 s on 8 cores and 442 s on 2, most of it the wide run's `spec` (316 s and 302 s). With the cut studies on half the cores each, the issue that added the drive, tie and fill cells measured 193 s on 8 cores and 817 s on 2. The wide run also judges routed on its own block; the other variants leave routed out, as they have no block, and all of them leave out the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
+The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and with it 324 s on 8 cores and 442 s on 2, most of it the wide run's `spec` (316 s and 302 s). With the cut studies on half the cores each, the issue that added the drive, tie and fill cells measured 193 s on 8 cores and 817 s on 2. With `double` 0.05 um added to the sample (eight runs and the wide run), the repair that added the edge rule measured 150 s on 8 cores and 484 s on 2, in clean-clone CI runs of that repair. The wide run also judges routed on its own block; the other variants leave routed out, as they have no block, and all of them leave out the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
 ### Characterisation
 
