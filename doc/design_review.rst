@@ -530,7 +530,7 @@ XNOR3_1, MIN3_1 and MUX2_1 were added, the MUX2_1 fault planted, and the block b
 Repair of the cell edges
 ------------------------
 
-Three points that the package accepts failed signoff when a new user built them: XOR3_1 with INV_4 and BUF_2 at ``double`` 0.05 um and with BUF_2 at ``widen`` 0.005 um (abutment, hvntm.2), and INV_4 alone at ``single`` 0.035 um (drc and abutment, npc.2). None of them was in the sweep's signed-off sample. Every drawing of the thirteen cells and the four cells of ``tests/cases/cells`` at every 0.005 um step from 0 to 0.09 um with each policy was compared before and after the repair. No width changed, and the same points past the cap are refused.
+Three points that the package accepts failed signoff when a new user built them: XOR3_1 with INV_4 and BUF_2 at ``double`` 0.05 um and with BUF_2 at ``widen`` 0.005 um (abutment, hvntm.2), and INV_4 alone at ``single`` 0.035 um (drc and abutment, npc.2). None of them was in the sweep's signed-off sample. Every drawing of the thirteen cells and the four cells of ``tests/cases/cells`` at every 0.005 um step from 0 to 0.09 um with each policy was compared before and after the repair. Up to the cap, 526 of the 663 drawings changed, each by a lengthened N diffusion, a drawn npc join or both, and no width changed. ``thickcell build`` refuses every point past the cap as before. Drawn without the template's margin check, 48 points from 0.075 to 0.09 um that drew before now stop with hvntm.2.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +544,7 @@ Three points that the package accepts failed signoff when a new user built them:
    * - R72
      - Two N diffusions that meet across a cell side 1.065 um apart: Magic grows hvntm 0.185 um around each, leaving 0.695 um against hvntm.2's 0.70 um. XOR3_1 (right inset 0.745 um) beside INV_4 or BUF_2 (left inset 0.320 um) at ``double`` 0.05 um failed abutment with 12 hvntm.2 errors, and BUF_2 beside XOR3_1 at ``widen`` 0.005 um with 3. Neither point was in the sample, and abutment lays only a sample of the pairs.
      - high
-     - An edge rule from the rule table (hvntm.2, hvntm.3, difftap.15a) and the margin, ``Template.n_edges``: every N-diffusion inset from a side is at most 0.185 um, where any two merge, or at least 0.37 um plus hvntm.2 plus the margin less the least inset (0.935 um at 0.03 um). The drawing's ``reach_sides`` lengthens the outer source or drain to the least inset wherever an inset falls between, and stops with hvntm.2 named where poly, a poly contact or another run is in the way. The self-check names any inset left between. ``thickcell margin`` names hvntm.2 past 0.07 um, where the least inset passes 0.185 um. Magic also closes hvntm gaps under 0.69 um, but the rule does not lean on that. The sample gains ``double`` 0.05 um.
+     - An edge rule from the rule table (hvntm.2, hvntm.3, difftap.15a) and the margin, ``Template.n_edges``: every N-diffusion inset from a side is at most 0.185 um, where any two merge, or at least 0.37 um plus hvntm.2 plus the margin less the least inset (0.935 um at 0.03 um). The drawing's ``reach_sides`` lengthens the outer source or drain to the least inset wherever an inset falls between, and stops with hvntm.2 named where poly, a poly contact or another run is in the way. The self-check names any inset left between. Past 0.07 um, where the least inset passes 0.185 um, the template's margin check lists hvntm.2. Magic also closes hvntm gaps under 0.69 um, but the rule does not lean on that. The sample gains ``double`` 0.05 um.
      - ``test_edges.py``: the limits against a hand calculation, insets just inside and just past each limit on both sides, the nearest diffusion of each strip, a piece stopped by poly, the Magic GDS of the library, and every library and case cell at every 0.005 um step to the cap with each policy, measured on the merged diffusion apart from the product's code; signoff abutment at both points (closing note) and ``thickcell-double-0.050`` in every CI sweep
    * - R73
      - INV_4 alone at ``single`` 0.035 um: the npc around the A contacts of columns 1 and 3 is 0.265 um apart. The drawing left gaps under 0.27 um to Magic, which merges only gaps under 0.26 um, so npc.2 failed in drc and abutment.

@@ -135,9 +135,9 @@ Magic grows hvntm 0.185 um (hvntm.3) around every N diffusion whatever the bands
 | near | from the least inset (half of difftap.15a with the margin, 0.165 um at 0.03 um) to 0.185 um | two such insets sum to at most 0.37 um, so the two hvntm shapes meet |
 | far | from 0.37 + hvntm.2 + margin - least inset up, 0.935 um at 0.03 um | hvntm.2 with the margin holds against the least inset of any cell |
 
-The compactor places every part at its least x and the width rounds up to whole sites, so the N diffusion nearest a side often lands between the ranges. The drawing then lengthens that source or drain toward the side, to the least inset, in every strip of y where it is nearest the side. Such a piece keeps poly.4 from poly, licon.14 from poly contacts and difftap.15a from diffusion of another run. If anything stood in its way the drawing would stop with hvntm.2 named. No cell of the library or of `tests/cases/cells` meets that at any point. TAP's N tap lies under the VDD rail and runs the full width, far in y from every N zone. Past 0.07 um the least inset passes 0.185 um, and `thickcell margin` names hvntm.2 there.
+The compactor places every part at its least x and the width rounds up to whole sites, so the N diffusion nearest a side often lands between the ranges. The drawing then lengthens that source or drain toward the side, to the least inset, in every strip of y where it is nearest the side. Such a piece keeps poly.4 from poly, licon.14 from poly contacts and difftap.15a from diffusion of another run. If anything stood in its way the drawing would stop with hvntm.2 named. No cell of the library or of `tests/cases/cells` meets that at any point. TAP's N tap lies under the VDD rail and runs the full width, far in y from every N zone. Past 0.07 um the least inset passes 0.185 um, so the near range is empty and the template's margin check lists hvntm.2 among the rules that such a margin breaks.
 
-Magic grows npc 0.10 um around each poly contact and merges only gaps under 0.26 um, while npc.2 asks for 0.27 um or a merge. The drawing therefore joins every npc gap under 0.27 um itself with drawn npc, which the .mag carries as the `MASKHINTS_NPC` property, and the compactor pushes every wider gap out to npc.2 plus the margin. The self-check names any N-diffusion inset between the ranges and any npc gap left under npc.2 plus the margin.
+Magic grows npc 0.10 um around each poly contact and merges only gaps under 0.26 um, while npc.2 asks for 0.27 um or a merge. The drawing therefore joins every npc gap under 0.27 um itself with drawn npc, which the .mag carries as the `MASKHINTS_NPC` property, and the compactor pushes every gap from 0.27 um up to npc.2 plus the margin out to that. The self-check names any N-diffusion inset between the ranges and any npc gap left under npc.2 plus the margin.
 
 ## Layout
 
