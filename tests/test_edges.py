@@ -234,7 +234,7 @@ def test_every_step_keeps_the_edge_rule_npc_and_li1(folder):
         for margin in steps:
             drawing, rules = draw_at(folder, margin, policy)
             insets = facing_insets(region_of(drawing.rects, "mvndiff"), drawing.width)
-            edges = broken_insets([(side, inset) for side, inset in insets], rules)
+            edges = broken_insets(insets, rules)
             npc, li1, loose = npc_gaps(drawing, rules), li1_under_band(drawing, rules), off_grid(drawing)
             if edges or npc or li1 or loose:
                 found.append(f"{policy} {margin:.3f}: insets {edges}, npc {npc}, li1 {li1}, off the grid {loose[:2]}")
