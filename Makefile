@@ -14,6 +14,8 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/thickcell__%.lib)
 MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 REPORTS := $(CELLS:%=$(BUILD)/yield/%.txt)
+DATASHEETS := $(BUILD)/datasheets
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # the margin sweep: every cell at each margin from 0 to the cap in 0.01 um steps with each contact
 # policy, built in build/variants/POLICY-MARGIN; signoff's drawn checks judge this fixed sample,
@@ -36,7 +38,7 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 UTILIZATION := 50
 
-.PHONY: all cells lib verilog reports views block signoff sweep sample wide test test-built clean
+.PHONY: all cells lib verilog reports datasheets views block signoff sweep sample wide test test-built clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -78,13 +80,21 @@ $(BUILD)/yield/%.txt: $(BUILD)/extracted/%.spice $(BUILD)/gds/%.gds | $(INSTALLE
 $(BUILD)/yield/library.txt: $(REPORTS)
 	$(RUN) -m thickcell.yieldreport --library --out $(BUILD)/yield
 
+datasheets: $(DATASHEETS)/README.md
+
+# one page a cell with its layout picture and delay plot; the kit's counterparts are read from its Liberty
+$(DATASHEETS)/README.md: $(LIBERTY) $(REPORTS) $(CELLS:%=$(BUILD)/gds/%.gds) $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
+	$(RUN) -m thickcell.datasheet --build $(BUILD) --out $(DATASHEETS) --kit-liberty $(KIT_LIBERTY)
+
 # copy the rebuilt views over the committed ones
-views: cells lib verilog reports
+views: cells lib verilog reports datasheets
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thick12_site.lef lef/
-	mkdir -p lib verilog reports/yield
+	mkdir -p lib verilog reports/yield doc/datasheets
 	cp $(LIBERTY) lib/
 	cp $(MODELS) verilog/
 	cp $(REPORTS) $(BUILD)/yield/library.txt reports/yield/
+	rm -f doc/datasheets/*.md doc/datasheets/*.svg
+	cp $(DATASHEETS)/*.md $(DATASHEETS)/*.svg doc/datasheets/
 
 block: $(BLOCK)/voted_adder4.gds
 
@@ -111,7 +121,7 @@ $(BLOCK)/voted_adder4.gds: $(BLOCK)/voted_adder4.odb
 		-rd tech_file=$(BLOCK)/klayout.lyt -rd layer_map= -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK)/stream.log 2>&1 \
 		|| { cat $(BLOCK)/stream.log; rm -f $@; exit 1; }
 
-signoff: cells lib verilog reports block
+signoff: cells lib verilog reports datasheets block
 	signoff run signoff/thickcell.toml -D study_workers=$(STUDY_WORKERS)
 
 # build and measure every variant, then sign off the sample, RUNS at a time, the long wide run first;

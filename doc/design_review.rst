@@ -561,3 +561,43 @@ Three points that the package accepts failed signoff when a new user built them:
      - low
      - None needed. The worst delay at 0.1 ns and 20 fF grows by at most 0.6 % (BUF_2 at ss_100C_3v00, 0.330 to 0.332 ns), and no width changes.
      - ``python3 -m thickcell.summary`` on the Liberty before and after (closing note)
+
+Datasheets
+----------
+
+The datasheet writer adds a view, so its failing cases are kept here with the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R83
+     - The pictures are held equal to a rebuild byte for byte, but matplotlib's SVG writer changes its output between releases and by default salts its ids at random, so a new install or a second run would fail ``rebuilt``.
+     - high
+     - matplotlib is pinned to one release in ``pyproject.toml``. Each picture is drawn with matplotlib's default style, a fixed hash salt, text left as text and no date in its metadata, and names its source in words rather than by path.
+     - ``test_picture.py``: two writes give the same bytes, and no path of the test's folder is in the picture; signoff ``rebuilt`` on every landing
+   * - R84
+     - The kit's internal energy tables split the load's charge between the edges in their own way (maj3_1's fall energy is negative at every table load from 23 fF up), so one edge set beside this library's would compare different things.
+     - medium
+     - Every energy on the pages is the rise plus fall of one arc, which is the energy of one full cycle less leakage and the load's C V2 in this library, and the page says so.
+     - ``test_datasheet.py``: maj3_1's C to X energy against a hand interpolation of the four table points
+   * - R85
+     - The kit's figures lie between its table points (slews 0.053 and 0.122 ns, loads 8.8 and 23 fF) and are interpolated linearly, while this library's are read at its own table points.
+     - low
+     - None needed for figures given for context. The page says that the kit's figures are interpolated.
+     - ``test_datasheet.py``: maj3_1's C to X delay against a hand interpolation, both edges
+   * - R86
+     - The kit has no minority cell, so MIN3_1 has no counterpart of its own.
+     - low
+     - MIN3_1 is set beside maj3_1, and its page says why.
+     - the committed ``doc/datasheets/MIN3_1.md``
+   * - R87
+     - Without the kit's Liberty the comparison could be left out of a page unnoticed.
+     - medium
+     - The writer stops with the missing path, and CI checks for the file before it starts.
+     - ``test_datasheet.py``: a missing kit Liberty and one without the counterpart both stop the writer with the path

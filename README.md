@@ -20,7 +20,7 @@ The library uses a 12-track row template (`template/thick12.toml`) with a 0.48 u
 | FILL_1 | rails and bands only | 0.48 | 2.13 |
 | FILL_4 | rails and bands only | 1.92 | 8.52 |
 
-Logic cells carry no taps, so every row needs TAP cells between them.
+Logic cells carry no taps, so every row needs TAP cells between them. Each cell has a datasheet with its layout picture in `doc/datasheets/`, listed in [doc/datasheets/README.md](doc/datasheets/README.md).
 
 ## Set-up
 
@@ -47,7 +47,8 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `make reports` | writes the yield report of every cell and the library summary into `build/yield/` |
 | `make block` | synthesises, places, routes and streams the proof block into `build/block/` (below) |
 | `python3 -m thickcell.tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
-| `make views` | copies the rebuilt LEF, Liberty, Verilog and yield reports over the committed ones in `lef/`, `lib/`, `verilog/` and `reports/yield/` |
+| `make datasheets` | writes a datasheet, a layout picture and a delay plot of every cell into `build/datasheets/` (below) |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports and datasheets over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/` and `doc/datasheets/` |
 | `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
 | `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
 | `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
@@ -316,6 +317,26 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 XNOR3_1 has its own second stage, the dual of XOR3_1's, rather than XOR3_1 with an inverter after it: at 14.40 um and 1.018 ns it is smaller than XOR3_1 and INV_1 together (15.84 um) and faster than XOR3_1 alone (1.129 ns), before any inverter's delay. MUX2_1's select arc is non-unate and is written as a positive and a negative unate arc, each with its `when` (`!A0&A1` and `A0&!A1`). `tests/test_drive_cells.py` simulates each half directly on the extracted cell at 0.1 ns into 20 fF and finds the Liberty within 0.3 %, and checks MIN3_1 against MAJ3_1 followed by INV_1 over every input vector in a second deck.
 
 INV_4 against four INV_1, from the same Liberty (`tests/test_drive_cells.py`): its input capacitance is 14.86 fF against 4 x 3.74 = 14.97 fF, and its worst delay at 0.1 ns into 80 fF is 0.266 ns against INV_1's 0.264 ns into 20 fF.
+
+### Datasheets
+
+`make datasheets` runs `python3 -m thickcell.datasheet`, which writes one page a cell, `NAME.md`, from the cell source, the built LEF and GDS, both Liberty corners and the yield report. Each logic cell's page holds its function with a truth table, its size and LEF class, its pins with their capacitance at both corners, and the delay and output slew of each arc's slower edge at 0.1 ns input slew into 2, 7, 20 and 45 fF at both corners. It also holds the rise plus fall internal energy of each arc at 0.1 ns and 20 fF, the leakage of every input state, the transistors, and the margin entries and doubled nets with the margin and policy of the build. TIEHI and TIELO give their level and their resistance to the rail. TAP, FILL_1 and FILL_4 give their LEF class and what they carry. `doc/datasheets/README.md` lists every cell with its function, area and worst delay at both corners.
+
+`NAME.svg` is the layout, drawn from the GDS with KLayout's Python module and matplotlib. Every layer has a fixed colour and place in the drawing order and is named in the legend with its GDS layer, the pins are named at their labels, and the cell outline is the prBoundary. `NAME_delay.svg` plots the worst delay of a logic cell against load at both corners. Neither file holds a date, a path or a random id, and matplotlib is pinned in `pyproject.toml`, so a rebuild gives the same bytes. Two `[[rebuilt]]` entries hold the pages and pictures in `doc/datasheets/` equal to the ones just built, and `make views` copies them there.
+
+XOR3_1, XNOR3_1, MAJ3_1, MIN3_1 and MUX2_1 are set beside the kit's sky130_fd_sc_hd xor3_1, xnor3_1, maj3_1 (MIN3_1 too, since the kit has no minority cell) and mux2_1. The writer reads the kit's cells from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` at run time, interpolates them linearly to 0.1 ns and 20 fF, and stops with that path when the file is missing. They are thin-oxide 1.8 V cells, so they are given for context only. Both libraries take delays at 50 % and slews from 20 % to 80 %. The energy is summed over the rise and fall of each arc because the kit splits the load's charge between the two edges in its own way (its fall energy turns negative at large loads). The figures below are this library's at tt_025C_3v30 against the kit's at tt_025C_1v80, as the committed pages give them.
+
+| cell | kit cell | area (um2) | worst delay (ns) | largest input capacitance (fF) | costliest rise plus fall energy (pJ) | mean leakage (nW) |
+|---|---|---|---|---|---|---|
+| XOR3_1 | xor3_1 | 63.94 / 23.77 | 1.129 / 0.521 | 6.64 / 5.28 | 0.3093 / 0.0932 | 0.1213 / 0.0152 |
+| XNOR3_1 | xnor3_1 | 63.94 / 22.52 | 1.018 / 0.509 | 6.81 / 5.28 | 0.3117 / 0.0910 | 0.1182 / 0.0156 |
+| MAJ3_1 | maj3_1 | 34.10 / 10.01 | 0.526 / 0.460 | 6.92 / 3.05 | 0.1575 / 0.0290 | 0.0574 / 0.0021 |
+| MIN3_1 | maj3_1 | 27.71 / 10.01 | 0.635 / 0.460 | 6.77 / 3.05 | 0.0749 / 0.0290 | 0.0406 / 0.0021 |
+| MUX2_1 | mux2_1 | 36.23 / 11.26 | 0.594 / 0.419 | 6.91 / 3.40 | 0.2485 / 0.0235 | 0.0760 / 0.0040 |
+
+The thick-oxide cells are 2.7 to 3.4 times the area of the kit's, since the 12-track row is 4.44 um high against 2.72 um and every gate is 0.5 um long. Their energy is 2.6 to 10.6 times the kit's, of which the supply alone gives (3.3 / 1.8)^2 = 3.4.
+
+`tests/test_datasheet.py` checks the kit's maj3_1 delay and energy at 0.1 ns and 20 fF against a hand interpolation of the four table points around it, its largest input capacitance against a second reading of the Liberty text, and truth-table rows of MUX2_1 and XNOR3_1 by hand. It also checks every pick of a worst, slower or costliest figure with unequal values in both orders, and that a missing or garbled Liberty, LEF, GDS, yield report or kit Liberty stops the writer with its path. `tests/test_picture.py` counts the licon1 shapes of MAJ3_1's picture against the shapes of its GDS.
 
 ### Single-cut study
 
