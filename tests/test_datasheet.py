@@ -49,7 +49,7 @@ def cell_group(tmp_path, pins, output):
     return read_library(path).one("cell", "MADE")
 
 
-# figures checked by hand
+# derived figures against hand calculations and a second reading
 
 def test_kit_delay_interpolated_by_hand():
     """maj3_1 C to X at 0.1 ns and 20 fF, from the four table points read off the kit's Liberty."""

@@ -10,7 +10,8 @@ from .cli import cell_names, source_arguments
 from .function import states
 from .layers import NWELL, TAP
 from .liberty import LibertyError, interpolate, read_library, table_values
-from .picture import PictureError, delay_plot, layer_region, layout_picture, read_layout
+from .cuts import region
+from .picture import PictureError, delay_plot, layout_picture, read_layout
 from .reader import ReadError, read_cell
 from .retarget import RetargetError, retarget
 from .rules import RuleError, load_rules
@@ -245,8 +246,8 @@ def kit_figures(cell_group, slew, load):
 def carried(gds, cell):
     """Tap diffusion inside and outside the n well, as merged shapes."""
     layout, top = read_layout(gds, cell)
-    taps = layer_region(layout, top, TAP).merged()
-    well = layer_region(layout, top, NWELL).merged()
+    taps = region(layout, top, TAP).merged()
+    well = region(layout, top, NWELL).merged()
     return {"n tap in the n well": taps.inside(well).count(), "p tap in the substrate": taps.outside(well).count()}
 
 

@@ -15,6 +15,7 @@ from matplotlib.lines import Line2D
 from matplotlib.patches import Patch, PathPatch
 from matplotlib.path import Path as DrawPath
 
+from .cuts import LayoutError, load, region
 from .layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, VIA
 
 NPC = (95, 20)
@@ -75,25 +76,10 @@ class PictureError(Exception):
 
 
 def read_layout(gds, cell):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise PictureError(f"{gds}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"{gds}: KLayout cannot read it ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise PictureError(f"{gds}: no cell {cell}")
-    return layout, top
-
-
-def layer_region(layout, top, gds):
-    index = layout.find_layer(*gds)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
+        return load(Path(gds), cell)
+    except LayoutError as error:
+        raise PictureError(str(error)) from None
 
 
 def outline_path(polygon):
@@ -146,7 +132,7 @@ def layout_picture(gds, cell, svg, source):
     scale = layout.dbu
 
     # find the outline
-    boundary = layer_region(layout, top, BOUNDARY)
+    boundary = region(layout, top, BOUNDARY)
     if boundary.is_empty():
         raise PictureError(f"{gds}: cell {cell} has no prBoundary shape on {BOUNDARY[0]}/{BOUNDARY[1]}")
     outline = boundary.bbox().to_dtype(scale)
@@ -156,7 +142,7 @@ def layout_picture(gds, cell, svg, source):
     shapes = {}
     extent = boundary.bbox()
     for style in LAYERS:
-        merged = layer_region(layout, top, style.gds).merged()
+        merged = region(layout, top, style.gds).merged()
         if not merged.is_empty():
             shapes[style.name] = [polygon.to_dtype(scale) for polygon in merged.each()]
             extent += merged.bbox()
