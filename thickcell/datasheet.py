@@ -7,10 +7,10 @@ import sys
 from pathlib import Path
 
 from .cli import cell_names, source_arguments
+from .cuts import region
 from .function import states
 from .layers import NWELL, TAP
 from .liberty import LibertyError, interpolate, read_library, table_values
-from .cuts import region
 from .picture import PictureError, delay_plot, layout_picture, read_layout
 from .reader import ReadError, read_cell
 from .retarget import RetargetError, retarget
