@@ -24,6 +24,9 @@ VARIANTS := $(BUILD)/variants
 SAMPLE := widen-0.000 widen-0.030 widen-0.060 double-0.030 double-0.050 double-0.060 single-0.030 single-0.060
 # the wide variant, the table's policy at the cap, whose run adds the benches and their spec rows
 WIDE := widen-0.060
+# the variant comparison: every logic cell of every variant extracted and simulated at one point
+COMPARISON := $(VARIANTS)/variants.md
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 # signoff runs of the sample at once, two cores each, so that together they take every core
 SIGNOFF_JOBS := $(if $(filter 1,$(JOBS)),1,2)
 RUNS := $(shell echo $$(( $(JOBS) / $(SIGNOFF_JOBS) )))
@@ -38,7 +41,7 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 UTILIZATION := 50
 
-.PHONY: all cells lib verilog reports datasheets views block signoff sweep sample wide test test-built clean
+.PHONY: all cells lib verilog reports datasheets variants views block signoff sweep sample wide test test-built clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -86,8 +89,21 @@ datasheets: $(DATASHEETS)/README.md
 $(DATASHEETS)/README.md: $(LIBERTY) $(REPORTS) $(CELLS:%=$(BUILD)/gds/%.gds) $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
 	$(RUN) -m thickcell.datasheet --build $(BUILD) --out $(DATASHEETS) --kit-liberty $(KIT_LIBERTY)
 
+variants: $(VARIANTS)/compared
+
+# build and measure every variant, then extract and simulate the logic cells of each; the report is
+# written even where a cell stopped, with the stop named, and the stamp only where none did
+$(VARIANTS)/compared: $(SCHEMATICS) $(PLACEMENTS) $(SOURCES) template/characterise.toml signoff/thickcell.toml \
+		signoff/thickcell.limits.toml | $(INSTALLED)
+	rm -f $@
+	status=0; \
+	$(RUN) -m thickcell sweep --build $(VARIANTS) --jobs $(JOBS) --sample "$(SAMPLE)" --wide $(WIDE) || status=1; \
+	$(RUN) -m thickcell compare --build $(VARIANTS) --jobs $(JOBS) --out $(COMPARISON) || status=1; \
+	exit $$status
+	touch $@
+
 # copy the rebuilt views over the committed ones
-views: cells lib verilog reports datasheets
+views: cells lib verilog reports datasheets variants
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thick12_site.lef lef/
 	mkdir -p lib verilog reports/yield doc/datasheets
 	cp $(LIBERTY) lib/
@@ -95,6 +111,7 @@ views: cells lib verilog reports datasheets
 	cp $(REPORTS) $(BUILD)/yield/library.txt reports/yield/
 	rm -f doc/datasheets/*.md doc/datasheets/*.svg
 	cp $(DATASHEETS)/*.md $(DATASHEETS)/*.svg doc/datasheets/
+	cp $(COMPARISON) reports/variants.md
 
 block: $(BLOCK)/voted_adder4.gds
 
@@ -121,13 +138,13 @@ $(BLOCK)/voted_adder4.gds: $(BLOCK)/voted_adder4.odb
 		-rd tech_file=$(BLOCK)/klayout.lyt -rd layer_map= -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK)/stream.log 2>&1 \
 		|| { cat $(BLOCK)/stream.log; rm -f $@; exit 1; }
 
-signoff: cells lib verilog reports datasheets block
+# the variants come first, because the comparison's report is one of the rebuilt views
+signoff: cells lib verilog reports datasheets block variants
 	signoff run signoff/thickcell.toml -D study_workers=$(STUDY_WORKERS)
 
-# build and measure every variant, then sign off the sample, RUNS at a time, the long wide run first;
-# a failing run fails the target only after the others have run
-sweep: $(INSTALLED)
-	$(RUN) -m thickcell sweep --build $(VARIANTS) --jobs $(JOBS) --sample "$(SAMPLE)" --wide $(WIDE)
+# sign off the sample of the variants, RUNS at a time, the long wide run first; a failing run fails the
+# target only after the others have run
+sweep: $(VARIANTS)/compared
 	$(MAKE) --no-print-directory -k -j$(RUNS) wide sample
 
 sample: $(patsubst %,$(VARIANTS)/%/signed,$(filter-out $(WIDE),$(SAMPLE)))
@@ -161,7 +178,7 @@ test: $(INSTALLED)
 	$(RUN) -m pytest -q -m "not built" tests
 
 test-built: $(INSTALLED)
-	$(RUN) -m pytest -q -m built tests --built $(BUILD) --wide $(VARIANTS)/$(WIDE)
+	$(RUN) -m pytest -q -m built tests --built $(BUILD) --wide $(VARIANTS)/$(WIDE) --variants $(VARIANTS)
 
 clean:
 	rm -rf $(BUILD) $(INSTALLED)

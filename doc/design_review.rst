@@ -117,7 +117,7 @@ Findings since the plan review
      - At margin 0.09 um INV_1 grows from 1.44 to 2.88 um, because the pad and pin in the channel meet the source li1, so a 0.06 um step doubles the area of the wide-margin variant.
      - medium
      - The variant table gives area beside margin, and the compactor's binding arc is printed for each width jump, so that a design change can be chosen from data.
-     - ``thickcell sweep`` prints every width jump with the arcs that hold the right side in CI; *open*: the variant comparison of the yield report
+     - ``thickcell sweep`` prints every width jump with the arcs that hold the right side in CI; ``reports/variants.md`` sets area beside delay, energy and doubled nets for every variant (R76)
    * - R19
      - Every LEF gave ``CLASS CORE``, so a placer, ``tapcell`` or a filler step that chooses cells by class takes TAP and FILL_1 for logic cells.
      - medium
@@ -601,3 +601,71 @@ The datasheet writer adds a view, so its failing cases are kept here with the re
      - medium
      - The writer stops with the missing path, and CI checks for the file before it starts.
      - ``test_datasheet.py``: a missing kit Liberty and one without the counterpart both stop the writer with the path
+
+Variant comparison
+------------------
+
+The comparison bench adds a study and changes the characteriser's deck writer, so the plan review's rows for it and the failing cases found while building it are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R76
+     - ``reports/variants.md`` is under ``[[rebuilt]]`` in the main configuration, but CI's main run came before ``make sweep``, so the rebuilt file would not exist yet and the check would fail on every landing.
+     - high
+     - ``make variants`` runs the sweep's builds and the comparison, and make's ``signoff`` target depends on it. ``.ci/run`` runs ``make variants`` before ``make``, and ``make sweep`` then runs only the sample and wide runs.
+     - the clean-clone CI runs of the comparison's issue: ``rebuilt`` holds ``reports/variants.md`` equal in the main run
+   * - R77
+     - Budgets: one ngspice process a cell and variant would be 168 model loads of about 5 s for the comparison, about 630 s on 2 cores against the plan's 6 minutes.
+     - medium
+     - One deck a variant, so the models load 21 times. Each cell runs as instances of at most 12 arc cases, and the n-th case of every instance runs in the n-th transient, so a variant takes 12 transients.
+     - the step's time in the clean-clone CI runs on 8 and 2 cores, in the README's Variant comparison section
+   * - R89
+     - One instance a case (90 instances in one deck, one transient) took 76 s of ngspice for the committed variant, 41 s of it in subcircuit expansion, against 24.5 s with one instance a cell in 24 transients.
+     - medium
+     - Instances of at most 12 cases: 11 instances and 12 transients took 20.8 s on the same deck.
+     - the timings on the committed variant's deck, named at ``ROUNDS`` in ``thickcell/compare.py``
+   * - R90
+     - In a deck of several cells, a printed line that names only its case number could be read as another cell's, and give a cell another cell's delay with no error.
+     - high
+     - Every printed line names its unit, and ``parse`` reads only the lines of the unit it is given. Two units of one name in a deck are refused.
+     - ``test_compare.py``: a log of two units read for each, and two units of one name refused
+   * - R91
+     - A case number in ngspice's output that is no whole number made ``parse`` crash with a Python error rather than fail the cell with the line.
+     - low
+     - ``parse`` refuses such a line and names it.
+     - ``test_characterise.py``: the broken point whose case number is 0.5
+   * - R92
+     - The deck writer now serves the characteriser too: new node names, arcs run before quiet cases and every input set in each case could move a Liberty figure.
+     - high
+     - None needed: the Liberty rebuilt with the new writer equals the committed one byte for byte.
+     - signoff ``rebuilt`` on ``lib/*.lib`` in every run
+   * - R93
+     - A variant with a stopped cell would add up fewer cells and look cheaper than the rest.
+     - medium
+     - Its totals show ``-`` and it is left out of the cheapest variant at its share. The cell keeps its row with the stop named, and the command fails.
+     - ``test_compare.py``: totals and the cheapest pick with a stop, and the report of a variant with one cell stopped
+
+Open from the review of the edge-rule repair and the datasheets
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R88
+     - A met1 strap that ends in a column whose row on the strap's side holds another net's landing, while the strap's own net lands only in the other row (a transmission-gate MUX2 with YB's strap on track 1 ending over A0B's N landing): the reader accepts it, and at ``widen`` 0.03 um the drawing's self-check stops with li.3, m1.2 and ct.2 at coordinates, naming neither the strap nor the line.
+     - low
+     - The reader is to refuse such an end with the file, the line and both nets, and the README is to list it among the reader's stops.
+     - *open*: a reader test of this case and of the legal end across an empty row; ``release:reader:strap_end`` in ``signoff/pending``

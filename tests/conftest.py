@@ -16,6 +16,8 @@ def pytest_addoption(parser):
                      help="the build folder of make cells lib block, for the tests marked built")
     parser.addoption("--wide", default=None,
                      help="the wide variant's folder of make sweep, with its block, for the tests marked built")
+    parser.addoption("--variants", default=None,
+                     help="the folder of make variants, one folder a variant, for the tests marked built")
 
 
 @pytest.fixture(scope="session")
@@ -28,6 +30,12 @@ def built(request):
 def wide(request):
     """The wide variant's folder of make sweep, with the block built from its cells."""
     return built_folder(request, "--wide", "make sweep")
+
+
+@pytest.fixture(scope="session")
+def variants(request):
+    """The folder of make variants: every variant of the sweep with its comparison."""
+    return built_folder(request, "--variants", "make variants")
 
 
 @pytest.fixture(scope="session")

@@ -83,7 +83,7 @@ def delay_of(case, slew, load):
 def synthetic_log(cell, corner, settings, cases, broken=None, done=True):
     """What the characteriser's deck prints, with one line changed by broken = ((case, slew, load), change)."""
     vdd = corner.vdd
-    lines = [f"leakage {index} -1e-12" for index in range(len(states(cell.inputs)))]
+    lines = [f"leakage {cell.name} {index} -1e-12" for index in range(len(states(cell.inputs)))]
     for case in cases:
         function = cell.function[case.output]
         final = vdd * function({**case.state, case.pin: 1 if case.edge == "rise" else 0})
@@ -93,9 +93,9 @@ def synthetic_log(cell, corner, settings, cases, broken=None, done=True):
                 tail = f"-1e-14 -1.2e-14 {final} -1e-12 -1e-12 1e-8"
                 if case.kind == "arc":
                     delay = delay_of(case, slew_index, load_index)
-                    line = f"point {case.number} {slew * 1e-9:g} {load * 1e-12:g} {delay:g} {2 * delay:g} {tail}"
+                    line = f"point {cell.name} {case.number} {slew * 1e-9:g} {load * 1e-12:g} {delay:g} {2 * delay:g} {tail}"
                 else:
-                    line = f"quiet {case.number} {slew * 1e-9:g} {load * 1e-12:g} {tail}"
+                    line = f"quiet {cell.name} {case.number} {slew * 1e-9:g} {load * 1e-12:g} {tail}"
                 if broken and broken[0] == (case.number, slew_index, load_index):
                     line = broken[1](line)
                 lines.append(line)

@@ -46,9 +46,10 @@ def test_side_state_picker_takes_the_slower_state_for_each_edge(cells, settings)
 
 
 @pytest.mark.parametrize("name, change", [
-    ("failed measure", lambda line: re.sub(r"^(point \S+ \S+ \S+) \S+", r"\1", line)),
+    ("failed measure", lambda line: re.sub(r"^(point \S+ \S+ \S+ \S+) \S+", r"\1", line)),
     ("garbled number", lambda line: line.replace("-1e-14", "-1e-1-4", 1)),
-    ("slew off the index", lambda line: re.sub(r"^(point \S+) \S+", r"\1 7.7e-11", line)),
+    ("slew off the index", lambda line: re.sub(r"^(point \S+ \S+) \S+", r"\1 7.7e-11", line)),
+    ("case number not a whole number", lambda line: re.sub(r"^(point \S+) \S+", r"\1 0.5", line)),
     ("missing point", lambda line: ""),
     ("output never settles", lambda line: re.sub(r"-1\.2e-14 \S+", "-1.2e-14 1.5", line)),
 ])

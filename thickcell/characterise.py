@@ -135,6 +135,35 @@ def plan(cell):
 
 # deck
 
+@dataclass
+class Unit:
+    """One instance of a cell in a deck: its extracted netlist and cases, with its own nodes, sources and
+    supply, so that several cells, or several instances of one cell, share one ngspice run and its model
+    load. Each unit of a deck has its own name, the cell's by default, which its printed lines carry."""
+    cell: object
+    netlist: Path
+    cases: list
+    name: str = ""
+
+    @property
+    def label(self):
+        return self.name or self.cell.name
+
+    @property
+    def tag(self):
+        return self.label.lower()
+
+    def node(self, port):
+        return f"{self.tag}_{port.lower()}"
+
+    def source(self, pin):
+        return f"v{self.node(pin)}"
+
+    @property
+    def supply(self):
+        return f"vvdd_{self.tag}"
+
+
 def _seconds(value_ns):
     return f"{value_ns * 1e-9:.6g}"
 
@@ -147,7 +176,22 @@ def _pwl(level, vdd):
     return f"[ 0 {vdd if level else 0} ]"
 
 
-def write_deck(cell, corner, settings, netlist, cases):
+def rounds(units, kind):
+    """The n-th case of this kind of every unit, side by side in the n-th transient."""
+    lists = [[case for case in unit.cases if case.kind == kind] for unit in units]
+    count = max((len(cases) for cases in lists), default=0)
+    return [[(unit, cases[number]) for unit, cases in zip(units, lists) if number < len(cases)]
+            for number in range(count)]
+
+
+def _levels(unit, state, vdd):
+    """Every input of a unit at a level: those of the state as given, the rest low."""
+    return [f"alter @{unit.source(pin)}[pwl] = {_pwl(state.get(pin, 0), vdd)}" for pin in unit.cell.inputs]
+
+
+def write_deck(units, corner, settings, title):
+    """One deck of several cells: leakage in every input state, the drive of each constant output, then
+    each case's transients, the n-th case of every cell in one transient."""
     vdd = corner.vdd
     middle = vdd * settings.delay_pct / 100
     low, high = vdd * settings.slew_low_pct / 100, vdd * settings.slew_high_pct / 100
@@ -157,82 +201,113 @@ def write_deck(cell, corner, settings, netlist, cases):
     slews = " ".join(_seconds(value) for value in settings.slews_ns)
     loads = " ".join(_farads(value) for value in settings.loads_pf)
 
-    lines = [
-        f"* thickcell characterisation of {cell.name} at {corner.name}",
-        f".lib {settings.models} {corner.process}",
-        f".include {Path(netlist).resolve()}",
-        f".temp {corner.temp:g}",
-        f"vvdd VDD 0 {vdd:g}",
-        "vvss VSS 0 0",
-    ]
-    lines += [f"v{pin.lower()} {pin} 0 pwl(0 0)" for pin in cell.inputs]
-    lines += [f"cload_{output.lower()} {output} 0 1f" for output in cell.outputs]
-    # a current source of no current on each constant output, which pulls it toward the other rail
-    # only where the drive step turns it on
-    lines += [f"idrive_{output.lower()} {output} 0 dc 0" if cell.function[output]({}) else
-              f"idrive_{output.lower()} 0 {output} dc 0" for output in constant_outputs(cell)]
-    lines += [f"xcell {' '.join(cell.ports)} {cell.name}", ".control", "set noaskquit", ""]
+    # circuit: each cell on its own supply, inputs and loads
+    lines = [f"* thickcell {title} at {corner.name}", f".lib {settings.models} {corner.process}"]
+    labels = [unit.label for unit in units]
+    if len(set(labels)) != len(labels):
+        raise CharacteriseError(f"{title}: two units of one deck share a name")
+    netlists = list(dict.fromkeys(Path(unit.netlist).resolve() for unit in units))
+    lines += [f".include {netlist}" for netlist in netlists]
+    lines.append(f".temp {corner.temp:g}")
+    for unit in units:
+        cell = unit.cell
+        lines += [f"{unit.supply} {unit.node('VDD')} 0 {vdd:g}", f"vvss_{unit.tag} {unit.node('VSS')} 0 0"]
+        lines += [f"{unit.source(pin)} {unit.node(pin)} 0 pwl(0 0)" for pin in cell.inputs]
+        lines += [f"cload_{unit.node(output)} {unit.node(output)} 0 1f" for output in cell.outputs]
+        # a current source of no current on each constant output, which pulls it toward the other rail
+        # only where the drive step turns it on
+        lines += [f"idrive_{unit.node(output)} {unit.node(output)} 0 dc 0" if cell.function[output]({}) else
+                  f"idrive_{unit.node(output)} 0 {unit.node(output)} dc 0" for output in constant_outputs(cell)]
+        lines.append(f"x{unit.tag} {' '.join(unit.node(port) for port in cell.ports)} {cell.name}")
+    lines += [".control", "set noaskquit", ""]
 
-    # leakage in every input state
+    # leakage in every input state, the n-th state of every cell in one operating point
     lines.append("* leakage")
-    for index, state in enumerate(states(cell.inputs)):
-        lines += [f"alter @v{pin.lower()}[pwl] = {_pwl(level, vdd)}" for pin, level in state.items()]
-        lines += ["op", "let supply_current = i(vvdd)", f'echo "leakage {index} $&supply_current"',
-                  "destroy all"]
+    count = max(len(states(unit.cell.inputs)) for unit in units)
+    for index in range(count):
+        present = [unit for unit in units if index < len(states(unit.cell.inputs))]
+        for unit in present:
+            lines += _levels(unit, states(unit.cell.inputs)[index], vdd)
+        lines.append("op")
+        for unit in present:
+            lines += [f"let leakage_{unit.tag} = i({unit.supply})",
+                      f'echo "leakage {unit.label} {index} $&leakage_{unit.tag}"']
+        lines.append("destroy all")
 
     # drive of each constant output: its level with no current drawn and with DRIVE_AMPS drawn
-    for output in constant_outputs(cell):
-        name = output.lower()
-        lines += ["", f"* drive of {output}", "op", f"let level_free = v({name})", 'set free = "$&level_free"',
-                  "destroy all", f"alter idrive_{name} dc = {DRIVE_AMPS:g}", "op",
-                  f"let level_loaded = v({name})", 'set loaded = "$&level_loaded"', f"alter idrive_{name} dc = 0",
-                  f'echo "drive {output} $free $loaded"', "destroy all"]
+    for unit in units:
+        for output in constant_outputs(unit.cell):
+            node, source = unit.node(output), f"idrive_{unit.node(output)}"
+            lines += ["", f"* drive of {unit.cell.name} {output}", "op", f"let level_free = v({node})",
+                      'set free = "$&level_free"', "destroy all", f"alter {source} dc = {DRIVE_AMPS:g}", "op",
+                      f"let level_loaded = v({node})", 'set loaded = "$&level_loaded"', f"alter {source} dc = 0",
+                      f'echo "drive {unit.label} {output} $free $loaded"', "destroy all"]
 
-    # switching cases
-    for case in cases:
-        node, source = case.pin.lower(), f"v{case.pin.lower()}"
-        output = case.output.lower()
-        begin, end = (0, vdd) if case.edge == "rise" else (vdd, 0)
-        lines += ["", f"* case {case.number}: {case.pin} {case.edge}, {minterm(case.state) or 'no side input'}"]
-        lines += [f"alter @v{pin.lower()}[pwl] = {_pwl(level, vdd)}" for pin, level in case.state.items()]
-        loop_loads = loads if case.kind == "arc" else _farads(settings.loads_pf[0])
-        lines += [
-            f"foreach slew {slews}",
-            f"  foreach load {loop_loads}",
-            f"    let ramp = $slew * {settings.ramp_factor:.6g}",
-            f"    let edge_end = {start} + ramp",
-            f"    let stop_time = edge_end + {settle} + $load * {per_farad}",
-            f"    let step_time = stop_time / {settings.steps}",
-            "    let last_time = stop_time - step_time",
-            f"    alter cload_{output} = $load",
-            f"    alter @{source}[pwl] = [ 0 {begin:g} {start} {begin:g} $&edge_end {end:g} ]",
-            "    tran $&step_time $&stop_time",
-        ]
-        if case.kind == "arc":
-            out_edge = case.output_edge
-            first, second = (low, high) if out_edge == "rise" else (high, low)
+    # switching cases: arcs at every load, quiet cases at the least
+    for kind in ("arc", "quiet"):
+        for together in rounds(units, kind):
+            lines.append("")
+            for unit, case in together:
+                lines.append(f"* {unit.label} case {case.number}: {case.pin} {case.edge}, "
+                             f"{minterm(case.state) or 'no side input'}")
+            busy = [unit for unit, _ in together]
+            idle = [unit for unit in units if not any(unit is other for other in busy)]
+            for unit, case in together:
+                lines += _levels(unit, case.state, vdd)
+            for unit in idle:
+                lines += _levels(unit, {}, vdd)
+            loop_loads = loads if kind == "arc" else _farads(settings.loads_pf[0])
             lines += [
-                f"    meas tran out_delay trig v({node}) val={middle:g} {case.edge}=1 "
-                f"targ v({output}) val={middle:g} {out_edge}=last",
-                f"    meas tran out_slew trig v({output}) val={first:g} {out_edge}=last "
-                f"targ v({output}) val={second:g} {out_edge}=last",
+                f"foreach slew {slews}",
+                f"  foreach load {loop_loads}",
+                f"    let ramp = $slew * {settings.ramp_factor:.6g}",
+                f"    let edge_end = {start} + ramp",
+                f"    let stop_time = edge_end + {settle} + $load * {per_farad}",
+                f"    let step_time = stop_time / {settings.steps}",
+                "    let last_time = stop_time - step_time",
             ]
-        lines += [
-            "    meas tran supply_charge integ i(vvdd) from=0 to=$&stop_time",
-            f"    meas tran input_charge integ i({source}) from=0 to=$&stop_time",
-            f"    meas tran final find v({output}) at=$&last_time",
-            "    meas tran current_start find i(vvdd) at=0",
-            "    meas tran current_end find i(vvdd) at=$&last_time",
-        ]
-        measures = "$&supply_charge $&input_charge $&final $&current_start $&current_end $&stop_time"
-        if case.kind == "arc":
-            lines.append(f'    echo "point {case.number} $slew $load $&out_delay $&out_slew {measures}"')
-        else:
-            lines.append(f'    echo "quiet {case.number} $slew $load {measures}"')
-        lines += ["    destroy all", "  end", "end"]
+            for unit, case in together:
+                begin, end = (0, vdd) if case.edge == "rise" else (vdd, 0)
+                lines += [f"    alter cload_{unit.node(case.output)} = $load",
+                          f"    alter @{unit.source(case.pin)}[pwl] = [ 0 {begin:g} {start} {begin:g} "
+                          f"$&edge_end {end:g} ]"]
+            lines.append("    tran $&step_time $&stop_time")
+            for unit, case in together:
+                lines += _measures(unit, case, middle, low, high)
+            lines += ["    destroy all", "  end", "end"]
 
     lines += ["", 'echo "characterisation done"', "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _measures(unit, case, middle, low, high):
+    """The measures of one case of one cell and the line that prints them."""
+    node, output, tag = unit.node(case.pin), unit.node(case.output), unit.tag
+    lines = []
+    if case.kind == "arc":
+        out_edge = case.output_edge
+        first, second = (low, high) if out_edge == "rise" else (high, low)
+        lines += [
+            f"    meas tran delay_{tag} trig v({node}) val={middle:g} {case.edge}=1 "
+            f"targ v({output}) val={middle:g} {out_edge}=last",
+            f"    meas tran slew_{tag} trig v({output}) val={first:g} {out_edge}=last "
+            f"targ v({output}) val={second:g} {out_edge}=last",
+        ]
+    lines += [
+        f"    meas tran supply_charge_{tag} integ i({unit.supply}) from=0 to=$&stop_time",
+        f"    meas tran input_charge_{tag} integ i({unit.source(case.pin)}) from=0 to=$&stop_time",
+        f"    meas tran final_{tag} find v({output}) at=$&last_time",
+        f"    meas tran current_start_{tag} find i({unit.supply}) at=0",
+        f"    meas tran current_end_{tag} find i({unit.supply}) at=$&last_time",
+    ]
+    measures = (f"$&supply_charge_{tag} $&input_charge_{tag} $&final_{tag} $&current_start_{tag} "
+                f"$&current_end_{tag} $&stop_time")
+    if case.kind == "arc":
+        lines.append(f'    echo "point {unit.label} {case.number} $slew $load $&delay_{tag} $&slew_{tag} '
+                     f'{measures}"')
+    else:
+        lines.append(f'    echo "quiet {unit.label} {case.number} $slew $load {measures}"')
+    return lines
 
 
 # run
@@ -272,9 +347,11 @@ def _index(value, axis, scale, what, line):
     raise CharacteriseError(f"{what} {value} is on no index of the table: {line}")
 
 
-def parse(log, cell, corner, settings, cases):
-    """Read every leakage, point and quiet line; a missing or unread measure fails the cell."""
-    where = f"{cell.name} at {corner.name}"
+def parse(log, cell, corner, settings, cases, name=None):
+    """Read every leakage, drive, point and quiet line of one unit, which names the unit (the cell by
+    default) after its kind; a missing or unread measure fails the cell."""
+    name = name or cell.name
+    where = f"{name} at {corner.name}"
     for line in log.splitlines():
         if re.match(r"\s*(Error|error)\b", line) or "failed!" in line:
             raise CharacteriseError(f"{where}: ngspice said: {line.strip()}")
@@ -287,6 +364,11 @@ def parse(log, cell, corner, settings, cases):
         if words[0] == "characterisation":
             done = line.strip() == "characterisation done"
             continue
+        if len(words) < 2:
+            raise CharacteriseError(f"{where}: a line names no cell: {line.strip()}")
+        if words[1] != name:
+            continue
+        words = [words[0], *words[2:]]
         if words[0] == "drive":
             if len(words) != 4 or words[1] not in cell.outputs or not all(re.fullmatch(NUMBER, word)
                                                                            for word in words[2:]):
@@ -295,7 +377,8 @@ def parse(log, cell, corner, settings, cases):
             continue
         numbers = words[1:]
         expected = {"leakage": 2, "point": 3 + len(POINT_FIELDS), "quiet": 3 + len(QUIET_FIELDS)}[words[0]]
-        if len(numbers) != expected or not all(re.fullmatch(NUMBER, word) for word in numbers):
+        if (len(numbers) != expected or not all(re.fullmatch(NUMBER, word) for word in numbers)
+                or not re.fullmatch(r"\d+", numbers[0])):
             raise CharacteriseError(f"{where}: a measure failed or could not be read: {line.strip()}")
         if words[0] == "leakage":
             raw.leakage[int(numbers[0])] = float(numbers[1])
@@ -472,17 +555,22 @@ def summarise(cell, corner, settings, cases, raw):
 
 # one cell at one corner
 
-def characterise(cell, corner, settings, netlist, folder):
+def check_netlist(cell, netlist):
+    """An extracted netlist that holds the cell with its ports in order."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacteriseError(f"{cell.name}: no extracted netlist {netlist}; run signoff extract first")
-    text = netlist.read_text()
+    text = netlist.read_text(errors="replace")
     if not re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+{re.escape(' '.join(cell.ports))}\s*$",
                      text, re.MULTILINE | re.IGNORECASE):
         raise CharacteriseError(f"{cell.name}: {netlist} has no .subckt {cell.name} with ports "
                                 f"{' '.join(cell.ports)}")
+
+
+def characterise(cell, corner, settings, netlist, folder):
+    check_netlist(cell, netlist)
     cases = plan(cell)
-    deck = write_deck(cell, corner, settings, netlist, cases)
+    deck = write_deck([Unit(cell, Path(netlist), cases)], corner, settings, f"characterisation of {cell.name}")
     log = run_ngspice(deck, folder)
     raw = parse(log, cell, corner, settings, cases)
     return summarise(cell, corner, settings, cases, raw)

@@ -98,6 +98,9 @@ def main(argv=None):
     if arguments[:1] == ["sweep"]:
         from .sweep import main as sweep
         return sweep(arguments[1:])
+    if arguments[:1] == ["compare"]:
+        from .compare import main as compare
+        return compare(arguments[1:])
     parser = argparse.ArgumentParser(prog="thickcell", description="SKY130 thick-oxide cell generator")
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="build cells to .mag, GDS and LEF")
@@ -115,6 +118,8 @@ def main(argv=None):
     site.add_argument("output")
     commands.add_parser("sweep", help="build every cell at each margin up to the cap with each policy "
                                       "(thickcell sweep --help)")
+    commands.add_parser("compare", help="area, delay, energy and yield figures of every variant of the sweep "
+                                        "(thickcell compare --help)")
     arguments = parser.parse_args(arguments)
 
     try:

@@ -33,7 +33,7 @@ make
 
 Each of them first makes a virtual environment in `build/venv` with the `python3` on PATH (set `PYTHON` to use another) and installs the package there with its test extras, as an editable install of your clone. Nothing is installed into the machine's Python, so the commands also work where that Python refuses pip installs (PEP 668). Every Python step of make runs from the venv, and so do signoff's cut-study benches and fault builds, through the entry `python` of `[vars]` in `signoff/thickcell.toml`. A stamp file, `build/installed.stamp`, keeps a second run from installing again, and a change to `pyproject.toml` makes the venv again. `make clean` removes it with the rest of `build/`.
 
-`make test` runs the tests that need no build of make's. Tests marked `built` read what make itself built, so you run them with `make test-built` after `make lib block sweep`: the extracted cells and the Liberty of `build/`, the main block, and the wide block of the sweep. Each of them fails, never skips, when what it reads is missing. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
+`make test` runs the tests that need no build of make's. Tests marked `built` read what make itself built, so you run them with `make test-built` after `make lib block variants sweep`: the extracted cells and the Liberty of `build/`, the main block, the comparison's committed variant, and the wide block of the sweep. Each of them fails, never skips, when what it reads is missing. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -48,16 +48,18 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `make block` | synthesises, places, routes and streams the proof block into `build/block/` (below) |
 | `python3 -m thickcell.tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
 | `make datasheets` | writes a datasheet, a layout picture and a delay plot of every cell into `build/datasheets/` (below) |
-| `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports and datasheets over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/` and `doc/datasheets/` |
+| `make variants` | builds and measures every variant of the margin sweep, then compares their area, delay, energy and yield figures in `build/variants/variants.md` (below) |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports, datasheets and variant comparison over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/`, `doc/datasheets/` and `reports/variants.md` |
 | `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
 | `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
 | `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
 | `python3 -m thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
 | `python3 -m thickcell build --keep-going` | builds every cell that can be read and drawn, names each one that stops, and still fails |
 | `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
-| `make sweep` | builds and measures every variant of the margin sweep and signs off the sample and the wide variant (below) |
-| `make test-built` | runs the tests marked `built` on the extracted cells, the Liberty and the blocks that `make lib block sweep` wrote |
+| `make sweep` | runs `make variants` where it is not up to date, then signs off the sample and the wide variant (below) |
+| `make test-built` | runs the tests marked `built` on the extracted cells, the Liberty, the variants and the blocks that `make lib block variants sweep` wrote |
 | `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/`, runs the yield report on each, and prints the width and yield tables and the width jumps |
+| `python3 -m thickcell compare --jobs 4` | extracts and simulates the logic cells of every built variant and writes `build/variants/variants.md` |
 
 `thickcell build` writes, for each cell:
 
@@ -175,7 +177,7 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), runs the margin sweep (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. A failure in the main run, in the sweep or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog and yield reports equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), writes the datasheets (`make datasheets`), builds and compares the variants of the margin sweep (`make variants`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), signs off the sweep's sample (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. The variants come before the main run because the comparison's report is one of the views that `rebuilt` holds equal. A failure in the main run, in the sample or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog, yield reports, datasheets and variant comparison equal to the rebuilt ones.
 
 ### Yield report
 
@@ -209,9 +211,9 @@ The library goal adds the nets of all 13 cells of the specification and asks 90 
 
 ### Margin sweep
 
-`make sweep` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build --keep-going` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks; a cell that stops is named and the others are still built. The sweep then runs the yield report on every built cell of every variant, with net names from the variant's own schematics. A cell that stops, a report that fails or a margin entry fails the target. The sweep writes `build/variants/sweep.txt` with the width, the margin entries and the doubled nets of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before. A cell with no figure at a point shows `STOP` there, and the list below the tables gives each stop as `STOP VARIANT CELL: reason`; the library's doubled share is left out (`-`) for a variant with any stop.
+`make variants` first runs `thickcell sweep`, which builds every cell at each margin from 0 to the supported cap in 0.01 um steps with each of the three policies, 21 variants at a cap of 0.06 um. Each variant is a `thickcell build --keep-going` into its own folder, `build/variants/POLICY-MARGIN` (for example `widen-0.060`), with the package's own checks; a cell that stops is named and the others are still built. The sweep then runs the yield report on every built cell of every variant, with net names from the variant's own schematics. A cell that stops, a report that fails or a margin entry fails the target. The sweep writes `build/variants/sweep.txt` with the width, the margin entries and the doubled nets of every cell at every point and, for each width jump, the compactor arcs that hold the right side, each with its change since the margin before. A cell with no figure at a point shows `STOP` there, and the list below the tables gives each stop as `STOP VARIANT CELL: reason`; the library's doubled share is left out (`-`) for a variant with any stop. `make variants` then runs the variant comparison (see Variant comparison).
 
-signoff's drawn checks (drc, abutment, lvs and lef) then judge a fixed sample of those variants: `widen` at 0, 0.03, 0.06 um and the cap, `double` at 0.03, 0.05 um and the cap, and `single` at 0.03 um and the cap. `double` at 0.05 um is where XOR3_1 once met INV_4 and BUF_2 1.065 um apart in N diffusion, under hvntm.2 (see Cell edges); signoff's abutment lays only a sample of the pairs, so the edge rule, not the sample, keeps every pair legal. The sample is written out in the Makefile, and `thickcell sweep` fails if it is not the one that the cap gives. Each run reads its variant's GDS, schematic and LEF through `[vars]` and runs under its own name, so its report lands in `build/signoff/thickcell-POLICY-MARGIN/`:
+`make sweep` has signoff's drawn checks (drc, abutment, lvs and lef) judge a fixed sample of those variants: `widen` at 0, 0.03, 0.06 um and the cap, `double` at 0.03, 0.05 um and the cap, and `single` at 0.03 um and the cap. `double` at 0.05 um is where XOR3_1 once met INV_4 and BUF_2 1.065 um apart in N diffusion, under hvntm.2 (see Cell edges); signoff's abutment lays only a sample of the pairs, so the edge rule, not the sample, keeps every pair legal. The sample is written out in the Makefile, and `thickcell sweep` fails if it is not the one that the cap gives. Each run reads its variant's GDS, schematic and LEF through `[vars]` and runs under its own name, so its report lands in `build/signoff/thickcell-POLICY-MARGIN/`:
 
 ```
 signoff run signoff/thickcell.toml -D variant=-widen-0.060 -D build=build/variants/widen-0.060 \
@@ -317,6 +319,46 @@ The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on th
 XNOR3_1 has its own second stage, the dual of XOR3_1's, rather than XOR3_1 with an inverter after it: at 14.40 um and 1.018 ns it is smaller than XOR3_1 and INV_1 together (15.84 um) and faster than XOR3_1 alone (1.129 ns), before any inverter's delay. MUX2_1's select arc is non-unate and is written as a positive and a negative unate arc, each with its `when` (`!A0&A1` and `A0&!A1`). `tests/test_drive_cells.py` simulates each half directly on the extracted cell at 0.1 ns into 20 fF and finds the Liberty within 0.3 %, and checks MIN3_1 against MAJ3_1 followed by INV_1 over every input vector in a second deck.
 
 INV_4 against four INV_1, from the same Liberty (`tests/test_drive_cells.py`): its input capacitance is 14.86 fF against 4 x 3.74 = 14.97 fF, and its worst delay at 0.1 ns into 80 fF is 0.266 ns against INV_1's 0.264 ns into 20 fF.
+
+### Variant comparison
+
+`make variants` runs `python3 -m thickcell compare` after the sweep. It weighs what a margin or a contact policy costs in area, speed and energy against what it buys in doubled nets, for every variant of the sweep. For each variant it:
+
+1. extracts the variant's logic cells with `signoff extract` under the variant's `[vars]`, into `build/variants/POLICY-MARGIN/compare/extracted/`:
+   ```
+   signoff extract signoff/thickcell.toml BUF_2 INV_1 ... -D variant=-widen-0.060 -D build=build/variants/widen-0.060 \
+       -D views=build/variants/widen-0.060/lef --to build/variants/widen-0.060/compare/extracted \
+       --out build/variants/widen-0.060/compare/logs -j 1
+   ```
+2. simulates every cell with an arc (the eight logic cells; the tie cells, TAP and the fills have none) at tt_025C_3v30, 0.1 ns input slew and 20 fF, the point of `[comparison]` in `template/characterise.toml`. It uses the characteriser's deck writer and the characteriser's window, step, thresholds and energy sum. Every side state of every arc edge gets a transient, and the slowest side state gives the delay, as in the Liberty;
+3. records each cell's area, its worst delay with the arc and output edge, the rise plus fall internal energy of the input that costs most, its largest input capacitance, its margin entries and its doubled nets.
+
+All the cells of one variant share one deck and one ngspice process, so the models load 21 times for the whole sweep. The deck writer gives each cell its own supply, inputs and load. XOR3_1 and XNOR3_1 each run as two instances of 12 arc cases, the other cells as one instance of 12 or fewer, and the n-th case of every instance runs in the n-th transient: 12 transients a variant. Each variant's folder keeps the deck, `ngspice.log`, `extract.log` and one `CELL.json` a cell with the characteriser's summary at the point.
+
+The report is `build/variants/variants.md`. `make views` copies it to [reports/variants.md](reports/variants.md), and a `[[rebuilt]]` entry holds the two equal. The variants are therefore built and compared before the main `signoff run`, and only the sample and wide runs of `make sweep` come after it. To read the report:
+
+| part | what it tells you |
+|---|---|
+| Library totals | one row a variant: the logic area, the sum of the eight worst delays, the sum of the eight energies, each with its ratio to the committed variant (`widen` at 0.030 um), and the doubled nets and margin entries over all 13 cells |
+| Least delay and energy at each doubled-net share | the variants grouped by their share of doubled nets, with the one whose delays and the one whose energies add up least. Read across a row to see what a share costs; read down the rows to see what each share buys |
+| one table a policy | margins across, and for each cell its area, worst delay, energy and capacitance as `figure / ratio to the committed variant`, and its doubled nets |
+| Worst arcs, costliest inputs and largest capacitances | which arc, input and pin give each figure at the committed variant, and each variant where another one does |
+| Stops | each cell that stopped, with the step (`build`, `yield`, `extract`, `simulate`) and the message, which names the log or netlist |
+
+A cell that stopped keeps its row, with `STOP` where it has no figure, and its variant's totals show `-`. The command then exits with 1 and make does not touch `build/variants/compared`, so the next `make` runs the variants again. A missing or garbled netlist or ngspice output stops the cell with the file's path.
+
+The library's totals from the committed `reports/variants.md`, which `make variants` wrote in the work tree for the variant-comparison issue and `rebuilt` held equal in that issue's clean-clone CI runs:
+
+| variant | logic area (um2) | sum of worst delays (ns) | sum of energies (pJ) | doubled nets |
+|---|---|---|---|---|
+| `widen` 0.030 um, committed | 270.66 | 4.529 | 1.4044 | 71/71, 100 % |
+| `widen` 0.060 um, the cap | 330.34 (1.220) | 4.702 (1.038) | 1.5001 (1.068) | 71/71, 100 % |
+| `single` 0.030 um | 217.38 (0.803) | 4.304 (0.950) | 1.2764 (0.909) | 3/71, 4.2 % |
+| `single` 0.060 um | 230.17 (0.850) | 4.351 (0.961) | 1.3050 (0.929) | 2/71, 2.8 % |
+
+Over the whole sweep, area moves from 0.756 to 1.220 times the committed variant's, energy from 0.882 to 1.068 and delay only from 0.935 to 1.038. At the committed margin, doubling every net (`widen`) costs 25 % in area, 5 % in delay and 10 % in energy against `single`; at the cap it costs 44 %, 8 % and 15 %. At each share, the least margin is the cheapest in both delay and energy. `double` at 0.06 um is smaller and faster than at 0.05 um, because its 0.64 um N landings hold one row of cuts there, and it gives up doubled nets for it (42.3 % against 57.7 %).
+
+`tests/test_compare.py` holds the committed variant against the committed typical Liberty, read at the same point: every arc's delay at both edges (50), every input's energy (25) and every pin's capacitance (18), within 2 % for delay and capacitance and 5 % for energy. In the work tree's run the largest differences were 0.001 % in delay, 0.003 % in energy and 0.11 % in capacitance (the Liberty takes capacitance at 0.3 ns and 2 fF). The same file tests the picks of the worst delay, the costliest input, the largest capacitance and the cheapest variant with unequal values in both orders, and a variant with one cell stopped. It also stops a cell on a missing or garbled netlist, garbled or cut-short ngspice output, and a failing ngspice, each with the path.
 
 ### Datasheets
 
