@@ -251,7 +251,7 @@ Each cut study extracts `study_workers` variants at once (2 when the configurati
 
 In the 8-core CI run of the issue that added the report, the wide run's cut studies removed 97 cuts of MAJ3_1 and 186 of XOR3_1 at 0.06 um, with no mismatch, and every yield row of the five cells passed.
 
-The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and with it 324 s on 8 cores and 442 s on 2, most of it the wide run's `spec` (316 s and 302 s). With the cut studies on half the cores each, the issue that added the drive, tie and fill cells measured 193 s on 8 cores and 817 s on 2. With `double` 0.05 um added to the sample (eight runs and the wide run), the repair that added the edge rule measured 150 s on 8 cores and 484 s on 2, in clean-clone CI runs of that repair. The wide run also judges routed on its own block; the other variants leave routed out, as they have no block, and all of them leave out the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
+The sample runs two cores a run, with as many runs at once as the cores allow, and the wide run starts first. In the CI runs on clean clones, the sweep step took 47 s on 8 cores and 159 s on 2 (`taskset -c 0,1`) before the wide run had `spec`, and with it 324 s on 8 cores and 442 s on 2, most of it the wide run's `spec` (316 s and 302 s). With the cut studies on half the cores each, the issue that added the drive, tie and fill cells measured 193 s on 8 cores and 817 s on 2. With `double` 0.05 um added to the sample (eight runs and the wide run), the repair that added the edge rule measured 150 s on 8 cores and 484 s on 2, in clean-clone CI runs of that repair. With the sweep's builds moved to `make variants`, the sample step of the variant-comparison issue's clean-clone CI runs took 391 s on 8 cores and 1018 s on 2, on a machine about twice as slow as before. The wide run also judges routed on its own block; the other variants leave routed out, as they have no block, and all of them leave out the faults, models and `rebuilt`, which belong to the main run. A variant that still failed would get a pending row under its own name, such as `thickcell-single-0.060:drc`.
 
 ### Characterisation
 
@@ -357,6 +357,15 @@ The library's totals from the committed `reports/variants.md`, which `make varia
 | `single` 0.060 um | 230.17 (0.850) | 4.351 (0.961) | 1.3050 (0.929) | 2/71, 2.8 % |
 
 Over the whole sweep, area moves from 0.756 to 1.220 times the committed variant's, energy from 0.882 to 1.068 and delay only from 0.935 to 1.038. At the committed margin, doubling every net (`widen`) costs 25 % in area, 5 % in delay and 10 % in energy against `single`; at the cap it costs 44 %, 8 % and 15 %. At each share, the least margin is the cheapest in both delay and energy. `double` at 0.06 um is smaller and faster than at 0.05 um, because its 0.64 um N landings hold one row of cuts there, and it gives up doubled nets for it (42.3 % against 57.7 %).
+
+The time of the CI step `variants` (the sweep's builds and the comparison) in this issue's clean-clone CI runs with an empty HOME:
+
+| cores | variants step | plan's line | whole CI | characterise step, for scale |
+|---|---|---|---|---|
+| 8 | 193 s | 120 s | 1218 s | 166 s (79 s in the datasheets issue's run) |
+| 2 (`taskset -c 0,1`) | 523 s | 360 s | 3311 s | 603 s (258 s in the datasheets issue's run) |
+
+The machine ran every step about twice as slowly in these runs as in the datasheets issue's, by the characterise step, which did not change. Earlier on the same day, `thickcell compare` alone took 83 s on 8 cores in the work tree, and 136 s later. The plan's line is not met in these runs, and `signoff/pending` holds it.
 
 `tests/test_compare.py` holds the committed variant against the committed typical Liberty, read at the same point: every arc's delay at both edges (50), every input's energy (25) and every pin's capacitance (18), within 2 % for delay and capacitance and 5 % for energy. In the work tree's run the largest differences were 0.001 % in delay, 0.003 % in energy and 0.11 % in capacitance (the Liberty takes capacitance at 0.3 ns and 2 fF). The same file tests the picks of the worst delay, the costliest input, the largest capacitance and the cheapest variant with unequal values in both orders, and a variant with one cell stopped. It also stops a cell on a missing or garbled netlist, garbled or cut-short ngspice output, and a failing ngspice, each with the path.
 
