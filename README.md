@@ -365,7 +365,7 @@ The time of the CI step `variants` (the sweep's builds and the comparison) in th
 | 8 | 193 s | 120 s | 1218 s | 166 s (79 s in the datasheets issue's run) |
 | 2 (`taskset -c 0,1`) | 523 s | 360 s | 3311 s | 603 s (258 s in the datasheets issue's run) |
 
-The machine ran every step about twice as slowly in these runs as in the datasheets issue's, by the characterise step, which did not change. Earlier on the same day, `thickcell compare` alone took 83 s on 8 cores in the work tree, and 136 s later. The plan's line is not met in these runs, and `signoff/pending` holds it.
+The machine ran every step about twice as slowly in these runs as in the datasheets issue's, by the characterise step, which runs the same transients as before and writes the same Liberty. Earlier on the same day, `thickcell compare` alone took 83 s on 8 cores in the work tree, and 136 s later. The plan's line is not met in these runs, and `signoff/pending` holds it.
 
 `tests/test_compare.py` holds the committed variant against the committed typical Liberty, read at the same point: every arc's delay at both edges (50), every input's energy (25) and every pin's capacitance (18), within 2 % for delay and capacitance and 5 % for energy. In the work tree's run the largest differences were 0.001 % in delay, 0.003 % in energy and 0.11 % in capacitance (the Liberty takes capacitance at 0.3 ns and 2 fF). The same file tests the picks of the worst delay, the costliest input, the largest capacitance and the cheapest variant with unequal values in both orders, and a variant with one cell stopped. It also stops a cell on a missing or garbled netlist, garbled or cut-short ngspice output, and a failing ngspice, each with the path.
 
