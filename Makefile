@@ -15,6 +15,7 @@ LIBERTY := $(CORNERS:%=$(BUILD)/lib/thickcell__%.lib)
 MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 REPORTS := $(CELLS:%=$(BUILD)/yield/%.txt)
 DATASHEETS := $(BUILD)/datasheets
+FAULTS := $(BUILD)/faults
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # the margin sweep: every cell at each margin from 0 to the cap in 0.01 um steps with each contact
@@ -41,7 +42,7 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 UTILIZATION := 50
 
-.PHONY: all cells lib verilog reports datasheets variants views block signoff sweep sample wide test test-built clean
+.PHONY: all cells lib verilog reports datasheets faults variants views block signoff sweep sample wide test test-built clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -89,6 +90,14 @@ datasheets: $(DATASHEETS)/README.md
 $(DATASHEETS)/README.md: $(LIBERTY) $(REPORTS) $(CELLS:%=$(BUILD)/gds/%.gds) $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
 	$(RUN) -m thickcell.datasheet --build $(BUILD) --out $(DATASHEETS) --kit-liberty $(KIT_LIBERTY)
 
+faults: $(FAULTS)/library.md
+
+# every transistor of every logic cell stuck open and stuck closed at tt and ss, one deck a cell and
+# corner, with the tables and faulty models of each cell
+$(FAULTS)/library.md: $(EXTRACTED) template/faults.toml template/characterise.toml signoff/thickcell.limits.toml $(SCHEMATICS) \
+		$(PLACEMENTS) $(SOURCES) | $(INSTALLED)
+	$(RUN) -m thickcell.faults --build $(BUILD) --jobs $(JOBS)
+
 variants: $(VARIANTS)/compared
 
 # build and measure every variant, then extract and simulate the logic cells of each; the report is
@@ -103,7 +112,7 @@ $(VARIANTS)/compared: $(SCHEMATICS) $(PLACEMENTS) $(SOURCES) template/characteri
 	touch $@
 
 # copy the rebuilt views over the committed ones
-views: cells lib verilog reports datasheets variants
+views: cells lib verilog reports datasheets faults variants
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thick12_site.lef lef/
 	mkdir -p lib verilog reports/yield doc/datasheets
 	cp $(LIBERTY) lib/
@@ -112,6 +121,9 @@ views: cells lib verilog reports datasheets variants
 	rm -f doc/datasheets/*.md doc/datasheets/*.svg
 	cp $(DATASHEETS)/*.md $(DATASHEETS)/*.svg doc/datasheets/
 	cp $(COMPARISON) reports/variants.md
+	mkdir -p reports/faults
+	rm -f reports/faults/*.md reports/faults/*.json
+	cp $(FAULTS)/*.md $(FAULTS)/*.json reports/faults/
 
 block: $(BLOCK)/voted_adder4.gds
 
@@ -139,7 +151,7 @@ $(BLOCK)/voted_adder4.gds: $(BLOCK)/voted_adder4.odb
 		|| { cat $(BLOCK)/stream.log; rm -f $@; exit 1; }
 
 # the variants come first, because the comparison's report is one of the rebuilt views
-signoff: cells lib verilog reports datasheets block variants
+signoff: cells lib verilog reports datasheets faults block variants
 	signoff run signoff/thickcell.toml -D study_workers=$(STUDY_WORKERS)
 
 # sign off the sample of the variants, RUNS at a time, the long wide run first; a failing run fails the

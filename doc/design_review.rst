@@ -652,6 +652,56 @@ The comparison bench adds a study and changes the characteriser's deck writer, s
      - Its totals show ``-`` and it is left out of the cheapest variant at its share. The cell keeps its row with the stop named, and the command fails.
      - ``test_compare.py``: totals and the cheapest pick with a stop, and the report of a variant with one cell stopped
 
+Transistor fault tables
+-----------------------
+
+The fault study adds a deck writer, a reading of floating nets and a model format that the adder's rating will read, so the plan review's rows for it and the failing cases found while building it are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R74
+     - XOR3_1 with MN4 stuck open at 110: the inner node AXB floats, and X = AXB ^ C reads 1 after 010 and 0 after 001, though X was 1 after both. A model keyed on (previous output, vector) would hold two outputs for one key.
+     - high
+     - The state of a faulty cell is the held level of every output or inner gate net that floats at some vector, read at the end of each vector with the output, and the model maps (held levels, vector) to (output levels, new held levels).
+     - ``test_faults.py``: the built XOR3_1 model at tt keeps the two apart by AXB's held level, and a made-up cell of the same shape
+   * - R77
+     - Budgets: one ngspice process a fault would be 376 model loads of about 5 s, about 940 s on 2 cores against the plan's 6 minutes for the tables and the combination.
+     - medium
+     - One deck a cell and corner, with every faulty copy as its own instance on shared inputs and supply, so the models load 20 times.
+     - the study alone on the work tree's extracted cells: 90 s on 8 cores and 270 s on 2, and the step's time in the clean-clone CI runs of the fault tables' issue; the line holds the adder's combination too, which is not built yet (``release:study:transistor_fault_tables`` in ``signoff/pending``)
+   * - R94
+     - The reading of floating nets took a transistor whose gate was tied to the rail of its own source (an n device stuck open, gate and source on VSS) for a diode-connected one, so it conducted, and XOR3_1 with MN1 stuck open showed no floating node although NR1 floats at 100.
+     - high
+     - A gate on a rail never makes a diode. Only a gate on an inner net that is also the transistor's drain or source does, as in the tie cells.
+     - ``test_faults.py``: a gate on its own rail is off, and a diode-connected device conducts
+   * - R95
+     - Some keys of the model have two answers: in XOR3_1 with MN6 stuck open, NR2 floats at 010 holding 0, and after 001 or 111 C falls before AXB rises, so NR2 charges for a moment and X reads 0, while after 011, 100 or 101 X reads 1. The held levels alone do not decide such a key, because the order of the input edges within the vector does.
+     - medium
+     - The model keeps every answer of such a key with the previous vectors that gave it, and the report lists them. All inputs switch at once in the study, so in a circuit with other skews the answer can differ, and the combination must treat such keys as timing-dependent.
+     - ``test_faults.py``: one key with two answers is listed with both; the counts of such keys a cell are in the closing note of the fault tables' issue
+   * - R96
+     - Parallel fingers with one gate and one pair of terminals (INV_4, BUF_2's output stage) cannot be told apart by the extracted netlist or by LVS, which merges them, so a fault's name among them is not a place in the layout.
+     - low
+     - They are paired in the order of each netlist and named so in the README. Their faults differ only by the fingers' own parasitics, and the tables give the same readings for each.
+     - ``test_faults.py``: INV_4's fingers paired in netlist order
+   * - R97
+     - Netlist expansion in ngspice grows with the square of the instance count: one XOR3_1 copy took 0.09 s, 11 took 1.4 s, 21 took 4.6 s and 41 took 15 s, with 4.5 s of parsing, so the XOR3_1 and XNOR3_1 decks set the step's time on 8 cores.
+     - medium
+     - None within R77's one deck a cell and corner. Two decks of 21 copies would spend about 2 x 6.4 s on expansion and parsing against 19.5 s, but load the models once more (about 6 s), so they would save little processor time and only shorten the longest deck.
+     - the timings above, measured on decks of 1, 11, 21 and 41 copies with ngspice's ``rusage``
+   * - R98
+     - At the first vector, a floating node takes the level that the operating point and gmin give it, which is no held level of any vector.
+     - low
+     - The first vector is left out of the tables and only gives the held levels for the second. The tie cells, which have no input, are read at two vectors after it, so their floating nodes keep the operating point's levels, as leakage would decide in silicon.
+     - ``test_faults.py``: every ordered pair of vectors after the first, for 0 to 3 inputs
+
 Open from the review of the edge-rule repair and the datasheets
 ---------------------------------------------------------------
 

@@ -1,0 +1,476 @@
+"""Transistor fault study tests."""
+
+import json
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from support import CASES, CELLS, ROOT, TT
+from thickcell import faults
+from thickcell.characterise import logic_cells
+from thickcell.faults import CLOSED, OPEN, FaultError, Transistor
+
+SSC = faults.load_study(ROOT / "template" / "faults.toml", ROOT / "template" / "characterise.toml")
+
+
+def test_sequence_holds_every_ordered_pair():
+    for inputs, length in ((3, 66), (2, 18), (1, 6), (0, 3)):
+        vectors = faults.vector_sequence(inputs)
+        assert len(vectors) == length
+        pairs = set(zip(vectors[1:], vectors[2:])) | {(vectors[0], vectors[1])}
+        assert pairs == {(first, second) for first in range(2 ** inputs) for second in range(2 ** inputs)}
+
+
+def test_vector_label_puts_the_first_input_first():
+    assert faults.vector_label(6, ["A", "B", "C"]) == "110"
+    assert faults.bits(6, ["A", "B", "C"]) == {"A": 1, "B": 1, "C": 0}
+    assert faults.vector_label(0, []) == "-"
+
+
+# classes, just past each limit
+
+@pytest.mark.parametrize("volts, expected, kind", [
+    (2.97, 1, "correct"), (2.9699, 1, "masked"), (1.70, 1, "masked"), (1.6999, 1, "faulty"), (0.2, 1, "faulty"),
+    (0.33, 0, "correct"), (0.3301, 0, "masked"), (1.10, 0, "masked"), (1.1001, 0, "faulty"), (3.3, 0, "faulty"),
+])
+def test_classes_at_their_limits(volts, expected, kind):
+    assert faults.judge(volts, expected, 3.3, 1.10, 1.70, 10) == kind
+
+
+def test_levels_at_their_limits():
+    assert [faults.level(volts, 1.1, 1.7) for volts in (1.1, 1.1001, 1.6999, 1.7)] == ["0", "X", "X", "1"]
+
+
+def test_worse_reading_in_both_orders():
+    masked, faulty = ("masked", 0.9, {}), ("faulty", 0.1, {})
+    assert faults.worse(masked, faulty) is faulty and faults.worse(faulty, masked) is faulty
+    near, far = ("masked", 0.4, {}), ("masked", 0.8, {})
+    assert faults.worse(near, far) is far and faults.worse(far, near) is far
+
+
+# unity-gain points, against the roots of a curve worked by hand
+
+def test_unity_gain_of_a_tanh_curve():
+    # Y = 1.65 (1 - tanh(4 (X - 1.4))) has slope -6.6 sech^2(4 (X - 1.4)), which is -1 where
+    # cosh(4 (X - 1.4)) = sqrt(6.6) = 2.5690, that is 4 (X - 1.4) = -+ ln(2.5690 + sqrt(5.6)) = -+ 1.5965,
+    # at X = 1.4 -+ 0.3991
+    inputs = [index * 0.001 for index in range(3301)]
+    outputs = [1.65 * (1 - math.tanh(4 * (value - 1.4))) for value in inputs]
+    low, high = faults.unity_gain(inputs, outputs)
+    assert low == pytest.approx(1.0009, abs=2e-4)
+    assert high == pytest.approx(1.7991, abs=2e-4)
+
+
+def test_unity_gain_takes_the_outer_crossings_in_both_orders():
+    # two dips below -1, the narrow one first and then the wide one first: VIL is always where the first
+    # dip starts and VIH where the last one ends, at 0.5 + 1/3 and 4.5 + 2/3
+    narrow_first = [10.0, 9.5, 7.5, 7.0, 5.0, 3.0, 2.5]
+    wide_first = [10.0, 9.5, 7.5, 5.5, 5.0, 3.0, 2.5]
+    for outputs in (narrow_first, wide_first):
+        low, high = faults.unity_gain([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0], outputs)
+        assert low == pytest.approx(0.5 + 1 / 3) and high == pytest.approx(4.5 + 2 / 3)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([0.0, 1.0, 2.0, 3.0], [3.0, 2.9, 2.8, 2.7]),
+    ([0.0, 1.0, 1.0, 3.0], [3.0, 2.0, 1.0, 0.0]),
+    ([0.0, 1.0], [3.0, 0.0]),
+])
+def test_unity_gain_of_a_bad_curve_fails(inputs, outputs):
+    with pytest.raises(FaultError):
+        faults.unity_gain(inputs, outputs)
+
+
+# floating nets
+
+def transistor(name, drain, gate, source, polarity):
+    model = f"sky130_fd_pr__{polarity}fet_g5v0d10v5"
+    return Transistor(0, name, drain, gate, source, "VSS" if polarity == "n" else "VDD", model, 1.0)
+
+
+INVERTER = [transistor("X0", "Y", "A", "VSS", "n"), transistor("X1", "Y", "A", "VDD", "p")]
+
+
+def test_inverter_output_floats_only_with_its_device_off():
+    open_p = [INVERTER[0], transistor("X1", "Y", "VDD", "VDD", "p")]
+    levels = {"a": "0", "vdd": "1", "vss": "0", "y": "0"}
+    assert faults.floating(open_p, levels, ["VDD", "VSS", "A"]) == {"y"}
+    assert faults.floating(INVERTER, levels, ["VDD", "VSS", "A"]) == set()
+    assert faults.floating(open_p, {**levels, "a": "1"}, ["VDD", "VSS", "A"]) == set()
+
+
+def test_gate_on_its_own_rail_is_off_and_a_diode_conducts():
+    open_n = [transistor("X0", "VSS", "VSS", "Y", "n")]
+    assert faults.floating(open_n, {"vss": "0", "y": "1"}, ["VDD", "VSS"]) == {"y"}
+    diode = [transistor("X0", "NG", "NG", "VSS", "n")]
+    assert faults.floating(diode, {"vss": "0", "ng": "0"}, ["VDD", "VSS"]) == set()
+
+
+def test_gate_between_levels_conducts():
+    assert faults.floating([transistor("X0", "Y", "G", "VSS", "n")], {"g": "X", "vss": "0"}, ["VSS"]) == set()
+
+
+def test_gate_with_no_level_fails():
+    with pytest.raises(FaultError, match="no level"):
+        faults.floating([transistor("X0", "Y", "G", "VSS", "n")], {"vss": "0"}, ["VSS"])
+
+
+# extracted netlists, matching and faulty copies
+
+INV_4_EXTRACTED = """* INV_4, extracted by Magic
+.subckt INV_4 A Y VDD VSS
+X0 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=0.74 l=0.5
+X1 VDD A Y VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=1.12 l=0.5
+X2 Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=1.12 l=0.5
+X3 VSS A Y VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=0.74 l=0.5
+X4 VDD A Y VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=1.12 l=0.5
+X5 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=0.74 l=0.5
+X6 Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=1.12 l=0.5
+X7 VSS A Y VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=0.74 l=0.5
+Cw0 A Y 1e-16
+.ends INV_4
+"""
+
+
+@pytest.fixture(scope="module")
+def inv4(template, rules):
+    return logic_cells(["INV_4"], CELLS, template, rules)[0]
+
+
+def write(tmp_path, text, name="INV_4.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_parallel_fingers_pair_in_netlist_order(tmp_path, inv4, rules):
+    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    matched = faults.match(inv4, rules, extracted)
+    assert {name: item.name for name, item in matched.items()} == {
+        "MN1": "X0", "MN2": "X3", "MN3": "X5", "MN4": "X7", "MP1": "X1", "MP2": "X2", "MP3": "X4", "MP4": "X6"}
+    assert len(faults.faults_of(matched)) == 17
+
+
+def test_transistor_with_no_schematic_twin_fails(tmp_path, inv4, rules):
+    text = INV_4_EXTRACTED.replace("X7 VSS A Y VSS", "X7 VSS Y A VSS")
+    extracted = faults.read_extracted(inv4, write(tmp_path, text))
+    with pytest.raises(FaultError, match="INV_4.spice has no transistor for MN4"):
+        faults.match(inv4, rules, extracted)
+
+
+def test_extra_transistor_fails(tmp_path, inv4, rules):
+    text = INV_4_EXTRACTED.replace("Cw0", "X8 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.74 l=0.5\nCw0")
+    extracted = faults.read_extracted(inv4, write(tmp_path, text))
+    with pytest.raises(FaultError, match="X8"):
+        faults.match(inv4, rules, extracted)
+
+
+@pytest.mark.parametrize("text, message", [
+    (INV_4_EXTRACTED.replace(" w=0.74", "", 1), "no width"),
+    (INV_4_EXTRACTED.replace("Cw0 A Y 1e-16", "X9 A Y INV_1"), "no transistor"),
+    (INV_4_EXTRACTED.replace(".ends INV_4\n", ""), "no .ends"),
+    (INV_4_EXTRACTED.replace("Cw0 A Y 1e-16", "+ m=2"), "continued line"),
+    (INV_4_EXTRACTED.replace(".subckt INV_4 A Y", ".subckt INV_4 Y A"), "no .subckt INV_4"),
+])
+def test_garbled_extracted_netlist_fails_with_its_path(tmp_path, inv4, text, message):
+    path = write(tmp_path, text)
+    with pytest.raises(FaultError, match=message) as error:
+        faults.read_extracted(inv4, path)
+    assert str(path) in str(error.value)
+
+
+def test_missing_extracted_netlist_fails_with_its_path(tmp_path, inv4):
+    with pytest.raises(FaultError, match=str(tmp_path / "INV_4.spice")):
+        faults.read_extracted(inv4, tmp_path / "INV_4.spice")
+
+
+def test_fault_naming_a_device_that_does_not_exist(tmp_path, inv4, rules):
+    matched = faults.match(inv4, rules, faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED)))
+    with pytest.raises(FaultError, match="no device MN9"):
+        faults.fault(matched, "MN9", OPEN)
+    with pytest.raises(FaultError, match="no fault kind"):
+        faults.fault(matched, "MN1", "stuck-at-1")
+
+
+@pytest.mark.parametrize("device, kind, rail", [
+    ("MN2", OPEN, "VSS"), ("MN2", CLOSED, "VDD"), ("MP3", OPEN, "VDD"), ("MP3", CLOSED, "VSS")])
+def test_faulty_copy_ties_only_that_gate_to_its_rail(tmp_path, inv4, rules, device, kind, rail):
+    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    matched = faults.match(inv4, rules, extracted)
+    name, text = faults.faulty_copy(inv4, extracted, faults.fault(matched, device, kind))
+    assert name == f"INV_4__{device.lower()}_{'open' if kind == OPEN else 'closed'}"
+    lines = text.splitlines()
+    assert lines[0] == f".subckt {name} A Y VDD VSS" and lines[-1] == f".ends {name}"
+    changed = [line for line in lines[1:-1] if line not in extracted.body]
+    target = matched[device]
+    assert changed == [f"{target.name} {target.drain} {rail} {target.source} {target.body} {target.model} "
+                       f"ad=0.1 pd=1 as=0.1 ps=1 w={target.width:g} l=0.5"]
+
+
+# settings
+
+@pytest.mark.parametrize("text, message", [
+    ("", "cannot read"),
+    ("[faults]\ncorners = []\nreference = 'INV_1'\nvector_ns = 5\ndelay_ns = 0.5\nedge_ns = 0.1\nstep_ns = 1\n"
+     "load_pf = 0.007\nsweep_mv = 1\nband_pct = 10\n", "names no corner"),
+    ("[faults]\ncorners = ['tt']\nreference = 'INV_1'\nvector_ns = 5\ndelay_ns = 4.95\nedge_ns = 0.1\n"
+     "step_ns = 1\nload_pf = 0.007\nsweep_mv = 1\nband_pct = 10\n", "inside its vector"),
+    ("[faults]\ncorners = ['tt']\nreference = 'INV_1'\nvector_ns = 5\ndelay_ns = 0.5\nedge_ns = 0.1\n"
+     "step_ns = 1\nload_pf = 0\nsweep_mv = 1\nband_pct = 10\n", "above zero"),
+    ("[faults\n", "cannot read"),
+])
+def test_garbled_settings_fail(tmp_path, text, message):
+    path = tmp_path / "faults.toml"
+    path.write_text(text)
+    with pytest.raises(FaultError, match=message):
+        faults.load_study(path, ROOT / "template" / "characterise.toml")
+
+
+def test_missing_settings_fail_with_their_path(tmp_path):
+    with pytest.raises(FaultError, match=str(tmp_path / "none.toml")):
+        faults.load_study(tmp_path / "none.toml", ROOT / "template" / "characterise.toml")
+
+
+# tables that ngspice writes
+
+def test_table_is_read(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text(" time v(good_y) v(xgood.n1)\n 0.0 3.3 0.0\n 5e-09 0.0 1.0\n")
+    assert faults.read_table(path, ["v(good_y)", "v(xgood.n1)"], rows=2) == [[0.0, 3.3, 0.0], [5e-9, 0.0, 1.0]]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(good_y)\n 0.0 3.3\n", "columns"),
+    (" time v(good_y) v(xgood.n1)\n 0.0 3.3 nan\n", ":2: cannot read"),
+    (" time v(good_y) v(xgood.n1)\n 0.0 3.3\n", ":2: cannot read"),
+    (" time v(good_y) v(xgood.n1)\n 0.0 3.3 0.0\n", "1 rows, not 2"),
+])
+def test_garbled_table_fails_with_its_path(tmp_path, text, message):
+    path = tmp_path / "good.txt"
+    path.write_text(text)
+    with pytest.raises(FaultError, match=message) as error:
+        faults.read_table(path, ["v(good_y)", "v(xgood.n1)"], rows=2)
+    assert str(path) in str(error.value)
+
+
+def test_missing_table_fails_with_its_path(tmp_path):
+    with pytest.raises(FaultError, match=f"{tmp_path / 'good.txt'}: ngspice wrote no table"):
+        faults.read_table(tmp_path / "good.txt", ["v(good_y)"])
+
+
+# the model of a fault, from samples made up to the shape of XOR3_1's MN4 stuck open
+
+class MadeCell:
+    """Y = A ^ B, whose inner node N is pulled low when A is high and high when B is low, so it floats at 01."""
+    name, inputs, outputs = "MADE", ["A", "B"], ["Y"]
+    function = {"Y": lambda values: values["A"] ^ values["B"]}
+
+
+def made_run(outputs, inner, vectors):
+    extracted = faults.Extracted(Path("made.spice"), ["A", "B", "Y", "VDD", "VSS"], [], [
+        transistor("X0", "n", "A", "VSS", "n"), transistor("X1", "n", "B", "VDD", "p")])
+    samples = [{"Y": out, "n": node} for out, node in zip(outputs, inner)]
+    run = faults.Run(MadeCell(), TT, extracted, [faults.Fault("", faults.NONE)], ["Y", "n"], vectors, Path("made"))
+    run.samples["good"] = samples
+    return run
+
+
+def made_result(run):
+    return faults.analyse(run, run.faults[0], 1.1, 1.7, 10)
+
+
+def test_output_that_follows_a_floating_inner_node_is_kept_apart():
+    # 01 leaves N floating: after 00 it holds 1 and Y reads 0, after 11 it holds 0 and Y reads 3.3
+    result = made_result(made_run([0.0, 0.0, 0.0, 3.3], [3.3, 3.3, 0.0, 0.0], [0, 1, 3, 1]))
+    assert result["state"] == ["n"]
+    assert result["table"][("1", "01")] == {((("Y", "0"),), "1"): ["00"]}
+    assert result["table"][("0", "01")] == {((("Y", "1"),), "0"): ["11"]}
+    assert result["conflicts"] == []
+    assert result["keeps_state"] and result["failing"]
+    entry = result["vectors"]["01"]
+    assert entry["keeps_state"] and entry["worst"][0] == "faulty"
+
+
+def test_one_key_with_two_answers_is_a_conflict():
+    result = made_result(made_run([0.0, 3.3, 0.0, 0.4], [3.3] * 4, [0, 1, 0, 1]))
+    assert result["conflicts"] == [("1", "01")]
+    assert sorted(result["table"][("1", "01")].values()) == [["00"], ["00"]]
+
+
+def test_worst_reading_of_a_vector_in_both_orders():
+    for outputs in ([0.0, 3.3, 0.0, 2.5], [0.0, 2.5, 0.0, 3.3]):
+        entry = made_result(made_run(outputs, [3.3] * 4, [0, 1, 0, 1]))["vectors"]["01"]
+        assert entry["worst"][0] == "masked" and entry["worst"][2] == {"Y": 2.5}
+        assert not entry["keeps_state"]
+
+
+def test_fault_free_cell_that_reads_wrong_fails():
+    run = made_run([0.0, 3.3, 0.0, 0.5], [3.3] * 4, [0, 1, 0, 1])
+    with pytest.raises(FaultError, match="fault-free cell reads 0.500 V at 01 after 00"):
+        faults.check_fault_free(run, made_result(run))
+
+
+def test_counts_of_a_cell():
+    run = made_run([0.0, 0.0, 0.0, 3.3], [3.3, 3.3, 0.0, 0.0], [0, 1, 3, 1])
+    good = made_result(run)
+    bad = dict(good, fault=faults.Fault("X0", OPEN, "VSS", run.extracted.transistors[0]))
+    assert faults.counts([good, bad]) == {"transistors": 0, "faults": 1, "masked": 0, "correct": 0, "failing": 1,
+                                          "state": 1}
+
+
+# one cell really simulated
+
+@pytest.fixture(scope="module")
+def inv1_run(extracted_inv1, cells, rules, tmp_path_factory):
+    cell = cells["INV_1"]
+    extracted = faults.read_extracted(cell, extracted_inv1)
+    matched = faults.match(cell, rules, extracted)
+    folder = tmp_path_factory.mktemp("faults")
+    study = faults.load_study(ROOT / "template" / "faults.toml", ROOT / "template" / "characterise.toml")
+    [run] = faults.plan_runs([cell], {"INV_1": extracted}, {"INV_1": matched}, TT, study, folder)
+    print("simulating INV_1's faults at tt", flush=True)
+    return faults.simulate(run, study), study
+
+
+def test_inverter_faults_simulated(inv1_run):
+    run, study = inv1_run
+    low, high = faults.thresholds([run], study)
+    assert 0.9 < low < 1.4 < high < 2.0
+    results = {fault.label: faults.analyse(run, fault, low, high, study.band_pct) for fault in run.faults}
+    faults.check_fault_free(run, results["fault-free"])
+    # the p device stuck open leaves Y floating low at A = 0, after every vector
+    assert results["MP stuck-open"]["state"] == ["Y"] and results["MP stuck-open"]["failing"]
+    assert results["MP stuck-open"]["vectors"]["0"]["worst"][0] == "faulty"
+    assert results["MN stuck-closed"]["vectors"]["0"]["worst"][0] == "faulty"
+    assert results["MP stuck-closed"]["vectors"]["1"]["worst"][0] == "masked"
+
+
+def test_cut_short_table_fails_with_its_path(inv1_run, tmp_path):
+    run, study = inv1_run
+    copy = tmp_path / "run"
+    shutil.copytree(run.folder, copy)
+    table = copy / "mn_open.txt"
+    table.write_text("\n".join(table.read_text().splitlines()[:4]) + "\n")
+    moved = faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, copy, sweep=())
+    with pytest.raises(FaultError, match=f"{table}: 3 rows, not 7"):
+        faults.read_run(moved, study)
+
+
+def test_garbled_table_from_ngspice_fails_with_its_path(inv1_run, tmp_path):
+    run, study = inv1_run
+    copy = tmp_path / "run"
+    shutil.copytree(run.folder, copy)
+    table = copy / "good.txt"
+    table.write_text(table.read_text().replace("e+00", "e+0x", 1))
+    moved = faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, copy, sweep=())
+    with pytest.raises(FaultError, match=f"{table}:2: cannot read"):
+        faults.read_run(moved, study)
+
+
+def test_ngspice_that_stops_early_fails_with_its_log(inv1_run, tmp_path):
+    run, study = inv1_run
+    copy = tmp_path / "run"
+    shutil.copytree(run.folder, copy)
+    log = copy / "ngspice.log"
+    log.write_text(log.read_text().replace("fault study done", ""))
+    moved = faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, copy, sweep=())
+    with pytest.raises(FaultError, match=f"{log}: ngspice stopped"):
+        faults.read_run(moved, study)
+
+
+def test_command_writes_tables_and_fails_on_a_missing_netlist(extracted_inv1, tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(extracted_inv1, build / "extracted" / "INV_1.spice")
+    arguments = ["--build", str(build), "--jobs", "2", "--cells-folder", str(CELLS),
+                 "--rules", str(ROOT / "rules" / "sky130_thick.toml"), "--template", str(ROOT / "template" / "thick12.toml"),
+                 "--settings", str(ROOT / "template" / "faults.toml"),
+                 "--simulation", str(ROOT / "template" / "characterise.toml"),
+                 "--limits", str(ROOT / "signoff" / "thickcell.limits.toml")]
+    assert faults.main(["MAJ3_1", *arguments]) == 1
+    assert str(build / "extracted" / "MAJ3_1.spice") in capsys.readouterr().err
+    print("running the study on INV_1 at both corners", flush=True)
+    assert faults.main(["INV_1", *arguments]) == 0
+    model = json.loads((build / "faults" / "INV_1.json").read_text())
+    assert list(model["corners"]) == ["tt_025C_3v30", "ss_100C_3v00"]
+    assert [entry["device"] for entry in model["corners"]["tt_025C_3v30"]["faults"]] == ["", "MN", "MN", "MP", "MP"]
+    report = (build / "faults" / "INV_1.md").read_text()
+    assert "| MP stuck-open | VDD |" in report and "## ss_100C_3v00" in report
+    assert "| INV_1 | tt_025C_3v30 | 2 | 4 |" in (build / "faults" / "library.md").read_text()
+
+
+# what make faults built
+
+def study_model(built, name):
+    path = built / "faults" / f"{name}.json"
+    assert path.is_file(), f"no {path}; run make faults"
+    return json.loads(path.read_text())
+
+
+@pytest.mark.built
+def test_xor3_inner_node_keeps_two_outputs_apart(built):
+    # XOR3_1 with MN4 stuck open at 110: AXB floats, and X follows AXB's held level, 1 after 010 and 0
+    # after 001, though X was 1 after both
+    model = study_model(built, "XOR3_1")
+    [entry] = [item for item in model["corners"]["tt_025C_3v30"]["faults"]
+               if item["device"] == "MN4" and item["fault"] == OPEN]
+    assert entry["state"] == ["AXB"] and entry["keeps_state"]
+    rows = sorted(row for row in entry["table"] if row[1] == "110")
+    assert rows == [["0", "110", "0", "0", []], ["1", "110", "1", "1", []]]
+
+
+@pytest.mark.built
+def test_inverter_unity_gain_points_against_a_hand_reading(built):
+    # INV_1's curve at tt, read at 20 mV steps: 1.100 V 3.1348, 1.120 V 3.1153, 1.140 V 3.0942, so the slope
+    # passes -1 between -0.975 at 1.110 V and -1.055 at 1.130 V, at 1.116 V; 1.660 V 0.2573, 1.680 V 0.2361,
+    # 1.700 V 0.2174, so it passes back between -1.06 at 1.670 V and -0.935 at 1.690 V, at 1.680 V
+    tt = study_model(built, "INV_1")["corners"]["tt_025C_3v30"]
+    assert tt["vil"] == pytest.approx(1.116, abs=0.005)
+    assert tt["vih"] == pytest.approx(1.680, abs=0.005)
+
+
+def faulty_maj3(netlist, name, pattern, rail):
+    """A copy of the extracted MAJ3_1 with the one transistor that the pattern finds given a new gate."""
+    lines = netlist.read_text().splitlines()
+    hits = [index for index, line in enumerate(lines) if re.match(pattern, line)]
+    assert len(hits) == 1, f"{pattern} finds {len(hits)} transistors in {netlist}"
+    words = lines[hits[0]].split()
+    words[2] = rail
+    lines[hits[0]] = " ".join(words)
+    text = "\n".join(lines)
+    return text.replace(".subckt MAJ3_1 ", f".subckt {name} ").replace(".ends MAJ3_1", f".ends {name}")
+
+
+@pytest.mark.built
+def test_maj3_faults_against_a_second_simulation(built, tmp_path):
+    # MP1 is P1 A VDD and MN5 is XB C N2 in the schematic; at 101 after 000, MP1 stuck closed fights the
+    # pull-down on XB, and MN5 stuck open leaves XB floating high, so X reads 0
+    netlist = built / "extracted" / "MAJ3_1.spice"
+    copies = tmp_path / "faulty.spice"
+    copies.write_text(faulty_maj3(netlist, "MAJ3_1_MP1_CLOSED", r"X\d+ (p1 A VDD|VDD A p1) VDD \S*pfet", "VSS") + "\n" +
+                      faulty_maj3(netlist, "MAJ3_1_MN5_OPEN", r"X\d+ (xb C n2|n2 C xb) VSS \S*nfet", "VSS") + "\n")
+    deck = (CASES / "faults" / "maj3_second.spice").read_text()
+    deck = deck.replace("{models}", SSC.models).replace("{netlist}", str(copies))
+    (tmp_path / "deck.spice").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print("simulating the hand-written MAJ3_1 deck", flush=True)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    [line] = [line for line in result.stdout.splitlines() if line.startswith("second ")]
+    hand = [float(word) for word in line.split()[1:]]
+
+    # the study's samples at the end of 101 where it follows 000
+    vectors = faults.vector_sequence(3)
+    index = next(index for index in range(1, len(vectors)) if vectors[index - 1] == 0 and vectors[index] == 5)
+    folder = built / "faults" / "run" / "tt_025C_3v30" / "MAJ3_1"
+    study = []
+    for tag in ("mp1_closed", "mn5_open"):
+        columns = [f"v({tag}_x)", f"v(x{tag}.xb)"]
+        study += faults.read_table(folder / f"{tag}.txt", columns, rows=len(vectors) + 1)[index + 1][1:]
+    print(f"hand {hand}, study {study}", flush=True)
+    assert hand == pytest.approx(study, abs=0.010)
+    assert study[1] > 0.3 and study[2] < 0.3 and study[3] > 3.0

@@ -33,7 +33,7 @@ make
 
 Each of them first makes a virtual environment in `build/venv` with the `python3` on PATH (set `PYTHON` to use another) and installs the package there with its test extras, as an editable install of your clone. Nothing is installed into the machine's Python, so the commands also work where that Python refuses pip installs (PEP 668). Every Python step of make runs from the venv, and so do signoff's cut-study benches and fault builds, through the entry `python` of `[vars]` in `signoff/thickcell.toml`. A stamp file, `build/installed.stamp`, keeps a second run from installing again, and a change to `pyproject.toml` makes the venv again. `make clean` removes it with the rest of `build/`.
 
-`make test` runs the tests that need no build of make's. Tests marked `built` read what make itself built, so you run them with `make test-built` after `make lib block variants sweep`: the extracted cells and the Liberty of `build/`, the main block, the comparison's committed variant, and the wide block of the sweep. Each of them fails, never skips, when what it reads is missing. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
+`make test` runs the tests that need no build of make's. Tests marked `built` read what make itself built, so you run them with `make test-built` after `make lib faults block variants sweep`: the extracted cells, the Liberty and the fault study of `build/`, the main block, the comparison's committed variant, and the wide block of the sweep. Each of them fails, never skips, when what it reads is missing. `make` builds every cell in `cells/` and runs the sign-off command `signoff`, which judges DRC, abutment, LVS, extraction, LEF and the rest. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -48,8 +48,9 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `make block` | synthesises, places, routes and streams the proof block into `build/block/` (below) |
 | `python3 -m thickcell.tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
 | `make datasheets` | writes a datasheet, a layout picture and a delay plot of every cell into `build/datasheets/` (below) |
+| `make faults` | sticks every transistor of every logic cell open and closed at tt and ss and writes the fault tables and models into `build/faults/` (below) |
 | `make variants` | builds and measures every variant of the margin sweep, then compares their area, delay, energy and yield figures in `build/variants/variants.md` (below) |
-| `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports, datasheets and variant comparison over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/`, `doc/datasheets/` and `reports/variants.md` |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports, datasheets, fault tables and variant comparison over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/`, `doc/datasheets/`, `reports/faults/` and `reports/variants.md` |
 | `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
 | `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
 | `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
@@ -57,7 +58,7 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `python3 -m thickcell build --keep-going` | builds every cell that can be read and drawn, names each one that stops, and still fails |
 | `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
 | `make sweep` | runs `make variants` where it is not up to date, then signs off the sample and the wide variant (below) |
-| `make test-built` | runs the tests marked `built` on the extracted cells, the Liberty, the variants and the blocks that `make lib block variants sweep` wrote |
+| `make test-built` | runs the tests marked `built` on the extracted cells, the Liberty, the fault study, the variants and the blocks that `make lib faults block variants sweep` wrote |
 | `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/`, runs the yield report on each, and prints the width and yield tables and the width jumps |
 | `python3 -m thickcell compare --jobs 4` | extracts and simulates the logic cells of every built variant and writes `build/variants/variants.md` |
 
@@ -177,7 +178,7 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), writes the datasheets (`make datasheets`), builds and compares the variants of the margin sweep (`make variants`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), signs off the sweep's sample (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. The variants come before the main run because the comparison's report is one of the views that `rebuilt` holds equal. A failure in the main run, in the sample or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog, yield reports, datasheets and variant comparison equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), writes the datasheets (`make datasheets`), runs the fault study (`make faults`), builds and compares the variants of the margin sweep (`make variants`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), signs off the sweep's sample (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. The fault study and the variants come before the main run because their reports are among the views that `rebuilt` holds equal. A failure in the main run, in the sample or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog, yield reports, datasheets, fault tables and variant comparison equal to the rebuilt ones.
 
 ### Yield report
 
@@ -368,6 +369,72 @@ The time of the CI step `variants` (the sweep's builds and the comparison) in th
 The machine ran every step about twice as slowly in these runs as in the datasheets issue's, by the characterise step, which runs the same transients as before and writes the same Liberty. Earlier on the same day, `thickcell compare` alone took 83 s on 8 cores in the work tree, and 136 s later. The plan's line is not met in these runs, and `signoff/pending` holds it.
 
 `tests/test_compare.py` holds the committed variant against the committed typical Liberty, read at the same point: every arc's delay at both edges (50), every input's energy (25) and every pin's capacitance (18), within 2 % for delay and capacitance and 5 % for energy. In the work tree's run the largest differences were 0.001 % in delay, 0.003 % in energy and 0.11 % in capacitance (the Liberty takes capacitance at 0.3 ns and 2 fF). The same file tests the picks of the worst delay, the costliest input, the largest capacitance and the cheapest variant with unequal values in both orders, and a variant with one cell stopped. It also stops a cell on a missing or garbled netlist, garbled or cut-short ngspice output, and a failing ngspice, each with the path.
+
+### Transistor fault tables
+
+`make faults` runs `python3 -m thickcell.faults`, which sticks every transistor of every extracted logic cell open and closed and writes a fault table and a faulty model of each cell. The users combine these models at logic level to rate defect-tolerant arithmetic, as the controllable-polarity adder paper does (A fault-tolerant ripple-carry adder with controllable-polarity transistors, Sections 3.3 and 3.4).
+
+Each transistor of `build/extracted/NAME.spice`, every finger counted on its own, has two faults:
+
+| fault | the gate is tied to | n device | p device |
+|---|---|---|---|
+| stuck-open | the rail that turns it off | VSS | VDD |
+| stuck-closed | the rail that turns it on | VDD | VSS |
+
+A fault is named by the schematic device that the transistor matches, by polarity, gate net, the two other terminals and width. Parallel fingers with one gate and one pair of terminals (INV_4's four a side, BUF_2's two output fingers a side) cannot be told apart by either netlist, so they are paired in the order of each netlist. The fault is injected into a copy of the extracted subcircuit that differs from it only in that gate.
+
+Every faulty copy of a cell is its own instance in one deck on shared input sources and supply, so ngspice loads the models once a cell and corner: 20 decks for the ten logic cells at tt_025C_3v30 and ss_100C_3v00. The inputs run through every ordered pair of input vectors in one transient, a de Bruijn sequence opened into a line, after a first vector that settles from the operating point. That is 66 vectors for three inputs, 6 for one and 3 for the tie cells. Each vector lasts 5 ns, its input edge starts 0.5 ns in and takes 0.1 ns, each output drives 7 fF, and every output and every inner net that drives a gate is read at the end of the vector. The first vector is left out of the tables, because a floating node there takes the level that the operating point gives it. These settings are in `template/faults.toml`.
+
+INV_1's deck also sweeps a fault-free copy in 1 mV steps. VIL and VIH are the points where the slope of its transfer curve passes -1, and each corner's pair is printed with its tables. An output reading is classed as the paper classes it:
+
+| class | mark | the output is |
+|---|---|---|
+| correct | `c` | within 10 % of the supply from its right rail |
+| masked | `m` | at the right level (at most VIL for 0, at least VIH for 1), but further from its rail |
+| faulty | `F` | at the wrong level, or between VIL and VIH |
+
+A net floats at a vector when no path of conducting transistors joins it to a rail or an input. A transistor conducts when its gate is at its turn-on level or between VIL and VIH, as read at that vector, and a diode-connected one always conducts. The state of a faulty cell is the held level of every output or inner gate net that floats at some vector, and its model maps (held levels, vector) to (output levels, new held levels). In XOR3_1 with MN4 stuck open, AXB floats at 110, and X reads 1 after 010 and 0 after 001 although X was 1 after both. The model keeps the two apart by AXB's held level. A fault keeps state when its output at some vector follows the previous vector.
+
+A few keys have two answers, because the input edges within the vector decide them. In XOR3_1 with MN6 stuck open, NR2 floats at 010. After 001 or 111, C falls before AXB rises, so NR2 charges for a moment and X reads 0. The model gives every answer of such a key with the previous vectors that gave it, and the report lists them.
+
+The reports are `build/faults/NAME.md`, `build/faults/NAME.json` and `build/faults/library.md`. `make views` copies them to [reports/faults/](reports/faults/library.md), and two `[[rebuilt]]` entries hold them equal. To read a cell's report:
+
+| part | what it tells you |
+|---|---|
+| counts | for each corner, the transistors and faults, the faults that are always masked (never faulty), those correct at every vector, those that fail at least one vector, and those that keep state |
+| one table a corner | a row a fault with the rail on its gate, and for each input vector the output voltage with its class. Where the output follows the previous vector, the entry shows the worst reading and a `*`. The last column names the floating nodes that make the state |
+| outputs that follow the previous vector | each such entry with the previous vectors grouped by the output they give, with the held levels and the voltage |
+| keys with two answers | each key of the model that the timing decides, with both answers |
+
+The model's JSON holds, for each corner, VDD, VIL, VIH and one line a fault: the device, the fault, the rail on its gate, the state nodes, and the table rows of held levels, vector, output levels, new held levels and, for a key with two answers, the previous vectors. Levels are `0`, `1` or `X` (between VIL and VIH).
+
+The counts from `build/faults/library.md`, which `make faults` wrote in the work tree for the fault tables' issue:
+
+| cell | transistors | faults | always masked | correct at every vector | failing | keeping state |
+|---|---|---|---|---|---|---|
+| INV_1 | 2 | 4 | 1 | 0 | 3 | 0 |
+| INV_4 | 8 | 16 | 16 | 12 | 0 | 0 |
+| BUF_2 | 6 | 12 | 9 | 7 | 3 | 0 |
+| TIEHI | 2 | 4 | 4 | 4 | 0 | 0 |
+| TIELO | 2 | 4 | 4 | 4 | 0 | 0 |
+| MAJ3_1 | 12 | 24 | 6 | 5 | 18 | 10 |
+| MIN3_1 | 10 | 20 | 5 | 0 | 15 | 10 |
+| XOR3_1 | 20 | 40 | 10 | 7 | 30 | 12 |
+| XNOR3_1 | 20 | 40 | 9 | 5 at tt, 7 at ss | 31 | 13 |
+| MUX2_1 | 12 | 24 | 6 | 5 | 18 | 8 |
+
+The two corners give the same counts but for XNOR3_1's faults that are correct at every vector. VIL and VIH are 1.117 V and 1.679 V at tt_025C_3v30, and 1.071 V and 1.576 V at ss_100C_3v00. Of the 188 faults, 70 are always masked and 118 fail at least one vector. The controllable-polarity gates of the paper fail for 8 of their 16 faults (the three-input XOR) and 4 of 16 (MAJ), where XOR3_1 fails for 30 of 40 and MAJ3_1 for 18 of 24. A fixed-polarity device has no second gate to keep a faulty transistor half useful, so a stuck-open device leaves a node floating and a stuck-closed one fights its complement. Every fault of INV_4's fingers, of BUF_2's output fingers and of the tie cells is masked.
+
+The study alone, on a copy of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, with `taskset -c 0,1` for 2 cores), took:
+
+| cores | fault study | plan's line, with the adder's combination |
+|---|---|---|
+| 8 | 90 s | 120 s |
+| 2 | 270 s | 360 s |
+
+The XOR3_1 and XNOR3_1 decks, 41 copies each, take about 90 s each with eight decks running at once, so they set the time on 8 cores. The adder's combination, which is not built yet, has 30 s on 8 cores and 90 s on 2 left under the line.
+
+`tests/test_faults.py` holds the XOR3_1 case above against the built model, and MAJ3_1 with MP1 stuck closed and MN5 stuck open against a deck written by hand (`tests/cases/faults/maj3_second.spice`), whose faulty copies the test makes with its own edit of the extracted netlist. At 101 after 000 the two agree within 2 mV on X and on XB in the work tree's run. It also holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), and the unity-gain finder against a tanh curve worked by hand. It tests the classes just past each limit, the worst reading and the outer crossings with unequal values in both orders, floating nets and diode-connected devices, a fault on a device that does not exist, and a missing or garbled netlist, settings file, ngspice table or log, each of which fails with its path.
 
 ### Datasheets
 
