@@ -434,6 +434,18 @@ def test_inverter_unity_gain_points_against_a_hand_reading(built):
     assert tt["vih"] == pytest.approx(1.680, abs=0.005)
 
 
+@pytest.mark.built
+def test_inverter_counts_against_a_reading_of_its_table(built):
+    # INV_1 at tt: MN stuck open leaves Y high at A = 1, MN stuck closed fights MP to 0.68 V at A = 0 and
+    # MP stuck open leaves Y low at A = 0, all faulty; MP stuck closed reads 0.68 V at A = 1, under VIL, so
+    # masked. One fault is always masked and three fail
+    tt = study_model(built, "INV_1")["corners"]["tt_025C_3v30"]
+    failing = {(entry["device"], entry["fault"]): entry["failing"] for entry in tt["faults"]}
+    assert failing == {("", "none"): False, ("MN", OPEN): True, ("MN", CLOSED): True, ("MP", OPEN): True,
+                       ("MP", CLOSED): False}
+    assert "| tt_025C_3v30 | 2 | 4 | 1 | 0 | 3 | 0 |" in (built / "faults" / "INV_1.md").read_text()
+
+
 def faulty_maj3(netlist, name, pattern, rail):
     """A copy of the extracted MAJ3_1 with the one transistor that the pattern finds given a new gate."""
     lines = netlist.read_text().splitlines()
