@@ -685,7 +685,7 @@ The fault study adds a deck writer, a reading of floating nets and a model forma
      - Some keys of the model have two answers: in XOR3_1 with MN6 stuck open, NR2 floats at 010 holding 0, and after 001 or 111 C falls before AXB rises, so NR2 charges for a moment and X reads 0, while after 011, 100 or 101 X reads 1. The held levels alone do not decide such a key, because the order of the input edges within the vector does.
      - medium
      - The model keeps every answer of such a key with the previous vectors that gave it, and the report lists them. All inputs switch at once in the study, so in a circuit with other skews the answer can differ, and the combination must treat such keys as timing-dependent.
-     - ``test_faults.py``: one key with two answers is listed with both; the counts of such keys a cell are in the closing note of the fault tables' issue
+     - ``test_faults.py``: one key with two answers is listed with both; ``reports/faults/library.md`` counts such keys for each cell and corner
    * - R96
      - Parallel fingers with one gate and one pair of terminals (INV_4, BUF_2's output stage) cannot be told apart by the extracted netlist or by LVS, which merges them, so a fault's name among them is not a place in the layout.
      - low

@@ -14,7 +14,7 @@ from thickcell import faults
 from thickcell.characterise import logic_cells
 from thickcell.faults import CLOSED, OPEN, FaultError, Transistor
 
-SSC = faults.load_study(ROOT / "template" / "faults.toml", ROOT / "template" / "characterise.toml")
+STUDY = faults.load_study(ROOT / "template" / "faults.toml", ROOT / "template" / "characterise.toml")
 
 
 def test_sequence_holds_every_ordered_pair():
@@ -320,7 +320,7 @@ def test_counts_of_a_cell():
     good = made_result(run)
     bad = dict(good, fault=faults.Fault("X0", OPEN, "VSS", run.extracted.transistors[0]))
     assert faults.counts([good, bad]) == {"transistors": 0, "faults": 1, "masked": 0, "correct": 0, "failing": 1,
-                                          "state": 1}
+                                          "state": 1, "timed": 0}
 
 
 # one cell really simulated
@@ -443,7 +443,7 @@ def test_inverter_counts_against_a_reading_of_its_table(built):
     failing = {(entry["device"], entry["fault"]): entry["failing"] for entry in tt["faults"]}
     assert failing == {("", "none"): False, ("MN", OPEN): True, ("MN", CLOSED): True, ("MP", OPEN): True,
                        ("MP", CLOSED): False}
-    assert "| tt_025C_3v30 | 2 | 4 | 1 | 0 | 3 | 0 |" in (built / "faults" / "INV_1.md").read_text()
+    assert "| tt_025C_3v30 | 2 | 4 | 1 | 0 | 3 | 0 | 0 |" in (built / "faults" / "INV_1.md").read_text()
 
 
 def faulty_maj3(netlist, name, pattern, rail):
@@ -467,7 +467,7 @@ def test_maj3_faults_against_a_second_simulation(built, tmp_path):
     copies.write_text(faulty_maj3(netlist, "MAJ3_1_MP1_CLOSED", r"X\d+ (p1 A VDD|VDD A p1) VDD \S*pfet", "VSS") + "\n" +
                       faulty_maj3(netlist, "MAJ3_1_MN5_OPEN", r"X\d+ (xb C n2|n2 C xb) VSS \S*nfet", "VSS") + "\n")
     deck = (CASES / "faults" / "maj3_second.spice").read_text()
-    deck = deck.replace("{models}", SSC.models).replace("{netlist}", str(copies))
+    deck = deck.replace("{models}", STUDY.models).replace("{netlist}", str(copies))
     (tmp_path / "deck.spice").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     print("simulating the hand-written MAJ3_1 deck", flush=True)

@@ -576,13 +576,15 @@ def _volts(values):
 
 
 def counts(results):
-    """Faults, always masked, never excited, failing and keeping state, over the faults of one cell."""
+    """Faults, always masked, never excited, failing, keeping state, and model keys with two answers, over
+    the faults of one cell."""
     faulty = [result for result in results if result["fault"].kind != NONE]
     return {"transistors": len(faulty) // 2, "faults": len(faulty),
             "masked": sum(not result["failing"] for result in faulty),
             "correct": sum(not result["excited"] for result in faulty),
             "failing": sum(result["failing"] for result in faulty),
-            "state": sum(result["keeps_state"] for result in faulty)}
+            "state": sum(result["keeps_state"] for result in faulty),
+            "timed": sum(len(result["conflicts"]) for result in faulty)}
 
 
 def report(cell, corners):
@@ -598,12 +600,12 @@ def report(cell, corners):
              "right level outside the band) or `F` (faulty, the wrong level or between VIL and VIH). Where the "
              "output follows the previous vector the entry shows the worst reading and is marked `*`, and the "
              "table under it gives every previous vector.", "",
-             "| corner | transistors | faults | always masked | correct at every vector | failing | keeping state |",
-             "|---|---|---|---|---|---|---|"]
+             "| corner | transistors | faults | always masked | correct at every vector | failing | keeping state | "
+             "keys with two answers |", "|---|---|---|---|---|---|---|---|"]
     for corner, low, high, results in corners.values():
         tally = counts(results)
         lines.append(f"| {corner.name} | {tally['transistors']} | {tally['faults']} | {tally['masked']} | "
-                     f"{tally['correct']} | {tally['failing']} | {tally['state']} |")
+                     f"{tally['correct']} | {tally['failing']} | {tally['state']} | {tally['timed']} |")
     for corner, low, high, results in corners.values():
         band = results[0]["band"]
         lines += ["", f"## {corner.name}", "",
@@ -688,12 +690,13 @@ def summary(cells, tallies, levels):
              "| corner | VIL (V) | VIH (V) |", "|---|---|---|"]
     lines += [f"| {corner.name} | {low:.3f} | {high:.3f} |" for corner, low, high in levels.values()]
     lines += ["", "| cell | corner | transistors | faults | always masked | correct at every vector | failing | "
-              "keeping state |", "|---|---|---|---|---|---|---|---|"]
+              "keeping state | keys with two answers |", "|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         for corner, _, _ in levels.values():
             tally = tallies[(cell.name, corner.name)]
             lines.append(f"| {cell.name} | {corner.name} | {tally['transistors']} | {tally['faults']} | "
-                         f"{tally['masked']} | {tally['correct']} | {tally['failing']} | {tally['state']} |")
+                         f"{tally['masked']} | {tally['correct']} | {tally['failing']} | {tally['state']} | "
+                         f"{tally['timed']} |")
     return "\n".join(lines) + "\n"
 
 

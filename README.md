@@ -401,7 +401,7 @@ The reports are `build/faults/NAME.md`, `build/faults/NAME.json` and `build/faul
 
 | part | what it tells you |
 |---|---|
-| counts | for each corner, the transistors and faults, the faults that are always masked (never faulty), those correct at every vector, those that fail at least one vector, and those that keep state |
+| counts | for each corner, the transistors and faults, the faults that are always masked (never faulty), those correct at every vector, those that fail at least one vector, those that keep state, and the keys of the models with two answers |
 | one table a corner | a row a fault with the rail on its gate, and for each input vector the output voltage with its class. Where the output follows the previous vector, the entry shows the worst reading and a `*`. The last column names the floating nodes that make the state |
 | outputs that follow the previous vector | each such entry with the previous vectors grouped by the output they give, with the held levels and the voltage |
 | keys with two answers | each key of the model that the timing decides, with both answers |
@@ -410,20 +410,20 @@ The model's JSON holds, for each corner, VDD, VIL, VIH and one line a fault: the
 
 The counts from `build/faults/library.md`, which `make faults` wrote in the work tree for the fault tables' issue:
 
-| cell | transistors | faults | always masked | correct at every vector | failing | keeping state |
-|---|---|---|---|---|---|---|
-| INV_1 | 2 | 4 | 1 | 0 | 3 | 0 |
-| INV_4 | 8 | 16 | 16 | 12 | 0 | 0 |
-| BUF_2 | 6 | 12 | 9 | 7 | 3 | 0 |
-| TIEHI | 2 | 4 | 4 | 4 | 0 | 0 |
-| TIELO | 2 | 4 | 4 | 4 | 0 | 0 |
-| MAJ3_1 | 12 | 24 | 6 | 5 | 18 | 10 |
-| MIN3_1 | 10 | 20 | 5 | 0 | 15 | 10 |
-| XOR3_1 | 20 | 40 | 10 | 7 | 30 | 12 |
-| XNOR3_1 | 20 | 40 | 9 | 5 at tt, 7 at ss | 31 | 13 |
-| MUX2_1 | 12 | 24 | 6 | 5 | 18 | 8 |
+| cell | transistors | faults | always masked | correct at every vector | failing | keeping state | keys with two answers |
+|---|---|---|---|---|---|---|---|
+| INV_1 | 2 | 4 | 1 | 0 | 3 | 0 | 0 |
+| INV_4 | 8 | 16 | 16 | 12 | 0 | 0 | 0 |
+| BUF_2 | 6 | 12 | 9 | 7 | 3 | 0 | 0 |
+| TIEHI | 2 | 4 | 4 | 4 | 0 | 0 | 0 |
+| TIELO | 2 | 4 | 4 | 4 | 0 | 0 | 0 |
+| MAJ3_1 | 12 | 24 | 6 | 5 | 18 | 10 | 1 at tt, 0 at ss |
+| MIN3_1 | 10 | 20 | 5 | 0 | 15 | 10 | 0 |
+| XOR3_1 | 20 | 40 | 10 | 7 | 30 | 12 | 5 |
+| XNOR3_1 | 20 | 40 | 9 | 5 at tt, 7 at ss | 31 | 13 | 4 at tt, 6 at ss |
+| MUX2_1 | 12 | 24 | 6 | 5 | 18 | 8 | 5 at tt, 4 at ss |
 
-The two corners give the same counts but for XNOR3_1's faults that are correct at every vector. VIL and VIH are 1.117 V and 1.679 V at tt_025C_3v30, and 1.071 V and 1.576 V at ss_100C_3v00. Of the 188 faults, 70 are always masked and 118 fail at least one vector. The controllable-polarity gates of the paper fail for 8 of their 16 faults (the three-input XOR) and 4 of 16 (MAJ), where XOR3_1 fails for 30 of 40 and MAJ3_1 for 18 of 24. A fixed-polarity device has no second gate to keep a faulty transistor half useful, so a stuck-open device leaves a node floating and a stuck-closed one fights its complement. Every fault of INV_4's fingers, of BUF_2's output fingers and of the tie cells is masked.
+The two corners give the same counts of faults that are masked, fail or keep state. VIL and VIH are 1.117 V and 1.679 V at tt_025C_3v30, and 1.071 V and 1.576 V at ss_100C_3v00. Of the 188 faults, 70 are always masked and 118 fail at least one vector. The controllable-polarity gates of the paper fail for 8 of their 16 faults (the three-input XOR) and 4 of 16 (MAJ), where XOR3_1 fails for 30 of 40 and MAJ3_1 for 18 of 24. A fixed-polarity device has no second gate to keep a faulty transistor half useful, so a stuck-open device leaves a node floating and a stuck-closed one fights its complement. Every fault of INV_4's fingers, of BUF_2's output fingers and of the tie cells is masked.
 
 The study alone, on a copy of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, with `taskset -c 0,1` for 2 cores), took:
 
