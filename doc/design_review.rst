@@ -675,7 +675,7 @@ The fault study adds a deck writer, a reading of floating nets and a model forma
      - Budgets: one ngspice process a fault would be 376 model loads of about 5 s, about 940 s on 2 cores against the plan's 6 minutes for the tables and the combination.
      - medium
      - One deck a cell and corner, with every faulty copy as its own instance on shared inputs and supply, so the models load 20 times.
-     - the study alone on the work tree's extracted cells: 90 s on 8 cores and 270 s on 2, and the step's time in the clean-clone CI runs of the fault tables' issue; the line holds the adder's combination too, which is not built yet (``release:study:transistor_fault_tables`` in ``signoff/pending``)
+     - the study alone on the work tree's extracted cells took 90 s on 8 cores and 270 s on 2, and the CI step 75 s and 277 s in the fault tables' clean-clone CI runs; the line holds the adder's combination too, which is not built yet (``release:study:transistor_fault_tables`` in ``signoff/pending``)
    * - R94
      - The reading of floating nets took a transistor whose gate was tied to the rail of its own source (an n device stuck open, gate and source on VSS) for a diode-connected one, so it conducted, and XOR3_1 with MN1 stuck open showed no floating node although NR1 floats at 100.
      - high

@@ -432,7 +432,7 @@ The study alone, on a copy of the work tree's extracted cells (`python3 -m thick
 | 8 | 90 s | 120 s |
 | 2 | 270 s | 360 s |
 
-The XOR3_1 and XNOR3_1 decks, 41 copies each, take about 90 s each with eight decks running at once, so they set the time on 8 cores. The adder's combination, which is not built yet, has 30 s on 8 cores and 90 s on 2 left under the line.
+The CI step `faults` took 75 s on 8 cores and 277 s on 2 (`taskset -c 0,1`) in the fault tables' clean-clone CI runs, whose whole CI took 1068 s and 3126 s. The XOR3_1 and XNOR3_1 decks, 41 copies each, take about 90 s each with eight decks running at once, so they set the time on 8 cores. The adder's combination, which is not built yet, has about 30 s on 8 cores and 85 s on 2 left under the line.
 
 `tests/test_faults.py` holds the XOR3_1 case above against the built model, and MAJ3_1 with MP1 stuck closed and MN5 stuck open against a deck written by hand (`tests/cases/faults/maj3_second.spice`), whose faulty copies the test makes with its own edit of the extracted netlist. At 101 after 000 the two agree within 2 mV on X and on XB in the work tree's run. It also holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), the unity-gain finder against a tanh curve worked by hand, and INV_1's counts against a reading of its four faults. It tests the classes just past each limit, the worst reading and the outer crossings with unequal values in both orders, floating nets and diode-connected devices, a fault on a device that does not exist, and a missing or garbled netlist, settings file, ngspice table or log, each of which fails with its path.
 
