@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterise import CharacteriseError, check_netlist, load_corners, logic_cells, run_ngspice
+from .characterise import NUMBER, CharacteriseError, check_netlist, load_corners, logic_cells, run_ngspice
 from .cli import cell_names, source_arguments
 from .reader import ReadError
 from .retarget import retarget
@@ -23,7 +23,6 @@ SIMULATION = "template/characterise.toml"
 LIMITS = "signoff/thickcell.limits.toml"
 GENERATOR = "python3 -m thickcell.faults"
 RAILS = ("VDD", "VSS")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OPEN, CLOSED, NONE = "stuck-open", "stuck-closed", "none"
 CLASSES = ("correct", "masked", "faulty")
 MARKS = {"correct": "c", "masked": "m", "faulty": "F"}
