@@ -408,7 +408,7 @@ The reports are `build/faults/NAME.md`, `build/faults/NAME.json` and `build/faul
 
 The model's JSON holds, for each corner, VDD, VIL, VIH and one line a fault: the device, the fault, the rail on its gate, the state nodes, and the table rows of held levels, vector, output levels, new held levels and, for a key with two answers, the previous vectors. Levels are `0`, `1` or `X` (between VIL and VIH).
 
-The counts from the committed `reports/faults/library.md`, which `make faults` wrote equal in the fault tables' last clean-clone CI run (1129 s on 8 cores):
+The counts from the committed `reports/faults/library.md`, which `make faults` wrote equal in the clean-clone CI run of 731b109 (1129 s on 8 cores):
 
 | cell | transistors | faults | always masked | correct at every vector | failing | keeping state | keys with two answers |
 |---|---|---|---|---|---|---|---|
