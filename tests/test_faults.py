@@ -350,35 +350,36 @@ def test_inverter_faults_simulated(inv1_run):
     assert results["MP stuck-closed"]["vectors"]["1"]["worst"][0] == "masked"
 
 
-def test_cut_short_table_fails_with_its_path(inv1_run, tmp_path):
-    run, study = inv1_run
+def copied(run, tmp_path):
+    """The simulated run's folder copied, and the run read from the copy, for a test to spoil."""
     copy = tmp_path / "run"
     shutil.copytree(run.folder, copy)
+    return copy, faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, copy, sweep=())
+
+
+def test_cut_short_table_fails_with_its_path(inv1_run, tmp_path):
+    run, study = inv1_run
+    copy, moved = copied(run, tmp_path)
     table = copy / "mn_open.txt"
     table.write_text("\n".join(table.read_text().splitlines()[:4]) + "\n")
-    moved = faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, copy, sweep=())
     with pytest.raises(FaultError, match=f"{table}: 3 rows, not 7"):
         faults.read_run(moved, study)
 
 
 def test_garbled_table_from_ngspice_fails_with_its_path(inv1_run, tmp_path):
     run, study = inv1_run
-    copy = tmp_path / "run"
-    shutil.copytree(run.folder, copy)
+    copy, moved = copied(run, tmp_path)
     table = copy / "good.txt"
     table.write_text(table.read_text().replace("e+00", "e+0x", 1))
-    moved = faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, copy, sweep=())
     with pytest.raises(FaultError, match=f"{table}:2: cannot read"):
         faults.read_run(moved, study)
 
 
 def test_ngspice_that_stops_early_fails_with_its_log(inv1_run, tmp_path):
     run, study = inv1_run
-    copy = tmp_path / "run"
-    shutil.copytree(run.folder, copy)
+    copy, moved = copied(run, tmp_path)
     log = copy / "ngspice.log"
     log.write_text(log.read_text().replace("fault study done", ""))
-    moved = faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, copy, sweep=())
     with pytest.raises(FaultError, match=f"{log}: ngspice stopped"):
         faults.read_run(moved, study)
 
