@@ -90,13 +90,17 @@ datasheets: $(DATASHEETS)/README.md
 $(DATASHEETS)/README.md: $(LIBERTY) $(REPORTS) $(CELLS:%=$(BUILD)/gds/%.gds) $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
 	$(RUN) -m thickcell.datasheet --build $(BUILD) --out $(DATASHEETS) --kit-liberty $(KIT_LIBERTY)
 
-faults: $(FAULTS)/library.md
+faults: $(FAULTS)/library.md $(FAULTS)/adder.md
 
-# every transistor of every logic cell stuck open and stuck closed at tt and ss, one deck a cell and
-# corner, with the tables and faulty models of each cell
+# every transistor of every logic cell stuck open and stuck closed at tt and ss, and every pair of faults
+# inside each cell of the voted adder at tt, a few copies a deck, with the tables and faulty models
 $(FAULTS)/library.md: $(EXTRACTED) template/faults.toml template/characterise.toml signoff/thickcell.limits.toml $(SCHEMATICS) \
 		$(PLACEMENTS) $(SOURCES) | $(INSTALLED)
 	$(RUN) -m thickcell.faults --build $(BUILD) --jobs $(JOBS)
+
+# the adder's rating: the models combined at logic level into the paper's adder and the voted bit
+$(FAULTS)/adder.md: $(FAULTS)/library.md template/faults.toml $(SOURCES) | $(INSTALLED)
+	$(RUN) -m thickcell.faultrating --settings template/faults.toml --faults $(FAULTS) --out $@ --jobs $(JOBS)
 
 variants: $(VARIANTS)/compared
 

@@ -702,6 +702,56 @@ The fault study adds a deck writer, a reading of floating nets and a model forma
      - The first vector is left out of the tables and only gives the held levels for the second. The tie cells, which have no input, are read at two vectors after it, so their floating nodes keep the operating point's levels, as leakage would decide in silicon.
      - ``test_faults.py``: every ordered pair of vectors after the first, for 0 to 3 inputs
 
+The adder's fault rating
+------------------------
+
+The rating adds pairs of faults simulated at transistor level, a trimmed model file, decks of a few copies and a logic-level simulator of the paper's circuits, so the plan review's R75 and the failing cases found while building it are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R75
+     - Tables of single faults cannot build a pair inside one cell. The plan named MAJ3_1 with MN1 and MN2, its series pull-down of XB, both stuck closed, as correct at 000 and 111 for each fault alone and failing at 000 together. Simulated, the pair holds XB at 2.13 V at 000 and the output inverter keeps X at 0.03 V, so it is correct there; it fails at 001, 010 and 100, and at 001 neither fault fails alone.
+     - high
+     - Every pair of faults on two transistors of each cell of the voted adder (XOR3_1, XNOR3_1, MAJ3_1, MIN3_1, INV_4) is its own faulty copy, simulated at tt in decks like the single faults'; the rating reads a pair in one cell from that model and a pair in two cells from their single models. Of the pairs, 7 of MAJ3_1, 7 of MIN3_1, 5 of XNOR3_1 and none of XOR3_1 or INV_4 fail at a vector where neither fault fails alone.
+     - ``test_faultrating.py``: the MAJ3_1 pair at transistor level, read from its own deck, and its failures in a lone MAJ3_1 against the two single models (``make test-built``); ``reports/faults/adder.md`` counts such pairs for each cell
+   * - R99
+     - Budget: the pairs add 2076 faulty copies at tt to the 376 single ones. In one deck a cell (R77) the XOR3_1 pairs would be 760 copies, whose expansion grows with their square (R97), and the kit's whole library takes about 10 s to load a deck.
+     - medium
+     - The decks include the kit's models trimmed at run time to the two g5v0d10v5 subcircuits and every parameter and option of the corner (0.1 s to load), and hold six faulty copies and a fault-free one each, 415 decks in all. A test runs one deck on both files and finds the same tables to the last digit. The pairs run at tt only. The study and the rating together still take longer than the plan's line; see ``release:budget:fault_study``.
+     - ``test_faults.py``: the trimmed models against the kit's library; the measured times in the README and ``signoff/pending``
+   * - R100
+     - A held level that the transient reached only before some vectors leaves keys of the model that it never reached: 32 such keys at tt and ss in the single-fault models, all of faults that fail anyway, such as XNOR3_1 with MN3 stuck open, whose AXB held at X was seen before one vector only.
+     - medium
+     - Such a key takes the answer that every held level gave at that vector where they agree, and X, a failure, where they do not.
+     - ``test_faultrating.py``: a key never reached, with agreeing and with differing answers
+   * - R101
+     - The rating takes every held level that each faulty cell's transient reached, for each faulty cell on its own, whatever the circuit's input history: two faulty cells may be given held levels that no sequence of the circuit's inputs brings about together.
+     - low
+     - None: each such state can follow power-up, when a floating node holds any level, so the counts are those of the first vector after power-up and bound the later ones from above. The report says so.
+     - ``reports/faults/adder.md``'s opening paragraph
+   * - R102
+     - A key with two answers depends on the deck's time steps: XNOR3_1 with MP9 stuck open at 000 after 110 read 0 in the deck of 41 copies and X in a deck of seven, so its keys with two answers went from 4 at tt and 6 at ss to 5 at both.
+     - low
+     - The rating follows every answer of such a key through the circuit. Such keys sit where a floating node's held level lies near VIL or VIH, and R95's note stands: other skews and loads are not studied.
+     - the committed ``reports/faults/library.md`` and ``XNOR3_1.md``
+   * - R103
+     - The voted bit as the block builds it fails for three single faults, all in the sum voter's output inverter: MAJ3_1 with MN6 stuck open, MN6 stuck closed or MP6 stuck open sets S whatever the three replicas give. The paper's argument that a voted bit never fails for a single fault rests on its voter never failing at 000 and 111, which MAJ3_1's inverter breaks.
+     - high
+     - None in this issue, which rates the block as it is. The rating also rates a bit whose sums are voted by MIN3_1, one inverting stage, on replicas that give the inverted sum (XNOR3_1 in an even bit, XOR3_1 on the inverted operands of an odd one): it fails for no single fault, and for 9.25 % of pairs against 11.20 % (even bit). Building it means a new test port, since the first replica's sum would be inverted; it is a proposal for the block, not yet a requirement.
+     - ``reports/faults/adder.md``: the single faults that fail a voted bit, and the MIN3_1-voted rows of the Table VI analogue
+   * - R104
+     - The paper counts every pair of its faults, 32,640 of 256, including two faults of one transistor; here a transistor's own two faults make no pair, since its gate cannot sit on both rails.
+     - low
+     - The counts differ in kind from the paper's by those pairs (118 in the even bit), and the report says so.
+     - ``test_faults.py`` and ``test_faultrating.py``: pairs leave out a transistor's own two faults
+
 Open from the review of the edge-rule repair and the datasheets
 ---------------------------------------------------------------
 

@@ -5,12 +5,14 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from support import CASES, CELLS, ROOT, TT, built_file, synthetic_log
-from thickcell.characterise import (Case, CharacteriseError, _check_settled, _energy_pj, characterise,
-                                    load_corners, load_settings, main, parse, plan, slowest, summarise)
+from thickcell.characterise import (Case, CharacteriseError, Unit, _check_settled, _energy_pj, characterise,
+                                    load_corners, load_settings, main, parse, plan, slowest, summarise, write_deck)
 from thickcell.liberty import interpolate, read_library
 
 CHARACTERISE = CASES / "characterise"
@@ -180,3 +182,11 @@ def test_inv1_delay_and_slew_match_a_second_simulation(built, tmp_path):
     # the two edges differ by far more than the tolerance, so a swap would fail above
     assert abs(second["rise_delay"] - second["fall_delay"]) > 0.2 * second["fall_delay"]
     assert sorted(group.attributes.get("when") for group in cell.find("leakage_power")) == ["!A", "A"]
+
+
+def test_deck_includes_the_trimmed_models_of_its_process(cells, settings):
+    cell = cells["INV_1"]
+    unit = Unit(cell, Path("INV_1.spice"), plan(cell)[:1])
+    trimmed = replace(settings, libraries={TT.process: "/made/tt.spice"})
+    assert "\n.include /made/tt.spice\n" in write_deck([unit], TT, trimmed, "test")
+    assert f"\n.lib {settings.models} {TT.process}\n" in write_deck([unit], TT, settings, "test")

@@ -11,6 +11,7 @@ import pytest
 
 from support import CASES, CELLS, ROOT, TT
 from thickcell import faults
+from thickcell.devicemodels import trim
 from thickcell.characterise import logic_cells
 from thickcell.faults import CLOSED, OPEN, FaultError, Transistor
 
@@ -211,16 +212,55 @@ def test_faulty_copy_ties_only_that_gate_to_its_rail(tmp_path, inv4, rules, devi
                        f"ad=0.1 pd=1 as=0.1 ps=1 w={target.width:g} l=0.5"]
 
 
+# pairs of faults
+
+def test_pairs_leave_out_a_transistors_own_two_faults(tmp_path, inv4, rules):
+    matched = faults.match(inv4, rules, faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED)))
+    pairs = faults.pairs_of(matched)
+    assert len(pairs) == 16 * 15 // 2 - 8
+    assert all(pair.first.device != pair.second.device for pair in pairs)
+    assert pairs[0].label == "MN1 stuck-open + MN2 stuck-open" and pairs[0].tag == "mn1_open__mn2_open"
+
+
+def test_faulty_copy_of_a_pair_ties_both_gates(tmp_path, inv4, rules):
+    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    matched = faults.match(inv4, rules, extracted)
+    pair = faults.Pair(faults.fault(matched, "MN1", CLOSED), faults.fault(matched, "MP4", CLOSED))
+    name, text = faults.faulty_copy(inv4, extracted, pair)
+    assert name == "INV_4__mn1_closed__mp4_closed"
+    changed = [line.split()[:3] for line in text.splitlines()[1:-1] if line not in extracted.body]
+    assert changed == [["X0", "Y", "VDD"], ["X6", "Y", "VSS"]]
+
+
+def test_decks_hold_a_few_copies_and_a_fault_free_one(tmp_path, inv4, rules):
+    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    matched = faults.match(inv4, rules, extracted)
+    runs = faults.plan_runs([inv4], {"INV_4": extracted}, {"INV_4": matched}, TT, STUDY, tmp_path)
+    assert [len(run.faults) - 1 for run in runs] == [6, 6, 4]
+    assert all(run.faults[0].kind == faults.NONE and run.sweep is None for run in runs)
+    assert [run.folder.name for run in runs] == ["001", "002", "003"]
+    pairs = faults.plan_runs([inv4], {"INV_4": extracted}, {"INV_4": matched}, TT, STUDY, tmp_path, pairs=True)
+    assert sum(len(run.faults) - 1 for run in pairs) == 112 and all(run.pairs for run in pairs)
+
+
 # settings
+
+SETTINGS = (ROOT / "template" / "faults.toml").read_text()
+
+
+def setting(key, value):
+    """The committed settings with the first line of one key changed."""
+    return re.sub(rf"^{key} = .*$", f"{key} = {value}", SETTINGS, count=1, flags=re.M)
+
 
 @pytest.mark.parametrize("text, message", [
     ("", "cannot read"),
-    ("[faults]\ncorners = []\nreference = 'INV_1'\nvector_ns = 5\ndelay_ns = 0.5\nedge_ns = 0.1\nstep_ns = 1\n"
-     "load_pf = 0.007\nsweep_mv = 1\nband_pct = 10\n", "names no corner"),
-    ("[faults]\ncorners = ['tt']\nreference = 'INV_1'\nvector_ns = 5\ndelay_ns = 4.95\nedge_ns = 0.1\n"
-     "step_ns = 1\nload_pf = 0.007\nsweep_mv = 1\nband_pct = 10\n", "inside its vector"),
-    ("[faults]\ncorners = ['tt']\nreference = 'INV_1'\nvector_ns = 5\ndelay_ns = 0.5\nedge_ns = 0.1\n"
-     "step_ns = 1\nload_pf = 0\nsweep_mv = 1\nband_pct = 10\n", "above zero"),
+    (setting("corners", "[]"), "names no corner"),
+    (setting("delay_ns", "4.95"), "inside its vector"),
+    (setting("load_pf", "0"), "above zero"),
+    (setting("copies", "0"), "at least one faulty copy"),
+    (SETTINGS.replace('corners = ["tt_025C_3v30"]\n', 'corners = ["nocorner"]\n'), "pairs' corners"),
+    (SETTINGS.split("[pairs]")[0], "cannot read"),
     ("[faults\n", "cannot read"),
 ])
 def test_garbled_settings_fail(tmp_path, text, message):
@@ -348,6 +388,21 @@ def test_inverter_faults_simulated(inv1_run):
     assert results["MP stuck-open"]["vectors"]["0"]["worst"][0] == "faulty"
     assert results["MN stuck-closed"]["vectors"]["0"]["worst"][0] == "faulty"
     assert results["MP stuck-closed"]["vectors"]["1"]["worst"][0] == "masked"
+
+
+def test_trimmed_models_simulate_as_the_kits_library(inv1_run, tmp_path):
+    # the fixture's deck loads the kit's whole library; the same deck on the trimmed file must write the
+    # same tables to the last digit
+    run, study = inv1_run
+    assert run.library is None
+    library = tmp_path / "tt.spice"
+    library.write_text(trim(study.models, TT.process, sorted({item.model for item in run.extracted.transistors})))
+    trimmed = faults.Run(run.cell, run.corner, run.extracted, run.faults, run.nodes, run.vectors, tmp_path / "run",
+                         sweep=(), library=library)
+    faults.simulate(trimmed, study)
+    assert f".include {library}" in (trimmed.folder / "deck.spice").read_text()
+    for name in [f"{fault.tag}.txt" for fault in run.faults] + ["sweep.txt"]:
+        assert (trimmed.folder / name).read_bytes() == (run.folder / name).read_bytes(), name
 
 
 def copied(run, tmp_path):
@@ -482,8 +537,9 @@ def test_maj3_faults_against_a_second_simulation(built, tmp_path):
     folder = built / "faults" / "run" / "tt_025C_3v30" / "MAJ3_1"
     study = []
     for tag in ("mp1_closed", "mn5_open"):
+        [table] = folder.glob(f"*/{tag}.txt")
         columns = [f"v({tag}_x)", f"v(x{tag}.xb)"]
-        study += faults.read_table(folder / f"{tag}.txt", columns, rows=len(vectors) + 1)[index + 1][1:]
+        study += faults.read_table(table, columns, rows=len(vectors) + 1)[index + 1][1:]
     print(f"hand {hand}, study {study}", flush=True)
     assert hand == pytest.approx(study, abs=0.010)
     assert study[1] > 0.3 and study[2] < 0.3 and study[3] > 3.0

@@ -9,10 +9,11 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .cli import cell_names, source_arguments
+from .devicemodels import ModelError, write_trimmed
 from .function import minterm, quiet_states, side_states, states, when
 from .liberty import write_library
 from .reader import ReadError, read_cell
@@ -41,6 +42,7 @@ class Settings:
     steps: int
     models: str
     verilog: dict
+    libraries: dict = field(default_factory=dict)   # process -> the models trimmed to the cells' devices
 
     @property
     def ramp_factor(self):
@@ -202,7 +204,9 @@ def write_deck(units, corner, settings, title):
     loads = " ".join(_farads(value) for value in settings.loads_pf)
 
     # circuit: each cell on its own supply, inputs and loads
-    lines = [f"* thickcell {title} at {corner.name}", f".lib {settings.models} {corner.process}"]
+    trimmed = settings.libraries.get(corner.process)
+    models = f".include {trimmed}" if trimmed else f".lib {settings.models} {corner.process}"
+    lines = [f"* thickcell {title} at {corner.name}", models]
     labels = [unit.label for unit in units]
     if len(set(labels)) != len(labels):
         raise CharacteriseError(f"{title}: two units of one deck share a name")
@@ -603,7 +607,13 @@ def main(argv=None):
         template, rules = load_template(arguments.template), load_rules(arguments.rules)
         names = arguments.cells or cell_names(arguments.cells_folder)
         cells = logic_cells(names, arguments.cells_folder, template, rules)
-    except (CharacteriseError, ReadError, RuleError, TemplateError) as error:
+        for cell in cells:
+            check_netlist(cell, build / "extracted" / f"{cell.name}.spice")
+        netlists = [build / "extracted" / f"{cell.name}.spice" for cell in cells]
+        settings = replace(settings, libraries={
+            process: write_trimmed(settings.models, process, netlists, build / "characterise" / "models" / f"{process}.spice")
+            for process in dict.fromkeys(corner.process for corner in corners)})
+    except (CharacteriseError, ModelError, ReadError, RuleError, TemplateError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 

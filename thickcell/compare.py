@@ -17,6 +17,7 @@ from pathlib import Path
 from .characterise import (CharacteriseError, Raw, Unit, check_netlist, load_corners, load_settings, logic_cells, parse,
                            plan, run_ngspice, summarise, write_deck)
 from .cli import cell_names, source_arguments
+from .devicemodels import ModelError, write_trimmed
 from .reader import ReadError
 from .rules import POLICIES, RuleError, load_rules
 from .sweep import SweepError, margins, read_each, read_yields, stopped_cells, variant_name
@@ -479,6 +480,18 @@ def main(argv=None):
     if missing:
         print(f"compare: no variant folder {root / missing[0]} (and {len(missing) - 1} more); "
               f"run thickcell sweep first", file=sys.stderr)
+        return 1
+
+    # trim the models to the devices that the committed variant's schematics call
+    try:
+        corner = corners[point.corner]
+        schematics = sorted((root / variant_name(*committed) / "spice").glob("*.spice"))
+        if not schematics:
+            raise ModelError(f"{root / variant_name(*committed) / 'spice'}: no schematic to read the devices from")
+        settings = replace(settings, libraries={corner.process: write_trimmed(
+            settings.models, corner.process, schematics, root / "models" / f"{corner.process}.spice")})
+    except ModelError as error:
+        print(f"compare: {error}", file=sys.stderr)
         return 1
 
     # compare every variant, several at a time, each with one extraction and one ngspice run

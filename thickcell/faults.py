@@ -1,6 +1,7 @@
 """Transistor fault study of the extracted logic cells."""
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -13,6 +14,7 @@ from pathlib import Path
 
 from .characterise import NUMBER, CharacteriseError, check_netlist, load_corners, logic_cells, run_ngspice
 from .cli import cell_names, source_arguments
+from .devicemodels import ModelError, write_trimmed
 from .reader import ReadError
 from .retarget import retarget
 from .rules import RuleError, load_rules
@@ -23,7 +25,7 @@ SIMULATION = "template/characterise.toml"
 LIMITS = "signoff/thickcell.limits.toml"
 GENERATOR = "python3 -m thickcell.faults"
 RAILS = ("VDD", "VSS")
-OPEN, CLOSED, NONE = "stuck-open", "stuck-closed", "none"
+OPEN, CLOSED, NONE, PAIR = "stuck-open", "stuck-closed", "none", "pair"
 CLASSES = ("correct", "masked", "faulty")
 MARKS = {"correct": "c", "masked": "m", "faulty": "F"}
 
@@ -44,6 +46,9 @@ class Study:
     sweep_mv: float
     band_pct: float
     models: str
+    copies: int = 6
+    pair_cells: list = field(default_factory=list)
+    pair_corners: list = field(default_factory=list)
 
 
 @dataclass
@@ -89,6 +94,38 @@ class Fault:
     def label(self):
         return "fault-free" if self.kind == NONE else f"{self.device} {self.kind}"
 
+    @property
+    def parts(self):
+        return [] if self.kind == NONE else [self]
+
+
+@dataclass
+class Pair:
+    """Two faults on two transistors of one cell."""
+    first: Fault
+    second: Fault
+    kind = PAIR
+
+    @property
+    def device(self):
+        return [self.first.device, self.second.device]
+
+    @property
+    def rail(self):
+        return [self.first.rail, self.second.rail]
+
+    @property
+    def tag(self):
+        return f"{self.first.tag}__{self.second.tag}"
+
+    @property
+    def label(self):
+        return f"{self.first.label} + {self.second.label}"
+
+    @property
+    def parts(self):
+        return [self.first, self.second]
+
 
 @dataclass
 class Run:
@@ -102,17 +139,21 @@ class Run:
     folder: Path
     samples: dict = field(default_factory=dict)     # fault tag -> one row of node voltages a vector
     sweep: tuple = None
+    library: Path = None                            # trimmed device models, or None for the kit's library
+    pairs: bool = False                             # a deck of pairs of faults
 
 
 def load_study(path=SETTINGS, simulation=SIMULATION):
     """The study's settings, with the model library that the characteriser reads."""
     try:
-        table = tomllib.loads(Path(path).read_text())["faults"]
+        data = tomllib.loads(Path(path).read_text())
+        table, pairs = data["faults"], data["pairs"]
         models = os.path.expandvars(tomllib.loads(Path(simulation).read_text())["simulation"]["models"])
         study = Study([str(name) for name in table["corners"]], str(table["reference"]),
                       float(table["vector_ns"]), float(table["edge_ns"]), float(table["delay_ns"]),
                       float(table["step_ns"]), float(table["load_pf"]), float(table["sweep_mv"]),
-                      float(table["band_pct"]), models)
+                      float(table["band_pct"]), models, int(table["copies"]),
+                      [str(name) for name in pairs["cells"]], [str(name) for name in pairs["corners"]])
     except FileNotFoundError as error:
         raise FaultError(f"{error.filename}: no such settings file") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
@@ -121,6 +162,10 @@ def load_study(path=SETTINGS, simulation=SIMULATION):
         raise FaultError(f"{path}: the fault study names no corner")
     if min(study.vector_ns, study.edge_ns, study.step_ns, study.load_pf, study.sweep_mv, study.band_pct) <= 0:
         raise FaultError(f"{path}: every time, load, step and band of the fault study must be above zero")
+    if study.copies < 1:
+        raise FaultError(f"{path}: a deck must hold at least one faulty copy")
+    if any(name not in study.corners for name in study.pair_corners):
+        raise FaultError(f"{path}: the pairs' corners must be corners of the study")
     if study.delay_ns < 0 or study.delay_ns + study.edge_ns >= study.vector_ns:
         raise FaultError(f"{path}: the input edge must end inside its vector")
     return study
@@ -194,6 +239,14 @@ def faults_of(matched):
     return found
 
 
+def pairs_of(matched):
+    """Every pair of faults on two transistors of the cell, in the order of the single faults. A transistor's
+    own two faults make no pair: its gate cannot sit on both rails."""
+    single = faults_of(matched)[1:]
+    return [Pair(first, second) for first, second in itertools.combinations(single, 2)
+            if first.device != second.device]
+
+
 def fault(matched, device, kind):
     """A device with its gate tied to the rail that turns it off (stuck-open) or on (stuck-closed)."""
     if device not in matched:
@@ -207,12 +260,12 @@ def fault(matched, device, kind):
 
 
 def faulty_copy(cell, extracted, fault):
-    """The extracted subcircuit under its own name, with the faulty device's gate on its rail."""
+    """The extracted subcircuit under its own name, with each faulty device's gate on its rail."""
     body = list(extracted.body)
-    if fault.kind != NONE:
-        words = body[fault.transistor.line].split()
-        words[2] = fault.rail
-        body[fault.transistor.line] = " ".join(words)
+    for part in fault.parts:
+        words = body[part.transistor.line].split()
+        words[2] = part.rail
+        body[part.transistor.line] = " ".join(words)
     name = f"{cell.name}__{fault.tag}"
     return name, "\n".join([f".subckt {name} {' '.join(extracted.ports)}", *body, f".ends {name}"])
 
@@ -269,13 +322,13 @@ def _seconds(value_ns):
 
 
 def write_deck(run, study):
-    """Every faulty copy of one cell as its own instance on shared inputs and supply, in one transient
-    of the whole vector sequence; the reference cell's deck also sweeps a fault-free copy for its
+    """Each copy of one deck as its own instance on shared inputs and supply, in one transient
+    of the whole vector sequence; the reference cell's first deck also sweeps a fault-free copy for its
     transfer curve."""
     cell, corner, extracted = run.cell, run.corner, run.extracted
     vdd = corner.vdd
-    lines = [f"* thickcell fault study of {cell.name} at {corner.name}", f".lib {study.models} {corner.process}",
-             f".temp {corner.temp:g}"]
+    models = f".include {run.library}" if run.library else f".lib {study.models} {corner.process}"
+    lines = [f"* thickcell fault study of {cell.name} at {corner.name}", models, f".temp {corner.temp:g}"]
     names = {}
     for fault in run.faults:
         names[fault.tag], text = faulty_copy(cell, extracted, fault)
@@ -460,9 +513,9 @@ def analyse(run, fault, low, high, band_pct):
     cell, vdd = run.cell, run.corner.vdd
     samples = run.samples[fault.tag]
     transistors = list(run.extracted.transistors)
-    if fault.kind != NONE:
-        index = transistors.index(fault.transistor)
-        transistors[index] = Transistor(**{**fault.transistor.__dict__, "gate": fault.rail})
+    for part in fault.parts:
+        index = transistors.index(part.transistor)
+        transistors[index] = Transistor(**{**part.transistor.__dict__, "gate": part.rail})
     nodes = {node.lower(): node for node in run.nodes}
 
     # levels and floating nodes after each vector
@@ -525,15 +578,22 @@ def analyse(run, fault, low, high, band_pct):
 
 # one corner's runs
 
-def plan_runs(cells, extracted, matched, corner, study, build):
+def plan_runs(cells, extracted, matched, corner, study, build, pairs=False, library=None):
+    """The decks of each cell at one corner: its single faults, or its pairs, a few copies a deck, each
+    deck with a fault-free copy of its own. The reference cell's first deck of single faults also sweeps
+    the transfer curve."""
     runs = []
     for cell in cells:
-        folder = build / "run" / corner.name / cell.name
-        run = Run(cell, corner, extracted[cell.name], faults_of(matched[cell.name]),
-                  logic_nodes(cell, extracted[cell.name]), vector_sequence(len(cell.inputs)), folder)
-        if cell.name == study.reference:
-            run.sweep = ()
-        runs.append(run)
+        good, *single = faults_of(matched[cell.name])
+        cases = pairs_of(matched[cell.name]) if pairs else single
+        groups = [cases[start:start + study.copies] for start in range(0, len(cases), study.copies)] or [[]]
+        for number, group in enumerate(groups, start=1):
+            folder = build / "run" / corner.name / cell.name / f"{number:03d}"
+            run = Run(cell, corner, extracted[cell.name], [good, *group], logic_nodes(cell, extracted[cell.name]),
+                      vector_sequence(len(cell.inputs)), folder, library=library, pairs=pairs)
+            if cell.name == study.reference and number == 1 and not pairs:
+                run.sweep = ()
+            runs.append(run)
     return runs
 
 
@@ -550,7 +610,7 @@ def simulate(run, study):
 
 
 def thresholds(runs, study):
-    reference = next((run for run in runs if run.cell.name == study.reference), None)
+    reference = next((run for run in runs if run.cell.name == study.reference and run.sweep is not None), None)
     if reference is None or not reference.sweep:
         raise FaultError(f"no transfer curve of {study.reference}, so no VIL and VIH")
     try:
@@ -670,7 +730,8 @@ def model(cell, corners):
                 for (outputs, following), previous in sorted(answers.items()):
                     after = sorted(set(previous)) if len(answers) > 1 else []
                     rows.append([held, vector, "".join(level for _, level in outputs), following, after])
-            entry = {"device": fault.device, "fault": fault.kind, "gate": fault.rail,
+            kind = [part.kind for part in fault.parts] if fault.kind == PAIR else fault.kind
+            entry = {"device": fault.device, "fault": kind, "gate": fault.rail,
                      "state": [node.upper() for node in result["state"]], "failing": result["failing"],
                      "keeps_state": result["keeps_state"], "table": rows}
             marker = f"@fault{len(lines)}"
@@ -734,32 +795,50 @@ def main(argv=None):
         print(f"faults: {error}", file=sys.stderr)
         return 1
 
-    # one deck a cell and corner, the largest first
-    runs = [run for name in study.corners for run in plan_runs(cells, extracted, matched, corners[name], study, build / "faults")]
-    runs.sort(key=lambda run: -len(run.faults) * len(run.extracted.transistors) * len(run.vectors))
-    print(f"fault study: {len(runs)} decks, {sum(len(run.faults) - 1 for run in runs)} faults, {arguments.jobs} at a "
-          f"time", flush=True)
+    # trim the kit's models to the cells' devices, once a process
+    try:
+        netlists = [item.path for item in extracted.values()]
+        libraries = {process: write_trimmed(study.models, process, netlists,
+                                            build / "faults" / "models" / f"{process}.spice")
+                     for process in dict.fromkeys(corners[name].process for name in study.corners)}
+    except ModelError as error:
+        print(f"faults: {error}", file=sys.stderr)
+        return 1
+
+    # a few copies a deck, the largest decks first
+    paired = [cell for cell in cells if cell.name in study.pair_cells]
+    runs = []
+    for name in study.corners:
+        corner = corners[name]
+        runs += plan_runs(cells, extracted, matched, corner, study, build / "faults",
+                          library=libraries[corner.process])
+        if name in study.pair_corners:
+            runs += plan_runs(paired, extracted, matched, corner, study, build / "faults" / "pairs", pairs=True,
+                              library=libraries[corner.process])
+    order = sorted(runs, key=lambda run: -len(run.faults) * len(run.extracted.transistors) * len(run.vectors))
+    print(f"fault study: {len(runs)} decks, {sum(len(run.faults) - 1 for run in runs)} faulty copies, "
+          f"{arguments.jobs} at a time", flush=True)
     failed = False
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        futures = [(pool.submit(simulate, run, study), run) for run in runs]
+        futures = [(pool.submit(simulate, run, study), run) for run in order]
         for future, run in futures:
             try:
                 future.result()
-                print(f"{run.cell.name} at {run.corner.name}: {len(run.faults) - 1} faults", flush=True)
             except FaultError as error:
                 print(f"faults: {error}", file=sys.stderr)
                 failed = True
     if failed:
         return 1
 
-    # judge every fault against each corner's VIL and VIH
+    # judge every copy against each corner's VIL and VIH; each deck's fault-free copy must read correct
     try:
-        tables, tallies, levels = {}, {}, {}
+        tables, pair_tables, tallies, levels = {}, {}, {}, {}
         for name in study.corners:
             corner = corners[name]
             here = [run for run in runs if run.corner is corner]
             low, high = thresholds(here, study)
             levels[name] = (corner, low, high)
+            merged = {}
             for run in here:
                 results = []
                 for fault in run.faults:
@@ -767,8 +846,13 @@ def main(argv=None):
                     result.update(band=study.band_pct, reference=study.reference)
                     results.append(result)
                 check_fault_free(run, results[0])
-                tables.setdefault(run.cell.name, {})[name] = (corner, low, high, results)
-                tallies[(run.cell.name, corner.name)] = counts(results)
+                merged.setdefault((run.pairs, run.cell.name), [results[0]]).extend(results[1:])
+
+            # one table a cell: the first deck's fault-free copy, then every deck's faults in order
+            for (pairs, cell_name), results in merged.items():
+                (pair_tables if pairs else tables).setdefault(cell_name, {})[name] = (corner, low, high, results)
+                if not pairs:
+                    tallies[(cell_name, name)] = counts(results)
     except FaultError as error:
         print(f"faults: {error}", file=sys.stderr)
         return 1
@@ -779,8 +863,11 @@ def main(argv=None):
     for cell in chosen:
         (out / f"{cell.name}.md").write_text(report(cell, tables[cell.name]))
         (out / f"{cell.name}.json").write_text(model(cell, tables[cell.name]))
+    (out / "pairs").mkdir(exist_ok=True)
+    for cell in paired:
+        (out / "pairs" / f"{cell.name}.json").write_text(model(cell, pair_tables[cell.name]))
     (out / "library.md").write_text(summary(chosen, tallies, levels))
-    print(f"wrote {len(chosen)} fault tables in {out}", flush=True)
+    print(f"wrote {len(chosen)} fault tables and {len(paired)} tables of pairs in {out}", flush=True)
     return 0
 
 

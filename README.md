@@ -48,7 +48,7 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `make block` | synthesises, places, routes and streams the proof block into `build/block/` (below) |
 | `python3 -m thickcell.tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
 | `make datasheets` | writes a datasheet, a layout picture and a delay plot of every cell into `build/datasheets/` (below) |
-| `make faults` | sticks every transistor of every logic cell open and closed at tt and ss and writes the fault tables and models into `build/faults/` (below) |
+| `make faults` | sticks every transistor of every logic cell open and closed at tt and ss, and every pair of faults inside each cell of the voted adder at tt, writes the fault tables and models into `build/faults/`, and combines them into the adder's rating, `build/faults/adder.md` (below) |
 | `make variants` | builds and measures every variant of the margin sweep, then compares their area, delay, energy and yield figures in `build/variants/variants.md` (below) |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports, datasheets, fault tables and variant comparison over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/`, `doc/datasheets/`, `reports/faults/` and `reports/variants.md` |
 | `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
@@ -178,7 +178,7 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), writes the datasheets (`make datasheets`), runs the fault study (`make faults`), builds and compares the variants of the margin sweep (`make variants`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), signs off the sweep's sample (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. The fault study and the variants come before the main run because their reports are among the views that `rebuilt` holds equal. A failure in the main run, in the sample or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog, yield reports, datasheets, fault tables and variant comparison equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), writes the datasheets (`make datasheets`), runs the fault study and the adder's rating (`make faults`), builds and compares the variants of the margin sweep (`make variants`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), signs off the sweep's sample (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. The fault study and the variants come before the main run because their reports are among the views that `rebuilt` holds equal. A failure in the main run, in the sample or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog, yield reports, datasheets, fault tables, the adder's rating and the variant comparison equal to the rebuilt ones.
 
 ### Yield report
 
@@ -256,7 +256,7 @@ The sample runs two cores a run, with as many runs at once as the cores allow, a
 
 ### Characterisation
 
-`python3 -m thickcell.characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core.
+`python3 -m thickcell.characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
 
 | corner | process | VDD | temperature |
 |---|---|---|---|
@@ -334,7 +334,7 @@ INV_4 against four INV_1, from the same Liberty (`tests/test_drive_cells.py`): i
 2. simulates every cell with an arc (the eight logic cells; the tie cells, TAP and the fills have none) at tt_025C_3v30, 0.1 ns input slew and 20 fF, the point of `[comparison]` in `template/characterise.toml`. It uses the characteriser's deck writer and the characteriser's window, step, thresholds and energy sum. Every side state of every arc edge gets a transient, and the slowest side state gives the delay, as in the Liberty;
 3. records each cell's area, its worst delay with the arc and output edge, the rise plus fall internal energy of the input that costs most, its largest input capacitance, its margin entries and its doubled nets.
 
-All the cells of one variant share one deck and one ngspice process, so the models load 21 times for the whole sweep. The deck writer gives each cell its own supply, inputs and load. XOR3_1 and XNOR3_1 each run as two instances of 12 arc cases, the other cells as one instance of 12 or fewer, and the n-th case of every instance runs in the n-th transient: 12 transients a variant. Each variant's folder keeps the deck, `ngspice.log`, `extract.log` and one `CELL.json` a cell with the characteriser's summary at the point.
+All the cells of one variant share one deck and one ngspice process, so the models load 21 times for the whole sweep, from the kit's models trimmed to the devices that the committed variant's schematics call (`build/variants/models/tt.spice`). The deck writer gives each cell its own supply, inputs and load. XOR3_1 and XNOR3_1 each run as two instances of 12 arc cases, the other cells as one instance of 12 or fewer, and the n-th case of every instance runs in the n-th transient: 12 transients a variant. Each variant's folder keeps the deck, `ngspice.log`, `extract.log` and one `CELL.json` a cell with the characteriser's summary at the point.
 
 The report is `build/variants/variants.md`. `make views` copies it to [reports/variants.md](reports/variants.md), and a `[[rebuilt]]` entry holds the two equal. The variants are therefore built and compared before the main `signoff run`, and only the sample and wide runs of `make sweep` come after it. To read the report:
 
@@ -383,7 +383,7 @@ Each transistor of `build/extracted/NAME.spice`, every finger counted on its own
 
 A fault is named by the schematic device that the transistor matches, by polarity, gate net, the two other terminals and width. Parallel fingers with one gate and one pair of terminals (INV_4's four a side, BUF_2's two output fingers a side) cannot be told apart by either netlist, so they are paired in the order of each netlist. The fault is injected into a copy of the extracted subcircuit that differs from it only in that gate.
 
-Every faulty copy of a cell is its own instance in one deck on shared input sources and supply, so ngspice loads the models once a cell and corner: 20 decks for the ten logic cells at tt_025C_3v30 and ss_100C_3v00. The inputs run through every ordered pair of input vectors in one transient, a de Bruijn sequence opened into a line, after a first vector that settles from the operating point. That is 66 vectors for three inputs, 6 for one and 3 for the tie cells. Each vector lasts 5 ns, its input edge starts 0.5 ns in and takes 0.1 ns, each output drives 7 fF, and every output and every inner net that drives a gate is read at the end of the vector. The first vector is left out of the tables, because a floating node there takes the level that the operating point gives it. These settings are in `template/faults.toml`.
+Each faulty copy is its own instance on shared input sources and supply, six copies and a fault-free one a deck, so a cell at a corner takes a few decks: 68 decks for the single faults of the ten logic cells at tt_025C_3v30 and ss_100C_3v00, and 347 for the 2076 pairs of the adder's rating at tt (below). ngspice's subcircuit expansion grows with the square of the instances in a deck, so a few copies a deck run fastest. The decks include a file of the kit's models trimmed to the two g5v0d10v5 devices, `build/faults/models/PROCESS.spice`, which `thickcell/devicemodels.py` writes at run time from the kit's library: every parameter and option of the corner's section, and the two subcircuits. It loads in 0.1 s where the whole library takes about 10 s, and a test runs one deck on both and finds the same tables to the last digit. Each deck's fault-free copy must read correct at every vector, or the study fails. The inputs run through every ordered pair of input vectors in one transient, a de Bruijn sequence opened into a line, after a first vector that settles from the operating point. That is 66 vectors for three inputs, 6 for one and 3 for the tie cells. Each vector lasts 5 ns, its input edge starts 0.5 ns in and takes 0.1 ns, each output drives 7 fF, and every output and every inner net that drives a gate is read at the end of the vector. The first vector is left out of the tables, because a floating node there takes the level that the operating point gives it. These settings are in `template/faults.toml`.
 
 INV_1's deck also sweeps a fault-free copy in 1 mV steps. VIL and VIH are the points where the slope of its transfer curve passes -1, and each corner's pair is printed with its tables. An output reading is classed as the paper classes it:
 
@@ -408,7 +408,7 @@ The reports are `build/faults/NAME.md`, `build/faults/NAME.json` and `build/faul
 
 The model's JSON holds, for each corner, VDD, VIL, VIH and one line a fault: the device, the fault, the rail on its gate, the state nodes, and the table rows of held levels, vector, output levels, new held levels and, for a key with two answers, the previous vectors. Levels are `0`, `1` or `X` (between VIL and VIH).
 
-The counts from the committed `reports/faults/library.md`, which `make faults` wrote equal in the clean-clone CI run of 731b109 (1129 s on 8 cores):
+The counts from the committed `reports/faults/library.md`, as the work tree's run of the study wrote them before the adder's rating landed:
 
 | cell | transistors | faults | always masked | correct at every vector | failing | keeping state | keys with two answers |
 |---|---|---|---|---|---|---|---|
@@ -420,21 +420,67 @@ The counts from the committed `reports/faults/library.md`, which `make faults` w
 | MAJ3_1 | 12 | 24 | 6 | 5 | 18 | 10 | 1 at tt, 0 at ss |
 | MIN3_1 | 10 | 20 | 5 | 0 | 15 | 10 | 0 |
 | XOR3_1 | 20 | 40 | 10 | 7 | 30 | 12 | 5 |
-| XNOR3_1 | 20 | 40 | 9 | 5 at tt, 7 at ss | 31 | 13 | 4 at tt, 6 at ss |
+| XNOR3_1 | 20 | 40 | 9 | 5 at tt, 7 at ss | 31 | 13 | 5 |
 | MUX2_1 | 12 | 24 | 6 | 5 | 18 | 8 | 5 at tt, 4 at ss |
 
 The two corners give the same counts of faults that are masked, fail or keep state. VIL and VIH are 1.117 V and 1.679 V at tt_025C_3v30, and 1.071 V and 1.576 V at ss_100C_3v00. Of the 188 faults, 70 are always masked and 118 fail at least one vector. The controllable-polarity gates of the paper fail for 8 of their 16 faults (the three-input XOR) and 4 of 16 (MAJ), where XOR3_1 fails for 30 of 40 and MAJ3_1 for 18 of 24. A fixed-polarity device has no second gate to keep a faulty transistor half useful, so a stuck-open device leaves a node floating and a stuck-closed one fights its complement. Every fault of INV_4's fingers, of BUF_2's output fingers and of the tie cells is masked.
 
-The study alone, on a copy of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, with `taskset -c 0,1` for 2 cores), took:
+With six copies a deck, the keys with two answers of XNOR3_1 changed from 4 at tt and 6 at ss (one deck a cell) to 5 at both: MP9 stuck open at 000 after 110 now reads X, where it read 0 before. Such keys sit where a floating node's held level lies near VIL or VIH, so a few millivolts from another deck's time steps move them (R95, R102).
 
-| cores | fault study | plan's line, with the adder's combination |
+The times of the study are under "The adder's rating" below, with the rating's.
+
+`tests/test_faults.py` holds the XOR3_1 case above against the built model, and MAJ3_1 with MP1 stuck closed and MN5 stuck open against a deck written by hand (`tests/cases/faults/maj3_second.spice`), whose faulty copies the test makes with its own edit of the extracted netlist. At 101 after 000 the two agree within 2 mV on X and on XB in the work tree's run. It also holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), the unity-gain finder against a tanh curve worked by hand, and INV_1's counts against a reading of its four faults. It tests the classes just past each limit, the worst reading and the outer crossings with unequal values in both orders, floating nets and diode-connected devices, a fault on a device that does not exist, pairs that leave out a transistor's own two faults, the decks' sizes, and a missing or garbled netlist, settings file, ngspice table or log, each of which fails with its path. `tests/test_devicemodels.py` tests the trimming on a made-up library: what it keeps and drops, and a missing section, subcircuit, include or `.ends`, each of which fails with the library's path.
+
+### The adder's rating
+
+`make faults` then runs `python3 -m thickcell.faultrating`, which combines the models at logic level into the circuits of the controllable-polarity adder paper (A fault-tolerant ripple-carry adder with controllable-polarity transistors, Sections 3.4 and 4), as the paper combines its gates' models, and writes `build/faults/adder.md`. `make views` copies it to [reports/faults/adder.md](reports/faults/adder.md), and the `[[rebuilt]]` entry for `reports/faults/*.md` holds it equal.
+
+| circuit | cells | the paper's table |
 |---|---|---|
-| 8 | 90 s | 120 s |
-| 2 | 270 s | 360 s |
+| the 1-bit adder of Figure 5 | XOR3_1 (S), XNOR3_1 (nS), MAJ3_1 (C) and MIN3_1 (nC), each on A, B and Cin | Table IV: single faults that fail each output at each vector, and those always masked |
+| the voted bit of Figure 7, as `block/voted_adder4.v` builds each bit | three replicas, each a sum cell and MAJ3_1; MAJ3_1 votes the sums, MIN3_1 the carries; an odd bit adds INV_4 for A and B and uses XNOR3_1 | Table V: pairs of faults that fail S and the carry out, for each input connection (none; ABC CAB BAC; BCA ACB CBA). Table VI: single and double faults with their failures and share, at the block's connection BCA ACB CBA |
 
-The CI step `faults` took 75 s on 8 cores and 277 s on 2 (`taskset -c 0,1`) in the fault tables' clean-clone CI runs, whose whole CI took 1068 s and 3126 s. The XOR3_1 and XNOR3_1 decks, 41 copies each, take about 90 s each with eight decks running at once, so they set the time on 8 cores. The adder's combination, which is not built yet, has about 30 s on 8 cores and 85 s on 2 left under the line.
+How a fault is judged:
 
-`tests/test_faults.py` holds the XOR3_1 case above against the built model, and MAJ3_1 with MP1 stuck closed and MN5 stuck open against a deck written by hand (`tests/cases/faults/maj3_second.spice`), whose faulty copies the test makes with its own edit of the extracted netlist. At 101 after 000 the two agree within 2 mV on X and on XB in the work tree's run. It also holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), the unity-gain finder against a tanh curve worked by hand, and INV_1's counts against a reading of its four faults. It tests the classes just past each limit, the worst reading and the outer crossings with unequal values in both orders, floating nets and diode-connected devices, a fault on a device that does not exist, and a missing or garbled netlist, settings file, ngspice table or log, each of which fails with its path.
+| step | rule |
+|---|---|
+| state | every held level of each faulty cell that the cell's transient reached, each faulty cell on its own, since a floating node can hold any level at power-up |
+| failure | an output at the wrong level or X, at some state and some answer of the models |
+| a key the transient never reached | the answer that every held level gave at that vector where they agree, X where they do not |
+| an input at X | the answers of both levels, merged to X where they differ |
+| a key with two answers | both, each followed through the circuit |
+| a pair in two cells | the two single models together; a fault that no held level or vector tells from the fault-free cell passes its partner's failures through unchanged |
+| a pair in one cell | its own faulty copy, simulated at transistor level by `thickcell.faults` at tt (`[pairs]` in `template/faults.toml`); a transistor's own two faults make no pair, as its gate cannot sit on both rails |
+
+The Table IV analogue is given at tt and ss; the voted bit's tables at tt, where the pairs inside one cell are simulated. The report also lists where the failing pairs sit (one cell, two replicas, a replica and a voter, two voters, INV_4), each single fault that fails a voted bit, the pairs inside each cell with those that fail at a vector where neither fault fails alone, and a paragraph, written from the counts, on where this library masks more or fewer faults than the paper's gates.
+
+The main figures from the work tree's run of the study and the rating, at tt:
+
+| figure | this library | the paper |
+|---|---|---|
+| single faults of the Figure 5 adder always masked | 30 of 124 | 40 of 64 |
+| single faults that fail the even voted bit | 3 of 236 | 0 of 256 |
+| pairs that fail the even voted bit, BCA ACB CBA | 3092 of 27,612 (11.20 %) | 136 of 32,640 (0.41 %) |
+| pairs that fail the even voted bit, no permutation | 2790 | 160 |
+
+The three single faults are all in the sum voter's output inverter (MAJ3_1's MN6 and MP6): a stuck-open device leaves X at its held level and MN6 stuck closed fights MP6, whatever the voter reads. The paper's voter never fails at 000 and 111, and its argument rests on that. MIN3_1, one inverting stage, votes the carry with no such fault.
+
+The study and the rating, on copies of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, then `python3 -m thickcell.faultrating --faults COPY/faults --jobs N`, with `taskset -c 0,1` for 2 cores), took:
+
+| cores | study: single faults at tt and ss, pairs at tt | rating | together | plan's line | the single faults alone, in one deck a cell and corner (previous issue) |
+|---|---|---|---|---|---|
+| 8 | 200 s | 8 s | 208 s | 120 s | 90 s |
+| 2 | 559 s | 27 s | 586 s | 360 s | 270 s |
+
+The pairs are 2076 faulty copies against 376 single ones, and they set the time: both figures are over the plan's line, and `release:budget:fault_study` in `signoff/pending` holds it open. Both runs wrote the same reports as the work tree's run (`cmp`).
+
+`tests/test_faultrating.py` holds:
+
+- the voter of three INV_1 replicas and MAJ3_1 against a count by hand from the committed tables: 3 of 36 single faults fail, and 15 of the 48 pairs in two replicas;
+- R75 at transistor level: MAJ3_1 with MN1 and MN2 both stuck closed holds XB at a degraded high level at 000 while X stays 0, and fails at 001, where each fault alone reads 0; the combination takes the pair from its own model (`make test-built`);
+- the fault-free model of every cell at both corners equal to its Verilog model in iverilog over every vector;
+- the voted bit's connections against `block/voted_adder4.v`; the best connection with unequal counts in both orders and a tie; branching, X inputs, keys never reached, transparent faults and a pair in one cell with no simulated model;
+- a missing or garbled model, and a circuit that reads a net before it is driven, drives a net twice or names a fault in no instance, each of which fails (the models with their path).
 
 ### Datasheets
 

@@ -28,9 +28,9 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 | MP1 stuck-closed | VSS | 3.30 c | 0.14 c | - |
 | MP2 stuck-open | VDD | 3.30 c | 0.00 c | - |
 | MP2 stuck-closed | VSS | 3.30 c | 0.14 c | - |
-| MP3 stuck-open | VDD | 3.30 c | 0.00 c | - |
+| MP3 stuck-open | VDD | 3.30 c | -0.00 c | - |
 | MP3 stuck-closed | VSS | 3.30 c | 0.14 c | - |
-| MP4 stuck-open | VDD | 3.30 c | 0.00 c | - |
+| MP4 stuck-open | VDD | 3.30 c | -0.00 c | - |
 | MP4 stuck-closed | VSS | 3.30 c | 0.14 c | - |
 
 ## ss_100C_3v00
@@ -39,20 +39,20 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 
 | fault | gate on | 0 | 1 | floating nodes |
 |---|---|---|---|---|
-| fault-free | - | 3.00 c | -0.00 c | - |
-| MN1 stuck-open | VSS | 3.00 c | 0.00 c | - |
-| MN1 stuck-closed | VDD | 2.57 m | 0.00 c | - |
-| MN2 stuck-open | VSS | 3.00 c | 0.00 c | - |
-| MN2 stuck-closed | VDD | 2.57 m | 0.00 c | - |
-| MN3 stuck-open | VSS | 3.00 c | 0.00 c | - |
-| MN3 stuck-closed | VDD | 2.57 m | 0.00 c | - |
+| fault-free | - | 3.00 c | 0.00 c | - |
+| MN1 stuck-open | VSS | 3.00 c | -0.00 c | - |
+| MN1 stuck-closed | VDD | 2.57 m | -0.00 c | - |
+| MN2 stuck-open | VSS | 3.00 c | -0.00 c | - |
+| MN2 stuck-closed | VDD | 2.57 m | -0.00 c | - |
+| MN3 stuck-open | VSS | 3.00 c | -0.00 c | - |
+| MN3 stuck-closed | VDD | 2.57 m | -0.00 c | - |
 | MN4 stuck-open | VSS | 3.00 c | 0.00 c | - |
 | MN4 stuck-closed | VDD | 2.57 m | 0.00 c | - |
 | MP1 stuck-open | VDD | 3.00 c | -0.00 c | - |
 | MP1 stuck-closed | VSS | 3.00 c | 0.14 c | - |
 | MP2 stuck-open | VDD | 3.00 c | -0.00 c | - |
 | MP2 stuck-closed | VSS | 3.00 c | 0.14 c | - |
-| MP3 stuck-open | VDD | 3.00 c | -0.00 c | - |
+| MP3 stuck-open | VDD | 3.00 c | 0.00 c | - |
 | MP3 stuck-closed | VSS | 3.00 c | 0.14 c | - |
-| MP4 stuck-open | VDD | 3.00 c | -0.00 c | - |
+| MP4 stuck-open | VDD | 3.00 c | 0.00 c | - |
 | MP4 stuck-closed | VSS | 3.00 c | 0.14 c | - |

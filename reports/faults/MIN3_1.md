@@ -15,26 +15,26 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | -0.00 c | - |
-| MN1 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.71 F* | 0.00 c | Y |
-| MN1 stuck-closed | VDD | 3.30 c | 3.30 c | 0.66 F | -0.00 c | 3.30 c | 0.00 c | 0.00 c | -0.00 c | - |
+| fault-free | - | 3.30 c | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 0.00 c | 0.00 c | 0.00 c | - |
+| MN1 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 0.00 c | 3.71 F* | 0.00 c | Y |
+| MN1 stuck-closed | VDD | 3.30 c | 3.30 c | 0.66 F | -0.00 c | 3.30 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MN2 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.75 F* | 0.00 c | Y |
-| MN2 stuck-closed | VDD | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 0.66 F | 0.00 c | 0.00 c | -0.00 c | - |
-| MN3 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.44 F* | 0.00 c | 0.00 c | Y |
+| MN2 stuck-closed | VDD | 3.30 c | 3.30 c | 3.30 c | -0.00 c | 0.66 F | 0.00 c | 0.00 c | 0.00 c | - |
+| MN3 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.44 F* | 0.00 c | 0.00 c | Y |
 | MN3 stuck-closed | VDD | 3.30 c | 0.66 F | 3.30 c | -0.00 c | 3.30 c | 0.00 c | 0.00 c | 0.00 c | - |
-| MN4 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | 3.84 F* | 3.30 c | 0.00 c | 0.00 c | 0.00 c | Y |
+| MN4 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | 3.84 F* | 3.30 c | -0.00 c | 0.00 c | 0.00 c | Y |
 | MN4 stuck-closed | VDD | 3.30 c | 0.66 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MN5 stuck-open | VSS | 3.30 c | 3.30 c | 3.30 c | 3.81 F* | 3.30 c | 3.64 F* | 0.00 c | 0.00 c | Y |
-| MN5 stuck-closed | VDD | 3.30 c | 3.30 c | 0.66 F | 0.00 c | 0.66 F | 0.00 c | 0.00 c | 0.00 c | - |
+| MN5 stuck-closed | VDD | 3.30 c | 3.30 c | 0.66 F | 0.00 c | 0.66 F | -0.00 c | 0.00 c | -0.00 c | - |
 | MP1 stuck-open | VDD | 3.30 c | -0.23 F* | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | -0.00 c | Y |
 | MP1 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.66 m | 0.00 c | -0.00 c | - |
 | MP2 stuck-open | VDD | 3.30 c | -0.33 F* | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | -0.00 c | Y |
-| MP2 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.00 c | 0.00 c | 0.00 c | - |
+| MP2 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | -0.00 c | 0.00 c | -0.00 c | - |
 | MP3 stuck-open | VDD | 3.30 c | 3.30 c | -0.22 F* | 0.00 c | 3.30 c | 0.00 c | 0.00 c | -0.00 c | Y |
 | MP3 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.66 m | -0.00 c | - |
-| MP4 stuck-open | VDD | 3.30 c | 3.30 c | 3.30 c | 0.00 c | -0.25 F* | 0.00 c | 0.00 c | -0.00 c | Y |
+| MP4 stuck-open | VDD | 3.30 c | 3.30 c | 3.30 c | -0.00 c | -0.25 F* | 0.00 c | 0.00 c | -0.00 c | Y |
 | MP4 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.66 m | -0.00 c | - |
-| MP5 stuck-open | VDD | 3.30 c | 3.30 c | -0.25 F* | 0.00 c | -0.25 F* | 0.00 c | 0.00 c | -0.00 c | Y |
+| MP5 stuck-open | VDD | 3.30 c | 3.30 c | -0.25 F* | 0.00 c | -0.25 F* | 0.00 c | 0.00 c | 0.00 c | Y |
 | MP5 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.66 m | 0.00 c | 0.00 c | - |
 
 Outputs that follow the previous vector (ABC):
@@ -45,7 +45,7 @@ Outputs that follow the previous vector (ABC):
 | MN1 stuck-open | 110 | 000, 001, 010, 100 | 1 | 3.38 to 3.71 | faulty |
 | MN2 stuck-open | 110 | 011, 101, 110, 111 | 0 | 0.43 to 0.61 | masked |
 | MN2 stuck-open | 110 | 000, 001, 010, 100 | 1 | 3.42 to 3.75 | faulty |
-| MN3 stuck-open | 101 | 011, 101, 110, 111 | 0 | -0.10 to 0.01 | correct |
+| MN3 stuck-open | 101 | 011, 101, 110, 111 | 0 | -0.10 to 0.03 | correct |
 | MN3 stuck-open | 101 | 000, 001, 010, 100 | 1 | 2.82 to 3.44 | faulty |
 | MN4 stuck-open | 011 | 011, 101, 110, 111 | 0 | -0.16 to 0.10 | correct |
 | MN4 stuck-open | 011 | 000, 001, 010, 100 | 1 | 3.01 to 3.84 | faulty |
@@ -74,26 +74,26 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
+| fault-free | - | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | -0.00 c | - |
 | MN1 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.38 F* | 0.00 c | Y |
 | MN1 stuck-closed | VDD | 3.00 c | 3.00 c | 0.65 F | -0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
-| MN2 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.42 F* | 0.00 c | Y |
-| MN2 stuck-closed | VDD | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 0.66 F | -0.00 c | 0.00 c | 0.00 c | - |
-| MN3 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.12 F* | 0.00 c | 0.00 c | Y |
+| MN2 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 3.42 F* | 0.00 c | Y |
+| MN2 stuck-closed | VDD | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 0.66 F | 0.00 c | 0.00 c | -0.00 c | - |
+| MN3 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.12 F* | 0.00 c | -0.00 c | Y |
 | MN3 stuck-closed | VDD | 3.00 c | 0.65 F | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
-| MN4 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 3.49 F* | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
-| MN4 stuck-closed | VDD | 3.00 c | 0.65 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
+| MN4 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 3.49 F* | 3.00 c | 0.00 c | 0.00 c | -0.00 c | Y |
+| MN4 stuck-closed | VDD | 3.00 c | 0.65 F | 3.00 c | -0.00 c | 3.00 c | -0.00 c | 0.00 c | -0.00 c | - |
 | MN5 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 3.46 F* | 3.00 c | 3.31 F* | 0.00 c | 0.00 c | Y |
 | MN5 stuck-closed | VDD | 3.00 c | 3.00 c | 0.65 F | 0.00 c | 0.66 F | 0.00 c | 0.00 c | 0.00 c | - |
-| MP1 stuck-open | VDD | 3.00 c | -0.21 F* | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP1 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.66 m | 0.00 c | -0.00 c | - |
+| MP1 stuck-open | VDD | 3.00 c | -0.21 F* | 3.00 c | -0.00 c | 3.00 c | -0.00 c | 0.00 c | -0.00 c | Y |
+| MP1 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.66 m | 0.00 c | -0.00 c | - |
 | MP2 stuck-open | VDD | 3.00 c | -0.32 F* | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
 | MP2 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.66 m | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MP3 stuck-open | VDD | 3.00 c | 3.00 c | -0.21 F* | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP3 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.66 m | -0.00 c | - |
-| MP4 stuck-open | VDD | 3.00 c | 3.00 c | 3.00 c | 0.00 c | -0.24 F* | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP4 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.66 m | -0.00 c | - |
-| MP5 stuck-open | VDD | 3.00 c | 3.00 c | -0.24 F* | 0.00 c | -0.24 F* | 0.00 c | 0.00 c | 0.00 c | Y |
+| MP3 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.66 m | 0.00 c | - |
+| MP4 stuck-open | VDD | 3.00 c | 3.00 c | 3.00 c | -0.00 c | -0.24 F* | 0.00 c | 0.00 c | 0.00 c | Y |
+| MP4 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.66 m | 0.00 c | - |
+| MP5 stuck-open | VDD | 3.00 c | 3.00 c | -0.24 F* | -0.00 c | -0.24 F* | 0.00 c | 0.00 c | 0.00 c | Y |
 | MP5 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.66 m | 3.00 c | 0.66 m | 0.00 c | 0.00 c | - |
 
 Outputs that follow the previous vector (ABC):

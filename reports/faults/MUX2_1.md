@@ -15,30 +15,30 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 0.00 c | 0.00 c | 0.00 c | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | - |
-| MNB stuck-open | VSS | -0.00 c | -0.00 c | 0.00 c | 3.30 c | -0.00 F* | 0.00 c | -0.00 F* | 3.30 c | YB |
-| MNB stuck-closed | VDD | 0.00 c | 0.00 c | 0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | - |
-| MNA stuck-open | VSS | -0.00 c | -0.00 c | -0.00 c | 3.30 c | -0.00 F* | -0.00 c | -0.00 F* | 3.30 c | YB |
-| MNA stuck-closed | VDD | 3.25 F | -0.00 c | 3.30 F | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | - |
-| MNC stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | 3.30 c | 0.00 c | 3.30 c | -0.00 F* | YB |
-| MNC stuck-closed | VDD | 0.00 c | 3.24 F | 0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | - |
-| MND stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | 3.30 c | 0.00 c | 3.30 c | -0.00 F* | YB |
-| MND stuck-closed | VDD | 0.00 c | 0.00 c | 3.30 F | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | - |
-| MPB stuck-open | VDD | 0.00 c | 0.00 c | 0.00 c | 3.30 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | YB |
-| MPB stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.25 c | 0.00 c | 3.30 c | 3.30 c | - |
-| MPA stuck-open | VDD | 3.30 F* | -0.00 c | 3.30 F* | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | YB |
-| MPA stuck-closed | VSS | -0.00 c | -0.00 c | -0.00 c | 3.30 c | 3.25 c | -0.00 c | 3.30 c | 3.30 c | - |
-| MPC stuck-open | VDD | -0.00 c | 3.30 F* | 0.00 c | 3.30 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | YB |
-| MPC stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.24 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
+| fault-free | - | 0.00 c | -0.00 c | -0.00 c | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | - |
+| MNB stuck-open | VSS | -0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 F* | 0.00 c | -0.00 F* | 3.30 c | YB |
+| MNB stuck-closed | VDD | 0.00 c | -0.00 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | - |
+| MNA stuck-open | VSS | -0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 F* | -0.00 c | -0.00 F* | 3.30 c | YB |
+| MNA stuck-closed | VDD | 3.25 F | 0.00 c | 3.30 F | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | - |
+| MNC stuck-open | VSS | 0.00 c | -0.00 c | 0.00 c | -0.00 F* | 3.30 c | -0.00 c | 3.30 c | -0.00 F* | YB |
+| MNC stuck-closed | VDD | 0.00 c | 3.24 F | -0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | - |
+| MND stuck-open | VSS | 0.00 c | -0.00 c | -0.00 c | -0.00 F* | 3.30 c | 0.00 c | 3.30 c | -0.00 F* | YB |
+| MND stuck-closed | VDD | 0.00 c | -0.00 c | 3.30 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
+| MPB stuck-open | VDD | 0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | YB |
+| MPB stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 3.30 c | 3.25 c | -0.00 c | 3.30 c | 3.30 c | - |
+| MPA stuck-open | VDD | 3.30 F* | 0.00 c | 3.30 F* | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | YB |
+| MPA stuck-closed | VSS | 0.00 c | -0.00 c | 0.00 c | 3.30 c | 3.25 c | 0.00 c | 3.30 c | 3.30 c | - |
+| MPC stuck-open | VDD | -0.00 c | 3.30 F* | -0.00 c | 3.30 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | YB |
+| MPC stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.24 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | - |
 | MPD stuck-open | VDD | 0.00 c | -0.00 c | 3.30 F* | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | YB |
-| MPD stuck-closed | VSS | 0.00 c | -0.00 c | 0.00 c | 3.24 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
-| MNS stuck-open | VSS | 0.00 c | -0.00 c | 0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | SN |
-| MNS stuck-closed | VDD | 0.00 c | -0.00 c | -0.00 c | 3.30 c | -0.00 F | 0.00 c | -0.00 F | 3.30 c | - |
-| MPS stuck-open | VDD | 0.00 c | -0.00 c | -0.00 c | 3.30 c | -0.00 F | 0.00 c | -0.00 F | 3.30 c | SN |
-| MPS stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
+| MPD stuck-closed | VSS | 0.00 c | -0.00 c | -0.00 c | 3.24 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
+| MNS stuck-open | VSS | 0.00 c | -0.00 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | SN |
+| MNS stuck-closed | VDD | 0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | - |
+| MPS stuck-open | VDD | 0.00 c | -0.00 c | -0.00 c | 3.30 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | SN |
+| MPS stuck-closed | VSS | 0.00 c | -0.00 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
 | MNO stuck-open | VSS | 3.53 F | 3.53 F | 3.53 F | 3.30 c | 3.30 c | 3.51 F | 3.30 c | 3.30 c | X |
-| MNO stuck-closed | VDD | 0.00 c | 0.00 c | -0.00 c | 0.68 F | 0.68 F | -0.00 c | 0.68 F | 0.68 F | - |
-| MPO stuck-open | VDD | 0.00 c | -0.00 c | 0.00 c | -0.18 F | -0.14 F | 0.00 c | -0.15 F | -0.18 F | X |
+| MNO stuck-closed | VDD | 0.00 c | -0.00 c | 0.00 c | 0.68 F | 0.68 F | -0.00 c | 0.68 F | 0.68 F | - |
+| MPO stuck-open | VDD | 0.00 c | 0.00 c | 0.00 c | -0.18 F | -0.15 F | -0.00 c | -0.15 F | -0.18 F | X |
 | MPO stuck-closed | VSS | 0.68 m | 0.68 m | 0.68 m | 3.30 c | 3.30 c | 0.68 m | 3.30 c | 3.30 c | - |
 
 Outputs that follow the previous vector (A0A1S):
@@ -55,7 +55,7 @@ Outputs that follow the previous vector (A0A1S):
 | MNA stuck-open | 100 | 100, 111 | 0, X | 2.13 to 2.16 | masked |
 | MNA stuck-open | 100 | 011 | 0 | 1.33 | faulty |
 | MNA stuck-open | 110 | 000, 001, 010, 100, 101 | 1 | -0.00 | faulty |
-| MNA stuck-open | 110 | 011, 110, 111 | 0, X | 2.17 to 2.62 | masked |
+| MNA stuck-open | 110 | 011, 110, 111 | 0, X | 2.19 to 2.62 | masked |
 | MNC stuck-open | 011 | 000, 001, 010, 011, 101, 111 | 1 | -0.00 to 0.02 | faulty |
 | MNC stuck-open | 011 | 100, 110 | 0 | 3.30 | correct |
 | MNC stuck-open | 111 | 000, 001, 010, 101 | 1 | -0.00 to 0.01 | faulty |
@@ -66,10 +66,10 @@ Outputs that follow the previous vector (A0A1S):
 | MND stuck-open | 111 | 011, 100, 110, 111 | 0 | 3.30 | correct |
 | MPB stuck-open | 101 | 000, 001, 010 | 1 | -0.00 | correct |
 | MPB stuck-open | 101 | 011, 100, 101, 110, 111 | 0 | 3.11 to 3.30 | faulty |
-| MPA stuck-open | 000 | 001, 010, 101 | 1 | -0.00 | correct |
-| MPA stuck-open | 000 | 000, 011, 100, 110, 111 | 0, X | 2.15 to 3.30 | faulty |
-| MPA stuck-open | 010 | 000, 001, 101 | 1 | -0.00 | correct |
-| MPA stuck-open | 010 | 010, 011, 100, 110, 111 | 0, X | 2.61 to 3.30 | faulty |
+| MPA stuck-open | 000 | 001, 010, 101 | 1 | 0.00 | correct |
+| MPA stuck-open | 000 | 000, 011, 100, 110, 111 | 0, X | 2.14 to 3.30 | faulty |
+| MPA stuck-open | 010 | 000, 001, 101 | 1 | 0.00 | correct |
+| MPA stuck-open | 010 | 010, 011, 100, 110, 111 | 0, X | 2.62 to 3.30 | faulty |
 | MPC stuck-open | 001 | 000, 010 | 1 | -0.00 | correct |
 | MPC stuck-open | 001 | 001, 011, 100, 101, 110, 111 | 0 | 3.30 | faulty |
 | MPC stuck-open | 101 | 000, 010 | 1 | 0.01 to 0.02 | correct |
@@ -98,29 +98,29 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | -0.00 c | -0.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MNB stuck-open | VSS | -0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 F* | 0.00 c | -0.00 F* | 3.00 c | YB |
+| fault-free | - | -0.00 c | -0.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
+| MNB stuck-open | VSS | -0.00 c | -0.00 c | -0.00 c | 3.00 c | -0.00 F* | 0.00 c | -0.00 F* | 3.00 c | YB |
 | MNB stuck-closed | VDD | -0.00 c | -0.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | - |
-| MNA stuck-open | VSS | -0.00 c | -0.00 c | 0.00 c | 3.00 c | -0.00 F* | 0.00 c | -0.00 F* | 3.00 c | YB |
-| MNA stuck-closed | VDD | 2.93 F | 0.00 c | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MNC stuck-open | VSS | -0.00 c | -0.00 c | 0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | YB |
+| MNA stuck-open | VSS | -0.00 c | -0.00 c | -0.00 c | 3.00 c | -0.00 F* | -0.00 c | -0.00 F* | 3.00 c | YB |
+| MNA stuck-closed | VDD | 2.93 F | -0.00 c | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
+| MNC stuck-open | VSS | -0.00 c | 0.00 c | 0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | YB |
 | MNC stuck-closed | VDD | 0.00 c | 2.92 F | 0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | - |
 | MND stuck-open | VSS | -0.00 c | -0.00 c | 0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | YB |
 | MND stuck-closed | VDD | -0.00 c | -0.00 c | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MPB stuck-open | VDD | -0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | YB |
-| MPB stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 2.93 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MPA stuck-open | VDD | 3.00 F* | 0.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | YB |
-| MPA stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.00 c | 2.93 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MPC stuck-open | VDD | 0.00 c | 3.00 F* | 0.00 c | 3.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | YB |
-| MPC stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 2.91 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MPD stuck-open | VDD | -0.00 c | 0.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | YB |
+| MPB stuck-open | VDD | -0.00 c | -0.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | YB |
+| MPB stuck-closed | VSS | 0.00 c | -0.00 c | 0.00 c | 3.00 c | 2.93 c | -0.00 c | 3.00 c | 3.00 c | - |
+| MPA stuck-open | VDD | 3.00 F* | -0.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | YB |
+| MPA stuck-closed | VSS | -0.00 c | -0.00 c | -0.00 c | 3.00 c | 2.93 c | -0.00 c | 3.00 c | 3.00 c | - |
+| MPC stuck-open | VDD | -0.00 c | 3.00 F* | 0.00 c | 3.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | YB |
+| MPC stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 2.91 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | - |
+| MPD stuck-open | VDD | -0.00 c | 0.00 c | 3.00 F* | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | YB |
 | MPD stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 2.91 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | - |
-| MNS stuck-open | VSS | -0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | SN |
+| MNS stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | SN |
 | MNS stuck-closed | VDD | -0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | - |
-| MPS stuck-open | VDD | -0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | SN |
-| MPS stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | - |
+| MPS stuck-open | VDD | 0.00 c | 0.00 c | -0.00 c | 3.00 c | -0.00 F | -0.00 c | -0.00 F | 3.00 c | SN |
+| MPS stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | - |
 | MNO stuck-open | VSS | 3.21 F | 3.21 F | 3.21 F | 3.00 c | 3.00 c | 3.19 F | 3.00 c | 3.00 c | X |
-| MNO stuck-closed | VDD | -0.00 c | -0.00 c | -0.00 c | 0.70 F | 0.70 F | -0.00 c | 0.70 F | 0.70 F | - |
+| MNO stuck-closed | VDD | -0.00 c | 0.00 c | -0.00 c | 0.70 F | 0.70 F | -0.00 c | 0.70 F | 0.70 F | - |
 | MPO stuck-open | VDD | -0.00 c | 0.00 c | -0.00 c | -0.17 F | -0.13 F | -0.00 c | -0.14 F | -0.17 F | X |
 | MPO stuck-closed | VSS | 0.70 m | 0.70 m | 0.70 m | 3.00 c | 3.00 c | 0.70 m | 3.00 c | 3.00 c | - |
 
@@ -133,9 +133,9 @@ Outputs that follow the previous vector (A0A1S):
 | MNB stuck-open | 100 | 011 | 0 | 1.89 | masked |
 | MNB stuck-open | 110 | 000, 001, 010, 100, 101 | 1 | -0.00 | faulty |
 | MNB stuck-open | 110 | 110, 111 | 0 | 2.83 to 2.84 | correct |
-| MNB stuck-open | 110 | 011 | 0 | 1.68 | masked |
+| MNB stuck-open | 110 | 011 | 0 | 1.67 | masked |
 | MNA stuck-open | 100 | 000, 001, 010, 101, 110 | 1 | -0.00 | faulty |
-| MNA stuck-open | 100 | 100, 111 | 0, X | 2.22 to 2.24 | masked |
+| MNA stuck-open | 100 | 100, 111 | 0, X | 2.23 to 2.24 | masked |
 | MNA stuck-open | 100 | 011 | 0 | 1.50 | faulty |
 | MNA stuck-open | 110 | 000, 001, 010, 100, 101 | 1 | -0.00 | faulty |
 | MNA stuck-open | 110 | 011, 110, 111 | 0, X | 2.29 to 2.54 | masked |

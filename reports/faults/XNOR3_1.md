@@ -6,8 +6,8 @@ Each transistor of the extracted cell is stuck open (its gate on the rail that t
 
 | corner | transistors | faults | always masked | correct at every vector | failing | keeping state | keys with two answers |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | 20 | 40 | 9 | 5 | 31 | 13 | 4 |
-| ss_100C_3v00 | 20 | 40 | 9 | 7 | 31 | 13 | 6 |
+| tt_025C_3v30 | 20 | 40 | 9 | 5 | 31 | 13 | 5 |
+| ss_100C_3v00 | 20 | 40 | 9 | 7 | 31 | 13 | 5 |
 
 ## tt_025C_3v30
 
@@ -15,46 +15,46 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 3.30 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MN1 stuck-open | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 3.30 F* | 0.00 F* | 3.30 c | 0.00 c | NR1 |
-| MN1 stuck-closed | VDD | -0.00 F | 3.30 F | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MN2 stuck-open | VSS | 3.30 c | 0.00 c | 3.30 F* | 0.00 F* | -0.00 c | 3.30 c | 3.30 c | 0.00 c | NR1 |
-| MN2 stuck-closed | VDD | -0.00 F | 3.30 F | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MN3 stuck-open | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.00 F* | 3.30 F* | AXB |
+| fault-free | - | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | -0.00 c | - |
+| MN1 stuck-open | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 3.30 F* | 0.00 F* | 3.30 c | -0.00 c | NR1 |
+| MN1 stuck-closed | VDD | -0.00 F | 3.30 F | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | -0.00 c | - |
+| MN2 stuck-open | VSS | 3.30 c | -0.00 c | 3.30 F* | 0.00 F* | 0.00 c | 3.30 c | 3.30 c | -0.00 c | NR1 |
+| MN2 stuck-closed | VDD | -0.00 F | 3.30 F | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | -0.00 c | - |
+| MN3 stuck-open | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | -0.00 F* | 3.30 F* | AXB |
 | MN3 stuck-closed | VDD | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 3.30 F | -0.00 F | 3.30 c | 0.00 c | - |
-| MN4 stuck-open | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.00 F* | 3.30 F* | AXB |
-| MN4 stuck-closed | VDD | 3.30 c | 0.00 c | 3.30 F | -0.00 F | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MN5 stuck-open | VSS | -0.00 F* | 3.30 F* | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | AXB |
+| MN4 stuck-open | VSS | 3.30 c | 0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | -0.00 F* | 3.30 F* | AXB |
+| MN4 stuck-closed | VDD | 3.30 c | 0.00 c | 3.30 F | -0.00 F | 0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
+| MN5 stuck-open | VSS | -0.00 F* | 3.30 F* | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | AXB |
 | MN5 stuck-closed | VDD | 3.30 c | 0.00 c | 3.30 F | -0.00 F | 3.30 F | -0.00 F | 3.30 c | 0.00 c | - |
-| MP1 stuck-open | VDD | -0.00 F | 3.30 F | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | NR1 |
-| MP1 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MP2 stuck-open | VDD | -0.00 F | 3.30 F | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | NR1 |
-| MP2 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
+| MP1 stuck-open | VDD | -0.00 F | 3.30 F | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | NR1 |
+| MP1 stuck-closed | VSS | 3.30 c | 0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
+| MP2 stuck-open | VDD | -0.00 F | 3.30 F | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | -0.00 c | NR1 |
+| MP2 stuck-closed | VSS | 3.30 c | 0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | -0.00 c | - |
 | MP3 stuck-open | VDD | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 3.30 F* | -0.00 F* | 3.30 c | 0.00 c | AXB |
-| MP3 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MP4 stuck-open | VDD | 3.30 c | 0.00 c | 3.30 F* | 0.00 F* | -0.00 c | 3.30 c | 3.30 c | 0.00 c | AXB |
-| MP4 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MP5 stuck-open | VDD | 3.30 c | 0.00 c | 3.30 F | 0.00 F | 3.30 F | -0.00 F | 3.30 c | 0.00 c | AXB |
-| MP5 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
-| MN6 stuck-open | VSS | 3.30 c | 0.00 c | 0.00 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | 0.00 c | ND2 |
-| MN6 stuck-closed | VDD | 3.30 c | 0.34 m | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.33 m | - |
-| MN7 stuck-open | VSS | 3.30 c | 0.00 c | -0.00 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | 0.00 c | ND2 |
-| MN7 stuck-closed | VDD | 3.30 c | 0.00 c | 0.33 m | 3.30 c | 0.33 m | 3.30 c | 3.30 c | 0.00 c | - |
-| MN8 stuck-open | VSS | 3.30 c | 3.45 F | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.42 F* | X |
-| MN8 stuck-closed | VDD | 0.65 F | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 0.66 F | 0.00 c | - |
-| MN9 stuck-open | VSS | 3.30 c | 0.00 c | 3.51 F* | 3.30 c | 3.50 F* | 3.30 c | 3.30 c | 0.00 c | X |
-| MN9 stuck-closed | VDD | 0.65 F | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 0.66 F | 0.00 c | - |
+| MP3 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | -0.00 c | - |
+| MP4 stuck-open | VDD | 3.30 c | 0.00 c | 3.30 F* | -0.00 F* | 0.00 c | 3.30 c | 3.30 c | -0.00 c | AXB |
+| MP4 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | - |
+| MP5 stuck-open | VDD | 3.30 c | -0.00 c | 3.30 F | -0.00 F | 3.30 F | -0.00 F | 3.30 c | -0.00 c | AXB |
+| MP5 stuck-closed | VSS | 3.30 c | -0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | -0.00 c | - |
+| MN6 stuck-open | VSS | 3.30 c | -0.00 c | -0.00 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | -0.00 c | ND2 |
+| MN6 stuck-closed | VDD | 3.30 c | 0.35 m | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.34 m | - |
+| MN7 stuck-open | VSS | 3.30 c | -0.00 c | -0.00 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | -0.00 c | ND2 |
+| MN7 stuck-closed | VDD | 3.30 c | -0.00 c | 0.34 m | 3.30 c | 0.33 m | 3.30 c | 3.30 c | -0.00 c | - |
+| MN8 stuck-open | VSS | 3.30 c | 3.45 F | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.42 F* | X |
+| MN8 stuck-closed | VDD | 0.65 F | 0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 0.66 F | -0.00 c | - |
+| MN9 stuck-open | VSS | 3.30 c | -0.00 c | 3.51 F* | 3.30 c | 3.49 F* | 3.30 c | 3.30 c | -0.00 c | X |
+| MN9 stuck-closed | VDD | 0.65 F | 0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 0.66 F | -0.00 c | - |
 | MN10 stuck-open | VSS | 3.30 c | 3.46 F | 3.51 F | 3.30 c | 3.50 F | 3.30 c | 3.30 c | 3.42 F | X |
-| MN10 stuck-closed | VDD | 3.30 c | 0.00 c | -0.00 c | 1.12 F | -0.00 c | 1.12 F | 3.30 c | 0.00 c | - |
-| MP6 stuck-open | VDD | 3.30 c | 3.30 F* | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 F* | ND2 |
-| MP6 stuck-closed | VSS | 3.30 c | 0.00 c | 0.00 c | 0.27 F | 0.00 c | 0.27 F | 3.30 c | 0.00 c | - |
-| MP7 stuck-open | VDD | 3.30 c | 0.00 c | 3.30 F* | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | 0.00 c | ND2 |
-| MP7 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 0.27 F | -0.00 c | 0.27 F | 3.30 c | 0.00 c | - |
-| MP8 stuck-open | VDD | -0.18 F* | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | -0.15 F* | 0.00 c | X |
+| MN10 stuck-closed | VDD | 3.30 c | 0.00 c | -0.00 c | 1.12 F | 0.00 c | 1.12 F | 3.30 c | -0.00 c | - |
+| MP6 stuck-open | VDD | 3.30 c | 3.30 F* | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F* | ND2 |
+| MP6 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 0.27 F | -0.00 c | 0.27 F | 3.30 c | -0.00 c | - |
+| MP7 stuck-open | VDD | 3.30 c | 0.00 c | 3.30 F* | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | -0.00 c | ND2 |
+| MP7 stuck-closed | VSS | 3.30 c | 0.00 c | 0.00 c | 0.27 F | -0.00 c | 0.27 F | 3.30 c | -0.00 c | - |
+| MP8 stuck-open | VDD | -0.17 F* | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.15 F* | -0.00 c | X |
 | MP8 stuck-closed | VSS | 3.30 c | 0.66 m | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 0.66 m | - |
-| MP9 stuck-open | VDD | -0.14 F* | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | -0.12 F* | 0.00 c | X |
-| MP9 stuck-closed | VSS | 3.30 c | 0.00 c | 0.66 m | 3.30 c | 0.66 m | 3.30 c | 3.30 c | 0.00 c | - |
-| MP10 stuck-open | VDD | 3.30 c | 0.00 c | -0.00 c | -0.14 F | -0.00 c | -0.14 F | 3.30 c | 0.00 c | X |
+| MP9 stuck-open | VDD | -0.13 F* | -0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.12 F* | 0.00 c | X |
+| MP9 stuck-closed | VSS | 3.30 c | -0.00 c | 0.66 m | 3.30 c | 0.66 m | 3.30 c | 3.30 c | -0.00 c | - |
+| MP10 stuck-open | VDD | 3.30 c | 0.00 c | -0.00 c | -0.14 F | 0.00 c | -0.14 F | 3.30 c | -0.00 c | X |
 | MP10 stuck-closed | VSS | 3.30 c | 1.72 F | 1.72 F | 3.30 c | 1.72 F | 3.30 c | 3.30 c | 1.72 F | - |
 
 Outputs that follow the previous vector (ABC):
@@ -70,49 +70,48 @@ Outputs that follow the previous vector (ABC):
 | MN2 stuck-open | 011 | 000, 001 | 1 | 0.00 | faulty |
 | MN2 stuck-open | 011 | 010, 011, 100, 101, 110, 111 | 0 | 3.30 | correct |
 | MN3 stuck-open | 110 | 010, 011, 100, 101, 110, 111 | 1 | -0.00 | faulty |
-| MN3 stuck-open | 110 | 000, 001 | 0 | 3.28 to 3.30 | correct |
-| MN3 stuck-open | 111 | 000, 001 | 0 | 0.00 | correct |
+| MN3 stuck-open | 110 | 000, 001 | 0 | 3.29 to 3.30 | correct |
+| MN3 stuck-open | 111 | 000, 001 | 0 | -0.00 | correct |
 | MN3 stuck-open | 111 | 010, 011, 100, 101, 110, 111 | 1 | 3.30 | faulty |
 | MN4 stuck-open | 110 | 010, 011, 100, 101, 110, 111 | 1 | -0.00 | faulty |
 | MN4 stuck-open | 110 | 000, 001 | 0 | 3.29 to 3.30 | correct |
 | MN4 stuck-open | 111 | 000, 001 | 0 | 0.00 | correct |
 | MN4 stuck-open | 111 | 010, 011, 100, 101, 110, 111 | 1 | 3.30 | faulty |
 | MN5 stuck-open | 000 | 010, 011, 100, 101 | 1 | -0.00 | faulty |
-| MN5 stuck-open | 000 | 000, 001, 110, 111 | 0 | 3.06 to 3.30 | correct |
+| MN5 stuck-open | 000 | 000, 001, 110, 111 | 0 | 3.07 to 3.30 | correct |
 | MN5 stuck-open | 001 | 000, 001, 110, 111 | 0 | -0.00 | correct |
 | MN5 stuck-open | 001 | 010, 011, 100, 101 | 1 | 3.30 | faulty |
 | MP3 stuck-open | 100 | 010, 011 | 1 | -0.00 | correct |
 | MP3 stuck-open | 100 | 000, 001, 100, 101, 110, 111 | 0 | 3.30 | faulty |
 | MP3 stuck-open | 101 | 000, 001, 100, 101, 110, 111 | 0 | -0.00 | faulty |
 | MP3 stuck-open | 101 | 010, 011 | 1 | 3.30 | correct |
-| MP4 stuck-open | 010 | 100, 101 | 1 | 0.00 | correct |
+| MP4 stuck-open | 010 | 100, 101 | 1 | -0.00 | correct |
 | MP4 stuck-open | 010 | 000, 001, 010, 011, 110, 111 | 0 | 3.30 | faulty |
-| MP4 stuck-open | 011 | 000, 001, 010, 011, 110, 111 | 0 | 0.00 | faulty |
+| MP4 stuck-open | 011 | 000, 001, 010, 011, 110, 111 | 0 | -0.00 | faulty |
 | MP4 stuck-open | 011 | 100, 101 | 1 | 3.30 | correct |
-| MN8 stuck-open | 111 | 010, 100 | 0 | 0.79 to 1.00 | masked |
-| MN8 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 1 | 3.03 to 3.42 | faulty |
-| MN9 stuck-open | 010 | 010, 111 | 0 | 1.03 | masked |
+| MN8 stuck-open | 111 | 010, 100 | 0 | 0.80 to 1.01 | masked |
+| MN8 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 1 | 3.02 to 3.42 | faulty |
+| MN9 stuck-open | 010 | 010, 111 | 0 | 1.02 | masked |
 | MN9 stuck-open | 010 | 000, 011, 100, 101, 110 | 1 | 3.14 to 3.51 | faulty |
-| MN9 stuck-open | 010 | 001 | 0 | 1.26 | faulty |
-| MN9 stuck-open | 100 | 000, 010, 011, 101, 110 | 1 | 3.15 to 3.50 | faulty |
-| MN9 stuck-open | 100 | 001, 100, 111 | 0, X | 1.15 to 1.41 | faulty |
+| MN9 stuck-open | 010 | 001 | 0 | 1.29 | faulty |
+| MN9 stuck-open | 100 | 000, 010, 011, 101, 110 | 1 | 3.15 to 3.49 | faulty |
+| MN9 stuck-open | 100 | 001, 100, 111 | 0, X | 1.17 to 1.42 | faulty |
 | MP6 stuck-open | 001 | 000, 001, 110, 111 | 1 | -0.00 | correct |
 | MP6 stuck-open | 001 | 010, 011, 100, 101 | 0, 1 | 3.30 | faulty |
-| MP6 stuck-open | 111 | 000, 001, 110, 111 | 1 | 0.00 | correct |
-| MP6 stuck-open | 111 | 010, 011, 100, 101 | 0, 1 | 3.14 to 3.30 | faulty |
+| MP6 stuck-open | 111 | 000, 001, 110, 111 | 1 | -0.00 | correct |
+| MP6 stuck-open | 111 | 010, 011, 100, 101 | 0, 1 | 3.13 to 3.30 | faulty |
 | MP7 stuck-open | 010 | 000, 001, 010, 110, 111 | 1 | -0.00 | correct |
 | MP7 stuck-open | 010 | 011, 100, 101 | 0 | 3.30 | faulty |
 | MP7 stuck-open | 100 | 000, 001, 100, 110, 111 | 1 | -0.00 | correct |
 | MP7 stuck-open | 100 | 010, 011, 101 | 0 | 3.30 | faulty |
-| MP8 stuck-open | 000 | 000, 001, 010, 100, 101, 110, 111 | 0, 1 | -0.18 to 1.08 | faulty |
-| MP8 stuck-open | 000 | 011 | 1 | 1.19 | faulty |
-| MP8 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0 | -0.15 to 1.05 | faulty |
-| MP8 stuck-open | 110 | 011, 101 | 1 | 2.20 to 2.26 | masked |
-| MP9 stuck-open | 000 | 000, 001, 010, 100, 111 | 0 | -0.14 to -0.05 | faulty |
-| MP9 stuck-open | 000 | 011, 101, 110 | 1, X | 1.17 to 1.28 | faulty |
-| MP9 stuck-open | 110 | 001, 010, 100, 110, 111 | 0 | -0.12 to -0.09 | faulty |
-| MP9 stuck-open | 110 | 011, 101 | 1 | 2.54 to 2.61 | masked |
-| MP9 stuck-open | 110 | 000 | X | 1.13 | faulty |
+| MP8 stuck-open | 000 | 000, 001, 010, 100, 101, 110, 111 | 0, 1 | -0.17 to 1.07 | faulty |
+| MP8 stuck-open | 000 | 011 | 1 | 1.18 | faulty |
+| MP8 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0 | -0.15 to 1.03 | faulty |
+| MP8 stuck-open | 110 | 011, 101 | 1 | 2.19 to 2.25 | masked |
+| MP9 stuck-open | 000 | 000, 001, 010, 100, 111 | 0 | -0.13 to -0.05 | faulty |
+| MP9 stuck-open | 000 | 011, 101, 110 | 0, 1 | 1.15 to 1.28 | faulty |
+| MP9 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0, X | -0.12 to 1.12 | faulty |
+| MP9 stuck-open | 110 | 011, 101 | 1 | 2.53 to 2.58 | masked |
 
 Keys of the model with two answers, which follow the timing of the input edges:
 
@@ -127,6 +126,8 @@ Keys of the model with two answers, which follow the timing of the input edges:
 | MP6 stuck-open | 1 | 111 | 010 | 1 | X |
 | MP8 stuck-open | 1 | 000 | 101 | 0 | 0 |
 | MP8 stuck-open | 1 | 000 | 011 | X | X |
+| MP9 stuck-open | 0 | 000 | 000, 001, 010, 100, 111 | 0 | 0 |
+| MP9 stuck-open | 0 | 000 | 110 | X | X |
 
 ## ss_100C_3v00
 
@@ -134,46 +135,46 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 3.00 c | -0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| fault-free | - | 3.00 c | -0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MN1 stuck-open | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 F* | 0.00 F* | 3.00 c | 0.00 c | NR1 |
 | MN1 stuck-closed | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MN2 stuck-open | VSS | 3.00 c | -0.00 c | 3.00 F* | 0.00 F* | 0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
+| MN2 stuck-open | VSS | 3.00 c | -0.00 c | 3.00 F* | 0.00 F* | -0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
 | MN2 stuck-closed | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MN3 stuck-open | VSS | 3.00 c | -0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | AXB |
-| MN3 stuck-closed | VDD | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 F | -0.00 F | 3.00 c | 0.00 c | - |
-| MN4 stuck-open | VSS | 3.00 c | -0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | AXB |
-| MN4 stuck-closed | VDD | 3.00 c | -0.00 c | 3.00 F | -0.00 F | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MN5 stuck-open | VSS | -0.00 F* | 3.00 F* | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | AXB |
-| MN5 stuck-closed | VDD | 3.00 c | 0.00 c | 3.00 F | -0.00 F | 3.00 F | -0.00 F | 3.00 c | 0.00 c | - |
-| MP1 stuck-open | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
-| MP1 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MP2 stuck-open | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
-| MP2 stuck-closed | VSS | 3.00 c | -0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MN3 stuck-open | VSS | 3.00 c | -0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | AXB |
+| MN3 stuck-closed | VDD | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 F | 0.00 F | 3.00 c | 0.00 c | - |
+| MN4 stuck-open | VSS | 3.00 c | 0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | 3.00 F* | AXB |
+| MN4 stuck-closed | VDD | 3.00 c | 0.00 c | 3.00 F | 0.00 F | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MN5 stuck-open | VSS | -0.00 F* | 3.00 F* | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | AXB |
+| MN5 stuck-closed | VDD | 3.00 c | 0.00 c | 3.00 F | -0.00 F | 3.00 F | 0.00 F | 3.00 c | 0.00 c | - |
+| MP1 stuck-open | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
+| MP1 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MP2 stuck-open | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
+| MP2 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MP3 stuck-open | VDD | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 F* | 0.00 F* | 3.00 c | 0.00 c | AXB |
-| MP3 stuck-closed | VSS | 3.00 c | -0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MP4 stuck-open | VDD | 3.00 c | -0.00 c | 3.00 F* | 0.00 F* | 0.00 c | 3.00 c | 3.00 c | 0.00 c | AXB |
-| MP4 stuck-closed | VSS | 3.00 c | -0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MP3 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MP4 stuck-open | VDD | 3.00 c | 0.00 c | 3.00 F* | 0.00 F* | -0.00 c | 3.00 c | 3.00 c | 0.00 c | AXB |
+| MP4 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MP5 stuck-open | VDD | 3.00 c | 0.00 c | 3.00 F | 0.00 F | 3.00 F | 0.00 F | 3.00 c | 0.00 c | AXB |
-| MP5 stuck-closed | VSS | 3.00 c | 0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MN6 stuck-open | VSS | 3.00 c | 0.00 c | -0.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | 0.00 c | ND2 |
-| MN6 stuck-closed | VDD | 3.00 c | 0.16 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.16 c | - |
+| MP5 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MN6 stuck-open | VSS | 3.00 c | 0.00 c | 0.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | 0.00 c | ND2 |
+| MN6 stuck-closed | VDD | 3.00 c | 0.16 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.16 c | - |
 | MN7 stuck-open | VSS | 3.00 c | 0.00 c | 0.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | 0.00 c | ND2 |
 | MN7 stuck-closed | VDD | 3.00 c | 0.00 c | 0.16 c | 3.00 c | 0.16 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MN8 stuck-open | VSS | 3.00 c | 3.14 F | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.11 F* | X |
-| MN8 stuck-closed | VDD | 0.65 F | -0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 0.65 F | 0.00 c | - |
+| MN8 stuck-open | VSS | 3.00 c | 3.14 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.11 F* | X |
+| MN8 stuck-closed | VDD | 0.65 F | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 0.65 F | 0.00 c | - |
 | MN9 stuck-open | VSS | 3.00 c | 0.00 c | 3.19 F* | 3.00 c | 3.18 F* | 3.00 c | 3.00 c | 0.00 c | X |
-| MN9 stuck-closed | VDD | 0.65 F | -0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 0.65 F | 0.00 c | - |
+| MN9 stuck-closed | VDD | 0.65 F | -0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 0.65 F | 0.00 c | - |
 | MN10 stuck-open | VSS | 3.00 c | 3.14 F | 3.19 F | 3.00 c | 3.18 F | 3.00 c | 3.00 c | 3.11 F | X |
-| MN10 stuck-closed | VDD | 3.00 c | 0.00 c | 0.00 c | 1.19 F | 0.00 c | 1.19 F | 3.00 c | 0.00 c | - |
-| MP6 stuck-open | VDD | 3.00 c | 3.00 F* | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 F* | ND2 |
-| MP6 stuck-closed | VSS | 3.00 c | 0.00 c | -0.00 c | 0.13 F | -0.00 c | 0.13 F | 3.00 c | 0.00 c | - |
+| MN10 stuck-closed | VDD | 3.00 c | 0.00 c | 0.00 c | 1.19 F | -0.00 c | 1.19 F | 3.00 c | 0.00 c | - |
+| MP6 stuck-open | VDD | 3.00 c | 3.00 F* | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F* | ND2 |
+| MP6 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 0.13 F | 0.00 c | 0.13 F | 3.00 c | 0.00 c | - |
 | MP7 stuck-open | VDD | 3.00 c | -0.00 c | 3.00 F* | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | ND2 |
 | MP7 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 0.13 F | 0.00 c | 0.13 F | 3.00 c | 0.00 c | - |
-| MP8 stuck-open | VDD | -0.15 F* | -0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.14 F* | 0.00 c | X |
-| MP8 stuck-closed | VSS | 3.00 c | 0.66 m | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.65 m | - |
-| MP9 stuck-open | VDD | -0.11 F* | -0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.12 F* | 0.00 c | X |
-| MP9 stuck-closed | VSS | 3.00 c | 0.00 c | 0.66 m | 3.00 c | 0.66 m | 3.00 c | 3.00 c | 0.00 c | - |
-| MP10 stuck-open | VDD | 3.00 c | 0.00 c | 0.00 c | -0.13 F | 0.00 c | -0.13 F | 3.00 c | 0.00 c | X |
+| MP8 stuck-open | VDD | -0.15 F* | -0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | -0.12 F* | 0.00 c | X |
+| MP8 stuck-closed | VSS | 3.00 c | 0.66 m | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.66 m | - |
+| MP9 stuck-open | VDD | -0.11 F* | -0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | -0.12 F* | 0.00 c | X |
+| MP9 stuck-closed | VSS | 3.00 c | -0.00 c | 0.66 m | 3.00 c | 0.66 m | 3.00 c | 3.00 c | 0.00 c | - |
+| MP10 stuck-open | VDD | 3.00 c | 0.00 c | 0.00 c | -0.13 F | 0.00 c | -0.12 F | 3.00 c | 0.00 c | X |
 | MP10 stuck-closed | VSS | 3.00 c | 1.74 F | 1.74 F | 3.00 c | 1.74 F | 3.00 c | 3.00 c | 1.74 F | - |
 
 Outputs that follow the previous vector (ABC):
@@ -208,15 +209,15 @@ Outputs that follow the previous vector (ABC):
 | MP4 stuck-open | 010 | 000, 001, 010, 011, 110, 111 | 0 | 3.00 | faulty |
 | MP4 stuck-open | 011 | 000, 001, 010, 011, 110, 111 | 0 | 0.00 | faulty |
 | MP4 stuck-open | 011 | 100, 101 | 1 | 3.00 | correct |
-| MN8 stuck-open | 111 | 010, 100 | 0 | 0.67 to 0.86 | masked |
+| MN8 stuck-open | 111 | 010, 100 | 0 | 0.68 to 0.87 | masked |
 | MN8 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 1 | 2.74 to 3.11 | faulty |
 | MN9 stuck-open | 010 | 010, 111 | 0 | 0.92 | masked |
 | MN9 stuck-open | 010 | 000, 011, 100, 101, 110 | 1 | 2.82 to 3.19 | faulty |
-| MN9 stuck-open | 010 | 001 | 0 | 1.13 | faulty |
-| MN9 stuck-open | 100 | 100, 111 | 0 | 1.04 | masked |
+| MN9 stuck-open | 010 | 001 | 0 | 1.14 | faulty |
+| MN9 stuck-open | 100 | 100, 111 | 0 | 1.05 | masked |
 | MN9 stuck-open | 100 | 000, 010, 011, 101, 110 | 1 | 2.82 to 3.18 | faulty |
-| MN9 stuck-open | 100 | 001 | 0 | 1.26 | faulty |
-| MP6 stuck-open | 001 | 000, 001, 110, 111 | 1 | 0.00 | correct |
+| MN9 stuck-open | 100 | 001 | 0 | 1.27 | faulty |
+| MP6 stuck-open | 001 | 000, 001, 110, 111 | 1 | -0.00 | correct |
 | MP6 stuck-open | 001 | 010, 011, 100, 101 | 0, 1 | 3.00 | faulty |
 | MP6 stuck-open | 111 | 000, 001, 110, 111 | 1 | 0.00 | correct |
 | MP6 stuck-open | 111 | 010, 011, 100, 101 | 0, 1 | 2.84 to 3.00 | faulty |
@@ -224,14 +225,15 @@ Outputs that follow the previous vector (ABC):
 | MP7 stuck-open | 010 | 011, 100, 101 | 0 | 3.00 | faulty |
 | MP7 stuck-open | 100 | 000, 001, 100, 110, 111 | 1 | -0.00 | correct |
 | MP7 stuck-open | 100 | 010, 011, 101 | 0 | 3.00 | faulty |
-| MP8 stuck-open | 000 | 000, 001, 010, 100, 101, 110, 111 | 0, 1 | -0.15 to 0.98 | faulty |
-| MP8 stuck-open | 000 | 011 | 1 | 1.08 | faulty |
-| MP8 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0 | -0.14 to 0.95 | faulty |
-| MP8 stuck-open | 110 | 011, 101 | 1 | 1.97 to 2.05 | masked |
-| MP9 stuck-open | 000 | 000, 001, 010, 100, 101, 110, 111 | 0, 1 | -0.11 to 1.05 | faulty |
-| MP9 stuck-open | 000 | 011 | 1 | 1.17 | faulty |
-| MP9 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0 | -0.12 to 1.02 | faulty |
-| MP9 stuck-open | 110 | 011, 101 | 1 | 2.27 to 2.36 | masked |
+| MP8 stuck-open | 000 | 000, 001, 010, 100, 101, 110, 111 | 0, 1 | -0.15 to 1.05 | faulty |
+| MP8 stuck-open | 000 | 011 | 1 | 1.12 | faulty |
+| MP8 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0 | -0.12 to 1.02 | faulty |
+| MP8 stuck-open | 110 | 011, 101 | 1 | 1.95 to 2.05 | masked |
+| MP9 stuck-open | 000 | 000, 001, 010, 100, 111 | 0 | -0.11 to -0.05 | faulty |
+| MP9 stuck-open | 000 | 011, 101, 110 | 1, X | 1.13 to 1.21 | faulty |
+| MP9 stuck-open | 110 | 001, 010, 100, 110, 111 | 0 | -0.12 to -0.08 | faulty |
+| MP9 stuck-open | 110 | 011, 101 | 1 | 2.23 to 2.35 | masked |
+| MP9 stuck-open | 110 | 000 | X | 1.10 | faulty |
 
 Keys of the model with two answers, which follow the timing of the input edges:
 
@@ -248,5 +250,3 @@ Keys of the model with two answers, which follow the timing of the input edges:
 | MP6 stuck-open | 1 | 111 | 010 | 1 | X |
 | MP8 stuck-open | 1 | 000 | 101 | 0 | 0 |
 | MP8 stuck-open | 1 | 000 | 011 | X | X |
-| MP9 stuck-open | 1 | 000 | 101 | 0 | 0 |
-| MP9 stuck-open | 1 | 000 | 011 | X | X |

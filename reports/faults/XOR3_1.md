@@ -15,46 +15,46 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | 3.30 c | - |
-| MN1 stuck-open | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | -0.00 F* | 3.30 F* | 0.00 c | 3.30 c | NR1 |
+| fault-free | - | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
+| MN1 stuck-open | VSS | 0.00 c | 3.30 c | 3.30 c | 0.00 c | -0.00 F* | 3.30 F* | 0.00 c | 3.30 c | NR1 |
 | MN1 stuck-closed | VDD | 3.30 F | 0.00 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
-| MN2 stuck-open | VSS | 0.00 c | 3.30 c | -0.00 F* | 3.30 F* | 3.30 c | 0.00 c | -0.00 c | 3.30 c | NR1 |
+| MN2 stuck-open | VSS | 0.00 c | 3.30 c | -0.00 F* | 3.30 F* | 3.30 c | 0.00 c | 0.00 c | 3.30 c | NR1 |
 | MN2 stuck-closed | VDD | 3.30 F | 0.00 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
-| MN3 stuck-open | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.30 F* | 0.00 F* | AXB |
-| MN3 stuck-closed | VDD | -0.00 c | 3.30 c | 3.30 c | 0.00 c | -0.00 F | 3.30 F | -0.00 c | 3.30 c | - |
+| MN3 stuck-open | VSS | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.30 F* | 0.00 F* | AXB |
+| MN3 stuck-closed | VDD | 0.00 c | 3.30 c | 3.30 c | 0.00 c | -0.00 F | 3.30 F | 0.00 c | 3.30 c | - |
 | MN4 stuck-open | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.30 F* | 0.00 F* | AXB |
-| MN4 stuck-closed | VDD | -0.00 c | 3.30 c | -0.00 F | 3.30 F | 3.30 c | 0.00 c | -0.00 c | 3.30 c | - |
+| MN4 stuck-closed | VDD | -0.00 c | 3.30 c | -0.00 F | 3.30 F | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
 | MN5 stuck-open | VSS | 3.30 F* | 0.00 F* | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | AXB |
-| MN5 stuck-closed | VDD | -0.00 c | 3.30 c | -0.00 F | 3.30 F | -0.00 F | 3.30 F | -0.00 c | 3.30 c | - |
+| MN5 stuck-closed | VDD | 0.00 c | 3.30 c | -0.00 F | 3.30 F | -0.00 F | 3.30 F | -0.00 c | 3.30 c | - |
 | MP1 stuck-open | VDD | 3.30 F | 0.00 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | NR1 |
-| MP1 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | 3.30 c | - |
+| MP1 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
 | MP2 stuck-open | VDD | 3.30 F | 0.00 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | NR1 |
-| MP2 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | 3.30 c | - |
-| MP3 stuck-open | VDD | -0.00 c | 3.30 c | 3.30 c | 0.00 c | -0.00 F* | 3.30 F* | -0.00 c | 3.30 c | AXB |
-| MP3 stuck-closed | VSS | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
-| MP4 stuck-open | VDD | 0.00 c | 3.30 c | -0.00 F* | 3.30 F* | 3.30 c | 0.00 c | -0.00 c | 3.30 c | AXB |
-| MP4 stuck-closed | VSS | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
-| MP5 stuck-open | VDD | -0.00 c | 3.30 c | -0.00 F | 3.30 F | -0.00 F | 3.30 F | -0.00 c | 3.30 c | AXB |
-| MP5 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | 3.30 c | - |
-| MN6 stuck-open | VSS | -0.00 c | 3.30 c | -0.00 F* | 0.00 c | 0.00 F* | 0.00 c | 0.00 c | 3.30 c | NR2 |
+| MP2 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
+| MP3 stuck-open | VDD | -0.00 c | 3.30 c | 3.30 c | 0.00 c | -0.00 F* | 3.30 F* | 0.00 c | 3.30 c | AXB |
+| MP3 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
+| MP4 stuck-open | VDD | -0.00 c | 3.30 c | -0.00 F* | 3.30 F* | 3.30 c | 0.00 c | 0.00 c | 3.30 c | AXB |
+| MP4 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
+| MP5 stuck-open | VDD | -0.00 c | 3.30 c | -0.00 F | 3.30 F | -0.00 F | 3.30 F | 0.00 c | 3.30 c | AXB |
+| MP5 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
+| MN6 stuck-open | VSS | 0.00 c | 3.30 c | -0.00 F* | 0.00 c | -0.00 F* | 0.00 c | -0.00 c | 3.30 c | NR2 |
 | MN6 stuck-closed | VDD | 3.30 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.30 F | 3.30 c | - |
-| MN7 stuck-open | VSS | 0.00 c | -0.00 F* | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | -0.00 F* | NR2 |
+| MN7 stuck-open | VSS | -0.00 c | -0.00 F* | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | -0.00 F* | NR2 |
 | MN7 stuck-closed | VDD | 3.30 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.30 F | 3.30 c | - |
 | MN8 stuck-open | VSS | 0.00 c | 3.30 c | 3.30 c | 3.46 F | 3.30 c | 3.45 F | 0.00 c | 3.30 c | X |
-| MN8 stuck-closed | VDD | -0.00 c | 3.30 c | 0.65 F | 0.00 c | 0.65 F | 0.00 c | 0.00 c | 3.30 c | - |
-| MN9 stuck-open | VSS | -0.00 c | 3.30 c | 3.30 c | 3.43 F* | 3.30 c | 3.42 F | -0.00 c | 3.30 c | X |
-| MN9 stuck-closed | VDD | -0.00 c | 0.66 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | 0.66 F | - |
-| MN10 stuck-open | VSS | 3.56 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.53 F | 3.30 c | X |
-| MN10 stuck-closed | VDD | -0.00 c | 0.31 F | 0.31 F | 0.00 c | 0.31 F | 0.00 c | 0.00 c | 0.31 F | - |
+| MN8 stuck-closed | VDD | 0.00 c | 3.30 c | 0.66 F | 0.00 c | 0.65 F | 0.00 c | -0.00 c | 3.30 c | - |
+| MN9 stuck-open | VSS | 0.00 c | 3.30 c | 3.30 c | 3.43 F* | 3.30 c | 3.42 F | -0.00 c | 3.30 c | X |
+| MN9 stuck-closed | VDD | 0.00 c | 0.65 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 0.65 F | - |
+| MN10 stuck-open | VSS | 3.56 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.54 F | 3.30 c | X |
+| MN10 stuck-closed | VDD | 0.00 c | 0.31 F | 0.31 F | 0.00 c | 0.31 F | 0.00 c | -0.00 c | 0.31 F | - |
 | MP6 stuck-open | VDD | 3.30 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.30 F | 3.30 c | NR2 |
-| MP6 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
+| MP6 stuck-closed | VSS | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
 | MP7 stuck-open | VDD | 3.30 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 3.30 F | 3.30 c | NR2 |
-| MP7 stuck-closed | VSS | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | 3.30 c | - |
-| MP8 stuck-open | VDD | -0.00 c | 3.30 c | -0.09 F* | 0.00 c | -0.09 F* | 0.00 c | -0.00 c | 3.30 c | X |
-| MP8 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.66 m | -0.00 c | 3.30 c | - |
-| MP9 stuck-open | VDD | -0.00 c | -0.13 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | -0.13 F* | X |
-| MP9 stuck-closed | VSS | -0.00 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.66 m | 0.00 c | 3.30 c | - |
-| MP10 stuck-open | VDD | -0.00 c | -0.22 F | -0.09 F | -0.00 c | -0.09 F | -0.00 c | -0.00 c | -0.23 F | X |
+| MP7 stuck-closed | VSS | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 3.30 c | - |
+| MP8 stuck-open | VDD | 0.00 c | 3.30 c | -0.09 F* | 0.00 c | -0.09 F* | 0.00 c | -0.00 c | 3.30 c | X |
+| MP8 stuck-closed | VSS | 0.00 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.66 m | 0.00 c | 3.30 c | - |
+| MP9 stuck-open | VDD | 0.00 c | -0.14 F | 3.30 c | 0.00 c | 3.30 c | 0.00 c | -0.00 c | -0.13 F* | X |
+| MP9 stuck-closed | VSS | 0.00 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.66 m | -0.00 c | 3.30 c | - |
+| MP10 stuck-open | VDD | 0.00 c | -0.22 F | -0.09 F | 0.00 c | -0.09 F | 0.00 c | -0.00 c | -0.24 F | X |
 | MP10 stuck-closed | VSS | 0.44 m | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.44 m | 3.30 c | - |
 
 Outputs that follow the previous vector (ABC):
@@ -91,22 +91,22 @@ Outputs that follow the previous vector (ABC):
 | MP4 stuck-open | 011 | 000, 001, 010, 011, 110, 111 | 0 | 3.30 | faulty |
 | MN6 stuck-open | 010 | 000, 001, 010, 110, 111 | 0, 1 | -0.00 to 0.01 | faulty |
 | MN6 stuck-open | 010 | 011, 100, 101 | 0 | 3.30 | correct |
-| MN6 stuck-open | 100 | 000, 001, 100, 110, 111 | 0, 1 | 0.00 | faulty |
+| MN6 stuck-open | 100 | 000, 001, 100, 110, 111 | 0, 1 | -0.00 | faulty |
 | MN6 stuck-open | 100 | 010, 011, 101 | 0 | 3.29 | correct |
 | MN7 stuck-open | 001 | 000, 001, 110, 111 | 1 | -0.00 | faulty |
 | MN7 stuck-open | 001 | 010, 011, 100, 101 | 0 | 3.30 | correct |
 | MN7 stuck-open | 111 | 000, 001, 110, 111 | 1 | -0.00 | faulty |
 | MN7 stuck-open | 111 | 010, 011, 100, 101 | 0 | 3.30 | correct |
-| MN9 stuck-open | 011 | 000, 001, 010, 011, 100, 101, 111 | 0, 1 | 1.93 to 3.43 | faulty |
+| MN9 stuck-open | 011 | 000, 001, 010, 011, 100, 101, 111 | 0, 1 | 1.95 to 3.43 | faulty |
 | MN9 stuck-open | 011 | 110 | 0 | 1.65 | faulty |
 | MP8 stuck-open | 010 | 000, 011, 100, 101, 110 | 0 | -0.09 to 0.51 | faulty |
-| MP8 stuck-open | 010 | 010, 111 | 1 | 2.03 | masked |
-| MP8 stuck-open | 010 | 001 | 1 | 1.57 | faulty |
-| MP8 stuck-open | 100 | 000, 010, 011, 101, 110 | 0 | -0.09 to 0.51 | faulty |
-| MP8 stuck-open | 100 | 100, 111 | 1 | 1.69 | masked |
-| MP8 stuck-open | 100 | 001 | 1 | 1.15 | faulty |
+| MP8 stuck-open | 010 | 010, 111 | 1 | 2.12 | masked |
+| MP8 stuck-open | 010 | 001 | 1 | 1.60 | faulty |
+| MP8 stuck-open | 100 | 000, 010, 011, 101, 110 | 0 | -0.09 to 0.53 | faulty |
+| MP8 stuck-open | 100 | 100, 111 | 1 | 1.72 | masked |
+| MP8 stuck-open | 100 | 001 | 1 | 1.17 | faulty |
 | MP9 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 0 | -0.13 to 0.47 | faulty |
-| MP9 stuck-open | 111 | 010, 100 | 1 | 2.18 to 2.30 | masked |
+| MP9 stuck-open | 111 | 010, 100 | 1 | 2.16 to 2.29 | masked |
 
 Keys of the model with two answers, which follow the timing of the input edges:
 
@@ -129,46 +129,46 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
-| MN1 stuck-open | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | -0.00 F* | 3.00 F* | -0.00 c | 3.00 c | NR1 |
-| MN1 stuck-closed | VDD | 3.00 F | 0.00 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
-| MN2 stuck-open | VSS | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | 3.00 c | 0.00 c | -0.00 c | 3.00 c | NR1 |
-| MN2 stuck-closed | VDD | 3.00 F | 0.00 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
+| fault-free | - | -0.00 c | 3.00 c | 2.99 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 3.00 c | - |
+| MN1 stuck-open | VSS | -0.00 c | 3.00 c | 2.99 c | 0.00 c | -0.00 F* | 3.00 F* | 0.00 c | 3.00 c | NR1 |
+| MN1 stuck-closed | VDD | 3.00 F | 0.00 F | 2.99 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
+| MN2 stuck-open | VSS | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | 3.00 c | 0.00 c | 0.00 c | 3.00 c | NR1 |
+| MN2 stuck-closed | VDD | 3.00 F | 0.00 F | 2.99 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
 | MN3 stuck-open | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F* | 0.00 F* | AXB |
-| MN3 stuck-closed | VDD | -0.00 c | 3.00 c | 3.00 c | 0.00 c | -0.00 F | 3.00 F | -0.00 c | 3.00 c | - |
+| MN3 stuck-closed | VDD | -0.00 c | 3.00 c | 2.99 c | 0.00 c | -0.00 F | 3.00 F | -0.00 c | 3.00 c | - |
 | MN4 stuck-open | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F* | 0.00 F* | AXB |
-| MN4 stuck-closed | VDD | -0.00 c | 3.00 c | -0.00 F | 3.00 F | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
+| MN4 stuck-closed | VDD | 0.00 c | 3.00 c | -0.00 F | 3.00 F | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
 | MN5 stuck-open | VSS | 3.00 F* | 0.00 F* | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | AXB |
 | MN5 stuck-closed | VDD | -0.00 c | 3.00 c | -0.00 F | 3.00 F | -0.00 F | 3.00 F | -0.00 c | 3.00 c | - |
 | MP1 stuck-open | VDD | 3.00 F | 0.00 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | NR1 |
 | MP1 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
 | MP2 stuck-open | VDD | 3.00 F | 0.00 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | NR1 |
-| MP2 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
+| MP2 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 3.00 c | - |
 | MP3 stuck-open | VDD | -0.00 c | 3.00 c | 3.00 c | 0.00 c | -0.00 F* | 3.00 F* | -0.00 c | 3.00 c | AXB |
 | MP3 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 2.99 c | - |
-| MP4 stuck-open | VDD | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | 3.00 c | 0.00 c | -0.00 c | 3.00 c | AXB |
+| MP4 stuck-open | VDD | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | 3.00 c | 0.00 c | 0.00 c | 3.00 c | AXB |
 | MP4 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 2.99 c | - |
 | MP5 stuck-open | VDD | -0.00 c | 3.00 c | -0.00 F | 3.00 F | -0.00 F | 3.00 F | -0.00 c | 3.00 c | AXB |
-| MP5 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
+| MP5 stuck-closed | VSS | -0.00 c | 3.00 c | 2.99 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
 | MN6 stuck-open | VSS | -0.00 c | 3.00 c | -0.00 F* | 0.00 c | -0.00 F* | 0.00 c | -0.00 c | 3.00 c | NR2 |
 | MN6 stuck-closed | VDD | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F | 3.00 c | - |
 | MN7 stuck-open | VSS | -0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | -0.00 F* | NR2 |
 | MN7 stuck-closed | VDD | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F | 3.00 c | - |
 | MN8 stuck-open | VSS | -0.00 c | 3.00 c | 3.00 c | 3.14 F | 3.00 c | 3.14 F | -0.00 c | 3.00 c | X |
-| MN8 stuck-closed | VDD | -0.00 c | 3.00 c | 0.65 F | 0.00 c | 0.66 F | 0.00 c | 0.00 c | 3.00 c | - |
+| MN8 stuck-closed | VDD | -0.00 c | 3.00 c | 0.65 F | 0.00 c | 0.65 F | 0.00 c | -0.00 c | 3.00 c | - |
 | MN9 stuck-open | VSS | -0.00 c | 3.00 c | 3.00 c | 3.11 F* | 3.00 c | 3.11 F | -0.00 c | 3.00 c | X |
-| MN9 stuck-closed | VDD | -0.00 c | 0.65 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.65 F | - |
-| MN10 stuck-open | VSS | 3.23 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.21 F | 3.00 c | X |
+| MN9 stuck-closed | VDD | -0.00 c | 0.65 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 0.65 F | - |
+| MN10 stuck-open | VSS | 3.23 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.20 F | 3.00 c | X |
 | MN10 stuck-closed | VDD | -0.00 c | 0.30 F | 0.30 F | 0.00 c | 0.30 F | 0.00 c | -0.00 c | 0.30 F | - |
 | MP6 stuck-open | VDD | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F | 3.00 c | NR2 |
 | MP6 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
 | MP7 stuck-open | VDD | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F | 3.00 c | NR2 |
-| MP7 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
-| MP8 stuck-open | VDD | -0.00 c | 3.00 c | -0.08 F* | 0.00 c | -0.08 F* | 0.00 c | -0.00 c | 3.00 c | X |
-| MP8 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.66 m | 3.00 c | 0.66 m | -0.00 c | 3.00 c | - |
+| MP7 stuck-closed | VSS | 0.00 c | 3.00 c | 2.99 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 3.00 c | - |
+| MP8 stuck-open | VDD | 0.00 c | 3.00 c | -0.08 F* | 0.00 c | -0.08 F* | 0.00 c | -0.00 c | 3.00 c | X |
+| MP8 stuck-closed | VSS | -0.00 c | 3.00 c | 2.99 c | 0.66 m | 3.00 c | 0.66 m | -0.00 c | 3.00 c | - |
 | MP9 stuck-open | VDD | -0.00 c | -0.13 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | -0.11 F* | X |
 | MP9 stuck-closed | VSS | -0.00 c | 3.00 c | 3.00 c | 0.66 m | 3.00 c | 0.66 m | -0.00 c | 3.00 c | - |
-| MP10 stuck-open | VDD | -0.00 c | -0.19 F | -0.08 F | 0.00 c | -0.08 F | 0.00 c | -0.00 c | -0.23 F | X |
+| MP10 stuck-open | VDD | -0.00 c | -0.19 F | -0.08 F | -0.00 c | -0.08 F | -0.00 c | -0.00 c | -0.22 F | X |
 | MP10 stuck-closed | VSS | 0.43 m | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.43 m | 3.00 c | - |
 
 Outputs that follow the previous vector (ABC):
@@ -205,22 +205,22 @@ Outputs that follow the previous vector (ABC):
 | MP4 stuck-open | 011 | 000, 001, 010, 011, 110, 111 | 0 | 3.00 | faulty |
 | MN6 stuck-open | 010 | 000, 001, 010, 110, 111 | 0, 1 | -0.00 to 0.01 | faulty |
 | MN6 stuck-open | 010 | 011, 100, 101 | 0 | 3.00 | correct |
-| MN6 stuck-open | 100 | 000, 001, 100, 110, 111 | 0, 1 | -0.00 | faulty |
+| MN6 stuck-open | 100 | 000, 001, 100, 110, 111 | 0, 1 | -0.00 to 0.00 | faulty |
 | MN6 stuck-open | 100 | 010, 011, 101 | 0 | 3.00 | correct |
 | MN7 stuck-open | 001 | 000, 001, 110, 111 | 1 | -0.00 | faulty |
 | MN7 stuck-open | 001 | 010, 011, 100, 101 | 0 | 3.00 | correct |
 | MN7 stuck-open | 111 | 000, 001, 110, 111 | 1 | -0.00 | faulty |
 | MN7 stuck-open | 111 | 010, 011, 100, 101 | 0 | 3.00 | correct |
-| MN9 stuck-open | 011 | 000, 001, 010, 011, 100, 101, 111 | 0, 1 | 1.73 to 3.11 | faulty |
+| MN9 stuck-open | 011 | 000, 001, 010, 011, 100, 101, 111 | 0, 1 | 1.74 to 3.11 | faulty |
 | MN9 stuck-open | 011 | 110 | 0 | 1.47 | faulty |
 | MP8 stuck-open | 010 | 000, 011, 100, 101, 110 | 0 | -0.08 to 0.46 | faulty |
-| MP8 stuck-open | 010 | 010, 111 | 1 | 1.94 | masked |
-| MP8 stuck-open | 010 | 001 | 1 | 1.48 | faulty |
-| MP8 stuck-open | 100 | 000, 010, 011, 101, 110 | 0 | -0.08 to 0.47 | faulty |
-| MP8 stuck-open | 100 | 100, 111 | 1 | 1.58 | masked |
-| MP8 stuck-open | 100 | 001 | 1 | 1.12 | faulty |
-| MP9 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 0 | -0.11 to 0.46 | faulty |
-| MP9 stuck-open | 111 | 010, 100 | 1 | 2.03 to 2.15 | masked |
+| MP8 stuck-open | 010 | 010, 111 | 1 | 1.95 | masked |
+| MP8 stuck-open | 010 | 001 | 1 | 1.56 | faulty |
+| MP8 stuck-open | 100 | 000, 010, 011, 101, 110 | 0 | -0.08 to 0.46 | faulty |
+| MP8 stuck-open | 100 | 100, 111 | 1 | 1.60 | masked |
+| MP8 stuck-open | 100 | 001 | 1 | 1.19 | faulty |
+| MP9 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 0 | -0.11 to 0.45 | faulty |
+| MP9 stuck-open | 111 | 010, 100 | 1 | 1.99 to 2.14 | masked |
 
 Keys of the model with two answers, which follow the timing of the input edges:
 
