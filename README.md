@@ -462,8 +462,10 @@ The main figures from the work tree's run of the study and the rating, at tt:
 | single faults that fail the even voted bit | 3 of 236 | 0 of 256 |
 | pairs that fail the even voted bit, BCA ACB CBA | 3092 of 27,612 (11.20 %) | 136 of 32,640 (0.41 %) |
 | pairs that fail the even voted bit, no permutation | 2790 | 160 |
+| single faults that fail an even bit whose sums MIN3_1 votes (not built) | 0 of 232 | |
+| pairs that fail that bit, BCA ACB CBA | 2467 of 26,680 (9.25 %) | |
 
-The three single faults are all in the sum voter's output inverter (MAJ3_1's MN6 and MP6): a stuck-open device leaves X at its held level and MN6 stuck closed fights MP6, whatever the voter reads. The paper's voter never fails at 000 and 111, and its argument rests on that. MIN3_1, one inverting stage, votes the carry with no such fault.
+The three single faults are all in the sum voter's output inverter (MAJ3_1's MN6 and MP6): a stuck-open device leaves X at its held level and MN6 stuck closed fights MP6, whatever the voter reads. The paper's voter never fails at 000 and 111, and its argument rests on that. MIN3_1, one inverting stage, votes the carry with no such fault. A bit whose replicas give the inverted sum (XNOR3_1 in an even bit, XOR3_1 on the inverted operands of an odd one) and whose sums MIN3_1 votes gives the true sum with no output inverter; the rating rates it too, and it fails for no single fault (R103). The block does not build it yet, because its test port reads the first replica's sum, which would then be inverted.
 
 The study and the rating, on copies of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, then `python3 -m thickcell.faultrating --faults COPY/faults --jobs N`, with `taskset -c 0,1` for 2 cores), took:
 
@@ -478,7 +480,7 @@ The pairs are 2076 faulty copies against 376 single ones, and they set the time:
 
 - the voter of three INV_1 replicas and MAJ3_1 against a count by hand from the committed tables: 3 of 36 single faults fail, and 15 of the 48 pairs in two replicas;
 - R75 at transistor level: MAJ3_1 with MN1 and MN2 both stuck closed holds XB at a degraded high level at 000 while X stays 0, and fails at 001, where each fault alone reads 0; the combination takes the pair from its own model (`make test-built`);
-- the fault-free model of every cell at both corners equal to its Verilog model in iverilog over every vector;
+- the fault-free model of every cell at both corners equal to its Verilog model in iverilog over every vector, and every fault-free circuit of the rating adding right;
 - the voted bit's connections against `block/voted_adder4.v`; the best connection with unequal counts in both orders and a tie; branching, X inputs, keys never reached, transparent faults and a pair in one cell with no simulated model;
 - a missing or garbled model, and a circuit that reads a net before it is driven, drives a net twice or names a fault in no instance, each of which fails (the models with their path).
 
