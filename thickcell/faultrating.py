@@ -541,7 +541,7 @@ def report(adders, bits, proposals, pair_counts, corners, pair_corner):
 
     # single faults that fail
     lines += ["", "Single faults that fail a voted bit, with the block's connection:", "",
-              "| bit | cell | fault | fails at (output vector) |", "|---|---|---|---|"]
+              "| bit | instance | fault | fails at (output, then the bit's inputs) |", "|---|---|---|---|"]
     for (odd, connection), (circuit, singles, doubles) in bits.items():
         if connection != BLOCK_CONNECTION:
             continue

@@ -81,7 +81,7 @@ Where the failing pairs sit, with the block's connection:
 
 Single faults that fail a voted bit, with the block's connection:
 
-| bit | cell | fault | fails at (output vector) |
+| bit | instance | fault | fails at (output, then the bit's inputs) |
 |---|---|---|---|
 | even | sum_vote | MN6 stuck-open | S 000, S 011, S 101, S 110 |
 | even | sum_vote | MN6 stuck-closed | S 001, S 010, S 100, S 111 |
