@@ -625,7 +625,7 @@ The comparison bench adds a study and changes the characteriser's deck writer, s
      - Budgets: one ngspice process a cell and variant would be 168 model loads of about 5 s for the comparison, about 630 s on 2 cores against the plan's 6 minutes.
      - medium
      - One deck a variant, so the models load 21 times. Each cell runs as instances of at most 12 arc cases, and the n-th case of every instance runs in the n-th transient, so a variant takes 12 transients.
-     - the step's time in the clean-clone CI runs: 193 s on 8 cores and 523 s on 2, over the plan's line on a machine that ran the characterise step, with the same transients as before, about twice as slowly; *open* in ``signoff/pending`` (``release:budget:variant_comparison``) until a run meets it
+     - the step's time in the clean-clone CI runs: 193 s on 8 cores and 523 s on 2, over the plan's line on a machine that ran the characterise step, with the same transients as before, about twice as slowly. With the trimmed models of R99, the adder rating's clean-clone CI runs took 89 s on 8 cores and 308 s on 2, under the line, and ``release:budget:variant_comparison`` left ``signoff/pending``
    * - R89
      - One instance a case (90 instances in one deck, one transient) took 76 s of ngspice for the committed variant, 41 s of it in subcircuit expansion, against 24.5 s with one instance a cell in 24 transients.
      - medium

@@ -366,7 +366,14 @@ The time of the CI step `variants` (the sweep's builds and the comparison) in th
 | 8 | 193 s | 120 s | 1218 s | 166 s (79 s in the datasheets issue's run) |
 | 2 (`taskset -c 0,1`) | 523 s | 360 s | 3311 s | 603 s (258 s in the datasheets issue's run) |
 
-The machine ran every step about twice as slowly in these runs as in the datasheets issue's, by the characterise step, which runs the same transients as before and writes the same Liberty. Earlier on the same day, `thickcell compare` alone took 83 s on 8 cores in the work tree, and 136 s later. The plan's line is not met in these runs, and `signoff/pending` holds it.
+The machine ran every step about twice as slowly in these runs as in the datasheets issue's, by the characterise step, which runs the same transients as before and writes the same Liberty. Earlier on the same day, `thickcell compare` alone took 83 s on 8 cores in the work tree, and 136 s later. The plan's line was not met in these runs.
+
+Since the adder's rating, every deck of the comparison includes the kit's models trimmed to the two devices (R99), which load in 0.1 s where the whole library took about 10 s a variant. In that issue's clean-clone CI runs with an empty HOME the step met the line, and its report was the committed one (`rebuilt`):
+
+| cores | run | variants step | plan's line | whole CI | characterise step, for scale |
+|---|---|---|---|---|---|
+| 8 | ef5ff85 | 89 s | 120 s | 996 s | 125 s |
+| 2 (`taskset -c 0,1`) | 19e6a28 | 308 s | 360 s | 3016 s | 301 s |
 
 `tests/test_compare.py` holds the committed variant against the committed typical Liberty, read at the same point: every arc's delay at both edges (50), every input's energy (25) and every pin's capacitance (18), within 2 % for delay and capacitance and 5 % for energy. In the work tree's run the largest differences were 0.001 % in delay, 0.003 % in energy and 0.11 % in capacitance (the Liberty takes capacitance at 0.3 ns and 2 fF). The same file tests the picks of the worst delay, the costliest input, the largest capacitance and the cheapest variant with unequal values in both orders, and a variant with one cell stopped. It also stops a cell on a missing or garbled netlist, garbled or cut-short ngspice output, and a failing ngspice, each with the path.
 
@@ -474,7 +481,7 @@ The study and the rating, on copies of the work tree's extracted cells (`python3
 | 8 | 200 s | 8 s | 208 s | 120 s | 90 s |
 | 2 | 559 s | 27 s | 586 s | 360 s | 270 s |
 
-The pairs are 2076 faulty copies against 376 single ones, and they set the time: both figures are over the plan's line, and `release:budget:fault_study` in `signoff/pending` holds it open. Both runs wrote the same reports as the work tree's run (`cmp`).
+The pairs are 2076 faulty copies against 376 single ones, and they set the time: both figures are over the plan's line, and `release:budget:fault_study` in `signoff/pending` holds it open. Both runs wrote the same reports as the work tree's run (`cmp`). The CI step `faults` took 202 s on 8 cores (clean-clone CI run of ef5ff85, 996 s in all) and 634 s on 2 (`taskset -c 0,1`, run of 19e6a28, 3016 s in all).
 
 `tests/test_faultrating.py` holds:
 
