@@ -35,6 +35,11 @@ class RatingError(Exception):
     pass
 
 
+def all_vectors(count):
+    """Every input vector of count inputs, first input first."""
+    return ["".join(bits) for bits in itertools.product("01", repeat=count)]
+
+
 # models
 
 @dataclass
@@ -120,16 +125,15 @@ def read_library(path, corner):
                     or len(row[3]) != len(state) or set("".join(row[:4])) - set(LEVELS) or set(row[1]) - set("01")):
                 raise RatingError(f"{path}: fault {number}: cannot read the row {row}")
             table.setdefault((row[0], row[1]), set()).add((row[2], row[3]))
-        vectors = {"".join(bits) for bits in itertools.product("01", repeat=len(inputs))}
-        if {vector for _, vector in table} != vectors:
+        if {vector for _, vector in table} != set(all_vectors(len(inputs))):
             raise RatingError(f"{path}: fault {number}: the table does not hold every vector")
         if key in models:
             raise RatingError(f"{path}: fault {number}: {key} twice")
         held = sorted({held for held, _ in table})
         models[key] = Model(cell, key, state, {item: frozenset(answers) for item, answers in table.items()}, held)
     good = models.pop((), None)
-    vectors = ["".join(bits) for bits in itertools.product("01", repeat=len(inputs))]
-    if good is None or good.state or any(len(good.table.get(("", vector), ())) != 1 for vector in vectors):
+    if good is None or good.state or any(len(good.table.get(("", vector), ())) != 1
+                                         for vector in all_vectors(len(inputs))):
         raise RatingError(f"{path}: the fault-free model does not give one answer at every vector")
     if any(set(answer[0]) - set("01") for answers in good.table.values() for answer in answers):
         raise RatingError(f"{path}: the fault-free model reads X")
@@ -273,8 +277,7 @@ def evaluate(circuit, libraries, chosen, held, good):
 
 
 def fault_free_levels(circuit, libraries):
-    return {"".join(bits): fault_free(circuit, libraries, "".join(bits))
-            for bits in itertools.product("01", repeat=len(circuit.inputs))}
+    return {vector: fault_free(circuit, libraries, vector) for vector in all_vectors(len(circuit.inputs))}
 
 
 def failures(circuit, libraries, chosen, goods=None):
@@ -299,12 +302,7 @@ def failures(circuit, libraries, chosen, goods=None):
 def transparent(model, library):
     """A fault whose outputs equal the fault-free ones at every held level and vector: no circuit can tell
     it from the fault-free cell."""
-    for held in model.held:
-        for bits in itertools.product("01", repeat=len(library.inputs)):
-            vector = "".join(bits)
-            if outputs_of(model, held, vector) != {library.function(vector)}:
-                return False
-    return True
+    return not failing_vectors(model, library)
 
 
 def single_faults(circuit, libraries):
@@ -356,13 +354,9 @@ def rate_doubles(circuit, libraries, singles=None):
 # tables
 
 def per_vector(circuit, rated):
-    """For each vector and output, the faults that fail it; and for each output, those that fail it at all."""
-    vectors = ["".join(bits) for bits in itertools.product("01", repeat=len(circuit.inputs))]
-    table = {vector: {output: sum((output, vector) in found for found in rated.values())
-                      for output in circuit.outputs} for vector in vectors}
-    totals = {output: sum(any(item[0] == output for item in found) for found in rated.values())
-              for output in circuit.outputs}
-    return table, totals
+    """For each vector and output, the faults that fail it."""
+    return {vector: {output: sum((output, vector) in found for found in rated.values())
+                     for output in circuit.outputs} for vector in all_vectors(len(circuit.inputs))}
 
 
 def failing_outputs(circuit, rated):
@@ -384,8 +378,7 @@ PAIR_COUNTS = ("pairs", "failing", "apart", "together", "state", "timed")
 
 def failing_vectors(model, library):
     """The vectors at which a cell's model fails at some held level."""
-    vectors = ["".join(bits) for bits in itertools.product("01", repeat=len(library.inputs))]
-    return {vector for vector in vectors for held in model.held
+    return {vector for vector in all_vectors(len(library.inputs)) for held in model.held
             if outputs_of(model, held, vector) != {library.function(vector)}}
 
 
@@ -467,7 +460,7 @@ def report(adders, bits, proposals, pair_counts, corners, pair_corner):
               "faults of its cell; the paper's are for its controllable-polarity gates, 16 faults each.", ""]
     for corner in corners:
         circuit, rated, sizes = adders[corner]
-        table, totals = per_vector(circuit, rated)
+        table, totals = per_vector(circuit, rated), failing_outputs(circuit, rated)
         masked = sum(not found for found in rated.values())
         lines += [f"### {corner}", "",
                   "| inputs (A B Cin) | S | nS | C | nC | the paper's S | nS | C | nC |",
