@@ -2,7 +2,7 @@
 
 import pytest
 
-from thickcell.devicemodels import ModelError, called, trim, write_trimmed
+from thickcell.devicemodels import ModelError, called, number, sizes, trim, write_trimmed
 
 LIBRARY = """* made-up library
 .lib tt
@@ -109,3 +109,70 @@ def test_trimmed_file_is_written(library, tmp_path):
     netlist.write_text(".subckt CELL A Y\nX0 A Y A Y caller\n.ends CELL\n")
     path = write_trimmed(library, "tt", [netlist], tmp_path / "models" / "tt.spice")
     assert path.is_file() and ".subckt wanted" in path.read_text()
+
+
+# model bins
+
+BINNED = """* binned models
+.lib fets
+.subckt binned d g s b
+Mbinned d g s b bin_model l={l} w={w}
+.model bin_model.1 nmos level=54 lmin=5e-7 lmax=6e-7 wmin=4.2e-7 wmax=7.5e-7
+.model bin_model.2 nmos level=54 lmin=5e-7 lmax=6e-7 wmin=7.5e-7
++ wmax=1e-6
+.model bin_model.3 nmos level=54 lmin=6e-7 lmax=8e-7 wmin=4.2e-7 wmax=7.5e-7
+.model bin_model.4 nmos level=54 vth0=0.5
+.ends binned
+.endl fets
+"""
+
+
+@pytest.fixture
+def bins(library):
+    (library.parent / "parts" / "models.spice").write_text(BINNED)
+    return library
+
+
+def kept_bins(text):
+    return [number for number in range(1, 5) if f".model bin_model.{number} " in text]
+
+
+@pytest.mark.parametrize("sizes, kept", [
+    ({(0.5, 0.64)}, [1, 4]),
+    ({(0.5, 0.89)}, [2, 4]),
+    ({(0.5, 0.64), (0.7, 0.64)}, [1, 3, 4]),
+    ({(0.6, 0.75)}, [1, 2, 3, 4]),
+])
+def test_trim_keeps_the_bins_that_hold_the_sizes(bins, sizes, kept):
+    # a size on the edge between bins keeps both, as ngspice picks between them; a model with no bin
+    # limits is always kept
+    text = trim(bins, "tt", ["binned"], {"binned": sizes})
+    assert kept_bins(text) == kept
+    assert "wmin=7.5e-7\n+ wmax=1e-6" in text or 2 not in kept
+
+
+def test_trim_keeps_every_bin_with_no_sizes(bins):
+    assert kept_bins(trim(bins, "tt", ["binned"])) == [1, 2, 3, 4]
+    assert kept_bins(trim(bins, "tt", ["binned"], {"binned": set()})) == [1, 2, 3, 4]
+
+
+@pytest.mark.parametrize("size", [(0.5, 1.01), (0.49, 0.64), (0.81, 0.64)])
+def test_size_that_no_bin_holds_fails_with_the_library_path(bins, size):
+    with pytest.raises(ModelError, match="no model bin of binned holds") as error:
+        trim(bins, "tt", ["binned"], {"binned": {size}})
+    assert str(bins) in str(error.value)
+
+
+def test_sizes_of_the_netlists(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt CELL A Y VDD VSS\nX0 Y A VSS VSS nfet_made w=0.74 l=0.5\nX1 Y A VDD VDD pfet_made\n"
+                       "+ w=1.12 l=0.5\nX2 Y A VSS VSS nfet_made w=1.28 l=0.5 nf=2\nX3 A Y INNER\nX4 A Y odd_made l=1u\n"
+                       ".ends CELL\n")
+    assert sizes([netlist]) == {"nfet_made": {(0.5, 0.74), (0.5, 1.28), (0.5, 0.64)}, "pfet_made": {(0.5, 1.12)},
+                                "inner": set(), "odd_made": set()}
+
+
+@pytest.mark.parametrize("text, value", [("1.0u", 1e-6), ("5E-7", 5e-7), ("2meg", 2e6), ("0.5", 0.5), ("3mil", 7.62e-5),
+                                         ("1uF", 1e-6), ("u", None), ("1.5n", 1.5e-9), ("", None)])
+def test_spice_numbers(text, value):
+    assert number(text) == (pytest.approx(value) if value is not None else None)

@@ -3,6 +3,10 @@
 import re
 from pathlib import Path
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
+LIMITS = ("lmin", "lmax", "wmin", "wmax")
+
 
 class ModelError(Exception):
     pass
@@ -20,6 +24,12 @@ def statements(path):
         elif line.strip() and not line.lstrip().startswith("*"):
             found.append((line.split()[0].lower(), [line]))
     return [(word, "\n".join(lines)) for word, lines in found]
+
+
+def number(text):
+    """A SPICE number with its scale suffix, or None."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", text.strip().lower())
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0) if found else None
 
 
 def section(path, name):
@@ -66,11 +76,43 @@ def gather(path, body, found):
         raise ModelError(f"{path}: .subckt {name} has no .ends")
 
 
-def trim(library, corner, subcircuits):
+def binned(library, name, text, sizes, scale):
+    """A subcircuit with only the model bins that hold one of the sizes (l, w) it is called with. A bin
+    on the edge of a size is kept with its neighbour, so that ngspice picks from the same bins as with
+    the whole set; a size that no bin holds fails."""
+    statements, held = [], set()
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += "\n" + line
+        else:
+            statements.append(line)
+    kept = []
+    for statement in statements:
+        limits = {key: number(value) for key, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(\S+)",
+                                                                   statement, re.I)}
+        if not statement.lower().startswith(".model") or set(limits) != set(LIMITS) or None in limits.values():
+            kept.append(statement)
+            continue
+        inside = {size for size in sizes
+                  if limits["lmin"] * (1 - 1e-9) <= size[0] * scale <= limits["lmax"] * (1 + 1e-9)
+                  and limits["wmin"] * (1 - 1e-9) <= size[1] * scale <= limits["wmax"] * (1 + 1e-9)}
+        if inside:
+            kept.append(statement)
+            held |= inside
+    missing = sorted(set(sizes) - held)
+    if missing:
+        raise ModelError(f"{library}: no model bin of {name} holds l={missing[0][0]:g} w={missing[0][1]:g}")
+    return "\n".join(kept)
+
+
+def trim(library, corner, subcircuits, sizes=None):
     """One file that holds every parameter and option of the corner's section, the named subcircuits, and
-    the subcircuits and top-level models that they call."""
+    the subcircuits and top-level models that they call. Where sizes gives the (l, w) that a named
+    subcircuit is called with, in the netlists' units, only the model bins that hold them are kept."""
     found = {"top": [], "subcircuits": {}, "models": {}}
     gather(library, section(library, corner), found)
+    scales = [number(value) for text in found["top"] for value in re.findall(r"\bscale\s*=\s*(\S+)", text, re.I)]
+    scale = scales[-1] if scales and scales[-1] else 1.0
 
     # the named subcircuits and everything they call
     kept, waiting = [], [name.lower() for name in subcircuits]
@@ -86,11 +128,14 @@ def trim(library, corner, subcircuits):
             if words and words[0][0] in "xX":
                 called = [word for word in words[1:] if "=" not in word]
                 waiting.append(called[-1].lower())
-    text = "\n".join(found["subcircuits"][name] for name in kept)
+    sizes = {name.lower(): value for name, value in (sizes or {}).items() if value}
+    text = "\n".join(binned(library, name, found["subcircuits"][name], sizes[name], scale) if name in sizes
+                     else found["subcircuits"][name] for name in kept)
     models = [model for name, model in found["models"].items() if re.search(rf"\b{re.escape(name)}\b", text, re.I)]
 
     # write the parameters first, as the section does
-    header = [f"* {library}, section {corner}, trimmed to {', '.join(subcircuits)}",
+    header = [f"* {library}, section {corner}, trimmed to {', '.join(subcircuits)}"
+              f"{' and to the model bins of their sizes' if sizes else ''}",
               "* written by thickcell.devicemodels at run time; not committed"]
     return "\n".join([*header, *found["top"], *models, text, ""])
 
@@ -111,9 +156,34 @@ def called(netlists):
     return sorted(calls - defined)
 
 
+def sizes(netlists):
+    """The (l, w) that the netlists call each subcircuit with, a finger's width too where nf is given; a
+    subcircuit called once with no l or w maps to an empty set, so that none of its bins is dropped."""
+    found = {}
+    for netlist in netlists:
+        for word, text in statements(netlist):
+            words = text.replace("\n+", " ").split()
+            if not word.startswith("x"):
+                continue
+            names = [item for item in words[1:] if "=" not in item]
+            values = {key.lower(): number(value) for key, value in (item.split("=", 1) for item in words[1:]
+                                                                     if "=" in item)}
+            name = names[-1].lower() if names else None
+            if name is None or found.get(name, ()) is None:
+                continue
+            if values.get("l") is None or values.get("w") is None:
+                found[name] = None
+                continue
+            found.setdefault(name, set()).add((values["l"], values["w"]))
+            if (values.get("nf") or 1) > 1:
+                found[name].add((values["l"], values["w"] / values["nf"]))
+    return {name: value or set() for name, value in found.items()}
+
+
 def write_trimmed(library, corner, netlists, path):
-    """The corner's models trimmed to what the netlists call, written to path."""
+    """The corner's models trimmed to what the netlists call and to the bins of the sizes they call it
+    with, written to path."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(trim(library, corner, called(netlists)))
+    path.write_text(trim(library, corner, called(netlists), sizes(netlists)))
     return path.resolve()
