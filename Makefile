@@ -42,7 +42,7 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 UTILIZATION := 50
 
-.PHONY: all cells lib verilog reports datasheets faults variants views block signoff sweep sample wide test test-built clean
+.PHONY: all cells lib verilog reports datasheets faults convergence variants views block signoff sweep sample wide test test-built clean
 .SECONDEXPANSION:
 
 all: signoff
@@ -101,6 +101,11 @@ $(FAULTS)/library.md: $(EXTRACTED) template/faults.toml template/characterise.to
 # the adder's rating: the models combined at logic level into the paper's adder and the voted bit
 $(FAULTS)/adder.md: $(FAULTS)/library.md template/faults.toml $(SOURCES) | $(INSTALLED)
 	$(RUN) -m thickcell.faultrating --settings template/faults.toml --faults $(FAULTS) --out $@ --jobs $(JOBS)
+
+# the fault study's single faults at tt at its settings, at a tenth of its largest step and at a tenth of its
+# tolerances, compared in a committed report; run it whenever the step, the tolerances or the models change
+convergence: $(EXTRACTED) | $(INSTALLED)
+	$(RUN) -m thickcell.faults --build $(BUILD) --jobs $(JOBS) --convergence reports/faults_convergence.md
 
 variants: $(VARIANTS)/compared
 

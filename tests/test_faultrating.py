@@ -9,7 +9,7 @@ import pytest
 from support import ROOT
 from thickcell import faultrating as rating
 from thickcell.faultrating import Circuit, Instance, RatingError
-from thickcell.faults import vector_sequence
+from thickcell.faults import vector_sequence, walk
 
 REPORTS = ROOT / "reports" / "faults"
 TT = "tt_025C_3v30"
@@ -17,9 +17,9 @@ TT = "tt_025C_3v30"
 
 # made-up models
 
-def entry(device, fault, state, rows):
+def entry(device, fault, state, rows, near=()):
     return {"device": device, "fault": fault, "gate": "", "state": state, "failing": False, "keeps_state": False,
-            "table": [[*row, []] for row in rows]}
+            "table": [[*row, []] for row in rows], "near": [list(row) for row in near]}
 
 
 BUFFER_ROWS = [["", "0", "0", ""], ["", "1", "1", ""]]
@@ -78,6 +78,11 @@ def test_models_are_read(buffers):
     (json.dumps(buffer_model([entry("MN", "stuck-open", [], [["", "0", "0", ""]])])), "every vector"),
     (json.dumps(buffer_model([entry(["MN", "MP"], "stuck-open", [], BUFFER_ROWS)])), "not alike"),
     (json.dumps(buffer_model([HIDDEN, HIDDEN])), "twice"),
+    (json.dumps(buffer_model([entry("MP", "stuck-open", [], BUFFER_ROWS, near=[["", "0", "1", ""]])])),
+     "not a row of the table"),
+    (json.dumps(buffer_model([entry("MP", "stuck-open", [], BUFFER_ROWS, near=[["", "0", "0"]])])),
+     "not a row of the table"),
+    (json.dumps(buffer_model([{key: value for key, value in HIDDEN.items() if key != "near"}])), "no 'near'"),
     (json.dumps({**buffer_model([]), "corners": {TT: {"faults": [entry("", "none", [], [*BUFFER_ROWS,
                                                                                        ["", "0", "1", ""]])]}}}),
      "one answer at every vector"),
@@ -298,12 +303,14 @@ def test_maj3_pair_of_closed_stack_devices_is_simulated(built):
     assert rating.failing_vectors(library.faults[(("MN1", "stuck-closed"),)], library) == {"010"}
     assert rating.failing_vectors(library.faults[(("MN2", "stuck-closed"),)], library) == {"100"}
 
-    # the transistor-level readings at 000 and at 001, each after 111
-    vectors = vector_sequence(3)
+    # the transistor-level readings at 000 and at 001: no node of the pair can float, so its deck holds each
+    # vector once after 111
+    assert pair.state == []
+    vectors = walk(3, set())
     [table] = (built / "faults" / "pairs" / "run" / TT / "MAJ3_1").glob("*/mn1_closed__mn2_closed.txt")
     rows = [[float(word) for word in line.split()] for line in table.read_text().splitlines()[1:]]
     for vector, low, high in ((0, 1.7, 2.9), (1, 0.0, 1.1)):
-        index = next(index for index in range(1, len(vectors)) if vectors[index - 1] == 7 and vectors[index] == vector)
+        index = vectors.index(vector, 1)
         x, xb = rows[index + 1][1:]
         assert low < xb < high, (vector, xb)
         assert (x < 0.33) if vector == 0 else (x > 3.0), (vector, x)

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -9,10 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from support import CASES, CELLS, ROOT, TT
+from support import CASES, CELLS, ROOT, RULES, TEMPLATE, TT
 from thickcell import faults
 from thickcell.devicemodels import trim
 from thickcell.characterise import logic_cells
+from thickcell.rules import load_rules
+from thickcell.template import load_template
 from thickcell.faults import CLOSED, OPEN, FaultError, Transistor
 
 STUDY = faults.load_study(ROOT / "template" / "faults.toml", ROOT / "template" / "characterise.toml")
@@ -236,9 +239,9 @@ def test_decks_hold_a_few_copies_and_a_fault_free_one(tmp_path, inv4, rules):
     extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
     matched = faults.match(inv4, rules, extracted)
     runs = faults.plan_runs([inv4], {"INV_4": extracted}, {"INV_4": matched}, TT, STUDY, tmp_path)
-    assert [len(run.faults) - 1 for run in runs] == [6, 6, 4]
+    assert [len(run.faults) - 1 for run in runs] == [12, 4]
     assert all(run.faults[0].kind == faults.NONE and run.sweep is None for run in runs)
-    assert [run.folder.name for run in runs] == ["001", "002", "003"]
+    assert [run.folder.name for run in runs] == ["001", "002"]
     pairs = faults.plan_runs([inv4], {"INV_4": extracted}, {"INV_4": matched}, TT, STUDY, tmp_path, pairs=True)
     assert sum(len(run.faults) - 1 for run in pairs) == 112 and all(run.pairs for run in pairs)
 
@@ -262,6 +265,13 @@ def setting(key, value):
     (SETTINGS.replace('corners = ["tt_025C_3v30"]\n', 'corners = ["nocorner"]\n'), "pairs' corners"),
     (SETTINGS.split("[pairs]")[0], "cannot read"),
     ("[faults\n", "cannot read"),
+    (setting("step_ns", "5.01"), "vector's length"),
+    (setting("converged_mv", "0"), "above zero"),
+    (setting("spread_v", "1.0"), "from 0 to 1 V"),
+    (setting("spread_v", "-0.01"), "from 0 to 1 V"),
+    (setting("reltol", "0"), "option name with a value above zero"),
+    (SETTINGS.replace("reltol = ", "RELTOL = "), "option name"),
+    (SETTINGS.replace("[options]", "[choices]"), "cannot read"),
 ])
 def test_garbled_settings_fail(tmp_path, text, message):
     path = tmp_path / "faults.toml"
@@ -360,7 +370,235 @@ def test_counts_of_a_cell():
     good = made_result(run)
     bad = dict(good, fault=faults.Fault("X0", OPEN, "VSS", run.extracted.transistors[0]))
     assert faults.counts([good, bad]) == {"transistors": 0, "faults": 1, "masked": 0, "correct": 0, "failing": 1,
-                                          "state": 1, "timed": 0}
+                                          "state": 1, "timed": 0, "near": 0}
+
+
+# readings near a limit, from an inverter made up with its p device stuck open, so that Y floats at A = 0
+
+class MadeInverter:
+    name, inputs, outputs = "MADEINV", ["A"], ["Y"]
+    function = {"Y": lambda values: 1 - values["A"]}
+
+
+def open_inverter(outputs, vectors):
+    extracted = faults.Extracted(Path("made.spice"), ["A", "Y", "VDD", "VSS"], [], [
+        transistor("X0", "Y", "A", "VSS", "n"), transistor("X1", "Y", "VDD", "VDD", "p")])
+    run = faults.Run(MadeInverter(), TT, extracted, [faults.Fault("", faults.NONE)], ["Y"], vectors, Path("made"))
+    run.samples["good"] = [{"Y": volts} for volts in outputs]
+    return run
+
+
+def near_result(outputs, vectors=(1, 0, 1, 1)):
+    return faults.analyse(open_inverter(outputs, list(vectors)), faults.Fault("", faults.NONE), 1.1, 1.7, 10, 0.1)
+
+
+@pytest.mark.parametrize("volts, levels", [
+    (1.01, ["0", "X"]), (0.9899, ["0"]), (1.19, ["0", "X"]), (1.2101, ["X"]),
+    (1.61, ["X", "1"]), (1.5899, ["X"]), (1.79, ["X", "1"]), (1.8101, ["1"]),
+])
+def test_near_levels_at_their_limits(volts, levels):
+    assert faults.near_levels(volts, 1.1, 1.7, 0.1) == levels
+
+
+@pytest.mark.parametrize("volts, expected, near", [
+    (2.88, 1, True), (2.8699, 1, False), (3.06, 1, True), (3.0701, 1, False),
+    (0.42, 0, True), (0.4301, 0, False), (0.24, 0, True), (0.2299, 0, False),
+])
+def test_near_band_edge_at_its_limits(volts, expected, near):
+    assert faults.near_limit(volts, expected, 3.3, 1.1, 1.7, 10, 0.1) == near
+
+
+def test_floating_output_near_vil_gets_both_levels():
+    # at A = 0 after A = 1, Y floats and reads 1.19 V, X but within 0.1 V of VIL, so the key (held 0,
+    # vector 0) also answers 0, with 0 held after
+    result = near_result([0.0, 1.19, 0.0, 0.0])
+    assert result["state"] == ["Y"]
+    assert result["table"][("0", "0")] == {((("Y", "X"),), "X"): ["1"]}
+    assert result["others"] == {("0", "0"): {((("Y", "0"),), "0"): ["1"]}}
+    assert result["vectors"]["0"]["near"]
+
+
+def test_floating_output_just_past_the_spread_gets_one_level():
+    result = near_result([0.0, 1.2101, 0.0, 0.0])
+    assert result["others"] == {} and not result["vectors"]["0"]["near"]
+
+
+def test_floating_output_near_vih_gets_both_levels():
+    result = near_result([0.0, 1.79, 0.0, 0.0])
+    assert result["others"] == {("0", "0"): {((("Y", "X"),), "X"): ["1"]}}
+
+
+def test_driven_output_near_vil_is_not_marked():
+    # Y is driven low at A = 1, so its reading does not follow the vectors before
+    result = near_result([0.0, 3.3, 1.05, 0.0])
+    assert result["others"] == {} and not result["vectors"]["1"]["near"]
+
+
+def test_floating_output_near_the_band_edge_is_marked_with_one_level():
+    result = near_result([0.0, 2.90, 0.0, 0.0])
+    assert result["vectors"]["0"]["near"] and result["others"] == {}
+
+
+def test_model_lists_the_other_level_as_a_row_and_under_near():
+    result = near_result([0.0, 1.19, 0.0, 0.0])
+    result.update(band=10, reference="INV_1", spread=0.1)
+    [line] = [line for line in faults.model(MadeInverter(), {"tt": (TT, 1.1, 1.7, [result])}).splitlines()
+              if '"table"' in line]
+    entry = json.loads(line.strip().rstrip(","))
+    assert ["0", "0", "X", "X", ["1"]] in entry["table"] and ["0", "0", "0", "0", ["1"]] in entry["table"]
+    assert entry["near"] == [["0", "0", "0", "0"]]
+
+
+# charge from further back, from a NAND2 pull-down made up with both pull-ups stuck open
+
+class MadeNand:
+    name, inputs, outputs = "MADENAND", ["A", "B"], ["Y"]
+    function = {"Y": lambda values: 1 - (values["A"] & values["B"])}
+
+
+def test_stack_net_that_floats_twice_running_is_carried():
+    # M floats at 00, and at 10 it joins the floating Y through the A device, so Y at 10 after 00 reads
+    # charge that M kept from before 00; after 11 M was driven low, so nothing is carried
+    extracted = faults.Extracted(Path("made.spice"), ["A", "B", "Y", "VDD", "VSS"], [], [
+        transistor("X0", "Y", "A", "M", "n"), transistor("X1", "M", "B", "VSS", "n"),
+        transistor("X2", "Y", "VDD", "VDD", "p"), transistor("X3", "Y", "VDD", "VDD", "p")])
+    vectors = [3, 0, 2, 3, 2]
+    run = faults.Run(MadeNand(), TT, extracted, [faults.Fault("", faults.NONE)], ["Y"], vectors, Path("made"))
+    run.samples["good"] = [{"Y": volts} for volts in (0.0, 0.0, 0.0, 0.0, 0.0)]
+    result = faults.analyse(run, run.faults[0], 1.1, 1.7, 10, 0.1)
+    assert result["carried"] == {"m": {"10"}}
+
+
+# the walk of a pair's floating vectors
+
+@pytest.mark.parametrize("floating", [set(), {0}, {3, 5}, {0, 1, 2, 3}, {1, 2, 3, 4, 5, 6, 7}, set(range(8))])
+def test_walk_enters_each_floating_vector_from_every_vector(floating):
+    vectors = faults.walk(3, floating)
+    transitions = list(zip(vectors, vectors[1:]))
+    assert {(before, after) for before in range(8) for after in floating} <= set(transitions)
+    assert set(vectors[1:]) == set(range(8))
+    if floating and len(floating) < 8:
+        assert len(transitions) == 16 * len(floating) - len(floating) ** 2
+        assert vectors[0] not in floating
+    if not floating:
+        assert vectors == [7, 0, 1, 2, 3, 4, 5, 6, 7]
+    if len(floating) == 8:
+        assert vectors == faults.vector_sequence(3)
+
+
+def test_walk_of_a_cell_with_one_input():
+    assert faults.walk(1, {0}) == [1, 0, 0, 1]
+
+
+INV_1_EXTRACTED = """* INV_1, extracted by Magic
+.subckt INV_1 A Y VDD VSS
+X0 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=0.74 l=0.5
+X1 Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=1.12 l=0.5
+.ends INV_1
+"""
+
+
+def test_floating_vectors_of_an_inverter(tmp_path, rules, template):
+    [cell] = logic_cells(["INV_1"], CELLS, template, rules)
+    extracted = faults.read_extracted(cell, write(tmp_path, INV_1_EXTRACTED, "INV_1.spice"))
+    matched = faults.match(cell, rules, extracted)
+    assert faults.floating_vectors(cell, extracted, faults.fault(matched, "MP", OPEN)) == {0}
+    assert faults.floating_vectors(cell, extracted, faults.fault(matched, "MN", OPEN)) == {1}
+    assert faults.floating_vectors(cell, extracted, faults.fault(matched, "MN", CLOSED)) == set()
+    fighting = faults.Pair(faults.fault(matched, "MN", CLOSED), faults.fault(matched, "MP", OPEN))
+    assert faults.floating_vectors(cell, extracted, fighting) == set()
+    both = faults.Pair(faults.fault(matched, "MN", OPEN), faults.fault(matched, "MP", OPEN))
+    assert faults.floating_vectors(cell, extracted, both) == {0, 1}
+
+
+def test_pairs_run_their_own_walks_in_decks_by_length(tmp_path, rules, template):
+    # MIN3_1's pairs: a deck's fault-free copy takes its longest walk, and its shorter walks are kept per copy
+    [cell] = logic_cells(["MIN3_1"], CELLS, template, rules)
+    extracted = faults.read_extracted(cell, CASES / "faults" / "matching" / "MIN3_1.spice")
+    matched = faults.match(cell, rules, extracted)
+    runs = faults.plan_runs([cell], {"MIN3_1": extracted}, {"MIN3_1": matched}, TT, STUDY, tmp_path, pairs=True)
+    lengths = [len(run.vectors) for run in runs]
+    assert lengths == sorted(lengths) and lengths[0] == 9 and lengths[-1] < 66
+    assert sum(len(run.faults) - 1 for run in runs) == 180
+    for run in runs:
+        for case in run.faults[1:]:
+            own = faults.walk(3, faults.floating_vectors(cell, extracted, case))
+            assert run.sequence(case) == own and len(own) <= len(run.vectors)
+    mixed = next(run for run in runs if run.sequences)
+    deck = faults.write_deck(mixed, STUDY)
+    assert len({tuple(mixed.sequence(case)) for case in mixed.faults}) == len(re.findall(r"^vin\d+_a ", deck, re.M))
+
+
+# convergence: the study's readings beside a finer run's
+
+def inverter_pair(coarse, fine, vectors=(1, 0, 1, 1)):
+    return [open_inverter(coarse, list(vectors))], [open_inverter(fine, list(vectors))]
+
+
+@pytest.mark.parametrize("fine, converged", [(3.01, True), (3.0101, False)])
+def test_readings_just_past_the_limit(fine, converged):
+    coarse, finer = inverter_pair([0.0, 3.0, 0.0, 0.0], [0.0, fine, 0.0, 0.0])
+    comparison = faults.compare_runs(coarse, finer, 1.1, 1.7, STUDY)
+    assert comparison["readings"] == 3 and comparison["moved"] == []
+    assert comparison["worst"]["vector"] == "0" and comparison["worst"]["previous"] == "1"
+    assert faults.converged(comparison, STUDY) == converged
+
+
+def test_largest_difference_in_both_orders():
+    for coarse, fine in (([0.0, 3.0, 0.005, 0.0], [0.0, 3.008, 0.0, 0.0]),
+                         ([0.0, 3.008, 0.0, 0.0], [0.0, 3.0, 0.005, 0.0])):
+        comparison = faults.compare_runs(*inverter_pair(coarse, fine), 1.1, 1.7, STUDY)
+        assert comparison["worst"]["vector"] == "0"
+        assert comparison["worst"]["difference"] == pytest.approx(0.008)
+
+
+def test_output_whose_class_moves_within_the_limit_is_not_converged():
+    # at A = 1 Y should read 0: 1.099 V is masked, 1.101 V is between VIL and VIH, so faulty
+    comparison = faults.compare_runs(*inverter_pair([0.0, 3.3, 1.099, 0.0], [0.0, 3.3, 1.101, 0.0]),
+                                     1.1, 1.7, STUDY)
+    assert [item["classes"] for item in comparison["moved"]] == [["masked", "faulty"]]
+    assert not faults.converged(comparison, STUDY)
+
+
+def test_inner_node_whose_level_moves_is_not_converged():
+    coarse = made_run([0.0, 3.3, 0.0, 3.3], [3.3, 1.099, 0.0, 0.0], [0, 1, 3, 1])
+    fine = made_run([0.0, 3.3, 0.0, 3.3], [3.3, 1.101, 0.0, 0.0], [0, 1, 3, 1])
+    comparison = faults.compare_runs([coarse], [fine], 1.1, 1.7, STUDY)
+    assert [(item["node"], item["classes"]) for item in comparison["moved"]] == [("n", ["0", "X"])]
+
+
+def test_decks_that_differ_in_number_or_length_fail():
+    coarse, fine = inverter_pair([0.0, 3.0, 0.0, 0.0], [0.0, 3.0, 0.0, 0.0])
+    with pytest.raises(FaultError, match="1 decks to compare with 0"):
+        faults.compare_runs(coarse, [], 1.1, 1.7, STUDY)
+    fine[0].samples["good"] = fine[0].samples["good"][:3]
+    with pytest.raises(FaultError, match="not one reading a vector"):
+        faults.compare_runs(coarse, fine, 1.1, 1.7, STUDY)
+
+
+def test_finer_and_tighter_settings():
+    assert faults.finer(STUDY).step_ns == pytest.approx(STUDY.step_ns / 10)
+    assert faults.finer(STUDY).options == STUDY.options
+    assert faults.tighter(STUDY).options == {name: value / 10 for name, value in STUDY.options.items()}
+    assert faults.tighter(STUDY).step_ns == STUDY.step_ns
+
+
+def test_convergence_report_names_the_study_settings():
+    # the committed report must be made again whenever the study's step, tolerances or models change
+    path = ROOT / "reports" / "faults_convergence.md"
+    assert path.is_file(), f"no {path}; run make convergence"
+    named = faults.read_settings(path)
+    assert named["largest time step"] == f"{STUDY.step_ns:g} ns"
+    assert named["options"] == " ".join(f"{name}={value:g}" for name, value in STUDY.options.items())
+    assert named["models"] == f"{STUDY.model_file}, section {TT.process}"
+    assert named["limit"] == f"{STUDY.converged_mv:g} mV and the same class"
+    assert "Converged: every reading keeps its class" in path.read_text()
+
+
+def test_settings_of_a_report_that_names_none_are_empty(tmp_path):
+    path = tmp_path / "faults_convergence.md"
+    path.write_text("# Fault study convergence\n\n| setting | value |\n|---|---|\n")
+    assert faults.read_settings(path) == {}
 
 
 # one cell really simulated
@@ -502,8 +740,8 @@ def test_inverter_counts_against_a_reading_of_its_table(built):
     assert "| tt_025C_3v30 | 2 | 4 | 1 | 0 | 3 | 0 | 0 |" in (built / "faults" / "INV_1.md").read_text()
 
 
-def faulty_maj3(netlist, name, pattern, rail):
-    """A copy of the extracted MAJ3_1 with the one transistor that the pattern finds given a new gate."""
+def faulty_cell(netlist, cell, name, pattern, rail):
+    """A copy of an extracted cell with the one transistor that the pattern finds given a new gate."""
     lines = netlist.read_text().splitlines()
     hits = [index for index, line in enumerate(lines) if re.match(pattern, line)]
     assert len(hits) == 1, f"{pattern} finds {len(hits)} transistors in {netlist}"
@@ -511,7 +749,40 @@ def faulty_maj3(netlist, name, pattern, rail):
     words[2] = rail
     lines[hits[0]] = " ".join(words)
     text = "\n".join(lines)
-    return text.replace(".subckt MAJ3_1 ", f".subckt {name} ").replace(".ends MAJ3_1", f".ends {name}")
+    return text.replace(f".subckt {cell} ", f".subckt {name} ").replace(f".ends {cell}", f".ends {name}")
+
+
+def second_simulation(name, copies, folder, step_ns, prefix):
+    """Run a deck of tests/cases/faults with the study's models and tolerances, and read its line."""
+    netlist = folder / "faulty.spice"
+    netlist.write_text("\n".join(copies) + "\n")
+    deck = (CASES / "faults" / name).read_text().replace("{models}", STUDY.models).replace("{netlist}", str(netlist))
+    deck = deck.replace("{options}", " ".join(f"{key}={value:g}" for key, value in STUDY.options.items()))
+    (folder / "deck.spice").write_text(deck.replace("{step}", f"{step_ns:g}n"))
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    print(f"simulating {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{prefix} ")]
+    assert len(lines) == 1, f"{folder / 'deck.spice'} printed no line {prefix}:\n{result.stdout}{result.stderr}"
+    return [float(word) for word in lines[0].split()[1:]]
+
+
+def study_reading(built, cell, tag, nodes, history):
+    """The study's readings of a single fault at tt at the end of the last vector of a history that its
+    sequence runs."""
+    vectors = faults.vector_sequence(3)
+    size = len(history)
+    [index] = [index for index in range(size - 1, len(vectors)) if vectors[index - size + 1:index + 1] == history]
+    [table] = (built / "faults" / "run" / TT.name / cell).glob(f"*/{tag}.txt")
+    outputs = faults_cell(cell).outputs
+    wanted = [f"v({tag}_{node.lower()})" if node in outputs else f"v(x{tag}.{node.lower()})" for node in nodes]
+    columns = table.read_text().splitlines()[0].split()[1:]
+    row = faults.read_table(table, columns, rows=len(vectors) + 1)[index + 1][1:]
+    return [row[columns.index(column)] for column in wanted]
+
+
+def faults_cell(name):
+    return logic_cells([name], CELLS, load_template(TEMPLATE), load_rules(RULES))[0]
 
 
 @pytest.mark.built
@@ -519,27 +790,82 @@ def test_maj3_faults_against_a_second_simulation(built, tmp_path):
     # MP1 is P1 A VDD and MN5 is XB C N2 in the schematic; at 101 after 000, MP1 stuck closed fights the
     # pull-down on XB, and MN5 stuck open leaves XB floating high, so X reads 0
     netlist = built / "extracted" / "MAJ3_1.spice"
-    copies = tmp_path / "faulty.spice"
-    copies.write_text(faulty_maj3(netlist, "MAJ3_1_MP1_CLOSED", r"X\d+ (p1 A VDD|VDD A p1) VDD \S*pfet", "VSS") + "\n" +
-                      faulty_maj3(netlist, "MAJ3_1_MN5_OPEN", r"X\d+ (xb C n2|n2 C xb) VSS \S*nfet", "VSS") + "\n")
-    deck = (CASES / "faults" / "maj3_second.spice").read_text()
-    deck = deck.replace("{models}", STUDY.models).replace("{netlist}", str(copies))
-    (tmp_path / "deck.spice").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    print("simulating the hand-written MAJ3_1 deck", flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
-    [line] = [line for line in result.stdout.splitlines() if line.startswith("second ")]
-    hand = [float(word) for word in line.split()[1:]]
+    second = second_simulation("maj3_second.spice", [
+        faulty_cell(netlist, "MAJ3_1", "MAJ3_1_MP1_CLOSED", r"X\d+ (p1 A VDD|VDD A p1) VDD \S*pfet", "VSS"),
+        faulty_cell(netlist, "MAJ3_1", "MAJ3_1_MN5_OPEN", r"X\d+ (xb C n2|n2 C xb) VSS \S*nfet", "VSS")],
+        tmp_path, STUDY.step_ns, "second")
 
     # the study's samples at the end of 101 where it follows 000
-    vectors = faults.vector_sequence(3)
-    index = next(index for index in range(1, len(vectors)) if vectors[index - 1] == 0 and vectors[index] == 5)
-    folder = built / "faults" / "run" / "tt_025C_3v30" / "MAJ3_1"
     study = []
     for tag in ("mp1_closed", "mn5_open"):
-        [table] = folder.glob(f"*/{tag}.txt")
-        columns = [f"v({tag}_x)", f"v(x{tag}.xb)"]
-        study += faults.read_table(table, columns, rows=len(vectors) + 1)[index + 1][1:]
-    print(f"hand {hand}, study {study}", flush=True)
-    assert hand == pytest.approx(study, abs=0.010)
+        study += study_reading(built, "MAJ3_1", tag, ["X", "xb"], [0, 5])
+    print(f"second simulation {second}, study {study}", flush=True)
+    assert second == pytest.approx(study, abs=0.010)
     assert study[1] > 0.3 and study[2] < 0.3 and study[3] > 3.0
+
+
+@pytest.mark.built
+def test_xnor3_reading_near_vil_against_a_tenth_of_the_step(built, tmp_path):
+    # XNOR3_1 with MN9 stuck open at 100 after 111, which follows 011: X floats and reads just above VIL, so
+    # a coarse step could move it across (the design review's R105). A deck of its own, at a tenth of the
+    # study's largest step, must read within the convergence limit of the study
+    netlist = built / "extracted" / "XNOR3_1.spice"
+    [second] = second_simulation("xnor3_second.spice", [
+        faulty_cell(netlist, "XNOR3_1", "XNOR3_1_MN9_OPEN", r"X\d+ (nb2 axb VSS|VSS axb nb2) VSS \S*nfet", "VSS")],
+        tmp_path, faults.finer(STUDY).step_ns, "second")
+    [study] = study_reading(built, "XNOR3_1", "mn9_open", ["X"], [3, 7, 4])
+    tt = study_model(built, "XNOR3_1")["corners"][TT.name]
+    print(f"second simulation {second:.4f} V, study {study:.4f} V, VIL {tt['vil']} V", flush=True)
+    assert second == pytest.approx(study, abs=STUDY.converged_mv * 1e-3)
+    assert tt["vil"] < study < tt["vil"] + STUDY.spread_v
+
+    # the entry lies within the spread of VIL, so the model gives its key level 0 as well as X
+    [entry] = [item for item in tt["faults"] if item["device"] == "MN9" and item["fault"] == OPEN]
+    assert [row for row in entry["near"] if row[1] == "100" and row[2] == "0"]
+
+
+@pytest.mark.built
+def test_min3_reading_after_two_histories(built, tmp_path):
+    # MIN3_1 with MN5 stuck open at 011 after 000: Y floats and shares charge with N1, which floated at 000
+    # too, so Y reads lower after 100, 000 than after 010, 000 (the design review's R106). Both are faulty,
+    # and they lie within the spread that the study marks entries by
+    netlist = built / "extracted" / "MIN3_1.spice"
+    first, second, first_n1, second_n1 = second_simulation("min3_history.spice", [
+        faulty_cell(netlist, "MIN3_1", "MIN3_1_MN5_OPEN", r"X\d+ (n2 C Y|Y C n2) VSS \S*nfet", "VSS")],
+        tmp_path, STUDY.step_ns, "histories")
+    print(f"after 100, 000: {first:.3f} V (N1 {first_n1:.3f} V); after 010, 000: {second:.3f} V "
+          f"(N1 {second_n1:.3f} V)", flush=True)
+    assert first_n1 < 0.5 < 1.0 < second_n1
+    assert 0.05 < second - first <= STUDY.spread_v
+    tt = study_model(built, "MIN3_1")["corners"][TT.name]
+    kinds = {faults.judge(volts, 0, TT.vdd, tt["vil"], tt["vih"], STUDY.band_pct) for volts in (first, second)}
+    assert kinds == {"faulty"}
+
+    # the study's sequence reaches 011 through 010 and 000
+    [study] = study_reading(built, "MIN3_1", "mn5_open", ["Y"], [2, 0, 3])
+    assert study == pytest.approx(second, abs=STUDY.converged_mv * 1e-3)
+
+
+@pytest.mark.built
+def test_xnor3_table_at_a_tenth_of_the_step(built, tmp_path):
+    # every single-fault deck of XNOR3_1 at tt, as make faults ran it, against the same decks at a tenth
+    # of the largest step: every reading within the convergence limit and in the same class
+    cell = faults_cell("XNOR3_1")
+    rules = load_rules(RULES)
+    extracted = faults.read_extracted(cell, built / "extracted" / "XNOR3_1.spice")
+    matched = {"XNOR3_1": faults.match(cell, rules, extracted)}
+    library = built / "faults" / "models" / f"{TT.process}.spice"
+    coarse = faults.plan_runs([cell], {"XNOR3_1": extracted}, matched, TT, STUDY, built / "faults", library=library)
+    for run in coarse:
+        faults.read_run(run, STUDY)
+    fine = faults.plan_runs([cell], {"XNOR3_1": extracted}, matched, TT, faults.finer(STUDY), tmp_path,
+                            library=library)
+    print(f"simulating {len(fine)} decks of XNOR3_1 at {faults.finer(STUDY).step_ns:g} ns", flush=True)
+    assert faults.simulate_all([(run, faults.finer(STUDY)) for run in fine], os.cpu_count() or 1)
+    tt = study_model(built, "XNOR3_1")["corners"][TT.name]
+    comparison = faults.compare_runs(coarse, fine, tt["vil"], tt["vih"], STUDY)
+    print(f"{comparison['readings']} readings, largest difference {comparison['worst']['difference'] * 1e3:.2f} mV "
+          f"({comparison['worst']['fault']}, {comparison['worst']['node']} at {comparison['worst']['vector']})",
+          flush=True)
+    assert comparison["readings"] > 10000 and comparison["moved"] == []
+    assert faults.converged(comparison, STUDY)

@@ -51,6 +51,7 @@ class Model:
     table: dict                    # (held, vector) -> frozenset of (outputs, next)
     held: list = field(default_factory=list)
     seen: dict = field(default_factory=dict, repr=False, compare=False)   # outputs_of's answers, kept
+    near: frozenset = frozenset()  # (held, vector, outputs, next) of answers from a reading near VIL or VIH
 
     def answers(self, held, vector):
         """The answers at a vector of 0 and 1 levels. A key that the transient never reached takes the
@@ -113,7 +114,7 @@ def read_library(path, corner):
     for number, entry in enumerate(entries, start=1):
         try:
             key = _key(entry["device"], entry["fault"], path, number)
-            state, rows = list(entry["state"]), entry["table"]
+            state, rows, near = list(entry["state"]), entry["table"], entry["near"]
         except (KeyError, TypeError) as error:
             raise RatingError(f"{path}: fault {number}: no {error}") from None
         table = {}
@@ -127,10 +128,14 @@ def read_library(path, corner):
             table.setdefault((row[0], row[1]), set()).add((row[2], row[3]))
         if {vector for _, vector in table} != set(all_vectors(len(inputs))):
             raise RatingError(f"{path}: fault {number}: the table does not hold every vector")
+        if not isinstance(near, list) or not all(isinstance(row, list) and len(row) == 4 and
+                                                 (row[2], row[3]) in table.get(tuple(row[:2]), ()) for row in near):
+            raise RatingError(f"{path}: fault {number}: a row under near is not a row of the table")
         if key in models:
             raise RatingError(f"{path}: fault {number}: {key} twice")
         held = sorted({held for held, _ in table})
-        models[key] = Model(cell, key, state, {item: frozenset(answers) for item, answers in table.items()}, held)
+        models[key] = Model(cell, key, state, {item: frozenset(answers) for item, answers in table.items()}, held,
+                            near=frozenset(tuple(row) for row in near))
     good = models.pop((), None)
     if good is None or good.state or any(len(good.table.get(("", vector), ())) != 1
                                          for vector in all_vectors(len(inputs))):
@@ -373,7 +378,7 @@ def best_connection(totals):
     return [name for name, total in totals.items() if total == least]
 
 
-PAIR_COUNTS = ("pairs", "failing", "apart", "together", "state", "timed")
+PAIR_COUNTS = ("pairs", "failing", "apart", "together", "state", "timed", "near")
 
 
 def failing_vectors(model, library):
@@ -385,7 +390,8 @@ def failing_vectors(model, library):
 def count_pairs(library):
     """The pairs inside one cell: those that fail, those that fail at a vector where neither fault fails
     alone, those that fail though neither fault ever fails alone, those whose outputs follow the held
-    state, and the keys with two answers."""
+    state, the keys with two answers from the transient, and the keys given another level by a reading
+    near VIL or VIH."""
     alone = {key: failing_vectors(model, library) for key, model in library.faults.items() if len(key) == 1}
     counts = dict.fromkeys(PAIR_COUNTS, 0)
     for key, model in library.faults.items():
@@ -397,9 +403,12 @@ def count_pairs(library):
         counts["failing"] += bool(found)
         counts["apart"] += bool(found - single[0] - single[1])
         counts["together"] += bool(found) and not any(single)
-        counts["state"] += any(len({answer[0] for held in model.held for answer in model.answers(held, vector)}) > 1
-                               for vector in {vector for _, vector in model.table})
-        counts["timed"] += sum(len(answers) > 1 for answers in model.table.values())
+        measured = {item: [answer for answer in answers if (*item, *answer) not in model.near]
+                    for item, answers in model.table.items()}
+        counts["state"] += any(len({answer[0] for (_, other), answers in measured.items() if other == vector
+                                    for answer in answers}) > 1 for vector in {vector for _, vector in model.table})
+        counts["timed"] += sum(len(answers) > 1 for answers in measured.values())
+        counts["near"] += sum(len(answers) < len(model.table[item]) for item, answers in measured.items())
     return counts
 
 
@@ -549,7 +558,8 @@ def report(adders, bits, proposals, pair_counts, corners, pair_corner):
               "simulated as one faulty copy. A pair that fails at a vector where neither of its faults fails "
               "alone is one that no combination of single models can find (the design review's R75).", "",
               "| cell | pairs | failing | failing where neither fault fails alone | failing though neither fault "
-              "ever fails alone | keeping state | keys with two answers |", "|---|---|---|---|---|---|---|"]
+              "ever fails alone | keeping state | keys with two answers | keys near a limit |",
+              "|---|---|---|---|---|---|---|---|"]
     for name, counts in pair_counts.items():
         lines.append(f"| {name} | {' | '.join(str(counts[item]) for item in PAIR_COUNTS)} |")
     lines += ["", *masking(bits, proposals), ""]

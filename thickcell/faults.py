@@ -6,11 +6,14 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+import networkx as nx
 
 from .characterise import NUMBER, CharacteriseError, check_netlist, load_corners, logic_cells, run_ngspice
 from .cli import cell_names, source_arguments
@@ -24,6 +27,7 @@ SETTINGS = "template/faults.toml"
 SIMULATION = "template/characterise.toml"
 LIMITS = "signoff/thickcell.limits.toml"
 GENERATOR = "python3 -m thickcell.faults"
+CONVERGENCE = "make convergence"
 RAILS = ("VDD", "VSS")
 OPEN, CLOSED, NONE, PAIR = "stuck-open", "stuck-closed", "none", "pair"
 CLASSES = ("correct", "masked", "faulty")
@@ -49,6 +53,10 @@ class Study:
     copies: int = 6
     pair_cells: list = field(default_factory=list)
     pair_corners: list = field(default_factory=list)
+    options: dict = field(default_factory=dict)    # ngspice's .options, name to value
+    spread_v: float = 0.1
+    converged_mv: float = 10.0
+    model_file: str = ""                            # the models as the settings name them, before expansion
 
 
 @dataclass
@@ -135,32 +143,41 @@ class Run:
     extracted: Extracted
     faults: list
     nodes: list
-    vectors: list
+    vectors: list                                   # the fault-free copy's sequence, the deck's longest
     folder: Path
     samples: dict = field(default_factory=dict)     # fault tag -> one row of node voltages a vector
+    results: list = field(default_factory=list)     # each copy analysed, in the order of faults
     sweep: tuple = None
     library: Path = None                            # trimmed device models, or None for the kit's library
     pairs: bool = False                             # a deck of pairs of faults
+    sequences: dict = field(default_factory=dict)   # fault tag -> its own shorter sequence, where it has one
+
+    def sequence(self, fault):
+        return self.sequences.get(fault.tag, self.vectors)
 
 
 def load_study(path=SETTINGS, simulation=SIMULATION):
     """The study's settings, with the model library that the characteriser reads."""
     try:
         data = tomllib.loads(Path(path).read_text())
-        table, pairs = data["faults"], data["pairs"]
-        models = os.path.expandvars(tomllib.loads(Path(simulation).read_text())["simulation"]["models"])
+        table, pairs, options = data["faults"], data["pairs"], data["options"]
+        model_file = str(tomllib.loads(Path(simulation).read_text())["simulation"]["models"])
+        models = os.path.expandvars(model_file)
         study = Study([str(name) for name in table["corners"]], str(table["reference"]),
                       float(table["vector_ns"]), float(table["edge_ns"]), float(table["delay_ns"]),
                       float(table["step_ns"]), float(table["load_pf"]), float(table["sweep_mv"]),
                       float(table["band_pct"]), models, int(table["copies"]),
-                      [str(name) for name in pairs["cells"]], [str(name) for name in pairs["corners"]])
+                      [str(name) for name in pairs["cells"]], [str(name) for name in pairs["corners"]],
+                      {str(name): float(value) for name, value in options.items()}, float(table["spread_v"]),
+                      float(table["converged_mv"]), model_file)
     except FileNotFoundError as error:
         raise FaultError(f"{error.filename}: no such settings file") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise FaultError(f"{path}: cannot read the fault study's settings ({error})") from None
     if not study.corners:
         raise FaultError(f"{path}: the fault study names no corner")
-    if min(study.vector_ns, study.edge_ns, study.step_ns, study.load_pf, study.sweep_mv, study.band_pct) <= 0:
+    if min(study.vector_ns, study.edge_ns, study.step_ns, study.load_pf, study.sweep_mv, study.band_pct,
+           study.converged_mv) <= 0:
         raise FaultError(f"{path}: every time, load, step and band of the fault study must be above zero")
     if study.copies < 1:
         raise FaultError(f"{path}: a deck must hold at least one faulty copy")
@@ -168,6 +185,12 @@ def load_study(path=SETTINGS, simulation=SIMULATION):
         raise FaultError(f"{path}: the pairs' corners must be corners of the study")
     if study.delay_ns < 0 or study.delay_ns + study.edge_ns >= study.vector_ns:
         raise FaultError(f"{path}: the input edge must end inside its vector")
+    if study.step_ns > study.vector_ns:
+        raise FaultError(f"{path}: the largest time step must not pass the vector's length")
+    if any(not re.fullmatch(r"[a-z]+", name) or value <= 0 for name, value in study.options.items()):
+        raise FaultError(f"{path}: each option is a lower-case ngspice option name with a value above zero")
+    if not 0 <= study.spread_v < 1:
+        raise FaultError(f"{path}: the spread of a reading with its history must be from 0 to 1 V")
     return study
 
 
@@ -208,14 +231,58 @@ def _signature(polarity, gate, drain, source, width):
     return (polarity, gate.lower(), frozenset((drain.lower(), source.lower())), round(width, 3))
 
 
+def _nets(devices):
+    return {net.lower() for device in devices for net in (device.gate, device.drain, device.source)}
+
+
+def _graph(devices, named):
+    """Devices and nets as a bipartite graph, each edge labelled with the roles its net plays at its device."""
+    graph = nx.Graph()
+    for index, device in enumerate(devices):
+        graph.add_node(index, label=(device.polarity, round(device.width, 3)))
+        roles = {}
+        for net, role in ((device.gate, "gate"), (device.drain, "channel"), (device.source, "channel")):
+            roles.setdefault(net.lower(), []).append(role)
+        for net, held in roles.items():
+            graph.add_node(net, label=net if net in named else None)
+            graph.add_edge(index, net, roles=tuple(sorted(held)))
+    return graph
+
+
+def _renaming(cell, schematic, extracted):
+    """Each extracted net that has no schematic name, and the schematic net that the structure maps it to."""
+    ours, theirs = _nets(schematic.values()), _nets(extracted.transistors)
+    if ours == theirs:
+        return {}
+    if len(extracted.transistors) != len(schematic):
+        raise FaultError(f"{cell.name}: {extracted.path} has {len(extracted.transistors)} transistors and the "
+                         f"schematic {len(schematic)} devices")
+
+    # search for a net correspondence that keeps the shared names
+    named = ours & theirs
+    matcher = nx.isomorphism.GraphMatcher(
+        _graph(extracted.transistors, named), _graph(schematic.values(), named),
+        node_match=lambda first, second: first["label"] == second["label"],
+        edge_match=lambda first, second: first["roles"] == second["roles"])
+    if not matcher.is_isomorphic():
+        raise FaultError(f"{cell.name}: {extracted.path} matches the schematic in no one-to-one way, with its "
+                         f"nets {', '.join(sorted(theirs - named)) or 'none'} in place of the schematic's "
+                         f"{', '.join(sorted(ours - named)) or 'none'}")
+    return {net: matcher.mapping[net] for net in theirs - named}
+
+
 def match(cell, rules, extracted):
-    """Each schematic device and the extracted transistor that LVS pairs it with. Parallel fingers with
-    one gate and one pair of terminals can't be told apart by either netlist, so they are paired in
-    the order of each netlist."""
+    """Each schematic device and the extracted transistor that LVS pairs it with. Extracted nets with no
+    schematic name are first renamed to the schematic nets that the circuit's structure maps them to.
+    Devices are then paired by polarity, gate, terminals and width, and parallel fingers, which neither
+    netlist tells apart, in the order of each netlist."""
     schematic = retarget(cell, rules).devices
+    renamed = _renaming(cell, schematic, extracted)
     waiting = {}
     for transistor in extracted.transistors:
-        key = _signature(transistor.polarity, transistor.gate, transistor.drain, transistor.source, transistor.width)
+        gate, drain, source = (renamed.get(net.lower(), net)
+                               for net in (transistor.gate, transistor.drain, transistor.source))
+        key = _signature(transistor.polarity, gate, drain, source, transistor.width)
         waiting.setdefault(key, []).append(transistor)
     matched = {}
     for name, device in schematic.items():
@@ -307,6 +374,58 @@ def vector_sequence(inputs):
     return [cycle[-1], *cycle, cycle[0]]
 
 
+def floating_vectors(cell, extracted, fault):
+    """The input vectors at which some output or inner gate net of the faulty cell can float, for some
+    level of each inner gate net. At any other vector every such node is driven, so its reading does not
+    depend on the vectors before. A gate between levels turns both kinds of device on, so it can only
+    join nets, and the levels 0 and 1 are enough to try."""
+    transistors = faulty_transistors(extracted, fault)
+    logic = {node.lower() for node in logic_nodes(cell, extracted)}
+    inner = sorted(logic - {output.lower() for output in cell.outputs})
+    found = set()
+    for vector in range(2 ** len(cell.inputs)):
+        for guess in itertools.product("01", repeat=len(inner)):
+            levels = {"vdd": "1", "vss": "0", **dict(zip(inner, guess))}
+            levels.update({pin.lower(): str(value) for pin, value in bits(vector, cell.inputs).items()})
+            if floating(transistors, levels, ["VDD", "VSS", *cell.inputs]) & logic:
+                found.add(vector)
+                break
+    return found
+
+
+def walk(inputs, floating_at):
+    """The shortest sequence that enters every vector at which a node can float from every vector, and
+    holds every vector, after one vector that the operating point settles and at which no node floats.
+    With no such vector each vector comes once; with all of them it is the de Bruijn sequence of
+    vector_sequence."""
+    count = 2 ** inputs
+    if len(floating_at) == count:
+        return vector_sequence(inputs)
+    if not floating_at:
+        return [count - 1, *range(count)]
+
+    # every edge into a floating vector, and one edge from each floating vector to each driven one,
+    # which leaves every vector with as many edges in as out
+    driven = [vector for vector in range(count) if vector not in floating_at]
+    edges = {vector: sorted(floating_at) for vector in range(count)}
+    for vector in sorted(floating_at):
+        edges[vector] = edges[vector] + driven
+    for vector in edges:
+        edges[vector] = list(reversed(edges[vector]))
+
+    # close one circuit over them all, and open it at a driven vector, so that the vector that settles
+    # from the operating point leaves no floating node at the operating point's level
+    stack, circuit = [min(floating_at)], []
+    while stack:
+        if edges[stack[-1]]:
+            stack.append(edges[stack[-1]].pop())
+        else:
+            circuit.append(stack.pop())
+    circuit = circuit[::-1][:-1]
+    start = circuit.index(driven[0])
+    return [*circuit[start:], *circuit[:start], driven[0]]
+
+
 def bits(vector, inputs):
     return {pin: (vector >> (len(inputs) - 1 - place)) & 1 for place, pin in enumerate(inputs)}
 
@@ -322,39 +441,48 @@ def _seconds(value_ns):
 
 
 def write_deck(run, study):
-    """Each copy of one deck as its own instance on shared inputs and supply, in one transient
-    of the whole vector sequence; the reference cell's first deck also sweeps a fault-free copy for its
-    transfer curve."""
+    """Each copy of one deck as its own instance on shared supply, in one transient as long as the deck's
+    longest sequence. Copies with one sequence share its input sources. The reference cell's first deck
+    also sweeps a fault-free copy for its transfer curve."""
     cell, corner, extracted = run.cell, run.corner, run.extracted
     vdd = corner.vdd
     models = f".include {run.library}" if run.library else f".lib {study.models} {corner.process}"
     lines = [f"* thickcell fault study of {cell.name} at {corner.name}", models, f".temp {corner.temp:g}"]
+    if study.options:
+        lines.append(".options " + " ".join(f"{name}={value:g}" for name, value in study.options.items()))
     names = {}
     for fault in run.faults:
         names[fault.tag], text = faulty_copy(cell, extracted, fault)
         lines.append(text)
     lines += ["vvdd vdd 0 {:g}".format(vdd), "vvss vss 0 0"]
 
-    # inputs: one edge at the start of each vector
-    for pin in cell.inputs:
-        def level(vector):
-            return vdd if bits(vector, cell.inputs)[pin] else 0
-        points = [f"0 {level(run.vectors[0]):g}"]
-        for index in range(1, len(run.vectors)):
-            begin = index * study.vector_ns + study.delay_ns
-            points.append(f"{_seconds(begin)} {level(run.vectors[index - 1]):g} "
-                          f"{_seconds(begin + study.edge_ns)} {level(run.vectors[index]):g}")
-        lines.append(f"vin_{pin.lower()} in_{pin.lower()} 0 pwl({' '.join(points)})")
+    # inputs: one set of sources a sequence, with an edge early in each vector that changes the level.
+    # Every point of a PWL source is a breakpoint that restarts the time step small, so an input that
+    # keeps its level gets no point.
+    sequences = list(dict.fromkeys(tuple(run.sequence(fault)) for fault in run.faults))
+    for number, vectors in enumerate(sequences):
+        for pin in cell.inputs:
+            def level(vector):
+                return vdd if bits(vector, cell.inputs)[pin] else 0
+            points = [f"0 {level(vectors[0]):g}"]
+            for index in range(1, len(vectors)):
+                if level(vectors[index - 1]) == level(vectors[index]):
+                    continue
+                begin = index * study.vector_ns + study.delay_ns
+                points.append(f"{_seconds(begin)} {level(vectors[index - 1]):g} "
+                              f"{_seconds(begin + study.edge_ns)} {level(vectors[index]):g}")
+            lines.append(f"vin{number}_{pin.lower()} in{number}_{pin.lower()} 0 pwl({' '.join(points)})")
 
     # instances
     load = f"{study.load_pf * 1e-12:.6g}"
     for fault in run.faults:
+        number = sequences.index(tuple(run.sequence(fault)))
         nodes = []
         for port in extracted.ports:
             if port in RAILS:
                 nodes.append(port.lower())
             elif port in cell.inputs:
-                nodes.append(f"in_{port.lower()}")
+                nodes.append(f"in{number}_{port.lower()}")
             else:
                 nodes.append(f"{fault.tag}_{port.lower()}")
         lines.append(f"x{fault.tag} {' '.join(nodes)} {names[fault.tag]}")
@@ -422,7 +550,7 @@ def read_run(run, study):
             if not math.isclose(row[0], index * study.vector_ns * 1e-9, rel_tol=1e-6, abs_tol=1e-15):
                 raise FaultError(f"{folder / (fault.tag + '.txt')}: row {index + 1} is at {row[0]:g} s, not at the "
                                  f"end of a vector")
-        run.samples[fault.tag] = [dict(zip(run.nodes, row[1:])) for row in table[1:]]
+        run.samples[fault.tag] = [dict(zip(run.nodes, row[1:])) for row in table[1:len(run.sequence(fault)) + 1]]
     if run.sweep is not None:
         table = read_table(folder / "sweep.txt", ["v(sweep_out)"])
         run.sweep = ([row[0] for row in table], [row[1] for row in table])
@@ -482,9 +610,10 @@ def worse(first, second):
     return max(first, second, key=lambda reading: (CLASSES.index(reading[0]), reading[1]))
 
 
-def floating(transistors, levels, driven):
-    """Nets with no path of conducting devices to a driven net. A device conducts with its gate at its
-    turn-on level, between levels, or on one of its own terminals, as a diode-connected device does."""
+def floating_groups(transistors, levels, driven):
+    """The groups of nets that conducting devices join to each other but to no driven net. A device
+    conducts with its gate at its turn-on level, between levels, or on one of its own terminals, as a
+    diode-connected device does."""
     parent = {}
 
     def root(net):
@@ -503,43 +632,85 @@ def floating(transistors, levels, driven):
         if diode or levels[gate] in (on, "X"):
             parent[root(transistor.drain.lower())] = root(transistor.source.lower())
     anchored = {root(net.lower()) for net in driven}
-    nets = {net.lower() for transistor in transistors for net in (transistor.drain, transistor.source)}
-    return {net for net in nets if root(net) not in anchored}
+    groups = {}
+    for net in sorted({net.lower() for transistor in transistors for net in (transistor.drain, transistor.source)}):
+        if root(net) not in anchored:
+            groups.setdefault(root(net), set()).add(net)
+    return [frozenset(group) for group in groups.values()]
 
 
-def analyse(run, fault, low, high, band_pct):
-    """One fault at one corner: each vector's output with its class, the nodes that float, and the model
-    from (held levels, vector) to (outputs, new held levels)."""
-    cell, vdd = run.cell, run.corner.vdd
-    samples = run.samples[fault.tag]
-    transistors = list(run.extracted.transistors)
+def floating(transistors, levels, driven):
+    """Nets with no path of conducting devices to a driven net."""
+    return set().union(*floating_groups(transistors, levels, driven))
+
+
+def faulty_transistors(extracted, fault):
+    """The extracted transistors with each faulty gate on its rail."""
+    transistors = list(extracted.transistors)
     for part in fault.parts:
         index = transistors.index(part.transistor)
         transistors[index] = Transistor(**{**part.transistor.__dict__, "gate": part.rail})
-    nodes = {node.lower(): node for node in run.nodes}
+    return transistors
 
-    # levels and floating nodes after each vector
-    levels, floats = [], []
-    for vector, sample in zip(run.vectors, samples):
+
+def near_levels(volts, low, high, spread):
+    """The levels that a reading within the spread of VIL or VIH could take after another history."""
+    if abs(volts - low) <= spread:
+        return ["0", "X"]
+    if abs(volts - high) <= spread:
+        return ["X", "1"]
+    return [level(volts, low, high)]
+
+
+def near_limit(volts, expected, vdd, low, high, band_pct, spread):
+    """Whether a reading lies within the spread of a limit that sets its class."""
+    edge = vdd - band_pct / 100 * vdd if expected else band_pct / 100 * vdd
+    return any(abs(volts - limit) <= spread for limit in (low, high, edge))
+
+
+def analyse(run, fault, low, high, band_pct, spread=0.0):
+    """One fault at one corner: each vector's output with its class, the nodes that float, and the model
+    from (held levels, vector) to (outputs, new held levels). A floating node that reads within the spread
+    of VIL or VIH could read the other level after another history, so its key gets that answer too; the
+    inner nets that drive no gate and float at two vectors in a row are listed, since a floating node
+    that shares one holds charge from further back than the previous vector."""
+    cell, vdd = run.cell, run.corner.vdd
+    samples = run.samples[fault.tag]
+    vectors = run.sequence(fault)
+    transistors = faulty_transistors(run.extracted, fault)
+    nodes = {node.lower(): node for node in run.nodes}
+    quiet = {net.lower() for net in run.extracted.ports} | {transistor.gate.lower() for transistor in transistors}
+
+    # levels and floating nets after each vector
+    levels, groups = [], []
+    for vector, sample in zip(vectors, samples):
         known = {node.lower(): level(volts, low, high) for node, volts in sample.items()}
         known.update({pin.lower(): str(value) for pin, value in bits(vector, cell.inputs).items()})
         known.update({"vdd": "1", "vss": "0"})
         levels.append(known)
-        driven = ["VDD", "VSS", *cell.inputs]
-        floats.append({nodes[net] for net in floating(transistors, known, driven) if net in nodes})
+        groups.append(floating_groups(transistors, known, ["VDD", "VSS", *cell.inputs]))
+    floats = [{nodes[net] for group in found for net in group if net in nodes} for found in groups]
     state = sorted(set().union(*floats[1:]), key=run.nodes.index) if len(floats) > 1 else []
 
     # each vector after its previous one, the first vector left out as it follows the operating point
-    occurrences = []
-    for index in range(1, len(run.vectors)):
-        vector = run.vectors[index]
+    occurrences, carried = [], {}
+    for index in range(1, len(vectors)):
+        vector = vectors[index]
+        label = vector_label(vector, cell.inputs)
         expected = {output: cell.function[output](bits(vector, cell.inputs)) for output in cell.outputs}
         outputs = {output: samples[index][output] for output in cell.outputs}
         classes = {output: judge(outputs[output], expected[output], vdd, low, high, band_pct)
                    for output in cell.outputs}
+        before = set().union(*groups[index - 1])
+        for group in groups[index]:
+            if group & set(nodes):
+                for net in sorted(group - quiet - set(nodes)):
+                    if net in before:
+                        carried.setdefault(net, set()).add(label)
+        near = {node: near_levels(samples[index][node], low, high, spread) for node in floats[index]}
         occurrences.append({
-            "previous": vector_label(run.vectors[index - 1], cell.inputs),
-            "vector": vector_label(vector, cell.inputs),
+            "previous": vector_label(vectors[index - 1], cell.inputs),
+            "vector": label,
             "held": "".join(levels[index - 1][node.lower()] for node in state),
             "next": "".join(levels[index][node.lower()] for node in state),
             "outputs": {output: levels[index][output.lower()] for output in cell.outputs},
@@ -547,6 +718,9 @@ def analyse(run, fault, low, high, band_pct):
             "classes": classes,
             "distance": max(abs(outputs[output] - (vdd if expected[output] else 0.0)) for output in cell.outputs),
             "class": max(classes.values(), key=CLASSES.index),
+            "near": any(near_limit(outputs[output], expected[output], vdd, low, high, band_pct, spread)
+                        for output in cell.outputs if output in floats[index]),
+            "choices": {node: choices for node, choices in near.items() if len(choices) > 1},
         })
 
     # the model: each key's answers with the previous vectors that gave them; a key with two answers
@@ -558,21 +732,41 @@ def analyse(run, fault, low, high, band_pct):
         answers.setdefault(answer, []).append(occurrence["previous"])
     conflicts = [key for key, answers in table.items() if len(answers) > 1]
 
-    # per vector: the worst reading, and whether the output follows the previous vector
-    vectors = {}
+    # the other levels of floating nodes near VIL or VIH, as answers of their own
+    others = {}
     for occurrence in occurrences:
-        entry = vectors.setdefault(occurrence["vector"], {"occurrences": [], "worst": None})
+        if not occurrence["choices"]:
+            continue
+        key = (occurrence["held"], occurrence["vector"])
+        names = list(occurrence["choices"])
+        for picked in itertools.product(*occurrence["choices"].values()):
+            outputs, following = dict(occurrence["outputs"]), list(occurrence["next"])
+            for node, value in zip(names, picked):
+                if node in outputs:
+                    outputs[node] = value
+                if node in state:
+                    following[state.index(node)] = value
+            answer = (tuple(sorted(outputs.items())), "".join(following))
+            if answer not in table[key]:
+                others.setdefault(key, {}).setdefault(answer, []).append(occurrence["previous"])
+
+    # per vector: the worst reading, and whether the output follows the previous vector
+    found = {}
+    for occurrence in occurrences:
+        entry = found.setdefault(occurrence["vector"], {"occurrences": [], "worst": None})
         entry["occurrences"].append(occurrence)
         reading = (occurrence["class"], occurrence["distance"], occurrence["volts"])
         entry["worst"] = reading if entry["worst"] is None else worse(entry["worst"], reading)
-    for entry in vectors.values():
+    for entry in found.values():
         entry["keeps_state"] = len({tuple(sorted(item["outputs"].items())) for item in entry["occurrences"]}) > 1
+        entry["near"] = any(item["near"] for item in entry["occurrences"])
 
     classes = [occurrence["class"] for occurrence in occurrences]
     return {
-        "fault": fault, "state": state, "table": table, "conflicts": conflicts, "vectors": vectors,
+        "fault": fault, "state": state, "table": table, "conflicts": conflicts, "vectors": found,
+        "others": others, "carried": carried,
         "failing": "faulty" in classes, "excited": any(value != "correct" for value in classes),
-        "keeps_state": any(entry["keeps_state"] for entry in vectors.values()),
+        "keeps_state": any(entry["keeps_state"] for entry in found.values()),
     }
 
 
@@ -580,24 +774,37 @@ def analyse(run, fault, low, high, band_pct):
 
 def plan_runs(cells, extracted, matched, corner, study, build, pairs=False, library=None):
     """The decks of each cell at one corner: its single faults, or its pairs, a few copies a deck, each
-    deck with a fault-free copy of its own. The reference cell's first deck of single faults also sweeps
-    the transfer curve."""
+    deck with a fault-free copy of its own. Single faults run every ordered pair of vectors. A pair runs
+    the walk of its own floating vectors, and the pairs are dealt into decks by the length of their
+    walks, the fault-free copy taking the deck's longest. The reference cell's first deck of single
+    faults also sweeps the transfer curve."""
     runs = []
     for cell in cells:
         good, *single = faults_of(matched[cell.name])
-        cases = pairs_of(matched[cell.name]) if pairs else single
+        full = vector_sequence(len(cell.inputs))
+        if pairs:
+            cases = pairs_of(matched[cell.name])
+            walks = {case.tag: walk(len(cell.inputs), floating_vectors(cell, extracted[cell.name], case))
+                     for case in cases}
+            cases = sorted(cases, key=lambda case: len(walks[case.tag]))
+        else:
+            cases, walks = single, {}
         groups = [cases[start:start + study.copies] for start in range(0, len(cases), study.copies)] or [[]]
         for number, group in enumerate(groups, start=1):
             folder = build / "run" / corner.name / cell.name / f"{number:03d}"
+            longest = max((walks[case.tag] for case in group if case.tag in walks), key=len, default=full)
             run = Run(cell, corner, extracted[cell.name], [good, *group], logic_nodes(cell, extracted[cell.name]),
-                      vector_sequence(len(cell.inputs)), folder, library=library, pairs=pairs)
+                      longest, folder, library=library, pairs=pairs,
+                      sequences={case.tag: walks[case.tag] for case in group
+                                 if case.tag in walks and walks[case.tag] != longest})
             if cell.name == study.reference and number == 1 and not pairs:
                 run.sweep = ()
             runs.append(run)
     return runs
 
 
-def simulate(run, study):
+def simulate(run, study, levels=None):
+    """One deck run and read, and judged where the corner's VIL and VIH are given."""
     deck = write_deck(run, study)
     for stale in run.folder.glob("*.txt"):
         stale.unlink()
@@ -606,7 +813,36 @@ def simulate(run, study):
     except CharacteriseError as error:
         raise FaultError(f"{run.cell.name} at {run.corner.name}: {error}") from None
     read_run(run, study)
+    if levels is not None:
+        judge_run(run, study, *levels[run.corner.name])
     return run
+
+
+def judge_run(run, study, low, high):
+    """Each copy of a deck analysed; the fault-free copy must read correct at every vector."""
+    run.results = []
+    for fault in run.faults:
+        result = analyse(run, fault, low, high, study.band_pct, study.spread_v)
+        result.update(band=study.band_pct, reference=study.reference, spread=study.spread_v)
+        run.results.append(result)
+    check_fault_free(run, run.results[0])
+
+
+def simulate_all(work, jobs, levels=None):
+    """Every deck of a list of (run, study), the largest first, each judged as soon as it is read where
+    VIL and VIH are given by corner; False when one fails, each failure printed."""
+    order = sorted(work, key=lambda item: -len(item[0].faults) * len(item[0].extracted.transistors) *
+                   len(item[0].vectors))
+    failed = False
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(simulate, run, study, levels) for run, study in order]
+        for future in futures:
+            try:
+                future.result()
+            except FaultError as error:
+                print(f"faults: {error}", file=sys.stderr)
+                failed = True
+    return not failed
 
 
 def thresholds(runs, study):
@@ -635,21 +871,23 @@ def _volts(values):
 
 
 def counts(results):
-    """Faults, always masked, never excited, failing, keeping state, and model keys with two answers, over
-    the faults of one cell."""
+    """Faults, always masked, never excited, failing, keeping state, model keys with two answers, and
+    entries near a limit, over the faults of one cell."""
     faulty = [result for result in results if result["fault"].kind != NONE]
     return {"transistors": len(faulty) // 2, "faults": len(faulty),
             "masked": sum(not result["failing"] for result in faulty),
             "correct": sum(not result["excited"] for result in faulty),
             "failing": sum(result["failing"] for result in faulty),
             "state": sum(result["keeps_state"] for result in faulty),
-            "timed": sum(len(result["conflicts"]) for result in faulty)}
+            "timed": sum(len(result["conflicts"]) for result in faulty),
+            "near": sum(entry["near"] for result in faulty for entry in result["vectors"].values())}
 
 
 def report(cell, corners):
     """The fault tables of one cell, a section a corner."""
     labels = [vector_label(vector, cell.inputs) for vector in sorted(set(vector_sequence(len(cell.inputs))))]
     pins = "".join(cell.inputs) or "no input"
+    spread = next(iter(corners.values()))[3][0]["spread"]
     lines = [f"# {cell.name} transistor faults", "",
              f"Generated by `{GENERATOR}` from the extracted netlist; do not edit.", "",
              "Each transistor of the extracted cell is stuck open (its gate on the rail that turns it off) and "
@@ -659,12 +897,20 @@ def report(cell, corners):
              "right level outside the band) or `F` (faulty, the wrong level or between VIL and VIH). Where the "
              "output follows the previous vector the entry shows the worst reading and is marked `*`, and the "
              "table under it gives every previous vector.", "",
+             "The readings are those of this sequence. A floating node keeps the charge that the vectors before "
+             "left on it. Where it shares an inner net that drives no gate and floated at the vector before too, "
+             "that charge comes from further back than the previous vector, so another sequence can move the "
+             "reading (MIN3_1 with MN5 stuck open reads 0.12 V apart at 011 after 100, 000 and after 010, 000). "
+             "Such nets are listed under each table. An "
+             f"entry whose floating output reads within {spread:g} V of VIL, VIH or the band's edge is marked `~`, "
+             "and the model gives its key both levels.", "",
              "| corner | transistors | faults | always masked | correct at every vector | failing | keeping state | "
-             "keys with two answers |", "|---|---|---|---|---|---|---|---|"]
+             "keys with two answers | entries near a limit |", "|---|---|---|---|---|---|---|---|---|"]
     for corner, low, high, results in corners.values():
         tally = counts(results)
         lines.append(f"| {corner.name} | {tally['transistors']} | {tally['faults']} | {tally['masked']} | "
-                     f"{tally['correct']} | {tally['failing']} | {tally['state']} | {tally['timed']} |")
+                     f"{tally['correct']} | {tally['failing']} | {tally['state']} | {tally['timed']} | "
+                     f"{tally['near']} |")
     for corner, low, high, results in corners.values():
         band = results[0]["band"]
         lines += ["", f"## {corner.name}", "",
@@ -680,7 +926,8 @@ def report(cell, corners):
                     row.append("-")
                     continue
                 kind, _, volts = entry["worst"]
-                row.append(f"{_volts(volts)} {MARKS[kind]}{'*' if entry['keeps_state'] else ''}")
+                row.append(f"{_volts(volts)} {MARKS[kind]}{'*' if entry['keeps_state'] else ''}"
+                           f"{'~' if entry['near'] else ''}")
             fault = result["fault"]
             lines.append(f"| {fault.label} | {fault.rail or '-'} | {' | '.join(row)} | "
                          f"{', '.join(node.upper() for node in result['state']) or '-'} |")
@@ -701,6 +948,13 @@ def report(cell, corners):
                     span = f"{min(values):.2f}" if max(values) - min(values) < 0.005 else \
                         f"{min(values):.2f} to {max(values):.2f}"
                     lines.append(f"| {result['fault'].label} | {label} | {previous} | {held} | {span} | {kind} |")
+        carried = [(result, net) for result in results for net in sorted(result["carried"])]
+        if carried:
+            lines += ["", "Inner nets that drive no gate and carry charge from further back than the previous vector "
+                      "into a floating node, with the vectors where they do:", "",
+                      "| fault | net | vectors |", "|---|---|---|"]
+            lines += [f"| {result['fault'].label} | {net.upper()} | {', '.join(sorted(result['carried'][net]))} |"
+                      for result, net in carried]
         conflicts = [(result, key) for result in results for key in result["conflicts"]]
         if conflicts:
             lines += ["", "Keys of the model with two answers, which follow the timing of the input edges:", "",
@@ -717,7 +971,8 @@ def report(cell, corners):
 def model(cell, corners):
     """The faulty models in a form the logic-level combination reads, one fault a line. Each row of a
     table is held levels, vector, output levels, new held levels and, where one key has two answers,
-    the previous vectors that gave this one."""
+    the previous vectors that gave this one. A floating node that read near VIL or VIH gives its key a
+    row with its other level too, listed again under near."""
     data = {"generator": GENERATOR, "cell": cell.name, "inputs": cell.inputs, "outputs": cell.outputs,
             "row": ["held", "vector", "outputs", "next", "after"], "corners": {}}
     lines = {}
@@ -725,15 +980,18 @@ def model(cell, corners):
         entries = []
         for result in results:
             fault = result["fault"]
-            rows = []
-            for (held, vector), answers in sorted(result["table"].items()):
-                for (outputs, following), previous in sorted(answers.items()):
-                    after = sorted(set(previous)) if len(answers) > 1 else []
-                    rows.append([held, vector, "".join(level for _, level in outputs), following, after])
+            rows, near = [], []
+            for key in sorted(set(result["table"]) | set(result["others"])):
+                measured, other = result["table"].get(key, {}), result["others"].get(key, {})
+                for (outputs, following), previous in sorted({**measured, **other}.items()):
+                    row = [*key, "".join(level for _, level in outputs), following]
+                    rows.append([*row, sorted(set(previous)) if len(measured) + len(other) > 1 else []])
+                    if (outputs, following) in other:
+                        near.append(row)
             kind = [part.kind for part in fault.parts] if fault.kind == PAIR else fault.kind
             entry = {"device": fault.device, "fault": kind, "gate": fault.rail,
                      "state": [node.upper() for node in result["state"]], "failing": result["failing"],
-                     "keeps_state": result["keeps_state"], "table": rows}
+                     "keeps_state": result["keeps_state"], "table": rows, "near": near}
             marker = f"@fault{len(lines)}"
             lines[marker] = json.dumps(entry)
             entries.append(marker)
@@ -750,14 +1008,117 @@ def summary(cells, tallies, levels):
              "| corner | VIL (V) | VIH (V) |", "|---|---|---|"]
     lines += [f"| {corner.name} | {low:.3f} | {high:.3f} |" for corner, low, high in levels.values()]
     lines += ["", "| cell | corner | transistors | faults | always masked | correct at every vector | failing | "
-              "keeping state | keys with two answers |", "|---|---|---|---|---|---|---|---|---|"]
+              "keeping state | keys with two answers | entries near a limit |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         for corner, _, _ in levels.values():
             tally = tallies[(cell.name, corner.name)]
             lines.append(f"| {cell.name} | {corner.name} | {tally['transistors']} | {tally['faults']} | "
                          f"{tally['masked']} | {tally['correct']} | {tally['failing']} | {tally['state']} | "
-                         f"{tally['timed']} |")
+                         f"{tally['timed']} | {tally['near']} |")
     return "\n".join(lines) + "\n"
+
+
+# convergence
+
+def compare_runs(coarse, fine, low, high, study):
+    """Every reading of the coarse decks beside the same reading of the same decks at a finer step: the
+    largest difference, and each output whose class or inner node whose level moved."""
+    if len(coarse) != len(fine):
+        raise FaultError(f"{len(coarse)} decks to compare with {len(fine)}")
+    worst, moved, readings = None, [], 0
+    for first, second in zip(coarse, fine):
+        vdd = first.corner.vdd
+        for fault in first.faults:
+            vectors = first.sequence(fault)
+            if len(first.samples.get(fault.tag, ())) != len(vectors) or \
+                    len(second.samples.get(fault.tag, ())) != len(vectors):
+                raise FaultError(f"{first.folder} and {second.folder}: {fault.label} has not one reading a vector "
+                                 f"in each")
+            for index in range(1, len(vectors)):
+                expected = {output: first.cell.function[output](bits(vectors[index], first.cell.inputs))
+                            for output in first.cell.outputs}
+                for node in first.nodes:
+                    volts = first.samples[fault.tag][index][node], second.samples[fault.tag][index][node]
+                    readings += 1
+                    place = {"cell": first.cell.name, "fault": fault.label, "node": node,
+                             "vector": vector_label(vectors[index], first.cell.inputs),
+                             "previous": vector_label(vectors[index - 1], first.cell.inputs),
+                             "coarse": volts[0], "fine": volts[1], "difference": abs(volts[0] - volts[1])}
+                    if worst is None or place["difference"] > worst["difference"]:
+                        worst = place
+                    if node in expected:
+                        kinds = [judge(value, expected[node], vdd, low, high, study.band_pct) for value in volts]
+                    else:
+                        kinds = [level(value, low, high) for value in volts]
+                    if kinds[0] != kinds[1]:
+                        moved.append({**place, "classes": kinds})
+    return {"readings": readings, "worst": worst, "moved": moved}
+
+
+def converged(comparison, study):
+    worst = comparison["worst"]
+    return not comparison["moved"] and (worst is None or worst["difference"] <= study.converged_mv * 1e-3)
+
+
+def finer(study):
+    """The study at a tenth of its largest time step."""
+    return replace(study, step_ns=study.step_ns / 10)
+
+
+def tighter(study):
+    """The study with each of its tolerances a tenth as large."""
+    return replace(study, options={name: value / 10 for name, value in study.options.items()})
+
+
+def convergence_report(study, corner, low, high, comparisons):
+    """The single-fault decks of every cell at the study's settings, beside the same decks at a tenth of
+    its largest step and at a tenth of its tolerances."""
+    options = " ".join(f"{name}={value:g}" for name, value in study.options.items()) or "none"
+    settings = [("largest time step", f"{study.step_ns:g} ns"), ("options", options),
+                ("models", f"{study.model_file}, section {corner.process}"), ("corner", corner.name),
+                ("limit", f"{study.converged_mv:g} mV and the same class")]
+    lines = ["# Fault study convergence", "", f"Generated by `{CONVERGENCE}`; do not edit.", "",
+             f"Every single-fault deck of every logic cell ran at {corner.name} three times: at the study's settings, "
+             f"at a tenth of its largest time step ({finer(study).step_ns:g} ns), and with each tolerance a tenth as "
+             "large. Every reading of every output and inner gate net at the end of each vector is compared with "
+             "the study's, and each output's class and each inner net's level is judged against VIL and VIH of "
+             f"the study's run ({low:.3f} V and {high:.3f} V).", "",
+             "| setting | value |", "|---|---|", *[f"| {name} | {value} |" for name, value in settings]]
+    moved = []
+    for title, key in (("A tenth of the largest time step", "step"), ("A tenth of each tolerance", "tolerance")):
+        lines += ["", f"## {title}", "",
+                  "| cell | readings | largest difference (mV) | where | classes or levels moved |",
+                  "|---|---|---|---|---|"]
+        for name, both in comparisons.items():
+            comparison = both[key]
+            worst = comparison["worst"]
+            where = (f"{worst['fault']}, {worst['node']} at {worst['vector']} after {worst['previous']} "
+                     f"({worst['coarse']:.4f} V and {worst['fine']:.4f} V)") if worst else "-"
+            difference = f"{worst['difference'] * 1e3:.2f}" if worst else "-"
+            lines.append(f"| {name} | {comparison['readings']} | {difference} | {where} | {len(comparison['moved'])} |")
+            moved += [(title, item) for item in comparison["moved"]]
+    if moved:
+        lines += ["", "## Readings whose class or level moved", "",
+                  "| run | cell | fault | node | vector | previous | study (V) | other (V) | classes |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        lines += [f"| {title} | {item['cell']} | {item['fault']} | {item['node']} | {item['vector']} | "
+                  f"{item['previous']} | {item['coarse']:.4f} | {item['fine']:.4f} | {' and '.join(item['classes'])} |"
+                  for title, item in moved]
+    verdict = all(converged(comparison, study) for both in comparisons.values() for comparison in both.values())
+    lines += ["", "Converged: every reading keeps its class and lies within the limit in both runs." if verdict else
+              "Not converged: a reading above moved its class or lies past the limit."]
+    return "\n".join(lines) + "\n", verdict
+
+
+def read_settings(report):
+    """The settings that a convergence report names."""
+    found = {}
+    for line in Path(report).read_text().splitlines():
+        words = [word.strip() for word in line.strip().strip("|").split("|")]
+        if len(words) == 2 and words[0] in ("largest time step", "options", "models", "corner", "limit"):
+            found[words[0]] = words[1]
+    return found
 
 
 # command
@@ -773,6 +1134,9 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--out", default=None, help="report folder (default: BUILD/faults)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--convergence", default=None, metavar="REPORT",
+                        help="run the single faults at the first corner at the study's step and a tenth of it, "
+                             "and write the comparison to REPORT instead of the tables")
     arguments = parser.parse_args(argv)
     build = Path(arguments.build)
     out = Path(arguments.out) if arguments.out else build / "faults"
@@ -805,8 +1169,13 @@ def main(argv=None):
         print(f"faults: {error}", file=sys.stderr)
         return 1
 
-    # a few copies a deck, the largest decks first
+    if arguments.convergence:
+        return convergence(arguments, study, corners[study.corners[0]], cells, extracted, matched, libraries)
+
+    # a few copies a deck, the largest decks first, in run folders cleared of an earlier study's decks
     paired = [cell for cell in cells if cell.name in study.pair_cells]
+    for folder in (build / "faults" / "run", build / "faults" / "pairs" / "run"):
+        shutil.rmtree(folder, ignore_errors=True)
     runs = []
     for name in study.corners:
         corner = corners[name]
@@ -815,47 +1184,41 @@ def main(argv=None):
         if name in study.pair_corners:
             runs += plan_runs(paired, extracted, matched, corner, study, build / "faults" / "pairs", pairs=True,
                               library=libraries[corner.process])
-    order = sorted(runs, key=lambda run: -len(run.faults) * len(run.extracted.transistors) * len(run.vectors))
     print(f"fault study: {len(runs)} decks, {sum(len(run.faults) - 1 for run in runs)} faulty copies, "
           f"{arguments.jobs} at a time", flush=True)
-    failed = False
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        futures = [(pool.submit(simulate, run, study), run) for run in order]
-        for future, run in futures:
-            try:
-                future.result()
-            except FaultError as error:
-                print(f"faults: {error}", file=sys.stderr)
-                failed = True
-    if failed:
+
+    # VIL and VIH of each corner first, so that every other deck is judged as soon as it is read
+    sweeps = [run for run in runs if run.sweep is not None]
+    if not simulate_all([(run, study) for run in sweeps], arguments.jobs):
         return 1
-
-    # judge every copy against each corner's VIL and VIH; each deck's fault-free copy must read correct
     try:
-        tables, pair_tables, tallies, levels = {}, {}, {}, {}
-        for name in study.corners:
-            corner = corners[name]
-            here = [run for run in runs if run.corner is corner]
-            low, high = thresholds(here, study)
-            levels[name] = (corner, low, high)
-            merged = {}
-            for run in here:
-                results = []
-                for fault in run.faults:
-                    result = analyse(run, fault, low, high, study.band_pct)
-                    result.update(band=study.band_pct, reference=study.reference)
-                    results.append(result)
-                check_fault_free(run, results[0])
-                merged.setdefault((run.pairs, run.cell.name), [results[0]]).extend(results[1:])
-
-            # one table a cell: the first deck's fault-free copy, then every deck's faults in order
-            for (pairs, cell_name), results in merged.items():
-                (pair_tables if pairs else tables).setdefault(cell_name, {})[name] = (corner, low, high, results)
-                if not pairs:
-                    tallies[(cell_name, name)] = counts(results)
+        levels = {name: (corners[name], *thresholds([run for run in sweeps if run.corner.name == name], study))
+                  for name in study.corners}
+        for run in sweeps:
+            judge_run(run, study, *levels[run.corner.name][1:])
     except FaultError as error:
         print(f"faults: {error}", file=sys.stderr)
         return 1
+    rest = [run for run in runs if run.sweep is None]
+    if not simulate_all([(run, study) for run in rest], arguments.jobs,
+                        {name: value[1:] for name, value in levels.items()}):
+        return 1
+
+    # one table a cell and corner: the first deck's fault-free copy, then every fault in the order of the
+    # cell's faults or pairs
+    tables, pair_tables, tallies = {}, {}, {}
+    for name in study.corners:
+        corner, low, high = levels[name]
+        merged = {}
+        for run in (run for run in runs if run.corner is corner):
+            merged.setdefault((run.pairs, run.cell.name), [run.results[0]]).extend(run.results[1:])
+        for (pairs, cell_name), results in merged.items():
+            order = {case.tag: index for index, case in enumerate(
+                (pairs_of if pairs else faults_of)(matched[cell_name]))}
+            results = [results[0], *sorted(results[1:], key=lambda result: order[result["fault"].tag])]
+            (pair_tables if pairs else tables).setdefault(cell_name, {})[name] = (corner, low, high, results)
+            if not pairs:
+                tallies[(cell_name, name)] = counts(results)
 
     # write the tables and models
     out.mkdir(parents=True, exist_ok=True)
@@ -869,6 +1232,41 @@ def main(argv=None):
     (out / "library.md").write_text(summary(chosen, tallies, levels))
     print(f"wrote {len(chosen)} fault tables and {len(paired)} tables of pairs in {out}", flush=True)
     return 0
+
+
+def convergence(arguments, study, corner, cells, extracted, matched, libraries):
+    """The single-fault decks at one corner at the study's settings, at a tenth of its step and at a tenth
+    of its tolerances, compared."""
+    folder = Path(arguments.build) / "faults" / "convergence"
+    shutil.rmtree(folder, ignore_errors=True)
+    library = libraries[corner.process]
+    sets = {name: (plan_runs(cells, extracted, matched, corner, settings, folder / name, library=library), settings)
+            for name, settings in (("study", study), ("step", finer(study)), ("tolerance", tighter(study)))}
+    print(f"fault study convergence: {len(sets['study'][0])} decks at three settings, {arguments.jobs} at a time",
+          flush=True)
+    if not simulate_all([(run, settings) for runs, settings in sets.values() for run in runs], arguments.jobs):
+        return 1
+    try:
+        low, high = thresholds(sets["study"][0], study)
+    except FaultError as error:
+        print(f"faults: {error}", file=sys.stderr)
+        return 1
+    comparisons = {}
+    try:
+        for cell in cells:
+            pick = [index for index, run in enumerate(sets["study"][0]) if run.cell is cell]
+            comparisons[cell.name] = {
+                key: compare_runs([sets["study"][0][index] for index in pick],
+                                  [sets[key][0][index] for index in pick], low, high, study)
+                for key in ("step", "tolerance")}
+    except FaultError as error:
+        print(f"faults: {error}", file=sys.stderr)
+        return 1
+    text, verdict = convergence_report(study, corner, low, high, comparisons)
+    Path(arguments.convergence).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.convergence).write_text(text)
+    print(f"wrote {arguments.convergence}: {'converged' if verdict else 'not converged'}", flush=True)
+    return 0 if verdict else 1
 
 
 if __name__ == "__main__":
