@@ -94,13 +94,13 @@ Single faults that fail a voted bit, with the block's connection:
 
 At tt_025C_3v30, every pair of faults on two transistors of each cell of the voted bit, each simulated as one faulty copy. A pair that fails at a vector where neither of its faults fails alone is one that no combination of single models can find (the design review's R75).
 
-| cell | pairs | failing | failing where neither fault fails alone | failing though neither fault ever fails alone | keeping state | keys with two answers |
-|---|---|---|---|---|---|---|
-| INV_4 | 112 | 0 | 0 | 0 | 0 | 0 |
-| MAJ3_1 | 264 | 241 | 7 | 2 | 111 | 43 |
-| MIN3_1 | 180 | 162 | 7 | 2 | 101 | 20 |
-| XNOR3_1 | 760 | 727 | 5 | 5 | 295 | 122 |
-| XOR3_1 | 760 | 711 | 0 | 0 | 286 | 121 |
+| cell | pairs | failing | failing where neither fault fails alone | failing though neither fault ever fails alone | keeping state | keys with two answers | keys near a limit |
+|---|---|---|---|---|---|---|---|
+| INV_4 | 112 | 0 | 0 | 0 | 0 | 0 | 0 |
+| MAJ3_1 | 264 | 241 | 7 | 2 | 111 | 45 | 29 |
+| MIN3_1 | 180 | 162 | 7 | 2 | 101 | 20 | 5 |
+| XNOR3_1 | 760 | 727 | 5 | 5 | 295 | 123 | 100 |
+| XOR3_1 | 760 | 711 | 0 | 0 | 288 | 126 | 127 |
 
 ## Where this library masks more or fewer faults
 
