@@ -752,6 +752,66 @@ The rating adds pairs of faults simulated at transistor level, a trimmed model f
      - The counts differ in kind from the paper's by those pairs (118 in the even bit), and the report says so.
      - ``test_faults.py`` and ``test_faultrating.py``: pairs leave out a transistor's own two faults
 
+Repair of the fault study's step, matching and time
+---------------------------------------------------
+
+The review after the rating found that nothing had shown the fault tables converged, that the study could not name the transistors of a cell whose stack nets the extraction leaves unnamed, and that the study and the rating were over the plan's line. Rows R105, R106, R108 and R109 are that review's; the others are what the repair found, each with the run that found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R105
+     - XNOR3_1 with MN9 stuck open, at 100 after 111: a deck at a 10 ps largest step read 1.126 V against VIL 1.117 V, and the study's 1 ns step 1.169 V; at 001 after 010, 1.244 V against 1.297 V. The study's own second simulation ran at the same step, so it could not see this.
+     - high
+     - The largest step and ngspice's tolerances come from a convergence run, ``make convergence``, whose report ``reports/faults_convergence.md`` is committed: every single-fault deck of every logic cell at tt, at a tenth of the step and at a tenth of each tolerance, must keep every class and level and read within 10 mV. With the default tolerances only a step near 10 ps met that, at ten times the time (R115), so the study runs reltol = 1e-4 and chgtol = 1e-15 with a largest step of 5 ns; the largest differences are 4.9 mV and 9.6 mV. The report names the step, the tolerances and the model file and section, and a test fails when the study's differ. The second simulations, decks written apart from the study's deck writer, run at the study's tolerances.
+     - ``test_faults.py``: ``test_xnor3_reading_near_vil_against_a_tenth_of_the_step`` (1.136 V against the study's 1.133 V) and ``test_xnor3_table_at_a_tenth_of_the_step`` (11,440 readings, largest 2.6 mV), both in ``make test-built``; ``test_convergence_report_names_the_study_settings``
+   * - R106
+     - MIN3_1 with MN5 stuck open, at 011 after 000: Y reads 3.68 V after 100, 000, 011 and 3.80 V after 010, 000, 011, because N1 keeps charge from two vectors back. The class is the same, but the report's previous-vector column suggests a one-step history.
+     - low
+     - Each report says that its readings are those of its own sequence and lists, for each fault, the inner nets that drive no gate and carry charge from further back than the previous vector into a floating node, with their vectors. A floating output that reads within ``spread_v`` (0.12 V, this case's measured 0.116 V) of VIL, VIH or the band's edge is marked ``~``. A floating output or held node within 0.12 V of VIL or VIH gives its key the neighbouring level as a second answer, listed under ``near`` in the model, and the rating follows it as it follows R95's keys.
+     - ``test_faults.py``: ``test_min3_reading_after_two_histories`` (3.691 V and 3.807 V, both faulty, in ``make test-built``); the spread and the carried nets on made-up runs
+   * - R108
+     - An 18-transistor ganged minority gate built and passed drc, lvs, lef and abutment, but the study refused it: ``has no transistor for MNA1 (n, gate A, between nA1 and VSS, w=0.42)``, because the extraction leaves the stacks' inner nets unnamed.
+     - medium
+     - Extracted nets with no schematic name are first mapped to schematic nets by the circuit's structure (networkx's graph matcher on devices and nets, labelled by polarity, width, the names both netlists share and the terminal each device uses), and devices are then paired as before. A netlist that no one-to-one mapping fits is refused with its path. Every built cell maps as it did before.
+     - ``test_matching.py``: unnamed stack nets, two stacks that only structure tells apart, and five refusals
+   * - R109
+     - Budgets: the 2-core CI took 3016 to 3311 s, and the convergence rule adds runs at a tenth of the step.
+     - high
+     - The convergence run is a committed report, made again when the step, the tolerances or the models change, and is not run in CI; ``make test-built`` runs one cell, XNOR3_1, at the finer step. The study and the rating at the converged settings are brought back near the plan's line by R116 to R118.
+     - the measured times in the README and the closing note; ``release:budget:fault_study`` while a line is unmet
+   * - R115
+     - With ngspice's default tolerances no largest step converges at a practical cost: XNOR3_1's deck of MN8, MN9 and MN10 read 75 mV apart at 1 ns and 10 ps, 44 mV at 0.1 ns and 10 ps, and 1.6 mV at 10 ps and 1 ps, where 10 ps took ten times as long as 1 ns. A floating node has no path to a rail, and the default reltol of 1e-3 accepts each Newton solution within a few millivolts, which the node keeps. Tightening chgtol alone left 16 mV between 5 ns and 0.5 ns (MUX2_1, chgtol = 1e-16) and 16.5 mV with chgtol = 1e-17.
+     - high
+     - The tolerances are part of the convergence run's settings and are tightened instead of the step: reltol = 1e-4 and chgtol = 1e-15. Looser sets failed the run: reltol = 2e-4 (10.4 mV), chgtol = 2e-15 (16.6 mV), trtol = 14 (11.0 mV at a tenth of the tolerances).
+     - ``reports/faults_convergence.md``
+   * - R116
+     - Time: at the converged tolerances a deck costs about twice as much (one of XOR3_1's pair decks, 2.1 s against 4.0 s), and the 2076 pairs ran every ordered pair of vectors, though at most of their vectors no node can float and the reading does not depend on the vector before.
+     - medium
+     - A pair runs the shortest walk that enters every vector where a node can float (found by the switch-level reading for both levels of every inner gate net) from every vector, and holds every other vector once; it starts at a vector where nothing floats. The pairs run 65,951 vectors where the de Bruijn sequence would take 130,296, in decks dealt by walk length. It assumes that a driven node has one steady level, which the static cells of the voted adder meet. Tables IV to VI came out the same; the pairs' counts of keys with two answers and of state-keeping pairs moved by a few, because the walks reach a floating vector through other earlier vectors (R106).
+     - ``test_faults.py``: the walks of floating vectors, every edge into a floating vector and the walk's length; the decks of MIN3_1's pairs
+   * - R117
+     - A pair's walk that first started at a floating vector held the operating point's level there, so the vector after it read keys that no vector gave: MAJ3_1's pairs showed 71 keys with two answers instead of 43, and 97 keys near a limit.
+     - medium
+     - The walk starts at a vector where nothing can float. The counts came back to 45 and 29.
+     - ``test_faults.py``: the walk's first vector is a driven one
+   * - R118
+     - Each instance of a g5v0d10v5 subcircuit carried all 56 or 49 of its model bins through ngspice's expansion, which took about a fifth of a deck's time.
+     - low
+     - The trimmed model file keeps only the bins that hold a length and width that the netlists use, and an edge between two bins keeps both; a size that no bin holds fails. The faulty decks' tables and both Liberty files came out byte for byte equal, and twelve copies a deck then ran fastest of 6, 12 and 24.
+     - ``test_devicemodels.py``; ``test_faults.py``: the trimmed models against the kit's library; ``rebuilt`` on the Liberty in CI
+   * - R119
+     - A second deck of XNOR3_1 with MN9 stuck open that starts at 111 from the operating point reads 1.143 V at 100, 9.6 mV from the study, which reached 111 from 011: X floats at 100 and keeps what the end of 111 left, and 111 had not fully settled after 4.4 ns.
+     - low
+     - The second simulation runs the study's own three vectors, 011, 111 and 100, and reads 1.136 V. A run folder left from a study with other decks also gave the test two tables of one fault; the study now clears its run folders first.
+     - ``test_xnor3_reading_near_vil_against_a_tenth_of_the_step``
+
 Open from the review of the edge-rule repair and the datasheets
 ---------------------------------------------------------------
 

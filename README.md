@@ -49,6 +49,7 @@ The `python3` commands below run in the venv, so activate it first (`. build/ven
 | `python3 -m thickcell.tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
 | `make datasheets` | writes a datasheet, a layout picture and a delay plot of every cell into `build/datasheets/` (below) |
 | `make faults` | sticks every transistor of every logic cell open and closed at tt and ss, and every pair of faults inside each cell of the voted adder at tt, writes the fault tables and models into `build/faults/`, and combines them into the adder's rating, `build/faults/adder.md` (below) |
+| `make convergence` | runs every logic cell's single faults at tt at the fault study's settings, at a tenth of its largest step and at a tenth of its tolerances, and writes the comparison to `reports/faults_convergence.md` (below) |
 | `make variants` | builds and measures every variant of the margin sweep, then compares their area, delay, energy and yield figures in `build/variants/variants.md` (below) |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports, datasheets, fault tables and variant comparison over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/`, `doc/datasheets/`, `reports/faults/` and `reports/variants.md` |
 | `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
@@ -388,9 +389,15 @@ Each transistor of `build/extracted/NAME.spice`, every finger counted on its own
 | stuck-open | the rail that turns it off | VSS | VDD |
 | stuck-closed | the rail that turns it on | VDD | VSS |
 
-A fault is named by the schematic device that the transistor matches, by polarity, gate net, the two other terminals and width. Parallel fingers with one gate and one pair of terminals (INV_4's four a side, BUF_2's two output fingers a side) cannot be told apart by either netlist, so they are paired in the order of each netlist. The fault is injected into a copy of the extracted subcircuit that differs from it only in that gate.
+A fault is named by the schematic device that the transistor matches, by polarity, gate net, the two other terminals and width. Where the extraction leaves a net with no schematic name, as it does between the devices of a series stack that no strap joins, the study first maps each such net to a schematic net by the circuit's structure: the devices on it, their polarity and width, the named nets they share and the terminal that each one uses. A netlist that no one-to-one mapping fits is refused with its path. Parallel fingers with one gate and one pair of terminals (INV_4's four a side, BUF_2's two output fingers a side) cannot be told apart by either netlist, so they are paired in the order of each netlist. The fault is injected into a copy of the extracted subcircuit that differs from it only in that gate.
 
-Each faulty copy is its own instance on shared input sources and supply, six copies and a fault-free one a deck, so a cell at a corner takes a few decks: 68 decks for the single faults of the ten logic cells at tt_025C_3v30 and ss_100C_3v00, and 347 for the 2076 pairs of the adder's rating at tt (below). ngspice's subcircuit expansion grows with the square of the instances in a deck, so a few copies a deck run fastest. The decks include a file of the kit's models trimmed to the two g5v0d10v5 devices, `build/faults/models/PROCESS.spice`, which `thickcell/devicemodels.py` writes at run time from the kit's library: every parameter and option of the corner's section, and the two subcircuits. It loads in 0.1 s where the whole library takes about 10 s, and a test runs one deck on both and finds the same tables to the last digit. Each deck's fault-free copy must read correct at every vector, or the study fails. The inputs run through every ordered pair of input vectors in one transient, a de Bruijn sequence opened into a line, after a first vector that settles from the operating point. That is 66 vectors for three inputs, 6 for one and 3 for the tie cells. Each vector lasts 5 ns, its input edge starts 0.5 ns in and takes 0.1 ns, each output drives 7 fF, and every output and every inner net that drives a gate is read at the end of the vector. The first vector is left out of the tables, because a floating node there takes the level that the operating point gives it. These settings are in `template/faults.toml`.
+Each faulty copy is its own instance on shared supply, twelve copies and a fault-free one a deck, so a cell at a corner takes a few decks: 40 decks for the single faults of the ten logic cells at tt_025C_3v30 and ss_100C_3v00, and 175 for the 2076 pairs of the adder's rating at tt (below). ngspice's subcircuit expansion grows faster than the instances in a deck, and of 6, 12 and 24 copies a deck, 12 ran fastest. The decks include a file of the kit's models trimmed to the two g5v0d10v5 devices, `build/faults/models/PROCESS.spice`, which `thickcell/devicemodels.py` writes at run time from the kit's library: every parameter and option of the corner's section, the two subcircuits, and of each subcircuit's model bins only those that hold a length and width that the netlists use (two of 56 n bins and two of 49 p bins). A bin on the edge of a size is kept with its neighbour, and a size that no bin holds fails with the library's path. The file loads in a fraction of the time of the whole library, and a test runs one deck on both and finds the same tables to the last digit. Each deck's fault-free copy must read correct at every vector, or the study fails.
+
+The single faults run through every ordered pair of input vectors in one transient, a de Bruijn sequence opened into a line, after a first vector that settles from the operating point. That is 66 vectors for three inputs, 6 for one and 3 for the tie cells. Each vector lasts 5 ns, its input edge starts 0.5 ns in and takes 0.1 ns, each output drives 7 fF, and every output and every inner net that drives a gate is read at the end of the vector. The first vector is left out of the tables, because a floating node there takes the level that the operating point gives it. These settings are in `template/faults.toml`.
+
+A pair runs a shorter walk of its own. At a vector where no output or inner gate net of the faulty copy can float, whatever level each inner gate net takes, every such node is driven, so its reading does not depend on the vectors before. The study finds those vectors by the switch-level reading below, trying both levels of every inner gate net, and gives each pair the shortest walk that enters every other vector (where a node can float) from every vector and holds each vector at least once. The walk starts at a vector where nothing floats, so that the settling vector leaves no node at the operating point's level. A pair where nothing can float holds each vector once (9 vectors), and a pair where a node can float at every vector runs the de Bruijn sequence. The 2076 pairs run 65,951 vectors in all, where the de Bruijn sequence would take 130,296, and they are dealt into decks by the length of their walks. Each copy has its own input sources where its walk differs from the deck's longest, which the fault-free copy runs. The argument assumes that a driven node has one steady level, which holds for the static cells of the voted adder; the single faults keep every ordered pair.
+
+The transient's largest time step and ngspice's tolerances come from a convergence run, `make convergence`, which writes [reports/faults_convergence.md](reports/faults_convergence.md). It runs every single-fault deck of every logic cell at tt three times: at the study's settings, at a tenth of the largest step, and with each tolerance a tenth as large. Every reading of every output and inner gate net must keep its class (or level) and lie within 10 mV of the study's. With ngspice's default tolerances a floating node's reading wandered by tens of millivolts down to a step near 10 ps, which takes about ten times as long as 1 ns, because the default reltol of 1e-3 accepts each Newton solution within a few millivolts and a node with no path to a rail keeps every error. XNOR3_1's deck of MN8, MN9 and MN10 read 44 mV apart at 0.1 ns and at 10 ps, and 1.6 mV apart at 10 ps and 1 ps. With reltol = 1e-4 and chgtol = 1e-15, a largest step of 5 ns (the vector) converges: the committed report's largest difference is 4.9 mV at a tenth of the step and 9.6 mV at a tenth of the tolerances, both on MUX2_1 with MNB stuck open. The report names the step, the tolerances and the model file and section, and a test fails when the study's settings differ from them, so you run `make convergence` and commit its report whenever you change the step, the tolerances or the models. It takes about a minute on 8 cores and is not run in CI. `make test-built` runs XNOR3_1's whole single-fault table at a tenth of the step against the study's own decks instead.
 
 INV_1's deck also sweeps a fault-free copy in 1 mV steps. VIL and VIH are the points where the slope of its transfer curve passes -1, and each corner's pair is printed with its tables. An output reading is classed as the paper classes it:
 
@@ -404,39 +411,50 @@ A net floats at a vector when no path of conducting transistors joins it to a ra
 
 A few keys have two answers, because the input edges within the vector decide them. In XOR3_1 with MN6 stuck open, NR2 floats at 010. After 001 or 111, C falls before AXB rises, so NR2 charges for a moment and X reads 0. The model gives every answer of such a key with the previous vectors that gave it, and the report lists them.
 
+The readings are those of the study's own sequence. A floating node keeps the charge that earlier vectors left, and where it shares an inner net that drives no gate and that floated at the vector before as well, the charge comes from further back than the previous vector. MIN3_1 with MN5 stuck open reads 3.69 V at 011 after 100 and 000, and 3.81 V after 010 and 000, because N1 floats at 000 and keeps what 100 or 010 left on it. Each report lists such nets under its table. A floating output that reads within 0.12 V (`spread_v`, that case's spread) of VIL, VIH or the band's edge is marked `~` in the table. Where a floating output or held node reads within 0.12 V of VIL or VIH, the model gives its key the neighbouring level as a second answer, which the rating follows as it follows a key with two answers.
+
 The reports are `build/faults/NAME.md`, `build/faults/NAME.json` and `build/faults/library.md`. `make views` copies them to [reports/faults/](reports/faults/library.md), and two `[[rebuilt]]` entries hold them equal. To read a cell's report:
 
 | part | what it tells you |
 |---|---|
-| counts | for each corner, the transistors and faults, the faults that are always masked (never faulty), those correct at every vector, those that fail at least one vector, those that keep state, and the keys of the models with two answers |
-| one table a corner | a row a fault with the rail on its gate, and for each input vector the output voltage with its class. Where the output follows the previous vector, the entry shows the worst reading and a `*`. The last column names the floating nodes that make the state |
+| counts | for each corner, the transistors and faults, the faults that are always masked (never faulty), those correct at every vector, those that fail at least one vector, those that keep state, the keys of the models with two answers, and the entries near a limit |
+| one table a corner | a row a fault with the rail on its gate, and for each input vector the output voltage with its class. Where the output follows the previous vector, the entry shows the worst reading and a `*`; where a floating output read near a limit, a `~`. The last column names the floating nodes that make the state |
 | outputs that follow the previous vector | each such entry with the previous vectors grouped by the output they give, with the held levels and the voltage |
+| inner nets that carry charge from further back | each fault, inner net and vector where a net that drives no gate floated at the vector before and joins a floating node |
 | keys with two answers | each key of the model that the timing decides, with both answers |
 
-The model's JSON holds, for each corner, VDD, VIL, VIH and one line a fault: the device, the fault, the rail on its gate, the state nodes, and the table rows of held levels, vector, output levels, new held levels and, for a key with two answers, the previous vectors. Levels are `0`, `1` or `X` (between VIL and VIH).
+The model's JSON holds, for each corner, VDD, VIL, VIH and one line a fault: the device, the fault, the rail on its gate, the state nodes, the table rows of held levels, vector, output levels, new held levels and, for a key with two answers, the previous vectors, and under `near` the rows that a reading near VIL or VIH added. Levels are `0`, `1` or `X` (between VIL and VIH).
 
-The counts from the committed `reports/faults/library.md`, as the work tree's run of the study wrote them before the adder's rating landed:
+The counts from the committed `reports/faults/library.md`, as the work tree's run of the study at the converged settings wrote them (`make faults`):
 
-| cell | transistors | faults | always masked | correct at every vector | failing | keeping state | keys with two answers |
-|---|---|---|---|---|---|---|---|
-| INV_1 | 2 | 4 | 1 | 0 | 3 | 0 | 0 |
-| INV_4 | 8 | 16 | 16 | 12 | 0 | 0 | 0 |
-| BUF_2 | 6 | 12 | 9 | 7 | 3 | 0 | 0 |
-| TIEHI | 2 | 4 | 4 | 4 | 0 | 0 | 0 |
-| TIELO | 2 | 4 | 4 | 4 | 0 | 0 | 0 |
-| MAJ3_1 | 12 | 24 | 6 | 5 | 18 | 10 | 1 at tt, 0 at ss |
-| MIN3_1 | 10 | 20 | 5 | 0 | 15 | 10 | 0 |
-| XOR3_1 | 20 | 40 | 10 | 7 | 30 | 12 | 5 |
-| XNOR3_1 | 20 | 40 | 9 | 5 at tt, 7 at ss | 31 | 13 | 5 |
-| MUX2_1 | 12 | 24 | 6 | 5 | 18 | 8 | 5 at tt, 4 at ss |
+| cell | transistors | faults | always masked | correct at every vector | failing | keeping state | keys with two answers | entries near a limit |
+|---|---|---|---|---|---|---|---|---|
+| INV_1 | 2 | 4 | 1 | 0 | 3 | 0 | 0 | 0 |
+| INV_4 | 8 | 16 | 16 | 12 | 0 | 0 | 0 | 0 |
+| BUF_2 | 6 | 12 | 9 | 7 | 3 | 0 | 0 | 0 |
+| TIEHI | 2 | 4 | 4 | 4 | 0 | 0 | 0 | 0 |
+| TIELO | 2 | 4 | 4 | 4 | 0 | 0 | 0 | 0 |
+| MAJ3_1 | 12 | 24 | 6 | 5 | 18 | 10 | 1 at tt, 0 at ss | 0 |
+| MIN3_1 | 10 | 20 | 5 | 0 | 15 | 10 | 0 | 4 |
+| XOR3_1 | 20 | 40 | 10 | 7 | 30 | 12 | 4 | 3 at tt, 5 at ss |
+| XNOR3_1 | 20 | 40 | 9 | 5 at tt, 7 at ss | 31 | 13 | 4 at tt, 6 at ss | 7 at tt, 6 at ss |
+| MUX2_1 | 12 | 24 | 6 | 5 | 18 | 8 | 5 at tt, 3 at ss | 0 |
 
 The two corners give the same counts of faults that are masked, fail or keep state. VIL and VIH are 1.117 V and 1.679 V at tt_025C_3v30, and 1.071 V and 1.576 V at ss_100C_3v00. Of the 188 faults, 70 are always masked and 118 fail at least one vector. The controllable-polarity gates of the paper fail for 8 of their 16 faults (the three-input XOR) and 4 of 16 (MAJ), where XOR3_1 fails for 30 of 40 and MAJ3_1 for 18 of 24. A fixed-polarity device has no second gate to keep a faulty transistor half useful, so a stuck-open device leaves a node floating and a stuck-closed one fights its complement. Every fault of INV_4's fingers, of BUF_2's output fingers and of the tie cells is masked.
 
-With six copies a deck, the keys with two answers of XNOR3_1 changed from 4 at tt and 6 at ss (one deck a cell) to 5 at both: MP9 stuck open at 000 after 110 now reads X, where it read 0 before. Such keys sit where a floating node's held level lies near VIL or VIH, so a few millivolts from another deck's time steps move them (R95, R102).
+Against the tables read before, at a 1 ns step with ngspice's default tolerances in decks of six, only the keys with two answers moved: XOR3_1 from 5 to 4 at both corners, XNOR3_1 from 5 to 4 at tt and to 6 at ss, and MUX2_1 from 4 to 3 at ss. Such keys sit where a floating node's held level lies near VIL or VIH, so a few millivolts move them (R95, R102). No count of masked, failing or state-keeping faults moved.
 
 The times of the study are under "The adder's rating" below, with the rating's.
 
-`tests/test_faults.py` holds the XOR3_1 case above against the built model, and MAJ3_1 with MP1 stuck closed and MN5 stuck open against a deck written by hand (`tests/cases/faults/maj3_second.spice`), whose faulty copies the test makes with its own edit of the extracted netlist. At 101 after 000 the two agree within 2 mV on X and on XB in the work tree's run. It also holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), the unity-gain finder against a tanh curve worked by hand, and INV_1's counts against a reading of its four faults. It tests the classes just past each limit, the worst reading and the outer crossings with unequal values in both orders, floating nets and diode-connected devices, a fault on a device that does not exist, pairs that leave out a transistor's own two faults, the decks' sizes, and a missing or garbled netlist, settings file, ngspice table or log, each of which fails with its path. `tests/test_devicemodels.py` tests the trimming on a made-up library: what it keeps and drops, and a missing section, subcircuit, include or `.ends`, each of which fails with the library's path.
+`tests/test_faults.py` holds the XOR3_1 case above against the built model, and three decks in `tests/cases/faults/`, written apart from the study's deck writer, whose faulty copies the test makes with its own edit of the extracted netlist and which run on the kit's whole library with the study's tolerances (`make test-built`):
+
+| deck | case | result in the work tree's run |
+|---|---|---|
+| `maj3_second.spice` | MAJ3_1 with MP1 stuck closed and MN5 stuck open, at 101 after 000 | within 2.4 mV of the study on X and XB |
+| `xnor3_second.spice` | XNOR3_1 with MN9 stuck open at 100 after 111 and 011, at a tenth of the study's step (R105) | 1.136 V against the study's 1.133 V, 16 mV above VIL, and the model gives that key 0 as well as X |
+| `min3_history.spice` | MIN3_1 with MN5 stuck open at 011 after 100, 000 and after 010, 000 (R106) | 3.691 V and 3.807 V, both faulty, 0.116 V apart, within `spread_v`; the study's own reading after 010, 000 is 3.807 V |
+
+`make test-built` also runs every single-fault deck of XNOR3_1 at tt at a tenth of the largest step against the study's own decks: 11,440 readings, the largest 2.6 mV apart, no class moved. `make test` holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), the unity-gain finder against a tanh curve worked by hand, INV_1's counts against a reading of its four faults, and the committed convergence report's settings against the study's. It tests the classes, the spread around VIL, VIH and the band's edge, and the convergence limit just past each limit; the worst reading, the largest difference and the outer crossings with unequal values in both orders; floating nets, diode-connected devices and the nets that carry charge from further back; the walks of floating vectors and their decks; a fault on a device that does not exist; pairs that leave out a transistor's own two faults; and a missing or garbled netlist, settings file, ngspice table or log, and decks to compare that differ in number or length, each of which fails. `tests/test_matching.py` matches made-up netlists whose stack nets are unnamed, two stacks that only their second device tells apart, and refuses, with the netlist's path, a stack in another order, a shared name on the wrong net, an extra or a missing transistor. `tests/test_devicemodels.py` tests the trimming on a made-up library: what it keeps and drops, the model bins that hold each size (an edge between two bins keeps both), and a missing section, subcircuit, include, `.ends` or bin, each of which fails with the library's path.
 
 ### The adder's rating
 
@@ -455,11 +473,11 @@ How a fault is judged:
 | failure | an output at the wrong level or X, at some state and some answer of the models |
 | a key the transient never reached | the answer that every held level gave at that vector where they agree, X where they do not |
 | an input at X | the answers of both levels, merged to X where they differ |
-| a key with two answers | both, each followed through the circuit |
+| a key with two answers | both, each followed through the circuit; so is the second level of a floating node that read near VIL or VIH |
 | a pair in two cells | the two single models together; a fault that no held level or vector tells from the fault-free cell passes its partner's failures through unchanged |
 | a pair in one cell | its own faulty copy, simulated at transistor level by `thickcell.faults` at tt (`[pairs]` in `template/faults.toml`); a transistor's own two faults make no pair, as its gate cannot sit on both rails |
 
-The Table IV analogue is given at tt and ss; the voted bit's tables at tt, where the pairs inside one cell are simulated. The report also lists where the failing pairs sit (one cell, two replicas, a replica and a voter, two voters, INV_4), each single fault that fails a voted bit, the pairs inside each cell with those that fail at a vector where neither fault fails alone, and a paragraph, written from the counts, on where this library masks more or fewer faults than the paper's gates.
+The Table IV analogue is given at tt and ss; the voted bit's tables at tt, where the pairs inside one cell are simulated. The report also lists where the failing pairs sit (one cell, two replicas, a replica and a voter, two voters, INV_4), each single fault that fails a voted bit, the pairs inside each cell with those that fail at a vector where neither fault fails alone, those that keep state, the keys with two answers and the keys that a reading near VIL or VIH gave a second answer, and a paragraph, written from the counts, on where this library masks more or fewer faults than the paper's gates.
 
 The main figures from the work tree's run of the study and the rating, at tt:
 
@@ -474,14 +492,25 @@ The main figures from the work tree's run of the study and the rating, at tt:
 
 The three single faults are all in the sum voter's output inverter (MAJ3_1's MN6 and MP6): a stuck-open device leaves X at its held level and MN6 stuck closed fights MP6, whatever the voter reads. The paper's voter never fails at 000 and 111, and its argument rests on that. MIN3_1, one inverting stage, votes the carry with no such fault. A bit whose replicas give the inverted sum (XNOR3_1 in an even bit, XOR3_1 on the inverted operands of an odd one) and whose sums MIN3_1 votes gives the true sum with no output inverter; the rating rates it too, and it fails for no single fault (R103). The block does not build it yet, because its test port reads the first replica's sum, which would then be inverted.
 
-The study and the rating, on copies of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, then `python3 -m thickcell.faultrating --faults COPY/faults --jobs N`, with `taskset -c 0,1` for 2 cores), took:
+The study and the rating, on copies of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, then `python3 -m thickcell.faultrating --faults COPY/faults --jobs N`, with `taskset -c 0,1` for 2 cores), one run at a time on one machine, took:
 
-| cores | study: single faults at tt and ss, pairs at tt | rating | together | plan's line | the single faults alone, in one deck a cell and corner (previous issue) |
+| cores | study | rating | together | plan's line | before this repair (1 ns step, default tolerances, every pair on the de Bruijn sequence), same machine |
 |---|---|---|---|---|---|
-| 8 | 200 s | 8 s | 208 s | 120 s | 90 s |
-| 2 | 559 s | 27 s | 586 s | 360 s | 270 s |
+| 8 | 111 s | 5 s | 116 s | 120 s | 106 s and 9 s, 115 s |
+| 2 | 431 s | 16 s | 447 s | 360 s | 361 s and 15 s, 377 s |
 
-The pairs are 2076 faulty copies against 376 single ones, and they set the time: both figures are over the plan's line, and `release:budget:fault_study` in `signoff/pending` holds it open. Both runs wrote the same reports as the work tree's run (`cmp`). The CI step `faults` took 202 s on 8 cores (clean-clone CI run of ef5ff85, 996 s in all) and 634 s on 2 (`taskset -c 0,1`, run of 19e6a28, 3016 s in all).
+At the converged tolerances a deck costs about twice as much as before. The pairs' walks (65,951 vectors where the de Bruijn sequence takes 130,296), the model bins trimmed to the cells' sizes and decks of twelve copies win most of it back, and the 8-core figure meets the plan's line, but the 2-core one is 87 s over it, and `release:budget:fault_study` in `signoff/pending` holds it open. Each run wrote the same reports and pair models as the work tree's run (`cmp`). The same machine ran the study of the previous issue (the commit before this repair) in 115 s and 377 s, where that issue measured 208 s and 586 s on another machine, so times from different machines are not compared here.
+
+Every figure of Tables IV to VI and the main figures above came out the same at the converged settings. Against the rating before this repair, only the pairs' own counts moved:
+
+| cell | keeping state | keys with two answers | keys near a limit (new) |
+|---|---|---|---|
+| MAJ3_1 | 111 | 43 to 45 | 29 |
+| MIN3_1 | 101 | 20 | 5 |
+| XNOR3_1 | 295 | 122 to 123 | 100 |
+| XOR3_1 | 286 to 288 | 121 to 126 | 127 |
+
+The walks reach a floating vector through other earlier vectors than the de Bruijn sequence did, and a floating node keeps charge from further back (R106), so a few keys are reached with other held levels.
 
 `tests/test_faultrating.py` holds:
 
