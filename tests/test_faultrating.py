@@ -187,6 +187,29 @@ def test_pairs_in_two_cells_and_in_one(buffers, tmp_path):
     assert len(doubles) == 2 * 2 + 9
 
 
+def test_reading_near_a_limit_is_followed_and_counted_apart(tmp_path):
+    # a pair whose floating Y read near VIL at 0 after held 1: the study gave that key X and the other
+    # level 1 under near; the rating follows both, and counts the key near a limit, not as two answers
+    rows = [["0", "0", "0", "0"], ["1", "0", "X", "X"], ["1", "0", "1", "1"], ["0", "1", "1", "1"],
+            ["1", "1", "1", "1"], ["X", "0", "X", "X"], ["X", "1", "1", "1"]]
+    pair = entry(["MN", "MP"], ["stuck-open", "stuck-open"], ["Y"], rows, near=[["1", "0", "1", "1"]])
+    write_model(tmp_path, "BUF", buffer_model([FLOATING, FIGHTING, HIDDEN]))
+    (tmp_path / "pairs").mkdir()
+    write_model(tmp_path / "pairs", "BUF", buffer_model([pair]))
+    library = rating.read_libraries(tmp_path, TT, ["BUF"], tmp_path / "pairs")["BUF"]
+    model = library.faults[(("MN", "stuck-open"), ("MP", "stuck-open"))]
+    assert model.answers("1", "0") == {("X", "X"), ("1", "1")}
+    counts = rating.count_pairs(library)
+    assert (counts["timed"], counts["near"], counts["state"]) == (0, 1, 1)
+
+    # the same second level measured after another vector is a key with two answers
+    measured = entry(["MN", "MP"], ["stuck-open", "stuck-open"], ["Y"], rows)
+    write_model(tmp_path / "pairs", "BUF", buffer_model([measured]))
+    library = rating.read_libraries(tmp_path, TT, ["BUF"], tmp_path / "pairs")["BUF"]
+    counts = rating.count_pairs(library)
+    assert (counts["timed"], counts["near"]) == (1, 0)
+
+
 @pytest.mark.parametrize("instances, message", [
     ([Instance("buffer", "BUF", ("n",), ("Y",))], "reads n before it is driven"),
     ([Instance("buffer", "BUF", ("A",), ("A",))], "drives A, which is already driven"),

@@ -457,7 +457,8 @@ def report(adders, bits, proposals, pair_counts, corners, pair_corner):
              "held state of each faulty cell that the cell's transient reached, some answer of the models gives "
              "that output the wrong level or X. A cell that reads an input at X takes the answers of both levels, "
              "and where they differ gives X. A key that the transient never reached takes the answer that every "
-             "held level gave at that vector where they agree, and X where they do not. A pair of faults in two "
+             "held level gave at that vector where they agree, and X where they do not. A key whose floating "
+             "node read near VIL or VIH carries both levels, and both are followed. A pair of faults in two "
              "cells is combined from their single models; a pair in one cell is its own faulty copy, simulated at "
              "transistor level. A transistor's own two faults make no pair, as its gate cannot sit on both rails; "
              "the paper's counts take every pair of its faults.", ""]
@@ -556,7 +557,9 @@ def report(adders, bits, proposals, pair_counts, corners, pair_corner):
     lines += ["", f"## Pairs inside one cell", "",
               f"At {pair_corner}, every pair of faults on two transistors of each cell of the voted bit, each "
               "simulated as one faulty copy. A pair that fails at a vector where neither of its faults fails "
-              "alone is one that no combination of single models can find (the design review's R75).", "",
+              "alone is one that no combination of single models can find (the design review's R75). A pair's "
+              "keys with two answers are those that the transient gave two answers; its keys near a limit are "
+              "those that a floating node's reading near VIL or VIH gave a second level.", "",
               "| cell | pairs | failing | failing where neither fault fails alone | failing though neither fault "
               "ever fails alone | keeping state | keys with two answers | keys near a limit |",
               "|---|---|---|---|---|---|---|---|"]
