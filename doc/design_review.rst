@@ -784,8 +784,8 @@ The review after the rating found that nothing had shown the fault tables conver
    * - R109
      - Budgets: the 2-core CI took 3016 to 3311 s, and the convergence rule adds runs at a tenth of the step.
      - high
-     - The convergence run is a committed report, made again when the step, the tolerances or the models change, and is not run in CI; ``make test-built`` runs one cell, XNOR3_1, at the finer step. The study and the rating at the converged settings are brought back near the plan's line by R116 to R118.
-     - the measured times in the README and the closing note; ``release:budget:fault_study`` while a line is unmet
+     - The convergence run is a committed report, made again when the step, the tolerances or the models change, and is not run in CI; ``make test-built`` runs one cell, XNOR3_1, at the finer step. At the converged settings R116 to R118 bring the study and the rating under the plan's line on 8 cores, and to 87 s over it on 2.
+     - the study and the rating alone: 116 s on 8 cores and 447 s on 2; the CI step ``faults`` in the clean-clone CI runs of 62d5c6f: 125 s on 8 cores and 446 s on 2, whose CI took 609 s and 1659 s in all; ``release:budget:fault_study`` holds the 2-core line open
    * - R115
      - With ngspice's default tolerances no largest step converges at a practical cost: XNOR3_1's deck of MN8, MN9 and MN10 read 75 mV apart at 1 ns and 10 ps, 44 mV at 0.1 ns and 10 ps, and 1.6 mV at 10 ps and 1 ps, where 10 ps took ten times as long as 1 ns. A floating node has no path to a rail, and the default reltol of 1e-3 accepts each Newton solution within a few millivolts, which the node keeps. Tightening chgtol alone left 16 mV between 5 ns and 0.5 ns (MUX2_1, chgtol = 1e-16) and 16.5 mV with chgtol = 1e-17.
      - high

@@ -499,7 +499,7 @@ The study and the rating, on copies of the work tree's extracted cells (`python3
 | 8 | 111 s | 5 s | 116 s | 120 s | 106 s and 9 s, 115 s |
 | 2 | 431 s | 16 s | 447 s | 360 s | 361 s and 15 s, 377 s |
 
-At the converged tolerances a deck costs about twice as much as before. The pairs' walks (65,951 vectors where the de Bruijn sequence takes 130,296), the model bins trimmed to the cells' sizes and decks of twelve copies win most of it back, and the 8-core figure meets the plan's line, but the 2-core one is 87 s over it, and `release:budget:fault_study` in `signoff/pending` holds it open. Each run wrote the same reports and pair models as the work tree's run (`cmp`). The same machine ran the study of the previous issue (the commit before this repair) in 115 s and 377 s, where that issue measured 208 s and 586 s on another machine, so times from different machines are not compared here.
+At the converged tolerances a deck costs about twice as much as before. The pairs' walks (65,951 vectors where the de Bruijn sequence takes 130,296), the model bins trimmed to the cells' sizes and decks of twelve copies win most of it back, and the 8-core figure meets the plan's line, but the 2-core one is 87 s over it, and `release:budget:fault_study` in `signoff/pending` holds it open. Each run wrote the same reports and pair models as the work tree's run (`cmp`). In the clean-clone CI runs of 62d5c6f with an empty HOME, the CI step `faults` (the study and the rating) took 125 s on 8 cores (609 s in all) and 446 s on 2 (`taskset -c 0,1`, 1659 s in all). The same machine ran the study of the previous issue (the commit before this repair) in 115 s and 377 s, where that issue measured 208 s and 586 s on another machine, so times from different machines are not compared here.
 
 Every figure of Tables IV to VI and the main figures above came out the same at the converged settings. Against the rating before this repair, only the pairs' own counts moved:
 
