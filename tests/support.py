@@ -43,6 +43,13 @@ def outputs(build, name):
             build / "lef" / f"{name}.lef", build / "cells" / f"{name}.json"]
 
 
+def write_netlist(folder, text, name):
+    """A made-up netlist written into a test's folder."""
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
 def run_extract(command, folder, timeout=300):
     """Run signoff extract in a folder; fail the test if it gives no end in time or exits other than 0.
     Returns what it printed on stdout and stderr together."""

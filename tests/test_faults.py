@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from support import CASES, CELLS, ROOT, RULES, TEMPLATE, TT
+from support import CASES, CELLS, ROOT, RULES, TEMPLATE, TT, write_netlist
 from thickcell import faults
 from thickcell.devicemodels import trim
 from thickcell.characterise import logic_cells
@@ -145,14 +145,9 @@ def inv4(template, rules):
     return logic_cells(["INV_4"], CELLS, template, rules)[0]
 
 
-def write(tmp_path, text, name="INV_4.spice"):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
 
 def test_parallel_fingers_pair_in_netlist_order(tmp_path, inv4, rules):
-    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, INV_4_EXTRACTED, "INV_4.spice"))
     matched = faults.match(inv4, rules, extracted)
     assert {name: item.name for name, item in matched.items()} == {
         "MN1": "X0", "MN2": "X3", "MN3": "X5", "MN4": "X7", "MP1": "X1", "MP2": "X2", "MP3": "X4", "MP4": "X6"}
@@ -161,14 +156,14 @@ def test_parallel_fingers_pair_in_netlist_order(tmp_path, inv4, rules):
 
 def test_transistor_with_no_schematic_twin_fails(tmp_path, inv4, rules):
     text = INV_4_EXTRACTED.replace("X7 VSS A Y VSS", "X7 VSS Y A VSS")
-    extracted = faults.read_extracted(inv4, write(tmp_path, text))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, text, "INV_4.spice"))
     with pytest.raises(FaultError, match="INV_4.spice has no transistor for MN4"):
         faults.match(inv4, rules, extracted)
 
 
 def test_extra_transistor_fails(tmp_path, inv4, rules):
     text = INV_4_EXTRACTED.replace("Cw0", "X8 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.74 l=0.5\nCw0")
-    extracted = faults.read_extracted(inv4, write(tmp_path, text))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, text, "INV_4.spice"))
     with pytest.raises(FaultError, match="X8"):
         faults.match(inv4, rules, extracted)
 
@@ -181,7 +176,7 @@ def test_extra_transistor_fails(tmp_path, inv4, rules):
     (INV_4_EXTRACTED.replace(".subckt INV_4 A Y", ".subckt INV_4 Y A"), "no .subckt INV_4"),
 ])
 def test_garbled_extracted_netlist_fails_with_its_path(tmp_path, inv4, text, message):
-    path = write(tmp_path, text)
+    path = write_netlist(tmp_path, text, "INV_4.spice")
     with pytest.raises(FaultError, match=message) as error:
         faults.read_extracted(inv4, path)
     assert str(path) in str(error.value)
@@ -193,7 +188,8 @@ def test_missing_extracted_netlist_fails_with_its_path(tmp_path, inv4):
 
 
 def test_fault_naming_a_device_that_does_not_exist(tmp_path, inv4, rules):
-    matched = faults.match(inv4, rules, faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED)))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, INV_4_EXTRACTED, "INV_4.spice"))
+    matched = faults.match(inv4, rules, extracted)
     with pytest.raises(FaultError, match="no device MN9"):
         faults.fault(matched, "MN9", OPEN)
     with pytest.raises(FaultError, match="no fault kind"):
@@ -203,7 +199,7 @@ def test_fault_naming_a_device_that_does_not_exist(tmp_path, inv4, rules):
 @pytest.mark.parametrize("device, kind, rail", [
     ("MN2", OPEN, "VSS"), ("MN2", CLOSED, "VDD"), ("MP3", OPEN, "VDD"), ("MP3", CLOSED, "VSS")])
 def test_faulty_copy_ties_only_that_gate_to_its_rail(tmp_path, inv4, rules, device, kind, rail):
-    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, INV_4_EXTRACTED, "INV_4.spice"))
     matched = faults.match(inv4, rules, extracted)
     name, text = faults.faulty_copy(inv4, extracted, faults.fault(matched, device, kind))
     assert name == f"INV_4__{device.lower()}_{'open' if kind == OPEN else 'closed'}"
@@ -218,7 +214,8 @@ def test_faulty_copy_ties_only_that_gate_to_its_rail(tmp_path, inv4, rules, devi
 # pairs of faults
 
 def test_pairs_leave_out_a_transistors_own_two_faults(tmp_path, inv4, rules):
-    matched = faults.match(inv4, rules, faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED)))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, INV_4_EXTRACTED, "INV_4.spice"))
+    matched = faults.match(inv4, rules, extracted)
     pairs = faults.pairs_of(matched)
     assert len(pairs) == 16 * 15 // 2 - 8
     assert all(pair.first.device != pair.second.device for pair in pairs)
@@ -226,7 +223,7 @@ def test_pairs_leave_out_a_transistors_own_two_faults(tmp_path, inv4, rules):
 
 
 def test_faulty_copy_of_a_pair_ties_both_gates(tmp_path, inv4, rules):
-    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, INV_4_EXTRACTED, "INV_4.spice"))
     matched = faults.match(inv4, rules, extracted)
     pair = faults.Pair(faults.fault(matched, "MN1", CLOSED), faults.fault(matched, "MP4", CLOSED))
     name, text = faults.faulty_copy(inv4, extracted, pair)
@@ -236,7 +233,7 @@ def test_faulty_copy_of_a_pair_ties_both_gates(tmp_path, inv4, rules):
 
 
 def test_decks_hold_a_few_copies_and_a_fault_free_one(tmp_path, inv4, rules):
-    extracted = faults.read_extracted(inv4, write(tmp_path, INV_4_EXTRACTED))
+    extracted = faults.read_extracted(inv4, write_netlist(tmp_path, INV_4_EXTRACTED, "INV_4.spice"))
     matched = faults.match(inv4, rules, extracted)
     runs = faults.plan_runs([inv4], {"INV_4": extracted}, {"INV_4": matched}, TT, STUDY, tmp_path)
     assert [len(run.faults) - 1 for run in runs] == [12, 4]
@@ -500,7 +497,7 @@ X1 Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=1.12 l=0.5
 
 def test_floating_vectors_of_an_inverter(tmp_path, rules, template):
     [cell] = logic_cells(["INV_1"], CELLS, template, rules)
-    extracted = faults.read_extracted(cell, write(tmp_path, INV_1_EXTRACTED, "INV_1.spice"))
+    extracted = faults.read_extracted(cell, write_netlist(tmp_path, INV_1_EXTRACTED, "INV_1.spice"))
     matched = faults.match(cell, rules, extracted)
     assert faults.floating_vectors(cell, extracted, faults.fault(matched, "MP", OPEN)) == {0}
     assert faults.floating_vectors(cell, extracted, faults.fault(matched, "MN", OPEN)) == {1}
