@@ -586,7 +586,7 @@ def test_convergence_report_names_the_study_settings():
     assert path.is_file(), f"no {path}; run make convergence"
     named = faults.read_settings(path)
     assert named["largest time step"] == f"{STUDY.step_ns:g} ns"
-    assert named["options"] == " ".join(f"{name}={value:g}" for name, value in STUDY.options.items())
+    assert named["options"] == faults.option_text(STUDY)
     assert named["models"] == f"{STUDY.model_file}, section {TT.process}"
     assert named["limit"] == f"{STUDY.converged_mv:g} mV and the same class"
     assert "Converged: every reading keeps its class" in path.read_text()
@@ -754,7 +754,7 @@ def second_simulation(name, copies, folder, step_ns, prefix):
     netlist = folder / "faulty.spice"
     netlist.write_text("\n".join(copies) + "\n")
     deck = (CASES / "faults" / name).read_text().replace("{models}", STUDY.models).replace("{netlist}", str(netlist))
-    deck = deck.replace("{options}", " ".join(f"{key}={value:g}" for key, value in STUDY.options.items()))
+    deck = deck.replace("{options}", faults.option_text(STUDY))
     (folder / "deck.spice").write_text(deck.replace("{step}", f"{step_ns:g}n"))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     print(f"simulating {name}", flush=True)

@@ -12,18 +12,23 @@ class ModelError(Exception):
     pass
 
 
-def statements(path):
-    """The lines of a SPICE file, each with its continuation lines, as (first word, text)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such model file")
+def split(text):
+    """The lines of SPICE text, each with its continuation lines, as (first word, text)."""
     found = []
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and found:
             found[-1][1].append(line)
         elif line.strip() and not line.lstrip().startswith("*"):
             found.append((line.split()[0].lower(), [line]))
     return [(word, "\n".join(lines)) for word, lines in found]
+
+
+def statements(path):
+    """The statements of a SPICE file, as split gives them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such model file")
+    return split(path.read_text(errors="replace"))
 
 
 def number(text):
@@ -80,14 +85,8 @@ def binned(library, name, text, sizes, scale):
     """A subcircuit with only the model bins that hold one of the sizes (l, w) it is called with. A bin
     on the edge of a size is kept with its neighbour, so that ngspice picks from the same bins as with
     the whole set; a size that no bin holds fails."""
-    statements, held = [], set()
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += "\n" + line
-        else:
-            statements.append(line)
-    kept = []
-    for statement in statements:
+    kept, held = [], set()
+    for _, statement in split(text):
         limits = {key: number(value) for key, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(\S+)",
                                                                    statement, re.I)}
         if not statement.lower().startswith(".model") or set(limits) != set(LIMITS) or None in limits.values():

@@ -440,6 +440,11 @@ def _seconds(value_ns):
     return f"{value_ns * 1e-9:.6g}"
 
 
+def option_text(study):
+    """The study's tolerances as ngspice's .options line gives them."""
+    return " ".join(f"{name}={value:g}" for name, value in study.options.items())
+
+
 def write_deck(run, study):
     """Each copy of one deck as its own instance on shared supply, in one transient as long as the deck's
     longest sequence. Copies with one sequence share its input sources. The reference cell's first deck
@@ -449,7 +454,7 @@ def write_deck(run, study):
     models = f".include {run.library}" if run.library else f".lib {study.models} {corner.process}"
     lines = [f"* thickcell fault study of {cell.name} at {corner.name}", models, f".temp {corner.temp:g}"]
     if study.options:
-        lines.append(".options " + " ".join(f"{name}={value:g}" for name, value in study.options.items()))
+        lines.append(f".options {option_text(study)}")
     names = {}
     for fault in run.faults:
         names[fault.tag], text = faulty_copy(cell, extracted, fault)
@@ -1074,7 +1079,7 @@ def tighter(study):
 def convergence_report(study, corner, low, high, comparisons):
     """The single-fault decks of every cell at the study's settings, beside the same decks at a tenth of
     its largest step and at a tenth of its tolerances."""
-    options = " ".join(f"{name}={value:g}" for name, value in study.options.items()) or "none"
+    options = option_text(study) or "none"
     settings = [("largest time step", f"{study.step_ns:g} ns"), ("options", options),
                 ("models", f"{study.model_file}, section {corner.process}"), ("corner", corner.name),
                 ("limit", f"{study.converged_mv:g} mV and the same class")]
