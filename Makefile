@@ -68,27 +68,27 @@ lib: $(LIBERTY)
 
 # characterise every logic cell at both corners, one ngspice run a cell and corner
 $(LIBERTY) &: $(EXTRACTED) template/characterise.toml signoff/thickcell.limits.toml $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
-	$(RUN) -m thickcell.characterise --build $(BUILD) --jobs $(JOBS)
+	$(RUN) -m thickcell characterise --build $(BUILD) --jobs $(JOBS)
 
 verilog: $(MODELS)
 
 $(MODELS) &: $(LIBERTY)
-	$(RUN) -m thickcell.verilog --build $(BUILD)
+	$(RUN) -m thickcell verilog --build $(BUILD)
 
 reports: $(BUILD)/yield/library.txt
 
 # the yield report of one cell, its nets named from the extracted netlist as the yield bench names them
 $(BUILD)/yield/%.txt: $(BUILD)/extracted/%.spice $(BUILD)/gds/%.gds | $(INSTALLED)
-	$(RUN) -m thickcell.yieldreport $* --build $(BUILD) --netlist $< --out $(BUILD)/yield > /dev/null
+	$(RUN) -m thickcell yield $* --build $(BUILD) --netlist $< --out $(BUILD)/yield > /dev/null
 
 $(BUILD)/yield/library.txt: $(REPORTS)
-	$(RUN) -m thickcell.yieldreport --library --out $(BUILD)/yield
+	$(RUN) -m thickcell yield --library --out $(BUILD)/yield
 
 datasheets: $(DATASHEETS)/README.md
 
 # one page a cell with its layout picture and delay plot; the kit's counterparts are read from its Liberty
 $(DATASHEETS)/README.md: $(LIBERTY) $(REPORTS) $(CELLS:%=$(BUILD)/gds/%.gds) $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
-	$(RUN) -m thickcell.datasheet --build $(BUILD) --out $(DATASHEETS) --kit-liberty $(KIT_LIBERTY)
+	$(RUN) -m thickcell datasheet --build $(BUILD) --out $(DATASHEETS) --kit-liberty $(KIT_LIBERTY)
 
 faults: $(FAULTS)/library.md $(FAULTS)/adder.md
 
@@ -96,16 +96,16 @@ faults: $(FAULTS)/library.md $(FAULTS)/adder.md
 # inside each cell of the voted adder at tt, a few copies a deck, with the tables and faulty models
 $(FAULTS)/library.md: $(EXTRACTED) template/faults.toml template/characterise.toml signoff/thickcell.limits.toml $(SCHEMATICS) \
 		$(PLACEMENTS) $(SOURCES) | $(INSTALLED)
-	$(RUN) -m thickcell.faults --build $(BUILD) --jobs $(JOBS)
+	$(RUN) -m thickcell faults --build $(BUILD) --jobs $(JOBS)
 
 # the adder's rating: the models combined at logic level into the paper's adder and the voted bit
 $(FAULTS)/adder.md: $(FAULTS)/library.md template/faults.toml $(SOURCES) | $(INSTALLED)
-	$(RUN) -m thickcell.faultrating --settings template/faults.toml --faults $(FAULTS) --out $@ --jobs $(JOBS)
+	$(RUN) -m thickcell rating --settings template/faults.toml --faults $(FAULTS) --out $@ --jobs $(JOBS)
 
 # the fault study's single faults at tt at its settings, at a tenth of its largest step and at a tenth of its
 # tolerances, compared in a committed report; run it whenever the step, the tolerances or the models change
 convergence: $(EXTRACTED) | $(INSTALLED)
-	$(RUN) -m thickcell.faults --build $(BUILD) --jobs $(JOBS) --convergence reports/faults_convergence.md
+	$(RUN) -m thickcell faults --build $(BUILD) --jobs $(JOBS) --convergence reports/faults_convergence.md
 
 variants: $(VARIANTS)/compared
 
@@ -143,8 +143,8 @@ $(BLOCK)/voted_adder4.v: block/voted_adder4.v block/synth.tcl $(BLOCK_LIBERTY)
 
 # place and route with TAP at the distance that the latch-up reach allows
 $(BLOCK)/voted_adder4.odb: $(BLOCK)/voted_adder4.v block/flow.tcl $(CELLS:%=$(BUILD)/gds/%.gds) | $(INSTALLED)
-	$(RUN) -m thickcell.tapdistance --build $(BUILD) > $(BLOCK)/tapdistance.txt
-	distance=$$($(RUN) -m thickcell.tapdistance --build $(BUILD) --um) && \
+	$(RUN) -m thickcell tapdistance --build $(BUILD) > $(BLOCK)/tapdistance.txt
+	distance=$$($(RUN) -m thickcell tapdistance --build $(BUILD) --um) && \
 	TECH_LEF=$(TECH_LEF) SITE_LEF=$(BUILD)/lef/thick12_site.lef CELL_LEFS="$(BLOCK_LEFS)" NETLIST=$< \
 	TAP_DISTANCE=$$distance UTILIZATION=$(UTILIZATION) THREADS=$(JOBS) OUT=$(BLOCK) \
 	openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -20 $(BLOCK)/flow.log; exit 1; }

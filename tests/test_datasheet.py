@@ -185,7 +185,7 @@ def test_writer_pages(build, tmp_path):
     out = tmp_path / "pages"
     assert run_writer(build, out, "MAJ3_1", "TIELO", "TAP") == 0
     page = (out / "MAJ3_1.md").read_text()
-    assert page.startswith("<!-- MAJ3_1 datasheet: written by python3 -m thickcell.datasheet")
+    assert page.startswith("<!-- MAJ3_1 datasheet: written by thickcell datasheet")
     assert "| 1 | 1 | 0 | 1 |" in page and "| 0 | 0 | 1 | 0 |" in page
     assert "thin-oxide 1.8 V cell" in page and "sky130_fd_sc_hd__maj3_1" in page
     assert str(tmp_path) not in page and str(build) not in page

@@ -51,7 +51,7 @@ def test_layout_picture_draws_merged_shapes(tmp_path):
     assert re.search(r"<text\b[^>]*>A</text>", text)
     assert "met1 (68/20)" in text and "licon1 (66/44)" in text and "li1 (67/20)" not in text
     assert str(tmp_path) not in text
-    assert text.splitlines()[1] == ("<!-- PIC layout: written by python3 -m thickcell.datasheet "
+    assert text.splitlines()[1] == ("<!-- PIC layout: written by thickcell datasheet "
                                     "from build/gds/PIC.gds; do not edit -->")
 
 
@@ -126,7 +126,7 @@ def test_delay_plot_draws_each_corner(tmp_path):
 
     assert re.findall(r'<g id="(delay_[^"]+)">', text) == ["delay_tt_025C_3v30", "delay_ss_100C_3v00"]
     assert "MAJ3_1 worst delay at 0.1 ns input slew" in text
-    assert text.splitlines()[1] == ("<!-- MAJ3_1 delay against load: written by python3 -m thickcell.datasheet "
+    assert text.splitlines()[1] == ("<!-- MAJ3_1 delay against load: written by thickcell datasheet "
                                     "from build/lib/thick12.lib; do not edit -->")
 
 

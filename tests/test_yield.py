@@ -229,7 +229,7 @@ def test_report_and_library_summary(library, tmp_path, capsys):
         status, figures, _ = report_of(library, cell, library / "spice" / f"{cell}.spice", capsys, "--out", str(out))
         assert status == 0
     text = (out / "INV_1.txt").read_text()
-    assert text.startswith(f"# INV_1: yield report, written by python -m thickcell.yieldreport from "
+    assert text.startswith(f"# INV_1: yield report, written by thickcell yield from "
                            f"{library / 'gds' / 'INV_1.gds'}\nmargin 0.030 um, contact policy widen\n")
     assert "nets with cuts: 4, doubled: 4 (100.0 %)" in text
 
@@ -311,7 +311,7 @@ def test_committed_reports_name_their_generator():
     assert [path.stem for path in paths] == sorted(cells + ["library"])
     for path in paths:
         first = path.read_text().splitlines()[0]
-        assert "written by python -m thickcell.yieldreport" in first, path
+        assert "written by thickcell yield" in first, path
 
 
 def test_parallel_devices_of_a_spice_netlist_combine(tmp_path):

@@ -590,7 +590,7 @@ def logic_cells(names, cells_folder, template, rules):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="thickcell.characterise",
+    parser = argparse.ArgumentParser(prog="thickcell characterise",
                                      description="characterise extracted cells and write Liberty")
     parser.add_argument("cells", nargs="*", help="cell names (default: every logic cell in cells/)")
     source_arguments(parser)

@@ -1,6 +1,7 @@
 """thickcell command line."""
 
 import argparse
+import importlib
 import json
 import sys
 from pathlib import Path
@@ -93,14 +94,27 @@ def cell_names(folder):
     return sorted(path.name for path in Path(folder).iterdir() if path.is_dir())
 
 
+# the commands that hand their arguments to a step of their own, with what each one does
+STEPS = {
+    "characterise": ("characterise", "characterise every logic cell into Liberty at each corner"),
+    "verilog": ("verilog", "write Verilog models from the typical Liberty"),
+    "yield": ("yieldreport", "write the yield report of cells, or the library summary"),
+    "datasheet": ("datasheet", "write a datasheet, a layout picture and a delay plot of every cell"),
+    "summary": ("summary", "print each cell's worst delay, largest capacitance and mean leakage"),
+    "faults": ("faults", "stick every transistor of every logic cell open and closed, and pairs of faults"),
+    "rating": ("faultrating", "combine the faulty models into the adder's rating"),
+    "cutstudy": ("cutstudy", "remove each doubled cut of a cell in turn and extract it again"),
+    "tapdistance": ("tapdistance", "print the tapcell distance that the latch-up reach allows"),
+    "sweep": ("sweep", "build every cell at each margin up to the cap with each policy"),
+    "compare": ("compare", "area, delay, energy and yield figures of every variant of the sweep"),
+}
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    if arguments[:1] == ["sweep"]:
-        from .sweep import main as sweep
-        return sweep(arguments[1:])
-    if arguments[:1] == ["compare"]:
-        from .compare import main as compare
-        return compare(arguments[1:])
+    if arguments[:1] and arguments[0] in STEPS:
+        module = importlib.import_module(f".{STEPS[arguments[0]][0]}", __package__)
+        return module.main(arguments[1:])
     parser = argparse.ArgumentParser(prog="thickcell", description="SKY130 thick-oxide cell generator")
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="build cells to .mag, GDS and LEF")
@@ -116,10 +130,8 @@ def main(argv=None):
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--template", default="template/thick12.toml")
     site.add_argument("output")
-    commands.add_parser("sweep", help="build every cell at each margin up to the cap with each policy "
-                                      "(thickcell sweep --help)")
-    commands.add_parser("compare", help="area, delay, energy and yield figures of every variant of the sweep "
-                                        "(thickcell compare --help)")
+    for name, (_, summary) in STEPS.items():
+        commands.add_parser(name, help=f"{summary} (thickcell {name} --help)")
     arguments = parser.parse_args(arguments)
 
     try:

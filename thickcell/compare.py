@@ -27,7 +27,7 @@ SETTINGS = "template/characterise.toml"
 LIMITS = "signoff/thickcell.limits.toml"
 CONFIG = "signoff/thickcell.toml"
 EXTRACT = "signoff extract"
-GENERATOR = "python3 -m thickcell compare"
+GENERATOR = "thickcell compare"
 # arc cases an instance runs, one a transient: XOR3_1 and XNOR3_1 have 24 and the other cells 12 or
 # fewer, so each variant runs 12 transients of about equal size. One instance a cell took 24 transients
 # and 24.5 s of ngspice a variant, and one instance a case one transient and 76 s (most of it netlist

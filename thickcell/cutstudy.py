@@ -245,7 +245,7 @@ def study(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m thickcell.cutstudy",
+        prog="thickcell cutstudy",
         description="Remove each cut of every group of two or more in turn, and extract the cell again.")
     parser.add_argument("cell")
     parser.add_argument("--gds", type=Path, help="built layout (default build/gds/CELL.gds)")

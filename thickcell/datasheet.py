@@ -17,7 +17,7 @@ from .retarget import RetargetError, retarget
 from .rules import RuleError, load_rules
 from .template import TemplateError, load_template
 
-GENERATOR = "python3 -m thickcell.datasheet"
+GENERATOR = "thickcell datasheet"
 CORNERS = ("tt_025C_3v30", "ss_100C_3v00")
 SLEW = 0.1
 LOADS = (0.002, 0.007, 0.02, 0.045)

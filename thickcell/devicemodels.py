@@ -135,7 +135,7 @@ def trim(library, corner, subcircuits, sizes=None):
     # write the parameters first, as the section does
     header = [f"* {library}, section {corner}, trimmed to {', '.join(subcircuits)}"
               f"{' and to the model bins of their sizes' if sizes else ''}",
-              "* written by thickcell.devicemodels at run time; not committed"]
+              "* written by thickcell at run time; not committed"]
     return "\n".join([*header, *found["top"], *models, text, ""])
 
 

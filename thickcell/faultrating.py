@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-GENERATOR = "python3 -m thickcell.faultrating"
+GENERATOR = "thickcell rating"
 LEVELS = "01X"
 PAPER = "A fault-tolerant ripple-carry adder with controllable-polarity transistors"
 
@@ -628,7 +628,7 @@ def masking(bits, proposals):
 # command
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="thickcell.faultrating",
+    parser = argparse.ArgumentParser(prog=GENERATOR,
                                      description="the adder's fault rating from the cells' fault models")
     parser.add_argument("--settings", default="template/faults.toml", help="the fault study's settings")
     parser.add_argument("--faults", default="build/faults", help="the single-fault models")

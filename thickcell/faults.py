@@ -26,7 +26,7 @@ from .template import TemplateError, load_template
 SETTINGS = "template/faults.toml"
 SIMULATION = "template/characterise.toml"
 LIMITS = "signoff/thickcell.limits.toml"
-GENERATOR = "python3 -m thickcell.faults"
+GENERATOR = "thickcell faults"
 CONVERGENCE = "make convergence"
 RAILS = ("VDD", "VSS")
 OPEN, CLOSED, NONE, PAIR = "stuck-open", "stuck-closed", "none", "pair"
@@ -1129,7 +1129,7 @@ def read_settings(report):
 # command
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="thickcell.faults",
+    parser = argparse.ArgumentParser(prog=GENERATOR,
                                      description="stuck-open and stuck-closed fault tables of the extracted cells")
     parser.add_argument("cells", nargs="*", help="cell names (default: every logic cell in cells/)")
     source_arguments(parser)

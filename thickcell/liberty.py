@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-GENERATOR = "thickcell.characterise"
+GENERATOR = "thickcell characterise"
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 INPUT_ENERGY_TEMPLATE = "energy_5"

@@ -111,7 +111,7 @@ def patch_look(style):
 def write_svg(figure, svg, comment):
     """Save the figure and put the comment under the XML declaration."""
     buffer = io.StringIO()
-    figure.savefig(buffer, format="svg", metadata={"Date": None, "Creator": "thickcell.datasheet"})
+    figure.savefig(buffer, format="svg", metadata={"Date": None, "Creator": "thickcell datasheet"})
     declaration, rest = buffer.getvalue().split("\n", 1)
     svg = Path(svg)
     svg.parent.mkdir(parents=True, exist_ok=True)
@@ -205,7 +205,7 @@ def layout_picture(gds, cell, svg, source):
         axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.03, 1.0), borderaxespad=0.0,
                     fontsize=9, frameon=False, handlelength=1.6)
 
-        write_svg(figure, svg, f"{cell} layout: written by python3 -m thickcell.datasheet from {source}; do not edit")
+        write_svg(figure, svg, f"{cell} layout: written by thickcell datasheet from {source}; do not edit")
     return counts
 
 
@@ -247,5 +247,5 @@ def delay_plot(cell, curves, svg, source):
         axes.set_title(f"{cell} worst delay at 0.1 ns input slew")
         axes.legend(loc="upper left", fontsize=9)
 
-        write_svg(figure, svg, f"{cell} delay against load: written by python3 -m thickcell.datasheet "
+        write_svg(figure, svg, f"{cell} delay against load: written by thickcell datasheet "
                                f"from {source}; do not edit")

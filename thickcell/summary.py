@@ -47,7 +47,7 @@ def tie_summary(cell_group):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="thickcell.summary", description="print a table of the library's figures")
+    parser = argparse.ArgumentParser(prog="thickcell summary", description="print a table of the library's figures")
     parser.add_argument("libraries", nargs="+")
     parser.add_argument("--slew", type=float, default=0.1, help="input slew in ns")
     parser.add_argument("--load", type=float, default=0.02, help="output load in pF")

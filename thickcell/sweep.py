@@ -76,7 +76,7 @@ def measure_variant(folder, cells, rules):
     """The yield report of the built cells of a variant, net names taken from its own schematics."""
     for cell in cells:
         (folder / "yield" / f"{cell}.json").unlink(missing_ok=True)
-    command = [sys.executable, "-m", "thickcell.yieldreport", *cells, "--build", str(folder), "--rules", rules,
+    command = [sys.executable, "-m", "thickcell", "yield", *cells, "--build", str(folder), "--rules", rules,
                "--netlist", str(folder / "spice" / "{cell}.spice"), "--out", str(folder / "yield")]
     return run_logged(command, folder / "yield.log", "the yield report")
 

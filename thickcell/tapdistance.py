@@ -97,7 +97,7 @@ def build_margin(build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m thickcell.tapdistance",
+    parser = argparse.ArgumentParser(prog="thickcell tapdistance",
                                      description="The tapcell distance that the latch-up reach allows.")
     parser.add_argument("--build", default="build", help="build folder whose gds/ holds TAP and the row cells")
     parser.add_argument("--template", default="template/thick12.toml")

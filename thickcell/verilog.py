@@ -12,7 +12,7 @@ from .reader import ReadError, read_cell
 from .rules import RuleError, load_rules
 from .template import TemplateError, load_template
 
-GENERATOR = "thickcell.verilog"
+GENERATOR = "thickcell verilog"
 POLARITY = {"positive_unate": "+", "negative_unate": "-"}
 
 
@@ -108,7 +108,7 @@ def write_models(names, cells_folder, template, rules, library_path, settings, f
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="thickcell.verilog", description="write Verilog models from the Liberty")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="write Verilog models from the Liberty")
     parser.add_argument("cells", nargs="*", help="cell names (default: every folder in cells/)")
     source_arguments(parser)
     parser.add_argument("--settings", default=SETTINGS)

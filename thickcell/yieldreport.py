@@ -361,7 +361,7 @@ def report(cell, gds, netlist, rules, margin):
 def report_lines(cell, gds, margin, policy, entries, nets):
     doubled = [net for net in nets if net.doubled]
     share = f"{100 * len(doubled) / len(nets):.1f} %" if nets else "no net with cuts"
-    lines = [f"# {cell}: yield report, written by python -m thickcell.yieldreport from {gds}",
+    lines = [f"# {cell}: yield report, written by thickcell yield from {gds}",
              f"margin {margin:.3f} um, contact policy {policy}",
              "",
              f"margin entries: {len(entries)}"]
@@ -384,7 +384,7 @@ def misses(nets):
 
 def library_lines(results):
     """One row a cell and the library's share of doubled nets."""
-    lines = ["# thickcell library: yield summary, written by python -m thickcell.yieldreport --library",
+    lines = ["# thickcell library: yield summary, written by thickcell yield --library",
              "",
              "| cell | margin (um) | policy | margin entries | nets with cuts | nets doubled | share |",
              "|---|---|---|---|---|---|---|"]
@@ -465,7 +465,7 @@ def run_library(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m thickcell.yieldreport",
+    parser = argparse.ArgumentParser(prog="thickcell yield",
                                      description="Margin entries and doubled nets of built cells, or the library's summary.")
     parser.add_argument("cells", nargs="*", help="cell names; leave out with --library")
     parser.add_argument("--library", action="store_true", help="summarise the cell results in --out")

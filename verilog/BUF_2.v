@@ -1,4 +1,4 @@
-// BUF_2 model: written by thickcell.verilog from thickcell__tt_025C_3v30.lib
+// BUF_2 model: written by thickcell verilog from thickcell__tt_025C_3v30.lib
 // Each path delay is the slowest arc of its pin at an input slew of 0.1 ns and a load of 0.02 pF.
 `timescale 1ns / 1ps
 `celldefine

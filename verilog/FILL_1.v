@@ -1,4 +1,4 @@
-// FILL_1 model: written by thickcell.verilog; a fill cell has no logic
+// FILL_1 model: written by thickcell verilog; a fill cell has no logic
 `timescale 1ns / 1ps
 `celldefine
 module FILL_1 (

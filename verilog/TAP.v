@@ -1,4 +1,4 @@
-// TAP model: written by thickcell.verilog; a tap cell has no logic
+// TAP model: written by thickcell verilog; a tap cell has no logic
 `timescale 1ns / 1ps
 `celldefine
 module TAP (

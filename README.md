@@ -37,31 +37,42 @@ Each of them first makes a virtual environment in `build/venv` with the `python3
 
 ## Use
 
-The `python3` commands below run in the venv, so activate it first (`. build/venv/bin/activate`).
+The make targets build the library in order:
 
 | command | what it does |
 |---|---|
 | `make cells` | builds every cell into `build/` (`make -j` builds cells in parallel) |
-| `make lib` | extracts every cell with `signoff extract` and characterises the logic cells into `build/lib/` |
-| `make verilog` | writes the Verilog models into `build/verilog/` from the typical Liberty |
-| `make reports` | writes the yield report of every cell and the library summary into `build/yield/` |
+| `make lib` | extracts every cell with `signoff extract` and characterises the logic cells into `build/lib/` (`thickcell characterise`) |
+| `make verilog` | writes the Verilog models into `build/verilog/` from the typical Liberty (`thickcell verilog`) |
+| `make reports` | writes the yield report of every cell and the library summary into `build/yield/` (`thickcell yield`) |
 | `make block` | synthesises, places, routes and streams the proof block into `build/block/` (below) |
-| `python3 -m thickcell.tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
-| `make datasheets` | writes a datasheet, a layout picture and a delay plot of every cell into `build/datasheets/` (below) |
-| `make faults` | sticks every transistor of every logic cell open and closed at tt and ss, and every pair of faults inside each cell of the voted adder at tt, writes the fault tables and models into `build/faults/`, and combines them into the adder's rating, `build/faults/adder.md` (below) |
+| `make datasheets` | writes a datasheet, a layout picture and a delay plot of every cell into `build/datasheets/` (`thickcell datasheet`, below) |
+| `make faults` | sticks every transistor of every logic cell open and closed at tt and ss, and every pair of faults inside each cell of the voted adder at tt, writes the fault tables and models into `build/faults/` (`thickcell faults`), and combines them into the adder's rating, `build/faults/adder.md` (`thickcell rating`, below) |
 | `make convergence` | runs every logic cell's single faults at tt at the fault study's settings, at a tenth of its largest step and at a tenth of its tolerances, and writes the comparison to `reports/faults_convergence.md` (below) |
-| `make variants` | builds and measures every variant of the margin sweep, then compares their area, delay, energy and yield figures in `build/variants/variants.md` (below) |
+| `make variants` | builds and measures every variant of the margin sweep, then compares their area, delay, energy and yield figures in `build/variants/variants.md` (`thickcell sweep`, `thickcell compare`, below) |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports, datasheets, fault tables and variant comparison over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/`, `doc/datasheets/`, `reports/faults/` and `reports/variants.md` |
-| `python3 -m thickcell.yieldreport INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
-| `python3 -m thickcell.summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
-| `python3 -m thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
-| `python3 -m thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
-| `python3 -m thickcell build --keep-going` | builds every cell that can be read and drawn, names each one that stops, and still fails |
-| `python3 -m thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
 | `make sweep` | runs `make variants` where it is not up to date, then signs off the sample and the wide variant (below) |
 | `make test-built` | runs the tests marked `built` on the extracted cells, the Liberty, the fault study, the variants and the blocks that `make lib faults block variants sweep` wrote |
-| `python3 -m thickcell sweep --jobs 4` | builds every variant into `build/variants/`, runs the yield report on each, and prints the width and yield tables and the width jumps |
-| `python3 -m thickcell compare --jobs 4` | extracts and simulates the logic cells of every built variant and writes `build/variants/variants.md` |
+
+Each step is also a command of its own, `python3 -m thickcell COMMAND` (`--help` gives its options), run in the venv (activate it first with `. build/venv/bin/activate`). Every file that a step writes names its generator by this command, never by a module path.
+
+| command | what it does |
+|---|---|
+| `thickcell build INV_1 --margin 0.06 --build build/wide` | builds cells at another margin into their own folder |
+| `thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
+| `thickcell build --keep-going` | builds every cell that can be read and drawn, names each one that stops, and still fails |
+| `thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
+| `thickcell characterise` | characterises every extracted logic cell at both corners into `build/lib/` |
+| `thickcell verilog` | writes the Verilog models from the typical Liberty |
+| `thickcell yield INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
+| `thickcell summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
+| `thickcell datasheet` | writes the datasheets and their pictures |
+| `thickcell faults` | writes the fault tables and faulty models |
+| `thickcell rating` | combines the faulty models into the adder's rating |
+| `thickcell cutstudy MAJ3_1` | removes each doubled cut of a cell in turn and extracts it again (a bench of signoff's) |
+| `thickcell tapdistance` | prints the tapcell distance that the latch-up reach allows for the built TAP and cells |
+| `thickcell sweep --jobs 4` | builds every variant into `build/variants/`, runs the yield report on each, and prints the width and yield tables and the width jumps |
+| `thickcell compare --jobs 4` | extracts and simulates the logic cells of every built variant and writes `build/variants/variants.md` |
 
 `thickcell build` writes, for each cell:
 
@@ -183,7 +194,7 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 ### Yield report
 
-`python3 -m thickcell.yieldreport CELL` reads the GDS that Magic wrote with KLayout and measures two things.
+`thickcell yield CELL` reads the GDS that Magic wrote with KLayout and measures two things.
 
 - **Margin entries.** Every width and spacing rule of the rule table is measured, and each value at or above the kit minimum but under the minimum plus the margin is an entry, with the rule, the value, both limits and the place. A value under the kit minimum is listed too and marked as a rule violation. The cell is measured amid eight mirrored copies of itself, as flipped neighbours and rows place it, so a spacing across a side counts and a layer that its neighbours continue (the nwell of FILL_1) is not cut short. Rules that Magic scopes are measured the same way: poly.4 and poly.5 from field poly, licon.11 from diffusion contacts to gates, licon.14 and licon.9 from poly contacts, difftap.15b, difftap.18 and difftap.20 by implant type. Zero distances count as touching where Magic allows it (poly.4 at a gate's corner, difftap.3, 15a and 15b at a butted tap). A diffusion or tap outside `hvi` stops the report, because the table holds thick-oxide rules only.
 - **Doubled nets.** Cuts are grouped by the two shapes that they join, after diffusion is split by poly into its sources and drains. A net is doubled when every group on every layer transition it uses holds two cuts or more. Net names come from the port labels and, for inner nets, from the netlist in `$SIGNOFF_NETLIST` (or `--netlist`), matched to the layout's transistors by KLayout's netlist comparer. A layout that does not match that netlist stops the report. Each group of one cut is printed as a miss, with net, transition and place.
@@ -257,7 +268,7 @@ The sample runs two cores a run, with as many runs at once as the cores allow, a
 
 ### Characterisation
 
-`python3 -m thickcell.characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
+`thickcell characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
 
 | corner | process | VDD | temperature |
 |---|---|---|---|
@@ -284,13 +295,13 @@ The same runs give the rest of the Liberty:
 | input energy | the same, for side states in which the output stays |
 | max_capacitance | the largest load at which no arc gives a slew past 3 ns, the largest input slew |
 
-A measure that fails, an output that ends more than 1 % of the supply from its rail, or a missing extracted netlist fails the cell, and no Liberty is written. `python3 -m thickcell.verilog` then writes `build/verilog/NAME.v`: a continuous assignment of the function and a specify block whose delays are the slowest arc of each pin at 0.1 ns and 0.02 pF in the tt_025C_3v30 Liberty. TAP, FILL_1 and FILL_4 get modules with power pins only. They have no logic, so the bench `rails` (`benches/rails.spice`) stands in for their logic and arcs, with a bound of 1 pA between the rails at both corners. TIEHI and TIELO get an assignment of their constant; signoff's logic simulates them on one step, and its arcs notes that they have no arc and compares neither their leakage nor their drive, so `tests/test_drive_cells.py` compares both, and the level at the rail, with a DC run of the extracted cells (a `tool:` row in `signoff/pending` says so).
+A measure that fails, an output that ends more than 1 % of the supply from its rail, or a missing extracted netlist fails the cell, and no Liberty is written. `thickcell verilog` then writes `build/verilog/NAME.v`: a continuous assignment of the function and a specify block whose delays are the slowest arc of each pin at 0.1 ns and 0.02 pF in the tt_025C_3v30 Liberty. TAP, FILL_1 and FILL_4 get modules with power pins only. They have no logic, so the bench `rails` (`benches/rails.spice`) stands in for their logic and arcs, with a bound of 1 pA between the rails at both corners. TIEHI and TIELO get an assignment of their constant; signoff's logic simulates them on one step, and its arcs notes that they have no arc and compares neither their leakage nor their drive, so `tests/test_drive_cells.py` compares both, and the level at the rail, with a DC run of the extracted cells (a `tool:` row in `signoff/pending` says so).
 
 BUF_2's input stage is INV_1 scaled by 1.2. `ngspice -b benches/buf2_sizing.spice` drives the buffer from an INV_1 into 20 fF at tt and prints the mean delay of each scale: 0.277 ns at 1.0, 0.273 ns at 1.2, 0.271 ns at 1.5 (the least), 0.275 ns at 2.0. 1.2 is the largest scale at which each input device fits its diffusion zone in one finger.
 
-Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 python3 -m thickcell.characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
+Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 thickcell characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
 
-The figures below were printed by `python3 -m thickcell.summary lib/*.lib` on the committed Liberty files, from `make views` of the repair that added the edge rule. That repair lengthened the outer N sources and drains of every logic cell but INV_1 and the ties at the committed point, which moved these delays by at most 0.6 % and no capacitance.
+The figures below were printed by `thickcell summary lib/*.lib` on the committed Liberty files, from `make views` of the repair that added the edge rule. That repair lengthened the outer N sources and drains of every logic cell but INV_1 and the ties at the committed point, which moved these delays by at most 0.6 % and no capacitance.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
 |---|---|---|---|---|---|
@@ -380,7 +391,7 @@ Since the adder's rating, every deck of the comparison includes the kit's models
 
 ### Transistor fault tables
 
-`make faults` runs `python3 -m thickcell.faults`, which sticks every transistor of every extracted logic cell open and closed and writes a fault table and a faulty model of each cell. The users combine these models at logic level to rate defect-tolerant arithmetic, as the controllable-polarity adder paper does (A fault-tolerant ripple-carry adder with controllable-polarity transistors, Sections 3.3 and 3.4).
+`make faults` runs `thickcell faults`, which sticks every transistor of every extracted logic cell open and closed and writes a fault table and a faulty model of each cell. The users combine these models at logic level to rate defect-tolerant arithmetic, as the controllable-polarity adder paper does (A fault-tolerant ripple-carry adder with controllable-polarity transistors, Sections 3.3 and 3.4).
 
 Each transistor of `build/extracted/NAME.spice`, every finger counted on its own, has two faults:
 
@@ -458,7 +469,7 @@ The times of the study are under "The adder's rating" below, with the rating's.
 
 ### The adder's rating
 
-`make faults` then runs `python3 -m thickcell.faultrating`, which combines the models at logic level into the circuits of the controllable-polarity adder paper (A fault-tolerant ripple-carry adder with controllable-polarity transistors, Sections 3.4 and 4), as the paper combines its gates' models, and writes `build/faults/adder.md`. `make views` copies it to [reports/faults/adder.md](reports/faults/adder.md), and the `[[rebuilt]]` entry for `reports/faults/*.md` holds it equal.
+`make faults` then runs `thickcell rating`, which combines the models at logic level into the circuits of the controllable-polarity adder paper (A fault-tolerant ripple-carry adder with controllable-polarity transistors, Sections 3.4 and 4), as the paper combines its gates' models, and writes `build/faults/adder.md`. `make views` copies it to [reports/faults/adder.md](reports/faults/adder.md), and the `[[rebuilt]]` entry for `reports/faults/*.md` holds it equal.
 
 | circuit | cells | the paper's table |
 |---|---|---|
@@ -475,7 +486,7 @@ How a fault is judged:
 | an input at X | the answers of both levels, merged to X where they differ |
 | a key with two answers | both, each followed through the circuit; so is the second level of a floating node that read near VIL or VIH |
 | a pair in two cells | the two single models together; a fault that no held level or vector tells from the fault-free cell passes its partner's failures through unchanged |
-| a pair in one cell | its own faulty copy, simulated at transistor level by `thickcell.faults` at tt (`[pairs]` in `template/faults.toml`); a transistor's own two faults make no pair, as its gate cannot sit on both rails |
+| a pair in one cell | its own faulty copy, simulated at transistor level by `thickcell faults` at tt (`[pairs]` in `template/faults.toml`); a transistor's own two faults make no pair, as its gate cannot sit on both rails |
 
 The Table IV analogue is given at tt and ss; the voted bit's tables at tt, where the pairs inside one cell are simulated. The report also lists where the failing pairs sit (one cell, two replicas, a replica and a voter, two voters, INV_4), each single fault that fails a voted bit, the pairs inside each cell with those that fail at a vector where neither fault fails alone, those that keep state, the keys with two answers and the keys that a reading near VIL or VIH gave a second answer, and a paragraph, written from the counts, on where this library masks more or fewer faults than the paper's gates.
 
@@ -492,7 +503,7 @@ The main figures from the work tree's run of the study and the rating, at tt:
 
 The three single faults are all in the sum voter's output inverter (MAJ3_1's MN6 and MP6): a stuck-open device leaves X at its held level and MN6 stuck closed fights MP6, whatever the voter reads. The paper's voter never fails at 000 and 111, and its argument rests on that. MIN3_1, one inverting stage, votes the carry with no such fault. A bit whose replicas give the inverted sum (XNOR3_1 in an even bit, XOR3_1 on the inverted operands of an odd one) and whose sums MIN3_1 votes gives the true sum with no output inverter; the rating rates it too, and it fails for no single fault (R103). The block does not build it yet, because its test port reads the first replica's sum, which would then be inverted.
 
-The study and the rating, on copies of the work tree's extracted cells (`python3 -m thickcell.faults --build COPY --jobs N`, then `python3 -m thickcell.faultrating --faults COPY/faults --jobs N`, with `taskset -c 0,1` for 2 cores), one run at a time on one machine, took:
+The study and the rating, on copies of the work tree's extracted cells (`thickcell faults --build COPY --jobs N`, then `thickcell rating --faults COPY/faults --jobs N`, with `taskset -c 0,1` for 2 cores), one run at a time on one machine, took:
 
 | cores | study | rating | together | plan's line | before this repair (1 ns step, default tolerances, every pair on the de Bruijn sequence), same machine |
 |---|---|---|---|---|---|
@@ -522,7 +533,7 @@ The walks reach a floating vector through other earlier vectors than the de Brui
 
 ### Datasheets
 
-`make datasheets` runs `python3 -m thickcell.datasheet`, which writes one page a cell, `NAME.md`, from the cell source, the built LEF and GDS, both Liberty corners and the yield report. Each logic cell's page holds its function with a truth table, its size and LEF class, its pins with their capacitance at both corners, and the delay and output slew of each arc's slower edge at 0.1 ns input slew into 2, 7, 20 and 45 fF at both corners. It also holds the rise plus fall internal energy of each arc at 0.1 ns and 20 fF, the leakage of every input state, the transistors, and the margin entries and doubled nets with the margin and policy of the build. TIEHI and TIELO give their level and their resistance to the rail. TAP, FILL_1 and FILL_4 give their LEF class and what they carry. `doc/datasheets/README.md` lists every cell with its function, area and worst delay at both corners.
+`make datasheets` runs `thickcell datasheet`, which writes one page a cell, `NAME.md`, from the cell source, the built LEF and GDS, both Liberty corners and the yield report. Each logic cell's page holds its function with a truth table, its size and LEF class, its pins with their capacitance at both corners, and the delay and output slew of each arc's slower edge at 0.1 ns input slew into 2, 7, 20 and 45 fF at both corners. It also holds the rise plus fall internal energy of each arc at 0.1 ns and 20 fF, the leakage of every input state, the transistors, and the margin entries and doubled nets with the margin and policy of the build. TIEHI and TIELO give their level and their resistance to the rail. TAP, FILL_1 and FILL_4 give their LEF class and what they carry. `doc/datasheets/README.md` lists every cell with its function, area and worst delay at both corners.
 
 `NAME.svg` is the layout, drawn from the GDS with KLayout's Python module and matplotlib. Every layer has a fixed colour and place in the drawing order and is named in the legend with its GDS layer, the pins are named at their labels, and the cell outline is the prBoundary. `NAME_delay.svg` plots the worst delay of a logic cell against load at both corners. Neither file holds a date, a path or a random id, and matplotlib is pinned in `pyproject.toml`, so a rebuild gives the same bytes. Two `[[rebuilt]]` entries hold the pages and pictures in `doc/datasheets/` equal to the ones just built, and `make views` copies them there.
 
@@ -542,7 +553,7 @@ The thick-oxide cells are 2.7 to 3.4 times the area of the kit's, since the 12-t
 
 ### Single-cut study
 
-The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `python3 -m thickcell.cutstudy CELL` on the GDS of the run's own build folder (`$build` of `[vars]`). The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2), with the same grouping as the yield report (`thickcell/cuts.py`). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `BUILD/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D build=BUILD -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
+The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `thickcell cutstudy CELL` on the GDS of the run's own build folder (`$build` of `[vars]`). The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2), with the same grouping as the yield report (`thickcell/cuts.py`). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `BUILD/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D build=BUILD -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
 
 | cell | cuts removed | mismatches | time in CI (8 cores) | time on 2 cores |
 |---|---|---|---|---|
@@ -581,7 +592,7 @@ The proof block shows that the cells route in a real block. It is the four-bit v
 | step | tool and script | writes |
 |---|---|---|
 | synthesis | Yosys, `block/synth.tcl`: reads the typical Liberty as a library, elaborates and flattens, and maps each constant bit to a tie cell (`hilomap`) | `voted_adder4.v` |
-| tap distance | `python3 -m thickcell.tapdistance` | `tapdistance.txt` |
+| tap distance | `thickcell tapdistance` | `tapdistance.txt` |
 | place and route | OpenROAD, `block/flow.tcl` (details below) | `voted_adder4.odb`, `.def`, `.routed.v`, `voted_adder4.txt` |
 | stream | KLayout with the flow scripts' `def2stream.py` and a technology file that `generate_klayout_tech.py` makes from the sky130hd one, both read where they lie | `voted_adder4.gds` |
 

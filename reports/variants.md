@@ -1,4 +1,4 @@
-<!-- variant comparison: written by python3 -m thickcell compare from the margin sweep's variants; do not edit -->
+<!-- variant comparison: written by thickcell compare from the margin sweep's variants; do not edit -->
 # Variant comparison
 
 Every variant of the margin sweep: each logic cell with an arc is extracted with `signoff extract` under the variant's settings and simulated at tt_025C_3v30, 0.1 ns input slew and 20 fF, with the characteriser's deck writer: one transient for each arc edge in each side state, the slowest taken. Energy is the rise plus fall internal energy of the input that costs most. The ratio is to the committed variant, `widen` at 0.030 um.

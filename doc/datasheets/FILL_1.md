@@ -1,4 +1,4 @@
-<!-- FILL_1 datasheet: written by python3 -m thickcell.datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
+<!-- FILL_1 datasheet: written by thickcell datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
 # FILL_1
 
 One-site filler.

@@ -1,4 +1,4 @@
-<!-- MUX2_1 datasheet: written by python3 -m thickcell.datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
+<!-- MUX2_1 datasheet: written by thickcell datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
 # MUX2_1
 
 Two-input multiplexer. It is drawn from a 1.8 V source netlist whose devices are retargeted to g5v0d10v5 at 3.3 V.

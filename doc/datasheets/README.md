@@ -1,4 +1,4 @@
-<!-- library datasheet index: written by python3 -m thickcell.datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
+<!-- library datasheet index: written by thickcell datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
 # thickcell datasheets
 
 Worst delays are at 0.1 ns input slew and 20 fF.

@@ -1,4 +1,4 @@
-<!-- TAP datasheet: written by python3 -m thickcell.datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
+<!-- TAP datasheet: written by thickcell datasheet from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->
 # TAP
 
 Well and substrate tie.
