@@ -630,7 +630,7 @@ The comparison bench adds a study and changes the characteriser's deck writer, s
      - One instance a case (90 instances in one deck, one transient) took 76 s of ngspice for the committed variant, 41 s of it in subcircuit expansion, against 24.5 s with one instance a cell in 24 transients.
      - medium
      - Instances of at most 12 cases: 11 instances and 12 transients took 20.8 s on the same deck.
-     - the timings on the committed variant's deck, named at ``ROUNDS`` in ``thickcell/compare.py``
+     - the timings on the committed variant's deck, named at ``ROUNDS`` in ``thickcell/studies/compare.py``
    * - R90
      - In a deck of several cells, a printed line that names only its case number could be read as another cell's, and give a cell another cell's delay with no error.
      - high

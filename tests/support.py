@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from thickcell.characterise import Corner
-from thickcell.function import states
+from thickcell.views.characterise import Corner
+from thickcell.layout.function import states
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "rules" / "sky130_thick.toml"

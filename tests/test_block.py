@@ -9,10 +9,10 @@ import klayout.db as db
 import pytest
 
 from support import CASES, ROOT, built_file
-from thickcell import tapdistance
-from thickcell.cuts import LayoutError
-from thickcell.layers import BOUNDARY, DIFF, LICON, TAP
-from thickcell.tapdistance import TapError, contact_offset, least_inset, tap_distance
+from thickcell.studies import tapdistance
+from thickcell.layout.cuts import LayoutError
+from thickcell.layout.layers import BOUNDARY, DIFF, LICON, TAP
+from thickcell.studies.tapdistance import TapError, contact_offset, least_inset, tap_distance
 
 SITE = 0.48
 BENCH = CASES / "block" / "voted_adder4_bench.v"

@@ -3,10 +3,10 @@
 import pytest
 
 from support import CELLS
-from thickcell.compact import CompactError, ConstraintGraph
-from thickcell.draw import draw
-from thickcell.reader import read_cell
-from thickcell.retarget import retarget
+from thickcell.layout.compact import CompactError, ConstraintGraph
+from thickcell.layout.draw import draw
+from thickcell.layout.reader import read_cell
+from thickcell.layout.retarget import retarget
 
 
 @pytest.mark.parametrize("weights", [(1.0, 2.5), (2.5, 1.0)], ids=["small_first", "large_first"])

@@ -9,14 +9,14 @@ from fractions import Fraction
 import pytest
 
 from support import CASES, CELLS, ROOT, TT, synthetic_log
-from thickcell import compare
-from thickcell.characterise import (CharacteriseError, Unit, load_settings, logic_cells, parse, plan, rounds,
+from thickcell.studies import compare
+from thickcell.views.characterise import (CharacteriseError, Unit, load_settings, logic_cells, parse, plan, rounds,
                                     write_deck)
-from thickcell.compare import (CompareError, Figures, Totals, cheapest, compare_variant, costliest_input,
+from thickcell.studies.compare import (CompareError, Figures, Totals, cheapest, compare_variant, costliest_input,
                                largest_capacitance, load_point, report, totals, worst_delay)
-from thickcell.liberty import read_library
-from thickcell.rules import load_rules
-from thickcell.sweep import variant_name
+from thickcell.views.liberty import read_library
+from thickcell.layout.rules import load_rules
+from thickcell.studies.sweep import variant_name
 
 STUB = CASES / "compare" / "extract.py"
 
@@ -339,7 +339,7 @@ def test_missing_variant_folder_fails(tmp_path, capsys):
 def test_committed_variant_against_the_committed_liberty(variants):
     """Every arc's delay at both edges and every input's energy and capacitance of the committed variant
     against the committed typical Liberty, interpolated at the comparison's point."""
-    from thickcell.liberty import interpolate
+    from thickcell.views.liberty import interpolate
     rules = load_rules(ROOT / "rules" / "sky130_thick.toml")
     point = load_point(ROOT / "template" / "characterise.toml")
     folder = variants / variant_name(rules.policy, rules.margin) / "compare"

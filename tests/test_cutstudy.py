@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from support import CASES
-from thickcell import cutstudy
+from thickcell.studies import cutstudy
 
 CASE = CASES / "cutstudy"
 FAKE = f"{sys.executable} {CASE / 'fake_extract.py'}"

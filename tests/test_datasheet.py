@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 from support import CELLS, ROOT
-from thickcell import datasheet
-from thickcell.liberty import LibertyError, read_library
-from thickcell.reader import read_cell
+from thickcell.views import datasheet
+from thickcell.views.liberty import LibertyError, read_library
+from thickcell.layout.reader import read_cell
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / datasheet.KIT_LIBERTY
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from thickcell.devicemodels import ModelError, called, number, sizes, trim, write_trimmed
+from thickcell.views.devicemodels import ModelError, called, number, sizes, trim, write_trimmed
 
 LIBRARY = """* made-up library
 .lib tt

@@ -8,11 +8,11 @@ import subprocess
 import pytest
 
 from support import CELLS, ROOT, TT, built_file
-from thickcell.draw import DrawError, draw
-from thickcell.liberty import interpolate, read_library
-from thickcell.magic import lef_class
-from thickcell.reader import ReadError, read_cell
-from thickcell.retarget import retarget
+from thickcell.layout.draw import DrawError, draw
+from thickcell.views.liberty import interpolate, read_library
+from thickcell.layout.magic import lef_class
+from thickcell.layout.reader import ReadError, read_cell
+from thickcell.layout.retarget import retarget
 
 LIBERTY = ROOT / "lib" / "thickcell__tt_025C_3v30.lib"
 TT_LIBERTY = "lib/thickcell__tt_025C_3v30.lib"

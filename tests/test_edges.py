@@ -8,13 +8,13 @@ import pytest
 
 from support import CASES, CELLS, ROOT, RULES, TEMPLATE, build_command
 from thickcell.cli import main as thickcell
-from thickcell.draw import DrawError, Drawing, LogicDrawing, draw, edge_errors, self_check
-from thickcell.geometry import Rect
-from thickcell.layers import BOUNDARY, DIFF, NSDM
-from thickcell.reader import read_cell
-from thickcell.retarget import retarget
-from thickcell.rules import load_rules
-from thickcell.template import load_template
+from thickcell.layout.draw import DrawError, Drawing, LogicDrawing, draw, edge_errors, self_check
+from thickcell.layout.geometry import Rect
+from thickcell.layout.layers import BOUNDARY, DIFF, NSDM
+from thickcell.layout.reader import read_cell
+from thickcell.layout.retarget import retarget
+from thickcell.layout.rules import load_rules
+from thickcell.layout.template import load_template
 
 NPC = (95, 20)
 POLICIES = ("widen", "double", "single")

@@ -7,9 +7,9 @@ import subprocess
 import pytest
 
 from support import ROOT
-from thickcell import faultrating as rating
-from thickcell.faultrating import Circuit, Instance, RatingError
-from thickcell.faults import vector_sequence, walk
+from thickcell.studies import faultrating as rating
+from thickcell.studies.faultrating import Circuit, Instance, RatingError
+from thickcell.studies.faults import vector_sequence, walk
 
 REPORTS = ROOT / "reports" / "faults"
 TT = "tt_025C_3v30"

@@ -11,12 +11,12 @@ from pathlib import Path
 import pytest
 
 from support import CASES, CELLS, ROOT, RULES, TEMPLATE, TT, write_netlist
-from thickcell import faults
-from thickcell.devicemodels import trim
-from thickcell.characterise import logic_cells
-from thickcell.rules import load_rules
-from thickcell.template import load_template
-from thickcell.faults import CLOSED, OPEN, FaultError, Transistor
+from thickcell.studies import faults
+from thickcell.views.devicemodels import trim
+from thickcell.views.characterise import logic_cells
+from thickcell.layout.rules import load_rules
+from thickcell.layout.template import load_template
+from thickcell.studies.faults import CLOSED, OPEN, FaultError, Transistor
 
 STUDY = faults.load_study(ROOT / "template" / "faults.toml", ROOT / "template" / "characterise.toml")
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from thickcell.function import Function, FunctionError, quiet_states, side_states, states, when
+from thickcell.layout.function import Function, FunctionError, quiet_states, side_states, states, when
 
 MAJ3 = "(A&B) | (B&C) | (A&C)"
 

@@ -3,11 +3,11 @@
 import pytest
 
 from support import CELLS, cell_names
-from thickcell.draw import draw
-from thickcell.geometry import Rect, narrow_gaps
-from thickcell.reader import read_cell
-from thickcell.retarget import retarget
-from thickcell.rules import POLICIES
+from thickcell.layout.draw import draw
+from thickcell.layout.geometry import Rect, narrow_gaps
+from thickcell.layout.reader import read_cell
+from thickcell.layout.retarget import retarget
+from thickcell.layout.rules import POLICIES
 
 # li.3 at margin 0
 SPACE = 0.17

@@ -6,10 +6,10 @@ import klayout.db as db
 import pytest
 
 from support import CELLS, cells_of_kind
-from thickcell.draw import draw
-from thickcell.layers import BOUNDARY, DIFF, HVI, HVNTM, NSDM, NWELL, PSDM, TAP
-from thickcell.reader import read_cell, read_netlist
-from thickcell.retarget import retarget
+from thickcell.layout.draw import draw
+from thickcell.layout.layers import BOUNDARY, DIFF, HVI, HVNTM, NSDM, NWELL, PSDM, TAP
+from thickcell.layout.reader import read_cell, read_netlist
+from thickcell.layout.retarget import retarget
 
 SITE = 0.48
 GRID = 0.005

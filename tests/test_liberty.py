@@ -5,12 +5,12 @@ import subprocess
 import pytest
 
 from support import TT, synthetic_log
-from thickcell.characterise import parse, plan, summarise
-from thickcell.function import states
-from thickcell.liberty import (Group, LibertyError, interpolate, max_capacitance, read_library, table_values,
+from thickcell.views.characterise import parse, plan, summarise
+from thickcell.layout.function import states
+from thickcell.views.liberty import (Group, LibertyError, interpolate, max_capacitance, read_library, table_values,
                                write_library)
-from thickcell.summary import cell_summary
-from thickcell.verilog import VerilogError, model_text, path_delays
+from thickcell.views.summary import cell_summary
+from thickcell.views.verilog import VerilogError, model_text, path_delays
 
 
 

@@ -3,9 +3,9 @@
 import pytest
 
 from support import CASES, CELLS, write_netlist
-from thickcell import faults
-from thickcell.characterise import logic_cells
-from thickcell.faults import FaultError
+from thickcell.studies import faults
+from thickcell.views.characterise import logic_cells
+from thickcell.studies.faults import FaultError
 
 MATCHING = CASES / "faults" / "matching"
 OAI21_EXTRACTED = (MATCHING / "OAI21_1.spice").read_text()

@@ -7,10 +7,10 @@ import pytest
 
 from support import CASES, CELLS, cell_names
 from thickcell.cli import ERRORS
-from thickcell.draw import draw
-from thickcell.reader import internal_nets, read_cell
-from thickcell.retarget import retarget
-from thickcell.rules import POLICIES
+from thickcell.layout.draw import draw
+from thickcell.layout.reader import internal_nets, read_cell
+from thickcell.layout.retarget import retarget
+from thickcell.layout.rules import POLICIES
 
 STEP = 0.005
 CASE_CELLS = ["NAND2_1", "NOR2_1", "AOI21_1"]

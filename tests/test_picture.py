@@ -7,8 +7,8 @@ import klayout.db as db
 import pytest
 
 from support import built_file
-from thickcell.layers import BOUNDARY, LICON, MET1
-from thickcell.picture import PictureError, delay_plot, layout_picture
+from thickcell.layout.layers import BOUNDARY, LICON, MET1
+from thickcell.views.picture import PictureError, delay_plot, layout_picture
 
 CURVES = {
     "tt_025C_3v30": [(2, 0.21), (7, 0.27), (20, 0.43), (45, 0.74), (100, 1.42)],

@@ -7,7 +7,7 @@ import pytest
 
 from support import CASES, CELLS, build_command, left_behind, outputs, seed_outputs
 from thickcell.cli import main
-from thickcell.reader import ReadError, read_cell
+from thickcell.layout.reader import ReadError, read_cell
 
 ANY_LINE = -1
 

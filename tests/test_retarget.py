@@ -3,9 +3,9 @@
 import pytest
 
 from support import CASES, CELLS
-from thickcell.model import Cell
-from thickcell.reader import read_cell, read_netlist
-from thickcell.retarget import retarget, write_schematic
+from thickcell.layout.model import Cell
+from thickcell.layout.reader import read_cell, read_netlist
+from thickcell.layout.retarget import retarget, write_schematic
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"

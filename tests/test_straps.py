@@ -5,11 +5,11 @@ import shutil
 import pytest
 
 from support import CASES, CELLS
-from thickcell.draw import DrawError, Drawing, draw, self_check
-from thickcell.geometry import Rect
-from thickcell.reader import ReadError, read_cell
-from thickcell.retarget import retarget
-from thickcell.template import TemplateError
+from thickcell.layout.draw import DrawError, Drawing, draw, self_check
+from thickcell.layout.geometry import Rect
+from thickcell.layout.reader import ReadError, read_cell
+from thickcell.layout.retarget import retarget
+from thickcell.layout.template import TemplateError
 
 
 def edited_cell(tmp_path, name, old, new):
@@ -232,7 +232,7 @@ def test_step_draws_one_head_over_both_tracks(policy, count, rules, template):
 
 def test_self_check_names_ct2_at_the_step_without_the_shared_head(monkeypatch, rules, template):
     # each end drawn with its own head: mcons one track pitch apart, 0.20 um
-    from thickcell.draw import LogicDrawing
+    from thickcell.layout.draw import LogicDrawing
     monkeypatch.setattr(LogicDrawing, "shared_ends", lambda self, ends: [[number] for number in range(len(ends))])
     last = rules.with_settings(margin=0.01)
     draw(retarget(read_cell(STEP_CELL, template, last), last), template, last)

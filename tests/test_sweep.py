@@ -7,9 +7,9 @@ import shutil
 import pytest
 
 from support import CASES, CELLS, RULES, TEMPLATE
-from thickcell.rules import POLICIES
-from thickcell import sweep
-from thickcell.sweep import (SweepError, jumps, main, margins, read_widths, read_yields, sample, variant_name,
+from thickcell.layout.rules import POLICIES
+from thickcell.studies import sweep
+from thickcell.studies.sweep import (SweepError, jumps, main, margins, read_widths, read_yields, sample, variant_name,
                              yield_table)
 
 # builds of the variants at once, one a core

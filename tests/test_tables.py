@@ -3,10 +3,10 @@
 import pytest
 
 from support import CASES
-from thickcell.draw import DrawError, self_check, Drawing
-from thickcell.geometry import Rect, spacing_errors
-from thickcell.rules import RuleError, load_rules
-from thickcell.template import TemplateError, load_template
+from thickcell.layout.draw import DrawError, self_check, Drawing
+from thickcell.layout.geometry import Rect, spacing_errors
+from thickcell.layout.rules import RuleError, load_rules
+from thickcell.layout.template import TemplateError, load_template
 
 TABLES = CASES / "tables"
 

@@ -8,7 +8,7 @@ import pytest
 
 from support import CASES, CELLS, RULES, TEMPLATE, build_command, left_behind, outputs, seed_outputs
 from thickcell.cli import main
-from thickcell.template import TemplateError, load_template
+from thickcell.layout.template import TemplateError, load_template
 
 CAP_RULES = ("difftap.15b", "difftap.18")
 

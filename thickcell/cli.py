@@ -6,13 +6,14 @@ import json
 import sys
 from pathlib import Path
 
-from .draw import DrawError, draw
-from .magic import MagicError, stream, write_mag
-from .reader import ReadError, read_cell
-from .retarget import RetargetError, retarget, write_schematic
-from .rules import RuleError, load_rules
-from .site import write_site_lef
-from .template import TemplateError, load_template
+from .layout.draw import DrawError, draw
+from .layout.magic import MagicError, stream, write_mag
+from .layout.reader import ReadError, read_cell
+from .layout.retarget import RetargetError, retarget, write_schematic
+from .layout.rules import RuleError, load_rules
+from .layout.site import write_site_lef
+from .layout.template import TemplateError, load_template
+from .views.sources import cell_names, source_arguments
 
 ERRORS = (ReadError, RuleError, TemplateError, RetargetError, DrawError, MagicError)
 
@@ -82,31 +83,19 @@ def draw_cell(name, cells_folder, rules, template, build):
           f"{len(cell.devices)} devices, single-cut landings: {len(drawing.single_cut)}", flush=True)
 
 
-def source_arguments(parser, cells=True):
-    """The cell folder, rule table and template that a command reads."""
-    if cells:
-        parser.add_argument("--cells-folder", default="cells")
-    parser.add_argument("--rules", default="rules/sky130_thick.toml")
-    parser.add_argument("--template", default="template/thick12.toml")
-
-
-def cell_names(folder):
-    return sorted(path.name for path in Path(folder).iterdir() if path.is_dir())
-
-
 # the commands that hand their arguments to a step of their own, with what each one does
 STEPS = {
-    "characterise": ("characterise", "characterise every logic cell into Liberty at each corner"),
-    "verilog": ("verilog", "write Verilog models from the typical Liberty"),
-    "yield": ("yieldreport", "write the yield report of cells, or the library summary"),
-    "datasheet": ("datasheet", "write a datasheet, a layout picture and a delay plot of every cell"),
-    "summary": ("summary", "print each cell's worst delay, largest capacitance and mean leakage"),
-    "faults": ("faults", "stick every transistor of every logic cell open and closed, and pairs of faults"),
-    "rating": ("faultrating", "combine the faulty models into the adder's rating"),
-    "cutstudy": ("cutstudy", "remove each doubled cut of a cell in turn and extract it again"),
-    "tapdistance": ("tapdistance", "print the tapcell distance that the latch-up reach allows"),
-    "sweep": ("sweep", "build every cell at each margin up to the cap with each policy"),
-    "compare": ("compare", "area, delay, energy and yield figures of every variant of the sweep"),
+    "characterise": ("views.characterise", "characterise every logic cell into Liberty at each corner"),
+    "verilog": ("views.verilog", "write Verilog models from the typical Liberty"),
+    "yield": ("studies.yieldreport", "write the yield report of cells, or the library summary"),
+    "datasheet": ("views.datasheet", "write a datasheet, a layout picture and a delay plot of every cell"),
+    "summary": ("views.summary", "print each cell's worst delay, largest capacitance and mean leakage"),
+    "faults": ("studies.faults", "stick every transistor of every logic cell open and closed, and pairs of faults"),
+    "rating": ("studies.faultrating", "combine the faulty models into the adder's rating"),
+    "cutstudy": ("studies.cutstudy", "remove each doubled cut of a cell in turn and extract it again"),
+    "tapdistance": ("studies.tapdistance", "print the tapcell distance that the latch-up reach allows"),
+    "sweep": ("studies.sweep", "build every cell at each margin up to the cap with each policy"),
+    "compare": ("studies.compare", "area, delay, energy and yield figures of every variant of the sweep"),
 }
 
 

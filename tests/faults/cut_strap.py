@@ -13,12 +13,12 @@ the join.
 import sys
 from pathlib import Path
 
-from thickcell.draw import draw
-from thickcell.magic import stream, units
-from thickcell.reader import read_cell
-from thickcell.retarget import retarget
-from thickcell.rules import load_rules
-from thickcell.template import load_template
+from thickcell.layout.draw import draw
+from thickcell.layout.magic import stream, units
+from thickcell.layout.reader import read_cell
+from thickcell.layout.retarget import retarget
+from thickcell.layout.rules import load_rules
+from thickcell.layout.template import load_template
 
 
 def strap_box(name, net, column):

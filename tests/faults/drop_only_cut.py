@@ -15,11 +15,11 @@ from pathlib import Path
 
 from cut_strap import erase_built
 from thickcell.cli import main as thickcell
-from thickcell.draw import draw
-from thickcell.reader import read_cell
-from thickcell.retarget import retarget
-from thickcell.rules import load_rules
-from thickcell.template import load_template
+from thickcell.layout.draw import draw
+from thickcell.layout.reader import read_cell
+from thickcell.layout.retarget import retarget
+from thickcell.layout.rules import load_rules
+from thickcell.layout.template import load_template
 
 
 def only_contact(name, net):

@@ -12,7 +12,7 @@ LVS must then fail.
 import sys
 from pathlib import Path
 
-from thickcell.magic import stream
+from thickcell.layout.magic import stream
 
 
 def swap(lines, first, second):

@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cuts import CUT_NAMES, LayoutError, group_cuts, load
+from ..layout.cuts import CUT_NAMES, LayoutError, group_cuts, load
 
 EXTRACT = "signoff extract"
 CONFIG = "signoff/thickcell.toml"

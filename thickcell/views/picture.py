@@ -15,8 +15,8 @@ from matplotlib.lines import Line2D
 from matplotlib.patches import Patch, PathPatch
 from matplotlib.path import Path as DrawPath
 
-from .cuts import LayoutError, load, region
-from .layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, VIA
+from ..layout.cuts import LayoutError, load, region
+from ..layout.layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, VIA
 
 NPC = (95, 20)
 LABEL_LAYERS = [(67, 5), (68, 5)]

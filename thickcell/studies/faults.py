@@ -15,13 +15,13 @@ from pathlib import Path
 
 import networkx as nx
 
-from .characterise import NUMBER, CharacteriseError, check_netlist, load_corners, logic_cells, run_ngspice
-from .cli import cell_names, source_arguments
-from .devicemodels import ModelError, write_trimmed
-from .reader import ReadError
-from .retarget import retarget
-from .rules import RuleError, load_rules
-from .template import TemplateError, load_template
+from ..layout.reader import ReadError
+from ..layout.retarget import retarget
+from ..layout.rules import RuleError, load_rules
+from ..layout.template import TemplateError, load_template
+from ..views.characterise import NUMBER, CharacteriseError, check_netlist, load_corners, logic_cells, run_ngspice
+from ..views.devicemodels import ModelError, write_trimmed
+from ..views.sources import cell_names, source_arguments
 
 SETTINGS = "template/faults.toml"
 SIMULATION = "template/characterise.toml"

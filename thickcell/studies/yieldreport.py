@@ -9,9 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cuts import LayoutError, conductors, group_cuts, load, region, touched
-from .layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
-from .rules import RuleError, load_rules
+from ..layout.cuts import LayoutError, conductors, group_cuts, load, region, touched
+from ..layout.layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
+from ..layout.rules import RuleError, load_rules
 
 NPC = (95, 20)
 LABELS = {(67, 5): "li1", (67, 20): "li1", (68, 5): "met1", (68, 20): "met1", (69, 5): "met2", (69, 20): "met2"}

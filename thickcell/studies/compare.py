@@ -14,14 +14,14 @@ from dataclasses import dataclass, field, replace
 from fractions import Fraction
 from pathlib import Path
 
-from .characterise import (CharacteriseError, Raw, Unit, check_netlist, load_corners, load_settings, logic_cells, parse,
-                           plan, run_ngspice, summarise, write_deck)
-from .cli import cell_names, source_arguments
-from .devicemodels import ModelError, write_trimmed
-from .reader import ReadError
-from .rules import POLICIES, RuleError, load_rules
+from ..layout.reader import ReadError
+from ..layout.rules import POLICIES, RuleError, load_rules
+from ..layout.template import TemplateError, load_template
+from ..views.characterise import (CharacteriseError, Raw, Unit, check_netlist, load_corners, load_settings, logic_cells, parse,
+                                  plan, run_ngspice, summarise, write_deck)
+from ..views.devicemodels import ModelError, write_trimmed
+from ..views.sources import cell_names, source_arguments
 from .sweep import SweepError, margins, read_each, read_yields, stopped_cells, variant_name
-from .template import TemplateError, load_template
 
 SETTINGS = "template/characterise.toml"
 LIMITS = "signoff/thickcell.limits.toml"

@@ -8,8 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .rules import POLICIES, RuleError, load_rules
-from .template import TemplateError, load_template
+from ..layout.rules import POLICIES, RuleError, load_rules
+from ..layout.template import TemplateError, load_template
 
 STEP = 0.01
 

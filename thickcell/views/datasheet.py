@@ -6,16 +6,16 @@ import re
 import sys
 from pathlib import Path
 
-from .cli import cell_names, source_arguments
-from .cuts import region
-from .function import states
-from .layers import NWELL, TAP
+from ..layout.cuts import region
+from ..layout.function import states
+from ..layout.layers import NWELL, TAP
+from ..layout.reader import ReadError, read_cell
+from ..layout.retarget import RetargetError, retarget
+from ..layout.rules import RuleError, load_rules
+from ..layout.template import TemplateError, load_template
 from .liberty import LibertyError, interpolate, read_library, table_values
 from .picture import PictureError, delay_plot, layout_picture, read_layout
-from .reader import ReadError, read_cell
-from .retarget import RetargetError, retarget
-from .rules import RuleError, load_rules
-from .template import TemplateError, load_template
+from .sources import cell_names, source_arguments
 
 GENERATOR = "thickcell datasheet"
 CORNERS = ("tt_025C_3v30", "ss_100C_3v00")

@@ -4,13 +4,13 @@ import argparse
 import sys
 from pathlib import Path
 
+from ..layout.function import FunctionError
+from ..layout.reader import ReadError, read_cell
+from ..layout.rules import RuleError, load_rules
+from ..layout.template import TemplateError, load_template
 from .characterise import SETTINGS, CharacteriseError, load_settings
-from .cli import cell_names, source_arguments
-from .function import FunctionError
 from .liberty import LibertyError, interpolate, read_library
-from .reader import ReadError, read_cell
-from .rules import RuleError, load_rules
-from .template import TemplateError, load_template
+from .sources import cell_names, source_arguments
 
 GENERATOR = "thickcell verilog"
 POLARITY = {"positive_unate": "+", "negative_unate": "-"}

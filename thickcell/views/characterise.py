@@ -12,13 +12,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .cli import cell_names, source_arguments
+from ..layout.function import minterm, quiet_states, side_states, states, when
+from ..layout.reader import ReadError, read_cell
+from ..layout.rules import RuleError, load_rules
+from ..layout.template import TemplateError, load_template
 from .devicemodels import ModelError, write_trimmed
-from .function import minterm, quiet_states, side_states, states, when
 from .liberty import write_library
-from .reader import ReadError, read_cell
-from .rules import RuleError, load_rules
-from .template import TemplateError, load_template
+from .sources import cell_names, source_arguments
 
 SETTINGS = "template/characterise.toml"
 LIMITS = "signoff/thickcell.limits.toml"

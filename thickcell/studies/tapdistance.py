@@ -17,9 +17,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cuts import LayoutError, load
-from .layers import BOUNDARY, DIFF, LICON, TAP
-from .template import TemplateError, load_template
+from ..layout.cuts import LayoutError, load
+from ..layout.layers import BOUNDARY, DIFF, LICON, TAP
+from ..layout.template import TemplateError, load_template
 
 REACH_UM = 14.915
 

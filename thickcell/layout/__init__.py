@@ -1,0 +1,1 @@
+"""Source to .mag, GDS and LEF."""

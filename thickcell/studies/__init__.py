@@ -1,0 +1,1 @@
+"""Reports over built cells and variants."""

@@ -1,0 +1,1 @@
+"""Extracted netlists to Liberty, Verilog and datasheets."""

@@ -268,7 +268,7 @@ The sample runs two cores a run, with as many runs at once as the cores allow, a
 
 ### Characterisation
 
-`thickcell characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
+`thickcell characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/views/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
 
 | corner | process | VDD | temperature |
 |---|---|---|---|
@@ -402,7 +402,7 @@ Each transistor of `build/extracted/NAME.spice`, every finger counted on its own
 
 A fault is named by the schematic device that the transistor matches, by polarity, gate net, the two other terminals and width. Where the extraction leaves a net with no schematic name, as it does between the devices of a series stack that no strap joins, the study first maps each such net to a schematic net by the circuit's structure: the devices on it, their polarity and width, the named nets they share and the terminal that each one uses. A netlist that no one-to-one mapping fits is refused with its path. Parallel fingers with one gate and one pair of terminals (INV_4's four a side, BUF_2's two output fingers a side) cannot be told apart by either netlist, so they are paired in the order of each netlist. The fault is injected into a copy of the extracted subcircuit that differs from it only in that gate.
 
-Each faulty copy is its own instance on shared supply, twelve copies and a fault-free one a deck, so a cell at a corner takes a few decks: 40 decks for the single faults of the ten logic cells at tt_025C_3v30 and ss_100C_3v00, and 175 for the 2076 pairs of the adder's rating at tt (below). ngspice's subcircuit expansion grows faster than the instances in a deck, and of 6, 12 and 24 copies a deck, 12 ran fastest. The decks include a file of the kit's models trimmed to the two g5v0d10v5 devices, `build/faults/models/PROCESS.spice`, which `thickcell/devicemodels.py` writes at run time from the kit's library: every parameter and option of the corner's section, the two subcircuits, and of each subcircuit's model bins only those that hold a length and width that the netlists use (two of 56 n bins and two of 49 p bins). A bin on the edge of a size is kept with its neighbour, and a size that no bin holds fails with the library's path. The file loads in a fraction of the time of the whole library, and a test runs one deck on both and finds the same tables to the last digit. Each deck's fault-free copy must read correct at every vector, or the study fails.
+Each faulty copy is its own instance on shared supply, twelve copies and a fault-free one a deck, so a cell at a corner takes a few decks: 40 decks for the single faults of the ten logic cells at tt_025C_3v30 and ss_100C_3v00, and 175 for the 2076 pairs of the adder's rating at tt (below). ngspice's subcircuit expansion grows faster than the instances in a deck, and of 6, 12 and 24 copies a deck, 12 ran fastest. The decks include a file of the kit's models trimmed to the two g5v0d10v5 devices, `build/faults/models/PROCESS.spice`, which `thickcell/views/devicemodels.py` writes at run time from the kit's library: every parameter and option of the corner's section, the two subcircuits, and of each subcircuit's model bins only those that hold a length and width that the netlists use (two of 56 n bins and two of 49 p bins). A bin on the edge of a size is kept with its neighbour, and a size that no bin holds fails with the library's path. The file loads in a fraction of the time of the whole library, and a test runs one deck on both and finds the same tables to the last digit. Each deck's fault-free copy must read correct at every vector, or the study fails.
 
 The single faults run through every ordered pair of input vectors in one transient, a de Bruijn sequence opened into a line, after a first vector that settles from the operating point. That is 66 vectors for three inputs, 6 for one and 3 for the tie cells. Each vector lasts 5 ns, its input edge starts 0.5 ns in and takes 0.1 ns, each output drives 7 fF, and every output and every inner net that drives a gate is read at the end of the vector. The first vector is left out of the tables, because a floating node there takes the level that the operating point gives it. These settings are in `template/faults.toml`.
 
@@ -553,7 +553,7 @@ The thick-oxide cells are 2.7 to 3.4 times the area of the kit's, since the 12-t
 
 ### Single-cut study
 
-The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `thickcell cutstudy CELL` on the GDS of the run's own build folder (`$build` of `[vars]`). The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2), with the same grouping as the yield report (`thickcell/cuts.py`). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `BUILD/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D build=BUILD -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
+The benches `cutstudy_MAJ3_1` and `cutstudy_XOR3_1` run `thickcell cutstudy CELL` on the GDS of the run's own build folder (`$build` of `[vars]`). The study reads the cell's GDS with KLayout and groups its cuts by the two shapes that each joins (diffusion, tap or poly to li1, li1 to met1, met1 to met2), with the same grouping as the yield report (`thickcell/layout/cuts.py`). For each cut of every group of two or more, it writes a copy of the GDS with that one cut erased into `BUILD/cutstudy/CELL/`. It extracts and matches each copy with `signoff extract signoff/thickcell.toml CELL -D build=BUILD -D layout=COPY`, two at a time, and prints `removals`, `untried` and `mismatches` for the specification's rows. A verdict that cannot be read, a missing copy or a time-out fails the bench. A copy that matches but holds another transistor count than the netlist in `$SIGNOFF_NETLIST` counts as a mismatch. signoff runs the bench at both corners, and the second run reads the first one's verdicts when the GDS, netlist and command are the same.
 
 | cell | cuts removed | mismatches | time in CI (8 cores) | time on 2 cores |
 |---|---|---|---|---|
