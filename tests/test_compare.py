@@ -12,8 +12,9 @@ from support import CASES, CELLS, ROOT, TT, synthetic_log
 from thickcell.studies import compare
 from thickcell.views.characterise import (CharacteriseError, Unit, load_settings, logic_cells, parse, plan, rounds,
                                     write_deck)
-from thickcell.studies.compare import (CompareError, Figures, Totals, cheapest, compare_variant, costliest_input,
-                               largest_capacitance, load_point, report, totals, worst_delay)
+from thickcell.studies.compare import (CompareError, Figures, Totals, arc_delays, cheapest, compare_variant, figures_of,
+                                       input_capacitances, input_energies, load_point, report, totals)
+from thickcell.views.summary import costliest_energy, largest_capacitance, worst_delay
 from thickcell.views.liberty import read_library
 from thickcell.layout.rules import load_rules
 from thickcell.studies.sweep import variant_name
@@ -35,20 +36,20 @@ def summary(arcs, pins=None):
 def test_worst_delay_across_arcs_in_both_orders():
     slow, fast = arc("A", 0.5, 0.3), arc("B", 0.4, 0.2)
 
-    assert worst_delay(summary([slow, fast])) == (0.5, "A to X", "rise")
-    assert worst_delay(summary([fast, slow])) == (0.5, "A to X", "rise")
+    assert worst_delay(arc_delays(summary([slow, fast])), "TEST") == (0.5, "A to X", "rise")
+    assert worst_delay(arc_delays(summary([fast, slow])), "TEST") == (0.5, "A to X", "rise")
 
 
 def test_worst_delay_takes_the_slower_edge_in_both_orders():
-    assert worst_delay(summary([arc("A", 0.3, 0.5)])) == (0.5, "A to X", "fall")
-    assert worst_delay(summary([arc("A", 0.5, 0.3)])) == (0.5, "A to X", "rise")
+    assert worst_delay(arc_delays(summary([arc("A", 0.3, 0.5)])), "TEST") == (0.5, "A to X", "fall")
+    assert worst_delay(arc_delays(summary([arc("A", 0.5, 0.3)])), "TEST") == (0.5, "A to X", "rise")
 
 
 def test_costliest_input_in_both_orders():
     cheap, dear = arc("A", 0.1, 0.1, 0.1, 0.1), arc("B", 0.1, 0.1, 0.2, 0.05)
 
-    assert costliest_input(summary([cheap, dear])) == (pytest.approx(0.25), "B to X")
-    assert costliest_input(summary([dear, cheap])) == (pytest.approx(0.25), "B to X")
+    assert costliest_energy(input_energies(summary([cheap, dear])), "TEST") == (pytest.approx(0.25), "B to X")
+    assert costliest_energy(input_energies(summary([dear, cheap])), "TEST") == (pytest.approx(0.25), "B to X")
 
 
 def test_costliest_part_of_a_split_input_in_both_orders():
@@ -56,24 +57,23 @@ def test_costliest_part_of_a_split_input_in_both_orders():
     negative = arc("A", 0.1, 0.1, 0.3, 0.1, "negative_unate")
     other = arc("B", 0.1, 0.1, 0.2, 0.1)
 
-    assert costliest_input(summary([positive, negative, other])) == (pytest.approx(0.4), "A to X")
-    assert costliest_input(summary([other, negative, positive])) == (pytest.approx(0.4), "A to X")
+    for order in ([positive, negative, other], [other, negative, positive]):
+        assert costliest_energy(input_energies(summary(order)), "TEST") == (pytest.approx(0.4), "A to X")
 
 
 def test_largest_capacitance_in_both_orders():
     pins = {"A": {"capacitance": 4e-3}, "B": {"capacitance": 6e-3}}
 
-    assert largest_capacitance(summary([], pins)) == (pytest.approx(6.0), "B")
-    assert largest_capacitance(summary([], dict(reversed(pins.items())))) == (pytest.approx(6.0), "B")
+    for order in (pins, dict(reversed(pins.items()))):
+        assert largest_capacitance(input_capacitances(summary([], order)), "TEST") == (pytest.approx(6.0), "B")
 
 
 def test_a_cell_with_no_arc_or_input_fails():
+    yields = (0, 1, 1)
     with pytest.raises(CompareError, match="no arc"):
-        worst_delay(summary([]))
-    with pytest.raises(CompareError, match="no arc"):
-        costliest_input(summary([]))
+        figures_of(summary([]), 1.0, yields)
     with pytest.raises(CompareError, match="no input"):
-        largest_capacitance({"cell": "TEST", "arcs": [], "pins": {}})
+        figures_of({"cell": "TEST", "arcs": [arc("A", 0.5, 0.3)], "pins": {}}, 1.0, yields)
 
 
 # totals and the cheapest variant at each share

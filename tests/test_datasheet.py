@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from support import CELLS, ROOT
+from thickcell.layout.reader import read_cell
 from thickcell.views import datasheet
 from thickcell.views.liberty import LibertyError, read_library
-from thickcell.layout.reader import read_cell
+from thickcell.views.summary import costliest_energy, largest_capacitance, worst_delay
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / datasheet.KIT_LIBERTY
 
@@ -68,7 +69,7 @@ def test_kit_delay_interpolated_by_hand():
     timings = datasheet.arcs(group)[("C", "X")]
     edge, delay, _ = datasheet.slower_edge(timings, 0.1, 0.02)
     assert (edge, delay) == ("fall", pytest.approx(fall, abs=1e-6))
-    assert datasheet.worst_delay(group, 0.1, 0.02) == (pytest.approx(fall, abs=1e-6), "C to X", "fall")
+    assert worst_delay(datasheet.arc_delays(group, 0.1, 0.02), "TEST") == (pytest.approx(fall, abs=1e-6), "C to X", "fall")
 
 
 def test_kit_energy_interpolated_by_hand():
@@ -93,8 +94,8 @@ def test_kit_capacitance_against_a_second_reading():
              re.findall(r'pin \("([ABC])"\) \{\s*capacitance : ([0-9.]+);', block)}
     assert sorted(found) == ["A", "B", "C"]
     group = read_library(KIT).one("cell", "sky130_fd_sc_hd__maj3_1")
-    assert datasheet.largest_capacitance(group) == (max(found.values()), max(found, key=found.get))
-    assert datasheet.largest_capacitance(group)[1] == "C"
+    assert largest_capacitance(datasheet.input_capacitances(group), "TEST") == (max(found.values()), max(found, key=found.get))
+    assert largest_capacitance(datasheet.input_capacitances(group), "TEST")[1] == "C"
 
 
 def test_truth_table_rows_by_hand(template, rules):
@@ -138,7 +139,7 @@ def test_worst_arc_in_both_orders(tmp_path):
     for slow, fast in (("A", "B"), ("B", "A")):
         output = timing(slow, 0.5, 0.1) + timing(fast, 0.3, 0.1)
         group = cell_group(tmp_path, {"A": 0.002, "B": 0.002}, output)
-        assert datasheet.worst_delay(group, 0.1, 0.02) == (0.5, f"{slow} to X", "rise")
+        assert worst_delay(datasheet.arc_delays(group, 0.1, 0.02), "TEST") == (0.5, f"{slow} to X", "rise")
 
 
 def test_costliest_energy_in_both_orders(tmp_path):
@@ -146,19 +147,19 @@ def test_costliest_energy_in_both_orders(tmp_path):
         output = (timing("A", 0.3, 0.1) + timing("B", 0.3, 0.1)
                   + power(costly, 0.03, -0.01) + power(cheap, 0.01, 0.005))
         group = cell_group(tmp_path, {"A": 0.002, "B": 0.002}, output)
-        assert datasheet.costliest_energy(group, 0.1, 0.02) == (pytest.approx(0.02), f"{costly} to X")
+        assert costliest_energy(datasheet.arc_energies(group, 0.1, 0.02), "TEST") == (pytest.approx(0.02), f"{costly} to X")
 
 
 def test_largest_capacitance_in_both_orders(tmp_path):
     for pins, pin in (({"A": 0.003, "B": 0.002}, "A"), ({"A": 0.002, "B": 0.003}, "B")):
         group = cell_group(tmp_path, pins, timing("A", 0.3, 0.1))
-        assert datasheet.largest_capacitance(group) == (0.003, pin)
+        assert largest_capacitance(datasheet.input_capacitances(group), "TEST") == (0.003, pin)
 
 
 def test_an_arc_without_energy_fails(tmp_path):
     group = cell_group(tmp_path, {"A": 0.002}, timing("A", 0.3, 0.2))
     with pytest.raises(LibertyError, match="no internal energy from A to X"):
-        datasheet.costliest_energy(group, 0.1, 0.02)
+        costliest_energy(datasheet.arc_energies(group, 0.1, 0.02), "TEST")
 
 
 # the writer on a build

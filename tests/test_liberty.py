@@ -9,7 +9,7 @@ from thickcell.views.characterise import parse, plan, summarise
 from thickcell.layout.function import states
 from thickcell.views.liberty import (Group, LibertyError, interpolate, max_capacitance, read_library, table_values,
                                write_library)
-from thickcell.views.summary import cell_summary
+from thickcell.views.summary import FigureError, cell_summary, costliest_energy, largest_capacitance, worst_delay
 from thickcell.views.verilog import VerilogError, model_text, path_delays
 
 
@@ -158,6 +158,33 @@ def test_models_follow_their_functions(library, cells, tmp_path):
         a, b, c = state["A"], state["B"], state["C"]
         expected = f"{a}{b}{c} {1 - a} {int(a + b + c >= 2)} {a ^ b ^ c}"
         assert line == expected
+
+
+# picks of the worst delay, the costliest energy and the largest capacitance
+
+def test_picks_in_both_orders():
+    slow, fast = (0.5, "A to X", "fall"), (0.3, "B to X", "rise")
+    for delays in ([slow, fast], [fast, slow]):
+        assert worst_delay(delays, "TEST") == slow
+    for energies in ({"A to X": 0.02, "B to X": 0.01}, {"B to X": 0.01, "A to X": 0.02}):
+        assert costliest_energy(energies, "TEST") == (0.02, "A to X")
+    for capacitances in ({"A": 6.0, "B": 4.0}, {"B": 4.0, "A": 6.0}):
+        assert largest_capacitance(capacitances, "TEST") == (6.0, "A")
+
+
+def test_picks_take_the_first_of_equal_values():
+    assert worst_delay([(0.5, "B to X", "rise"), (0.5, "A to X", "fall")], "TEST") == (0.5, "B to X", "rise")
+    assert costliest_energy({"B to X": 0.02, "A to X": 0.02}, "TEST") == (0.02, "B to X")
+    assert largest_capacitance({"B": 6.0, "A": 6.0}, "TEST") == (6.0, "B")
+
+
+def test_picks_of_nothing_fail():
+    with pytest.raises(FigureError, match="cell TEST has no arc"):
+        worst_delay([], "TEST")
+    with pytest.raises(FigureError, match="cell TEST has no arc"):
+        costliest_energy({}, "TEST")
+    with pytest.raises(FigureError, match="cell TEST has no input"):
+        largest_capacitance({}, "TEST")
 
 
 # summary

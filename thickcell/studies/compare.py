@@ -21,6 +21,7 @@ from ..views.characterise import (CharacteriseError, Raw, Unit, check_netlist, l
                                   plan, run_ngspice, summarise, write_deck)
 from ..views.devicemodels import ModelError, write_trimmed
 from ..views.sources import cell_names, source_arguments
+from ..views.summary import FigureError, costliest_energy, largest_capacitance, worst_delay
 from .sweep import SweepError, margins, read_each, read_yields, stopped_cells, variant_name
 
 SETTINGS = "template/characterise.toml"
@@ -79,17 +80,10 @@ def load_point(path=SETTINGS):
 
 # figures of one cell from the characteriser's summary at one slew and load
 
-def worst_delay(summary):
-    """The slowest arc and edge: delay in ns, arc and output edge; the first where two are equal."""
-    worst = None
-    for arc in summary["arcs"]:
-        for edge in ("rise", "fall"):
-            delay = arc[f"cell_{edge}"][0][0]
-            if worst is None or delay > worst[0]:
-                worst = (delay, f"{arc['pin']} to {arc['output']}", edge)
-    if worst is None:
-        raise CompareError(f"{summary['cell']} has no arc")
-    return worst
+def arc_delays(summary):
+    """Both edges of every arc: (delay in ns, arc, edge) entries."""
+    return [(arc[f"cell_{edge}"][0][0], f"{arc['pin']} to {arc['output']}", edge)
+            for arc in summary["arcs"] for edge in ("rise", "fall")]
 
 
 def input_energies(summary):
@@ -103,29 +97,19 @@ def input_energies(summary):
     return energies
 
 
-def costliest_input(summary):
-    """The input whose rise plus fall internal energy is the largest: energy in pJ and arc."""
-    energies = input_energies(summary)
-    if not energies:
-        raise CompareError(f"{summary['cell']} has no arc")
-    key = max(energies, key=lambda name: energies[name])
-    return energies[key], key
-
-
-def largest_capacitance(summary):
-    """The input with the largest capacitance: capacitance in fF and pin."""
-    pins = summary["pins"]
-    if not pins:
-        raise CompareError(f"{summary['cell']} has no input")
-    pin = max(pins, key=lambda name: pins[name]["capacitance"])
-    return pins[pin]["capacitance"] * 1000, pin
+def input_capacitances(summary):
+    """Capacitance in fF of each input."""
+    return {pin: values["capacitance"] * 1000 for pin, values in summary["pins"].items()}
 
 
 def figures_of(summary, area, yields):
     """A cell's figures from its summary at the point, its area and its yield figures."""
-    delay, arc, edge = worst_delay(summary)
-    energy, energy_input = costliest_input(summary)
-    capacitance, pin = largest_capacitance(summary)
+    try:
+        delay, arc, edge = worst_delay(arc_delays(summary), summary["cell"])
+        energy, energy_input = costliest_energy(input_energies(summary), summary["cell"])
+        capacitance, pin = largest_capacitance(input_capacitances(summary), summary["cell"])
+    except FigureError as error:
+        raise CompareError(str(error)) from None
     entries, doubled, nets = yields
     return Figures(area, delay, arc, edge, energy, energy_input, capacitance, pin, entries, doubled, nets)
 

@@ -10,11 +10,11 @@ from pathlib import Path
 import klayout.db as db
 
 from ..layout.cuts import LayoutError, conductors, group_cuts, load, region, touched
-from ..layout.layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
+from ..layout.layers import (BOUNDARY, DIFF, HVI, HVNTM, LI1, LI1_LABEL, LICON, MCON, MET1, MET1_LABEL, MET2,
+                             MET2_LABEL, NPC, NSDM, NWELL, POLY, PSDM, TAP)
 from ..layout.rules import RuleError, load_rules
 
-NPC = (95, 20)
-LABELS = {(67, 5): "li1", (67, 20): "li1", (68, 5): "met1", (68, 20): "met1", (69, 5): "met2", (69, 20): "met2"}
+LABELS = {LI1_LABEL: "li1", LI1: "li1", MET1_LABEL: "met1", MET1: "met1", MET2_LABEL: "met2", MET2: "met2"}
 FIGURES = ("margin_entries", "nets_doubled", "nets_with_cuts")
 
 # Rules whose table layers stand for a narrower part of them, as Magic's sky130A rules read: field poly

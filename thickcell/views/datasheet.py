@@ -16,6 +16,7 @@ from ..layout.template import TemplateError, load_template
 from .liberty import LibertyError, interpolate, read_library, table_values
 from .picture import PictureError, delay_plot, layout_picture, read_layout
 from .sources import cell_names, source_arguments
+from .summary import costliest_energy, largest_capacitance, worst_delay
 
 GENERATOR = "thickcell datasheet"
 CORNERS = ("tt_025C_3v30", "ss_100C_3v00")
@@ -154,16 +155,13 @@ def slower_edge(timings, slew, load):
     return worst
 
 
-def worst_delay(cell_group, slew, load):
-    """The slowest arc and edge of a cell: delay, arc and edge."""
-    worst = None
+def arc_delays(cell_group, slew, load):
+    """The slower edge of every arc of a cell: (delay, arc, edge) entries."""
+    delays = []
     for (related, output), timings in arcs(cell_group).items():
         edge, delay, _ = slower_edge(timings, slew, load)
-        if worst is None or delay > worst[0]:
-            worst = (delay, f"{related} to {output}", edge)
-    if worst is None:
-        raise LibertyError(f"cell {cell_group.names[0]} has no arc")
-    return worst
+        delays.append((delay, f"{related} to {output}", edge))
+    return delays
 
 
 def arc_energy(cell_group, related, output, slew, load):
@@ -179,13 +177,10 @@ def arc_energy(cell_group, related, output, slew, load):
     return max(energies)
 
 
-def costliest_energy(cell_group, slew, load):
-    """The arc whose rise plus fall internal energy is the largest: energy and arc."""
-    found = [(arc_energy(cell_group, related, output, slew, load), f"{related} to {output}")
-             for related, output in arcs(cell_group)]
-    if not found:
-        raise LibertyError(f"cell {cell_group.names[0]} has no arc")
-    return max(found, key=lambda item: item[0])
+def arc_energies(cell_group, slew, load):
+    """Rise plus fall internal energy of every arc of a cell."""
+    return {f"{related} to {output}": arc_energy(cell_group, related, output, slew, load)
+            for related, output in arcs(cell_group)}
 
 
 def input_capacitances(cell_group):
@@ -194,14 +189,6 @@ def input_capacitances(cell_group):
                 for pin in cell_group.find("pin") if pin.attributes.get("direction") == "input"}
     except (KeyError, ValueError) as error:
         raise LibertyError(f"cell {cell_group.names[0]}: an input without a readable capacitance ({error})") from None
-
-
-def largest_capacitance(cell_group):
-    capacitances = input_capacitances(cell_group)
-    if not capacitances:
-        raise LibertyError(f"cell {cell_group.names[0]} has no input")
-    pin = max(capacitances, key=lambda name: capacitances[name])
-    return capacitances[pin], pin
 
 
 def state_of(condition, pins):
@@ -233,9 +220,10 @@ def leakages(cell_group, pins):
 
 def kit_figures(cell_group, slew, load):
     """The figures that set a cell beside its kit counterpart."""
-    delay, arc, edge = worst_delay(cell_group, slew, load)
-    energy, energy_arc = costliest_energy(cell_group, slew, load)
-    capacitance, pin = largest_capacitance(cell_group)
+    name = cell_group.names[0]
+    delay, arc, edge = worst_delay(arc_delays(cell_group, slew, load), name)
+    energy, energy_arc = costliest_energy(arc_energies(cell_group, slew, load), name)
+    capacitance, pin = largest_capacitance(input_capacitances(cell_group), name)
     return {"area": float(cell_group.attributes["area"]), "delay": delay, "arc": f"{arc}, output {edge}",
             "capacitance": capacitance, "pin": pin, "energy": energy, "energy_arc": energy_arc,
             "leakage": float(cell_group.attributes["cell_leakage_power"])}
@@ -493,8 +481,9 @@ def write_cell(cell, build, out, libraries, site, kit_library):
         if cell.kind == "logic" and cell.inputs:
             for corner in CORNERS:
                 _, loads, _ = table_values(next(iter(arcs(groups[corner]).values()))[0].one("cell_rise"))
-                curves[corner] = [(load * 1000, worst_delay(groups[corner], SLEW, load)[0]) for load in loads]
-                delays[corner] = worst_delay(groups[corner], SLEW, ENERGY_LOAD)[0]
+                curves[corner] = [(load * 1000, worst_delay(arc_delays(groups[corner], SLEW, load), name)[0])
+                                  for load in loads]
+                delays[corner] = worst_delay(arc_delays(groups[corner], SLEW, ENERGY_LOAD), name)[0]
         ours = kit_figures(groups[CORNERS[0]], SLEW, ENERGY_LOAD) if kit else None
         lines = datasheet(cell, lef, groups, report, site, layers, taps, (ours, kit) if kit else None)
     except (LibertyError, KeyError, ValueError, StopIteration) as error:

@@ -16,10 +16,10 @@ from matplotlib.patches import Patch, PathPatch
 from matplotlib.path import Path as DrawPath
 
 from ..layout.cuts import LayoutError, load, region
-from ..layout.layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, VIA
+from ..layout.layers import (BOUNDARY, DIFF, HVI, HVNTM, LI1, LI1_LABEL, LICON, MCON, MET1, MET1_LABEL, MET2, NPC,
+                             NSDM, NWELL, POLY, PSDM, TAP, VIA)
 
-NPC = (95, 20)
-LABEL_LAYERS = [(67, 5), (68, 5)]
+LABEL_LAYERS = [LI1_LABEL, MET1_LABEL]
 
 
 @dataclass(frozen=True)

@@ -8,25 +8,55 @@ from .liberty import LibertyError, read_library
 from .verilog import VerilogError, path_delays
 
 
+class FigureError(LibertyError):
+    pass
+
+
+# pick a cell's figures, the first one where two are equal
+
+def worst_delay(delays, cell):
+    """The slowest of (delay, arc, edge) entries."""
+    worst = None
+    for entry in delays:
+        if worst is None or entry[0] > worst[0]:
+            worst = tuple(entry)
+    if worst is None:
+        raise FigureError(f"cell {cell} has no arc")
+    return worst
+
+
+def costliest_energy(energies, cell):
+    """The arc of the largest energy in {arc: energy}: energy and arc."""
+    if not energies:
+        raise FigureError(f"cell {cell} has no arc")
+    arc = max(energies, key=lambda name: energies[name])
+    return energies[arc], arc
+
+
+def largest_capacitance(capacitances, cell):
+    """The input of the largest capacitance in {pin: capacitance}: capacitance and pin."""
+    if not capacitances:
+        raise FigureError(f"cell {cell} has no input")
+    pin = max(capacitances, key=lambda name: capacitances[name])
+    return capacitances[pin], pin
+
+
 def cell_summary(cell_group, slew, load):
     """Worst delay over every pin and edge, the largest input capacitance and the mean leakage."""
-    worst = None
-    for pin in cell_group.find("pin"):
-        if pin.attributes.get("direction") != "output":
-            continue
-        for related, entry in path_delays(cell_group, pin.names[0], slew, load).items():
-            for edge in ("rise", "fall"):
-                if worst is None or entry[edge] > worst[0]:
-                    worst = (entry[edge], f"{related} to {pin.names[0]}, output {edge}")
-    inputs = [(float(pin.attributes["capacitance"]), pin.names[0])
-              for pin in cell_group.find("pin") if pin.attributes.get("direction") == "input"]
-    if worst is None and not inputs:
+    name = cell_group.names[0]
+    delays = [(entry[edge], f"{related} to {pin.names[0]}, output {edge}")
+              for pin in cell_group.find("pin") if pin.attributes.get("direction") == "output"
+              for related, entry in path_delays(cell_group, pin.names[0], slew, load).items()
+              for edge in ("rise", "fall")]
+    inputs = {pin.names[0]: float(pin.attributes["capacitance"])
+              for pin in cell_group.find("pin") if pin.attributes.get("direction") == "input"}
+    if not delays and not inputs:
         return tie_summary(cell_group)
-    if worst is None or not inputs:
-        raise LibertyError(f"cell {cell_group.names[0]} has no arc or no input")
-    capacitance = max(inputs)
-    return {"cell": cell_group.names[0], "delay_ns": worst[0], "arc": worst[1],
-            "capacitance_ff": capacitance[0] * 1000, "capacitance_pin": capacitance[1],
+    if not delays or not inputs:
+        raise LibertyError(f"cell {name} has no arc or no input")
+    delay, arc = worst_delay(delays, name)
+    capacitance, pin = largest_capacitance(inputs, name)
+    return {"cell": name, "delay_ns": delay, "arc": arc, "capacitance_ff": capacitance * 1000, "capacitance_pin": pin,
             "leakage_nw": float(cell_group.attributes["cell_leakage_power"])}
 
 

@@ -301,6 +301,8 @@ BUF_2's input stage is INV_1 scaled by 1.2. `ngspice -b benches/buf2_sizing.spic
 
 Characterising the three logic cells at both corners took 2 min 20 s on 2 cores (`taskset -c 0,1 thickcell characterise --jobs 2`). The two XOR3_1 runs, 24 switching cases of 25 points each, take most of it, so the pool starts the largest runs first.
 
+The worst delay, the costliest energy and the largest input capacitance of a cell are picked in one place, `thickcell/views/summary.py`, for this summary, the datasheets and the variant comparison alike. The first of two equal figures is taken.
+
 The figures below were printed by `thickcell summary lib/*.lib` on the committed Liberty files, from `make views` of the repair that added the edge rule. That repair lengthened the outer N sources and drains of every logic cell but INV_1 and the ties at the committed point, which moved these delays by at most 0.6 % and no capacitance.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
