@@ -5,10 +5,10 @@ import shlex
 import pytest
 
 from support import CELLS, ROOT, RULES, TEMPLATE, build_command, built_folder, cell_names, run_extract
-from thickcell.views.characterise import load_settings, logic_cells
 from thickcell.cli import main
 from thickcell.layout.rules import load_rules
 from thickcell.layout.template import load_template
+from thickcell.views.characterise import load_settings, logic_cells
 
 
 def pytest_addoption(parser):

@@ -9,9 +9,9 @@ import klayout.db as db
 import pytest
 
 from support import CASES, ROOT, built_file
-from thickcell.studies import tapdistance
 from thickcell.layout.cuts import LayoutError
 from thickcell.layout.layers import BOUNDARY, DIFF, LICON, TAP
+from thickcell.studies import tapdistance
 from thickcell.studies.tapdistance import TapError, contact_offset, least_inset, tap_distance
 
 SITE = 0.48

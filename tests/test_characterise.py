@@ -12,7 +12,7 @@ import pytest
 
 from support import CASES, CELLS, ROOT, TT, built_file, synthetic_log
 from thickcell.views.characterise import (Case, CharacteriseError, Unit, _check_settled, _energy_pj, characterise,
-                                    load_corners, load_settings, main, parse, plan, slowest, summarise, write_deck)
+                                          load_corners, load_settings, main, parse, plan, slowest, summarise, write_deck)
 from thickcell.views.liberty import interpolate, read_library
 
 CHARACTERISE = CASES / "characterise"

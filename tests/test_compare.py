@@ -9,15 +9,15 @@ from fractions import Fraction
 import pytest
 
 from support import CASES, CELLS, ROOT, TT, synthetic_log
+from thickcell.layout.rules import load_rules
 from thickcell.studies import compare
-from thickcell.views.characterise import (CharacteriseError, Unit, load_settings, logic_cells, parse, plan, rounds,
-                                    write_deck)
 from thickcell.studies.compare import (CompareError, Figures, Totals, arc_delays, cheapest, compare_variant, figures_of,
                                        input_capacitances, input_energies, load_point, report, totals)
-from thickcell.views.summary import costliest_energy, largest_capacitance, worst_delay
-from thickcell.views.liberty import read_library
-from thickcell.layout.rules import load_rules
 from thickcell.studies.sweep import variant_name
+from thickcell.views.characterise import (CharacteriseError, Unit, load_settings, logic_cells, parse, plan, rounds,
+                                          write_deck)
+from thickcell.views.liberty import read_library
+from thickcell.views.summary import costliest_energy, largest_capacitance, worst_delay
 
 STUB = CASES / "compare" / "extract.py"
 

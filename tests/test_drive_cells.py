@@ -9,10 +9,10 @@ import pytest
 
 from support import CELLS, ROOT, TT, built_file
 from thickcell.layout.draw import DrawError, draw
-from thickcell.views.liberty import interpolate, read_library
 from thickcell.layout.magic import lef_class
 from thickcell.layout.reader import ReadError, read_cell
 from thickcell.layout.retarget import retarget
+from thickcell.views.liberty import interpolate, read_library
 
 LIBERTY = ROOT / "lib" / "thickcell__tt_025C_3v30.lib"
 TT_LIBERTY = "lib/thickcell__tt_025C_3v30.lib"

@@ -11,12 +11,12 @@ from pathlib import Path
 import pytest
 
 from support import CASES, CELLS, ROOT, RULES, TEMPLATE, TT, write_netlist
-from thickcell.studies import faults
-from thickcell.views.devicemodels import trim
-from thickcell.views.characterise import logic_cells
 from thickcell.layout.rules import load_rules
 from thickcell.layout.template import load_template
+from thickcell.studies import faults
 from thickcell.studies.faults import CLOSED, OPEN, FaultError, Transistor
+from thickcell.views.characterise import logic_cells
+from thickcell.views.devicemodels import trim
 
 STUDY = faults.load_study(ROOT / "template" / "faults.toml", ROOT / "template" / "characterise.toml")
 

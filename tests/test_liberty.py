@@ -5,10 +5,10 @@ import subprocess
 import pytest
 
 from support import TT, synthetic_log
-from thickcell.views.characterise import parse, plan, summarise
 from thickcell.layout.function import states
+from thickcell.views.characterise import parse, plan, summarise
 from thickcell.views.liberty import (Group, LibertyError, interpolate, max_capacitance, read_library, table_values,
-                               write_library)
+                                     write_library)
 from thickcell.views.summary import FigureError, cell_summary, costliest_energy, largest_capacitance, worst_delay
 from thickcell.views.verilog import VerilogError, model_text, path_delays
 

@@ -4,8 +4,8 @@ import pytest
 
 from support import CASES, CELLS, write_netlist
 from thickcell.studies import faults
-from thickcell.views.characterise import logic_cells
 from thickcell.studies.faults import FaultError
+from thickcell.views.characterise import logic_cells
 
 MATCHING = CASES / "faults" / "matching"
 OAI21_EXTRACTED = (MATCHING / "OAI21_1.spice").read_text()

@@ -10,7 +10,7 @@ from support import CASES, CELLS, RULES, TEMPLATE
 from thickcell.layout.rules import POLICIES
 from thickcell.studies import sweep
 from thickcell.studies.sweep import (SweepError, jumps, main, margins, read_widths, read_yields, sample, variant_name,
-                             yield_table)
+                                     yield_table)
 
 # builds of the variants at once, one a core
 JOBS = str(os.cpu_count() or 1)

@@ -11,12 +11,12 @@ import klayout.db as db
 import pytest
 
 from support import CASES, ROOT, RULES, TEMPLATE
-from thickcell.studies import yieldreport
 from thickcell.cli import main as thickcell
 from thickcell.layout.cuts import load
 from thickcell.layout.layers import BOUNDARY, DIFF, HVI, HVNTM, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP
 from thickcell.layout.rules import load_rules
 from thickcell.layout.template import load_template
+from thickcell.studies import yieldreport
 
 CASE = CASES / "yield"
 LAYERS = {"nwell": NWELL, "diff": DIFF, "tap": TAP, "poly": POLY, "licon": LICON, "li1": LI1, "mcon": MCON,
