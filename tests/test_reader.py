@@ -5,9 +5,12 @@ from dataclasses import dataclass
 
 import pytest
 
-from support import CASES, CELLS, build_command, left_behind, outputs, seed_outputs
+from support import CASES, CELLS, RULES, build_command, left_behind, outputs, seed_outputs, write_netlist
 from thickcell.cli import main
+from thickcell.layout.draw import draw
 from thickcell.layout.reader import ReadError, read_cell
+from thickcell.layout.retarget import retarget
+from thickcell.layout.rules import POLICIES, RuleError, load_rules
 
 ANY_LINE = -1
 
@@ -33,6 +36,9 @@ CASES_READER = [
     Case("missing_function", "place", ANY_LINE, "a logic cell gives the function of each output"),
     Case("function_unknown_pin", "place", 11, "function of Y reads B, which is no input port"),
     Case("garbled_function", "place", 11, "function of Y: '!(A' ends too soon"),
+    Case("wide_device", "spice", 4, "device MP is 3.100 um wide after retargeting, more than the 1.345 um "
+                                    "of the P diffusion zone (2.430 to 3.775 um in template thick12); "
+                                    "3 fingers would fit"),
 ]
 
 
@@ -125,3 +131,83 @@ def test_cli_keep_going_builds_the_other_cell(keep_going, tmp_path, capsys):
     # TAP is built only with --keep-going
     made = [path.is_file() for path in outputs(build, "TAP")]
     assert made == [keep_going] * len(made)
+
+
+# devices against the diffusion zone of their row
+
+MARGINS = [0.0, 0.03, 0.06]
+
+
+def zone(template, row):
+    low, high = template.n_zone if row == "n" else template.p_zone
+    return low, high, round(high - low, 6)
+
+
+def inv1_with_width(folder, row, width):
+    """INV_1's placement with a made-up netlist whose device in one row has the given width."""
+    folder.mkdir()
+    shutil.copy(CELLS / "INV_1" / "INV_1.place.toml", folder)
+    widths = {"n": 0.74, "p": 1.12, row: width}
+    text = (f"* INV_1 inverter with a {row}fet {width} um wide\n"
+            f".subckt INV_1 A Y VDD VSS\n"
+            f"MN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={widths['n']} L=0.15\n"
+            f"MP Y A VDD VDD sky130_fd_pr__pfet_01v8 W={widths['p']} L=0.15\n"
+            f".ends INV_1\n")
+    return write_netlist(folder, text, "INV_1.spice")
+
+
+@pytest.mark.parametrize("margin", MARGINS)
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_device_as_wide_as_its_zone_is_drawn(row, margin, tmp_path, rules, template):
+    low, high, room = zone(template, row)
+    folder = tmp_path / "INV_1"
+    inv1_with_width(folder, row, room)
+
+    # draw with each policy; the drawing runs its self-check before it returns
+    for policy in POLICIES:
+        print(f"INV_1 with a {room:.3f} um {row}fet, as wide as its zone, {policy} {margin:.3f} um")
+        at_margin = rules.with_settings(margin=margin, policy=policy)
+        drawing = draw(retarget(read_cell(folder, template, at_margin), at_margin), template, at_margin)
+        diffusion = [rect for rect in drawing.rects if rect.layer == f"mv{row}diff"]
+        assert min(rect.y0 for rect in diffusion) == pytest.approx(low, abs=1e-9)
+        assert max(rect.y1 for rect in diffusion) == pytest.approx(high, abs=1e-9)
+
+
+# the device's row and width, and the fingers that would fit: two fingers of 1.3475 um are
+# retargeted to 1.35 um each, so 2.695 um needs three
+WIDER = [("n", 0.92, 2), ("p", 1.35, 2), ("p", 2.695, 3)]
+
+
+@pytest.mark.parametrize("row, width, fingers", WIDER, ids=lambda value: str(value))
+def test_device_wider_than_its_zone_is_refused(row, width, fingers, tmp_path, rules, template):
+    low, high, room = zone(template, row)
+    spice = inv1_with_width(tmp_path / "INV_1", row, width)
+    name, line = ("MN", 3) if row == "n" else ("MP", 4)
+
+    for margin in MARGINS:
+        print(f"INV_1 with a {width:.3f} um {row}fet in the {room:.3f} um {row.upper()} zone at {margin:.3f} um")
+        with pytest.raises(ReadError) as caught:
+            read_cell(tmp_path / "INV_1", template, rules.with_settings(margin=margin))
+
+        error = caught.value
+        message = str(error)
+        assert (str(error.path), error.line) == (str(spice), line), message
+        assert message.startswith(f"{spice}:{line}: "), message
+        assert (f"device {name} is {width:.3f} um wide after retargeting, more than the {room:.3f} um of the "
+                f"{row.upper()} diffusion zone ({low:.3f} to {high:.3f} um in template thick12); "
+                f"{fingers} fingers would fit") in message, message
+
+
+def test_rule_table_without_the_width_floor_stops_the_reader(tmp_path, template):
+    print("INV_1 read with a rule table that lacks difftap.2, the retargeter's width floor")
+    text = RULES.read_text()
+    block = ('[[rule]]\nname = "difftap.2"\nkind = "device"\nlayers = ["mvdiff", "poly"]\nmin_um = 0.42\n'
+             'about = "transistor width"\n\n')
+    assert text.count(block) == 1, f"no difftap.2 block in {RULES}"
+    table = tmp_path / "sky130_thick.toml"
+    table.write_text(text.replace(block, ""))
+
+    with pytest.raises(RuleError) as caught:
+        read_cell(CELLS / "INV_1", template, load_rules(table))
+
+    assert str(caught.value) == f"{table}: rule 'difftap.2' is missing from the table"

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .function import Function, FunctionError
 from .model import SUPPLIES, Cell, Column, Device, Strap
+from .retarget import thick_width
 
 SOURCE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 KINDS = ("logic", "tap", "fill")
@@ -195,6 +196,7 @@ def read_placement(path, cell, devices, template, rules):
             raise ReadError(path, _line_of(text, "columns"),
                             f"device {device.name} (netlist line {device.line}) is not in the placement")
 
+    _check_widths(cell, devices, template, rules)
     _check_rows(path, text, cell, devices)
 
     # straps
@@ -265,6 +267,27 @@ def _read_function(path, text, data, cell):
     unused = [port for port in cell.inputs if not any(port in function.inputs for function in cell.function.values())]
     if unused:
         raise ReadError(path, line, f"input {', '.join(unused)} is in no function")
+
+
+def _check_widths(cell, devices, template, rules):
+    """Every device's diffusion, drawn from the channel edge of its row's zone, stays inside the zone."""
+    for device in devices.values():
+        low, high = template.n_zone if device.polarity == "n" else template.p_zone
+        room = round(high - low, 6)
+        width = thick_width(device.width, rules)
+        if width <= room + 1e-9:
+            continue
+
+        # count the fingers that fit, each retargeted on its own
+        count = 2
+        while thick_width(device.width / count, rules) > room + 1e-9:
+            count += 1
+        row = device.polarity.upper()
+        raise ReadError(cell.spice_path, device.line,
+                        f"device {device.name} is {width:.3f} um wide after retargeting, more than the "
+                        f"{room:.3f} um of the {row} diffusion zone ({low:.3f} to {high:.3f} um in template "
+                        f"{template.name}); {count} fingers would fit, each a device of its own in the "
+                        f"netlist and the placement")
 
 
 def _check_rows(path, text, cell, devices):

@@ -13,10 +13,14 @@ class RetargetError(Exception):
     pass
 
 
+def thick_width(width, rules):
+    """A 1.8 V device's width as the thick-oxide device takes it: raised to the kit's floor, on the grid."""
+    return rules.snap(max(width, rules.kit("difftap.2")))
+
+
 def retarget(cell, rules):
     """Swap each device for its thick-oxide twin, with L and W raised to the kit's floors."""
     length_floor = rules.kit("poly.13")
-    width_floor = rules.kit("difftap.2")
     devices = {}
     for name, device in cell.devices.items():
         if device.model not in THICK_MODELS:
@@ -25,7 +29,7 @@ def retarget(cell, rules):
             device,
             model=THICK_MODELS[device.model],
             length=rules.snap(max(device.length, length_floor)),
-            width=rules.snap(max(device.width, width_floor)),
+            width=thick_width(device.width, rules),
         )
     return replace(cell, devices=devices)
 
