@@ -5,9 +5,10 @@ import shutil
 import pytest
 
 from support import CASES, CELLS
+from thickcell.layout import reader
 from thickcell.layout.draw import DrawError, Drawing, draw, self_check
 from thickcell.layout.geometry import Rect
-from thickcell.layout.reader import ReadError, read_cell
+from thickcell.layout.reader import ReadError, internal_nets, read_cell
 from thickcell.layout.retarget import retarget
 from thickcell.layout.template import TemplateError
 
@@ -38,11 +39,15 @@ def test_xor3_inner_node_without_its_strap_is_rejected(tmp_path, rules, template
     assert caught.value.line > 0
 
 
-@pytest.mark.parametrize("track, accepted", [(0, False), (1, True), (10, True), (11, False)])
-def test_met1_track_between_the_rails(track, accepted, tmp_path, rules, template):
-    print(f"MAJ3_1 with its N2 strap on met1 track {track}")
-    folder, line = edited_cell(tmp_path, "MAJ3_1", '"N2", layer = "met1", track = 1,',
-                               f'"N2", layer = "met1", track = {track},')
+# N2 joins N landings below the N diffusion and P2 P landings above the P diffusion; N2 on track 10
+# would end over P2's landings (see test_library_strap_moved_over_another_nets_landing_is_refused)
+@pytest.mark.parametrize("net, track, accepted", [("N2", 0, False), ("N2", 1, True), ("P2", 10, True),
+                                                  ("P2", 11, False)])
+def test_met1_track_between_the_rails(net, track, accepted, tmp_path, rules, template):
+    print(f"MAJ3_1 with its {net} strap on met1 track {track}")
+    old = 1 if net == "N2" else 10
+    folder, line = edited_cell(tmp_path, "MAJ3_1", f'"{net}", layer = "met1", track = {old},',
+                               f'"{net}", layer = "met1", track = {track},')
     if accepted:
         read_cell(folder, template, rules)
         return
@@ -293,3 +298,97 @@ def test_shared_head_joins_both_rows(tmp_path, rules, template):
                   and heads[0].x0 <= rect.x0 < heads[0].x1]
         assert min(rect.y0 for rect in risers) < template.n_zone[1] and max(rect.y1 for rect in risers) > \
             template.p_zone[0], risers
+
+
+# a met1 end whose net lands only in the far row: TMUX2_1, a transmission-gate multiplexer whose
+# YB strap on track 1 ends in column 8, where YB lands only in the P row
+
+OVER_LANDING = CASES / "straps" / "end_over_landing" / "TMUX2_1"
+OVER_EMPTY_ROW = CASES / "straps" / "end_over_empty_row" / "TMUX2_1"
+OVER_INNER_NET = CASES / "straps" / "end_over_inner_net" / "NAND2_1"
+SAMPLE = [("widen", 0.0), ("widen", 0.03), ("widen", 0.06), ("double", 0.06), ("single", 0.06)]
+
+
+def strap_line(place, words):
+    lines = place.read_text().splitlines()
+    hits = [number for number, line in enumerate(lines, 1) if words in line]
+    assert len(hits) == 1, f"expected one line with {words!r} in {place}, found {len(hits)}"
+    return hits[0]
+
+
+def riser_across(drawing, template, rules, net, track):
+    """li1 of the net that reaches from the mcons on a track below the N diffusion up into the P zone."""
+    cut = template.met1_track(track) - rules("ct.1") / 2
+    return [rect for rect in drawing.rects if rect.layer == "locali" and rect.net == net
+            and rect.y0 <= cut and rect.y1 >= template.p_zone[0]]
+
+
+@pytest.mark.parametrize("policy, margin", SAMPLE)
+def test_met1_end_over_another_nets_landing_is_refused(policy, margin, rules, template):
+    print(f"TMUX2_1 with YB on track 1 ending over the N landing of A0B, {policy} {margin:.3f} um")
+    place = OVER_LANDING / "TMUX2_1.place.toml"
+
+    with pytest.raises(ReadError) as caught:
+        read_cell(OVER_LANDING, template, rules.with_settings(margin=margin, policy=policy))
+
+    error = caught.value
+    message = str(error)
+    line = strap_line(place, '{ net = "YB", layer = "met1", track = 1, first = 8, last = 10 }')
+    assert (str(error.path), error.line) == (str(place), line), message
+    assert message.startswith(f"{place}:{line}: met1 strap YB on track 1 ends in column 8 over the N landing "
+                              f"of A0B, and YB lands there only in the P row"), message
+    assert "li.3, m1.2 and ct.2" in message, message
+
+
+def test_library_strap_moved_over_another_nets_landing_is_refused(tmp_path, rules, template):
+    print("MAJ3_1 with its N2 strap moved from met1 track 1 to track 10, above the P landings of P2")
+    folder, line = edited_cell(tmp_path, "MAJ3_1", '"N2", layer = "met1", track = 1,', '"N2", layer = "met1", track = 10,')
+
+    with pytest.raises(ReadError) as caught:
+        read_cell(folder, template, rules)
+
+    message = str(caught.value)
+    assert caught.value.line == line, message
+    assert "met1 strap N2 on track 10 ends in column 0 over the P landing of P2, and N2 lands there only in the " \
+           "N row" in message, message
+
+
+def test_met1_end_over_another_nets_landing_stops_the_self_check_unless_refused(monkeypatch, rules, template):
+    print("TMUX2_1 with YB ending over A0B's landing, with the reader's refusal taken out, widen 0.030 um")
+    monkeypatch.setattr(reader, "_check_end_rows", lambda *arguments: None)
+    at_table = rules.with_settings(margin=0.03, policy="widen")
+    cell = retarget(read_cell(OVER_LANDING, template, at_table), at_table)
+
+    with pytest.raises(DrawError) as caught:
+        draw(cell, template, at_table)
+
+    message = str(caught.value)
+    print(message)
+    assert "locali of A0B at" in message and "need 0.200 (li.3)" in message, message
+
+
+@pytest.mark.parametrize("policy, margin", SAMPLE)
+def test_met1_end_across_an_empty_row_is_drawn(policy, margin, rules, template):
+    print(f"TMUX2_1 with YB on track 1 ending in column 8 across an empty N row, {policy} {margin:.3f} um")
+    at_margin = rules.with_settings(margin=margin, policy=policy)
+    cell = read_cell(OVER_EMPTY_ROW, template, at_margin)
+    assert cell.columns[8].n is None and cell.columns[8].p == ("net", "YB")
+
+    # the drawing runs its self-check before it returns
+    drawing = draw(retarget(cell, at_margin), template, at_margin)
+
+    assert riser_across(drawing, template, at_margin, "YB", 1), "no li1 of YB reaches from track 1 to the P row"
+
+
+@pytest.mark.parametrize("policy, margin", SAMPLE)
+def test_met1_end_over_an_uncontacted_landing_is_drawn(policy, margin, rules, template):
+    print(f"NAND2_1 with Y on track 1 ending in column 2 over N1, which joins the N stack with no contact, "
+          f"{policy} {margin:.3f} um")
+    at_margin = rules.with_settings(margin=margin, policy=policy)
+    cell = read_cell(OVER_INNER_NET, template, at_margin)
+    assert cell.columns[2].n == ("net", "N1") and internal_nets(cell, cell.devices) == {"N1"}
+
+    # the drawing runs its self-check before it returns
+    drawing = draw(retarget(cell, at_margin), template, at_margin)
+
+    assert riser_across(drawing, template, at_margin, "Y", 1), "no li1 of Y reaches from track 1 to the P row"

@@ -225,6 +225,7 @@ def read_placement(path, cell, devices, template, rules):
         if not 0 <= item.first <= item.last < len(cell.columns):
             raise ReadError(path, line, f"strap columns {item.first} to {item.last} are outside the cell")
         cell.straps.append(item)
+    _check_end_rows(path, cell, devices, template, rules)
 
     # pins
     pins = data.get("pins", {})
@@ -288,6 +289,31 @@ def _check_widths(cell, devices, template, rules):
                         f"{room:.3f} um of the {row} diffusion zone ({low:.3f} to {high:.3f} um in template "
                         f"{template.name}); {count} fingers would fit, each a device of its own in the "
                         f"netlist and the placement")
+
+
+def _check_end_rows(path, cell, devices, template, rules):
+    """A met1 end whose net lands only in the far row reaches that landing on li1 across the near row,
+    where no contacted landing of another net may lie."""
+    inner = internal_nets(cell, devices)
+    for strap in cell.straps:
+        if strap.layer != "met1":
+            continue
+        near = near_row(strap, template, rules)
+        far = "p" if near == "n" else "n"
+        for index in (strap.first, strap.last):
+            column = cell.columns[index]
+            held = column.entry(near)
+            if column.entry(far) != ("net", strap.net) or not held or held[0] != "net":
+                continue
+            if held[1] == strap.net or held[1] in inner:
+                continue
+            raise ReadError(path, strap.line,
+                            f"met1 strap {strap.net} on track {strap.track} ends in column {index} over the "
+                            f"{near.upper()} landing of {held[1]}, and {strap.net} lands there only in the "
+                            f"{far.upper()} row: the li1 from that landing to the strap's mcons would cross the "
+                            f"li1 and cuts of {held[1]}, against li.3, m1.2 and ct.2 (li1, met1 and mcon spacing); "
+                            f"end the strap where the {near.upper()} row holds {strap.net} or no other net's "
+                            f"landing, or move it to a track on the {far.upper()} side of the channel")
 
 
 def _check_rows(path, text, cell, devices):
@@ -356,6 +382,11 @@ def gate_net(cell, devices, index):
     return devices[entry[1]].gate
 
 
+def near_row(strap, template, rules):
+    """The row on the met1 strap's side of the channel."""
+    return "n" if template.met1_track(strap.track) < template.channel_centre(rules) else "p"
+
+
 def strap_end(cell, strap, index, template, rules):
     """The place that a met1 strap's end reaches in a column: the gate, or the landing of its net
     in the row on the track's side of the channel where both rows hold one."""
@@ -364,7 +395,7 @@ def strap_end(cell, strap, index, template, rules):
         return (index, "gate")
     rows = [row for row in ("n", "p") if column.entry(row) == ("net", strap.net)]
     if len(rows) == 2:
-        rows = ["n" if template.met1_track(strap.track) < template.channel_centre(rules) else "p"]
+        rows = [near_row(strap, template, rules)]
     return (index, rows[0]) if rows else None
 
 

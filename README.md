@@ -118,7 +118,7 @@ A logic cell also gives the Liberty function of each output, as `function = { Y 
 
 Fingers are devices in parallel: list each as a device of its own, place them so that neighbours share their landings (output, rail, output, ...), and join every output landing with straps, as `cells/INV_4` does; the reader refuses any landing of the net that nothing joins. A cell may have no input: TIEHI and TIELO give only an output whose function is a constant, and the LEF then gives `CLASS CORE TIEHIGH` or `CLASS CORE TIELOW` for the flow's tie step. A device may take its gate from its own drain (a diode-connected device): join the gate column and the landing with a li1 strap.
 
-The reader stops the build, with the file and line, on a garbled file, an unknown model, a device that the placement does not name, a net that nothing joins, and a strap on a track that the template does not have at the margin in use. TAP and fill cells give `kind = "tap"` or `kind = "fill"` and their `sites`.
+The reader stops the build, with the file and line, on a garbled file, an unknown model, a device that the placement does not name, a net that nothing joins, a strap on a track that the template does not have at the margin in use, a device wider than its row's diffusion zone after retargeting (the message gives the number of fingers that would fit), and a met1 strap that ends over another net's contacted landing in the row on its track's side of the channel while its own net lands only in the other row. TAP and fill cells give `kind = "tap"` or `kind = "fill"` and their `sites`.
 
 ## Rule table and margin
 
