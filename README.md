@@ -85,6 +85,19 @@ Each step is also a command of its own, `python3 -m thickcell COMMAND` (`--help`
 
 A cell that fails leaves none of these files behind, and the build stops with no output of any cell; with `--keep-going` only that cell's files are missing.
 
+## Package
+
+The package follows the pipeline in three sub-packages, with the command line on top:
+
+| folder | modules | what it does |
+|---|---|---|
+| `thickcell/layout/` | reader, model, function, retarget, rules, template, site, layers, geometry, compact, cuts, draw, magic | source to .mag, GDS and LEF |
+| `thickcell/views/` | sources, devicemodels, characterise, liberty, verilog, summary, datasheet, picture | extracted netlist to Liberty, Verilog and datasheets |
+| `thickcell/studies/` | yieldreport, cutstudy, sweep, tapdistance, compare, faults, faultrating | reports over built cells and variants |
+| `thickcell/cli.py` | | the `thickcell` command |
+
+A module imports only from its own sub-package or a lower one (studies, then views, then layout), no two modules import each other, and nothing but `python3 -m thickcell` imports `cli.py`. `tests/test_imports.py` reads every module's imports and fails on an import upward or a circle. The cell list of a folder and the arguments that name the sources live in `views/sources.py`, the lowest package that uses them. GDS layer pairs are defined once, in `layout/layers.py`.
+
 ## Cell sources
 
 A cell lives in `cells/NAME/`. `NAME.spice` holds one `.subckt NAME` with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` devices, W and L in um, and ports in the order inputs, outputs, `VDD`, `VSS`.
