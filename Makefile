@@ -8,7 +8,7 @@ INSTALLED := build/installed.stamp
 CELLS := $(notdir $(wildcard cells/*))
 CORNERS := tt_025C_3v30 ss_100C_3v00
 JOBS ?= $(shell nproc)
-SOURCES := rules/sky130_thick.toml template/thick12.toml $(wildcard thickcell/*.py thickcell/*/*.py)
+SOURCES := rules/sky130_thick.toml template/thick12.toml $(wildcard thickcell/*.py thickcell/*/*.py thickcell/*/*/*.py)
 PLACEMENTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).place.toml)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/thickcell__%.lib)

@@ -1,14 +1,14 @@
-"""Drawing of cells from the placement, the template and the rule table."""
+"""The logic drawing object and its shared helpers."""
 
 import math
 from dataclasses import dataclass, field
 
-from .compact import LEFT, CompactError, ConstraintGraph
-from .geometry import Rect, distance, gap, narrow_gaps, spacing_errors
-from .model import SUPPLIES
-from .reader import internal_nets
-from .reader import strap_end as reader_strap_end
-from .rules import snap_down, snap_up
+from ..compact import LEFT, CompactError, ConstraintGraph
+from ..geometry import Rect, distance, gap, narrow_gaps, spacing_errors
+from ..model import SUPPLIES
+from ..reader import internal_nets
+from ..reader import strap_end as reader_strap_end
+from ..rules import snap_down, snap_up
 
 RIGHT = "right"
 
@@ -209,37 +209,6 @@ class LogicDrawing:
         self.width = 0.0
         self.rects = []
 
-    def draw(self):
-        # draw each part relative to its own x
-        self.find_segments()
-        for column in self.cell.columns:
-            if column.is_gate:
-                self.draw_gate_column(column)
-        for column in self.cell.columns:
-            if not column.is_gate:
-                self.draw_landing_column(column)
-        self.draw_strap_ends()
-
-        # constrain the parts in x
-        self.space_parts()
-        self.space_gates()
-        self.bound_sides()
-        self.join_pads()
-        self.space_li_straps()
-        self.space_metal_lines()
-        self.space_metal_heads()
-        for port, index in self.cell.pins.items():
-            self.add_pin(port, index)
-
-        # solve, then lay out the parts and what joins them
-        self.solve()
-        self.place_parts()
-        self.fill_diffusion()
-        self.reach_sides()
-        self.bridge_npc()
-        self.draw_straps()
-        return self.finish()
-
     # placement lookups
 
     def band(self, strap):
@@ -285,6 +254,11 @@ class LogicDrawing:
             self.segment.get((index_a, row)) == self.segment.get((index_b, row))
 
     # gate columns
+
+    def draw_gates(self):
+        for column in self.cell.columns:
+            if column.is_gate:
+                self.draw_gate_column(column)
 
     def draw_gate_column(self, column):
         net = self.draw_gate(column)
@@ -346,6 +320,11 @@ class LogicDrawing:
         self.notes[f"pad{index}"] = pad_cuts
 
     # landing columns
+
+    def draw_landings(self):
+        for column in self.cell.columns:
+            if not column.is_gate:
+                self.draw_landing_column(column)
 
     def draw_landing_column(self, column):
         part = Part(f"land{column.index}", 2 * column.index)
@@ -521,6 +500,16 @@ class LogicDrawing:
 
     # constraint graph
 
+    def constrain(self):
+        self.find_segments()
+        self.space_parts()
+        self.space_gates()
+        self.bound_sides()
+        self.join_pads()
+        self.space_li_straps()
+        self.space_metal_lines()
+        self.space_metal_heads()
+
     def space_parts(self):
         """Spacing arcs between the shapes of every two parts that face each other in y."""
         ordered = sorted(self.parts.values(), key=lambda part: part.key)
@@ -655,6 +644,10 @@ class LogicDrawing:
 
     # pins
 
+    def add_pins(self):
+        for port, index in self.cell.pins.items():
+            self.add_pin(port, index)
+
     def add_pin(self, port, index):
         """A li1 strip for the pin, free in x over its column's li1, with spacing arcs to other parts."""
         geometry, left, right = self.geometry, self.pin_left, self.pin_right
@@ -769,6 +762,12 @@ class LogicDrawing:
         return moved
 
     # absolute shapes
+
+    def place_shapes(self):
+        self.place_parts()
+        self.fill_diffusion()
+        self.reach_sides()
+        self.bridge_npc()
 
     def place_parts(self):
         x = self.x
@@ -952,10 +951,6 @@ class LogicDrawing:
         return drawing
 
 
-def draw_logic(cell, template, rules):
-    return LogicDrawing(cell, template, rules).draw()
-
-
 def rails(template, rules, width, contacts):
     height = template.height
     half = template.rail_width / 2
@@ -1025,14 +1020,6 @@ def draw_fill(cell, template, rules):
     width = round(cell.sites * template.site, 6)
     rects = rails(template, rules, width, contacts=False) + [well(template, width, overhang=False)]
     return Drawing(cell.name, width, rects, rail_labels(cell, template, width), "fill")
-
-
-def draw(cell, template, rules):
-    if cell.kind == "tap":
-        return draw_tap(cell, template, rules)
-    if cell.kind == "fill":
-        return draw_fill(cell, template, rules)
-    return draw_logic(cell, template, rules)
 
 
 def self_check(drawing, template, rules):

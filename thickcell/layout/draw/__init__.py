@@ -1,0 +1,24 @@
+"""Drawing of cells from the placement, the template and the rule table."""
+
+from .drawing import DrawError, Drawing, LogicDrawing, draw_fill, draw_tap, edge_errors, self_check
+
+__all__ = ["DrawError", "Drawing", "LogicDrawing", "draw", "edge_errors", "self_check"]
+
+# logic cell passes, in the order of the draw row
+PASSES = [LogicDrawing.draw_gates, LogicDrawing.draw_landings, LogicDrawing.draw_strap_ends, LogicDrawing.constrain,
+          LogicDrawing.add_pins, LogicDrawing.solve, LogicDrawing.place_shapes, LogicDrawing.draw_straps]
+
+
+def draw_logic(cell, template, rules):
+    drawing = LogicDrawing(cell, template, rules)
+    for step in PASSES:
+        step(drawing)
+    return drawing.finish()
+
+
+def draw(cell, template, rules):
+    if cell.kind == "tap":
+        return draw_tap(cell, template, rules)
+    if cell.kind == "fill":
+        return draw_fill(cell, template, rules)
+    return draw_logic(cell, template, rules)
