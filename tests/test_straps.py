@@ -237,8 +237,8 @@ def test_step_draws_one_head_over_both_tracks(policy, count, rules, template):
 
 def test_self_check_names_ct2_at_the_step_without_the_shared_head(monkeypatch, rules, template):
     # each end drawn with its own head: mcons one track pitch apart, 0.20 um
-    from thickcell.layout.draw import LogicDrawing
-    monkeypatch.setattr(LogicDrawing, "shared_ends", lambda self, ends: [[number] for number in range(len(ends))])
+    from thickcell.layout.draw import ends
+    monkeypatch.setattr(ends, "shared_ends", lambda pairs: [[number] for number in range(len(pairs))])
     last = rules.with_settings(margin=0.01)
     draw(retarget(read_cell(STEP_CELL, template, last), last), template, last)
 
