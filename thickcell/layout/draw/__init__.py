@@ -1,5 +1,6 @@
 """Drawing of cells from the placement, the template and the rule table."""
 
+from .constraints import constrain
 from .drawing import DrawError, Drawing, LogicDrawing, draw_fill, draw_tap, edge_errors, self_check
 from .ends import draw_strap_ends
 from .gates import draw_gates
@@ -8,7 +9,7 @@ from .landings import draw_landings
 __all__ = ["DrawError", "Drawing", "LogicDrawing", "draw", "edge_errors", "self_check"]
 
 # logic cell passes, in the order of the draw row
-PASSES = [draw_gates, draw_landings, draw_strap_ends, LogicDrawing.constrain,
+PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, LogicDrawing.space_lines,
           LogicDrawing.add_pins, LogicDrawing.solve, LogicDrawing.place_shapes, LogicDrawing.draw_straps]
 
 

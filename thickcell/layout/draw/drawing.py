@@ -177,7 +177,6 @@ class LogicDrawing:
         self.notes = {}              # landing, pad or head -> cut count
         self.single = []             # places left with one cut
         self.anchors = {}            # (column, row or "gate") -> li1 of that landing or pad
-        self.segment = {}            # (column, row) -> diffusion run
         self.heads = []              # (strap, [(node, Head) at each end])
         self.pins = {}               # port -> (pin part, owner part, li1 joined to the pin)
         self.graph = ConstraintGraph()
@@ -206,107 +205,12 @@ class LogicDrawing:
     def end_node(self, index):
         return f"pad{index}" if self.cell.columns[index].is_gate else f"land{index}"
 
-    # diffusion runs
-
-    def find_segments(self):
-        """Number the unbroken diffusion runs of each row, so that shapes of one run need no space."""
-        for row in ("n", "p"):
-            current = 0
-            previous_filled = False
-            for column in self.cell.columns:
-                entry = column.entry(row)
-                filled = bool(entry) and entry[0] != "break"
-                if filled and not previous_filled:
-                    current += 1
-                if filled:
-                    self.segment[(column.index, row)] = f"{row}{current}"
-                previous_filled = filled
-
-    def same_diffusion(self, a, b, index_a, index_b):
-        rows = {a.layer[2], b.layer[2]}
-        if len(rows) != 1:
-            return False
-        row = rows.pop()
-        return self.segment.get((index_a, row)) is not None and \
-            self.segment.get((index_a, row)) == self.segment.get((index_b, row))
-
     # constraint graph
 
-    def constrain(self):
-        self.find_segments()
-        self.space_parts()
-        self.space_gates()
-        self.bound_sides()
-        self.join_pads()
+    def space_lines(self):
         self.space_li_straps()
         self.space_metal_lines()
         self.space_metal_heads()
-
-    def space_parts(self):
-        """Spacing arcs between the shapes of every two parts that face each other in y."""
-        ordered = sorted(self.parts.values(), key=lambda part: part.key)
-        for position, first in enumerate(ordered):
-            for second in ordered[position + 1:]:
-                if first.key == second.key:
-                    continue
-                index_a, index_b = (first.key + 1) // 2, (second.key + 1) // 2
-                for a in first.shapes:
-                    for b in second.shapes:
-                        space = self.spacing.get((a.layer, b.layer))
-                        if space is None:
-                            continue
-                        # conductors of one net may meet; cuts keep their spacing whatever their nets
-                        if a.net == b.net and a.layer in ("locali", "poly", "metal1"):
-                            continue
-                        if a.layer.endswith("diff") and self.same_diffusion(a, b, index_a, index_b):
-                            continue
-                        if gap(a.y0, a.y1, b.y0, b.y1) >= space - 1e-9:
-                            continue
-                        self.graph.arc(first.node, second.node, a.x1 + space - b.x0,
-                                       f"{a.layer} {a.net} in {first.node} / {b.layer} {b.net} in {second.node}")
-
-    def space_gates(self):
-        """Gates on either side of an uncontacted landing keep poly.2 and poly.7. Where the two
-        devices beside any landing differ in width, the wider one's diffusion past the narrower
-        one's reaches poly.7 from its own gate and keeps poly.4 from the other gate."""
-        for row in ("n", "p"):
-            for column in self.cell.columns:
-                entry = column.entry(row)
-                if not entry or entry[0] != "net":
-                    continue
-                index = column.index
-                left, right = self.neighbours(index, row)
-                if not (left and left[0] == "device" and right and right[0] == "device"):
-                    if entry[1] in self.inner:
-                        raise DrawError(f"{self.cell.place_path}: {entry[1]} in column {index} joins nothing")
-                    continue
-                rooms = []
-                if entry[1] in self.inner:
-                    rooms.append((max(self.rules("poly.2"), self.rules("poly.7")), ""))
-                if self.devices[left[1]].width != self.devices[right[1]].width:
-                    rooms.append((self.rules("poly.7") + self.rules("poly.4"), ", unequal widths"))
-                for room, why in rooms:
-                    self.graph.arc(f"gate{index - 1}", f"gate{index + 1}", self.devices[left[1]].length + room,
-                                   f"gate {left[1]} / gate {right[1]}{why}")
-
-    def bound_sides(self):
-        self.graph.graph.add_node(RIGHT)
-        for part in self.parts.values():
-            for shape in part.shapes:
-                half = self.sides.get(shape.layer)
-                if half is None:
-                    continue
-                self.graph.arc(LEFT, part.node, half - shape.x0, f"left side / {shape.layer} in {part.node}")
-                self.graph.arc(part.node, RIGHT, shape.x1 + half, f"{shape.layer} in {part.node} / right side")
-
-    def join_pads(self):
-        """Each pad's poly head overlaps its stripe by a poly width."""
-        for column in self.cell.columns:
-            if column.is_gate:
-                pad = self.parts[f"pad{column.index}"]
-                head = next(shape for shape in pad.shapes if shape.layer == "poly")
-                self.graph.arc(f"gate{column.index}", pad.node, self.overlap - head.x1,
-                               f"pad of column {column.index}")
 
     def space_li_straps(self):
         """A li1 strap spans its end columns, and li1 of other nets on its track stays outside them."""
