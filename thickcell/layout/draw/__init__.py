@@ -5,11 +5,12 @@ from .drawing import DrawError, Drawing, LogicDrawing, draw_fill, draw_tap, edge
 from .ends import draw_strap_ends
 from .gates import draw_gates
 from .landings import draw_landings
+from .lines import space_lines
 
 __all__ = ["DrawError", "Drawing", "LogicDrawing", "draw", "edge_errors", "self_check"]
 
 # logic cell passes, in the order of the draw row
-PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, LogicDrawing.space_lines,
+PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, space_lines,
           LogicDrawing.add_pins, LogicDrawing.solve, LogicDrawing.place_shapes, LogicDrawing.draw_straps]
 
 
