@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from ..compact import LEFT, CompactError, ConstraintGraph
+from ..compact import CompactError, ConstraintGraph
 from ..geometry import Rect, distance, gap, narrow_gaps, spacing_errors
 from ..model import SUPPLIES
 from ..reader import internal_nets
@@ -204,47 +204,6 @@ class LogicDrawing:
 
     def end_node(self, index):
         return f"pad{index}" if self.cell.columns[index].is_gate else f"land{index}"
-
-    # pins
-
-    def add_pins(self):
-        for port, index in self.cell.pins.items():
-            self.add_pin(port, index)
-
-    def add_pin(self, port, index):
-        """A li1 strip for the pin, free in x over its column's li1, with spacing arcs to other parts."""
-        geometry, left, right = self.geometry, self.pin_left, self.pin_right
-        owner = self.parts[self.end_node(index)]
-        wires = [shape for shape in owner.shapes if shape.layer == "locali" and shape.net == port]
-        if not wires:
-            raise DrawError(f"{self.cell.place_path}: pin {port} column {index} has no li1 of {port}")
-        li = wires[0]
-
-        # reach over any li1 of the port just above or below, or the strip leaves a notch
-        low, high = li.y0, li.y1
-        for wire in wires[1:]:
-            if 0 < gap(wire.y0, wire.y1, low, high) < geometry.li_space:
-                low, high = min(low, wire.y0), max(high, wire.y1)
-        li = Rect("locali", li.x0, low, li.x1, high, port)
-        pin = Part(f"pin{port}", owner.key, [Rect("locali", -left, li.y0, right, li.y1, port)])
-        self.parts[pin.node] = pin
-        self.pins[port] = (pin, owner, li)
-
-        # arcs to the owner, to other parts and to both sides
-        self.graph.arc(owner.node, pin.node, li.x0 + left, f"pin {port} on its column")
-        for other in self.parts.values():
-            if other.key == owner.key or other is pin:
-                continue
-            for shape in other.shapes:
-                space = self.spacing.get(("locali", shape.layer))
-                if space is None or shape.net == port or gap(shape.y0, shape.y1, li.y0, li.y1) >= space - 1e-9:
-                    continue
-                if other.key < owner.key:
-                    self.graph.arc(other.node, pin.node, shape.x1 + space + left, f"{shape.net} / pin {port}")
-                else:
-                    self.graph.arc(pin.node, other.node, right + space - shape.x0, f"pin {port} / {shape.net}")
-        self.graph.arc(LEFT, pin.node, self.sides["locali"] + left, f"left side / pin {port}")
-        self.graph.arc(pin.node, RIGHT, right + self.sides["locali"], f"pin {port} / right side")
 
     # solving
 
