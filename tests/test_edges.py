@@ -8,7 +8,7 @@ import pytest
 
 from support import CASES, CELLS, ROOT, RULES, TEMPLATE, build_command
 from thickcell.cli import main as thickcell
-from thickcell.layout.draw import DrawError, Drawing, LogicDrawing, draw, edge_errors, self_check
+from thickcell.layout.draw import DrawError, Drawing, LogicDrawing, draw, edge_errors, self_check, solve
 from thickcell.layout.geometry import Rect
 from thickcell.layout.layers import BOUNDARY, DIFF, NSDM
 from thickcell.layout.reader import read_cell
@@ -206,7 +206,7 @@ def test_npc_step_moves_the_contacts(monkeypatch):
     # without the step, MAJ3_1 at 0.06 um leaves 0.325 um of npc between two poly contacts, which the self-check names
     drawing, rules = draw_at(CELLS / "MAJ3_1", 0.06, "widen")
     assert npc_gaps(drawing, rules) == []
-    monkeypatch.setattr(LogicDrawing, "npc_apart", lambda self, x: False)
+    monkeypatch.setattr(solve, "npc_apart", lambda drawing, x: False)
     with pytest.raises(DrawError, match=r"is 0\.325 apart, need 0\.330"):
         draw_at(CELLS / "MAJ3_1", 0.06, "widen")
 

@@ -1,13 +1,12 @@
 """The logic drawing object and its shared helpers."""
 
-import math
 from dataclasses import dataclass, field
 
-from ..compact import CompactError, ConstraintGraph
+from ..compact import ConstraintGraph
 from ..geometry import Rect, distance, gap, narrow_gaps, spacing_errors
 from ..model import SUPPLIES
 from ..reader import internal_nets
-from ..rules import snap_down, snap_up
+from ..rules import snap_down
 
 RIGHT = "right"
 
@@ -204,84 +203,6 @@ class LogicDrawing:
 
     def end_node(self, index):
         return f"pad{index}" if self.cell.columns[index].is_gate else f"land{index}"
-
-    # solving
-
-    def solve(self):
-        """Least x of every part, with pins moved up to site lines and stripes kept under their pads."""
-        site, grid = self.template.site, self.grid
-        for _ in range(6):
-            try:
-                x = self.graph.solve()
-            except CompactError as error:
-                raise DrawError(f"{self.cell.place_path}: {error}") from None
-            moved = self.pins_to_sites(x) | self.stripes_under_pads(x) | self.npc_apart(x)
-            if not moved:
-                break
-        else:
-            raise DrawError(f"{self.cell.place_path}: pins and pads did not settle in 6 passes")
-        self.x = x
-        self.width = snap_up(math.ceil(x[RIGHT] / site - 1e-6) * site, grid)
-        self.binding = self.explain(RIGHT)
-
-    def pins_to_sites(self, x):
-        site, grid = self.template.site, self.grid
-        moved = False
-        for port, (pin, owner, li) in self.pins.items():
-            centre = x[pin.node]
-            target = snap_up(math.ceil((centre - site / 2) / site - 1e-6) * site + site / 2, grid)
-            if target - centre > 1e-6:
-                self.moves[pin.node] = self.explain(pin.node) + [
-                    (f"pin {port} up to its site line", round(target - centre, 6))]
-                self.graph.lower_bound(pin.node, target, f"site line of pin {port}")
-                moved = True
-        return moved
-
-    def explain(self, node):
-        """The arcs that hold a node at its x, as (why, weight); a lower bound that moved a pin
-        to its site line is told as the arcs that held the pin before and the move."""
-        path = self.graph.binding_path(node)
-        if path and path[0][0] in self.moves and path[0][1].startswith("site line of pin "):
-            return self.moves[path[0][0]] + [(why, weight) for target, why, weight in path[1:]]
-        return [(why, weight) for target, why, weight in path]
-
-    def stripes_under_pads(self, x):
-        moved = False
-        for column in self.cell.columns:
-            if not column.is_gate:
-                continue
-            index = column.index
-            head = next(shape for shape in self.parts[f"pad{index}"].shapes if shape.layer == "poly")
-            length = next(shape for shape in self.parts[f"gate{index}"].shapes if shape.layer == "poly").x1
-            if x[f"pad{index}"] + head.x0 > x[f"gate{index}"] + length - self.overlap + 1e-6:
-                self.graph.lower_bound(f"gate{index}", x[f"pad{index}"] + head.x0 - length + self.overlap,
-                                       f"stripe of column {index}")
-                moved = True
-        return moved
-
-    def npc_apart(self, x):
-        """Poly contacts of two parts whose npc would lie between npc.2 and npc.2 plus the margin.
-
-        Magic grows npc by licon.15 around each poly contact. A gap under the kit's npc.2 is bridged by
-        the drawing (bridge_npc); a wider one is pushed out to npc.2 with the margin."""
-        grow, kit, wanted = self.rules("licon.15"), self.rules.kit("npc.2"), self.rules("npc.2")
-        contacts = sorted(((round(x[part.node] + shape.x0, 6), round(x[part.node] + shape.x1, 6), shape, part)
-                           for part in self.parts.values() for shape in part.shapes if shape.layer == "polycont"),
-                          key=lambda item: item[0])
-        moved = False
-        for position, (a0, a1, a, first) in enumerate(contacts):
-            for b0, b1, b, second in contacts[position + 1:]:
-                if first is second:
-                    continue
-                across = max(0.0, gap(a.y0, a.y1, b.y0, b.y1) - 2 * grow)
-                npc = math.hypot(max(0.0, b0 - a1 - 2 * grow), across)
-                if npc < kit - 1e-9 or npc >= wanted - 1e-9:
-                    continue
-                need = snap_up(2 * grow + math.sqrt(wanted ** 2 - across ** 2), self.grid)
-                self.graph.arc(first.node, second.node, a.x1 + need - b.x0,
-                               f"npc of polycont {a.net} in {first.node} / polycont {b.net} in {second.node}")
-                moved = True
-        return moved
 
     # absolute shapes
 
