@@ -8,7 +8,7 @@ import pytest
 
 from support import CASES, CELLS, ROOT, RULES, TEMPLATE, build_command
 from thickcell.cli import main as thickcell
-from thickcell.layout.draw import DrawError, Drawing, LogicDrawing, draw, edge_errors, self_check, solve
+from thickcell.layout.draw import DrawError, Drawing, LogicDrawing, draw, edge_errors, self_check, shapes, solve
 from thickcell.layout.geometry import Rect
 from thickcell.layout.layers import BOUNDARY, DIFF, NSDM
 from thickcell.layout.reader import read_cell
@@ -153,17 +153,17 @@ def test_reach_sides_lengthens_the_outer_diffusion(template, rules):
 def test_reach_sides_stops_where_poly_is_in_the_way(monkeypatch, template, rules):
     # INV_4 at double 0.05 um has its left N diffusion 0.32 um in; poly put between it and the side,
     # which no source draws, stops the drawing with hvntm.2 named
-    fill = LogicDrawing.fill_diffusion
+    fill = shapes.fill_diffusion
 
-    def with_poly(self):
-        fill(self)
-        left = min(rect.x0 for rect in self.rects if rect.layer == "mvndiff")
-        self.rects.append(Rect("poly", 0.0, 0.9, round(left - 0.05, 6), 1.2, "P"))
+    def with_poly(drawing):
+        fill(drawing)
+        left = min(rect.x0 for rect in drawing.rects if rect.layer == "mvndiff")
+        drawing.rects.append(Rect("poly", 0.0, 0.9, round(left - 0.05, 6), 1.2, "P"))
 
     at = rules.with_settings(margin=0.05, policy="double")
     cell = retarget(read_cell(CELLS / "INV_4", template, at), at)
     draw(cell, template, at)
-    monkeypatch.setattr(LogicDrawing, "fill_diffusion", with_poly)
+    monkeypatch.setattr(shapes, "fill_diffusion", with_poly)
     with pytest.raises(DrawError) as caught:
         draw(cell, template, at)
     print(caught.value)
@@ -182,7 +182,7 @@ def test_bridge_npc_joins_what_magic_leaves(apart, bridged, template, rules):
     drawing.rules = rules
     for order in (pad_pair(apart), pad_pair(apart)[::-1]):
         drawing.rects = list(order)
-        drawing.bridge_npc()
+        shapes.bridge_npc(drawing)
         drawn = [rect for rect in drawing.rects if rect.layer == "npc"]
         print(f"npc {apart:.3f} um apart: {drawn}")
         assert drawn == ([Rect("npc", 0.27, 1.7, round(0.27 + apart, 6), 2.07, drawn[0].net)] if bridged else [])

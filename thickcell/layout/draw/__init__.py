@@ -7,13 +7,14 @@ from .gates import draw_gates
 from .landings import draw_landings
 from .lines import space_lines
 from .pins import add_pins
+from .shapes import place_shapes
 from .solve import solve_graph
 
 __all__ = ["DrawError", "Drawing", "LogicDrawing", "draw", "edge_errors", "self_check"]
 
 # logic cell passes, in the order of the draw row
 PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, space_lines,
-          add_pins, solve_graph, LogicDrawing.place_shapes, LogicDrawing.draw_straps]
+          add_pins, solve_graph, place_shapes, LogicDrawing.draw_straps]
 
 
 def draw_logic(cell, template, rules):

@@ -1,0 +1,137 @@
+"""Absolute shapes: parts at their x, diffusion between them, edge pieces and npc joins."""
+
+from ..geometry import Rect, distance, gap
+from .drawing import DrawError, device_span, npc_boxes, side_insets
+
+
+def place_shapes(drawing):
+    place_parts(drawing)
+    fill_diffusion(drawing)
+    reach_sides(drawing)
+    bridge_npc(drawing)
+
+
+def place_parts(drawing):
+    x = drawing.x
+    for part in drawing.parts.values():
+        drawing.rects.extend(shape.moved(x[part.node]) for shape in part.shapes)
+    for port, (pin, owner, li) in drawing.pins.items():
+        placed = li.moved(x[owner.node])
+        centre = x[pin.node]
+        drawing.rects.append(Rect("locali", min(placed.x0, round(centre - drawing.pin_left, 6)), placed.y0,
+                                  max(placed.x1, round(centre + drawing.pin_right, 6)), placed.y1, port))
+
+
+def fill_diffusion(drawing):
+    """Diffusion between each gate and the landings or gate beside it in its run: at the narrower
+    width of the two devices that share the landing, and past it only near the wider device."""
+    x = drawing.x
+    keep = drawing.rules("poly.4")
+    for row in ("n", "p"):
+        for column in drawing.cell.columns:
+            entry = column.entry(row)
+            if not entry or entry[0] != "device":
+                continue
+            device = drawing.devices[entry[1]]
+            gate_x = x[f"gate{column.index}"]
+            for step in (-1, 1):
+                other = drawing.cell.columns[column.index + step]
+                neighbour = other.entry(row)
+                if neighbour[1] in drawing.inner and step == -1:
+                    continue
+
+                # the far edge of the run piece, and the device across the landing, if any
+                across = drawing.cell.columns[column.index + 2 * step] if 0 <= column.index + 2 * step < len(
+                    drawing.cell.columns) else None
+                facing = across.entry(row) if across else None
+                facing = drawing.devices[facing[1]] if facing and facing[0] == "device" else None
+                if neighbour[1] in drawing.inner:
+                    far = x[f"gate{column.index + 2}"]
+                else:
+                    land = [shape.moved(x[f"land{other.index}"]) for shape in drawing.parts[f"land{other.index}"].shapes
+                            if shape.layer == f"mv{row}diff"]
+                    far = land[0].x1 if step == 1 else land[0].x0
+                near = gate_x + device.length if step == 1 else gate_x
+
+                # the width that both devices share runs the whole way; the rest stops poly.4 short
+                shared = min(device.width, facing.width) if facing else device.width
+                y0, y1 = device_span(drawing.geometry, row, shared)
+                name = f"{row}inner{other.index}" if neighbour[1] in drawing.inner else f"{row}fill{other.index}"
+                drawing.rects.append(Rect(f"mv{row}diff", min(near, far), y0, max(near, far), y1, name))
+                if facing and device.width > facing.width:
+                    w0, w1 = device_span(drawing.geometry, row, device.width)
+                    low, high = (w0, y0) if row == "n" else (y1, w1)
+                    if step == 1:
+                        stop = min(far, x[f"gate{across.index}"] - keep)
+                    else:
+                        stop = max(far, x[f"gate{across.index}"] + facing.length + keep)
+                    drawing.rects.append(Rect(f"mv{row}diff", round(min(near, stop), 6), low,
+                                              round(max(near, stop), 6), high, name))
+                if facing and facing.width > device.width and neighbour[1] in drawing.inner:
+                    # the wider device across an inner net draws its own part from its side
+                    w0, w1 = device_span(drawing.geometry, row, facing.width)
+                    low, high = (w0, y0) if row == "n" else (y1, w1)
+                    drawing.rects.append(Rect(f"mv{row}diff", round(near + keep, 6), low, far, high, name))
+
+
+def reach_sides(drawing):
+    """Lengthen the N diffusion nearest a side toward it, to the least inset, wherever its inset
+    lies between the two ranges of the edge rule (Template.n_edges). The piece runs at the width of the
+    strip that it extends and must keep poly.4 from poly, licon.14 from poly contacts and
+    difftap.15a from diffusion of another run; where it can't, the drawing stops."""
+    rules = drawing.rules
+    least, near, far = drawing.template.n_edges(rules)
+    keep = {"poly": rules("poly.4"), "polycont": rules("licon.14"),
+            "mvndiff": rules("difftap.15a"), "mvpdiff": rules("difftap.15a")}
+    pieces = []
+    for side, low, high, inset, rect in side_insets(drawing.rects, drawing.width):
+        if not near + 1e-9 < inset < far - 1e-9:
+            continue
+        if side == "left":
+            piece = Rect("mvndiff", least, low, rect.x0, high, rect.net)
+        else:
+            piece = Rect("mvndiff", rect.x1, low, round(drawing.width - least, 6), high, rect.net)
+        run = run_of(drawing, rect)
+        for shape in drawing.rects:
+            space = keep.get(shape.layer)
+            if space is None or shape in run or distance(shape, piece) >= space - 1e-9:
+                continue
+            raise DrawError(f"{drawing.cell.place_path}: N diffusion {inset:.3f} um from the {side} side "
+                            f"needs at most {near:.3f} or at least {far:.3f} (hvntm.2), and can't reach "
+                            f"the side past {shape.layer} of {shape.net or '?'} at ({shape.x0:.3f}, "
+                            f"{shape.y0:.3f})")
+        pieces.append(piece)
+    drawing.rects.extend(pieces)
+
+
+def run_of(drawing, rect):
+    """The diffusion shapes that touch a shape, through one another: its unbroken run."""
+    diffusion = [shape for shape in drawing.rects if shape.layer == rect.layer]
+    run, todo = [rect], [rect]
+    while todo:
+        current = todo.pop()
+        for shape in diffusion:
+            if shape not in run and distance(shape, current) <= 1e-9:
+                run.append(shape)
+                todo.append(shape)
+    return run
+
+
+def bridge_npc(drawing):
+    """Join the npc of two poly contacts that lie closer than the kit's npc.2 with drawn npc, which
+    Magic writes as a mask hint. Magic's own merge closes only gaps under 0.26 um, so a gap of
+    0.26 to 0.27 um would stay and break npc.2."""
+    boxes = sorted(npc_boxes(drawing.rects, drawing.rules), key=lambda box: (box.x0, box.y0))
+    kit = drawing.rules.kit("npc.2")
+    for index, first in enumerate(boxes):
+        for second in boxes[index + 1:]:
+            apart = distance(first, second)
+            if not 1e-9 < apart < kit - 1e-9:
+                continue
+            if gap(first.x0, first.x1, second.x0, second.x1) > 0:
+                x0, x1 = sorted((min(first.x1, second.x1), max(first.x0, second.x0)))
+                y0, y1 = min(first.y0, second.y0), max(first.y1, second.y1)
+            else:
+                x0, x1 = min(first.x0, second.x0), max(first.x1, second.x1)
+                y0, y1 = sorted((min(first.y1, second.y1), max(first.y0, second.y0)))
+            drawing.rects.append(Rect("npc", x0, y0, x1, y1, first.net))
