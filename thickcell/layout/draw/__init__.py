@@ -9,12 +9,13 @@ from .lines import space_lines
 from .pins import add_pins
 from .shapes import place_shapes
 from .solve import solve_graph
+from .straps import draw_straps
 
 __all__ = ["DrawError", "Drawing", "LogicDrawing", "draw", "edge_errors", "self_check"]
 
 # logic cell passes, in the order of the draw row
 PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, space_lines,
-          add_pins, solve_graph, place_shapes, LogicDrawing.draw_straps]
+          add_pins, solve_graph, place_shapes, draw_straps]
 
 
 def draw_logic(cell, template, rules):

@@ -227,22 +227,6 @@ class LogicDrawing:
             else:
                 raise DrawError(f"{self.cell.place_path}: {layer} gaps inside nets still open after 4 passes")
 
-    def draw_straps(self):
-        x = self.x
-        for strap in self.li_straps:
-            b0, b1 = self.band(strap)
-            owners = [f"{kind}{index}" for index in range(strap.first, strap.last + 1) for kind in ("land", "pad")]
-            left = [shape.moved(x[node]) for node in owners if node in self.parts
-                    for shape in self.parts[node].shapes
-                    if shape.layer == "locali" and shape.net == strap.net and shape.y0 <= b0 and shape.y1 >= b1]
-            first_x = min(shape.x0 for shape in left)
-            last_x = max(shape.x1 for shape in left)
-            self.rects.append(Rect("locali", first_x, b0, last_x, b1, strap.net))
-        for strap, ((left_node, left_head), (right_node, right_head)) in self.heads:
-            b0, b1 = self.line_band(strap)
-            self.rects.append(Rect("metal1", left_head.metal.moved(x[left_node]).x0, b0,
-                                   right_head.metal.moved(x[right_node]).x1, b1, strap.net))
-
     def finish(self):
         """Rails, well and labels, then the spacing self-check."""
         cell, template, width = self.cell, self.template, self.width
