@@ -3,6 +3,7 @@
 from .constraints import constrain
 from .drawing import DrawError, Drawing, LogicDrawing, draw_fill, draw_tap, edge_errors, self_check
 from .ends import draw_strap_ends
+from .finish import finish_cell
 from .gates import draw_gates
 from .landings import draw_landings
 from .lines import space_lines
@@ -22,7 +23,7 @@ def draw_logic(cell, template, rules):
     drawing = LogicDrawing(cell, template, rules)
     for step in PASSES:
         step(drawing)
-    return drawing.finish()
+    return finish_cell(drawing)
 
 
 def draw(cell, template, rules):

@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 
 from ..compact import ConstraintGraph
 from ..geometry import Rect, distance, gap, narrow_gaps, spacing_errors
-from ..model import SUPPLIES
 from ..reader import internal_nets
 from ..rules import snap_down
 
@@ -203,51 +202,6 @@ class LogicDrawing:
 
     def end_node(self, index):
         return f"pad{index}" if self.cell.columns[index].is_gate else f"land{index}"
-
-    def fill_gaps(self):
-        """Fill each notch or slot narrower than li.3, m1.2 or poly.2 inside one net's li1, met1 or
-        poly, where pieces of one net that are drawn apart meet with a jog: a landing's li1 and a
-        head's, or the poly heads of two pads of one gate net in neighbouring gate columns. Poly is
-        never filled over diffusion, where it would make a transistor; such a gap is left for the
-        self-check to name."""
-        diffusion = [rect for rect in self.rects if rect.layer in ("mvndiff", "mvpdiff")]
-        for layer, rule in (("locali", "li.3"), ("metal1", "m1.2"), ("poly", "poly.2")):
-            for _ in range(4):
-                try:
-                    found = narrow_gaps(self.rects, layer, self.rules(rule))
-                except ValueError as error:
-                    raise DrawError(f"{self.cell.place_path}: {error}") from None
-                if layer == "poly":
-                    found = [gap for gap in found if not any(
-                        gap.x0 < rect.x1 and rect.x0 < gap.x1 and gap.y0 < rect.y1 and rect.y0 < gap.y1
-                        for rect in diffusion)]
-                if not found:
-                    break
-                self.rects.extend(found)
-            else:
-                raise DrawError(f"{self.cell.place_path}: {layer} gaps inside nets still open after 4 passes")
-
-    def finish(self):
-        """Rails, well and labels, then the spacing self-check."""
-        cell, template, width = self.cell, self.template, self.width
-        self.rects.extend(rails(template, self.rules, width, contacts=True))
-        self.fill_gaps()
-        self.rects.append(well(template, width, overhang=True))
-        labels = []
-        for number, port in enumerate(cell.ports, 1):
-            if port in SUPPLIES:
-                continue
-            pin, owner, li = self.pins[port]
-            centre = self.x[pin.node]
-            labels.append((port, Rect("locali", round(centre - self.pin_left, 6), li.y0,
-                                      round(centre + self.pin_right, 6), li.y1, port), number))
-        labels.extend(rail_labels(cell, template, width))
-
-        drawing = Drawing(cell.name, width, self.rects, labels, "logic", self.notes, self.single,
-                          self.x[RIGHT], self.binding)
-        self_check(drawing, self.template, self.rules)
-        return drawing
-
 
 def rails(template, rules, width, contacts):
     height = template.height
