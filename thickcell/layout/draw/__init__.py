@@ -1,13 +1,14 @@
 """Drawing of cells from the placement, the template and the rule table."""
 
 from .constraints import constrain
-from .drawing import DrawError, Drawing, LogicDrawing, draw_fill, draw_tap, edge_errors, self_check
+from .drawing import DrawError, Drawing, LogicDrawing, edge_errors, self_check
 from .ends import draw_strap_ends
 from .finish import finish_cell
 from .gates import draw_gates
 from .landings import draw_landings
 from .lines import space_lines
 from .pins import add_pins
+from .rails import draw_fill, draw_tap
 from .shapes import place_shapes
 from .solve import solve_graph
 from .straps import draw_straps

@@ -2,7 +2,8 @@
 
 from ..geometry import Rect, narrow_gaps
 from ..model import SUPPLIES
-from .drawing import RIGHT, DrawError, Drawing, rail_labels, rails, self_check, well
+from .drawing import RIGHT, DrawError, Drawing, self_check
+from .rails import rail_labels, rails, well
 
 
 def finish_cell(drawing):
