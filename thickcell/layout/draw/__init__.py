@@ -1,7 +1,8 @@
 """Drawing of cells from the placement, the template and the rule table."""
 
 from .constraints import constrain
-from .drawing import DrawError, Drawing, LogicDrawing, edge_errors, self_check
+from .check import edge_errors, self_check
+from .drawing import DrawError, Drawing, LogicDrawing
 from .ends import draw_strap_ends
 from .finish import finish_cell
 from .gates import draw_gates

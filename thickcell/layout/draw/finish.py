@@ -2,7 +2,8 @@
 
 from ..geometry import Rect, narrow_gaps
 from ..model import SUPPLIES
-from .drawing import RIGHT, DrawError, Drawing, self_check
+from .check import self_check
+from .drawing import RIGHT, DrawError, Drawing
 from .rails import rail_labels, rails, well
 
 

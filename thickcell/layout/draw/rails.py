@@ -1,7 +1,8 @@
 """Rails and wells, and the tap and fill cells."""
 
 from ..geometry import Rect
-from .drawing import Drawing, self_check
+from .check import self_check
+from .drawing import Drawing
 
 
 def rails(template, rules, width, contacts):
