@@ -9,6 +9,7 @@ import pytest
 from support import CASES, CELLS, ROOT, RULES, TEMPLATE, build_command
 from thickcell.cli import main as thickcell
 from thickcell.layout.draw import DrawError, Drawing, LogicDrawing, draw, edge_errors, self_check, shapes, solve
+from thickcell.layout.draw.edges import bridge_npc
 from thickcell.layout.geometry import Rect
 from thickcell.layout.layers import BOUNDARY, DIFF, NSDM
 from thickcell.layout.reader import read_cell
@@ -182,7 +183,7 @@ def test_bridge_npc_joins_what_magic_leaves(apart, bridged, template, rules):
     drawing.rules = rules
     for order in (pad_pair(apart), pad_pair(apart)[::-1]):
         drawing.rects = list(order)
-        shapes.bridge_npc(drawing)
+        bridge_npc(drawing)
         drawn = [rect for rect in drawing.rects if rect.layer == "npc"]
         print(f"npc {apart:.3f} um apart: {drawn}")
         assert drawn == ([Rect("npc", 0.27, 1.7, round(0.27 + apart, 6), 2.07, drawn[0].net)] if bridged else [])

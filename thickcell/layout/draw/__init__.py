@@ -3,6 +3,7 @@
 from .constraints import constrain
 from .check import edge_errors, self_check
 from .drawing import DrawError, Drawing, LogicDrawing
+from .edges import apply_edge_rules
 from .ends import draw_strap_ends
 from .finish import finish_cell
 from .gates import draw_gates
@@ -18,7 +19,7 @@ __all__ = ["DrawError", "Drawing", "LogicDrawing", "draw", "edge_errors", "self_
 
 # logic cell passes, in the order of the draw row
 PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, space_lines,
-          add_pins, solve_graph, place_shapes, draw_straps]
+          add_pins, solve_graph, place_shapes, apply_edge_rules, draw_straps]
 
 
 def draw_logic(cell, template, rules):
