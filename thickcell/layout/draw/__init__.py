@@ -1,7 +1,7 @@
 """Drawing of cells from the placement, the template and the rule table."""
 
-from .constraints import constrain
 from .check import edge_errors, self_check
+from .constraints import constrain
 from .drawing import DrawError, Drawing, LogicDrawing
 from .edges import apply_edge_rules
 from .ends import draw_strap_ends
@@ -18,8 +18,8 @@ from .straps import draw_straps
 __all__ = ["DrawError", "Drawing", "LogicDrawing", "draw", "edge_errors", "self_check"]
 
 # logic cell passes, in the order of the draw row
-PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, space_lines,
-          add_pins, solve_graph, place_shapes, apply_edge_rules, draw_straps]
+PASSES = [draw_gates, draw_landings, draw_strap_ends, constrain, space_lines, add_pins, solve_graph,
+          place_shapes, apply_edge_rules, draw_straps]
 
 
 def draw_logic(cell, template, rules):

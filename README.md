@@ -184,20 +184,23 @@ The nwell of every logic cell reaches 0.33 um past its sides, so that a cell pla
 
 ### How a logic cell is drawn
 
-`LogicDrawing` in `thickcell/draw.py` draws a logic cell in the steps below, in this order. Each step is a method that adds to the one drawing object. A part is a group of shapes that moves as one in x (a gate stripe, a gate pad, a landing column or a pin), drawn relative to its own x until the graph is solved. A new cell feature goes into the step that draws its kind of shape.
+`draw()` in `thickcell/layout/draw/` draws a logic cell as a list of passes, run in the order of the table below. Each pass is a function in a module of its own that adds to one drawing object, the `LogicDrawing` of `drawing.py`, which holds the parts, the constraint graph and the shapes drawn so far. A part is a group of shapes that moves as one in x (a gate stripe, a gate pad, a landing column or a pin), drawn relative to its own x until the graph is solved. A new cell feature goes into the pass that draws its kind of shape.
 
-| step | method | what it adds |
-|---|---|---|
-| diffusion runs | `find_segments` | the unbroken diffusion run of each column and row, so that shapes of one run need no space between them |
-| gate columns | `draw_gate`, `draw_pad` | the poly stripe over each row's channel, and the pad in the gate-contact row with its poly contacts, li1 and risers to li1 straps |
-| landing columns | `draw_landing`, `landing_cuts` | diffusion, cuts and li1 of each source or drain, the cut count by the contact policy, and risers to the rails and li1 straps |
-| strap ends | `draw_strap_ends`, `shared_ends`, `draw_strap_head` | the mcons, li1 and met1 head at each end of a met1 strap, one head for the ends of a net in one column on the same or neighbouring tracks |
-| constraint graph | `space_parts`, `space_gates`, `bound_sides`, `join_pads`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs between parts that face each other in y, between gates beside a landing of unequal widths, and from the cell's sides |
-| pins | `add_pin` | a li1 strip on each pin's column, with its arcs |
-| solving | `solve`, `explain` | the least x of every part, with pins moved up to site lines and stripes kept under their pads, the cell width, and the arcs that hold the right side |
-| absolute shapes | `place_parts`, `fill_diffusion`, `reach_sides`, `bridge_npc` | every part at its x, the diffusion between each gate and its neighbours, at the narrower width of two devices that share a landing, the N diffusion lengthened to a side where the edge rule asks, and npc joined between poly contacts under npc.2 |
-| straps | `draw_straps` | the li1 and met1 lines between strap ends |
-| rails and labels | `finish`, `fill_gaps` | rails, gaps under li.3 or m1.2 inside one net filled, nwell and port labels, then the self-check: li.3, poly.2 and m1.2 between nets, ct.2 and licon.2 between any two cuts whatever their nets, gaps left inside a net, the edge rule and npc.2, each error naming its rule |
+| step | module | functions | what it adds |
+|---|---|---|---|
+| gate columns | `gates` | `draw_gates`, `draw_gate`, `draw_pad` | the poly stripe over each row's channel, and the pad in the gate-contact row with its poly contacts, li1 and risers to li1 straps |
+| landing columns | `landings` | `draw_landings`, `draw_landing`, `landing_cuts` | diffusion, cuts and li1 of each source or drain, the cut count by the contact policy, and risers to the rails and li1 straps |
+| strap ends | `ends` | `draw_strap_ends`, `shared_ends`, `draw_strap_head` | the mcons, li1 and met1 head at each end of a met1 strap, one head for the ends of a net in one column on the same or neighbouring tracks |
+| constraint graph | `constraints` | `constrain`, `diffusion_runs`, `space_parts`, `space_gates`, `bound_sides`, `join_pads` | arcs between parts that face each other in y (none within one unbroken diffusion run), between gates beside a landing of unequal widths, from the cell's sides, and from each pad to its stripe |
+| strap lines | `lines` | `space_lines`, `space_li_straps`, `space_metal_lines`, `space_metal_heads` | arcs that keep li1 and met1 of other nets off each strap's line, and met1 straps of different nets on close tracks one after the other |
+| pins | `pins` | `add_pins`, `add_pin` | a li1 strip on each pin's column, with its arcs |
+| solving | `solve` | `solve_graph`, `explain` | the least x of every part, with pins moved up to site lines, stripes kept under their pads and npc gaps from npc.2 up to npc.2 plus the margin pushed out to that, the cell width, and the arcs that hold the right side |
+| absolute shapes | `shapes` | `place_shapes`, `place_parts`, `fill_diffusion` | every part at its x, and the diffusion between each gate and its neighbours, at the narrower width of two devices that share a landing |
+| edge rule and npc | `edges` | `apply_edge_rules`, `reach_sides`, `bridge_npc` | the N diffusion lengthened to a side where the edge rule asks, and npc joined between poly contacts under npc.2 |
+| straps | `straps` | `draw_straps` | the li1 and met1 lines between strap ends |
+| rails and labels | `finish` | `finish_cell`, `fill_gaps` | rails, gaps under li.3 or m1.2 inside one net filled, nwell and port labels, then the self-check |
+
+The self-check (`self_check` in `check.py`) runs on every logic cell and on TAP. It names li.3, poly.2 and m1.2 between nets, ct.2 and licon.2 between any two cuts whatever their nets, gaps left inside a net, the edge rule and npc.2, each error with its rule. TAP and the fill cells are drawn whole by `draw_tap` and `draw_fill` in `rails.py`, which also holds the rails, well and rail labels that every cell shares.
 
 Where the devices beside a landing differ in width, the wider one's extra diffusion starts at its own gate, reaches poly.7 from it and stops poly.4 short of the other gate's poly. An arc between the two gates keeps room for both.
 
