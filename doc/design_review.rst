@@ -812,8 +812,10 @@ The review after the rating found that nothing had shown the fault tables conver
      - The second simulation runs the study's own three vectors, 011, 111 and 100, and reads 1.136 V. A run folder left from a study with other decks also gave the test two tables of one fault; the study now clears its run folders first.
      - ``test_xnor3_reading_near_vil_against_a_tenth_of_the_step``
 
-Open from the review of the edge-rule repair and the datasheets
----------------------------------------------------------------
+Review of the package layout
+----------------------------
+
+The package moved from 29 flat modules into ``layout``, ``views`` and ``studies`` with the command line on top, and the drawing of a logic cell became a list of passes in ``layout/draw/``. The first commit named every generator by its command and rewrote the views with ``make views``: only their generator lines changed. After that, the ``.mag`` of every cell at each 0.005 um margin step from 0 to the cap (0.06 um) with each policy, 507 files, was compared with those of the main before the work after the move, after each of the fifteen drawing commits and after the reader's refusals, and none changed. ``rebuilt`` held every other view equal in the clean-clone CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +827,42 @@ Open from the review of the edge-rule repair and the datasheets
      - fix or reason for none
      - covered by
    * - R88
-     - A met1 strap that ends in a column whose row on the strap's side holds another net's landing, while the strap's own net lands only in the other row (a transmission-gate MUX2 with YB's strap on track 1 ending over A0B's N landing): the reader accepts it, and at ``widen`` 0.03 um the drawing's self-check stops with li.3, m1.2 and ct.2 at coordinates, naming neither the strap nor the line.
+     - A met1 strap that ends in a column whose row on the strap's side holds another net's landing, while the strap's own net lands only in the other row (a transmission-gate MUX2 with YB's strap on track 1 ending over A0B's N landing): the reader accepts it, and at ``widen`` 0.03 um the drawing's self-check stops with li.3, m1.2 and ct.2 at coordinates (li.3 alone in the test's own MUX2), naming neither the strap nor the line.
      - low
-     - The reader is to refuse such an end with the file, the line and both nets, and the README is to list it among the reader's stops.
-     - *open*: a reader test of this case and of the legal end across an empty row; ``release:reader:strap_end`` in ``signoff/pending``
+     - The reader refuses such an end with the placement's path and the strap's line, both nets, the column and the rules that the li1 riser would break (li.3, m1.2, ct.2), and the README lists it among the reader's stops. The same end across an empty row, or over a landing of an inner net that carries no contact, is read and drawn.
+     - ``test_straps.py``: ``test_met1_end_over_another_nets_landing_is_refused``, ``test_library_strap_moved_over_another_nets_landing_is_refused``, ``test_met1_end_across_an_empty_row_is_drawn``, ``test_met1_end_over_an_uncontacted_landing_is_drawn``; both legal cases drawn with the self-check at all 39 points of the sweep in this work
+   * - R107
+     - A device wider than its row's diffusion zone after retargeting (a p device of W = 3.1 um in the 1.345 um P zone): the reader accepts it and the self-check stops with li.3 between Y and VDD, naming no device. A p device of 1.35 um passes the self-check and runs 5 nm out of its zone.
+     - low
+     - The reader refuses it with the netlist's path and line, the device, its retargeted width, the zone and its height, and the least number of fingers whose retargeted width fits. The zone is the template's and does not move with the margin (0.915 um N, 1.345 um P). The retargeter's width rule is one function that both use.
+     - ``test_reader.py``: ``test_device_as_wide_as_its_zone_is_drawn`` (both rows at 0, 0.03 and 0.06 um with each policy), ``test_device_wider_than_its_zone_is_refused`` (5 nm past each zone), the review's 3.1 um case among the read errors; INV_1 with both devices as wide as their zones drawn at all 39 points in this work
+   * - R112
+     - R107's refusal against fingers made by the retargeter: a finger with no placement column is refused as unnamed, and fingers of a series pair in one row become parallel chains unless the middle net is strapped.
+     - medium
+     - Fingers stay in the source and the placement, as INV_4's are. R107's message gives the count that fits, each finger raised to the width floor and the grid on its own (2.695 um needs 3, not 2).
+     - ``test_device_wider_than_its_zone_is_refused``: 0.92 um N and 1.35 um P give 2, 2.695 um P gives 3
+   * - R114
+     - Generated files named their generator by module path (``python3 -m thickcell.datasheet``), so moving a module changed every view and the byte-equal proof of the move could not hold.
+     - medium
+     - Each step is a command, ``thickcell COMMAND``, which make, signoff's benches and the sweep call, and every file names that command. This came in a commit before the move, whose rewritten views differ from the old ones in their generator lines only.
+     - ``test_committed_reports_name_their_generator``, the datasheet and picture header tests; ``rebuilt`` in the clean-clone CI runs after the move
+   * - R120
+     - An import circle: ``characterise`` took ``cell_names`` and ``source_arguments`` from ``cli``, which imported ``compare``, which imported ``characterise``. ``datasheet``, ``faults`` and ``verilog`` took them from ``cli`` too.
+     - medium
+     - Both helpers live in ``views/sources.py``, the lowest package that uses them, and no module but ``__main__`` imports ``cli``.
+     - ``test_imports.py``: the package itself, and made-up trees with an import upward from each level, two and three modules in a circle, a garbled module, an import of a missing module, a relative import past the top and a missing package, each of which fails
+   * - R121
+     - The worst delay, the costliest energy and the largest capacitance were picked in three places. The summary broke a tie of capacitance by the greater pin name, while the datasheets and the comparison took the first.
+     - low
+     - One pick of each in ``views/summary.py``, the first of two equal figures, called by the summary, the datasheets and the comparison. ``thickcell summary`` printed the same table on the committed Liberty before and after, and no view changed.
+     - ``test_liberty.py``: the picks with unequal values in both orders, equal values and no value; the datasheet and comparison tests through their own readers
+   * - R122
+     - The npc layer pair was defined in the picture writer and in the yield report, and the label pairs of li1, met1 and met2 in both, apart from ``layers.py``.
+     - low
+     - Every GDS pair is defined once, in ``layout/layers.py``.
+     - a search of the package for layer pairs in this work; no test
+   * - R123
+     - A test that imported a module by its old path (``from thickcell import faultrating``) loaded that module from the first checkout when run in a second work tree, because the venv's editable install points there, and failed on an exception class of the other copy.
+     - low
+     - The import was corrected. CI makes its own venv in the clone, where such an import fails.
+     - the clean-clone CI run
