@@ -6,7 +6,9 @@ VENV := build/venv
 RUN := $(VENV)/bin/python
 INSTALLED := build/installed.stamp
 CELLS := $(notdir $(wildcard cells/*))
-CORNERS := tt_025C_3v30 ss_100C_3v00
+# the corners of both configurations: 3.3 V for the main one, 5 V for thickcell5v
+CORNERS := tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50 ff_n40C_5v50
+LIMITS := signoff/thickcell.limits.toml signoff/thickcell5v.limits.toml
 JOBS ?= $(shell nproc)
 SOURCES := rules/sky130_thick.toml template/thick12.toml $(wildcard thickcell/*.py thickcell/*/*.py thickcell/*/*/*.py)
 PLACEMENTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).place.toml)
@@ -42,10 +44,10 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK_LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 UTILIZATION := 50
 
-.PHONY: all cells lib verilog reports datasheets faults convergence variants views block signoff sweep sample wide test test-built clean
+.PHONY: all cells lib verilog reports datasheets faults convergence variants views block signoff signoff5v sweep sample wide test test-built clean
 .SECONDEXPANSION:
 
-all: signoff
+all: signoff signoff5v
 
 # make a venv with the Python that runs make and install the package and its test tools there,
 # again only when pyproject.toml changes; the system Python of current Debian and Ubuntu refuses pip installs
@@ -66,9 +68,9 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
 
 lib: $(LIBERTY)
 
-# characterise every logic cell at both corners, one ngspice run a cell and corner
-$(LIBERTY) &: $(EXTRACTED) template/characterise.toml signoff/thickcell.limits.toml $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
-	$(RUN) -m thickcell characterise --build $(BUILD) --jobs $(JOBS)
+# characterise every logic cell at the corners of both configurations, one ngspice run a cell and corner
+$(LIBERTY) &: $(EXTRACTED) template/characterise.toml $(LIMITS) $(PLACEMENTS) $(SOURCES) | $(INSTALLED)
+	$(RUN) -m thickcell characterise --build $(BUILD) --jobs $(JOBS) --limits $(LIMITS)
 
 verilog: $(MODELS)
 
@@ -162,6 +164,11 @@ $(BLOCK)/voted_adder4.gds: $(BLOCK)/voted_adder4.odb
 # the variants come first, because the comparison's report is one of the rebuilt views
 signoff: cells lib verilog reports datasheets faults block variants
 	signoff run signoff/thickcell.toml -D study_workers=$(STUDY_WORKERS)
+
+# the 5 V corner set in its own configuration, on the same cells, committed LEF and Liberty and the same
+# routed block; make runs it after the main run
+signoff5v: cells lib verilog block
+	signoff run signoff/thickcell5v.toml
 
 # sign off the sample of the variants, RUNS at a time, the long wide run first; a failing run fails the
 # target only after the others have run

@@ -12,7 +12,9 @@ import pytest
 
 from support import CASES, CELLS, ROOT, TT, built_file, synthetic_log
 from thickcell.views.characterise import (Case, CharacteriseError, Unit, _check_settled, _energy_pj, characterise,
-                                          load_corners, load_settings, main, parse, plan, slowest, summarise, write_deck)
+                                          leakage_nw, load_corners, load_settings, main, parse, plan, slowest, summarise,
+                                          write_deck)
+from thickcell.views.corners import CornerError
 from thickcell.views.liberty import interpolate, read_library
 
 CHARACTERISE = CASES / "characterise"
@@ -126,7 +128,7 @@ def test_garbled_settings_fail(tmp_path, change):
 def test_missing_settings_and_limits_fail(tmp_path):
     with pytest.raises(CharacteriseError):
         load_settings(tmp_path / "none.toml")
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(CornerError):
         load_corners(tmp_path / "none.toml")
 
 
@@ -190,3 +192,19 @@ def test_deck_includes_the_trimmed_models_of_its_process(cells, settings):
     trimmed = replace(settings, libraries={TT.process: "/made/tt.spice"})
     assert "\n.include /made/tt.spice\n" in write_deck([unit], TT, trimmed, "test")
     assert f"\n.lib {settings.models} {TT.process}\n" in write_deck([unit], TT, settings, "test")
+
+
+# leakage at the floor that an operating point resolves
+
+@pytest.mark.parametrize("current, expected", [
+    (-1.1e-15, 1.1e-15 * 5.5e9), (-0.9e-15, 0.0), (0.9e-15, 0.0), (-2.4286e-17, 0.0), (2.4286e-17, 0.0),
+    (-3.3e-12, 3.3e-12 * 5.5e9)])
+def test_leakage_below_the_floor_is_zero(current, expected):
+    assert leakage_nw(current, 5.5, "TIELO at ff_n40C_5v50", {}) == pytest.approx(expected)
+
+
+def test_leakage_back_into_the_supply_fails():
+    with pytest.raises(CharacteriseError) as caught:
+        leakage_nw(1.1e-15, 5.5, "INV_1 at ff_n40C_5v50", {"A": 1})
+    print(caught.value)
+    assert "INV_1 at ff_n40C_5v50: in state A the supply takes back 1.1e-15 A at rest" in str(caught.value)

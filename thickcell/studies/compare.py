@@ -19,12 +19,14 @@ from ..layout.rules import POLICIES, RuleError, load_rules
 from ..layout.template import TemplateError, load_template
 from ..views.characterise import (CharacteriseError, Raw, Unit, check_netlist, load_corners, load_settings, logic_cells, parse,
                                   plan, run_ngspice, summarise, write_deck)
+from ..views.corners import CornerError
 from ..views.devicemodels import ModelError, write_trimmed
 from ..views.sources import cell_names, source_arguments
 from ..views.summary import FigureError, costliest_energy, largest_capacitance, worst_delay
 from .sweep import SweepError, margins, read_each, read_yields, stopped_cells, variant_name
 
 SETTINGS = "template/characterise.toml"
+# the 3.3 V corners, the main configuration's
 LIMITS = "signoff/thickcell.limits.toml"
 CONFIG = "signoff/thickcell.toml"
 EXTRACT = "signoff extract"
@@ -451,7 +453,7 @@ def main(argv=None):
         names = cell_names(arguments.cells_folder)
         logic = [cell for cell in logic_cells(names, arguments.cells_folder, template, rules)
                  if any(case.kind == "arc" for case in plan(cell))]
-    except (CompareError, CharacteriseError, ReadError, RuleError, TemplateError) as error:
+    except (CompareError, CharacteriseError, CornerError, ReadError, RuleError, TemplateError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
     committed = (rules.policy, round(rules.margin, 6))

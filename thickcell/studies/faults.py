@@ -20,11 +20,13 @@ from ..layout.retarget import retarget
 from ..layout.rules import RuleError, load_rules
 from ..layout.template import TemplateError, load_template
 from ..views.characterise import NUMBER, CharacteriseError, check_netlist, load_corners, logic_cells, run_ngspice
+from ..views.corners import CornerError
 from ..views.devicemodels import ModelError, write_trimmed
 from ..views.sources import cell_names, source_arguments
 
 SETTINGS = "template/faults.toml"
 SIMULATION = "template/characterise.toml"
+# the 3.3 V corners, the main configuration's
 LIMITS = "signoff/thickcell.limits.toml"
 GENERATOR = "thickcell faults"
 CONVERGENCE = "make convergence"
@@ -1160,7 +1162,7 @@ def main(argv=None):
         cells = logic_cells(names, arguments.cells_folder, template, rules)
         extracted = {cell.name: read_extracted(cell, build / "extracted" / f"{cell.name}.spice") for cell in cells}
         matched = {cell.name: match(cell, rules, extracted[cell.name]) for cell in cells}
-    except (FaultError, CharacteriseError, ReadError, RuleError, TemplateError) as error:
+    except (FaultError, CharacteriseError, CornerError, ReadError, RuleError, TemplateError) as error:
         print(f"faults: {error}", file=sys.stderr)
         return 1
 

@@ -16,12 +16,12 @@ from ..layout.function import minterm, quiet_states, side_states, states, when
 from ..layout.reader import ReadError, read_cell
 from ..layout.rules import RuleError, load_rules
 from ..layout.template import TemplateError, load_template
+from .corners import LIMITS, Corner, CornerError, load_corners
 from .devicemodels import ModelError, write_trimmed
 from .liberty import write_library
 from .sources import cell_names, source_arguments
 
 SETTINGS = "template/characterise.toml"
-LIMITS = "signoff/thickcell.limits.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -48,14 +48,6 @@ class Settings:
     def ramp_factor(self):
         """Full ramp time over its 20 % to 80 % slew."""
         return 100.0 / (self.slew_high_pct - self.slew_low_pct)
-
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass
@@ -105,18 +97,6 @@ def load_settings(path=SETTINGS):
         if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
             raise CharacteriseError(f"{path}: index {name} must rise from above zero")
     return settings
-
-
-def load_corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-        corners = [Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]))
-                   for item in data["corner"]]
-    except FileNotFoundError:
-        raise CharacteriseError(f"{path}: no such limits file") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
-    return corners
 
 
 # plan
@@ -339,6 +319,11 @@ def run_ngspice(deck, folder):
 
 # current that pulls a constant output off its rail, to measure its resistance to that rail
 DRIVE_AMPS = 10e-6
+# The least supply current at rest that an operating point resolves. A tie cell has no device off between
+# its rails, and at the five corners its supply current reads between -1.5e-16 and +2.4e-17 A as gmin moves
+# from 1e-12 to 1e-21 S, always a whole multiple of 2^-58 A: round-off, not leakage. Each logic cell draws
+# 3e-12 A or more in every state.
+LEAKAGE_FLOOR_AMPS = 1e-15
 POINT_FIELDS = ("delay", "slew", "supply_charge", "input_charge", "final", "current_start", "current_end",
                 "stop_time")
 QUIET_FIELDS = POINT_FIELDS[2:]
@@ -455,6 +440,18 @@ def _energy_pj(measures, vdd, load_pf, charges_load):
     return (total - leakage - load) * 1e12
 
 
+def leakage_nw(current, vdd, where, state):
+    """Leakage power in nW from the supply's current at rest (negative where the supply delivers it): zero
+    below the floor that an operating point resolves, and an error where the supply takes current back."""
+    if abs(current) < LEAKAGE_FLOOR_AMPS:
+        return 0.0
+    if current > 0:
+        raise CharacteriseError(f"{where}: in state {minterm(state) or 'with no input'} the supply takes back "
+                                f"{current:.3g} A at rest, more than the {LEAKAGE_FLOOR_AMPS:g} A that an "
+                                "operating point resolves")
+    return -vdd * current * 1e9
+
+
 def summarise(cell, corner, settings, cases, raw):
     """Tables for Liberty: each arc group takes its slowest side state, point by point."""
     where = f"{cell.name} at {corner.name}"
@@ -536,7 +533,7 @@ def summarise(cell, corner, settings, cases, raw):
         pins[pin] = entry
 
     # leakage power in nW, positive when the supply delivers it
-    leakage = [{"when": minterm(state), "power_nw": -vdd * raw.leakage[index] * 1e9}
+    leakage = [{"when": minterm(state), "power_nw": leakage_nw(raw.leakage[index], vdd, where, state)}
                for index, state in enumerate(states(cell.inputs))]
 
     # a constant output's resistance to its rail, in kohm, from the level that DRIVE_AMPS pulls it by
@@ -595,7 +592,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names (default: every logic cell in cells/)")
     source_arguments(parser)
     parser.add_argument("--settings", default=SETTINGS)
-    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--limits", nargs="+", default=list(LIMITS),
+                        help="the limits files whose corners are characterised (default: both configurations')")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
@@ -603,7 +601,7 @@ def main(argv=None):
     build = Path(arguments.build)
     try:
         settings = load_settings(arguments.settings)
-        corners = load_corners(arguments.limits)
+        corners = load_corners(*arguments.limits)
         template, rules = load_template(arguments.template), load_rules(arguments.rules)
         names = arguments.cells or cell_names(arguments.cells_folder)
         cells = logic_cells(names, arguments.cells_folder, template, rules)
@@ -613,7 +611,7 @@ def main(argv=None):
         settings = replace(settings, libraries={
             process: write_trimmed(settings.models, process, netlists, build / "characterise" / "models" / f"{process}.spice")
             for process in dict.fromkeys(corner.process for corner in corners)})
-    except (CharacteriseError, ModelError, ReadError, RuleError, TemplateError) as error:
+    except (CharacteriseError, CornerError, ModelError, ReadError, RuleError, TemplateError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 

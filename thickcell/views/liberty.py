@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .corners import Corner, corner_of_name
+
 GENERATOR = "thickcell characterise"
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
@@ -340,3 +342,32 @@ def interpolate(group, slew, load):
     low = rows[row][column] * (1 - down) + rows[row][column + 1] * down
     high = rows[row + 1][column] * (1 - down) + rows[row + 1][column + 1] * down
     return low * (1 - across) + high * across
+
+
+def library_corner(library, path):
+    """The corner that a library's header gives: its name, supply and temperature, which must agree with
+    each other and with what the name says."""
+    name = library.attributes.get("default_operating_conditions")
+    if not name:
+        raise LibertyError(f"{path}: the header has no default_operating_conditions")
+    named = corner_of_name(name)
+    if named is None:
+        raise LibertyError(f"{path}: corner name {name!r} does not parse as PROCESS_TEMPERATUREC_SUPPLY")
+    maps = {entry[0]: entry[1] for entry in library.attributes.get("voltage_map", []) if len(entry) == 2}
+    if "nom_voltage" not in library.attributes or "VDD" not in maps:
+        raise LibertyError(f"{path}: the header gives no supply (nom_voltage and voltage_map VDD)")
+    if "nom_temperature" not in library.attributes:
+        raise LibertyError(f"{path}: the header gives no temperature (nom_temperature)")
+    try:
+        supply, mapped = float(library.attributes["nom_voltage"]), float(maps["VDD"])
+        temperature = float(library.attributes["nom_temperature"])
+    except ValueError as error:
+        raise LibertyError(f"{path}: cannot read the header's supply or temperature ({error})") from None
+    if supply != mapped:
+        raise LibertyError(f"{path}: nom_voltage {supply:g} V and voltage_map VDD {mapped:g} V differ")
+    if (named[1], named[2]) != (temperature, round(supply, 2)):
+        raise LibertyError(f"{path}: corner {name} names {named[1]} C and {named[2]:g} V, but the header gives "
+                           f"{temperature:g} C and {supply:g} V")
+    if not library.names or not library.names[0].endswith(f"__{name}"):
+        raise LibertyError(f"{path}: library {library.names} is not named for its corner {name}")
+    return Corner(name, named[0], supply, temperature)
