@@ -10,6 +10,7 @@ import pytest
 from support import CELLS, ROOT
 from thickcell.layout.reader import read_cell
 from thickcell.views import datasheet
+from thickcell.views.corners import Corner
 from thickcell.views.liberty import LibertyError, read_library
 from thickcell.views.summary import costliest_energy, largest_capacitance, worst_delay
 
@@ -178,7 +179,8 @@ def build(library, tmp_path_factory):
 def run_writer(build, out, *cells, kit=KIT):
     arguments = [*cells, "--build", str(build), "--out", str(out), "--kit-liberty", str(kit),
                  "--cells-folder", str(CELLS), "--rules", str(ROOT / "rules" / "sky130_thick.toml"),
-                 "--template", str(ROOT / "template" / "thick12.toml")]
+                 "--template", str(ROOT / "template" / "thick12.toml"), "--limits",
+                 str(ROOT / "signoff" / "thickcell.limits.toml"), str(ROOT / "signoff" / "thickcell5v.limits.toml")]
     return datasheet.main(arguments)
 
 
@@ -196,6 +198,17 @@ def test_writer_pages(build, tmp_path):
     for name in ("MAJ3_1.svg", "MAJ3_1_delay.svg", "TAP.svg", "README.md"):
         assert (out / name).is_file(), name
     assert not (out / "TAP_delay.svg").exists()
+
+    # every corner of both configurations, with the supply and temperature of each Liberty header
+    supply = "| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |"
+    temperature = "| temperature (C) | 25 | 100 | 25 | 100 | -40 |"
+    tie = (out / "TIELO.md").read_text()
+    for text in (page, tie):
+        assert "## At every corner" in text and supply in text and temperature in text
+    assert "| A to X worst delay (ns) |" in page and "| C to X energy (pJ) |" in page
+    assert "| LO resistance to its rail (kohm) |" in tie and datasheet.FLOOR_NOTE in tie
+    index = (out / "README.md").read_text()
+    assert "## tt_025C_3v30 beside tt_025C_5v00" in index and "| MAJ3_1 | " in index.split("beside")[-1]
 
 
 def refused(build, tmp_path, capsys, *cells, kit=KIT):
@@ -263,3 +276,49 @@ def test_kit_liberty_without_the_counterpart_fails_with_its_path(build, tmp_path
     kit = tmp_path / "kit.lib"
     kit.write_text('library ("nokit") { cell ("sky130_fd_sc_hd__inv_1") { area : 1; } }\n')
     assert f"{kit}: 0 cells named sky130_fd_sc_hd__mux2_1" in refused(build, tmp_path, capsys, "MUX2_1", kit=kit)
+
+
+# the corners of both configurations
+
+def test_a_missing_5v_liberty_fails_with_its_path(build, tmp_path, capsys):
+    copy = broken_copy(build, tmp_path)
+    path = copy / "lib" / "thickcell__ff_n40C_5v50.lib"
+    path.unlink()
+    assert str(path) in refused(copy, tmp_path, capsys, "INV_1")
+
+
+def test_a_liberty_header_without_its_supply_fails_with_its_path(build, tmp_path, capsys):
+    copy = broken_copy(build, tmp_path)
+    path = copy / "lib" / "thickcell__tt_025C_5v00.lib"
+    path.write_text(path.read_text().replace("  nom_voltage : 5;\n", ""))
+    assert f"{path}: the header gives no supply" in refused(copy, tmp_path, capsys, "INV_1")
+
+
+def test_swapped_corner_libraries_fail_with_their_path(build, tmp_path, capsys):
+    copy = broken_copy(build, tmp_path)
+    fast, typical = copy / "lib" / "thickcell__ff_n40C_5v50.lib", copy / "lib" / "thickcell__tt_025C_5v00.lib"
+    texts = fast.read_text(), typical.read_text()
+    fast.write_text(texts[1])
+    typical.write_text(texts[0])
+    error = refused(copy, tmp_path, capsys, "INV_1")
+    assert str(fast) in error or str(typical) in error
+
+
+def test_the_typical_corner_is_the_first_tt_one():
+    corners = [Corner("ss_100C_4v50", "ss", 4.5, 100), Corner("tt_025C_5v00", "tt", 5.0, 25),
+               Corner("tt_025C_4v50", "tt", 4.5, 25)]
+    assert datasheet.typical_corner(corners, "five.toml") == "tt_025C_5v00"
+    assert datasheet.typical_corner(corners[::-1], "five.toml") == "tt_025C_4v50"
+    with pytest.raises(datasheet.DatasheetError, match="five.toml: no tt corner"):
+        datasheet.typical_corner(corners[:1], "five.toml")
+
+
+def test_index_ratios_by_hand():
+    figures = {"tt_025C_3v30": {"delay": 0.5, "energy": 0.2, "leakage": 0.04},
+               "tt_025C_5v00": {"delay": 0.35, "energy": 0.46, "leakage": 0.1}}
+    row = {"cell": "MAJ3_1", "function": "x", "area": 34.1, "delays": {}, "typical": figures}
+    lines = datasheet.index_lines([row], ["tt_025C_3v30", "tt_025C_5v00"], ("tt_025C_3v30", "tt_025C_5v00"))
+    # 0.35 / 0.5 = 0.70, 0.46 / 0.2 = 2.30, 0.1 / 0.04 = 2.50: the 5 V figure over the 3.3 V one
+    assert "| MAJ3_1 | 0.500 | 0.350 | 0.70 | 0.2000 | 0.4600 | 2.30 | 0.0400 | 0.1000 | 2.50 |" in lines
+    swapped = datasheet.index_lines([row], ["tt_025C_5v00", "tt_025C_3v30"], ("tt_025C_5v00", "tt_025C_3v30"))
+    assert "| MAJ3_1 | 0.350 | 0.500 | 1.43 | 0.4600 | 0.2000 | 0.43 | 0.1000 | 0.0400 | 0.40 |" in swapped

@@ -13,13 +13,14 @@ from ..layout.reader import ReadError, read_cell
 from ..layout.retarget import RetargetError, retarget
 from ..layout.rules import RuleError, load_rules
 from ..layout.template import TemplateError, load_template
-from .liberty import LibertyError, interpolate, read_library, table_values
+from .characterise import LEAKAGE_FLOOR_AMPS
+from .corners import LIMITS, CornerError, load_corners
+from .liberty import LibertyError, interpolate, library_corner, read_library, table_values
 from .picture import PictureError, delay_plot, layout_picture, read_layout
 from .sources import cell_names, source_arguments
 from .summary import costliest_energy, largest_capacitance, worst_delay
 
 GENERATOR = "thickcell datasheet"
-CORNERS = ("tt_025C_3v30", "ss_100C_3v00")
 SLEW = 0.1
 LOADS = (0.002, 0.007, 0.02, 0.045)
 ENERGY_LOAD = 0.02
@@ -28,8 +29,10 @@ KIT_CORNER = "tt_025C_1v80"
 KIT_CELLS = {"XOR3_1": "xor3_1", "XNOR3_1": "xnor3_1", "MAJ3_1": "maj3_1", "MIN3_1": "maj3_1",
              "MUX2_1": "mux2_1"}
 KIT_PREFIX = "sky130_fd_sc_hd__"
+FLOOR_NOTE = (f"A leakage of 0 is a supply current at rest under {LEAKAGE_FLOOR_AMPS * 1e15:g} fA, below what an "
+              "operating point resolves, which the characteriser writes as zero.")
 CARRIES = {"tap": "the well and substrate ties of its row", "fill": "the rails and wells across a gap in a row"}
-ERRORS = (LibertyError, PictureError, ReadError, RetargetError, RuleError, TemplateError)
+ERRORS = (CornerError, LibertyError, PictureError, ReadError, RetargetError, RuleError, TemplateError)
 
 
 class DatasheetError(Exception):
@@ -273,24 +276,26 @@ def size_lines(lef, site):
 
 
 def pin_lines(cell, lef, groups):
+    corners = list(groups)
     lines = ["## Pins", "",
-             "| pin | direction | use | " + " | ".join(f"capacitance at {corner} (fF)" for corner in CORNERS) + " |",
-             "|---|---|---|" + "---|" * len(CORNERS)]
+             "| pin | direction | use | " + " | ".join(f"capacitance at {corner} (fF)" for corner in corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
     capacitances = {corner: input_capacitances(group) if group else {} for corner, group in groups.items()}
     for pin, entry in lef["pins"].items():
         cells = [number(capacitances[corner][pin] * 1000, 2) if pin in capacitances[corner] else "-"
-                 for corner in CORNERS]
+                 for corner in corners]
         lines.append(f"| {pin} | {entry['direction']} | {entry['use']} | " + " | ".join(cells) + " |")
     return lines
 
 
 def timing_lines(cell, groups):
+    corners = list(groups)
     lines = ["## Delay and output slew", "",
              f"Each arc is given at its slower output edge, at {SLEW:g} ns input slew, over every side state "
              "that the Liberty gives for it. Delays run from 50 % to 50 % of the supply, and slews from 20 % "
              "to 80 %."]
     header = "| arc | figure | " + " | ".join(f"{load * 1000:g} fF" for load in LOADS) + " |"
-    for corner in CORNERS:
+    for corner in corners:
         lines += ["", f"### {corner}", "", header, "|---|---|" + "---|" * len(LOADS)]
         for (related, output), timings in arcs(groups[corner]).items():
             points = [slower_edge(timings, SLEW, load) for load in LOADS]
@@ -302,49 +307,95 @@ def timing_lines(cell, groups):
 
 
 def energy_lines(groups):
+    corners = list(groups)
     lines = ["## Energy", "",
              f"Rise plus fall internal energy of each arc at {SLEW:g} ns input slew and {ENERGY_LOAD * 1000:g} fF, "
              "the mean over the side states that were simulated. This is the energy that one full output cycle "
              "draws from the supply, less leakage and less the load's C V2.", "",
-             "| arc | " + " | ".join(f"{corner} (pJ)" for corner in CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for related, output in arcs(groups[CORNERS[0]]):
+             "| arc | " + " | ".join(f"{corner} (pJ)" for corner in corners) + " |", "|---|" + "---|" * len(corners)]
+    for related, output in arcs(groups[corners[0]]):
         lines.append(f"| {related} to {output} | " + " | ".join(
-            number(arc_energy(groups[corner], related, output, SLEW, ENERGY_LOAD), 4) for corner in CORNERS) + " |")
+            number(arc_energy(groups[corner], related, output, SLEW, ENERGY_LOAD), 4) for corner in corners) + " |")
     return lines
 
 
 def leakage_lines(cell, groups):
+    corners = list(groups)
     pins = cell.inputs
-    table = {corner: leakages(groups[corner], pins) for corner in CORNERS}
+    table = {corner: leakages(groups[corner], pins) for corner in corners}
     lines = ["## Leakage", ""]
     if not pins:
         lines += ["| corner | leakage (nW) |", "|---|---|"]
-        lines += [f"| {corner} | {table[corner][1]:.3g} |" for corner in CORNERS]
+        lines += [f"| {corner} | {table[corner][1]:.3g} |" for corner in corners]
+        if any(table[corner][1] == 0 for corner in corners):
+            lines += ["", FLOOR_NOTE]
         return lines
-    lines += ["| " + " | ".join(pins) + " | " + " | ".join(f"{corner} (nW)" for corner in CORNERS) + " |",
-              "|" + "---|" * (len(pins) + len(CORNERS))]
-    for state in table[CORNERS[0]][0]:
+    lines += ["| " + " | ".join(pins) + " | " + " | ".join(f"{corner} (nW)" for corner in corners) + " |",
+              "|" + "---|" * (len(pins) + len(corners))]
+    for state in table[corners[0]][0]:
         lines.append("| " + " | ".join(str(value) for value in state) + " | "
-                     + " | ".join(f"{table[corner][0][state]:.4g}" for corner in CORNERS) + " |")
+                     + " | ".join(f"{table[corner][0][state]:.4g}" for corner in corners) + " |")
     lines.append("| mean |" + " |" * (len(pins) - 1) + " "
-                 + " | ".join(f"{table[corner][1]:.4g}" for corner in CORNERS) + " |")
+                 + " | ".join(f"{table[corner][1]:.4g}" for corner in corners) + " |")
     return lines
 
 
 def tie_lines(cell, groups):
+    corners = list(groups)
     lines = ["## Level and drive", "",
-             "| output | level | " + " | ".join(f"resistance to its rail at {corner} (kohm)" for corner in CORNERS) + " |",
-             "|---|---|" + "---|" * len(CORNERS)]
+             "| output | level | " + " | ".join(f"resistance to its rail at {corner} (kohm)" for corner in corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
     for output in cell.outputs:
         values = []
-        for corner in CORNERS:
-            pin = groups[corner].one("pin", output)
-            if pin.attributes.get("function") not in ("0", "1") or "pulling_resistance" not in pin.attributes:
-                raise LibertyError(f"{cell.name} at {corner}: {output} has no constant function or no pulling_resistance")
-            values.append(number(float(pin.attributes["pulling_resistance"]), 2))
+        for corner in corners:
+            values.append(number(pulling_resistance(groups[corner], output, corner), 2))
         level = "VDD" if cell.function[output].text == "1" else "VSS"
         lines.append(f"| {output} | {cell.function[output].text} ({level}) | " + " | ".join(values) + " |")
     return lines
+
+
+def corner_lines(cell, every):
+    """The cell's main figures at every corner of both configurations, with each corner's supply and
+    temperature as its Liberty's header gives them; every = {corner: (Corner, cell group)}."""
+    corners = list(every)
+    lines = ["## At every corner", ""]
+    if cell.inputs:
+        lines.append(f"The worst delay of each arc, over both output edges and every side state, and its rise plus "
+                     f"fall internal energy, at {SLEW:g} ns input slew and {ENERGY_LOAD * 1000:g} fF, and the mean "
+                     "leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.")
+    else:
+        lines.append("The resistance of each output to its rail and the mean leakage, at the 3.3 V corners of the "
+                     "main configuration and the 5 V corners of thickcell5v.")
+    lines += ["", "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners),
+              "| supply (V) | " + " | ".join(f"{every[name][0].vdd:.2f}" for name in corners) + " |",
+              "| temperature (C) | " + " | ".join(f"{every[name][0].temp:g}" for name in corners) + " |"]
+    if cell.inputs:
+        delays = {name: {arc: delay for delay, arc, _ in arc_delays(every[name][1], SLEW, ENERGY_LOAD)}
+                  for name in corners}
+        energies = {name: arc_energies(every[name][1], SLEW, ENERGY_LOAD) for name in corners}
+        for arc in delays[corners[0]]:
+            lines.append(f"| {arc} worst delay (ns) | " + " | ".join(number(delays[name][arc]) for name in corners)
+                         + " |")
+        for arc in energies[corners[0]]:
+            lines.append(f"| {arc} energy (pJ) | " + " | ".join(number(energies[name][arc], 4) for name in corners)
+                         + " |")
+    else:
+        for output in cell.outputs:
+            lines.append(f"| {output} resistance to its rail (kohm) | " + " | ".join(
+                number(pulling_resistance(every[name][1], output, name), 2) for name in corners) + " |")
+    means = [leakages(every[name][1], cell.inputs)[1] for name in corners]
+    lines.append("| mean leakage (nW) | " + " | ".join(f"{mean:.4g}" for mean in means) + " |")
+    if 0 in means:
+        lines += ["", FLOOR_NOTE]
+    return lines
+
+
+def pulling_resistance(cell_group, output, corner):
+    pin = cell_group.one("pin", output)
+    if pin.attributes.get("function") not in ("0", "1") or "pulling_resistance" not in pin.attributes:
+        raise LibertyError(f"{cell_group.names[0]} at {corner}: {output} has no constant function or no "
+                           "pulling_resistance")
+    return float(pin.attributes["pulling_resistance"])
 
 
 def yield_lines(report):
@@ -371,14 +422,14 @@ def carry_lines(cell, lef, taps, layers):
     return lines
 
 
-def kit_lines(name, ours, kit):
+def kit_lines(name, ours, kit, corner):
     kit_name = KIT_PREFIX + KIT_CELLS[name]
     rows = [("area (um2)", "area", 2), ("worst delay (ns)", "delay", 3), ("largest input capacitance (fF)",
                                                                          "capacitance", 2),
             ("costliest rise plus fall internal energy (pJ)", "energy", 4), ("mean leakage (nW)", "leakage", 4)]
     lines = ["## Beside the kit", "",
              f"{kit_name} is a thin-oxide 1.8 V cell of sky130_fd_sc_hd, given for context only. Its figures are "
-             f"read from `$PDK_ROOT/{KIT_LIBERTY}` at {KIT_CORNER}, and this cell's at {CORNERS[0]}, both at "
+             f"read from `$PDK_ROOT/{KIT_LIBERTY}` at {KIT_CORNER}, and this cell's at {corner}, both at "
              f"{SLEW:g} ns input slew and {ENERGY_LOAD * 1000:g} fF. The kit's figures between its table points "
              "are interpolated linearly in slew and load."]
     if name == "MIN3_1":
@@ -398,23 +449,25 @@ def header(name, what):
     return f"<!-- {name} {what}: written by {GENERATOR} from the cell source and the build's LEF, GDS, Liberty and yield report; do not edit -->"
 
 
-def datasheet(cell, lef, groups, report, site, layers, taps=None, kit=None):
-    """The page of one cell as lines of Markdown."""
+def datasheet(cell, lef, groups, report, site, layers, taps=None, kit=None, every=None):
+    """The page of one cell as lines of Markdown: groups holds its Liberty cell at each 3.3 V corner, and
+    every its corner and Liberty cell at each corner of both configurations."""
     lines = [header(cell.name, "datasheet"), f"# {cell.name}", "", describe(cell), "",
              f"![{cell.name} layout]({cell.name}.svg)", ""]
     if cell.kind == "logic" and cell.inputs:
         lines += function_lines(cell) + [""] + size_lines(lef, site) + [""] + pin_lines(cell, lef, groups)
         lines += [""] + timing_lines(cell, groups) + [""] + energy_lines(groups) + [""] + leakage_lines(cell, groups)
+        lines += [""] + corner_lines(cell, every)
     elif cell.kind == "logic":
         lines += function_lines(cell) + [""] + size_lines(lef, site) + [""] + pin_lines(cell, lef, groups)
-        lines += [""] + tie_lines(cell, groups) + [""] + leakage_lines(cell, groups)
+        lines += [""] + tie_lines(cell, groups) + [""] + leakage_lines(cell, groups) + [""] + corner_lines(cell, every)
     else:
         lines += size_lines(lef, site) + [""] + carry_lines(cell, lef, taps, layers)
     if cell.devices:
         lines += [""] + transistor_lines(cell)
     lines += [""] + yield_lines(report)
     if kit:
-        lines += [""] + kit_lines(cell.name, kit[0], kit[1])
+        lines += [""] + kit_lines(cell.name, kit[0], kit[1], next(iter(groups)))
     return lines
 
 
@@ -440,22 +493,41 @@ def transistor_lines(cell):
     return lines
 
 
-def index_lines(rows):
+def index_lines(rows, corners, typical):
+    """The library's table of worst delays at every corner, and the typical corners of the two
+    configurations side by side; typical is (3.3 V corner, 5 V corner)."""
+    low, high = typical
     lines = [header("library", "datasheet index"), "# thickcell datasheets", "",
              f"Worst delays are at {SLEW:g} ns input slew and {ENERGY_LOAD * 1000:g} fF.", "",
-             "| cell | function | area (um2) | " + " | ".join(f"worst delay at {corner} (ns)" for corner in CORNERS)
-             + " | datasheet |", "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+             "| cell | function | area (um2) | " + " | ".join(f"worst delay at {corner} (ns)" for corner in corners)
+             + " | datasheet |", "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
-        delays = " | ".join(number(row["delays"][corner]) if corner in row["delays"] else "-" for corner in CORNERS)
+        delays = " | ".join(number(row["delays"][corner]) if corner in row["delays"] else "-" for corner in corners)
         lines.append(f"| {row['cell']} | {row['function']} | {row['area']:.2f} | {delays} "
                      f"| [{row['cell']}.md]({row['cell']}.md) |")
+    lines += ["", f"## {low} beside {high}", "",
+              f"Each logic cell's worst delay and costliest rise plus fall internal energy at {SLEW:g} ns input slew "
+              f"and {ENERGY_LOAD * 1000:g} fF, and its mean leakage, at {low} and at {high}. The ratio is the "
+              f"figure at {high} over the figure at {low}.", "",
+              f"| cell | worst delay at {low} (ns) | at {high} (ns) | ratio | costliest energy at {low} (pJ) "
+              f"| at {high} (pJ) | ratio | mean leakage at {low} (nW) | at {high} (nW) | ratio |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if not row["typical"]:
+            continue
+        cells = []
+        for key, digits in (("delay", 3), ("energy", 4), ("leakage", 4)):
+            first, second = row["typical"][low][key], row["typical"][high][key]
+            cells += [f"{first:.{digits}f}", f"{second:.{digits}f}", f"{second / first:.2f}" if first else "-"]
+        lines.append(f"| {row['cell']} | " + " | ".join(cells) + " |")
     return lines
 
 
 # run
 
-def write_cell(cell, build, out, libraries, site, kit_library):
-    """One cell's page, picture and plot; returns its index row."""
+def write_cell(cell, build, out, libraries, detailed, typical, site, kit_library):
+    """One cell's page, picture and plot; returns its index row. libraries = {corner: (library, path, Corner)}
+    at every corner; the page's detailed tables take the corners of detailed."""
     name = cell.name
     lef = read_lef(build / "lef" / f"{name}.lef", name)
     report = read_yield(build / "yield" / f"{name}.txt", name)
@@ -472,20 +544,27 @@ def write_cell(cell, build, out, libraries, site, kit_library):
         except (LibertyError, KeyError, ValueError) as error:
             raise DatasheetError(f"{path}: {KIT_PREFIX + KIT_CELLS[name]}: {error}") from None
 
-    # take this cell's figures from both corners
-    paths = " and ".join(str(path) for _, path in libraries.values())
+    # take this cell's figures from every corner
+    paths = ", ".join(str(path) for _, path, _ in libraries.values())
     try:
-        groups = {corner: (liberty_cell(library, path, name) if cell.kind == "logic" else None)
-                  for corner, (library, path) in libraries.items()}
-        delays, curves = {}, {}
+        every = {corner: (header, liberty_cell(library, path, name) if cell.kind == "logic" else None)
+                 for corner, (library, path, header) in libraries.items()}
+        groups = {corner: every[corner][1] for corner in detailed}
+        delays, curves, figures = {}, {}, {}
         if cell.kind == "logic" and cell.inputs:
-            for corner in CORNERS:
+            for corner in detailed:
                 _, loads, _ = table_values(next(iter(arcs(groups[corner]).values()))[0].one("cell_rise"))
                 curves[corner] = [(load * 1000, worst_delay(arc_delays(groups[corner], SLEW, load), name)[0])
                                   for load in loads]
-                delays[corner] = worst_delay(arc_delays(groups[corner], SLEW, ENERGY_LOAD), name)[0]
-        ours = kit_figures(groups[CORNERS[0]], SLEW, ENERGY_LOAD) if kit else None
-        lines = datasheet(cell, lef, groups, report, site, layers, taps, (ours, kit) if kit else None)
+            for corner, (_, group) in every.items():
+                delays[corner] = worst_delay(arc_delays(group, SLEW, ENERGY_LOAD), name)[0]
+            for corner in typical:
+                group = every[corner][1]
+                figures[corner] = {"delay": delays[corner],
+                                   "energy": costliest_energy(arc_energies(group, SLEW, ENERGY_LOAD), name)[0],
+                                   "leakage": leakages(group, cell.inputs)[1]}
+        ours = kit_figures(groups[detailed[0]], SLEW, ENERGY_LOAD) if kit else None
+        lines = datasheet(cell, lef, groups, report, site, layers, taps, (ours, kit) if kit else None, every)
     except (LibertyError, KeyError, ValueError, StopIteration) as error:
         raise DatasheetError(f"{name}: can't take its figures from {paths}: {error}") from None
 
@@ -498,7 +577,16 @@ def write_cell(cell, build, out, libraries, site, kit_library):
                              for output, function in cell.function.items())
     else:
         function = CARRIES[cell.kind]
-    return {"cell": name, "function": function, "area": lef["width"] * lef["height"], "delays": delays}
+    return {"cell": name, "function": function, "area": lef["width"] * lef["height"], "delays": delays,
+            "typical": figures}
+
+
+def typical_corner(corners, path):
+    """The first tt corner of a limits file's corners."""
+    for corner in corners:
+        if corner.process == "tt":
+            return corner.name
+    raise DatasheetError(f"{path}: no tt corner")
 
 
 def main(argv=None):
@@ -509,6 +597,8 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="the folder to write (default: BUILD/datasheets)")
     parser.add_argument("--kit-liberty", default=None,
                         help=f"the kit's Liberty (default: $PDK_ROOT/{KIT_LIBERTY})")
+    parser.add_argument("--limits", nargs=2, default=list(LIMITS), metavar=("MAIN", "FIVE_VOLT"),
+                        help="the limits files of the 3.3 V and the 5 V configuration, whose corners are read")
     arguments = parser.parse_args(argv)
 
     build = Path(arguments.build)
@@ -530,10 +620,17 @@ def main(argv=None):
     try:
         template, rules = load_template(arguments.template), load_rules(arguments.rules)
         names = arguments.cells or cell_names(arguments.cells_folder)
+        main_corners, five_volt = (load_corners(path) for path in arguments.limits)
+        detailed = [corner.name for corner in main_corners]
+        typical = (typical_corner(main_corners, arguments.limits[0]), typical_corner(five_volt, arguments.limits[1]))
         libraries = {}
-        for corner in CORNERS:
-            path = build / "lib" / f"thickcell__{corner}.lib"
-            libraries[corner] = (read_library(path), path)
+        for corner in main_corners + five_volt:
+            path = build / "lib" / f"thickcell__{corner.name}.lib"
+            library = read_library(path)
+            header = library_corner(library, path)
+            if (header.process, header.vdd, header.temp) != (corner.process, corner.vdd, corner.temp):
+                raise DatasheetError(f"{path}: the header gives {header}, not the limits file's {corner}")
+            libraries[corner.name] = (library, path, header)
         out.mkdir(parents=True, exist_ok=True)
 
         # clear the pages of cells that are gone, where every cell is written
@@ -543,9 +640,9 @@ def main(argv=None):
         rows = []
         for name in names:
             cell = retarget(read_cell(Path(arguments.cells_folder) / name, template, rules), rules)
-            rows.append(write_cell(cell, build, out, libraries, template.site, kit_library))
+            rows.append(write_cell(cell, build, out, libraries, detailed, typical, template.site, kit_library))
             print(f"wrote {out / name}.md", flush=True)
-        (out / "README.md").write_text("\n".join(index_lines(rows)) + "\n")
+        (out / "README.md").write_text("\n".join(index_lines(rows, list(libraries), typical)) + "\n")
     except (DatasheetError, *ERRORS) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -67,6 +67,18 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 0.05625 | 0.338 |
 | mean | 0.05066 | 0.2716 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A to X worst delay (ns) | 0.248 | 0.332 | 0.187 | 0.237 | 0.154 |
+| A to X energy (pJ) | 0.1641 | 0.1373 | 0.4214 | 0.3259 | 0.5480 |
+| mean leakage (nW) | 0.05066 | 0.2716 | 0.1233 | 0.6209 | 0.1005 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |

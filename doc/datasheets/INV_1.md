@@ -67,6 +67,18 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 0.01091 | 0.01118 |
 | mean | 0.01679 | 0.08753 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A to Y worst delay (ns) | 0.264 | 0.347 | 0.189 | 0.239 | 0.155 |
+| A to Y energy (pJ) | 0.0277 | 0.0237 | 0.0719 | 0.0554 | 0.0989 |
+| mean leakage (nW) | 0.01679 | 0.08753 | 0.04083 | 0.2002 | 0.03324 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |

@@ -67,6 +67,18 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 0.04365 | 0.0446 |
 | mean | 0.06717 | 0.3499 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A to Y worst delay (ns) | 0.116 | 0.146 | 0.088 | 0.105 | 0.076 |
+| A to Y energy (pJ) | 0.1107 | 0.0934 | 0.3280 | 0.2345 | 0.4874 |
+| mean leakage (nW) | 0.06717 | 0.3499 | 0.1633 | 0.8003 | 0.133 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |

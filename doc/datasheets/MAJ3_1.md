@@ -95,6 +95,22 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 1 | 1 | 0.0445 | 0.1852 |
 | mean | | | 0.0574 | 0.2266 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A to X worst delay (ns) | 0.526 | 0.746 | 0.368 | 0.500 | 0.283 |
+| B to X worst delay (ns) | 0.525 | 0.742 | 0.374 | 0.503 | 0.292 |
+| C to X worst delay (ns) | 0.467 | 0.656 | 0.336 | 0.448 | 0.265 |
+| A to X energy (pJ) | 0.1575 | 0.1331 | 0.3856 | 0.3148 | 0.4720 |
+| B to X energy (pJ) | 0.1510 | 0.1277 | 0.3726 | 0.3031 | 0.4578 |
+| C to X energy (pJ) | 0.1323 | 0.1112 | 0.3318 | 0.2665 | 0.4136 |
+| mean leakage (nW) | 0.0574 | 0.2266 | 0.1375 | 0.5062 | 0.1272 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |

@@ -95,6 +95,22 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 1 | 1 | 0.02183 | 0.0199 |
 | mean | | | 0.0406 | 0.1377 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A to Y worst delay (ns) | 0.623 | 0.871 | 0.415 | 0.564 | 0.312 |
+| B to Y worst delay (ns) | 0.635 | 0.884 | 0.428 | 0.576 | 0.326 |
+| C to Y worst delay (ns) | 0.575 | 0.798 | 0.389 | 0.521 | 0.298 |
+| A to Y energy (pJ) | 0.0749 | 0.0637 | 0.1778 | 0.1472 | 0.2133 |
+| B to Y energy (pJ) | 0.0725 | 0.0613 | 0.1728 | 0.1424 | 0.2080 |
+| C to Y energy (pJ) | 0.0534 | 0.0451 | 0.1290 | 0.1048 | 0.1589 |
+| mean leakage (nW) | 0.0406 | 0.1377 | 0.09669 | 0.304 | 0.09394 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |

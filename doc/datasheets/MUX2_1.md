@@ -95,6 +95,22 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 1 | 1 | 0.05542 | 0.2001 |
 | mean | | | 0.07601 | 0.3131 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A0 to X worst delay (ns) | 0.539 | 0.759 | 0.379 | 0.512 | 0.292 |
+| A1 to X worst delay (ns) | 0.478 | 0.670 | 0.345 | 0.458 | 0.273 |
+| S to X worst delay (ns) | 0.594 | 0.840 | 0.426 | 0.571 | 0.334 |
+| A0 to X energy (pJ) | 0.1693 | 0.1425 | 0.4182 | 0.3397 | 0.5139 |
+| A1 to X energy (pJ) | 0.1322 | 0.1106 | 0.3263 | 0.2613 | 0.4085 |
+| S to X energy (pJ) | 0.2485 | 0.2073 | 0.6246 | 0.4979 | 0.7894 |
+| mean leakage (nW) | 0.07601 | 0.3131 | 0.1832 | 0.709 | 0.1657 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |

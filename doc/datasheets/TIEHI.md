@@ -33,8 +33,23 @@ Tie to VDD. It is drawn from a 1.8 V source netlist whose devices are retargeted
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 9.16e-08 |
-| ss_100C_3v00 | 1.67e-07 |
+| tt_025C_3v30 | 0 |
+| ss_100C_3v00 | 0 |
+
+A leakage of 0 is a supply current at rest under 1 fA, below what an operating point resolves, which the characteriser writes as zero.
+
+## At every corner
+
+The resistance of each output to its rail and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| HI resistance to its rail (kohm) | 6.53 | 9.15 | 4.85 | 6.49 | 3.71 |
+| mean leakage (nW) | 0 | 0 | 0 | 0 | 0 |
+
+A leakage of 0 is a supply current at rest under 1 fA, below what an operating point resolves, which the characteriser writes as zero.
 
 ## Transistors
 

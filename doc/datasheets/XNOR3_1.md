@@ -95,6 +95,22 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 1 | 1 | 0.1203 | 0.2213 |
 | mean | | | 0.1182 | 0.4538 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A to X worst delay (ns) | 1.018 | 1.448 | 0.686 | 0.937 | 0.521 |
+| B to X worst delay (ns) | 1.005 | 1.426 | 0.686 | 0.930 | 0.525 |
+| C to X worst delay (ns) | 0.651 | 0.914 | 0.433 | 0.590 | 0.324 |
+| A to X energy (pJ) | 0.3117 | 0.2606 | 0.7564 | 0.6120 | 0.9269 |
+| B to X energy (pJ) | 0.3063 | 0.2563 | 0.7465 | 0.6035 | 0.9153 |
+| C to X energy (pJ) | 0.1485 | 0.1258 | 0.3532 | 0.2857 | 0.4375 |
+| mean leakage (nW) | 0.1182 | 0.4538 | 0.2843 | 1.023 | 0.2601 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |

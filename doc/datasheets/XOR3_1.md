@@ -95,6 +95,22 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 1 | 1 | 1 | 0.101 | 0.3556 |
 | mean | | | 0.1213 | 0.4925 |
 
+## At every corner
+
+The worst delay of each arc, over both output edges and every side state, and its rise plus fall internal energy, at 0.1 ns input slew and 20 fF, and the mean leakage, at the 3.3 V corners of the main configuration and the 5 V corners of thickcell5v.
+
+| figure | tt_025C_3v30 | ss_100C_3v00 | tt_025C_5v00 | ss_100C_4v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|
+| supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
+| temperature (C) | 25 | 100 | 25 | 100 | -40 |
+| A to X worst delay (ns) | 1.129 | 1.608 | 0.768 | 1.049 | 0.583 |
+| B to X worst delay (ns) | 1.089 | 1.550 | 0.739 | 1.010 | 0.561 |
+| C to X worst delay (ns) | 0.644 | 0.902 | 0.440 | 0.595 | 0.334 |
+| A to X energy (pJ) | 0.3093 | 0.2589 | 0.7539 | 0.6102 | 0.9240 |
+| B to X energy (pJ) | 0.3043 | 0.2545 | 0.7442 | 0.6017 | 0.9117 |
+| C to X energy (pJ) | 0.1341 | 0.1138 | 0.3235 | 0.2621 | 0.4017 |
+| mean leakage (nW) | 0.1213 | 0.4925 | 0.2935 | 1.121 | 0.2581 |
+
 ## Transistors
 
 | model | count | W (um) | L (um) |
