@@ -12,10 +12,19 @@ from thickcell.layout.draw import DrawError, draw
 from thickcell.layout.magic import lef_class
 from thickcell.layout.reader import ReadError, read_cell
 from thickcell.layout.retarget import retarget
-from thickcell.views.liberty import interpolate, read_library
+from thickcell.views.characterise import LEAKAGE_FLOOR_AMPS
+from thickcell.views.corners import LIMITS, load_corners
+from thickcell.views.liberty import interpolate, library_corner, read_library
 
 LIBERTY = ROOT / "lib" / "thickcell__tt_025C_3v30.lib"
 TT_LIBERTY = "lib/thickcell__tt_025C_3v30.lib"
+
+
+def one_thread(deck, timeout):
+    """Run ngspice on a deck in its own folder, on one thread as the start-up file there says."""
+    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    return subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                          timeout=timeout)
 
 
 def edited_copy(tmp_path, name, old, new):
@@ -125,24 +134,32 @@ def extracted_voters(built):
 
 LOAD_OHMS = 330e3
 TIES = (("TIEHI", "HI", "VDD"), ("TIELO", "LO", "VSS"))
+# every corner of both configurations: signoff's arcs skip the tie cells at each of them (R78)
+CORNERS = [corner.name for corner in load_corners(*(ROOT / path for path in LIMITS))]
 
 
-@pytest.fixture(scope="session")
-def tie_levels(extracted_ties, tmp_path_factory):
+def corner_library(built, corner):
+    """The built Liberty of one corner and the corner that its header gives."""
+    path = built_file(built, f"lib/thickcell__{corner}.lib", "make lib")
+    library = read_library(path)
+    return library, library_corner(library, path)
+
+
+def tie_dc(extracted_ties, corner, folder):
     """Each tie cell's output level with no load and with LOAD_OHMS to the other rail, and the unloaded
-    copy's supply current, at tt. Each cell has a deck of its own, as in characterisation: the leakage,
-    some 1e-17 A, is at ngspice's floor and moves with the rest of the circuit."""
-    folder = tmp_path_factory.mktemp("tie_dc")
+    copy's supply current, at one corner with the kit's full models. Each cell has a deck of its own, as in
+    characterisation: the leakage, some 1e-17 A at tt, is at ngspice's floor and moves with the rest of the
+    circuit."""
     found = {}
     for cell, output, rail in TIES:
         other = "VSS" if rail == "VDD" else "VDD"
-        deck = folder / f"{cell}_dc.spice"
-        deck.write_text(f"""* {cell} at its rail, unloaded and loaded
-.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt
+        deck = folder / f"{cell}_{corner.name}_dc.spice"
+        deck.write_text(f"""* {cell} at its rail, unloaded and loaded, at {corner.name}
+.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}
 .include {extracted_ties[cell]}
-.temp 25
-vfree FREE_VDD 0 {TT.vdd}
-vvdd VDD 0 {TT.vdd}
+.temp {corner.temp:g}
+vfree FREE_VDD 0 {corner.vdd:g}
+vvdd VDD 0 {corner.vdd:g}
 vvss VSS 0 0
 xfree FREE FREE_VDD VSS {cell}
 xload LOADED VDD VSS {cell}
@@ -154,34 +171,77 @@ quit
 .endc
 .end
 """)
-        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+        run = one_thread(deck, 120)
         levels = re.search(r"^levels (\S+) (\S+) (\S+)$", run.stdout, re.M)
         assert levels, run.stdout + run.stderr
         found[cell] = tuple(float(value) for value in levels.groups())
     return found
 
 
-@pytest.mark.built
-@pytest.mark.parametrize("cell, output, rail", TIES)
-def test_tie_output_at_its_rail(cell, output, rail, tie_levels, built):
-    free, loaded, supply = tie_levels[cell]
-    level = TT.vdd if rail == "VDD" else 0.0
+@pytest.fixture(scope="session")
+def tie_levels(extracted_ties, built, tmp_path_factory):
+    """The DC levels of both tie cells at every corner, with each corner's supply, temperature and process
+    read from the header of its built Liberty: {corner: (Corner, {cell: (free, loaded, supply current)})}."""
+    folder = tmp_path_factory.mktemp("tie_dc")
+    found = {}
+    for name in CORNERS:
+        _, corner = corner_library(built, name)
+        found[name] = (corner, tie_dc(extracted_ties, corner, folder))
+    return found
 
-    # the load and the tie's channel divide the supply: R = R_load * drop / (vdd - drop)
-    drop = abs(loaded - level)
-    resistance_kohm = LOAD_OHMS * drop / (TT.vdd - drop) / 1e3
-    leakage_nw = TT.vdd * abs(supply) * 1e9
-    group = read_library(built_file(built, TT_LIBERTY, "make lib")).one("cell", cell)
+
+def drive_figures(level, rail, vdd):
+    """Resistance to the rail in kohm from the loaded level, and the leakage in nW: the load and the tie's
+    channel divide the supply, R = R_load * drop / (vdd - drop)."""
+    free, loaded, current = level
+    target = vdd if rail == "VDD" else 0.0
+    drop = abs(loaded - target)
+    return LOAD_OHMS * drop / (vdd - drop) / 1e3, vdd * abs(current) * 1e9, abs(free - target)
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell, output, rail", TIES)
+def test_tie_output_at_its_rail(cell, output, rail, corner, tie_levels, built):
+    header, levels = tie_levels[corner]
+    resistance_kohm, leakage_nw, offset = drive_figures(levels[cell], rail, header.vdd)
+    library, _ = corner_library(built, corner)
+    group = library.one("cell", cell)
     pin = group.one("pin", output)
     liberty = float(pin.attributes["pulling_resistance"])
     liberty_leakage = float(group.attributes["cell_leakage_power"])
-    print(f"{cell}: {output} at {free:.6f} V unloaded, {loaded:.4f} V into {LOAD_OHMS / 1e3:g} kohm: "
-          f"{resistance_kohm:.3f} kohm against Liberty's {liberty:.3f} kohm ({pin.attributes['driver_type']}); "
-          f"leakage {leakage_nw:.4g} nW against {liberty_leakage:.4g} nW")
-    assert free == pytest.approx(level, abs=1e-3)
+    print(f"{cell} at {corner} ({header.vdd:g} V, {header.temp:g} C): {output} {offset:.2e} V off its rail "
+          f"unloaded, {levels[cell][1]:.4f} V into {LOAD_OHMS / 1e3:g} kohm: {resistance_kohm:.3f} kohm against "
+          f"Liberty's {liberty:.3f} kohm ({pin.attributes['driver_type']}); leakage {leakage_nw:.4g} nW against "
+          f"{liberty_leakage:.4g} nW")
+    assert offset <= 1e-3
     assert resistance_kohm == pytest.approx(liberty, rel=0.1)
     assert pin.attributes["driver_type"] == ("pull_up" if rail == "VDD" else "pull_down")
-    assert liberty_leakage / 1.35 <= leakage_nw <= liberty_leakage * 1.35
+    # the supply current at rest is round-off below the floor that an operating point resolves, and the
+    # characteriser writes it as zero there
+    if abs(levels[cell][2]) < LEAKAGE_FLOOR_AMPS:
+        assert liberty_leakage == 0
+    else:
+        assert liberty_leakage / 1.35 <= leakage_nw <= liberty_leakage * 1.35
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("cell, output, rail", TIES)
+def test_tie_drive_at_ff_tells_the_corners_apart(cell, output, rail, tie_levels, built):
+    """The resistance to its rail at ff_n40C_5v50 from the DC run lies within 10 % of that corner's Liberty
+    and of no other corner's, so a swapped corner fails, and so does a factor of 2."""
+    header, levels = tie_levels["ff_n40C_5v50"]
+    measured = drive_figures(levels[cell], rail, header.vdd)[0]
+    written = {}
+    for corner in CORNERS:
+        library, _ = corner_library(built, corner)
+        written[corner] = float(library.one("cell", cell).one("pin", output).attributes["pulling_resistance"])
+    print(f"{cell} at ff_n40C_5v50: {measured:.3f} kohm by the DC run; Liberty: "
+          + ", ".join(f"{corner} {value:.3f}" for corner, value in written.items()))
+    assert [corner for corner, value in written.items() if value == pytest.approx(measured, rel=0.1)] == [
+        "ff_n40C_5v50"]
+    for factor in (0.5, 2):
+        assert not written["ff_n40C_5v50"] * factor == pytest.approx(measured, rel=0.1)
 
 
 # the MUX2_1 select swap, in the placement and in the built layout
@@ -215,7 +275,7 @@ def test_swap_pins_exchanges_two_labels():
 
 def run_deck(deck, text):
     deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    run = one_thread(deck, 300)
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout
 
