@@ -866,3 +866,48 @@ The package moved from 29 flat modules into ``layout``, ``views`` and ``studies`
      - low
      - The import was corrected. CI makes its own venv in the clone, where such an import fails.
      - the clean-clone CI run
+
+Review of the 5 V corner set
+----------------------------
+
+The characteriser writes Liberty at tt_025C_5v00, ss_100C_4v50 and ff_n40C_5v50 from the same extracted netlists, and ``signoff/thickcell5v.toml`` signs the library off at those corners. R78 and R109 are the design review's; the others are what this work found, each with the run that found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R78
+     - The tie cells at 5 V: signoff's arcs skip TIEHI and TIELO, and the stand-in test read only the tt 3.3 V Liberty, so the 5 V tie levels, drive and leakage were compared with nothing.
+     - medium
+     - The tie test runs at every corner of both configurations, each with its own Liberty and with the supply and temperature of that Liberty's header, on the kit's full models at that corner's process. The ``tool:`` row for the tie cells names every corner.
+     - ``test_tie_output_at_its_rail`` at the five corners; ``test_tie_drive_at_ff_tells_the_corners_apart``: at ff_n40C_5v50 the DC run lies within 10 % of that corner's Liberty and of no other corner's, nor of half or twice its own
+   * - R109
+     - Budgets: three 5 V corners of characterisation and a second signoff run on top of a 2-core CI that already took 1905 s.
+     - high
+     - Each step is measured on 8 cores and on 2. See the budget below.
+     - the clean-clone CI runs of this work
+   * - R124
+     - A tie cell has no device off between its rails, so its supply current at rest is round-off: at every corner it read -1.5e-16 to +2.4e-17 A as gmin went from 1e-12 to 1e-21 S, each value a whole multiple of 2^-58 A. The characteriser wrote it as leakage, and TIELO's at ff_n40C_5v50 was negative (-1.3e-07 nW). The tie test found it at that corner, where the 3.3 V test could not.
+     - medium
+     - The characteriser writes a supply current under 1 fA at rest as a leakage of 0, and fails a cell whose supply takes back more than 1 fA. Every logic cell draws 3e-12 A or more in every state, so only the ties moved. The datasheets say what a 0 means. The tie test asks for a 0 where the DC run reads under 1 fA, and for a factor of 1.35 elsewhere.
+     - ``test_leakage_below_the_floor_is_zero`` (just above and below 1 fA, both signs); ``test_leakage_back_into_the_supply_fails``; the tie test at the five corners
+   * - R125
+     - The datasheet writer took each Liberty's corner from its file name. A file that held another corner's library, or a header with no supply, was read as the corner of its name.
+     - medium
+     - ``library_corner`` reads the corner back from the header (``default_operating_conditions``, ``nom_voltage``, ``voltage_map`` VDD, ``nom_temperature``). It fails with the file's path when a figure is missing, when the figures disagree with each other or with the name, or when the library is named for another corner. The datasheet writer also compares the header with the limits file's corner of that name.
+     - ``test_corners.py``: ten garbled headers; ``test_datasheet.py``: a 5 V Liberty missing, a header without its supply, and the ff and tt 5 V files swapped
+   * - R126
+     - The characteriser took a corner's process, supply and temperature from the limits file without reading its name, so a corner named ff_n40C_5v50 that gave tt or 5.0 V would have been characterised and named as ff. The kit was not read at all.
+     - medium
+     - ``load_corners`` reads both limits files. It fails with the file's path when a name does not parse, when it disagrees with the process, vdd or temp, when vdd or temp is missing, when one corner is given twice, and when the kit is not on this machine (sky130 under ``$PDK_ROOT/sky130A`` is the only one).
+     - ``test_corners.py``: names that parse and nine that do not, each disagreement, a supply and a temperature missing, the kit nokit, a missing kit folder, garbled files and the characteriser stopped on nokit with no Liberty written
+   * - R127
+     - The DC decks of ``tests/test_drive_cells.py`` (the tie test, MIN3_1 against MAJ3_1 and INV_1, the MUX2_1 select arc) ran ngspice without a start-up file, so each ran on ngspice's default of two threads.
+     - low
+     - Each deck now runs in its own folder with ``set num_threads=1`` in a ``.spiceinit`` there.
+     - no test

@@ -62,7 +62,7 @@ Each step is also a command of its own, `python3 -m thickcell COMMAND` (`--help`
 | `thickcell build --policy single` | builds with one cut in every landing, the baseline for comparisons |
 | `thickcell build --keep-going` | builds every cell that can be read and drawn, names each one that stops, and still fails |
 | `thickcell margin` | prints the largest margin that the template supports and the rule that binds next |
-| `thickcell characterise` | characterises every extracted logic cell at both corners into `build/lib/` |
+| `thickcell characterise` | characterises every extracted logic cell at the five corners of both configurations into `build/lib/` |
 | `thickcell verilog` | writes the Verilog models from the typical Liberty |
 | `thickcell yield INV_1 --netlist build/extracted/INV_1.spice` | prints one cell's yield report and its three figures |
 | `thickcell summary lib/*.lib` | prints each cell's worst delay at 0.1 ns and 20 fF, largest input capacitance and mean leakage |
@@ -206,7 +206,7 @@ Where the devices beside a landing differ in width, the wider one's extra diffus
 
 ## Sign-off
 
-`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), writes the datasheets (`make datasheets`), runs the fault study and the adder's rating (`make faults`), builds and compares the variants of the margin sweep (`make variants`), runs `make` (which runs `signoff run signoff/thickcell.toml` whole on what was just built), signs off the sweep's sample (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. The fault study and the variants come before the main run because their reports are among the views that `rebuilt` holds equal. A failure in the main run, in the sample or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog, yield reports, datasheets, fault tables, the adder's rating and the variant comparison equal to the rebuilt ones.
+`signoff/thickcell.toml` names the cells and views, and includes `signoff/thickcell.limits.toml`, a locked copy of the specification that is never edited. CI (`.ci/run`) runs `make test`, builds every cell, characterises the logic cells and writes their models (`make lib verilog`), places and routes the proof block (`make block`), writes the datasheets (`make datasheets`), runs the fault study and the adder's rating (`make faults`), builds and compares the variants of the margin sweep (`make variants`), runs `make signoff` (`signoff run signoff/thickcell.toml` whole on what was just built) and `make signoff5v` (`signoff run signoff/thickcell5v.toml` whole at the 5 V corners), signs off the sweep's sample (`make sweep`), runs `make test-built` on what those steps made, and prints `signoff/pending` and the time of each step. The fault study and the variants come before the main run because their reports are among the views that `rebuilt` holds equal. A failure in either signoff run, in the sample or in `make test-built` fails CI after the pending list is printed. signoff simulates the models again in its checks `logic` and `arcs`, and `rebuilt` holds the committed LEF, Liberty, Verilog, yield reports, datasheets, fault tables, the adder's rating and the variant comparison equal to the rebuilt ones.
 
 ### Yield report
 
@@ -284,12 +284,15 @@ The sample runs two cores a run, with as many runs at once as the cores allow, a
 
 ### Characterisation
 
-`thickcell characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the two corners of the specification. One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/views/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
+`thickcell characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the corners of both configurations: the two of the main specification and the three of the 5 V set (see "5 V corner set" below). One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/views/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
 
 | corner | process | VDD | temperature |
 |---|---|---|---|
 | tt_025C_3v30 | tt | 3.30 V | 25 C |
 | ss_100C_3v00 | ss | 3.00 V | 100 C |
+| tt_025C_5v00 | tt | 5.00 V | 25 C |
+| ss_100C_4v50 | ss | 4.50 V | 100 C |
+| ff_n40C_5v50 | ff | 5.50 V | -40 C |
 
 Inputs are straight ramps. Delays are taken at 50 % of the supply and slews from 20 % to 80 %, and the Liberty header says so. Every table is 5 x 5, with the axes of `template/characterise.toml`:
 
@@ -306,12 +309,12 @@ The same runs give the rest of the Liberty:
 |---|---|
 | pin capacitance | charge from the input source over the swing, at 0.3 ns and 2 fF, mean of the side states, each edge apart |
 | tie drive | for an output whose function is a constant: its level from an operating point, and the resistance to its rail from the drop that 10 uA pulls it by, written as `driver_type` (`pull_up` or `pull_down`) and `pulling_resistance` in kohm |
-| leakage | supply current in every input state, from an operating point |
+| leakage | supply current in every input state, from an operating point; under 1 fA it is written as 0 (see below) |
 | output energy | energy from the supply less leakage, and less the load's C V2 when the output rises, mean of the side states |
 | input energy | the same, for side states in which the output stays |
 | max_capacitance | the largest load at which no arc gives a slew past 3 ns, the largest input slew |
 
-A measure that fails, an output that ends more than 1 % of the supply from its rail, or a missing extracted netlist fails the cell, and no Liberty is written. `thickcell verilog` then writes `build/verilog/NAME.v`: a continuous assignment of the function and a specify block whose delays are the slowest arc of each pin at 0.1 ns and 0.02 pF in the tt_025C_3v30 Liberty. TAP, FILL_1 and FILL_4 get modules with power pins only. They have no logic, so the bench `rails` (`benches/rails.spice`) stands in for their logic and arcs, with a bound of 1 pA between the rails at both corners. TIEHI and TIELO get an assignment of their constant; signoff's logic simulates them on one step, and its arcs notes that they have no arc and compares neither their leakage nor their drive, so `tests/test_drive_cells.py` compares both, and the level at the rail, with a DC run of the extracted cells (a `tool:` row in `signoff/pending` says so).
+A measure that fails, an output that ends more than 1 % of the supply from its rail, or a missing extracted netlist fails the cell, and no Liberty is written. `thickcell verilog` then writes `build/verilog/NAME.v`: a continuous assignment of the function and a specify block whose delays are the slowest arc of each pin at 0.1 ns and 0.02 pF in the tt_025C_3v30 Liberty. TAP, FILL_1 and FILL_4 get modules with power pins only. They have no logic, so the bench `rails` (`benches/rails.spice`) stands in for their logic and arcs, with a bound of 1 pA between the rails at every corner of both configurations. TIEHI and TIELO get an assignment of their constant; signoff's logic simulates them on one step, and its arcs notes that they have no arc and compares neither their leakage nor their drive, so `tests/test_drive_cells.py` compares both, and the level at the rail, with a DC run of the extracted cells at every corner of both configurations, each with its own Liberty and the supply and temperature of that Liberty's header (a `tool:` row in `signoff/pending` says so).
 
 BUF_2's input stage is INV_1 scaled by 1.2. `ngspice -b benches/buf2_sizing.spice` drives the buffer from an INV_1 into 20 fF at tt and prints the mean delay of each scale: 0.277 ns at 1.0, 0.273 ns at 1.2, 0.271 ns at 1.5 (the least), 0.275 ns at 2.0. 1.2 is the largest scale at which each input device fits its diffusion zone in one finger.
 
@@ -319,7 +322,7 @@ Characterising the three logic cells at both corners took 2 min 20 s on 2 cores 
 
 The worst delay, the costliest energy and the largest input capacitance of a cell are picked in one place, `thickcell/views/summary.py`, for this summary, the datasheets and the variant comparison alike. The first of two equal figures is taken.
 
-The figures below were printed by `thickcell summary lib/*.lib` on the committed Liberty files, from `make views` of the repair that added the edge rule. That repair lengthened the outer N sources and drains of every logic cell but INV_1 and the ties at the committed point, which moved these delays by at most 0.6 % and no capacitance.
+The figures below were printed by `thickcell summary lib/thickcell__tt_025C_3v30.lib lib/thickcell__ss_100C_3v00.lib` on the committed Liberty files, from `make views` of the repair that added the edge rule. That repair lengthened the outer N sources and drains of every logic cell but INV_1 and the ties at the committed point, which moved these delays by at most 0.6 % and no capacitance.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
 |---|---|---|---|---|---|
@@ -342,14 +345,61 @@ The figures below were printed by `thickcell summary lib/*.lib` on the committed
 
 | tie cell | corner | output | resistance to its rail (kohm) | mean leakage (nW) |
 |---|---|---|---|---|
-| TIEHI | tt_025C_3v30 | HI = 1 | 6.53 | 9.16e-08 |
-| TIEHI | ss_100C_3v00 | HI = 1 | 9.15 | 1.67e-07 |
-| TIELO | tt_025C_3v30 | LO = 0 | 3.03 | 1.43e-07 |
-| TIELO | ss_100C_3v00 | LO = 0 | 4.55 | 1.14e-07 |
+| TIEHI | tt_025C_3v30 | HI = 1 | 6.53 | 0 |
+| TIEHI | ss_100C_3v00 | HI = 1 | 9.15 | 0 |
+| TIELO | tt_025C_3v30 | LO = 0 | 3.03 | 0 |
+| TIELO | ss_100C_3v00 | LO = 0 | 4.55 | 0 |
+
+The tie cells' leakage is 0 since the 5 V corner set: see "Leakage under the floor" below. Before, these rows gave 9.16e-08 to 1.67e-07 nW.
 
 XNOR3_1 has its own second stage, the dual of XOR3_1's, rather than XOR3_1 with an inverter after it: at 14.40 um and 1.018 ns it is smaller than XOR3_1 and INV_1 together (15.84 um) and faster than XOR3_1 alone (1.129 ns), before any inverter's delay. MUX2_1's select arc is non-unate and is written as a positive and a negative unate arc, each with its `when` (`!A0&A1` and `A0&!A1`). `tests/test_drive_cells.py` simulates each half directly on the extracted cell at 0.1 ns into 20 fF and finds the Liberty within 0.3 %, and checks MIN3_1 against MAJ3_1 followed by INV_1 over every input vector in a second deck.
 
 INV_4 against four INV_1, from the same Liberty (`tests/test_drive_cells.py`): its input capacitance is 14.86 fF against 4 x 3.74 = 14.97 fF, and its worst delay at 0.1 ns into 80 fF is 0.266 ns against INV_1's 0.264 ns into 20 fF.
+
+### 5 V corner set
+
+The g5v0d10v5 devices are rated to 5 V, and you may run the library there. The characteriser writes three more Liberty files from the same extracted netlists, deck writer, axes and thresholds, each with its corner's supply and temperature in its header:
+
+| corner | process | VDD | temperature | Liberty |
+|---|---|---|---|---|
+| tt_025C_5v00 | tt | 5.00 V | 25 C | `lib/thickcell__tt_025C_5v00.lib` |
+| ss_100C_4v50 | ss | 4.50 V | 100 C | `lib/thickcell__ss_100C_4v50.lib` |
+| ff_n40C_5v50 | ff | 5.50 V | -40 C | `lib/thickcell__ff_n40C_5v50.lib` |
+
+signoff judges every cell of a configuration at every corner of it, so the 5 V set has its own configuration, `signoff/thickcell5v.toml`. It includes the locked `signoff/thickcell5v.limits.toml` and names the same thirteen cells, the committed LEF, the routed block of the main run and the three Liberty files. `make signoff5v` runs it whole, `make` runs it after the main run, and CI runs it as a step of its own. Its logic, liberty and arcs run at all three corners. The main run's `[[rebuilt]]` rows take every file of `lib/`, so they hold the committed 5 V Liberty equal to the one just built. The Verilog models keep the tt_025C_3v30 delays.
+
+The characteriser reads its corners from both limits files (`thickcell/views/corners.py`). It stops with the file's path when:
+- a corner's name does not parse as process, temperature and supply (`tt_025C_3v30`, `ff_n40C_5v50`);
+- the name disagrees with the corner's process, vdd or temp;
+- a corner has no vdd or no temp;
+- the file names a kit that is not on this machine (only sky130, under `$PDK_ROOT/sky130A`);
+- one corner is given twice.
+
+The datasheet writer reads each Liberty's corner back from its header: `default_operating_conditions`, `nom_voltage`, `voltage_map` VDD and `nom_temperature`. It stops with the file's path when the header gives no supply, when the figures disagree with each other or with the name, or when a file holds another corner's library. `tests/test_corners.py` and `tests/test_datasheet.py` test each of these stops.
+
+**tt at 3.3 V beside tt at 5 V.** The table gives each logic cell's worst delay and costliest rise plus fall internal energy at 0.1 ns input slew and 20 fF, and its mean leakage. The ratio is the 5 V figure over the 3.3 V one. `make lib datasheets` wrote it into `doc/datasheets/README.md` in the work tree of this change. The clean-clone CI runs in the closing note of the 5 V issue rebuilt it equal.
+
+| cell | worst delay at tt_025C_3v30 (ns) | at tt_025C_5v00 (ns) | ratio | costliest energy at tt_025C_3v30 (pJ) | at tt_025C_5v00 (pJ) | ratio | mean leakage at tt_025C_3v30 (nW) | at tt_025C_5v00 (nW) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| BUF_2 | 0.248 | 0.187 | 0.75 | 0.1641 | 0.4214 | 2.57 | 0.0507 | 0.1233 | 2.43 |
+| INV_1 | 0.264 | 0.189 | 0.72 | 0.0277 | 0.0719 | 2.60 | 0.0168 | 0.0408 | 2.43 |
+| INV_4 | 0.116 | 0.088 | 0.76 | 0.1107 | 0.3280 | 2.96 | 0.0672 | 0.1633 | 2.43 |
+| MAJ3_1 | 0.526 | 0.374 | 0.71 | 0.1575 | 0.3856 | 2.45 | 0.0574 | 0.1375 | 2.40 |
+| MIN3_1 | 0.635 | 0.428 | 0.67 | 0.0749 | 0.1778 | 2.38 | 0.0406 | 0.0967 | 2.38 |
+| MUX2_1 | 0.594 | 0.426 | 0.72 | 0.2485 | 0.6246 | 2.51 | 0.0760 | 0.1832 | 2.41 |
+| XNOR3_1 | 1.018 | 0.686 | 0.67 | 0.3117 | 0.7564 | 2.43 | 0.1182 | 0.2843 | 2.40 |
+| XOR3_1 | 1.129 | 0.768 | 0.68 | 0.3093 | 0.7539 | 2.44 | 0.1213 | 0.2935 | 2.42 |
+
+At 5 V every cell is 0.67 to 0.76 times as slow. The energy grows 2.38 to 2.96 times, against (5.0 / 3.3)^2 = 2.30 for the charge alone, because the crowbar current grows with the supply too. The leakage grows about 2.4 times.
+
+**Leakage under the floor.** A tie cell has no device off between its rails. At every corner its supply current at rest read from -1.5e-16 A to +2.4e-17 A as gmin went from 1e-12 to 1e-21 S, and each value was a whole multiple of 2^-58 A. That is round-off, not leakage. Before this change, TIELO's Liberty at ff_n40C_5v50 held a leakage of -1.3e-07 nW, and the tie test found it. The characteriser now writes a supply current under 1 fA at rest as a leakage of 0. Where the supply takes back more than 1 fA, the cell fails. Every logic cell draws at least 3e-12 A in each state, so only the ties are written as 0.
+
+**The tie cells at every corner.** signoff's arcs skips TIEHI and TIELO at every corner, so `tests/test_drive_cells.py` runs a DC deck of each extracted tie cell at each of the five corners. Each deck uses the kit's full models at that corner's process, with the supply and temperature read from that corner's Liberty header. With 330 kohm to the other rail, the output's drop gives the resistance to its rail, and the result is compared with `pulling_resistance` within 10 %. At ff_n40C_5v50 the DC run lies within 10 % of that corner's Liberty and of no other corner's, so a swapped corner fails, and so does a factor of 2. These figures come from the work tree's `make lib` and `pytest -m built tests/test_drive_cells.py -k tie` of this change:
+
+| cell | DC run at ff_n40C_5v50 (kohm) | Liberty at ff_n40C_5v50 | tt_025C_5v00 | ss_100C_4v50 | tt_025C_3v30 | ss_100C_3v00 |
+|---|---|---|---|---|---|---|
+| TIEHI | 3.722 | 3.709 | 4.853 | 6.493 | 6.533 | 9.153 |
+| TIELO | 1.808 | 1.803 | 2.394 | 3.391 | 3.030 | 4.548 |
 
 ### Variant comparison
 
@@ -551,7 +601,7 @@ The walks reach a floating vector through other earlier vectors than the de Brui
 
 ### Datasheets
 
-`make datasheets` runs `thickcell datasheet`, which writes one page a cell, `NAME.md`, from the cell source, the built LEF and GDS, both Liberty corners and the yield report. Each logic cell's page holds its function with a truth table, its size and LEF class, its pins with their capacitance at both corners, and the delay and output slew of each arc's slower edge at 0.1 ns input slew into 2, 7, 20 and 45 fF at both corners. It also holds the rise plus fall internal energy of each arc at 0.1 ns and 20 fF, the leakage of every input state, the transistors, and the margin entries and doubled nets with the margin and policy of the build. TIEHI and TIELO give their level and their resistance to the rail. TAP, FILL_1 and FILL_4 give their LEF class and what they carry. `doc/datasheets/README.md` lists every cell with its function, area and worst delay at both corners.
+`make datasheets` runs `thickcell datasheet`, which writes one page a cell, `NAME.md`, from the cell source, the built LEF and GDS, the Liberty of every corner and the yield report. Each logic cell's page holds its function with a truth table, its size and LEF class, its pins with their capacitance at both corners, and the delay and output slew of each arc's slower edge at 0.1 ns input slew into 2, 7, 20 and 45 fF at both corners. It also holds the rise plus fall internal energy of each arc at 0.1 ns and 20 fF, the leakage of every input state, the transistors, and the margin entries and doubled nets with the margin and policy of the build. TIEHI and TIELO give their level and their resistance to the rail. A section "At every corner" gives, for each of the five corners of both configurations, the supply and temperature of its Liberty header, and then the worst delay and the energy of each arc at 0.1 ns and 20 fF with the mean leakage; for a tie cell, it gives each output's resistance to its rail and the leakage. TAP, FILL_1 and FILL_4 give their LEF class and what they carry. `doc/datasheets/README.md` lists every cell with its function, area and worst delay at all five corners, and sets each logic cell at tt_025C_3v30 beside tt_025C_5v00 (the table under "5 V corner set").
 
 `NAME.svg` is the layout, drawn from the GDS with KLayout's Python module and matplotlib. Every layer has a fixed colour and place in the drawing order and is named in the legend with its GDS layer, the pins are named at their labels, and the cell outline is the prBoundary. `NAME_delay.svg` plots the worst delay of a logic cell against load at both corners. Neither file holds a date, a path or a random id, and matplotlib is pinned in `pyproject.toml`, so a rebuild gives the same bytes. Two `[[rebuilt]]` entries hold the pages and pictures in `doc/datasheets/` equal to the ones just built, and `make views` copies them there.
 
