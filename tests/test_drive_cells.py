@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -183,11 +184,16 @@ def tie_levels(extracted_ties, built, tmp_path_factory):
     """The DC levels of both tie cells at every corner, with each corner's supply, temperature and process
     read from the header of its built Liberty: {corner: (Corner, {cell: (free, loaded, supply current)})}."""
     folder = tmp_path_factory.mktemp("tie_dc")
-    found = {}
-    for name in CORNERS:
-        _, corner = corner_library(built, name)
-        found[name] = (corner, tie_dc(extracted_ties, corner, folder))
-    return found
+    corners = {name: corner_library(built, name)[1] for name in CORNERS}
+
+    # one folder a corner, the corners on as many ngspice processes at once as there are cores
+    def run(name):
+        (folder / name).mkdir()
+        return tie_dc(extracted_ties, corners[name], folder / name)
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        levels = dict(zip(CORNERS, pool.map(run, CORNERS)))
+    return {name: (corners[name], levels[name]) for name in CORNERS}
 
 
 def drive_figures(level, rail, vdd):

@@ -42,7 +42,7 @@ The make targets build the library in order:
 | command | what it does |
 |---|---|
 | `make cells` | builds every cell into `build/` (`make -j` builds cells in parallel) |
-| `make lib` | extracts every cell with `signoff extract` and characterises the logic cells into `build/lib/` (`thickcell characterise`) |
+| `make lib` | extracts every cell with `signoff extract` and characterises the logic cells at the five corners of both configurations into `build/lib/` (`thickcell characterise`) |
 | `make verilog` | writes the Verilog models into `build/verilog/` from the typical Liberty (`thickcell verilog`) |
 | `make reports` | writes the yield report of every cell and the library summary into `build/yield/` (`thickcell yield`) |
 | `make block` | synthesises, places, routes and streams the proof block into `build/block/` (below) |
@@ -51,6 +51,8 @@ The make targets build the library in order:
 | `make convergence` | runs every logic cell's single faults at tt at the fault study's settings, at a tenth of its largest step and at a tenth of its tolerances, and writes the comparison to `reports/faults_convergence.md` (below) |
 | `make variants` | builds and measures every variant of the margin sweep, then compares their area, delay, energy and yield figures in `build/variants/variants.md` (`thickcell sweep`, `thickcell compare`, below) |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog, yield reports, datasheets, fault tables and variant comparison over the committed ones in `lef/`, `lib/`, `verilog/`, `reports/yield/`, `doc/datasheets/`, `reports/faults/` and `reports/variants.md` |
+| `make signoff` | runs `signoff run signoff/thickcell.toml` whole, at the 3.3 V corners, after the steps whose views it holds equal |
+| `make signoff5v` | runs `signoff run signoff/thickcell5v.toml` whole, at the 5 V corners (below); `make` runs both, the main run first |
 | `make sweep` | runs `make variants` where it is not up to date, then signs off the sample and the wide variant (below) |
 | `make test-built` | runs the tests marked `built` on the extracted cells, the Liberty, the fault study, the variants and the blocks that `make lib faults block variants sweep` wrote |
 
@@ -390,7 +392,7 @@ The datasheet writer reads each Liberty's corner back from its header: `default_
 | XNOR3_1 | 1.018 | 0.686 | 0.67 | 0.3117 | 0.7564 | 2.43 | 0.1182 | 0.2843 | 2.40 |
 | XOR3_1 | 1.129 | 0.768 | 0.68 | 0.3093 | 0.7539 | 2.44 | 0.1213 | 0.2935 | 2.42 |
 
-At 5 V every cell is 0.67 to 0.76 times as slow. The energy grows 2.38 to 2.96 times, against (5.0 / 3.3)^2 = 2.30 for the charge alone, because the crowbar current grows with the supply too. The leakage grows about 2.4 times.
+At 5 V each cell's worst delay is 0.67 to 0.76 times its delay at 3.3 V. Its energy grows 2.38 to 2.96 times, more than the (5.0 / 3.3)^2 = 2.30 of the charge alone; the rest was not broken down. Its leakage grows 2.38 to 2.43 times.
 
 **Leakage under the floor.** A tie cell has no device off between its rails. At every corner its supply current at rest read from -1.5e-16 A to +2.4e-17 A as gmin went from 1e-12 to 1e-21 S, and each value was a whole multiple of 2^-58 A. That is round-off, not leakage. Before this change, TIELO's Liberty at ff_n40C_5v50 held a leakage of -1.3e-07 nW, and the tie test found it. The characteriser now writes a supply current under 1 fA at rest as a leakage of 0. Where the supply takes back more than 1 fA, the cell fails. Every logic cell draws at least 3e-12 A in each state, so only the ties are written as 0.
 
@@ -400,6 +402,26 @@ At 5 V every cell is 0.67 to 0.76 times as slow. The energy grows 2.38 to 2.96 t
 |---|---|---|---|---|---|---|
 | TIEHI | 3.722 | 3.709 | 4.853 | 6.493 | 6.533 | 9.153 |
 | TIELO | 1.808 | 1.803 | 2.394 | 3.391 | 3.030 | 4.548 |
+
+**Time.** The 5 V set adds three corners of characterisation, a second signoff run and the tie test at three more corners. The table gives each CI step's time in the clean-clone CI runs with an empty HOME, before the set (6b6451d) and with it (55375a7), on 8 cores and on 2 (`taskset -c 0,1`), on one machine:
+
+| step | 6b6451d, 8 cores (s) | 55375a7, 8 cores (s) | 6b6451d, 2 cores (s) | 55375a7, 2 cores (s) |
+|---|---|---|---|---|
+| install | 4 | 4 | 5 | 4 |
+| test | 101 | 101 | 158 | 135 |
+| build | 1 | 2 | 5 | 4 |
+| characterise | 66 | 138 | 186 | 463 |
+| block | 10 | 9 | 10 | 11 |
+| datasheets | 11 | 9 | 11 | 11 |
+| faults | 138 | 132 | 507 | 507 |
+| variants | 46 | 45 | 161 | 176 |
+| signoff | 81 | 76 | 336 | 401 |
+| signoff5v | - | 12 | - | 51 |
+| sample | 147 | 130 | 465 | 509 |
+| test-built | 63 | 106 | 61 | 93 |
+| whole CI | 668 | 764 | 1905 | 2365 |
+
+The characterise step grew by 277 s on 2 cores, two and a half times its old length, as five corners of the same transients should. The 5 V signoff run took 51 s on 2 cores. The tie test's ten DC decks, which load the kit's full models, took 44 s of the 8-core test-built (`pytest --durations` on that clone), one after another; they now run at once on as many processes as there are cores, which took 14 s on 8 cores in the work tree. The whole CI stays within the hour on 2 cores, at 39 min. No time was taken back from the other steps. Two ways were looked at for the characteriser and dropped. Saving only the measured vectors ran MAJ3_1's tt deck in 22.7 s against 20.2 s, one run of each. One ngspice process for all the corners of a cell would save only ngspice's start-up and the trimmed models' load, which take 0.1 s, against some 20 s of transients a run. The slowest steps are the cut studies, about 370 s of the main run's and 390 s of the wide run's `spec` on 2 cores, and the fault study, whose budget row stays in `signoff/pending`.
 
 ### Variant comparison
 
