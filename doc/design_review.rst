@@ -892,7 +892,7 @@ The characteriser writes Liberty at tt_025C_5v00, ss_100C_4v50 and ff_n40C_5v50 
      - Each step was measured on 8 cores and on 2 (the README's table under "5 V corner set"). With the set, the clean-clone CI of 55375a7 took 764 s on 8 cores and 2365 s on 2, against 668 s and 1905 s for 6b6451d on the same machine. Characterise grew by 277 s, and the 5 V signoff run added 51 s. The hour on 2 cores holds on this machine, with 21 minutes to spare. On a machine 1.7 times as slow, 2365 s would become about 4020 s, past the hour. No time was taken back from the other steps: the cut studies and the fault study are the slowest steps, and nothing in them was changed here.
      - the clean-clone CI runs of 55375a7, 8 and 2 cores
    * - R124
-     - A tie cell has no device off between its rails, so its supply current at rest is round-off: at every corner it read -1.5e-16 to +2.4e-17 A as gmin went from 1e-12 to 1e-21 S, each value a whole multiple of 2^-58 A. The characteriser wrote it as leakage, and TIELO's at ff_n40C_5v50 was negative (-1.3e-07 nW). The tie test found it at that corner, where the 3.3 V test could not.
+     - A tie cell has no device off between its rails, so its supply current at rest is round-off: at every corner it read -1.5e-16 to +2.4e-17 A as gmin went from 1e-12 to 1e-21 S, each value a whole multiple of 2^-59 A. The characteriser wrote it as leakage, and TIELO's at ff_n40C_5v50 was negative (-1.3e-07 nW). The tie test found it at that corner, where the 3.3 V test could not.
      - medium
      - The characteriser writes a supply current under 1 fA at rest as a leakage of 0, and fails a cell whose supply takes back more than 1 fA. Every logic cell draws 3e-12 A or more in every state, so only the ties moved. The datasheets say what a 0 means. The tie test asks for a 0 where the DC run reads under 1 fA, and for a factor of 1.35 elsewhere.
      - ``test_leakage_below_the_floor_is_zero`` (just above and below 1 fA, both signs); ``test_leakage_back_into_the_supply_fails``; the tie test at the five corners

@@ -321,7 +321,7 @@ def run_ngspice(deck, folder):
 DRIVE_AMPS = 10e-6
 # The least supply current at rest that an operating point resolves. A tie cell has no device off between
 # its rails, and at the five corners its supply current reads between -1.5e-16 and +2.4e-17 A as gmin moves
-# from 1e-12 to 1e-21 S, always a whole multiple of 2^-58 A: round-off, not leakage. Each logic cell draws
+# from 1e-12 to 1e-21 S, always a whole multiple of 2^-59 A: round-off, not leakage. Each logic cell draws
 # 3e-12 A or more in every state.
 LEAKAGE_FLOOR_AMPS = 1e-15
 POINT_FIELDS = ("delay", "slew", "supply_charge", "input_charge", "final", "current_start", "current_end",

@@ -394,7 +394,7 @@ The datasheet writer reads each Liberty's corner back from its header: `default_
 
 At 5 V each cell's worst delay is 0.67 to 0.76 times its delay at 3.3 V. Its energy grows 2.38 to 2.96 times, more than the (5.0 / 3.3)^2 = 2.30 of the charge alone; the rest was not broken down. Its leakage grows 2.38 to 2.43 times.
 
-**Leakage under the floor.** A tie cell has no device off between its rails. At every corner its supply current at rest read from -1.5e-16 A to +2.4e-17 A as gmin went from 1e-12 to 1e-21 S, and each value was a whole multiple of 2^-58 A. That is round-off, not leakage. Before this change, TIELO's Liberty at ff_n40C_5v50 held a leakage of -1.3e-07 nW, and the tie test found it. The characteriser now writes a supply current under 1 fA at rest as a leakage of 0. Where the supply takes back more than 1 fA, the cell fails. Every logic cell draws at least 3e-12 A in each state, so only the ties are written as 0.
+**Leakage under the floor.** A tie cell has no device off between its rails. At every corner its supply current at rest read from -1.5e-16 A to +2.4e-17 A as gmin went from 1e-12 to 1e-21 S, and each value was a whole multiple of 2^-59 A. That is round-off, not leakage. Before this change, TIELO's Liberty at ff_n40C_5v50 held a leakage of -1.3e-07 nW, and the tie test found it. The characteriser now writes a supply current under 1 fA at rest as a leakage of 0. Where the supply takes back more than 1 fA, the cell fails. Every logic cell draws at least 3e-12 A in each state, so only the ties are written as 0.
 
 **The tie cells at every corner.** signoff's arcs skips TIEHI and TIELO at every corner, so `tests/test_drive_cells.py` runs a DC deck of each extracted tie cell at each of the five corners. Each deck uses the kit's full models at that corner's process, with the supply and temperature read from that corner's Liberty header. With 330 kohm to the other rail, the output's drop gives the resistance to its rail, and the result is compared with `pulling_resistance` within 10 %. At ff_n40C_5v50 the DC run lies within 10 % of that corner's Liberty and of no other corner's, so a swapped corner fails, and so does a factor of 2. These figures come from the work tree's `make lib` and `pytest -m built tests/test_drive_cells.py -k tie` of this change:
 
