@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from thickcell.layout.function import states
-from thickcell.views.characterise import Corner
+from thickcell.views.corners import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "rules" / "sky130_thick.toml"

@@ -16,7 +16,7 @@ from ..layout.function import minterm, quiet_states, side_states, states, when
 from ..layout.reader import ReadError, read_cell
 from ..layout.rules import RuleError, load_rules
 from ..layout.template import TemplateError, load_template
-from .corners import LIMITS, Corner, CornerError, load_corners
+from .corners import LIMITS, CornerError, load_corners
 from .devicemodels import ModelError, write_trimmed
 from .liberty import write_library
 from .sources import cell_names, source_arguments

@@ -45,8 +45,9 @@ def _kit_folder(kit):
 def load_corners(*paths):
     """The corners of one or more limits files, in their order; each name must give its own process,
     temperature and supply."""
+    paths = paths or LIMITS
     corners = []
-    for path in paths or LIMITS:
+    for path in paths:
         corners += _file_corners(path)
     names = [corner.name for corner in corners]
     for name in names:
@@ -56,6 +57,9 @@ def load_corners(*paths):
 
 
 def _file_corners(path):
+    """The corners of one limits file, whose kit must be on this machine."""
+
+    # read the file and its kit
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -65,7 +69,9 @@ def _file_corners(path):
     kit = data.get("kit")
     if _kit_folder(kit) is None:
         raise CornerError(f"{path}: kit {kit} is not on this machine; the characteriser knows "
-                                f"{', '.join(f'{name} ($PDK_ROOT/{folder})' for name, folder in KITS.items())}")
+                          f"{', '.join(f'{name} ($PDK_ROOT/{folder})' for name, folder in KITS.items())}")
+
+    # read each corner and hold it to what its name says
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"{path}: no [[corner]]")
@@ -85,9 +91,9 @@ def _file_corners(path):
         named = corner_of_name(name)
         if named is None:
             raise CornerError(f"{path}: corner name {name!r} does not parse as PROCESS_TEMPERATUREC_SUPPLY, "
-                                    "such as tt_025C_3v30 or ff_n40C_5v50")
+                              "such as tt_025C_3v30 or ff_n40C_5v50")
         if named != (corner.process, corner.temp, round(corner.vdd, 2)):
             raise CornerError(f"{path}: corner {name} names {named[0]} at {named[1]} C and {named[2]:g} V, "
-                                    f"but gives {corner.process} at {corner.temp:g} C and {corner.vdd:g} V")
+                              f"but gives {corner.process} at {corner.temp:g} C and {corner.vdd:g} V")
         corners.append(corner)
     return corners

@@ -547,8 +547,8 @@ def write_cell(cell, build, out, libraries, detailed, typical, site, kit_library
     # take this cell's figures from every corner
     paths = ", ".join(str(path) for _, path, _ in libraries.values())
     try:
-        every = {corner: (header, liberty_cell(library, path, name) if cell.kind == "logic" else None)
-                 for corner, (library, path, header) in libraries.items()}
+        every = {corner: (given, liberty_cell(library, path, name) if cell.kind == "logic" else None)
+                 for corner, (library, path, given) in libraries.items()}
         groups = {corner: every[corner][1] for corner in detailed}
         delays, curves, figures = {}, {}, {}
         if cell.kind == "logic" and cell.inputs:
@@ -627,10 +627,11 @@ def main(argv=None):
         for corner in main_corners + five_volt:
             path = build / "lib" / f"thickcell__{corner.name}.lib"
             library = read_library(path)
-            header = library_corner(library, path)
-            if (header.process, header.vdd, header.temp) != (corner.process, corner.vdd, corner.temp):
-                raise DatasheetError(f"{path}: the header gives {header}, not the limits file's {corner}")
-            libraries[corner.name] = (library, path, header)
+            given = library_corner(library, path)
+            if (given.name, given.process, given.vdd, given.temp) != (corner.name, corner.process, corner.vdd,
+                                                                        corner.temp):
+                raise DatasheetError(f"{path}: the header gives {given}, not the limits file's {corner}")
+            libraries[corner.name] = (library, path, given)
         out.mkdir(parents=True, exist_ok=True)
 
         # clear the pages of cells that are gone, where every cell is written
