@@ -18,6 +18,8 @@ TEMPLATE = ROOT / "template" / "thick12.toml"
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases"
 TT = Corner("tt_025C_3v30", "tt", 3.3, 25)
+KIT_MODELS = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
+KIT_STARTUP = Path(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/spinit"))
 
 
 def cell_names():
@@ -48,6 +50,13 @@ def write_netlist(folder, text, name):
     path = folder / name
     path.write_text(text)
     return path
+
+
+def kit_startup(folder):
+    """Write the kit's ngspice start-up file, with one thread, as the .spiceinit of a test's run folder."""
+    if not KIT_STARTUP.is_file():
+        pytest.fail(f"no ngspice start-up file {KIT_STARTUP}; set PDK_ROOT")
+    (folder / ".spiceinit").write_text(KIT_STARTUP.read_text() + "set num_threads=1\n")
 
 
 def run_extract(command, folder, timeout=300):

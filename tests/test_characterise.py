@@ -1,19 +1,19 @@
-"""Characteriser: side-state picking, failed measures, and INV_1 against a second simulation."""
+"""Characteriser: side-state picking, failed measures, and its tables against second simulations."""
 
 import json
-import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from support import CASES, CELLS, ROOT, TT, built_file, synthetic_log
-from thickcell.views.characterise import (Case, CharacteriseError, Unit, _check_settled, _energy_pj, characterise,
-                                          leakage_nw, load_corners, load_settings, main, parse, plan, slowest, summarise,
-                                          write_deck)
+from support import CASES, CELLS, KIT_MODELS, ROOT, TT, built_file, kit_startup, synthetic_log
+from thickcell.views.characterise import (NUMBER, Case, CharacteriseError, Unit, _check_settled, _energy_pj,
+                                          characterise, leakage_nw, load_corners, load_settings, main, parse, plan,
+                                          slowest, summarise, write_deck)
 from thickcell.views.corners import CornerError
 from thickcell.views.liberty import interpolate, read_library
 
@@ -150,11 +150,10 @@ def test_stuck_output_fails_and_writes_no_liberty(tmp_path):
 
 
 def second_simulation(tmp_path, netlist):
-    models = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
     deck = (CHARACTERISE / "INV_1_second.spice").read_text()
-    deck = deck.replace("{models}", models).replace("{netlist}", str(netlist))
+    deck = deck.replace("{models}", KIT_MODELS).replace("{netlist}", str(netlist))
     (tmp_path / "second.spice").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    kit_startup(tmp_path)
     result = subprocess.run(["ngspice", "-b", "second.spice"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     measured = {}
@@ -184,6 +183,65 @@ def test_inv1_delay_and_slew_match_a_second_simulation(built, tmp_path):
     # the two edges differ by far more than the tolerance, so a swap would fail above
     assert abs(second["rise_delay"] - second["fall_delay"]) > 0.2 * second["fall_delay"]
     assert sorted(group.attributes.get("when") for group in cell.find("leakage_power")) == ["!A", "A"]
+
+
+# slow input edges at ff_n40C_5v50, where the delay is near zero and the 2 ps floor binds
+
+FF_LIBERTY = ROOT / "lib" / "thickcell__ff_n40C_5v50.lib"
+# cell, output, related pin, when, table, load (pF), the deck's measures of its states
+SLOW_EDGES = [("MUX2_1", "X", "S", "!A0&A1", "cell_rise", 0.02, ["mux"]),
+              ("MAJ3_1", "X", "C", None, "cell_rise", 0.002, ["maj10", "maj01"]),
+              ("MIN3_1", "Y", "C", None, "cell_fall", 0.007, ["min10", "min01"])]
+
+
+def slow_edges(folder, netlists, step):
+    """Run the slow-edge deck at one maximum step, in the kit's mode, and return its crossing times in ns."""
+    folder.mkdir()
+    deck = (CHARACTERISE / "slow_edges_ff.spice").read_text()
+    deck = deck.replace("{models}", KIT_MODELS).replace("{netlists}", str(netlists)).replace("{step}", step)
+    (folder / "deck.spice").write_text(deck)
+    kit_startup(folder)
+    print(f"simulating {folder.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(rf"^(\w+)\s*=\s*({NUMBER})", result.stdout, re.MULTILINE))
+    names = ["input"] + [name for edge in SLOW_EDGES for name in edge[-1]]
+    missing = [name for name in names if name not in found]
+    assert not missing, f"{folder / 'deck.spice'} measured no {', '.join(missing)}"
+    return {name: float(found[name]) * 1e9 for name in names}
+
+
+def liberty_point(library, cell, output, pin, when, table, load):
+    timings = [timing for timing in library.one("cell", cell).one("pin", output).find("timing")
+               if timing.attributes.get("related_pin") == pin and timing.attributes.get("when") == when]
+    assert len(timings) == 1, f"{cell} has {len(timings)} timing groups from {pin} when {when}"
+    return interpolate(timings[0].one(table), 3.0, load)
+
+
+@pytest.mark.built
+def test_slow_edges_at_ff_match_a_simulation_in_the_kit_mode(built, tmp_path):
+    # the committed ff_n40C_5v50 Liberty at 3 ns input slew, against the extracted cells in the kit's mode
+    for name in ("MUX2_1", "MAJ3_1", "MIN3_1"):
+        built_file(built, f"extracted/{name}.spice", "make lib")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        coarse, fine = pool.map(lambda step: slow_edges(tmp_path / f"step_{step}", built / "extracted", step),
+                                ["1p", "0.1p"])
+    library = read_library(FF_LIBERTY)
+
+    # a tenth of the maximum step moves no crossing by more than 0.1 ps
+    for name in fine:
+        assert abs(fine[name] - coarse[name]) <= 1e-4, name
+
+    # each point takes the slower of its states, within 5 % or 2 ps
+    misses = []
+    for cell, output, pin, when, table, load, names in SLOW_EDGES:
+        simulated = max(fine[name] for name in names) - fine["input"]
+        written = liberty_point(library, cell, output, pin, when, table, load)
+        print(f"{cell} {pin} to {output} {table} at 3 ns, {load * 1e3:g} fF: Liberty {written:.4f} ns, "
+              f"simulated {simulated:.4f} ns")
+        if abs(written - simulated) > max(0.05 * abs(simulated), 0.002):
+            misses.append(cell)
+    assert not misses, f"{', '.join(misses)} past 5 % or 2 ps in {FF_LIBERTY}"
 
 
 def test_deck_includes_the_trimmed_models_of_its_process(cells, settings):
