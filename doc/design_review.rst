@@ -769,8 +769,8 @@ The review after the rating found that nothing had shown the fault tables conver
    * - R105
      - XNOR3_1 with MN9 stuck open, at 100 after 111: a deck at a 10 ps largest step read 1.126 V against VIL 1.117 V, and the study's 1 ns step 1.169 V; at 001 after 010, 1.244 V against 1.297 V. The study's own second simulation ran at the same step, so it could not see this.
      - high
-     - The largest step and ngspice's tolerances come from a convergence run, ``make convergence``, whose report ``reports/faults_convergence.md`` is committed: every single-fault deck of every logic cell at tt, at a tenth of the step and at a tenth of each tolerance, must keep every class and level and read within 10 mV. With the default tolerances only a step near 10 ps met that, at ten times the time (R115), so the study runs reltol = 1e-4 and chgtol = 1e-15 with a largest step of 5 ns; the largest differences are 4.9 mV and 9.6 mV. The report names the step, the tolerances and the model file and section, and a test fails when the study's differ. The second simulations, decks written apart from the study's deck writer, run at the study's tolerances.
-     - ``test_faults.py``: ``test_xnor3_reading_near_vil_against_a_tenth_of_the_step`` (1.136 V against the study's 1.133 V) and ``test_xnor3_table_at_a_tenth_of_the_step`` (11,440 readings, largest 2.6 mV), both in ``make test-built``; ``test_convergence_report_names_the_study_settings``
+     - The largest step and ngspice's tolerances come from a convergence run, ``make convergence``, whose report ``reports/faults_convergence.md`` is committed: every single-fault deck of every logic cell at tt, at a tenth of the step and at a tenth of each tolerance, must keep every class and level and read within 10 mV. With the default tolerances only a step near 10 ps met that, at ten times the time (R115), so the study runs reltol = 1e-4 and chgtol = 1e-15 with a largest step of 5 ns; the largest differences are 4.2 mV and 9.4 mV. The report names the step, the tolerances and the model file and section, and a test fails when the study's differ. The second simulations, decks written apart from the study's deck writer, run at the study's tolerances.
+     - ``test_faults.py``: ``test_xnor3_reading_near_vil_against_a_tenth_of_the_step`` (1.136 V against the study's 1.133 V) and ``test_xnor3_table_at_a_tenth_of_the_step`` (11,440 readings, largest 1.9 mV), both in ``make test-built``; ``test_convergence_report_names_the_study_settings``
    * - R106
      - MIN3_1 with MN5 stuck open, at 011 after 000: Y reads 3.68 V after 100, 000, 011 and 3.80 V after 010, 000, 011, because N1 keeps charge from two vectors back. The class is the same, but the report's previous-vector column suggests a one-step history.
      - low
@@ -911,3 +911,8 @@ The characteriser writes Liberty at tt_025C_5v00, ss_100C_4v50 and ff_n40C_5v50 
      - low
      - Each deck now runs in its own folder with ``set num_threads=1`` in a ``.spiceinit`` there.
      - no test
+   * - R128
+     - ngspice ran without the kit's start-up file, so ff_n40C_5v50 missed 5 % or 2 ps at 3 ns slew (MUX2_1 S to X, 2.8 ps).
+     - high
+     - Each run's ``.spiceinit`` is the kit's ``spinit`` plus one thread.
+     - ``test_slow_edges_at_ff_match_a_simulation_in_the_kit_mode``

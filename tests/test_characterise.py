@@ -13,7 +13,7 @@ import pytest
 from support import CASES, CELLS, KIT_MODELS, ROOT, TT, built_file, kit_startup, synthetic_log
 from thickcell.views.characterise import (NUMBER, Case, CharacteriseError, Unit, _check_settled, _energy_pj,
                                           characterise, leakage_nw, load_corners, load_settings, main, parse, plan,
-                                          slowest, summarise, write_deck)
+                                          run_ngspice, slowest, startup_text, summarise, write_deck)
 from thickcell.views.corners import CornerError
 from thickcell.views.liberty import interpolate, read_library
 
@@ -31,6 +31,25 @@ def test_slowest_takes_the_larger_in_either_order():
 def test_slowest_of_nothing_fails():
     with pytest.raises(CharacteriseError):
         slowest([])
+
+
+# ngspice start-up
+
+def test_ngspice_runs_in_the_kit_mode_on_one_thread(tmp_path):
+    deck = ("* start-up settings\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho mode $ngbehavior threads $num_threads\n"
+            ".endc\n.end\n")
+    log = run_ngspice(deck, tmp_path / "run")
+    print(log)
+    assert "mode hsa threads 1" in log
+    assert (tmp_path / "run" / ".spiceinit").read_text() == startup_text()
+
+
+def test_missing_startup_file_fails_with_its_path(tmp_path):
+    missing = tmp_path / "nokit" / "spinit"
+    with pytest.raises(CharacteriseError) as caught:
+        startup_text(missing)
+    print(caught.value)
+    assert f"no ngspice start-up file {missing}" in str(caught.value)
 
 
 # synthetic ngspice output

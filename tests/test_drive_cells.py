@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from support import CELLS, ROOT, TT, built_file
+from support import CELLS, ROOT, TT, built_file, kit_startup
 from thickcell.layout.draw import DrawError, draw
 from thickcell.layout.magic import lef_class
 from thickcell.layout.reader import ReadError, read_cell
@@ -22,8 +22,9 @@ TT_LIBERTY = "lib/thickcell__tt_025C_3v30.lib"
 
 
 def one_thread(deck, timeout):
-    """Run ngspice on a deck in its own folder, on one thread as the start-up file there says."""
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    """Run ngspice on a deck in its own folder, in the kit's mode and on one thread as the start-up file
+    there says."""
+    kit_startup(deck.parent)
     return subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                           timeout=timeout)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from support import CASES, CELLS, ROOT, RULES, TEMPLATE, TT, write_netlist
+from support import CASES, CELLS, ROOT, RULES, TEMPLATE, TT, kit_startup, write_netlist
 from thickcell.layout.rules import load_rules
 from thickcell.layout.template import load_template
 from thickcell.studies import faults
@@ -756,7 +756,7 @@ def second_simulation(name, copies, folder, step_ns, prefix):
     deck = (CASES / "faults" / name).read_text().replace("{models}", STUDY.models).replace("{netlist}", str(netlist))
     deck = deck.replace("{options}", faults.option_text(STUDY))
     (folder / "deck.spice").write_text(deck.replace("{step}", f"{step_ns:g}n"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    kit_startup(folder)
     print(f"simulating {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith(f"{prefix} ")]

@@ -22,6 +22,7 @@ from .liberty import write_library
 from .sources import cell_names, source_arguments
 
 SETTINGS = "template/characterise.toml"
+STARTUP = "$PDK_ROOT/sky130A/libs.tech/combined/spinit"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -296,14 +297,23 @@ def _measures(unit, case, middle, low, high):
 
 # run
 
+def startup_text(path=STARTUP):
+    """The kit's ngspice start-up file, which sets the compatibility mode that its models are written for,
+    and one thread."""
+    path = Path(os.path.expandvars(path))
+    if not path.is_file():
+        raise CharacteriseError(f"no ngspice start-up file {path}; set PDK_ROOT")
+    return path.read_text() + "set num_threads=1\n"
+
+
 def run_ngspice(deck, folder):
-    """Run one deck in its own folder on one thread and return what ngspice printed."""
+    """Run one deck in its own folder on one thread, in the kit's mode, and return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(deck)
 
     # ngspice runs a second OpenMP thread unless its start-up file says otherwise
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(startup_text())
     try:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:

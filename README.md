@@ -286,7 +286,7 @@ The sample runs two cores a run, with as many runs at once as the cores allow, a
 
 ### Characterisation
 
-`thickcell characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the corners of both configurations: the two of the main specification and the three of the 5 V set (see "5 V corner set" below). One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/views/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
+`thickcell characterise` simulates each logic cell's netlist from `signoff extract` (`build/extracted/NAME.spice`) with the kit's combined models at the corners of both configurations: the two of the main specification and the three of the 5 V set (see "5 V corner set" below). One ngspice process runs every point of one cell at one corner in a single control loop, on one thread in its own folder (`build/characterise/CORNER/NAME/`), and a pool runs one process a core. The folder's `.spiceinit` is the kit's start-up file (`$PDK_ROOT/sky130A/libs.tech/combined/spinit`) with `set num_threads=1` added, so ngspice reads the models in the kit's HSPICE compatibility mode (`ngbehavior=hsa`), as signoff's re-simulation does. The fault study and the variant comparison start ngspice the same way. Each deck includes the kit's models trimmed to the devices that the extracted cells call (`build/characterise/models/PROCESS.spice`, written at run time by `thickcell/views/devicemodels.py`; see "Transistor fault tables"), which load in 0.1 s where the whole library takes about 10 s. The Liberty that the work tree's run wrote with them equals, byte for byte, the one written with the whole library.
 
 | corner | process | VDD | temperature |
 |---|---|---|---|
@@ -324,7 +324,7 @@ Characterising the three logic cells at both corners took 2 min 20 s on 2 cores 
 
 The worst delay, the costliest energy and the largest input capacitance of a cell are picked in one place, `thickcell/views/summary.py`, for this summary, the datasheets and the variant comparison alike. The first of two equal figures is taken.
 
-The figures below were printed by `thickcell summary lib/thickcell__tt_025C_3v30.lib lib/thickcell__ss_100C_3v00.lib` on the committed Liberty files, from `make views` of the repair that added the edge rule. That repair lengthened the outer N sources and drains of every logic cell but INV_1 and the ties at the committed point, which moved these delays by at most 0.6 % and no capacitance.
+The figures below were printed by `thickcell summary lib/thickcell__tt_025C_3v30.lib lib/thickcell__ss_100C_3v00.lib` on the committed Liberty files, which `make views` wrote in the work tree of the repair that runs ngspice in the kit's mode.
 
 | cell | corner | worst delay at 0.1 ns, 20 fF (ns) | arc | largest input capacitance (fF) | mean leakage (nW) |
 |---|---|---|---|---|---|
@@ -333,15 +333,15 @@ The figures below were printed by `thickcell summary lib/thickcell__tt_025C_3v30
 | MAJ3_1 | tt_025C_3v30 | 0.526 | A to X, output fall | 6.92 (A) | 0.057 |
 | MAJ3_1 | ss_100C_3v00 | 0.746 | A to X, output fall | 6.82 (A) | 0.227 |
 | XOR3_1 | tt_025C_3v30 | 1.129 | A to X, output rise | 6.64 (C) | 0.121 |
-| XOR3_1 | ss_100C_3v00 | 1.608 | A to X, output rise | 6.53 (C) | 0.493 |
+| XOR3_1 | ss_100C_3v00 | 1.607 | A to X, output rise | 6.54 (C) | 0.492 |
 | INV_4 | tt_025C_3v30 | 0.116 | A to Y, output rise | 14.86 (A) | 0.067 |
 | INV_4 | ss_100C_3v00 | 0.146 | A to Y, output rise | 14.57 (A) | 0.350 |
 | BUF_2 | tt_025C_3v30 | 0.248 | A to X, output fall | 4.59 (A) | 0.051 |
 | BUF_2 | ss_100C_3v00 | 0.332 | A to X, output fall | 4.50 (A) | 0.272 |
 | MIN3_1 | tt_025C_3v30 | 0.635 | B to Y, output rise | 6.77 (B) | 0.041 |
-| MIN3_1 | ss_100C_3v00 | 0.884 | B to Y, output rise | 6.64 (B) | 0.138 |
+| MIN3_1 | ss_100C_3v00 | 0.884 | B to Y, output rise | 6.65 (B) | 0.138 |
 | XNOR3_1 | tt_025C_3v30 | 1.018 | A to X, output rise | 6.81 (C) | 0.118 |
-| XNOR3_1 | ss_100C_3v00 | 1.448 | A to X, output rise | 6.71 (C) | 0.454 |
+| XNOR3_1 | ss_100C_3v00 | 1.447 | A to X, output rise | 6.71 (C) | 0.454 |
 | MUX2_1 | tt_025C_3v30 | 0.594 | S to X, output fall | 6.91 (S) | 0.076 |
 | MUX2_1 | ss_100C_3v00 | 0.840 | S to X, output fall | 6.79 (S) | 0.313 |
 
@@ -498,7 +498,7 @@ The single faults run through every ordered pair of input vectors in one transie
 
 A pair runs a shorter walk of its own. At a vector where no output or inner gate net of the faulty copy can float, whatever level each inner gate net takes, every such node is driven, so its reading does not depend on the vectors before. The study finds those vectors by the switch-level reading below, trying both levels of every inner gate net, and gives each pair the shortest walk that enters every other vector (where a node can float) from every vector and holds each vector at least once. The walk starts at a vector where nothing floats, so that the settling vector leaves no node at the operating point's level. A pair where nothing can float holds each vector once (9 vectors), and a pair where a node can float at every vector runs the de Bruijn sequence. The 2076 pairs run 65,951 vectors in all, where the de Bruijn sequence would take 130,296, and they are dealt into decks by the length of their walks. Each copy has its own input sources where its walk differs from the deck's longest, which the fault-free copy runs. The argument assumes that a driven node has one steady level, which holds for the static cells of the voted adder; the single faults keep every ordered pair.
 
-The transient's largest time step and ngspice's tolerances come from a convergence run, `make convergence`, which writes [reports/faults_convergence.md](reports/faults_convergence.md). It runs every single-fault deck of every logic cell at tt three times: at the study's settings, at a tenth of the largest step, and with each tolerance a tenth as large. Every reading of every output and inner gate net must keep its class (or level) and lie within 10 mV of the study's. With ngspice's default tolerances a floating node's reading wandered by tens of millivolts down to a step near 10 ps, which takes about ten times as long as 1 ns, because the default reltol of 1e-3 accepts each Newton solution within a few millivolts and a node with no path to a rail keeps every error. XNOR3_1's deck of MN8, MN9 and MN10 read 44 mV apart at 0.1 ns and at 10 ps, and 1.6 mV apart at 10 ps and 1 ps. With reltol = 1e-4 and chgtol = 1e-15, a largest step of 5 ns (the vector) converges: the committed report's largest difference is 4.9 mV at a tenth of the step and 9.6 mV at a tenth of the tolerances, both on MUX2_1 with MNB stuck open. The report names the step, the tolerances and the model file and section, and a test fails when the study's settings differ from them, so you run `make convergence` and commit its report whenever you change the step, the tolerances or the models. It takes about a minute on 8 cores and is not run in CI. `make test-built` runs XNOR3_1's whole single-fault table at a tenth of the step against the study's own decks instead.
+The transient's largest time step and ngspice's tolerances come from a convergence run, `make convergence`, which writes [reports/faults_convergence.md](reports/faults_convergence.md). It runs every single-fault deck of every logic cell at tt three times: at the study's settings, at a tenth of the largest step, and with each tolerance a tenth as large. Every reading of every output and inner gate net must keep its class (or level) and lie within 10 mV of the study's. With ngspice's default tolerances a floating node's reading wandered by tens of millivolts down to a step near 10 ps, which takes about ten times as long as 1 ns, because the default reltol of 1e-3 accepts each Newton solution within a few millivolts and a node with no path to a rail keeps every error. XNOR3_1's deck of MN8, MN9 and MN10 read 44 mV apart at 0.1 ns and at 10 ps, and 1.6 mV apart at 10 ps and 1 ps. With reltol = 1e-4 and chgtol = 1e-15, a largest step of 5 ns (the vector) converges: the committed report's largest difference is 4.2 mV at a tenth of the step and 9.4 mV at a tenth of the tolerances, both on MUX2_1 with MNB stuck open. The report names the step, the tolerances and the model file and section, and a test fails when the study's settings differ from them, so you run `make convergence` and commit its report whenever you change the step, the tolerances or the models. It takes about a minute on 8 cores and is not run in CI. `make test-built` runs XNOR3_1's whole single-fault table at a tenth of the step against the study's own decks instead.
 
 INV_1's deck also sweeps a fault-free copy in 1 mV steps. VIL and VIH are the points where the slope of its transfer curve passes -1, and each corner's pair is printed with its tables. An output reading is classed as the paper classes it:
 
@@ -555,7 +555,7 @@ The times of the study are under "The adder's rating" below, with the rating's.
 | `xnor3_second.spice` | XNOR3_1 with MN9 stuck open at 100 after 111 and 011, at a tenth of the study's step (R105) | 1.136 V against the study's 1.133 V, 16 mV above VIL, and the model gives that key 0 as well as X |
 | `min3_history.spice` | MIN3_1 with MN5 stuck open at 011 after 100, 000 and after 010, 000 (R106) | 3.691 V and 3.807 V, both faulty, 0.116 V apart, within `spread_v`; the study's own reading after 010, 000 is 3.807 V |
 
-`make test-built` also runs every single-fault deck of XNOR3_1 at tt at a tenth of the largest step against the study's own decks: 11,440 readings, the largest 2.6 mV apart, no class moved. `make test` holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), the unity-gain finder against a tanh curve worked by hand, INV_1's counts against a reading of its four faults, and the committed convergence report's settings against the study's. It tests the classes, the spread around VIL, VIH and the band's edge, and the convergence limit just past each limit; the worst reading, the largest difference and the outer crossings with unequal values in both orders; floating nets, diode-connected devices and the nets that carry charge from further back; the walks of floating vectors and their decks; a fault on a device that does not exist; pairs that leave out a transistor's own two faults; and a missing or garbled netlist, settings file, ngspice table or log, and decks to compare that differ in number or length, each of which fails. `tests/test_matching.py` matches made-up netlists whose stack nets are unnamed, two stacks that only their second device tells apart, and refuses, with the netlist's path, a stack in another order, a shared name on the wrong net, an extra or a missing transistor. `tests/test_devicemodels.py` tests the trimming on a made-up library: what it keeps and drops, the model bins that hold each size (an edge between two bins keeps both), and a missing section, subcircuit, include, `.ends` or bin, each of which fails with the library's path.
+`make test-built` also runs every single-fault deck of XNOR3_1 at tt at a tenth of the largest step against the study's own decks: 11,440 readings, the largest 1.9 mV apart, no class moved. `make test` holds VIL and VIH at tt against a reading of the transfer curve at 20 mV steps (1.116 V and 1.680 V), the unity-gain finder against a tanh curve worked by hand, INV_1's counts against a reading of its four faults, and the committed convergence report's settings against the study's. It tests the classes, the spread around VIL, VIH and the band's edge, and the convergence limit just past each limit; the worst reading, the largest difference and the outer crossings with unequal values in both orders; floating nets, diode-connected devices and the nets that carry charge from further back; the walks of floating vectors and their decks; a fault on a device that does not exist; pairs that leave out a transistor's own two faults; and a missing or garbled netlist, settings file, ngspice table or log, and decks to compare that differ in number or length, each of which fails. `tests/test_matching.py` matches made-up netlists whose stack nets are unnamed, two stacks that only their second device tells apart, and refuses, with the netlist's path, a stack in another order, a shared name on the wrong net, an extra or a missing transistor. `tests/test_devicemodels.py` tests the trimming on a made-up library: what it keeps and drops, the model bins that hold each size (an edge between two bins keeps both), and a missing section, subcircuit, include, `.ends` or bin, each of which fails with the library's path.
 
 ### The adder's rating
 

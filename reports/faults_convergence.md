@@ -19,13 +19,13 @@ Every single-fault deck of every logic cell ran at tt_025C_3v30 three times: at 
 | BUF_2 | 130 | 1.51 | MP0 stuck-open, an at 0 after 1 (-0.2136 V and -0.2121 V) | 0 |
 | INV_1 | 25 | 0.76 | MN stuck-open, Y at 1 after 0 (3.5388 V and 3.5395 V) | 0 |
 | INV_4 | 90 | 0.12 | fault-free, Y at 0 after 0 (3.3001 V and 3.2999 V) | 0 |
-| MAJ3_1 | 3380 | 4.40 | MP2 stuck-open, xb at 001 after 010 (2.4785 V and 2.4828 V) | 0 |
-| MIN3_1 | 1430 | 1.14 | MN5 stuck-open, Y at 011 after 000 (3.8047 V and 3.8059 V) | 0 |
-| MUX2_1 | 5070 | 4.86 | MNB stuck-open, X at 100 after 011 (1.7447 V and 1.7495 V) | 0 |
+| MAJ3_1 | 3380 | 4.18 | MP2 stuck-open, xb at 001 after 010 (2.4785 V and 2.4826 V) | 0 |
+| MIN3_1 | 1430 | 3.57 | MP4 stuck-open, Y at 100 after 011 (0.6799 V and 0.6763 V) | 0 |
+| MUX2_1 | 5070 | 4.24 | MNB stuck-open, X at 100 after 011 (1.7449 V and 1.7492 V) | 0 |
 | TIEHI | 20 | 0.00 | MP stuck-open, ng at - after - (0.0000 V and 0.0000 V) | 0 |
 | TIELO | 20 | 0.00 | MN stuck-open, LO at - after - (-0.0000 V and -0.0000 V) | 0 |
-| XNOR3_1 | 11440 | 2.61 | MP5 stuck-open, axb at 011 after 100 (-0.2357 V and -0.2383 V) | 0 |
-| XOR3_1 | 11440 | 1.35 | MN7 stuck-open, nr2 at 001 after 000 (3.7976 V and 3.7989 V) | 0 |
+| XNOR3_1 | 11440 | 1.89 | MN5 stuck-open, X at 000 after 111 (3.0671 V and 3.0689 V) | 0 |
+| XOR3_1 | 11440 | 2.22 | MP8 stuck-open, X at 010 after 001 (1.5554 V and 1.5531 V) | 0 |
 
 ## A tenth of each tolerance
 
@@ -35,11 +35,11 @@ Every single-fault deck of every logic cell ran at tt_025C_3v30 three times: at 
 | INV_1 | 25 | 0.24 | MN stuck-open, Y at 1 after 0 (3.5388 V and 3.5390 V) | 0 |
 | INV_4 | 90 | 0.09 | fault-free, Y at 0 after 1 (3.2999 V and 3.3000 V) | 0 |
 | MAJ3_1 | 3380 | 4.03 | MP2 stuck-open, xb at 001 after 010 (2.4785 V and 2.4825 V) | 0 |
-| MIN3_1 | 1430 | 0.94 | MN5 stuck-open, Y at 011 after 101 (3.1942 V and 3.1933 V) | 0 |
-| MUX2_1 | 5070 | 9.63 | MNB stuck-open, X at 100 after 011 (1.7447 V and 1.7543 V) | 0 |
+| MIN3_1 | 1430 | 3.05 | MP4 stuck-open, Y at 100 after 011 (0.6799 V and 0.6768 V) | 0 |
+| MUX2_1 | 5070 | 9.38 | MNB stuck-open, X at 100 after 011 (1.7449 V and 1.7543 V) | 0 |
 | TIEHI | 20 | 0.00 | fault-free, HI at - after - (3.3000 V and 3.3000 V) | 0 |
 | TIELO | 20 | 0.00 | fault-free, LO at - after - (-0.0000 V and -0.0000 V) | 0 |
-| XNOR3_1 | 11440 | 5.00 | MN5 stuck-open, X at 000 after 111 (3.0670 V and 3.0720 V) | 0 |
-| XOR3_1 | 11440 | 5.40 | MP8 stuck-open, X at 100 after 111 (1.6469 V and 1.6415 V) | 0 |
+| XNOR3_1 | 11440 | 4.98 | MN5 stuck-open, X at 000 after 111 (3.0671 V and 3.0720 V) | 0 |
+| XOR3_1 | 11440 | 6.62 | MP8 stuck-open, X at 010 after 001 (1.5554 V and 1.5487 V) | 0 |
 
 Converged: every reading keeps its class and lies within the limit in both runs.

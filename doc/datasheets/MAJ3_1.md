@@ -63,11 +63,11 @@ Each arc is given at its slower output edge, at 0.1 ns input slew, over every si
 | | delay (ns) | 0.512 | 0.592 | 0.746 | 1.003 |
 | | output slew (ns) | 0.123 | 0.186 | 0.332 | 0.933 |
 | B to X | slower edge | fall | fall | fall | rise |
-| | delay (ns) | 0.508 | 0.588 | 0.742 | 1.011 |
+| | delay (ns) | 0.507 | 0.587 | 0.742 | 1.011 |
 | | output slew (ns) | 0.123 | 0.194 | 0.350 | 0.934 |
 | C to X | slower edge | fall | fall | fall | rise |
-| | delay (ns) | 0.424 | 0.503 | 0.656 | 0.955 |
-| | output slew (ns) | 0.128 | 0.199 | 0.353 | 0.931 |
+| | delay (ns) | 0.424 | 0.502 | 0.656 | 0.955 |
+| | output slew (ns) | 0.127 | 0.199 | 0.353 | 0.931 |
 
 ![MAJ3_1 worst delay against load](MAJ3_1_delay.svg)
 
@@ -88,12 +88,12 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 0 | 0 | 0 | 0.03767 | 0.1073 |
 | 0 | 0 | 1 | 0.07816 | 0.31 |
 | 0 | 1 | 0 | 0.07035 | 0.3018 |
-| 0 | 1 | 1 | 0.0445 | 0.1878 |
+| 0 | 1 | 1 | 0.0445 | 0.1877 |
 | 1 | 0 | 0 | 0.05552 | 0.3118 |
-| 1 | 0 | 1 | 0.06033 | 0.2009 |
-| 1 | 1 | 0 | 0.06814 | 0.2078 |
-| 1 | 1 | 1 | 0.0445 | 0.1852 |
-| mean | | | 0.0574 | 0.2266 |
+| 1 | 0 | 1 | 0.06033 | 0.2008 |
+| 1 | 1 | 0 | 0.06814 | 0.2077 |
+| 1 | 1 | 1 | 0.0445 | 0.1851 |
+| mean | | | 0.0574 | 0.2265 |
 
 ## At every corner
 
@@ -103,13 +103,13 @@ The worst delay of each arc, over both output edges and every side state, and it
 |---|---|---|---|---|---|
 | supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
 | temperature (C) | 25 | 100 | 25 | 100 | -40 |
-| A to X worst delay (ns) | 0.526 | 0.746 | 0.368 | 0.500 | 0.283 |
+| A to X worst delay (ns) | 0.526 | 0.746 | 0.368 | 0.500 | 0.282 |
 | B to X worst delay (ns) | 0.525 | 0.742 | 0.374 | 0.503 | 0.292 |
 | C to X worst delay (ns) | 0.467 | 0.656 | 0.336 | 0.448 | 0.265 |
-| A to X energy (pJ) | 0.1575 | 0.1331 | 0.3856 | 0.3148 | 0.4720 |
-| B to X energy (pJ) | 0.1510 | 0.1277 | 0.3726 | 0.3031 | 0.4578 |
-| C to X energy (pJ) | 0.1323 | 0.1112 | 0.3318 | 0.2665 | 0.4136 |
-| mean leakage (nW) | 0.0574 | 0.2266 | 0.1375 | 0.5062 | 0.1272 |
+| A to X energy (pJ) | 0.1575 | 0.1331 | 0.3856 | 0.3148 | 0.4719 |
+| B to X energy (pJ) | 0.1510 | 0.1277 | 0.3726 | 0.3031 | 0.4576 |
+| C to X energy (pJ) | 0.1323 | 0.1112 | 0.3318 | 0.2665 | 0.4135 |
+| mean leakage (nW) | 0.0574 | 0.2265 | 0.1375 | 0.5062 | 0.1279 |
 
 ## Transistors
 

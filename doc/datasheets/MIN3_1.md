@@ -31,7 +31,7 @@ Minority of three. It is drawn from a 1.8 V source netlist whose devices are ret
 | pin | direction | use | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
 |---|---|---|---|---|
 | A | input | signal | 6.61 | 6.51 |
-| B | input | signal | 6.77 | 6.64 |
+| B | input | signal | 6.77 | 6.65 |
 | C | input | signal | 3.50 | 3.44 |
 | Y | output | signal | - | - |
 | VDD | inout | power | - | - |
@@ -60,14 +60,14 @@ Each arc is given at its slower output edge, at 0.1 ns input slew, over every si
 | arc | figure | 2 fF | 7 fF | 20 fF | 45 fF |
 |---|---|---|---|---|---|
 | A to Y | slower edge | rise | rise | rise | rise |
-| | delay (ns) | 0.318 | 0.475 | 0.871 | 1.627 |
-| | output slew (ns) | 0.298 | 0.516 | 1.082 | 2.169 |
+| | delay (ns) | 0.318 | 0.474 | 0.871 | 1.626 |
+| | output slew (ns) | 0.298 | 0.515 | 1.080 | 2.165 |
 | B to Y | slower edge | rise | rise | rise | rise |
-| | delay (ns) | 0.319 | 0.482 | 0.884 | 1.643 |
-| | output slew (ns) | 0.299 | 0.516 | 1.082 | 2.169 |
+| | delay (ns) | 0.319 | 0.482 | 0.884 | 1.642 |
+| | output slew (ns) | 0.298 | 0.516 | 1.080 | 2.165 |
 | C to Y | slower edge | rise | rise | rise | rise |
-| | delay (ns) | 0.243 | 0.401 | 0.798 | 1.554 |
-| | output slew (ns) | 0.303 | 0.521 | 1.086 | 2.171 |
+| | delay (ns) | 0.243 | 0.400 | 0.798 | 1.553 |
+| | output slew (ns) | 0.302 | 0.521 | 1.084 | 2.167 |
 
 ![MIN3_1 worst delay against load](MIN3_1_delay.svg)
 
@@ -88,12 +88,12 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 0 | 0 | 0 | 0.02676 | 0.09468 |
 | 0 | 0 | 1 | 0.06725 | 0.2971 |
 | 0 | 1 | 0 | 0.05943 | 0.2895 |
-| 0 | 1 | 1 | 0.02183 | 0.02256 |
+| 0 | 1 | 1 | 0.02183 | 0.02246 |
 | 1 | 0 | 0 | 0.0446 | 0.2995 |
-| 1 | 0 | 1 | 0.03765 | 0.03565 |
-| 1 | 1 | 0 | 0.04546 | 0.0425 |
-| 1 | 1 | 1 | 0.02183 | 0.0199 |
-| mean | | | 0.0406 | 0.1377 |
+| 1 | 0 | 1 | 0.03765 | 0.03554 |
+| 1 | 1 | 0 | 0.04547 | 0.04234 |
+| 1 | 1 | 1 | 0.02183 | 0.01983 |
+| mean | | | 0.0406 | 0.1376 |
 
 ## At every corner
 
@@ -103,13 +103,13 @@ The worst delay of each arc, over both output edges and every side state, and it
 |---|---|---|---|---|---|
 | supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
 | temperature (C) | 25 | 100 | 25 | 100 | -40 |
-| A to Y worst delay (ns) | 0.623 | 0.871 | 0.415 | 0.564 | 0.312 |
-| B to Y worst delay (ns) | 0.635 | 0.884 | 0.428 | 0.576 | 0.326 |
-| C to Y worst delay (ns) | 0.575 | 0.798 | 0.389 | 0.521 | 0.298 |
-| A to Y energy (pJ) | 0.0749 | 0.0637 | 0.1778 | 0.1472 | 0.2133 |
-| B to Y energy (pJ) | 0.0725 | 0.0613 | 0.1728 | 0.1424 | 0.2080 |
+| A to Y worst delay (ns) | 0.623 | 0.871 | 0.415 | 0.565 | 0.310 |
+| B to Y worst delay (ns) | 0.635 | 0.884 | 0.428 | 0.577 | 0.325 |
+| C to Y worst delay (ns) | 0.575 | 0.798 | 0.389 | 0.522 | 0.297 |
+| A to Y energy (pJ) | 0.0749 | 0.0637 | 0.1778 | 0.1473 | 0.2133 |
+| B to Y energy (pJ) | 0.0725 | 0.0613 | 0.1728 | 0.1424 | 0.2079 |
 | C to Y energy (pJ) | 0.0534 | 0.0451 | 0.1290 | 0.1048 | 0.1589 |
-| mean leakage (nW) | 0.0406 | 0.1377 | 0.09669 | 0.304 | 0.09394 |
+| mean leakage (nW) | 0.0406 | 0.1376 | 0.09669 | 0.304 | 0.09466 |
 
 ## Transistors
 

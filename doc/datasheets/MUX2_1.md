@@ -61,13 +61,13 @@ Each arc is given at its slower output edge, at 0.1 ns input slew, over every si
 |---|---|---|---|---|---|
 | A0 to X | slower edge | fall | fall | fall | rise |
 | | delay (ns) | 0.526 | 0.604 | 0.759 | 1.041 |
-| | output slew (ns) | 0.125 | 0.189 | 0.338 | 0.943 |
+| | output slew (ns) | 0.124 | 0.189 | 0.338 | 0.943 |
 | A1 to X | slower edge | fall | fall | fall | rise |
 | | delay (ns) | 0.436 | 0.515 | 0.670 | 0.956 |
-| | output slew (ns) | 0.125 | 0.189 | 0.339 | 0.938 |
+| | output slew (ns) | 0.125 | 0.189 | 0.338 | 0.938 |
 | S to X | slower edge | fall | fall | fall | rise |
-| | delay (ns) | 0.607 | 0.685 | 0.840 | 1.170 |
-| | output slew (ns) | 0.125 | 0.190 | 0.339 | 0.940 |
+| | delay (ns) | 0.606 | 0.685 | 0.840 | 1.170 |
+| | output slew (ns) | 0.125 | 0.189 | 0.338 | 0.940 |
 
 ![MUX2_1 worst delay against load](MUX2_1_delay.svg)
 
@@ -88,12 +88,12 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 | 0 | 0 | 0 | 0.06869 | 0.3617 |
 | 0 | 0 | 1 | 0.05693 | 0.2092 |
 | 0 | 1 | 0 | 0.09302 | 0.4638 |
-| 0 | 1 | 1 | 0.05542 | 0.2002 |
-| 1 | 0 | 0 | 0.09882 | 0.3792 |
+| 0 | 1 | 1 | 0.05542 | 0.2001 |
+| 1 | 0 | 0 | 0.09882 | 0.3791 |
 | 1 | 0 | 1 | 0.08126 | 0.3113 |
-| 1 | 1 | 0 | 0.09855 | 0.3788 |
+| 1 | 1 | 0 | 0.09855 | 0.3787 |
 | 1 | 1 | 1 | 0.05542 | 0.2001 |
-| mean | | | 0.07601 | 0.3131 |
+| mean | | | 0.07601 | 0.313 |
 
 ## At every corner
 
@@ -103,13 +103,13 @@ The worst delay of each arc, over both output edges and every side state, and it
 |---|---|---|---|---|---|
 | supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
 | temperature (C) | 25 | 100 | 25 | 100 | -40 |
-| A0 to X worst delay (ns) | 0.539 | 0.759 | 0.379 | 0.512 | 0.292 |
-| A1 to X worst delay (ns) | 0.478 | 0.670 | 0.345 | 0.458 | 0.273 |
-| S to X worst delay (ns) | 0.594 | 0.840 | 0.426 | 0.571 | 0.334 |
+| A0 to X worst delay (ns) | 0.539 | 0.759 | 0.379 | 0.513 | 0.291 |
+| A1 to X worst delay (ns) | 0.478 | 0.670 | 0.345 | 0.458 | 0.272 |
+| S to X worst delay (ns) | 0.594 | 0.840 | 0.426 | 0.572 | 0.334 |
 | A0 to X energy (pJ) | 0.1693 | 0.1425 | 0.4182 | 0.3397 | 0.5139 |
-| A1 to X energy (pJ) | 0.1322 | 0.1106 | 0.3263 | 0.2613 | 0.4085 |
-| S to X energy (pJ) | 0.2485 | 0.2073 | 0.6246 | 0.4979 | 0.7894 |
-| mean leakage (nW) | 0.07601 | 0.3131 | 0.1832 | 0.709 | 0.1657 |
+| A1 to X energy (pJ) | 0.1322 | 0.1106 | 0.3263 | 0.2613 | 0.4084 |
+| S to X energy (pJ) | 0.2485 | 0.2073 | 0.6246 | 0.4980 | 0.7891 |
+| mean leakage (nW) | 0.07601 | 0.313 | 0.1832 | 0.7091 | 0.1663 |
 
 ## Transistors
 

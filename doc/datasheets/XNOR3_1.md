@@ -60,14 +60,14 @@ Each arc is given at its slower output edge, at 0.1 ns input slew, over every si
 | arc | figure | 2 fF | 7 fF | 20 fF | 45 fF |
 |---|---|---|---|---|---|
 | A to X | slower edge | rise | rise | rise | rise |
-| | delay (ns) | 0.994 | 1.083 | 1.448 | 2.204 |
-| | output slew (ns) | 0.385 | 0.593 | 1.141 | 2.227 |
+| | delay (ns) | 0.994 | 1.084 | 1.447 | 2.203 |
+| | output slew (ns) | 0.384 | 0.592 | 1.139 | 2.224 |
 | B to X | slower edge | fall | fall | rise | rise |
-| | delay (ns) | 0.956 | 1.047 | 1.426 | 2.182 |
-| | output slew (ns) | 0.213 | 0.328 | 1.141 | 2.227 |
+| | delay (ns) | 0.956 | 1.047 | 1.425 | 2.181 |
+| | output slew (ns) | 0.213 | 0.327 | 1.139 | 2.224 |
 | C to X | slower edge | rise | rise | rise | rise |
-| | delay (ns) | 0.381 | 0.517 | 0.914 | 1.670 |
-| | output slew (ns) | 0.161 | 0.580 | 1.145 | 2.231 |
+| | delay (ns) | 0.382 | 0.516 | 0.914 | 1.669 |
+| | output slew (ns) | 0.161 | 0.579 | 1.143 | 2.228 |
 
 ![XNOR3_1 worst delay against load](XNOR3_1_delay.svg)
 
@@ -79,21 +79,21 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 |---|---|---|
 | A to X | 0.3117 | 0.2606 |
 | B to X | 0.3063 | 0.2563 |
-| C to X | 0.1485 | 0.1258 |
+| C to X | 0.1485 | 0.1257 |
 
 ## Leakage
 
 | A | B | C | tt_025C_3v30 (nW) | ss_100C_3v00 (nW) |
 |---|---|---|---|---|
 | 0 | 0 | 0 | 0.1228 | 0.6162 |
-| 0 | 0 | 1 | 0.1303 | 0.4916 |
-| 0 | 1 | 0 | 0.09965 | 0.4883 |
-| 0 | 1 | 1 | 0.09965 | 0.4856 |
-| 1 | 0 | 0 | 0.1303 | 0.492 |
-| 1 | 0 | 1 | 0.1303 | 0.4892 |
-| 1 | 1 | 0 | 0.1127 | 0.346 |
-| 1 | 1 | 1 | 0.1203 | 0.2213 |
-| mean | | | 0.1182 | 0.4538 |
+| 0 | 0 | 1 | 0.1303 | 0.4914 |
+| 0 | 1 | 0 | 0.09965 | 0.4882 |
+| 0 | 1 | 1 | 0.09965 | 0.4854 |
+| 1 | 0 | 0 | 0.1303 | 0.4918 |
+| 1 | 0 | 1 | 0.1303 | 0.489 |
+| 1 | 1 | 0 | 0.1127 | 0.3458 |
+| 1 | 1 | 1 | 0.1203 | 0.221 |
+| mean | | | 0.1182 | 0.4536 |
 
 ## At every corner
 
@@ -103,13 +103,13 @@ The worst delay of each arc, over both output edges and every side state, and it
 |---|---|---|---|---|---|
 | supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
 | temperature (C) | 25 | 100 | 25 | 100 | -40 |
-| A to X worst delay (ns) | 1.018 | 1.448 | 0.686 | 0.937 | 0.521 |
-| B to X worst delay (ns) | 1.005 | 1.426 | 0.686 | 0.930 | 0.525 |
-| C to X worst delay (ns) | 0.651 | 0.914 | 0.433 | 0.590 | 0.324 |
-| A to X energy (pJ) | 0.3117 | 0.2606 | 0.7564 | 0.6120 | 0.9269 |
-| B to X energy (pJ) | 0.3063 | 0.2563 | 0.7465 | 0.6035 | 0.9153 |
-| C to X energy (pJ) | 0.1485 | 0.1258 | 0.3532 | 0.2857 | 0.4375 |
-| mean leakage (nW) | 0.1182 | 0.4538 | 0.2843 | 1.023 | 0.2601 |
+| A to X worst delay (ns) | 1.018 | 1.447 | 0.686 | 0.939 | 0.518 |
+| B to X worst delay (ns) | 1.005 | 1.425 | 0.686 | 0.931 | 0.523 |
+| C to X worst delay (ns) | 0.651 | 0.914 | 0.433 | 0.591 | 0.323 |
+| A to X energy (pJ) | 0.3117 | 0.2606 | 0.7564 | 0.6122 | 0.9267 |
+| B to X energy (pJ) | 0.3063 | 0.2563 | 0.7465 | 0.6037 | 0.9150 |
+| C to X energy (pJ) | 0.1485 | 0.1257 | 0.3532 | 0.2857 | 0.4373 |
+| mean leakage (nW) | 0.1182 | 0.4536 | 0.2843 | 1.023 | 0.262 |
 
 ## Transistors
 

@@ -32,7 +32,7 @@ Three-input exclusive OR. It is drawn from a 1.8 V source netlist whose devices 
 |---|---|---|---|---|
 | A | input | signal | 6.01 | 5.91 |
 | B | input | signal | 6.63 | 6.53 |
-| C | input | signal | 6.64 | 6.53 |
+| C | input | signal | 6.64 | 6.54 |
 | X | output | signal | - | - |
 | VDD | inout | power | - | - |
 | VSS | inout | ground | - | - |
@@ -60,14 +60,14 @@ Each arc is given at its slower output edge, at 0.1 ns input slew, over every si
 | arc | figure | 2 fF | 7 fF | 20 fF | 45 fF |
 |---|---|---|---|---|---|
 | A to X | slower edge | rise | rise | rise | rise |
-| | delay (ns) | 1.067 | 1.218 | 1.608 | 2.359 |
-| | output slew (ns) | 0.283 | 0.503 | 1.075 | 2.165 |
+| | delay (ns) | 1.067 | 1.218 | 1.607 | 2.357 |
+| | output slew (ns) | 0.283 | 0.502 | 1.073 | 2.162 |
 | B to X | slower edge | rise | rise | rise | rise |
-| | delay (ns) | 1.009 | 1.160 | 1.550 | 2.300 |
-| | output slew (ns) | 0.284 | 0.504 | 1.075 | 2.165 |
+| | delay (ns) | 1.009 | 1.159 | 1.549 | 2.299 |
+| | output slew (ns) | 0.283 | 0.503 | 1.073 | 2.162 |
 | C to X | slower edge | fall | fall | rise | rise |
-| | delay (ns) | 0.432 | 0.513 | 0.902 | 1.658 |
-| | output slew (ns) | 0.136 | 0.208 | 1.032 | 2.118 |
+| | delay (ns) | 0.432 | 0.513 | 0.901 | 1.657 |
+| | output slew (ns) | 0.136 | 0.208 | 1.030 | 2.114 |
 
 ![XOR3_1 worst delay against load](XOR3_1_delay.svg)
 
@@ -85,15 +85,15 @@ Rise plus fall internal energy of each arc at 0.1 ns input slew and 20 fF, the m
 
 | A | B | C | tt_025C_3v30 (nW) | ss_100C_3v00 (nW) |
 |---|---|---|---|---|
-| 0 | 0 | 0 | 0.111 | 0.627 |
-| 0 | 0 | 1 | 0.111 | 0.6259 |
-| 0 | 1 | 0 | 0.1417 | 0.6288 |
-| 0 | 1 | 1 | 0.101 | 0.355 |
-| 1 | 0 | 0 | 0.1723 | 0.6325 |
-| 1 | 0 | 1 | 0.1316 | 0.3586 |
-| 1 | 1 | 0 | 0.101 | 0.3568 |
-| 1 | 1 | 1 | 0.101 | 0.3556 |
-| mean | | | 0.1213 | 0.4925 |
+| 0 | 0 | 0 | 0.111 | 0.6269 |
+| 0 | 0 | 1 | 0.111 | 0.6258 |
+| 0 | 1 | 0 | 0.1417 | 0.6287 |
+| 0 | 1 | 1 | 0.101 | 0.3548 |
+| 1 | 0 | 0 | 0.1723 | 0.6323 |
+| 1 | 0 | 1 | 0.1316 | 0.3584 |
+| 1 | 1 | 0 | 0.101 | 0.3565 |
+| 1 | 1 | 1 | 0.101 | 0.3554 |
+| mean | | | 0.1213 | 0.4924 |
 
 ## At every corner
 
@@ -103,13 +103,13 @@ The worst delay of each arc, over both output edges and every side state, and it
 |---|---|---|---|---|---|
 | supply (V) | 3.30 | 3.00 | 5.00 | 4.50 | 5.50 |
 | temperature (C) | 25 | 100 | 25 | 100 | -40 |
-| A to X worst delay (ns) | 1.129 | 1.608 | 0.768 | 1.049 | 0.583 |
-| B to X worst delay (ns) | 1.089 | 1.550 | 0.739 | 1.010 | 0.561 |
-| C to X worst delay (ns) | 0.644 | 0.902 | 0.440 | 0.595 | 0.334 |
-| A to X energy (pJ) | 0.3093 | 0.2589 | 0.7539 | 0.6102 | 0.9240 |
-| B to X energy (pJ) | 0.3043 | 0.2545 | 0.7442 | 0.6017 | 0.9117 |
-| C to X energy (pJ) | 0.1341 | 0.1138 | 0.3235 | 0.2621 | 0.4017 |
-| mean leakage (nW) | 0.1213 | 0.4925 | 0.2935 | 1.121 | 0.2581 |
+| A to X worst delay (ns) | 1.129 | 1.607 | 0.768 | 1.051 | 0.580 |
+| B to X worst delay (ns) | 1.089 | 1.549 | 0.739 | 1.011 | 0.558 |
+| C to X worst delay (ns) | 0.644 | 0.901 | 0.440 | 0.596 | 0.333 |
+| A to X energy (pJ) | 0.3093 | 0.2589 | 0.7539 | 0.6103 | 0.9239 |
+| B to X energy (pJ) | 0.3043 | 0.2545 | 0.7442 | 0.6018 | 0.9114 |
+| C to X energy (pJ) | 0.1341 | 0.1138 | 0.3235 | 0.2621 | 0.4015 |
+| mean leakage (nW) | 0.1213 | 0.4924 | 0.2935 | 1.121 | 0.2595 |
 
 ## Transistors
 

@@ -17,29 +17,29 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
-| MN1 stuck-open | VSS | 0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.00 F* | 3.30 c | XB |
+| fault-free | - | 0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MN1 stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.00 F* | 3.30 c | XB |
 | MN1 stuck-closed | VDD | 0.00 c | 0.00 c | 3.30 F | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
 | MN2 stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.00 F* | 3.30 c | XB |
 | MN2 stuck-closed | VDD | -0.00 c | -0.00 c | -0.00 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | 3.30 c | - |
-| MN3 stuck-open | VSS | 0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | -0.00 F* | 3.30 c | 3.30 c | XB |
-| MN3 stuck-closed | VDD | 0.00 c | 3.30 F | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
-| MN4 stuck-open | VSS | 0.00 c | 0.00 c | -0.00 c | -0.00 F* | -0.00 c | 3.30 c | 3.30 c | 3.30 c | XB |
-| MN4 stuck-closed | VDD | 0.00 c | 3.30 F | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
-| MN5 stuck-open | VSS | 0.00 c | -0.00 c | -0.00 c | -0.00 F* | -0.00 c | -0.00 F* | 3.30 c | 3.30 c | XB |
+| MN3 stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 c | -0.00 F* | 3.30 c | 3.30 c | XB |
+| MN3 stuck-closed | VDD | 0.00 c | 3.30 F | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MN4 stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | -0.00 c | 3.30 c | 3.30 c | 3.30 c | XB |
+| MN4 stuck-closed | VDD | 0.00 c | 3.30 F | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MN5 stuck-open | VSS | 0.00 c | -0.00 c | -0.00 c | -0.00 F* | 0.00 c | -0.00 F* | 3.30 c | 3.30 c | XB |
 | MN5 stuck-closed | VDD | 0.00 c | 0.00 c | 3.30 F | 3.30 c | 3.30 F | 3.30 c | 3.30 c | 3.30 c | - |
 | MN6 stuck-open | VSS | 3.54 F | 3.54 F | 3.54 F | 3.30 c | 3.54 F | 3.30 c | 3.30 c | 3.30 c | X |
 | MN6 stuck-closed | VDD | 0.00 c | 0.00 c | -0.00 c | 0.68 F | 0.00 c | 0.68 F | 0.68 F | 0.68 F | - |
 | MP1 stuck-open | VDD | -0.00 c | 3.30 F* | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | XB |
-| MP1 stuck-closed | VSS | 0.00 c | -0.00 c | 0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
-| MP2 stuck-open | VDD | -0.00 c | 3.30 F* | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | XB |
-| MP2 stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MP1 stuck-closed | VSS | 0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MP2 stuck-open | VDD | -0.00 c | 3.30 F* | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | XB |
+| MP2 stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
 | MP3 stuck-open | VDD | -0.00 c | -0.00 c | 3.30 F* | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | XB |
-| MP3 stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
-| MP4 stuck-open | VDD | -0.00 c | -0.00 c | 0.00 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | 3.30 c | XB |
-| MP4 stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MP3 stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MP4 stuck-open | VDD | -0.00 c | -0.00 c | -0.00 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | 3.30 c | XB |
+| MP4 stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
 | MP5 stuck-open | VDD | 0.00 c | 0.00 c | 3.30 F* | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | 3.30 c | XB |
-| MP5 stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
+| MP5 stuck-closed | VSS | 0.00 c | -0.00 c | -0.00 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | 3.30 c | - |
 | MP6 stuck-open | VDD | -0.00 c | -0.00 c | -0.00 c | -0.19 F | 0.00 c | -0.20 F | -0.20 F | -0.20 F | X |
 | MP6 stuck-closed | VSS | 0.68 m | 0.68 m | 0.68 m | 3.30 c | 0.68 m | 3.30 c | 3.30 c | 3.30 c | - |
 
@@ -65,7 +65,7 @@ Outputs that follow the previous vector (ABC):
 | MP2 stuck-open | 001 | 001, 011, 101, 110, 111 | 0 | 3.30 | faulty |
 | MP3 stuck-open | 010 | 000, 001, 100 | 1 | -0.00 | correct |
 | MP3 stuck-open | 010 | 010, 011, 101, 110, 111 | 0 | 3.29 to 3.30 | faulty |
-| MP4 stuck-open | 100 | 000, 001, 010 | 1 | -0.00 | correct |
+| MP4 stuck-open | 100 | 000, 001, 010 | 1 | 0.00 | correct |
 | MP4 stuck-open | 100 | 011, 100, 101, 110, 111 | 0 | 3.07 to 3.30 | faulty |
 | MP5 stuck-open | 010 | 000, 001 | 1 | -0.00 | correct |
 | MP5 stuck-open | 010 | 010, 011, 100, 101, 110, 111 | 0 | 3.30 | faulty |
@@ -108,30 +108,30 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | -0.00 c | -0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
-| MN1 stuck-open | VSS | -0.00 c | -0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | 3.00 c | XB |
-| MN1 stuck-closed | VDD | 0.00 c | -0.00 c | 3.00 F | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| fault-free | - | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| MN1 stuck-open | VSS | 0.00 c | 0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | 3.00 c | XB |
+| MN1 stuck-closed | VDD | 0.00 c | 0.00 c | 3.00 F | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
 | MN2 stuck-open | VSS | 0.00 c | 0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.00 F* | 3.00 c | XB |
 | MN2 stuck-closed | VDD | -0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | 3.00 c | - |
-| MN3 stuck-open | VSS | -0.00 c | -0.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 F* | 3.00 c | 3.00 c | XB |
-| MN3 stuck-closed | VDD | -0.00 c | 3.00 F | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
-| MN4 stuck-open | VSS | 0.00 c | -0.00 c | 0.00 c | -0.00 F* | 0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
-| MN4 stuck-closed | VDD | -0.00 c | 3.00 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| MN3 stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 F* | 3.00 c | 3.00 c | XB |
+| MN3 stuck-closed | VDD | 0.00 c | 3.00 F | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| MN4 stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | 0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
+| MN4 stuck-closed | VDD | 0.00 c | 3.00 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
 | MN5 stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | -0.00 c | -0.00 F* | 3.00 c | 3.00 c | XB |
-| MN5 stuck-closed | VDD | -0.00 c | -0.00 c | 3.00 F | 3.00 c | 3.00 F | 3.00 c | 3.00 c | 3.00 c | - |
+| MN5 stuck-closed | VDD | -0.00 c | 0.00 c | 3.00 F | 3.00 c | 3.00 F | 3.00 c | 3.00 c | 3.00 c | - |
 | MN6 stuck-open | VSS | 3.21 F | 3.21 F | 3.21 F | 3.00 c | 3.21 F | 3.00 c | 3.00 c | 3.00 c | X |
 | MN6 stuck-closed | VDD | -0.00 c | 0.00 c | 0.00 c | 0.70 F | -0.00 c | 0.70 F | 0.70 F | 0.70 F | - |
-| MP1 stuck-open | VDD | 0.00 c | 3.00 F* | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
-| MP1 stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
-| MP2 stuck-open | VDD | 0.00 c | 3.00 F* | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
-| MP2 stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
-| MP3 stuck-open | VDD | -0.00 c | 0.00 c | 3.00 F* | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
+| MP1 stuck-open | VDD | 0.00 c | 3.00 F* | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
+| MP1 stuck-closed | VSS | 0.00 c | -0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| MP2 stuck-open | VDD | -0.00 c | 3.00 F* | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
+| MP2 stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| MP3 stuck-open | VDD | 0.00 c | -0.00 c | 3.00 F* | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | XB |
 | MP3 stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
-| MP4 stuck-open | VDD | -0.00 c | 0.00 c | -0.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | 3.00 c | XB |
-| MP4 stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| MP4 stuck-open | VDD | 0.00 c | -0.00 c | 0.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | 3.00 c | XB |
+| MP4 stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
 | MP5 stuck-open | VDD | 0.00 c | 0.00 c | 3.00 F* | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | 3.00 c | XB |
-| MP5 stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
-| MP6 stuck-open | VDD | -0.00 c | 0.00 c | 0.00 c | -0.18 F | 0.00 c | -0.18 F | -0.18 F | -0.18 F | X |
+| MP5 stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 c | - |
+| MP6 stuck-open | VDD | 0.00 c | 0.00 c | 0.00 c | -0.18 F | 0.00 c | -0.18 F | -0.18 F | -0.18 F | X |
 | MP6 stuck-closed | VSS | 0.70 m | 0.70 m | 0.70 m | 3.00 c | 0.70 m | 3.00 c | 3.00 c | 3.00 c | - |
 
 Outputs that follow the previous vector (ABC):
@@ -141,7 +141,7 @@ Outputs that follow the previous vector (ABC):
 | MN1 stuck-open | 110 | 000, 001, 010, 100 | 1 | -0.00 | faulty |
 | MN1 stuck-open | 110 | 011, 101, 110, 111 | 0 | 2.90 to 3.00 | correct |
 | MN2 stuck-open | 110 | 000, 001, 010, 100 | 1 | -0.00 | faulty |
-| MN2 stuck-open | 110 | 011, 101, 110, 111 | 0 | 2.94 to 3.00 | correct |
+| MN2 stuck-open | 110 | 011, 101, 110, 111 | 0 | 2.93 to 3.00 | correct |
 | MN3 stuck-open | 101 | 000, 001, 010, 100 | 1 | -0.00 | faulty |
 | MN3 stuck-open | 101 | 011, 101, 110, 111 | 0 | 3.00 | correct |
 | MN4 stuck-open | 011 | 000, 001, 010, 100 | 1 | -0.00 | faulty |

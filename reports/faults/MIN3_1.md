@@ -33,9 +33,9 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 | MP2 stuck-open | VDD | 3.30 c | -0.33 F*~ | 3.30 c | -0.00 c | 3.30 c | 0.00 c | 0.00 c | 0.00 c | Y |
 | MP2 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MP3 stuck-open | VDD | 3.30 c | 3.30 c | -0.22 F* | 0.00 c | 3.30 c | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP3 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.66 m | 0.00 c | - |
-| MP4 stuck-open | VDD | 3.30 c | 3.30 c | 3.30 c | 0.00 c | -0.25 F* | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP4 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 0.00 c | 0.66 m | 0.00 c | - |
+| MP3 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 0.00 c | 0.66 m | 0.00 c | - |
+| MP4 stuck-open | VDD | 3.30 c | 3.30 c | 3.30 c | -0.00 c | -0.25 F* | 0.00 c | 0.00 c | 0.00 c | Y |
+| MP4 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 0.00 c | 0.66 m | 0.00 c | - |
 | MP5 stuck-open | VDD | 3.30 c | 3.30 c | -0.25 F* | -0.00 c | -0.25 F* | 0.00 c | 0.00 c | 0.00 c | Y |
 | MP5 stuck-closed | VSS | 3.30 c | 3.30 c | 3.30 c | 0.66 m | 3.30 c | 0.66 m | 0.00 c | 0.00 c | - |
 
@@ -45,7 +45,7 @@ Outputs that follow the previous vector (ABC):
 |---|---|---|---|---|---|
 | MN1 stuck-open | 110 | 011, 101, 110, 111 | 0 | 0.36 to 0.76 | masked |
 | MN1 stuck-open | 110 | 000, 001, 010, 100 | 1 | 3.38 to 3.71 | faulty |
-| MN2 stuck-open | 110 | 011, 101, 110, 111 | 0 | 0.43 to 0.62 | masked |
+| MN2 stuck-open | 110 | 011, 101, 110, 111 | 0 | 0.44 to 0.62 | masked |
 | MN2 stuck-open | 110 | 000, 001, 010, 100 | 1 | 3.43 to 3.75 | faulty |
 | MN3 stuck-open | 101 | 011, 101, 110, 111 | 0 | -0.10 to 0.02 | correct |
 | MN3 stuck-open | 101 | 000, 001, 010, 100 | 1 | 2.80 to 3.44 | faulty |
@@ -57,7 +57,7 @@ Outputs that follow the previous vector (ABC):
 | MN5 stuck-open | 101 | 000, 001, 010, 011, 100 | 1 | 3.20 to 3.64 | faulty |
 | MP1 stuck-open | 001 | 001, 011, 101, 110, 111 | 0 | -0.23 to -0.11 | faulty |
 | MP1 stuck-open | 001 | 000, 100 | 1 | 2.99 to 3.12 | correct |
-| MP1 stuck-open | 001 | 010 | 1 | 2.47 | masked |
+| MP1 stuck-open | 001 | 010 | 1 | 2.46 | masked |
 | MP2 stuck-open | 001 | 001, 011, 101, 110, 111 | 0 | -0.33 to -0.09 | faulty |
 | MP2 stuck-open | 001 | 000 | 1 | 3.07 | correct |
 | MP2 stuck-open | 001 | 010, 100 | 1 | 2.83 to 2.90 | masked |
@@ -99,25 +99,25 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
-| MN1 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 3.38 F*~ | 0.00 c | Y |
-| MN1 stuck-closed | VDD | 3.00 c | 3.00 c | 0.66 F | -0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
+| fault-free | - | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
+| MN1 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.38 F*~ | 0.00 c | Y |
+| MN1 stuck-closed | VDD | 3.00 c | 3.00 c | 0.66 F | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MN2 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 3.42 F*~ | 0.00 c | Y |
-| MN2 stuck-closed | VDD | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 0.66 F | 0.00 c | 0.00 c | 0.00 c | - |
-| MN3 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 3.12 F* | 0.00 c | 0.00 c | Y |
-| MN3 stuck-closed | VDD | 3.00 c | 0.65 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
+| MN2 stuck-closed | VDD | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 0.66 F | 0.00 c | 0.00 c | 0.00 c | - |
+| MN3 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.12 F* | 0.00 c | 0.00 c | Y |
+| MN3 stuck-closed | VDD | 3.00 c | 0.66 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MN4 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 3.49 F* | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
-| MN4 stuck-closed | VDD | 3.00 c | 0.65 F | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
+| MN4 stuck-closed | VDD | 3.00 c | 0.66 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MN5 stuck-open | VSS | 3.00 c | 3.00 c | 3.00 c | 3.46 F* | 3.00 c | 3.31 F* | 0.00 c | 0.00 c | Y |
 | MN5 stuck-closed | VDD | 3.00 c | 3.00 c | 0.66 F | 0.00 c | 0.66 F | 0.00 c | 0.00 c | 0.00 c | - |
 | MP1 stuck-open | VDD | 3.00 c | -0.21 F*~ | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP1 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.66 m | 0.00 c | 0.00 c | - |
+| MP1 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.66 m | 0.00 c | 0.00 c | - |
 | MP2 stuck-open | VDD | 3.00 c | -0.31 F*~ | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
 | MP2 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.66 m | 3.00 c | 0.00 c | 0.00 c | 0.00 c | - |
 | MP3 stuck-open | VDD | 3.00 c | 3.00 c | -0.21 F* | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP3 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.66 m | 0.00 c | - |
+| MP3 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.66 m | 0.00 c | - |
 | MP4 stuck-open | VDD | 3.00 c | 3.00 c | 3.00 c | 0.00 c | -0.24 F* | 0.00 c | 0.00 c | 0.00 c | Y |
-| MP4 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.66 m | 0.00 c | - |
+| MP4 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | -0.00 c | 3.00 c | 0.00 c | 0.66 m | 0.00 c | - |
 | MP5 stuck-open | VDD | 3.00 c | 3.00 c | -0.24 F* | 0.00 c | -0.23 F* | 0.00 c | 0.00 c | 0.00 c | Y |
 | MP5 stuck-closed | VSS | 3.00 c | 3.00 c | 3.00 c | 0.66 m | 3.00 c | 0.66 m | 0.00 c | 0.00 c | - |
 

@@ -17,30 +17,30 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 
 | fault | gate on | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | floating nodes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fault-free | - | 0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
+| fault-free | - | 0.00 c | 0.00 c | 0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
 | MNB stuck-open | VSS | -0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 F* | 0.00 c | -0.00 F* | 3.30 c | YB |
 | MNB stuck-closed | VDD | 0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | - |
-| MNA stuck-open | VSS | -0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 F* | 0.00 c | -0.00 F* | 3.30 c | YB |
+| MNA stuck-open | VSS | -0.00 c | -0.00 c | 0.00 c | 3.30 c | -0.00 F* | 0.00 c | -0.00 F* | 3.30 c | YB |
 | MNA stuck-closed | VDD | 3.25 F | -0.00 c | 3.30 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
 | MNC stuck-open | VSS | -0.00 c | 0.00 c | 0.00 c | -0.00 F* | 3.30 c | -0.00 c | 3.30 c | -0.00 F* | YB |
-| MNC stuck-closed | VDD | -0.00 c | 3.24 F | 0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | - |
+| MNC stuck-closed | VDD | -0.00 c | 3.24 F | -0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | - |
 | MND stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | 3.30 c | 0.00 c | 3.30 c | -0.00 F* | YB |
 | MND stuck-closed | VDD | -0.00 c | 0.00 c | 3.30 F | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
 | MPB stuck-open | VDD | 0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | YB |
 | MPB stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.30 c | 3.25 c | 0.00 c | 3.30 c | 3.30 c | - |
 | MPA stuck-open | VDD | 3.30 F* | 0.00 c | 3.30 F* | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | YB |
-| MPA stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.25 c | 0.00 c | 3.30 c | 3.30 c | - |
+| MPA stuck-closed | VSS | 0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.25 c | 0.00 c | 3.30 c | 3.30 c | - |
 | MPC stuck-open | VDD | 0.00 c | 3.30 F* | -0.00 c | 3.30 c | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | YB |
-| MPC stuck-closed | VSS | -0.00 c | 0.00 c | 0.00 c | 3.24 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
-| MPD stuck-open | VDD | -0.00 c | 0.00 c | 3.30 F* | 3.30 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | YB |
+| MPC stuck-closed | VSS | 0.00 c | 0.00 c | -0.00 c | 3.24 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
+| MPD stuck-open | VDD | -0.00 c | -0.00 c | 3.30 F* | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | YB |
 | MPD stuck-closed | VSS | 0.00 c | -0.00 c | -0.00 c | 3.24 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
-| MNS stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | SN |
-| MNS stuck-closed | VDD | 0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | - |
+| MNS stuck-open | VSS | 0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F | 3.30 c | 3.30 c | SN |
+| MNS stuck-closed | VDD | -0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | - |
 | MPS stuck-open | VDD | -0.00 c | 0.00 c | 0.00 c | 3.30 c | -0.00 F | -0.00 c | -0.00 F | 3.30 c | SN |
 | MPS stuck-closed | VSS | 0.00 c | 0.00 c | -0.00 c | 3.30 c | 3.30 c | 0.00 c | 3.30 c | 3.30 c | - |
 | MNO stuck-open | VSS | 3.54 F | 3.53 F | 3.53 F | 3.30 c | 3.30 c | 3.51 F | 3.30 c | 3.30 c | X |
-| MNO stuck-closed | VDD | -0.00 c | 0.00 c | 0.00 c | 0.68 F | 0.68 F | 0.00 c | 0.68 F | 0.68 F | - |
-| MPO stuck-open | VDD | 0.00 c | 0.00 c | 0.00 c | -0.19 F | -0.14 F | 0.00 c | -0.15 F | -0.19 F | X |
+| MNO stuck-closed | VDD | 0.00 c | 0.00 c | 0.00 c | 0.68 F | 0.68 F | 0.00 c | 0.68 F | 0.68 F | - |
+| MPO stuck-open | VDD | 0.00 c | -0.00 c | 0.00 c | -0.19 F | -0.14 F | 0.00 c | -0.15 F | -0.19 F | X |
 | MPO stuck-closed | VSS | 0.68 m | 0.68 m | 0.68 m | 3.30 c | 3.30 c | 0.68 m | 3.30 c | 3.30 c | - |
 
 Outputs that follow the previous vector (A0A1S):
@@ -121,28 +121,28 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 |---|---|---|---|---|---|---|---|---|---|---|
 | fault-free | - | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
 | MNB stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 F* | 0.00 c | -0.00 F* | 3.00 c | YB |
-| MNB stuck-closed | VDD | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | - |
-| MNA stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 F* | 0.00 c | -0.00 F* | 3.00 c | YB |
+| MNB stuck-closed | VDD | 0.00 c | -0.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | - |
+| MNA stuck-open | VSS | 0.00 c | -0.00 c | 0.00 c | 3.00 c | -0.00 F* | 0.00 c | -0.00 F* | 3.00 c | YB |
 | MNA stuck-closed | VDD | 2.93 F | -0.00 c | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MNC stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | 3.00 c | -0.00 c | 3.00 c | -0.00 F* | YB |
+| MNC stuck-open | VSS | 0.00 c | -0.00 c | -0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | YB |
 | MNC stuck-closed | VDD | 0.00 c | 2.91 F | 0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | - |
-| MND stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | YB |
-| MND stuck-closed | VDD | -0.00 c | 0.00 c | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
+| MND stuck-open | VSS | 0.00 c | -0.00 c | 0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | -0.00 F* | YB |
+| MND stuck-closed | VDD | 0.00 c | 0.00 c | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
 | MPB stuck-open | VDD | -0.00 c | 0.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | YB |
 | MPB stuck-closed | VSS | -0.00 c | 0.00 c | -0.00 c | 3.00 c | 2.93 c | 0.00 c | 3.00 c | 3.00 c | - |
 | MPA stuck-open | VDD | 3.00 F* | 0.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | YB |
-| MPA stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 2.93 c | 0.00 c | 3.00 c | 3.00 c | - |
+| MPA stuck-closed | VSS | 0.00 c | -0.00 c | -0.00 c | 3.00 c | 2.93 c | 0.00 c | 3.00 c | 3.00 c | - |
 | MPC stuck-open | VDD | 0.00 c | 3.00 F* | -0.00 c | 3.00 c | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | YB |
-| MPC stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 2.91 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MPD stuck-open | VDD | 0.00 c | -0.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | YB |
-| MPD stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 2.91 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
-| MNS stuck-open | VSS | -0.00 c | 0.00 c | -0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | SN |
-| MNS stuck-closed | VDD | -0.00 c | -0.00 c | -0.00 c | 3.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | - |
-| MPS stuck-open | VDD | 0.00 c | -0.00 c | -0.00 c | 3.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | SN |
-| MPS stuck-closed | VSS | -0.00 c | -0.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
+| MPC stuck-closed | VSS | -0.00 c | -0.00 c | -0.00 c | 2.91 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
+| MPD stuck-open | VDD | -0.00 c | 0.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | YB |
+| MPD stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 2.91 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
+| MNS stuck-open | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F | 3.00 c | 3.00 c | SN |
+| MNS stuck-closed | VDD | -0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | - |
+| MPS stuck-open | VDD | 0.00 c | 0.00 c | 0.00 c | 3.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | SN |
+| MPS stuck-closed | VSS | 0.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | - |
 | MNO stuck-open | VSS | 3.21 F | 3.21 F | 3.21 F | 3.00 c | 3.00 c | 3.19 F | 3.00 c | 3.00 c | X |
 | MNO stuck-closed | VDD | -0.00 c | -0.00 c | 0.00 c | 0.70 F | 0.70 F | 0.00 c | 0.70 F | 0.70 F | - |
-| MPO stuck-open | VDD | -0.00 c | -0.00 c | 0.00 c | -0.17 F | -0.13 F | 0.00 c | -0.14 F | -0.17 F | X |
+| MPO stuck-open | VDD | -0.00 c | 0.00 c | 0.00 c | -0.17 F | -0.13 F | 0.00 c | -0.14 F | -0.17 F | X |
 | MPO stuck-closed | VSS | 0.70 m | 0.70 m | 0.70 m | 3.00 c | 3.00 c | 0.70 m | 3.00 c | 3.00 c | - |
 
 Outputs that follow the previous vector (A0A1S):
@@ -154,9 +154,9 @@ Outputs that follow the previous vector (A0A1S):
 | MNB stuck-open | 100 | 011 | 0 | 1.98 | masked |
 | MNB stuck-open | 110 | 000, 001, 010, 100, 101 | 1 | -0.00 | faulty |
 | MNB stuck-open | 110 | 110, 111 | 0 | 2.84 to 2.86 | correct |
-| MNB stuck-open | 110 | 011 | 0 | 1.80 | masked |
+| MNB stuck-open | 110 | 011 | 0 | 1.79 | masked |
 | MNA stuck-open | 100 | 000, 001, 010, 101, 110 | 1 | -0.00 | faulty |
-| MNA stuck-open | 100 | 011, 100, 111 | 0, X | 1.64 to 2.35 | masked |
+| MNA stuck-open | 100 | 011, 100, 111 | 0, X | 1.63 to 2.35 | masked |
 | MNA stuck-open | 110 | 000, 001, 010, 100, 101 | 1 | -0.00 | faulty |
 | MNA stuck-open | 110 | 011, 110, 111 | 0, X | 2.37 to 2.58 | masked |
 | MNC stuck-open | 011 | 000, 001, 010, 011, 101, 111 | 1 | -0.00 to 0.01 | faulty |
@@ -170,7 +170,7 @@ Outputs that follow the previous vector (A0A1S):
 | MPB stuck-open | 101 | 000, 001, 010 | 1 | -0.00 | correct |
 | MPB stuck-open | 101 | 011, 100, 101, 110, 111 | 0 | 2.86 to 3.00 | faulty |
 | MPA stuck-open | 000 | 001, 010, 101 | 1 | -0.00 | correct |
-| MPA stuck-open | 000 | 000, 011, 100, 110, 111 | 0, X | 2.34 to 3.00 | faulty |
+| MPA stuck-open | 000 | 000, 011, 100, 110, 111 | 0, X | 2.33 to 3.00 | faulty |
 | MPA stuck-open | 010 | 000, 001, 101 | 1 | -0.00 | correct |
 | MPA stuck-open | 010 | 010, 011, 100, 110, 111 | 0, X | 2.58 to 3.00 | faulty |
 | MPC stuck-open | 001 | 000, 010 | 1 | -0.00 | correct |

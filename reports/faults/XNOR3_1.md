@@ -49,7 +49,7 @@ Supply 3.3 V, VIL 1.117 V and VIH 1.679 V from INV_1's transfer curve, band 10 %
 | MN10 stuck-open | VSS | 3.30 c | 3.46 F | 3.51 F | 3.30 c | 3.50 F | 3.30 c | 3.30 c | 3.42 F | X |
 | MN10 stuck-closed | VDD | 3.30 c | 0.00 c | -0.00 c | 1.12 F | -0.00 c | 1.12 F | 3.30 c | 0.00 c | - |
 | MP6 stuck-open | VDD | 3.30 c | 3.30 F* | -0.00 c | 3.30 c | -0.00 c | 3.30 c | 3.30 c | 3.30 F* | ND2 |
-| MP6 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 0.27 F | 0.00 c | 0.27 F | 3.30 c | 0.00 c | - |
+| MP6 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 0.27 F | -0.00 c | 0.27 F | 3.30 c | 0.00 c | - |
 | MP7 stuck-open | VDD | 3.30 c | 0.00 c | 3.30 F* | 3.30 c | 3.30 F* | 3.30 c | 3.30 c | 0.00 c | ND2 |
 | MP7 stuck-closed | VSS | 3.30 c | 0.00 c | -0.00 c | 0.27 F | -0.00 c | 0.27 F | 3.30 c | 0.00 c | - |
 | MP8 stuck-open | VDD | -0.15 F*~ | 0.00 c | -0.00 c | 3.30 c | -0.00 c | 3.30 c | -0.15 F*~ | 0.00 c | X |
@@ -95,7 +95,7 @@ Outputs that follow the previous vector (ABC):
 | MN8 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 1 | 3.03 to 3.42 | faulty |
 | MN9 stuck-open | 010 | 010, 111 | 0 | 0.99 | masked |
 | MN9 stuck-open | 010 | 000, 011, 100, 101, 110 | 1 | 3.15 to 3.51 | faulty |
-| MN9 stuck-open | 010 | 001 | 0 | 1.24 | faulty |
+| MN9 stuck-open | 010 | 001 | 0 | 1.23 | faulty |
 | MN9 stuck-open | 100 | 000, 010, 011, 101, 110 | 1 | 3.15 to 3.50 | faulty |
 | MN9 stuck-open | 100 | 001, 100, 111 | 0, X | 1.13 to 1.37 | faulty |
 | MP6 stuck-open | 001 | 000, 001, 110, 111 | 1 | 0.00 | correct |
@@ -161,18 +161,18 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 |---|---|---|---|---|---|---|---|---|---|---|
 | fault-free | - | 3.00 c | 0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MN1 stuck-open | VSS | 3.00 c | 0.00 c | -0.00 c | 3.00 c | 3.00 F* | 0.00 F* | 3.00 c | 0.00 c | NR1 |
-| MN1 stuck-closed | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MN1 stuck-closed | VDD | -0.00 F | 3.00 F | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MN2 stuck-open | VSS | 3.00 c | 0.00 c | 3.00 F* | 0.00 F* | -0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
-| MN2 stuck-closed | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MN2 stuck-closed | VDD | -0.00 F | 3.00 F | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MN3 stuck-open | VSS | 3.00 c | 0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | AXB |
 | MN3 stuck-closed | VDD | 3.00 c | 0.00 c | -0.00 c | 3.00 c | 3.00 F | -0.00 F | 3.00 c | 0.00 c | - |
 | MN4 stuck-open | VSS | 3.00 c | 0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.00 F* | 3.00 F* | AXB |
-| MN4 stuck-closed | VDD | 3.00 c | 0.00 c | 3.00 F | 0.00 F | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
+| MN4 stuck-closed | VDD | 3.00 c | 0.00 c | 3.00 F | 0.00 F | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MN5 stuck-open | VSS | -0.00 F* | 3.00 F* | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | AXB |
 | MN5 stuck-closed | VDD | 3.00 c | 0.00 c | 3.00 F | 0.00 F | 3.00 F | 0.00 F | 3.00 c | 0.00 c | - |
-| MP1 stuck-open | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
+| MP1 stuck-open | VDD | -0.00 F | 3.00 F | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
 | MP1 stuck-closed | VSS | 3.00 c | 0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MP2 stuck-open | VDD | 0.00 F | 3.00 F | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
+| MP2 stuck-open | VDD | -0.00 F | 3.00 F | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | NR1 |
 | MP2 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MP3 stuck-open | VDD | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 3.00 F* | 0.00 F* | 3.00 c | 0.00 c | AXB |
 | MP3 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
@@ -180,25 +180,25 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 | MP4 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
 | MP5 stuck-open | VDD | 3.00 c | 0.00 c | 3.00 F | 0.00 F | 3.00 F | 0.00 F | 3.00 c | 0.00 c | AXB |
 | MP5 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MN6 stuck-open | VSS | 3.00 c | 0.00 c | -0.00 c | -0.00 F | -0.00 c | -0.00 F | 3.00 c | 0.00 c | ND2 |
+| MN6 stuck-open | VSS | 3.00 c | 0.00 c | 0.00 c | -0.00 F | 0.00 c | -0.00 F | 3.00 c | 0.00 c | ND2 |
 | MN6 stuck-closed | VDD | 3.00 c | 0.16 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.16 c | - |
-| MN7 stuck-open | VSS | 3.00 c | 0.00 c | 0.00 c | -0.00 F | 0.00 c | 0.00 F | 3.00 c | 0.00 c | ND2 |
+| MN7 stuck-open | VSS | 3.00 c | 0.00 c | 0.00 c | -0.00 F | -0.00 c | 0.00 F | 3.00 c | 0.00 c | ND2 |
 | MN7 stuck-closed | VDD | 3.00 c | 0.00 c | 0.16 c | 3.00 c | 0.16 c | 3.00 c | 3.00 c | 0.00 c | - |
-| MN8 stuck-open | VSS | 3.00 c | 3.14 F | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.11 F* | X |
-| MN8 stuck-closed | VDD | 0.65 F | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 0.65 F | 0.00 c | - |
+| MN8 stuck-open | VSS | 3.00 c | 3.14 F | -0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 3.11 F* | X |
+| MN8 stuck-closed | VDD | 0.66 F | 0.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 0.66 F | 0.00 c | - |
 | MN9 stuck-open | VSS | 3.00 c | 0.00 c | 3.19 F*~ | 3.00 c | 3.18 F*~ | 3.00 c | 3.00 c | 0.00 c | X |
-| MN9 stuck-closed | VDD | 0.65 F | 0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 0.65 F | 0.00 c | - |
+| MN9 stuck-closed | VDD | 0.66 F | 0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 0.66 F | 0.00 c | - |
 | MN10 stuck-open | VSS | 3.00 c | 3.14 F | 3.19 F | 3.00 c | 3.18 F | 3.00 c | 3.00 c | 3.11 F | X |
-| MN10 stuck-closed | VDD | 3.00 c | 0.00 c | -0.00 c | 1.19 F | 0.00 c | 1.19 F | 3.00 c | 0.00 c | - |
-| MP6 stuck-open | VDD | 3.00 c | 3.00 F* | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F* | ND2 |
-| MP6 stuck-closed | VSS | 3.00 c | 0.00 c | -0.00 c | 0.13 F | -0.00 c | 0.13 F | 3.00 c | 0.00 c | - |
+| MN10 stuck-closed | VDD | 3.00 c | 0.00 c | 0.00 c | 1.18 F | 0.00 c | 1.18 F | 3.00 c | 0.00 c | - |
+| MP6 stuck-open | VDD | 3.00 c | 3.00 F* | 0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 3.00 F* | ND2 |
+| MP6 stuck-closed | VSS | 3.00 c | 0.00 c | -0.00 c | 0.13 F | 0.00 c | 0.13 F | 3.00 c | 0.00 c | - |
 | MP7 stuck-open | VDD | 3.00 c | 0.00 c | 3.00 F* | 3.00 c | 3.00 F* | 3.00 c | 3.00 c | 0.00 c | ND2 |
-| MP7 stuck-closed | VSS | 3.00 c | 0.00 c | -0.00 c | 0.13 F | 0.00 c | 0.13 F | 3.00 c | 0.00 c | - |
-| MP8 stuck-open | VDD | -0.14 F*~ | 0.00 c | -0.00 c | 3.00 c | 0.00 c | 3.00 c | -0.14 F*~ | 0.00 c | X |
-| MP8 stuck-closed | VSS | 3.00 c | 0.66 m | -0.00 c | 3.00 c | 0.00 c | 3.00 c | 3.00 c | 0.65 m | - |
+| MP7 stuck-closed | VSS | 3.00 c | 0.00 c | 0.00 c | 0.13 F | 0.00 c | 0.13 F | 3.00 c | 0.00 c | - |
+| MP8 stuck-open | VDD | -0.14 F*~ | 0.00 c | 0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.14 F*~ | 0.00 c | X |
+| MP8 stuck-closed | VSS | 3.00 c | 0.66 m | 0.00 c | 3.00 c | -0.00 c | 3.00 c | 3.00 c | 0.66 m | - |
 | MP9 stuck-open | VDD | -0.11 F*~ | 0.00 c | -0.00 c | 3.00 c | -0.00 c | 3.00 c | -0.12 F*~ | 0.00 c | X |
 | MP9 stuck-closed | VSS | 3.00 c | 0.00 c | 0.66 m | 3.00 c | 0.66 m | 3.00 c | 3.00 c | 0.00 c | - |
-| MP10 stuck-open | VDD | 3.00 c | 0.00 c | 0.00 c | -0.13 F | -0.00 c | -0.13 F | 3.00 c | 0.00 c | X |
+| MP10 stuck-open | VDD | 3.00 c | 0.00 c | 0.00 c | -0.13 F | 0.00 c | -0.12 F | 3.00 c | 0.00 c | X |
 | MP10 stuck-closed | VSS | 3.00 c | 1.74 F | 1.74 F | 3.00 c | 1.74 F | 3.00 c | 3.00 c | 1.74 F | - |
 
 Outputs that follow the previous vector (ABC):
@@ -229,7 +229,7 @@ Outputs that follow the previous vector (ABC):
 | MP3 stuck-open | 100 | 000, 001, 100, 101, 110, 111 | 0 | 3.00 | faulty |
 | MP3 stuck-open | 101 | 000, 001, 100, 101, 110, 111 | 0 | 0.00 | faulty |
 | MP3 stuck-open | 101 | 010, 011 | 1 | 3.00 | correct |
-| MP4 stuck-open | 010 | 100, 101 | 1 | 0.00 | correct |
+| MP4 stuck-open | 010 | 100, 101 | 1 | -0.00 | correct |
 | MP4 stuck-open | 010 | 000, 001, 010, 011, 110, 111 | 0 | 3.00 | faulty |
 | MP4 stuck-open | 011 | 000, 001, 010, 011, 110, 111 | 0 | 0.00 | faulty |
 | MP4 stuck-open | 011 | 100, 101 | 1 | 3.00 | correct |
@@ -250,8 +250,8 @@ Outputs that follow the previous vector (ABC):
 | MP7 stuck-open | 100 | 000, 001, 100, 110, 111 | 1 | 0.00 | correct |
 | MP7 stuck-open | 100 | 010, 011, 101 | 0 | 3.00 | faulty |
 | MP8 stuck-open | 000 | 000, 001, 010, 100, 101, 110, 111 | 0, 1 | -0.14 to 1.02 | faulty |
-| MP8 stuck-open | 000 | 011 | 1 | 1.10 | faulty |
-| MP8 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0 | -0.14 to 0.98 | faulty |
+| MP8 stuck-open | 000 | 011 | 1 | 1.11 | faulty |
+| MP8 stuck-open | 110 | 000, 001, 010, 100, 110, 111 | 0 | -0.14 to 0.99 | faulty |
 | MP8 stuck-open | 110 | 011, 101 | 1 | 1.98 to 2.05 | masked |
 | MP9 stuck-open | 000 | 000, 001, 010, 100, 111 | 0 | -0.11 to -0.05 | faulty |
 | MP9 stuck-open | 000 | 011, 101, 110 | 0, 1 | 1.09 to 1.19 | faulty |

@@ -103,7 +103,7 @@ Outputs that follow the previous vector (ABC):
 | MN9 stuck-open | 011 | 110 | 0 | 1.65 | faulty |
 | MP8 stuck-open | 010 | 000, 011, 100, 101, 110 | 0 | -0.09 to 0.51 | faulty |
 | MP8 stuck-open | 010 | 010, 111 | 1 | 2.01 | masked |
-| MP8 stuck-open | 010 | 001 | 1 | 1.55 | faulty |
+| MP8 stuck-open | 010 | 001 | 1 | 1.56 | faulty |
 | MP8 stuck-open | 100 | 000, 010, 011, 101, 110 | 0 | -0.09 to 0.52 | faulty |
 | MP8 stuck-open | 100 | 001, 100, 111 | 1, X | 1.16 to 1.65 | faulty |
 | MP9 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 0 | -0.13 to 0.47 | faulty |
@@ -176,10 +176,10 @@ Supply 3 V, VIL 1.071 V and VIH 1.576 V from INV_1's transfer curve, band 10 % o
 | MN6 stuck-closed | VDD | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F | 3.00 c | - |
 | MN7 stuck-open | VSS | -0.00 c | -0.00 F* | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | -0.00 F* | NR2 |
 | MN7 stuck-closed | VDD | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F | 3.00 c | - |
-| MN8 stuck-open | VSS | 0.00 c | 3.00 c | 3.00 c | 3.14 F~ | 3.00 c | 3.14 F | -0.00 c | 3.00 c | X |
-| MN8 stuck-closed | VDD | 0.00 c | 3.00 c | 0.65 F | 0.00 c | 0.66 F | 0.00 c | 0.00 c | 3.00 c | - |
+| MN8 stuck-open | VSS | 0.00 c | 3.00 c | 3.00 c | 3.14 F~ | 3.00 c | 3.14 F | 0.00 c | 3.00 c | X |
+| MN8 stuck-closed | VDD | 0.00 c | 3.00 c | 0.66 F | 0.00 c | 0.66 F | 0.00 c | -0.00 c | 3.00 c | - |
 | MN9 stuck-open | VSS | -0.00 c | 3.00 c | 3.00 c | 3.12 F*~ | 3.00 c | 3.11 F~ | -0.00 c | 3.00 c | X |
-| MN9 stuck-closed | VDD | -0.00 c | 0.66 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 0.00 c | 0.65 F | - |
+| MN9 stuck-closed | VDD | -0.00 c | 0.66 F | 3.00 c | 0.00 c | 3.00 c | 0.00 c | -0.00 c | 0.66 F | - |
 | MN10 stuck-open | VSS | 3.23 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.20 F | 3.00 c | X |
 | MN10 stuck-closed | VDD | -0.00 c | 0.30 F | 0.30 F | 0.00 c | 0.30 F | 0.00 c | -0.00 c | 0.30 F | - |
 | MP6 stuck-open | VDD | 3.00 F | 3.00 c | 3.00 c | 0.00 c | 3.00 c | 0.00 c | 3.00 F | 3.00 c | NR2 |
@@ -239,7 +239,7 @@ Outputs that follow the previous vector (ABC):
 | MP8 stuck-open | 010 | 010, 111 | 1 | 1.89 | masked |
 | MP8 stuck-open | 010 | 001 | 1 | 1.48 | faulty |
 | MP8 stuck-open | 100 | 000, 010, 011, 101, 110 | 0 | -0.08 to 0.47 | faulty |
-| MP8 stuck-open | 100 | 001, 100, 111 | 1, X | 1.13 to 1.55 | faulty |
+| MP8 stuck-open | 100 | 001, 100, 111 | 1, X | 1.13 to 1.54 | faulty |
 | MP9 stuck-open | 111 | 000, 001, 011, 101, 110, 111 | 0 | -0.12 to 0.45 | faulty |
 | MP9 stuck-open | 111 | 010, 100 | 1 | 2.04 to 2.16 | masked |
 
