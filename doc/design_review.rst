@@ -916,3 +916,8 @@ The characteriser writes Liberty at tt_025C_5v00, ss_100C_4v50 and ff_n40C_5v50 
      - high
      - Each run's ``.spiceinit`` is the kit's ``spinit`` plus one thread.
      - ``test_slow_edges_at_ff_match_a_simulation_in_the_kit_mode``
+   * - R129
+     - Past max_capacitance the window can close while the load still charges. Leakage then includes charging current, and the output energy reads low.
+     - low
+     - The README and ``_energy_pj`` say so. The tables are not changed.
+     - no test

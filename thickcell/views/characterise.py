@@ -443,7 +443,9 @@ def _check_settled(where, case, measures, vdd, target):
 
 
 def _energy_pj(measures, vdd, load_pf, charges_load):
-    """Energy from the supply less leakage, and less the load's CV2 where the supply charges it."""
+    """Energy from the supply less leakage, and less the load's CV2 where the supply charges it. Leakage is the
+    mean supply current at the window's two ends over the whole window, so a load still charging at the end
+    (past max_capacitance) makes the energy read low."""
     total = -vdd * measures["supply_charge"]
     leakage = -vdd * (measures["current_start"] + measures["current_end"]) / 2 * measures["stop_time"]
     load = load_pf * 1e-12 * vdd * vdd if charges_load else 0.0

@@ -312,7 +312,7 @@ The same runs give the rest of the Liberty:
 | pin capacitance | charge from the input source over the swing, at 0.3 ns and 2 fF, mean of the side states, each edge apart |
 | tie drive | for an output whose function is a constant: its level from an operating point, and the resistance to its rail from the drop that 10 uA pulls it by, written as `driver_type` (`pull_up` or `pull_down`) and `pulling_resistance` in kohm |
 | leakage | supply current in every input state, from an operating point; under 1 fA it is written as 0 (see below) |
-| output energy | energy from the supply less leakage, and less the load's C V2 when the output rises, mean of the side states |
+| output energy | energy from the supply less leakage, and less the load's C V2 when the output rises, mean of the side states. Each run's window ends 4 ns plus 100 ns/pF after the input ramp (`[simulation]` in `template/characterise.toml`). Past an output's max_capacitance the window can close before the load has charged, so the output energy there reads low |
 | input energy | the same, for side states in which the output stays |
 | max_capacitance | the largest load at which no arc gives a slew past 3 ns, the largest input slew |
 
